@@ -1,0 +1,50 @@
+# ugateslice: `make` builds every view and GDS; `make test` runs the tests and the build;
+# `make signoff` judges what was built. The Python packages of requirements.txt come first.
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PKG := $(shell find ugateslice -name '*.py')
+CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(CELLS:%=build/gds/%.gds)
+STAMP := build/.requirements
+
+.PHONY: all views update-views gds test pytest signoff clean check-kit
+
+all: views gds
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "error: kit file missing: $(MAGICRC)"; exit 1; }
+
+$(STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# generated views, written under build/views; `make update-views` copies them over the committed ones
+views: build/views/.stamp
+build/views/.stamp: $(STAMP) $(PKG) | check-kit
+	rm -rf build/views
+	$(PYTHON) -m ugateslice.views build/views
+	@touch $@
+
+update-views: views
+	for d in layout lef cells verilog; do cp build/views/$$d/* $$d/; done
+
+# each GDS from its committed Magic Tcl
+gds: $(GDS)
+build/gds/%.gds: layout/%.tcl | check-kit
+	@mkdir -p build/gds build/mag build/logs
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/logs/magic_$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "error: Magic wrote no $@ (build/logs/magic_$*.log)"; exit 1; }
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+test: pytest all
+
+signoff: all
+	signoff run signoff/ugateslice.toml
+
+clean:
+	rm -rf build

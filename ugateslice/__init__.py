@@ -1,0 +1,1 @@
+"""ugateslice: regenerable logic test structures for IHP SG13G2."""

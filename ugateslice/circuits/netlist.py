@@ -1,0 +1,68 @@
+"""The circuit object: devices, nets and sizes of one leaf cell, and its row plan.
+
+Both the schematic writer and the layout generator read this object; LVS compares what the
+two writers made of it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import kit
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    w_nm: int
+    l_nm: int
+
+    @property
+    def model(self) -> str:
+        return kit.NMOS if self.kind == "n" else kit.PMOS
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "n" else "VDD"
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str       # input, output
+    track: int           # Metal2 port track of the slice
+
+
+@dataclass
+class Circuit:
+    """A leaf cell.
+
+    Row plan: `gates` lists the poly columns left to right (None for a diffusion break);
+    `nrow` and `prow` alternate S/D nets and device names: net, dev, net, dev, ..., net,
+    with '|' for a break. `function` is the Verilog expression of each output.
+    """
+    name: str
+    pins: list[Pin]
+    devices: list[Device]
+    gates: list[str | None]
+    nrow: list[str]
+    prow: list[str]
+    function: dict[str, str]
+    sites: int
+    routes: object = None          # callable(geometry) -> list of (layer, x0, y0, x1, y1, net)
+    pads: dict[int, int] = field(default_factory=dict)   # gate column -> contact centre offset from the gate (nm)
+    pin_y: object = None          # callable(geometry) -> {pin: via centre y (nm)}; default the gate-contact row
+    sizing: str = ""
+
+    @property
+    def ports(self) -> list[str]:
+        return [p.name for p in self.pins] + ["VDD", "VSS"]
+
+    def device(self, name: str) -> Device:
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise KeyError(f"{self.name}: no device {name}")

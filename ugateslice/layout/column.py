@@ -1,0 +1,60 @@
+"""Columns: slices stacked by abutment, odd slices mirrored (MX) so rails of one kind meet."""
+from __future__ import annotations
+
+from ..template import template
+from .shapes import Layout, Port, Rect
+
+
+def free_track(slice_layout: Layout) -> int:
+    """The first Metal2 track of the slice that no pin uses: the column's VSS strap runs there."""
+    t = template()
+    used = {(p.rect.x0 + p.rect.x1) // 2 for p in slice_layout.ports if p.rect.layer == "m2"}
+    for k in range(slice_layout.width // t.site_width):
+        if t.track_x(k) not in used:
+            return k
+    raise ValueError(f"{slice_layout.name}: every Metal2 track holds a pin; no room for the column's VSS strap")
+
+
+def stack(name: str, slice_layout: Layout, copies: int) -> Layout:
+    """A flat column of `copies` slices; signal ports get the suffix _i, supplies are joined.
+
+    Abutment joins the VDD rails of slices 2i and 2i+1; the VSS rails that face outwards are
+    joined by a Metal2 strap on a free track with a via on each.
+    """
+    t = template()
+    h = slice_layout.height
+    col = Layout(name, slice_layout.width, h * copies)
+    supplies: dict[str, list[Rect]] = {"VDD": [], "VSS": []}
+    signals = []
+    for i in range(copies):
+        mirrored = i % 2 == 1
+        moved = {}
+        for r in slice_layout.rects:
+            net = r.net if r.net in ("VDD", "VSS", "") else f"{r.net}_{i}"
+            base = Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net)
+            nr = base.mirrored_y(h, (i + 1) * h) if mirrored else base.moved(0, i * h)
+            moved[id(r)] = nr
+            col.rects.append(nr)
+        for p in slice_layout.ports:
+            if p.use in ("power", "ground"):
+                supplies[p.name].append(moved[id(p.rect)])
+            else:
+                signals.append((f"{p.name}_{i}", moved[id(p.rect)], p.direction))
+    strap = []
+    vss = sorted(supplies["VSS"], key=lambda r: r.y0)
+    if len(vss) > 1:
+        x = t.track_x(free_track(slice_layout))
+        via_half = t.via1 // 2 + t.via1_m2_enc
+        inset = t.via1 // 2 + t.via1_m2_end
+        ys = [inset if r.y0 == 0 else col.height - inset if r.y1 == col.height else (r.y0 + r.y1) // 2 for r in vss]
+        for y in ys:
+            col.rects.append(Rect("via1", x - via_half, y - via_half, x + via_half, y + via_half, "VSS"))
+        strap.append(Rect("m2", x - t.m2_width // 2, 0, x + t.m2_width // 2, col.height, "VSS"))
+        col.rects += strap
+    for index, (pname, rect, direction) in enumerate(signals, start=1):
+        col.ports.append(Port(pname, rect, direction, "signal", index))
+    n = len(signals)
+    vdd = sorted(supplies["VDD"], key=lambda r: r.y0)
+    col.ports.append(Port("VDD", vdd[0], "inout", "power", n + 1, tuple(vdd[1:])))
+    col.ports.append(Port("VSS", vss[0], "inout", "ground", n + 2, tuple(vss[1:]) + tuple(strap)))
+    return col

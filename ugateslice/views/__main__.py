@@ -1,0 +1,64 @@
+"""Write every generated view of the library under one folder.
+
+    python -m ugateslice.views OUT     writes OUT/layout/*.tcl, OUT/lef/*.lef, OUT/cells/*.spice, OUT/verilog/*.v
+
+`make views` writes them under build/views; `make update-views` copies them over the committed
+ones, which signoff's [[rebuilt]] then holds equal.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from .. import kit
+from ..layout import column as column_layout
+from ..layout import magic
+from ..layout.slice import FitError, build
+from ..library import CELLS, COLUMNS
+from . import lef, spice, verilog
+
+
+def write_all(out: Path) -> list[Path]:
+    views: dict[str, str] = {}
+    layouts = {}
+    circuits = {}
+    for name, make in CELLS.items():
+        c = make()
+        circuits[name] = c
+        lay = build(c)
+        layouts[name] = lay
+        views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.slice")
+        views[f"lef/{name}.lef"] = lef.write(lay)
+        views[f"cells/{name}.spice"] = spice.subckt(c)
+        views[f"verilog/{name}.v"] = verilog.module(c)
+    for name, (cell, copies) in COLUMNS.items():
+        c = circuits[cell]
+        lay = column_layout.stack(name, layouts[cell], copies)
+        views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.column")
+        views[f"lef/{name}.lef"] = lef.write(lay)
+        views[f"cells/{name}.spice"] = spice.column(name, cell, c.ports, copies)
+        views[f"verilog/{name}.v"] = verilog.column(name, cell, [(p.name, p.direction) for p in c.pins], copies)
+    written = []
+    for rel, text in views.items():
+        path = out / rel
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        written = write_all(Path(argv[0]))
+    except (FitError, kit.KitError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    print(f"wrote {len(written)} views under {argv[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
