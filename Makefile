@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(CELLS:%=build/gds/%.gds)
 STAMP := build/.requirements
 
-.PHONY: all views update-views gds test pytest signoff clean check-kit
+.PHONY: all views update-views gds test pytest signoff sizing clean check-kit
 
 all: views gds
 
@@ -37,6 +37,17 @@ build/gds/%.gds: layout/%.tcl | check-kit
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/logs/magic_$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "error: Magic wrote no $@ (build/logs/magic_$*.log)"; exit 1; }
+
+# the sizing study of README section 5: each deck runs in its own folder with the kit's .spiceinit
+SIZING := $(patsubst benches/sizing/%.sp,build/sizing/%.log,$(wildcard benches/sizing/*.sp))
+sizing: $(SIZING)
+	@grep -h "_um =" $^
+build/sizing/%.log: benches/sizing/%.sp | check-kit
+	@mkdir -p build/sizing/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/$*/
+	cp $< build/sizing/$*/
+	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
+	@! grep -i "error" $@
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -35,25 +35,25 @@ box 0.81um 6.17um 1.11um 6.91um
 paint ndiff
 box 1.32um 6.17um 1.62um 6.91um
 paint ndiff
-box 0.45um 2.01um 0.96um 3.13um
+box 0.45um 2.43um 0.96um 3.13um
 paint pdiff
-box 0.96um 2.01um 1.47um 3.13um
+box 0.96um 2.43um 1.47um 3.13um
 paint pdiff
-box 0.3um 2.01um 0.6um 3.13um
+box 0.3um 2.43um 0.6um 3.13um
 paint pdiff
-box 0.81um 2.01um 1.11um 3.13um
+box 0.81um 2.43um 1.11um 3.13um
 paint pdiff
-box 1.32um 2.01um 1.62um 3.13um
+box 1.32um 2.43um 1.62um 3.13um
 paint pdiff
-box 0.45um 4.43um 0.96um 5.55um
+box 0.45um 4.43um 0.96um 5.13um
 paint pdiff
-box 0.96um 4.43um 1.47um 5.55um
+box 0.96um 4.43um 1.47um 5.13um
 paint pdiff
-box 0.3um 4.43um 0.6um 5.55um
+box 0.3um 4.43um 0.6um 5.13um
 paint pdiff
-box 0.81um 4.43um 1.11um 5.55um
+box 0.81um 4.43um 1.11um 5.13um
 paint pdiff
-box 1.32um 4.43um 1.62um 5.55um
+box 1.32um 4.43um 1.62um 5.13um
 paint pdiff
 box 0.64um 0.47um 0.77um 3.31um
 paint poly
@@ -111,17 +111,17 @@ box 0.37um 6.24um 0.53um 6.84um
 paint ndc
 box 1.39um 6.24um 1.55um 6.84um
 paint ndc
-box 0.37um 2.08um 0.53um 3.06um
+box 0.37um 2.5um 0.53um 3.06um
 paint pdc
-box 0.88um 2.08um 1.04um 3.06um
+box 0.88um 2.5um 1.04um 3.06um
 paint pdc
-box 1.39um 2.08um 1.55um 3.06um
+box 1.39um 2.5um 1.55um 3.06um
 paint pdc
-box 0.37um 4.5um 0.53um 5.48um
+box 0.37um 4.5um 0.53um 5.06um
 paint pdc
-box 0.88um 4.5um 1.04um 5.48um
+box 0.88um 4.5um 1.04um 5.06um
 paint pdc
-box 1.39um 4.5um 1.55um 5.48um
+box 1.39um 4.5um 1.55um 5.06um
 paint pdc
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
@@ -139,11 +139,11 @@ box 0.37um 0um 0.53um 1.37um
 paint m1
 box 1.39um 0.67um 1.55um 1.37um
 paint m1
-box 0.37um 2.03um 0.53um 3.78um
+box 0.37um 2.45um 0.53um 3.78um
 paint m1
-box 0.88um 2.03um 1.04um 3.11um
+box 0.88um 2.45um 1.04um 3.11um
 paint m1
-box 1.39um 2.03um 1.55um 3.78um
+box 1.39um 2.45um 1.55um 3.78um
 paint m1
 box 0.44um 1.62um 0.7um 1.78um
 paint m1
@@ -153,7 +153,7 @@ box 1.22um 1.62um 1.48um 1.78um
 paint m1
 box 1.35um 1.62um 1.68um 1.78um
 paint m1
-box 0.88um 1.08um 1.04um 2.03um
+box 0.88um 1.08um 1.04um 2.45um
 paint m1
 box 0.88um 1.08um 1.55um 1.37um
 paint m1
@@ -171,11 +171,11 @@ box 0.37um 6.19um 0.53um 7.56um
 paint m1
 box 1.39um 6.19um 1.55um 6.89um
 paint m1
-box 0.37um 3.78um 0.53um 5.53um
+box 0.37um 3.78um 0.53um 5.11um
 paint m1
-box 0.88um 4.45um 1.04um 5.53um
+box 0.88um 4.45um 1.04um 5.11um
 paint m1
-box 1.39um 3.78um 1.55um 5.53um
+box 1.39um 3.78um 1.55um 5.11um
 paint m1
 box 0.44um 5.78um 0.7um 5.94um
 paint m1
@@ -185,7 +185,7 @@ box 1.22um 5.78um 1.48um 5.94um
 paint m1
 box 1.35um 5.78um 1.68um 5.94um
 paint m1
-box 0.88um 5.53um 1.04um 6.48um
+box 0.88um 5.11um 1.04um 6.48um
 paint m1
 box 0.88um 6.19um 1.55um 6.48um
 paint m1

@@ -15,25 +15,25 @@ box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 0um 3.78um 1.92um 4.1um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
+box 0.45um 0.65um 0.96um 0.95um
 paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
+box 0.96um 0.65um 1.47um 0.95um
 paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
+box 0.3um 0.65um 0.6um 0.95um
 paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
+box 0.81um 0.65um 1.11um 0.95um
 paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
+box 1.32um 0.65um 1.62um 0.95um
 paint ndiff
-box 0.45um 6.17um 0.96um 6.91um
+box 0.45um 6.61um 0.96um 6.91um
 paint ndiff
-box 0.96um 6.17um 1.47um 6.91um
+box 0.96um 6.61um 1.47um 6.91um
 paint ndiff
-box 0.3um 6.17um 0.6um 6.91um
+box 0.3um 6.61um 0.6um 6.91um
 paint ndiff
-box 0.81um 6.17um 1.11um 6.91um
+box 0.81um 6.61um 1.11um 6.91um
 paint ndiff
-box 1.32um 6.17um 1.62um 6.91um
+box 1.32um 6.61um 1.62um 6.91um
 paint ndiff
 box 0.45um 2.01um 0.96um 3.13um
 paint pdiff
@@ -103,17 +103,17 @@ box 1.12um 3.87um 1.28um 4.03um
 paint ntapc
 box 1.6um 3.87um 1.76um 4.03um
 paint ntapc
-box 0.37um 0.72um 0.53um 1.32um
+box 0.37um 0.72um 0.53um 0.88um
 paint ndc
-box 0.88um 0.72um 1.04um 1.32um
+box 0.88um 0.72um 1.04um 0.88um
 paint ndc
-box 1.39um 0.72um 1.55um 1.32um
+box 1.39um 0.72um 1.55um 0.88um
 paint ndc
-box 0.37um 6.24um 0.53um 6.84um
+box 0.37um 6.68um 0.53um 6.84um
 paint ndc
-box 0.88um 6.24um 1.04um 6.84um
+box 0.88um 6.68um 1.04um 6.84um
 paint ndc
-box 1.39um 6.24um 1.55um 6.84um
+box 1.39um 6.68um 1.55um 6.84um
 paint ndc
 box 0.37um 2.08um 0.53um 3.06um
 paint pdc
@@ -135,11 +135,11 @@ box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
 paint m1
-box 0.37um 0um 0.53um 1.37um
+box 0.37um 0um 0.53um 0.93um
 paint m1
-box 0.88um 0.67um 1.04um 1.37um
+box 0.88um 0.67um 1.04um 0.93um
 paint m1
-box 1.39um 0um 1.55um 1.37um
+box 1.39um 0um 1.55um 0.93um
 paint m1
 box 0.37um 2.03um 0.53um 3.78um
 paint m1
@@ -153,7 +153,7 @@ box 1.22um 1.62um 1.48um 1.78um
 paint m1
 box 1.35um 1.62um 1.68um 1.78um
 paint m1
-box 0.88um 1.37um 1.04um 2.32um
+box 0.88um 0.93um 1.04um 2.32um
 paint m1
 box 0.88um 2.03um 1.55um 2.32um
 paint m1
@@ -167,11 +167,11 @@ box 0um 7.3um 1.92um 7.56um
 paint m1
 box 0um 3.78um 1.92um 4.04um
 paint m1
-box 0.37um 6.19um 0.53um 7.56um
+box 0.37um 6.63um 0.53um 7.56um
 paint m1
-box 0.88um 6.19um 1.04um 6.89um
+box 0.88um 6.63um 1.04um 6.89um
 paint m1
-box 1.39um 6.19um 1.55um 7.56um
+box 1.39um 6.63um 1.55um 7.56um
 paint m1
 box 0.37um 3.78um 0.53um 5.53um
 paint m1
@@ -185,7 +185,7 @@ box 1.22um 5.78um 1.48um 5.94um
 paint m1
 box 1.35um 5.78um 1.68um 5.94um
 paint m1
-box 0.88um 5.24um 1.04um 6.19um
+box 0.88um 5.24um 1.04um 6.63um
 paint m1
 box 0.88um 5.24um 1.55um 5.53um
 paint m1

@@ -9,15 +9,15 @@ box 0um 0um 1.92um 0.32um
 paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
+box 0.45um 0.65um 0.96um 0.95um
 paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
+box 0.96um 0.65um 1.47um 0.95um
 paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
+box 0.3um 0.65um 0.6um 0.95um
 paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
+box 0.81um 0.65um 1.11um 0.95um
 paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
+box 1.32um 0.65um 1.62um 0.95um
 paint ndiff
 box 0.45um 2.01um 0.96um 3.13um
 paint pdiff
@@ -53,11 +53,11 @@ box 1.12um 3.53um 1.28um 3.69um
 paint ntapc
 box 1.6um 3.53um 1.76um 3.69um
 paint ntapc
-box 0.37um 0.72um 0.53um 1.32um
+box 0.37um 0.72um 0.53um 0.88um
 paint ndc
-box 0.88um 0.72um 1.04um 1.32um
+box 0.88um 0.72um 1.04um 0.88um
 paint ndc
-box 1.39um 0.72um 1.55um 1.32um
+box 1.39um 0.72um 1.55um 0.88um
 paint ndc
 box 0.37um 2.08um 0.53um 3.06um
 paint pdc
@@ -71,11 +71,11 @@ box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
 paint m1
-box 0.37um 0um 0.53um 1.37um
+box 0.37um 0um 0.53um 0.93um
 paint m1
-box 0.88um 0.67um 1.04um 1.37um
+box 0.88um 0.67um 1.04um 0.93um
 paint m1
-box 1.39um 0um 1.55um 1.37um
+box 1.39um 0um 1.55um 0.93um
 paint m1
 box 0.37um 2.03um 0.53um 3.78um
 paint m1
@@ -89,7 +89,7 @@ box 1.22um 1.62um 1.48um 1.78um
 paint m1
 box 1.35um 1.62um 1.68um 1.78um
 paint m1
-box 0.88um 1.37um 1.04um 2.32um
+box 0.88um 0.93um 1.04um 2.32um
 paint m1
 box 0.88um 2.03um 1.55um 2.32um
 paint m1

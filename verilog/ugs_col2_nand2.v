@@ -8,6 +8,6 @@ module ugs_col2_nand2 (A_0, B_0, Y_0, A_1, B_1, Y_1);
   input A_1;
   input B_1;
   output Y_1;
-  ugs_nand2_1 s0 (.A(A_0), .B(B_0), .Y(Y_0));
-  ugs_nand2_1 s1 (.A(A_1), .B(B_1), .Y(Y_1));
+  assign Y_0 = !(A_0 & B_0);
+  assign Y_1 = !(A_1 & B_1);
 endmodule

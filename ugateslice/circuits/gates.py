@@ -7,9 +7,11 @@ from .netlist import Circuit, Device, Pin
 
 L_NM = 130          # the lv devices' drawn length (architecture R2); one table for later hv variants
 
-# Sizes (nm) and why: see README section 5 and the sizing run named there.
-NAND2_WN, NAND2_WP = 740, 1120
-NOR2_WN, NOR2_WP = 740, 1120
+# Sizes (nm), from the sizing decks in benches/sizing (README section 5 names the run):
+# the series stack takes its row's maximum, the parallel devices the width at which rise
+# equals fall at fan-out 4 of the gate itself, tt 27 C.
+NAND2_WN, NAND2_WP = 740, 700
+NOR2_WN, NOR2_WP = 300, 1120
 
 
 def _output_jog(g, net: str, x_from: int, x_to: int, in_nmos_row: bool) -> list[tuple]:
@@ -109,6 +111,7 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
 
 
 SIZING = {
-    "nand2": "",
-    "nor2": "",
+    "nand2": "nMOS stack 0.74 um (the nMOS row maximum); pMOS 0.70 um, where rise equals fall at fan-out 4",
+    "nor2": "pMOS stack 1.12 um (the pMOS row maximum); nMOS 0.30 um, the narrowest that holds a contact "
+            "(rise still exceeds fall there by 2 ps at fan-out 4)",
 }

@@ -37,7 +37,7 @@ def write_all(out: Path) -> list[Path]:
         views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.column")
         views[f"lef/{name}.lef"] = lef.write(lay)
         views[f"cells/{name}.spice"] = spice.column(name, cell, c.ports, copies)
-        views[f"verilog/{name}.v"] = verilog.column(name, cell, [(p.name, p.direction) for p in c.pins], copies)
+        views[f"verilog/{name}.v"] = verilog.column(name, c, copies)
     written = []
     for rel, text in views.items():
         path = out / rel

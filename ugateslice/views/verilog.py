@@ -20,14 +20,21 @@ def module(c: Circuit, generator: str = "ugateslice.views.verilog") -> str:
     return "\n".join(lines)
 
 
-def column(name: str, slice_cell: str, pins: list[tuple[str, str]], copies: int,
-           generator: str = "ugateslice.views.verilog") -> str:
-    ports = [(f"{p}_{i}", d) for i in range(copies) for p, d in pins]
+def column(name: str, c: Circuit, copies: int, generator: str = "ugateslice.views.verilog") -> str:
+    """A column's functional body: each slice's function with its pins renamed PIN_i.
+
+    Self-contained, so a simulator needs no other file to read it.
+    """
+    import re
+
+    ports = [(f"{p.name}_{i}", p.direction) for i in range(copies) for p in c.pins]
     lines = [header(generator, name).rstrip("\n"), "`timescale 1ns/1ps", "",
              f"module {name} ({', '.join(p for p, _ in ports)});"]
     lines += [f"  {d} {p};" for p, d in ports]
+    names = [p.name for p in c.pins]
     for i in range(copies):
-        conns = ", ".join(f".{p}({p}_{i})" for p, _ in pins)
-        lines.append(f"  {slice_cell} s{i} ({conns});")
+        for out, expr in c.function.items():
+            renamed = re.sub(r"\b(" + "|".join(names) + r")\b", lambda m: f"{m.group(1)}_{i}", expr)
+            lines.append(f"  assign {out}_{i} = {renamed};")
     lines += ["endmodule", ""]
     return "\n".join(lines)

@@ -1,0 +1,17 @@
+# Cannot check: MACRO case has no END case before END LIBRARY.
+VERSION 5.8 ;
+
+MACRO case
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 1.34 0.34 2.06 ;
+    END
+  END A
+
+END LIBRARY

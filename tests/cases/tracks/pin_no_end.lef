@@ -1,0 +1,25 @@
+# Cannot check: PIN A has no END A before PIN B.
+VERSION 5.8 ;
+
+MACRO case
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 1.34 0.34 2.06 ;
+    END
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.34 0.82 2.06 ;
+    END
+  END B
+END case
+
+END LIBRARY
