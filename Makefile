@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(CELLS:%=build/gds/%.gds)
 STAMP := build/.requirements
 
-.PHONY: all views update-views gds test pytest signoff sizing clean check-kit
+.PHONY: all views update-views gds test pytest signoff sizing fit clean check-kit
 
 all: views gds
 
@@ -48,6 +48,15 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 	cp $< build/sizing/$*/
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
+
+# the template's fit study of README section 4: the RS latch and its two-slice column, drawn checks
+fit: $(STAMP) | check-kit
+	$(PYTHON) -m ugateslice.layout.fit build/fit
+	@mkdir -p build/gds build/mag build/logs
+	for c in ugs_rslatch_b ugs_col2_rslatch_b; do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) build/fit/$$c.tcl > build/logs/magic_$$c.log 2>&1 < /dev/null || exit 1; \
+	  test -s build/gds/$$c.gds || { echo "error: Magic wrote no build/gds/$$c.gds"; exit 1; }; done
+	signoff run build/fit/fit.toml --only drc,lvs,lef,original
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests

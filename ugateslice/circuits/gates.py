@@ -74,7 +74,7 @@ def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> 
         function={"Y": "!(A & B)"},
         sites=4,
         routes=routes,
-        pads={0: left, 1: right},
+        pads={0: (left, None, False), 1: (right, None, False)},
         sizing=SIZING["nand2"],
     )
     c.pin_y = lambda g: {"Y": _jog_centre(g, in_nmos_row=True)}
@@ -103,7 +103,7 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
         function={"Y": "!(A | B)"},
         sites=4,
         routes=routes,
-        pads={0: left, 1: right},
+        pads={0: (left, None, False), 1: (right, None, False)},
         sizing=SIZING["nor2"],
     )
     c.pin_y = lambda g: {"Y": _jog_centre(g, in_nmos_row=False)}

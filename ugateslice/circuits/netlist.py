@@ -34,6 +34,7 @@ class Pin:
     name: str
     direction: str       # input, output
     track: int           # Metal2 port track of the slice
+    via_wide: bool = False   # the via's Metal1 end caps beside it, not above and below
 
 
 @dataclass
@@ -53,7 +54,10 @@ class Circuit:
     function: dict[str, str]
     sites: int
     routes: object = None          # callable(geometry) -> list of (layer, x0, y0, x1, y1, net)
-    pads: dict[int, int] = field(default_factory=dict)   # gate column -> contact centre offset from the gate (nm)
+    # gate column -> (contact centre offset from the gate, centre y or None for the gate-contact
+    # row, True where the Metal1 end caps stand above and below the contact rather than beside it)
+    pads: dict[int, tuple[int, int | None, bool]] = field(default_factory=dict)
+    col0: int | None = None       # x of the first S/D column, where centring leaves no track for a pin
     pin_y: object = None          # callable(geometry) -> {pin: via centre y (nm)}; default the gate-contact row
     sizing: str = ""
 

@@ -20,9 +20,12 @@ class Geometry:
     ngates: int
     ntop: int            # top of the tallest nMOS Activ
     pbot: int            # bottom of the tallest pMOS Activ
+    first_col: int | None = None
 
     @property
     def col0(self) -> int:
+        if self.first_col is not None:
+            return self.first_col
         return self.width // 2 - self.ngates * self.t.gate_pitch // 2
 
     def col_x(self, j: int) -> int:
@@ -74,6 +77,12 @@ def check_fit(c: Circuit, t: Template) -> None:
     if span > t.width(c.sites):
         raise FitError(f"{c.name}: device row needs {um(span)} um of width, {c.sites} sites hold "
                        f"{um(t.width(c.sites))} um: short by {um(span - t.width(c.sites))} um")
+    if c.col0 is not None:
+        left = c.col0 - t.sd_extension
+        right = c.col0 + len(c.gates) * t.gate_pitch + t.sd_extension
+        if left < t.side_margin or right > t.width(c.sites) - t.side_margin:
+            raise FitError(f"{c.name}: device row placed from {um(left)} to {um(right)} um leaves less than "
+                           f"{um(t.side_margin)} um to a side of the {um(t.width(c.sites))} um slice")
     for p in c.pins:
         if not 0 <= p.track < c.sites:
             raise FitError(f"{c.name}: pin {p.name} on track {p.track}, the slice has tracks 0..{c.sites - 1}")
@@ -87,7 +96,7 @@ def build(c: Circuit) -> Layout:
     width, height = t.width(c.sites), t.height
     wn = max(d.w_nm for d in c.devices if d.kind == "n")
     wp = max(d.w_nm for d in c.devices if d.kind == "p")
-    g = Geometry(t, width, len(c.gates), t.nmos_bottom + wn, t.pmos_top - wp)
+    g = Geometry(t, width, len(c.gates), t.nmos_bottom + wn, t.pmos_top - wp, c.col0)
     lay = Layout(c.name, width, height)
 
     # rails and tap rows, inside the slice; NWell past the top and side edges by NW.e
@@ -106,11 +115,8 @@ def build(c: Circuit) -> Layout:
     seen: dict[str, int] = {}
     for row in (nrow, prow):
         nets = [row[0][0]] + [r for _, _, r in row]
-        breaks = [k for k, (_, dev, _) in enumerate(row) if dev is None]
-        for j, net in enumerate(nets):
+        for net in nets:
             seen[net] = seen.get(net, 0) + 1
-        for k in breaks:    # a break splits one column into two contacts of possibly different nets
-            seen[row[k][2]] = seen.get(row[k][2], 0) + 1
     ports = set(c.ports)
 
     for kind, row in (("n", nrow), ("p", prow)):
@@ -159,19 +165,27 @@ def build(c: Circuit) -> Layout:
     # gate contacts in the gap, each joined on Metal1 to its pin's via
     pins = {p.name: p for p in c.pins}
     pad_half = half + t.cont_poly_enc
-    for k, dx in c.pads.items():
+    for k, (dx, y, upright) in c.pads.items():
         gate = c.gates[k]
         gx = g.gate_x(k)
-        cx, cy = gx + dx, t.pc_y
+        cx, cy = gx + dx, (t.pc_y if y is None else y)
         if cy - half - t.cont_poly_act_space < g.ntop or cy + half + t.cont_poly_act_space > g.pbot:
             raise FitError(f"{c.name}: gate contact of {gate} lies within {um(t.cont_poly_act_space)} um of Activ")
         lay.add("poly", min(gx - t.gate_length // 2, cx - pad_half), cy - pad_half,
                 max(gx + t.gate_length // 2, cx + pad_half), cy + pad_half, gate)
         lay.add("pc", cx - half, cy - half, cx + half, cy + half, gate)
-        lay.add("m1", cx - half - t.cont_m1_end, cy - half, cx + half + t.cont_m1_end, cy + half, gate)
+        if upright:
+            lay.add("m1", cx - half, cy - half - t.cont_m1_end, cx + half, cy + half + t.cont_m1_end, gate)
+        else:
+            lay.add("m1", cx - half - t.cont_m1_end, cy - half, cx + half + t.cont_m1_end, cy + half, gate)
         if gate in pins:
-            tx = t.track_x(pins[gate].track)
-            lay.add("m1", min(tx, cx), cy - half, max(tx, cx), cy + half, gate)
+            # the join to the via is no taller than the pad or the via's Metal1, so no notch forms
+            p = pins[gate]
+            tx = t.track_x(p.track)
+            via_h = t.via1 // 2 + (t.via1_m1_enc if p.via_wide else t.via1_m1_end)
+            pad_h = half + (t.cont_m1_end if upright else 0)
+            bar = min(via_h, pad_h)
+            lay.add("m1", min(tx, cx), cy - bar, max(tx, cx), cy + bar, gate)
 
     for layer, x0, y0, x1, y1, net in (c.routes(g) if c.routes else []):
         lay.add(layer, x0, y0, x1, y1, net)
@@ -184,8 +198,8 @@ def build(c: Circuit) -> Layout:
     for index, p in enumerate(c.pins, start=1):
         tx = t.track_x(p.track)
         py = pin_y.get(p.name, t.pc_y)
-        lay.add("m1", tx - t.via1 // 2 - t.via1_m1_enc, py - t.via1 // 2 - t.via1_m1_end,
-                tx + t.via1 // 2 + t.via1_m1_enc, py + t.via1 // 2 + t.via1_m1_end, p.name)
+        ex, ey = (t.via1_m1_end, t.via1_m1_enc) if p.via_wide else (t.via1_m1_enc, t.via1_m1_end)
+        lay.add("m1", tx - t.via1 // 2 - ex, py - t.via1 // 2 - ey, tx + t.via1 // 2 + ex, py + t.via1 // 2 + ey, p.name)
         lay.add("via1", tx - via_half, py - via_half, tx + via_half, py + via_half, p.name)
         m2 = lay.add("m2", tx - t.m2_width // 2, py - m2_len // 2, tx + t.m2_width // 2, py + m2_len // 2, p.name)
         lay.ports.append(Port(p.name, m2, p.direction, "signal", index))
