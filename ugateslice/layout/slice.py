@@ -68,6 +68,8 @@ def _parse_row(c: Circuit, row: list[str], kind: str) -> list[tuple[str, str | N
 
 def check_fit(c: Circuit, t: Template) -> None:
     for d in c.devices:
+        if d.w_nm % t.grid or d.l_nm % t.grid:
+            raise FitError(f"{c.name}: device {d.name} W {d.w_nm} nm, L {d.l_nm} nm: not on the {t.grid} nm grid")
         room = t.nmos_max_w if d.kind == "n" else t.pmos_max_w
         if d.w_nm > room:
             row = "nMOS" if d.kind == "n" else "pMOS"

@@ -1,0 +1,170 @@
+"""The slice generator: what it draws for the library's gates, and how it refuses what does not fit."""
+from __future__ import annotations
+
+import dataclasses
+
+import pytest
+
+from ugateslice import kit, library
+from ugateslice.circuits import gates
+from ugateslice.layout import slice as slice_layout
+from ugateslice.layout.slice import FitError
+from ugateslice.template import template, um
+from ugateslice.views import __main__ as views_main
+
+GATES = [gates.nand2, gates.nor2]
+
+
+@pytest.mark.parametrize("make", GATES)
+def test_devices_fit_their_rows(make):
+    t = template()
+    c = make()
+    lay = slice_layout.build(c)
+    for d in c.devices:
+        assert 0 < d.w_nm <= (t.nmos_max_w if d.kind == "n" else t.pmos_max_w), d
+    # the drawn diffusion stays in its row: NW.d below the well edge for n, NW.c above it for p
+    n_top = t.nwell_edge - kit.rule_nm("NW_d")
+    p_bottom = t.nwell_edge + kit.rule_nm("NW_c")
+    for r in lay.on("ndiff"):
+        assert t.nmos_bottom <= r.y0 and r.y1 <= n_top, r
+    for r in lay.on("pdiff"):
+        assert p_bottom <= r.y0 and r.y1 <= t.pmos_top, r
+    # each device body (the unnamed diffusion of a gate column) is as tall as the device's W
+    bodies_n = sorted(r.y1 - r.y0 for r in lay.on("ndiff") if not r.net)
+    bodies_p = sorted(r.y1 - r.y0 for r in lay.on("pdiff") if not r.net)
+    assert bodies_n == sorted(d.w_nm for d in c.devices if d.kind == "n")
+    assert bodies_p == sorted(d.w_nm for d in c.devices if d.kind == "p")
+
+
+@pytest.mark.parametrize("make", GATES)
+def test_signal_pins_are_on_their_tracks(make):
+    t = template()
+    c = make()
+    lay = slice_layout.build(c)
+    signals = [p for p in lay.ports if p.use == "signal"]
+    assert [p.name for p in signals] == [p.name for p in c.pins]
+    for port, pin in zip(signals, c.pins):
+        assert port.rect.layer == "m2"
+        x = (port.rect.x0 + port.rect.x1) // 2
+        assert (port.rect.x0 + port.rect.x1) % 2 == 0
+        assert t.on_track(x), f"{port.name} at x {x} nm is off the tracks"
+        assert x == t.track_x(pin.track)
+
+
+@pytest.mark.parametrize("make", GATES)
+def test_all_rects_on_the_grid(make):
+    t = template()
+    lay = slice_layout.build(make())
+    for r in lay.rects:
+        for v in (r.x0, r.y0, r.x1, r.y1):
+            assert v % t.grid == 0, r
+
+
+@pytest.mark.parametrize("make", GATES)
+def test_rails_span_the_width_inside_the_slice(make):
+    t = template()
+    lay = slice_layout.build(make())
+    ports = {p.name: p for p in lay.ports}
+    vss, vdd = ports["VSS"].rect, ports["VDD"].rect
+    assert (vss.layer, vss.x0, vss.y0, vss.x1, vss.y1) == ("m1", 0, 0, lay.width, t.rail_width)
+    assert (vdd.layer, vdd.x0, vdd.y0, vdd.x1, vdd.y1) == ("m1", 0, lay.height - t.rail_width, lay.width, lay.height)
+    # only the well reaches past the edges (NW.e); everything else stays inside
+    for r in lay.rects:
+        if r.layer == "nwell":
+            continue
+        assert 0 <= r.x0 and r.x1 <= lay.width and 0 <= r.y0 and r.y1 <= lay.height, r
+
+
+# --- bad input: "The generator given a circuit whose devices do not fit the template stops with a
+# message naming the cell, the device row and the shortfall in um, and writes no partial layout"
+
+def test_wide_nmos_names_cell_row_and_shortfall():
+    t = template()
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(gates.nand2(wn=900))
+    msg = str(exc.value)
+    assert "ugs_nand2_1" in msg
+    assert "nMOS row" in msg
+    assert f"{um(900 - t.nmos_max_w)} um" in msg
+    assert "0.16 um" in msg
+
+
+def test_wide_pmos_names_cell_row_and_shortfall():
+    t = template()
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(gates.nor2(wp=1200))
+    msg = str(exc.value)
+    assert "ugs_nor2_1" in msg
+    assert "pMOS row" in msg
+    assert f"{um(1200 - t.pmos_max_w)} um" in msg
+    assert "0.08 um" in msg
+
+
+def test_too_few_sites_names_the_width_shortfall():
+    t = template()
+    c = gates.nand2()
+    span = len(c.gates) * t.gate_pitch + 2 * t.sd_extension + 2 * t.side_margin
+    sites = -(-span // t.site_width) - 1
+    assert sites >= 1
+    c = dataclasses.replace(c, sites=sites)
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(c)
+    msg = str(exc.value)
+    assert "ugs_nand2_1" in msg
+    assert f"{um(span - t.width(sites))} um" in msg
+
+
+def test_device_at_the_limit_fits_and_one_grid_step_past_does_not():
+    t = template()
+    slice_layout.build(gates.nand2(wn=t.nmos_max_w))
+    slice_layout.build(gates.nor2(wp=t.pmos_max_w))
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(gates.nand2(wn=t.nmos_max_w + t.grid))
+    assert "nMOS row" in str(exc.value) and f"{um(t.grid)} um" in str(exc.value)
+    assert "0.005 um" in str(exc.value)
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(gates.nor2(wp=t.pmos_max_w + t.grid))
+    assert "pMOS row" in str(exc.value) and "0.005 um" in str(exc.value)
+
+
+def _add_wide_cell(monkeypatch) -> str:
+    """A cell that does not fit, after the library's good ones, so their views are made first."""
+    name = "ugs_nand2_wide"
+    monkeypatch.setitem(library.CELLS, name, lambda: gates.nand2(name, wn=900))
+    return name
+
+
+def test_write_all_writes_nothing_when_a_cell_does_not_fit(monkeypatch, tmp_path):
+    name = _add_wide_cell(monkeypatch)
+    with pytest.raises(FitError, match=name):
+        views_main.write_all(tmp_path)
+    assert [p for p in tmp_path.rglob("*") if p.is_file()] == []
+
+
+def test_main_reports_the_cell_and_returns_1(monkeypatch, tmp_path, capsys):
+    name = _add_wide_cell(monkeypatch)
+    assert views_main.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    errors = [line for line in (captured.out + captured.err).splitlines() if line.startswith("error:")]
+    assert errors and any(name in line and "nMOS row" in line for line in errors), captured
+    assert [p for p in tmp_path.rglob("*") if p.is_file()] == []
+
+
+def test_row_plan_that_misplaces_a_device_names_it():
+    c = gates.nand2()
+    c = dataclasses.replace(c, nrow=["VSS", "MN1", "n1", "MN0", "Y"])
+    with pytest.raises(ValueError, match="MN1"):
+        slice_layout.build(c)
+
+
+def test_row_plan_that_leaves_a_device_out_names_it():
+    c = gates.nand2()
+    c = dataclasses.replace(c, prow=["VDD", "MP0", "Y", "|", "VDD"])
+    with pytest.raises(ValueError, match="MP1"):
+        slice_layout.build(c)
+
+
+def test_width_off_the_grid_is_refused():
+    # 502 nm fits the row but lies off the kit's 5 nm grid; the drawing would be off grid too
+    with pytest.raises(FitError, match="not on the 5 nm grid"):
+        slice_layout.build(gates.nand2(wn=502))

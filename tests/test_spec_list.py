@@ -1,0 +1,96 @@
+"""The specification's parts against the sign-off configuration and signoff/pending.
+
+Each cell, structure, fault and study of ugateslice.spec is built (named in the configuration)
+or pending with a reason, never both; each locked spec row has its bench or a pending row.
+"""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ugateslice import library, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def read_pending(path: Path) -> dict[str, str]:
+    rows = {}
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ValueError(f"{path}:{n}: row {key} has no reason")
+        if key in rows:
+            raise ValueError(f"{path}:{n}: row {key} stands twice")
+        rows[key] = reason.strip()
+    return rows
+
+
+def config() -> dict:
+    return tomllib.loads((ROOT / "signoff/ugateslice.toml").read_text())
+
+
+def built_parts() -> dict[str, set[str]]:
+    cfg = config()
+    benches = {b["name"] for b in cfg.get("bench", [])}
+    cells = set(cfg["library"]["cells"]) | {c["name"] for c in cfg.get("cell", [])}
+    libs = [c for c in cfg.get("corner", []) if c.get("lib")]
+    return {
+        "cell": cells,
+        "structure": {s for s in spec.STRUCTURES if s in benches or f"ugs_{s}" in cells},
+        "fault": {f["name"] for f in cfg.get("fault", [])},
+        "study": ({"liberty"} if libs else set())
+        | {s for s in ("kit_compare", "metastability", "predictions")
+           if (ROOT / "reports" / f"{s.replace('_', '-')}.md").exists()},
+        "bench": benches,
+    }
+
+
+PARTS = {"cell": spec.CELLS, "structure": spec.STRUCTURES, "fault": spec.FAULTS, "study": spec.STUDIES}
+
+
+@pytest.mark.parametrize("kind", sorted(PARTS))
+def test_each_part_is_built_or_pending(kind):
+    pending = read_pending(ROOT / "signoff/pending")
+    built = built_parts()[kind]
+    for part in PARTS[kind]:
+        key = f"unbuilt:{kind}:{part}"
+        assert (part in built) != (key in pending), f"{part}: built {part in built}, pending {key in pending}"
+
+
+def test_each_locked_row_has_its_bench_or_is_pending():
+    pending = read_pending(ROOT / "signoff/pending")
+    limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
+    benches = built_parts()["bench"]
+    for row in limits["spec"]:
+        bench = row["figure"].split(".")[0]
+        key = f"ugateslice:spec:{row['name']}"
+        assert (bench in benches) != (key in pending), row["name"]
+
+
+def test_no_pending_row_stands_for_nothing():
+    pending = read_pending(ROOT / "signoff/pending")
+    limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
+    rows = {f"ugateslice:spec:{r['name']}" for r in limits["spec"]}
+    parts = {f"unbuilt:{k}:{p}" for k, ps in PARTS.items() for p in ps}
+    for key in pending:
+        assert key in rows or key in parts or key.startswith(("review2:", "ci:")) or \
+            pending[key].startswith("tool:"), f"pending row {key} names no part of the specification"
+
+
+def test_library_cells_are_the_configured_cells():
+    cells = set(config()["library"]["cells"])
+    assert set(library.CELLS) | set(library.COLUMNS) == cells
+
+
+def test_a_row_without_reason_or_twice_is_refused(tmp_path):
+    bad = tmp_path / "pending"
+    bad.write_text("unbuilt:cell:ugs_nor3_1\n")
+    with pytest.raises(ValueError, match="no reason"):
+        read_pending(bad)
+    bad.write_text("unbuilt:cell:ugs_nor3_1  a\nunbuilt:cell:ugs_nor3_1  b\n")
+    with pytest.raises(ValueError, match="twice"):
+        read_pending(bad)

@@ -1,0 +1,271 @@
+"""The writers: SPICE, LEF, Magic Tcl and Verilog from one circuit and one shape list, and columns."""
+from __future__ import annotations
+
+import os
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from ugateslice import kit
+from ugateslice.circuits import gates
+from ugateslice.layout import column, magic
+from ugateslice.layout import slice as slice_layout
+from ugateslice.layout.shapes import Layout, Port, Rect
+from ugateslice.template import template, um
+from ugateslice.views import lef, spice, verilog
+
+CASES = Path(__file__).resolve().parent / "cases" / "writers"
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2"}
+
+
+def _nm(text: str) -> int:
+    return int(round(float(text) * 1000))
+
+
+def _lef(text: str) -> dict:
+    """The parts of a one-macro LEF these tests read: header, pins (with their rects) and OBS rects."""
+    macro = re.search(r"^MACRO (\S+)$(.*?)^END \1$", text, re.M | re.S)
+    assert macro, "no MACRO ... END block"
+    body = macro.group(2)
+    out = {"name": macro.group(1), "body": body, "pins": {}, "obs": []}
+    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", body, re.M)
+    out["size"] = (_nm(size.group(1)), _nm(size.group(2))) if size else None
+    cls = re.search(r"^  CLASS (\S+) ;$", body, re.M)
+    out["class"] = cls.group(1) if cls else None
+
+    def rects(block: str) -> list[tuple]:
+        found, layer = [], None
+        for line in block.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                assert words[-1] == ";", line
+                found.append((layer, *(_nm(w) for w in words[1:5])))
+        return found
+
+    for m in re.finditer(r"^  PIN (\S+)$(.*?)^  END \1$", body, re.M | re.S):
+        block = m.group(2)
+        fields = dict(re.findall(r"^    (DIRECTION|USE|SHAPE) (\S+) ;$", block, re.M))
+        out["pins"][m.group(1)] = {**fields, "rects": rects(block)}
+    obs = re.search(r"^  OBS$(.*?)^  END$", body, re.M | re.S)
+    out["obs"] = rects(obs.group(1)) if obs else None
+    return out
+
+
+def _magic_types() -> set[str]:
+    """Every type name and alias of the kit's Magic tech file (its `types` section)."""
+    path = Path(os.environ["PDK_ROOT"]) / kit.KIT / "libs.tech/magic/ihp-sg13g2.tech"
+    section = re.search(r"^types\s*$(.*?)^end\s*$", path.read_text(), re.M | re.S).group(1)
+    names = set()
+    for line in section.splitlines():
+        words = line.split()
+        if len(words) == 2 and not words[0].startswith("#"):
+            names.update(words[1].split(","))
+    return names
+
+
+def _lef_layers() -> set[str]:
+    path = Path(os.environ["PDK_ROOT"]) / kit.KIT / kit.TECH_LEF
+    return set(re.findall(r"^LAYER\s+(\S+)\s*$", path.read_text(), re.M))
+
+
+# --- SPICE
+
+def test_spice_subckt_of_nand2():
+    c = gates.nand2()
+    lines = spice.subckt(c).splitlines()
+    assert lines[0].startswith("* ") and "ugateslice.views.spice" in lines[0]
+    assert lines[1] == f".subckt {c.name} A B Y VDD VSS"
+    assert lines[-1] == ".ends"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    assert len(devices) == 4
+    by_name = {words[0]: words for words in devices}
+    for d in c.devices:
+        words = by_name[f"X{d.name}"]
+        assert words[1:4] == [d.drain, d.gate, d.source]
+        assert words[4] == ("VSS" if d.kind == "n" else "VDD")
+        assert words[5] == ("sg13_lv_nmos" if d.kind == "n" else "sg13_lv_pmos")
+        params = dict(w.split("=") for w in words[6:])
+        assert params["w"].endswith("u") and _nm(params["w"][:-1]) == d.w_nm
+        assert params["l"].endswith("u") and _nm(params["l"][:-1]) == d.l_nm
+
+
+# --- LEF
+
+def test_lef_of_nand2_slice():
+    t = template()
+    lay = slice_layout.build(gates.nand2())
+    text = lef.write(lay)
+    assert text.splitlines()[0].startswith("# ") and "ugateslice.views.lef" in text.splitlines()[0]
+    parsed = _lef(text)
+    assert parsed["name"] == "ugs_nand2_1"
+    assert parsed["class"] == "BLOCK"
+    assert parsed["size"] == (4 * t.site_width, t.height)
+    assert re.search(r"^  SIZE 1\.92 BY 3\.78 ;$", parsed["body"], re.M)
+    pins = parsed["pins"]
+    assert list(pins) == ["A", "B", "Y", "VDD", "VSS"]
+    assert pins["VDD"]["USE"] == "POWER" and {r[0] for r in pins["VDD"]["rects"]} == {"Metal1"}
+    assert pins["VSS"]["USE"] == "GROUND" and {r[0] for r in pins["VSS"]["rects"]} == {"Metal1"}
+    for name in ("A", "B", "Y"):
+        assert pins[name]["USE"] == "SIGNAL"
+        assert pins[name]["rects"] and {r[0] for r in pins[name]["rects"]} == {"Metal2"}
+    assert pins["A"]["DIRECTION"] == "INPUT" and pins["Y"]["DIRECTION"] == "OUTPUT"
+    assert parsed["obs"], "no OBS section, or an empty one"
+    assert {"Metal1", "Metal2"} <= _lef_layers()
+
+    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in lay.on("m1", "m2"))
+    written = Counter(parsed["obs"])
+    for p in pins.values():
+        written.update(p["rects"])
+    assert written == drawn
+
+
+def _small_layout() -> Layout:
+    lay = Layout("ugs_small", 960, 3780)
+    pin = lay.add("m2", 140, 1340, 340, 2060, "A")
+    lay.add("m1", 400, 1000, 560, 2000, "n1")
+    lay.ports.append(Port("A", pin, "input", "signal", 1))
+    return lay
+
+
+def test_lef_of_a_small_layout_is_the_expected_text():
+    expected = (CASES / "small.lef").read_text()
+    assert expected.startswith("# ")
+    expected = expected.split("\n", 1)[1]    # the case file's own first line says what it is for
+    assert lef.write(_small_layout()) == expected
+
+
+# --- Magic Tcl
+
+def test_magic_tcl_paints_every_rect_in_kit_layer_names():
+    lay = slice_layout.build(gates.nand2())
+    text = magic.tcl(lay, "ugateslice.layout.slice")
+    lines = text.splitlines()
+    assert lines[0].startswith("# ") and "ugateslice.layout.slice" in lines[0]
+
+    box = re.compile(r"^box (-?[0-9.]+)um (-?[0-9.]+)um (-?[0-9.]+)um (-?[0-9.]+)um$")
+    painted = Counter()
+    labels = []
+    for i, line in enumerate(lines):
+        m = box.match(line)
+        if not m:
+            continue
+        coords = tuple(_nm(v) for v in m.groups())
+        nxt = lines[i + 1].split()
+        if nxt[0] == "paint":
+            painted[(nxt[1], *coords)] += 1
+        elif nxt[0] == "label":
+            labels.append((coords, lines[i + 1], lines[i + 2]))
+    assert painted == Counter((r.layer, r.x0, r.y0, r.x1, r.y1) for r in lay.rects)
+    kit_types = _magic_types()
+    assert {layer for layer, *_ in painted} <= kit_types
+    assert {"ndiff", "pdiff", "poly", "ndc", "pdc", "ptap", "ntap", "m1", "via1", "m2"} <= kit_types
+
+    assert len(labels) == len(lay.ports)
+    for p, (coords, label, make) in zip(lay.ports, labels):
+        assert coords == (p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1)
+        assert label == f"label {p.name} c {p.rect.layer}"
+        assert make == f"port make {p.index}"
+
+    gds = f"gds write build/gds/{lay.name}.gds"
+    assert gds in lines
+    last_draw = max(i for i, line in enumerate(lines) if line.split()[:1] in (["paint"], ["label"], ["port"]))
+    assert lines.index(gds) > last_draw
+    assert [line for line in lines[lines.index(gds) + 1:] if line] == [f"save build/mag/{lay.name}.mag",
+                                                                       "quit -noprompt"]
+
+
+def test_magic_tcl_refuses_an_unknown_layer():
+    lay = Layout("ugs_bad", 960, 3780)
+    lay.add("m1", 0, 0, 960, 260, "VSS")
+    lay.add("metal9", 0, 0, 480, 480)
+    with pytest.raises(ValueError, match="metal9"):
+        magic.tcl(lay, "test")
+
+
+# --- Verilog
+
+@pytest.mark.parametrize("make, expr", [(gates.nand2, "!(A & B)"), (gates.nor2, "!(A | B)")])
+def test_verilog_module(make, expr):
+    c = make()
+    lines = verilog.module(c).splitlines()
+    assert lines[0].startswith("// ") and "ugateslice.views.verilog" in lines[0]
+    assert f"module {c.name} (A, B, Y);" in lines
+    assert "  input A, B;" in lines
+    assert "  output Y;" in lines
+    assert f"  assign Y = {expr};" in lines
+    assert lines[-1] == "endmodule"
+
+
+# --- columns
+
+def test_column_of_two_nand2_slices():
+    t = template()
+    sl = slice_layout.build(gates.nand2())
+    col = column.stack("ugs_col2_nand2", sl, 2)
+    assert col.height == 2 * t.height
+    assert um(col.height) == "7.56"
+    assert col.width == sl.width
+
+    assert [p.name for p in col.ports] == ["A_0", "B_0", "Y_0", "A_1", "B_1", "Y_1", "VDD", "VSS"]
+    assert [p.index for p in col.ports] == list(range(1, 9))
+    ports = {p.name: p for p in col.ports}
+
+    # slice 1 is slice 0 mirrored about its top edge: its VDD rail meets slice 0's at y = height
+    vdd = sorted((ports["VDD"].rect, *ports["VDD"].more), key=lambda r: r.y0)
+    assert [(r.layer, r.y0, r.y1) for r in vdd] == [("m1", t.height - t.rail_width, t.height),
+                                                   ("m1", t.height, t.height + t.rail_width)]
+    rails_vss = [r for r in (ports["VSS"].rect, *ports["VSS"].more) if r.layer == "m1"]
+    assert sorted((r.y0, r.y1) for r in rails_vss) == [(0, t.rail_width), (col.height - t.rail_width, col.height)]
+    for r in vdd + rails_vss:
+        assert (r.x0, r.x1) == (0, col.width)
+    drawn = Counter((r.layer, r.x0, r.y0, r.x1, r.y1) for r in col.rects)
+    for r in sl.rects:
+        assert drawn[(r.layer, r.x0, 2 * t.height - r.y1, r.x1, 2 * t.height - r.y0)] >= 1, r
+        assert drawn[(r.layer, r.x0, r.y0, r.x1, r.y1)] >= 1, r
+    a1 = ports["A_1"].rect
+    a0 = ports["A_0"].rect
+    assert (a1.y0, a1.y1) == (2 * t.height - a0.y1, 2 * t.height - a0.y0)
+
+    # the VSS strap: Metal2 on a track no pin uses, full height, a via on each VSS rail
+    straps = [r for r in ports["VSS"].more if r.layer == "m2"]
+    assert len(straps) == 1
+    strap = straps[0]
+    x = (strap.x0 + strap.x1) // 2
+    assert t.on_track(x)
+    assert x not in {(p.rect.x0 + p.rect.x1) // 2 for p in sl.ports if p.use == "signal"}
+    assert (strap.y0, strap.y1) == (0, col.height)
+    assert strap in col.rects
+    vias = [r for r in col.rects if r.layer == "via1" and (r.x0 + r.x1) // 2 == x]
+    for rail in rails_vss:
+        assert any(rail.y0 <= v.y0 and v.y1 <= rail.y1 and strap.x0 <= v.x0 and v.x1 <= strap.x1
+                   for v in vias), f"no via1 on the strap within the VSS rail {rail}"
+
+
+def test_column_lef_holds_every_metal_rect():
+    sl = slice_layout.build(gates.nand2())
+    col = column.stack("ugs_col2_nand2", sl, 2)
+    parsed = _lef(lef.write(col))
+    assert parsed["size"] == (col.width, col.height)
+    assert {r[0] for r in parsed["pins"]["VSS"]["rects"]} == {"Metal1", "Metal2"}
+    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in col.on("m1", "m2"))
+    written = Counter(parsed["obs"])
+    for p in parsed["pins"].values():
+        written.update(p["rects"])
+    assert written == drawn
+
+
+def test_free_track_refuses_a_slice_full_of_pins():
+    t = template()
+    lay = Layout("ugs_full", 2 * t.site_width, t.height)
+    for index, k in enumerate(range(2), start=1):
+        x = t.track_x(k)
+        pin = lay.add("m2", x - t.m2_width // 2, 1340, x + t.m2_width // 2, 2060, f"P{k}")
+        lay.ports.append(Port(f"P{k}", pin, "input", "signal", index))
+    with pytest.raises(ValueError, match="ugs_full"):
+        column.free_track(lay)
+    lay.ports.pop()
+    assert column.free_track(lay) == 1
