@@ -17,7 +17,7 @@ check-kit:
 
 $(STAMP): requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
 # generated views, written under build/views; `make update-views` copies them over the committed ones
