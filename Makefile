@@ -1,4 +1,4 @@
-# ugateslice: `make` builds every view and GDS; `make test` runs the tests and the build;
+# ugateslice: `make` builds every view and GDS; `make test` runs the tests, the build and the fit study;
 # `make signoff` judges what was built. The Python packages of requirements.txt come first.
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,19 +49,21 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
 
-# the template's fit study of README section 4: the RS latch and its two-slice column, drawn checks
+# the template's fit study of README section 4: the RS latch, its two-slice column and rows of
+# slices side by side, drawn checks
 fit: $(STAMP) | check-kit
+	rm -rf build/fit
 	$(PYTHON) -m ugateslice.layout.fit build/fit
 	@mkdir -p build/gds build/mag build/logs
-	for c in ugs_rslatch_b ugs_col2_rslatch_b; do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) build/fit/$$c.tcl > build/logs/magic_$$c.log 2>&1 < /dev/null || exit 1; \
+	for f in build/fit/*.tcl; do c=$$(basename $$f .tcl); \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$f > build/logs/magic_$$c.log 2>&1 < /dev/null || exit 1; \
 	  test -s build/gds/$$c.gds || { echo "error: Magic wrote no build/gds/$$c.gds"; exit 1; }; done
 	signoff run build/fit/fit.toml --only drc,lvs,lef,original
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-test: pytest all
+test: pytest all fit
 
 signoff: all
 	signoff run signoff/ugateslice.toml

@@ -24,6 +24,10 @@ class Rect:
         """Mirror about y = 0 (MX), then move up by dy."""
         return Rect(self.layer, self.x0, dy - self.y1, self.x1, dy - self.y0, self.net)
 
+    def mirrored_x(self, dx: int) -> "Rect":
+        """Mirror about x = 0 (MY), then move right by dx."""
+        return Rect(self.layer, dx - self.x1, self.y0, dx - self.x0, self.y1, self.net)
+
     def moved(self, dx: int, dy: int) -> "Rect":
         return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
 

@@ -18,6 +18,20 @@ def subckt(c: Circuit, generator: str = "ugateslice.views.spice") -> str:
     return "\n".join(lines)
 
 
+def array(name: str, slices: list[tuple[str, list[str]]],
+          generator: str = "ugateslice.views.spice") -> str:
+    """Slices (cell name, its ports) side by side; slice i's signal ports get the suffix _i."""
+    ports = []
+    for i, (_, slice_ports) in enumerate(slices):
+        ports += [f"{p}_{i}" for p in slice_ports if p not in ("VDD", "VSS")]
+    lines = [header(generator, name).rstrip("\n"), f".subckt {name} {' '.join(ports + ['VDD', 'VSS'])}"]
+    for i, (cell, slice_ports) in enumerate(slices):
+        nets = [f"{p}_{i}" if p not in ("VDD", "VSS") else p for p in slice_ports]
+        lines.append(f"X{i} {' '.join(nets)} {cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
 def column(name: str, slice_cell: str, slice_ports: list[str], copies: int,
            generator: str = "ugateslice.views.spice") -> str:
     """A column of `copies` slices; signal ports get the suffix _i, supplies are shared."""

@@ -1,0 +1,45 @@
+"""Rows: slices side by side, each optionally mirrored (MY), rails joined by abutment.
+
+The fit study draws such rows so that the template's side edges are judged by the kit's DRC
+and by LVS, as the columns judge its top and bottom edges.
+"""
+from __future__ import annotations
+
+from .shapes import Layout, Port, Rect
+
+
+def place(name: str, slices: list[tuple[Layout, bool]]) -> Layout:
+    """A flat row of slices, left to right; (slice, True) is that slice mirrored about its y axis.
+
+    Signal nets and ports get the suffix _i of their slice; VDD and VSS are shared.
+    """
+    if not slices:
+        raise ValueError(f"{name}: a row needs at least one slice")
+    heights = {s.height for s, _ in slices}
+    if len(heights) != 1:
+        raise ValueError(f"{name}: slices of unequal height {sorted(heights)} cannot abut in a row")
+    row = Layout(name, sum(s.width for s, _ in slices), heights.pop())
+    supplies: dict[str, list[Rect]] = {"VDD": [], "VSS": []}
+    signals = []
+    x = 0
+    for i, (s, mirrored) in enumerate(slices):
+        moved = {}
+        for r in s.rects:
+            net = r.net if r.net in ("VDD", "VSS", "") else f"{r.net}_{i}"
+            base = Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net)
+            nr = base.mirrored_x(x + s.width) if mirrored else base.moved(x, 0)
+            moved[id(r)] = nr
+            row.rects.append(nr)
+        for p in s.ports:
+            if p.use in ("power", "ground"):
+                supplies[p.name].append(moved[id(p.rect)])
+            else:
+                signals.append((f"{p.name}_{i}", moved[id(p.rect)], p.direction))
+        x += s.width
+    for index, (pname, rect, direction) in enumerate(signals, start=1):
+        row.ports.append(Port(pname, rect, direction, "signal", index))
+    n = len(signals)
+    for k, (net, use) in enumerate((("VDD", "power"), ("VSS", "ground"))):
+        rails = sorted(supplies[net], key=lambda r: r.x0)
+        row.ports.append(Port(net, rails[0], "inout", use, n + 1 + k, tuple(rails[1:])))
+    return row

@@ -29,7 +29,7 @@ On a fresh machine these two do all set-up (they install the Python packages of
 requirements.txt first):
 
     make         # every view under build/views and every GDS under build/gds
-    make test    # pytest, then make
+    make test    # pytest, then make, then the fit study (section 4.1)
 
 Other targets: `make signoff` (the sign-off below on what `make` built), `make sizing` (the
 decks of section 5), `make fit` (the fit study of section 4), `make update-views` (copy
@@ -85,10 +85,14 @@ holds it equal to the module.
 ### 4.1 Fit study
 
 The widest central cell of the specification is the RS latch (4 NMOS and 4 PMOS, cross-coupled).
-`make fit` draws it (configuration B, ugs_rslatch_b, 3.36 um wide) and its two-slice column in
-the template under build/fit and runs signoff's drc, lvs, lef and original on them. Run on
-2026-12-22 (signoff 1.6c): all four checks pass for both, in 3.78 um; NAND2 and NOR2 pass in
-the same height (section 6). The height was therefore not grown.
+`make fit` (also run by `make test`) draws it (configuration B, ugs_rslatch_b, 3.36 um wide)
+and its two-slice column in the template under build/fit, with four rows of slices side by
+side that meet at each pairing of side edges: ugs_row_nand2_nor2 (right edge to left edge),
+ugs_row_nand2_nand2my (right to right, the second slice mirrored about its y axis),
+ugs_row_nor2my_nor2 (left to left) and ugs_row_rslatch_b_nand2. It runs signoff's drc, lvs,
+lef and original on all eight. Run on 2026-12-22 (signoff 1.6c): every check passes for every
+one of them, in 3.78 um; the height was therefore not grown. The columns of section 6 judge
+the top and bottom edges the same way.
 
 What was tried on the way, each judged by the kit's DRC deck through signoff:
 1. Tap contacts 0.07 um from the slice edge and device rows at 0.55 and 3.23 um: pSD.i, pSD.j
@@ -157,8 +161,9 @@ false`, their views, a `[[rebuilt]]` for every committed view and the faults bui
 (`lef_off_track`: a LEF port 0.005 um off its Metal2 track, caught by the project's track
 check, `python3 -m ugateslice.checks.tracks lef`).
 
-The abutment check judges row cells; these cells are blocks (`row = false`), so slices that
-abut are judged by listing their array, the two-slice columns, as cells under drc and lvs.
+The abutment check judges row cells; these cells are blocks (`row = false`), so it has nothing
+to judge (N/A). Slices that abut are judged by listing their arrays as cells under drc and
+lvs: the two-slice columns here (top and bottom edges), the fit study's rows (side edges).
 The area figure (`area_um2`) is the layout's bounding box, NWell overhang included.
 
 signoff/pending is the one list of what is not met: every row, cell, structure, fault and
