@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from ..template import template
-from .shapes import Layout, Port, Rect
+from .shapes import Layout, Port, Rect, place_copy
 
 
 def free_track(slice_layout: Layout) -> int:
@@ -27,19 +27,14 @@ def stack(name: str, slice_layout: Layout, copies: int) -> Layout:
     supplies: dict[str, list[Rect]] = {"VDD": [], "VSS": []}
     signals = []
     for i in range(copies):
-        mirrored = i % 2 == 1
-        moved = {}
-        for r in slice_layout.rects:
-            net = r.net if r.net in ("VDD", "VSS", "") else f"{r.net}_{i}"
-            base = Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net)
-            nr = base.mirrored_y(h, (i + 1) * h) if mirrored else base.moved(0, i * h)
-            moved[id(r)] = nr
-            col.rects.append(nr)
-        for p in slice_layout.ports:
-            if p.use in ("power", "ground"):
-                supplies[p.name].append(moved[id(p.rect)])
-            else:
-                signals.append((f"{p.name}_{i}", moved[id(p.rect)], p.direction))
+        if i % 2 == 1:
+            transform = lambda r, i=i: r.mirrored_y(h, (i + 1) * h)
+        else:
+            transform = lambda r, i=i: r.moved(0, i * h)
+        rails, ports = place_copy(col, slice_layout, i, transform)
+        for net in supplies:
+            supplies[net] += rails[net]
+        signals += ports
     strap = []
     vss = sorted(supplies["VSS"], key=lambda r: r.y0)
     if len(vss) > 1:

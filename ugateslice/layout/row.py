@@ -5,7 +5,7 @@ and by LVS, as the columns judge its top and bottom edges.
 """
 from __future__ import annotations
 
-from .shapes import Layout, Port, Rect
+from .shapes import Layout, Port, Rect, place_copy
 
 
 def place(name: str, slices: list[tuple[Layout, bool]]) -> Layout:
@@ -23,18 +23,14 @@ def place(name: str, slices: list[tuple[Layout, bool]]) -> Layout:
     signals = []
     x = 0
     for i, (s, mirrored) in enumerate(slices):
-        moved = {}
-        for r in s.rects:
-            net = r.net if r.net in ("VDD", "VSS", "") else f"{r.net}_{i}"
-            base = Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net)
-            nr = base.mirrored_x(x + s.width) if mirrored else base.moved(x, 0)
-            moved[id(r)] = nr
-            row.rects.append(nr)
-        for p in s.ports:
-            if p.use in ("power", "ground"):
-                supplies[p.name].append(moved[id(p.rect)])
-            else:
-                signals.append((f"{p.name}_{i}", moved[id(p.rect)], p.direction))
+        if mirrored:
+            transform = lambda r, x=x, w=s.width: r.mirrored_x(x + w)
+        else:
+            transform = lambda r, x=x: r.moved(x, 0)
+        rails, ports = place_copy(row, s, i, transform)
+        for net in supplies:
+            supplies[net] += rails[net]
+        signals += ports
         x += s.width
     for index, (pname, rect, direction) in enumerate(signals, start=1):
         row.ports.append(Port(pname, rect, direction, "signal", index))

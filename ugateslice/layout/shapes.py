@@ -57,3 +57,24 @@ class Layout:
 
     def on(self, *layers: str) -> list[Rect]:
         return [r for r in self.rects if r.layer in layers]
+
+
+def place_copy(target: Layout, part: Layout, index: int, transform) -> tuple[dict[str, list[Rect]], list[tuple]]:
+    """Draw `part` into `target` through `transform` (Rect -> Rect); signal nets get the suffix _index.
+
+    Returns the copy's supply rails by net and its signal ports as (name, rect, direction).
+    """
+    moved = {}
+    for r in part.rects:
+        net = r.net if r.net in ("VDD", "VSS", "") else f"{r.net}_{index}"
+        nr = transform(Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net))
+        moved[id(r)] = nr
+        target.rects.append(nr)
+    supplies: dict[str, list[Rect]] = {"VDD": [], "VSS": []}
+    signals = []
+    for p in part.ports:
+        if p.use in ("power", "ground"):
+            supplies[p.name].append(moved[id(p.rect)])
+        else:
+            signals.append((f"{p.name}_{index}", moved[id(p.rect)], p.direction))
+    return supplies, signals
