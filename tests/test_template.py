@@ -152,3 +152,16 @@ def test_readme_table_is_the_template_table():
     begin = text.index(template.TABLE_BEGIN)
     end = text.index(template.TABLE_END) + len(template.TABLE_END)
     assert text[begin:end] == template.markdown_table(), "regenerate with `python -m ugateslice.template`"
+
+
+@pytest.mark.parametrize("module", ["ugateslice.template", "ugateslice.layout.fit", "ugateslice.views"])
+def test_commands_without_pdk_root_stop_naming_it(module, tmp_path):
+    import subprocess
+    import sys
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    args = [sys.executable, "-m", module] + ([] if module == "ugateslice.template" else [str(tmp_path / "out")])
+    done = subprocess.run(args, cwd=REPO, env=env, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "PDK_ROOT is not set" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*.*"))

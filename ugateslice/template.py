@@ -190,4 +190,9 @@ def markdown_table() -> str:
 
 
 if __name__ == "__main__":
-    print(markdown_table())
+    import sys
+    try:
+        print(markdown_table())
+    except kit.KitError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

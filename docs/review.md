@@ -9,7 +9,7 @@ review's cases" and in the rows `review2:*` of signoff/pending.
 |---|---|---|---|
 | D1 | ac tau from a two-pole fit of the open cascade is 3-4x too long | the metastability study: an ideal-model test with a Miller capacitor and the inverter pair against its transient | not built; rows `unbuilt:study:metastability`, `ugateslice:spec:tau_agree_*`, `review2:tau_agree_method` |
 | D2 | the flip-flop's loop is not three copies of one gate | the study's flip-flop bench, loop opened inside the extracted cell | not built; rows `unbuilt:cell:ugs_dffsr_a`, `unbuilt:cell:ugs_dffsr_b`, `review2:dffsr_rising_d_loop` (a rising D leaves four nodes hanging, not the G3-G4 pair alone) |
-| D3 | CI does not fit its budget | `.ci/run` prints wall and CPU minutes per stage; nothing is simulated twice | stage table printed from this issue on; the 110 CPU-minute goal applies to the whole flow, row `ci:cpu_minutes` |
+| D3 | CI does not fit its budget | `.ci/run` prints wall and CPU minutes per stage; nothing is simulated twice | stage table printed from this issue on; `.ci/run` on a fresh clone, 2026-12-22, 8 cores: 0.76 wall and 2.43 CPU minutes in all (install 0.08, test 0.76, signoff 1.59 CPU), within the 110 CPU-minute goal; the goal is judged again at each stage that lands (characterisation, benches, die) |
 | D4 | faults could not be caught as planned | each fault a narrow build and an item-scoped `fails`, or a command fault that runs one check | `lef_off_track` built: a command fault running the track check once; caught by signoff's faults check in `.ci/run`. The other five: rows `unbuilt:fault:*` |
 | D5 | two `.temp` lines, ngspice takes the last silently | the ngspice runner and its tests (header's `.temp` replaced, no `.temp` fails, wrong TEMP in the log fails) | not built (characterisation issue); row `unbuilt:fault:no_temp` |
 | D6 | a stopped ring is a crash, `halts` unmeasurable | declared optional measures; ring figures counted from the waveform; a flat-waveform test | not built; rows `ugateslice:spec:ring_*`, `unbuilt:structure:ring_*` |
