@@ -35,12 +35,4 @@ def array(name: str, slices: list[tuple[str, list[str]]],
 def column(name: str, slice_cell: str, slice_ports: list[str], copies: int,
            generator: str = "ugateslice.views.spice") -> str:
     """A column of `copies` slices; signal ports get the suffix _i, supplies are shared."""
-    ports = []
-    for i in range(copies):
-        ports += [f"{p}_{i}" for p in slice_ports if p not in ("VDD", "VSS")]
-    lines = [header(generator, name).rstrip("\n"), f".subckt {name} {' '.join(ports + ['VDD', 'VSS'])}"]
-    for i in range(copies):
-        nets = [f"{p}_{i}" if p not in ("VDD", "VSS") else p for p in slice_ports]
-        lines.append(f"X{i} {' '.join(nets)} {slice_cell}")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return array(name, [(slice_cell, slice_ports)] * copies, generator)
