@@ -1,5 +1,3 @@
-# ugateslice: `make` builds every view and GDS; `make test` runs the tests, the build and the fit study;
-# `make signoff` judges what was built. The Python packages of requirements.txt come first.
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PKG := $(shell find ugateslice -name '*.py')
@@ -20,7 +18,7 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
-# generated views, written under build/views; `make update-views` copies them over the committed ones
+# generated views
 views: build/views/.stamp
 build/views/.stamp: $(STAMP) $(PKG) | check-kit
 	rm -rf build/views
@@ -30,7 +28,7 @@ build/views/.stamp: $(STAMP) $(PKG) | check-kit
 update-views: views
 	for d in layout lef cells verilog; do cp build/views/$$d/* $$d/; done
 
-# each GDS from its committed Magic Tcl
+# GDS from the committed Magic Tcl
 gds: $(GDS)
 build/gds/%.gds: layout/%.tcl | check-kit
 	@mkdir -p build/gds build/mag build/logs
@@ -38,7 +36,7 @@ build/gds/%.gds: layout/%.tcl | check-kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/logs/magic_$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "error: Magic wrote no $@ (build/logs/magic_$*.log)"; exit 1; }
 
-# the sizing study of README section 5: each deck runs in its own folder with the kit's .spiceinit
+# sizing decks, one folder each with the kit's .spiceinit
 SIZING := $(patsubst benches/sizing/%.sp,build/sizing/%.log,$(wildcard benches/sizing/*.sp))
 sizing: $(SIZING)
 	@grep -h "_um =" $^
@@ -49,11 +47,10 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
 
-# the template's fit study of README section 4: the RS latch, its two-slice column and rows of
-# slices side by side, drawn checks
+# template fit study
 fit: $(STAMP) | check-kit
 	rm -rf build/fit
-	$(PYTHON) -m ugateslice.layout.fit build/fit
+	$(PYTHON) -m ugateslice.study.fit build/fit
 	@mkdir -p build/gds build/mag build/logs
 	for f in build/fit/*.tcl; do c=$$(basename $$f .tcl); \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $$f > build/logs/magic_$$c.log 2>&1 < /dev/null || exit 1; \

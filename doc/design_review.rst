@@ -1,40 +1,141 @@
-Design review: second review's cases
-====================================
+Design review
+=============
 
-Three cases from a second reading of the plan and the specification. Each held for the plan
-as written; none could be simulated yet, because the part it concerns is not built. Each is
-a row of signoff/pending until its part lands, and the rule it sets is written into that row.
-The first review's findings are answered in the project's review table.
+This is the project's one review table. It answers each finding of the two design reviews of
+the plan (D1 to D12 from the first, D13 to D15 from the second) with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A part that is
+not built yet is covered by its row in signoff/pending, which CI prints.
 
-1. Die without bond pads (architecture section 11, R4)
-------------------------------------------------------
+Severity is graded as follows.
 
-The plan places the kit's I/O cells and a seal ring but no bond pad. In this kit the I/O
-cell ends at a ``pad`` pin; the bond metal with its passivation opening is a separate shape
-outside it. Neither DRC nor LVS asks for it and no row covers the die, so the die could pass
-sign-off and come back without a contact. Rule for the die generator: draw a bond pad from
-the kit's pad rule values on every signal and supply I/O cell's ``pad`` pin, reserve its
-area in the floorplan, and check that each listed pad has a passivation opening.
-Row: ``review2:die_bond_pads``.
+- **high**: a part or a figure could pass sign-off while it is wrong.
+- **medium**: a check, a bench or CI could not work as planned, and the failure would show.
+- **low**: work done twice, with no wrong result.
 
-2. A rising D leaves four NAND3 nodes hanging (section 9; tau_agree_dffsr_a, tau_agree_dffsr_b)
-------------------------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-In the six-NAND3 flip-flop, with D and CLK both high, g2 = NOT g1, g4 = NOT g3, and g1 and g3
-are both NAND(g2, g4): the four nodes form one coupled loop, not the G3-G4 pair that the first
-review's finding D2 named. Cutting one feedback input leaves the g1-g2 loop closed, and no
-"holding value" exists for the other inputs. Rule for the flip-flop's study bench: for a
-rising D cut the feedback from both g2 and g4, solve the four-node equation at that state's DC
-point, report tau for both D edges, and count a temperature only when both agree.
-Row: ``review2:dffsr_rising_d_loop``.
-
-3. agree_temps counts a tau that the locked rows do not define (section 9; all tau_agree rows)
------------------------------------------------------------------------------------------------
-
-The locked rows define the ac tau by three cascaded stages at Vm and the gain-bandwidth of an
-ac sweep. The plan counts agreement with a tau from the closed loop's admittances instead.
-These differ by design (the open stage sees C + (1 + A) Cm, the closed pair C + 2 Cm), so a
-row could read 4 of 4 while the method it names agrees nowhere. Rule for the study: count
-``agree_temps`` with the gain-bandwidth tau that the row defines, list any miss in
-signoff/pending, and report the admittance tau and its agreement as separate figures.
-Row: ``review2:tau_agree_method``.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - D1
+     - The ac tau from a two-pole fit of the open three-stage cascade reads 3 to 4 times the
+       transient tau (inverter pair 104 against 25.9 ps), because the open cascade multiplies
+       Cgd by (1 + A) where the closed pair sees it twice.
+     - high
+     - GBW, A0 and f_3dB stay the paper's figures from the cascade. The counted tau is read
+       from the cascade's stage response as D13 sets out.
+     - Not built. Rows ``unbuilt:study:metastability``, ``ugateslice:spec:tau_agree_*`` and
+       ``review2:tau_agree_method``. The study owes a test on an ideal Miller model and a run of
+       the inverter pair within 10% of its transient.
+   * - D2
+     - The flip-flop's metastable loop is not three copies of one gate. Equal-fanout copies
+       give tau 28 to 43% off.
+     - high
+     - The loop is opened inside the extracted cell, so each node keeps its fanout and wiring.
+     - Not built. Rows ``unbuilt:cell:ugs_dffsr_a``, ``unbuilt:cell:ugs_dffsr_b`` and
+       ``review2:dffsr_rising_d_loop`` (see D14).
+   * - D3
+     - CI does not fit its budget. The stage targets add to 58 minutes on 8 cores, benches
+       were simulated twice, and 2 cores would take about 180 minutes.
+     - medium
+     - Reports read signoff's report.json, so nothing is simulated twice. CI prints wall and
+       CPU minutes per stage. The goal is 110 CPU-minutes in all, with the pending row
+       ``ci:cpu_minutes`` while it is missed.
+     - CI_FIGURES
+   * - D4
+     - The faults could not be caught as planned. signoff builds nothing, an unscoped ``fails``
+       re-runs every cell, and a command fault runs its command twice.
+     - medium
+     - Each fault has a narrow Makefile target as its build and an item-scoped ``fails``, or
+       is a command fault that runs one check.
+     - ``lef_off_track`` is a command fault running the track check once, and signoff's faults
+       check catches it in every CI run. The other five are rows ``unbuilt:fault:*``.
+   * - D5
+     - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked
+       for -40 C can run at 27 C.
+     - high
+     - The ngspice runner removes the header's ``.temp``, writes exactly one of the requested
+       value and checks the TEMP that the log reports.
+     - Not built (characterisation). Row ``unbuilt:fault:no_temp``. The runner's tests owe a
+       header's ``.temp`` replaced, a deck without ``.temp`` and a log with another TEMP.
+   * - D6
+     - A stopped ring has no period, so "a missing measure fails" turns "not oscillating" into
+       a crash and ``halts`` can never be measured.
+     - medium
+     - A bench declares the measures that may be absent. Ring figures count rail-to-rail swings
+       from the written waveform, so a flat trace gives 0 and the bench exits 0.
+     - Not built. Rows ``ugateslice:spec:ring_*`` and ``unbuilt:structure:ring_*``.
+   * - D7
+     - At 0.9 V and -40 C tau is about 229 ps, so a nominal window leaves runs unresolved, and
+       an unbracketed bisection converges to the window's edge.
+     - medium
+     - Each run ends set, reset or unresolved. The window is the delay plus 20 tau_ac. Both
+       bracket ends must differ before halving, and an undefined tau fails the bench.
+     - Not built. Row ``unbuilt:study:metastability``. The study owes tests of the unresolved,
+       unbracketed and empty-window cases.
+   * - D8
+     - VDD and VSS would be OBS in the LEF, and cells would default to row cells.
+     - medium
+     - VDD and VSS are PINs on their Metal1 rails (USE POWER and USE GROUND). The track rule
+       holds signal pins only. Every cell is ``row = false``.
+     - tests/test_writers.py (rail pins) and tests/test_tracks.py (a rail pin passes, a signal
+       pin 0.005 um off or on Metal1 fails). signoff's lef check in every CI run.
+   * - D9
+     - Ring benches had no bound on simulated time. A divide-by-64 needs about 100 ring
+       periods, up to 410 s a run at the slow corner.
+     - medium
+     - The bench presets the divider one edge before its last stage toggles, runs about 15
+       expected periods and states its maximum step. Chain length 16, pattern 24 bits.
+     - Not built. Rows ``unbuilt:structure:ring_*``. One measured ring run per corner is owed
+       before the column lands.
+   * - D10
+     - Characterisation cost is set by the time step and window. A 49-point NAND2 loop takes
+       14.2 s at 1 ps, and the flip-flop's constraint bisections were unbounded.
+     - medium
+     - Maximum step 10 ps, finer only around the edge, windows from the expected delay,
+       constraint grids 3 x 3 with 12 counted halvings, and a budget counted in transients.
+     - Not built. Row ``unbuilt:study:liberty``.
+   * - D11
+     - The die sits inside signoff without a budget (DRC about 4 to 5 minutes on one thread,
+       LVS and pex of about 5,000 transistors).
+     - medium
+     - The die has its own line in the budget and no fault names it. Pads that Magic cannot
+       extract get a 'tool:' row with the smallest own check in its place.
+     - Not built. Rows ``unbuilt:structure:die`` and ``review2:die_bond_pads``.
+   * - D12
+     - Two planned tests repeated signoff's checks (regenerated views compared, ``specify``
+       values within their tables).
+     - low
+     - Both dropped. signoff's ``[[rebuilt]]`` and ``liberty`` checks cover them.
+     - No test regenerates and compares the committed views. The writers' tests compare small
+       cases in tests/cases only.
+   * - D13
+     - ``agree_temps`` counted a tau that the locked rows do not define. With stage gain 10
+       and Cm = 0.2 C the open stage sees 3.2 C and the closed pair 1.4 C, so a row could read
+       4 of 4 while the named method agrees nowhere.
+     - high
+     - ``agree_temps`` counts a tau read from the cascade's ac sweep alone. Three readings are
+       reported (A0 f_3dB, the unity-gain frequency, the real root of H(s) = -1 of a fitted
+       stage response). The counted one is chosen on an ideal Miller model before any
+       transient is compared. The admittance tau is reported as tau_y and never counted.
+     - Not built. Row ``review2:tau_agree_method``.
+   * - D14
+     - A rising D near the clock hangs g1 to g4 together, so cutting one feedback input leaves
+       the g1/g2 loop closed. The bench could pass on a falling D alone.
+     - high
+     - For a rising D the bench cuts the feedback from g2 and g4, solves the four-node
+       equation at that DC point and reports tau for both D edges. A temperature counts only
+       when both agree.
+     - Not built. Row ``review2:dffsr_rising_d_loop``.
+   * - D15
+     - The die had I/O cells but no bond pads. The sg13g2_io cells end at a ``pad`` pin, so
+       DRC and LVS would pass a die that cannot be probed or bonded.
+     - high
+     - A bond pad with its passivation opening, from the kit's pad rule values, on every
+       signal and supply I/O cell, with its area reserved. The die's own check lists each pad
+       with its opening, and a planted case leaves one pad without it.
+     - Not built. Row ``review2:die_bond_pads``.

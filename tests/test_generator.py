@@ -1,4 +1,3 @@
-"""The slice generator: what it draws for the library's gates, and how it refuses what does not fit."""
 from __future__ import annotations
 
 import dataclasses

@@ -1,8 +1,3 @@
-"""The specification's parts against the sign-off configuration and signoff/pending.
-
-Each cell, structure, fault and study of ugateslice.spec is built (named in the configuration)
-or pending with a reason, never both; each locked spec row has its bench or a pending row.
-"""
 from __future__ import annotations
 
 import tomllib
@@ -83,7 +78,31 @@ def test_no_pending_row_stands_for_nothing():
 
 def test_library_cells_are_the_configured_cells():
     cells = set(config()["library"]["cells"])
-    assert set(library.CELLS) | set(library.COLUMNS) == cells
+    assert set(library.CELLS) | set(library.COLUMNS) | set(library.ROWS) == cells
+
+
+def test_rows_meet_every_pair_of_side_edges():
+    edges = [(cell, side) for cell in library.CELLS for side in "LR"]
+    wanted = {frozenset((a, b)) for a in edges for b in edges}
+    met = set().union(*(library.side_pairings(s) for s in library.ROWS.values()))
+    assert wanted <= met, sorted(map(sorted, wanted - met))
+    for cell in library.CELLS:
+        placed = {(c, my) for s in library.ROWS.values() for c, my in s}
+        assert {(cell, False), (cell, True)} <= placed, cell
+
+
+def test_side_pairings_name_the_edges_that_face():
+    assert library.side_pairings([("x", False), ("y", False)]) == {frozenset({("x", "R"), ("y", "L")})}
+    assert library.side_pairings([("x", True), ("y", True)]) == {frozenset({("x", "L"), ("y", "R")})}
+    assert library.side_pairings([("x", False), ("x", True)]) == {frozenset({("x", "R")})}
+    assert library.side_pairings([("x", False)]) == set()
+
+
+def test_a_row_short_of_one_group_misses_its_pairing():
+    slices = library.row_slices("x", ["y"])
+    full = library.side_pairings(slices)
+    assert len(full) == 7
+    assert frozenset({("x", "L"), ("y", "R")}) not in library.side_pairings(slices[:-1])
 
 
 def test_a_row_without_reason_or_twice_is_refused(tmp_path):

@@ -1,8 +1,3 @@
-"""The slice template's arithmetic, held against the kit's own files read here, and the kit errors.
-
-The kit files are read in this test without kit.py, so a wrong key or a wrong file in kit.py
-shows as a difference and not as an agreement of one reader with itself.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -16,6 +11,9 @@ import pytest
 from ugateslice import kit, template
 
 REPO = Path(__file__).resolve().parents[1]
+
+# The kit files are read here without kit.py, so a wrong key or file in kit.py shows as a
+# difference instead of agreeing with itself.
 TECH_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -154,7 +152,7 @@ def test_readme_table_is_the_template_table():
     assert text[begin:end] == template.markdown_table(), "regenerate with `python -m ugateslice.template`"
 
 
-@pytest.mark.parametrize("module", ["ugateslice.template", "ugateslice.layout.fit", "ugateslice.views"])
+@pytest.mark.parametrize("module", ["ugateslice.template", "ugateslice.study.fit", "ugateslice.views"])
 def test_commands_without_pdk_root_stop_naming_it(module, tmp_path):
     import subprocess
     import sys

@@ -1,4 +1,3 @@
-"""The LEF track check (A7): the committed LEFs, the cases in tests/cases/tracks, and the planted fault."""
 from __future__ import annotations
 
 import shutil

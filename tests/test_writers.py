@@ -1,4 +1,3 @@
-"""The writers: SPICE, LEF, Magic Tcl and Verilog from one circuit and one shape list, and columns."""
 from __future__ import annotations
 
 import os
@@ -271,7 +270,7 @@ def test_free_track_refuses_a_slice_full_of_pins():
     assert column.free_track(lay) == 1
 
 
-# --- rows (the fit study's side-by-side abutment)
+# ---- ROWS ----
 
 def test_row_of_a_slice_and_its_mirror():
     t = template()
@@ -320,3 +319,10 @@ def test_spice_array_names_each_slice():
     assert lines[2] == "X0 A_0 B_0 Y_0 VDD VSS ugs_nand2_1"
     assert lines[3] == "X1 A_1 B_1 Y_1 VDD VSS ugs_nor2_1"
     assert lines[4] == ".ends"
+
+
+def test_verilog_array_renames_each_slice_of_its_own_cell():
+    text = verilog.array("ugs_row_x", [gates.nand2(), gates.nor2()])
+    assert "module ugs_row_x (A_0, B_0, Y_0, A_1, B_1, Y_1);" in text
+    assert "  assign Y_0 = !(A_0 & B_0);" in text
+    assert "  assign Y_1 = !(A_1 | B_1);" in text

@@ -1,4 +1,3 @@
-"""The library's cells and columns: the one list every writer and the configuration test read."""
 from __future__ import annotations
 
 from .circuits import gates
@@ -8,8 +7,41 @@ CELLS = {
     "ugs_nor2_1": gates.nor2,
 }
 
-# two-slice columns: the slice and its MX mirror stacked, so the abutment of slices is judged
+# two-slice columns: the slice and its MX mirror, so top and bottom edges abut
 COLUMNS = {
     "ugs_col2_nand2": ("ugs_nand2_1", 2),
     "ugs_col2_nor2": ("ugs_nor2_1", 2),
+}
+
+
+def short_name(cell: str) -> str:
+    return cell.removeprefix("ugs_").removesuffix("_1")
+
+
+def row_slices(cell: str, others: list[str]) -> list[tuple[str, bool]]:
+    """Slices left to right as (cell, mirrored about its y axis) for the row of `cell`.
+
+    The first four slices meet `cell` with itself right to left, right to right and left to
+    left; each further group of four meets it with one of `others` at all four pairings.
+    """
+    slices = [(cell, False), (cell, False), (cell, True), (cell, False)]
+    for other in others:
+        slices += [(other, False), (cell, True), (other, False), (cell, False)]
+    return slices
+
+
+def side_pairings(slices: list[tuple[str, bool]]) -> set[frozenset[tuple[str, str]]]:
+    """The pairs of side edges that meet in a row, as {(cell, "L" or "R"), ...}."""
+    pairs = set()
+    for (left, left_my), (right, right_my) in zip(slices, slices[1:]):
+        facing_right = (left, "L" if left_my else "R")
+        facing_left = (right, "R" if right_my else "L")
+        pairs.add(frozenset((facing_right, facing_left)))
+    return pairs
+
+
+# one row a cell: the cell with itself, then with every cell listed after it
+ROWS = {
+    f"ugs_row_{short_name(cell)}": row_slices(cell, list(CELLS)[i + 1:])
+    for i, cell in enumerate(CELLS)
 }

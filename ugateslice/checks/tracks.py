@@ -1,9 +1,3 @@
-"""LEF track check (A7): every signal pin shape is a Metal2 RECT centred on a template track.
-
-    python3 -m ugateslice.checks.tracks PATH [PATH ...]   each PATH a .lef file or a folder of them
-
-Exit 0 when every signal pin is on track, 1 when one is not, 2 when a file cannot be checked.
-"""
 from __future__ import annotations
 
 import sys
@@ -211,7 +205,7 @@ def check(paths: list[Path]) -> tuple[list[str], int, int]:
 
 def main(argv: list[str]) -> int:
     if not argv:
-        print("usage: python3 -m ugateslice.checks.tracks PATH [PATH ...]", file=sys.stderr)
+        print("usage: python3 -m ugateslice.checks.tracks PATH [PATH ...]  (each a .lef or a folder of them)", file=sys.stderr)
         return 2
     try:
         offending, good, nfiles = check([Path(a) for a in argv])

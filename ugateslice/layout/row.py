@@ -1,8 +1,3 @@
-"""Rows: slices side by side, each optionally mirrored (MY), rails joined by abutment.
-
-The fit study draws such rows so that the template's side edges are judged by the kit's DRC
-and by LVS, as the columns judge its top and bottom edges.
-"""
 from __future__ import annotations
 
 from .shapes import Layout, Port, Rect, place_copy

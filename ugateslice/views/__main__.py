@@ -1,10 +1,3 @@
-"""Write every generated view of the library under one folder.
-
-    python -m ugateslice.views OUT     writes OUT/layout/*.tcl, OUT/lef/*.lef, OUT/cells/*.spice, OUT/verilog/*.v
-
-`make views` writes them under build/views; `make update-views` copies them over the committed
-ones, which signoff's [[rebuilt]] then holds equal.
-"""
 from __future__ import annotations
 
 import sys
@@ -13,15 +6,20 @@ from pathlib import Path
 from .. import kit
 from ..layout import column as column_layout
 from ..layout import magic
+from ..layout import row as row_layout
 from ..layout.slice import FitError, build
-from ..library import CELLS, COLUMNS
+from ..library import CELLS, COLUMNS, ROWS
 from . import lef, spice, verilog
+
+USAGE = "usage: python3 -m ugateslice.views OUT   (writes OUT/layout, OUT/lef, OUT/cells, OUT/verilog)"
 
 
 def write_all(out: Path) -> list[Path]:
     views: dict[str, str] = {}
     layouts = {}
     circuits = {}
+
+    # ---- CELLS ----
     for name, make in CELLS.items():
         c = make()
         circuits[name] = c
@@ -31,6 +29,8 @@ def write_all(out: Path) -> list[Path]:
         views[f"lef/{name}.lef"] = lef.write(lay)
         views[f"cells/{name}.spice"] = spice.subckt(c)
         views[f"verilog/{name}.v"] = verilog.module(c)
+
+    # ---- COLUMNS ----
     for name, (cell, copies) in COLUMNS.items():
         c = circuits[cell]
         lay = column_layout.stack(name, layouts[cell], copies)
@@ -38,6 +38,15 @@ def write_all(out: Path) -> list[Path]:
         views[f"lef/{name}.lef"] = lef.write(lay)
         views[f"cells/{name}.spice"] = spice.column(name, cell, c.ports, copies)
         views[f"verilog/{name}.v"] = verilog.column(name, c, copies)
+
+    # ---- ROWS ----
+    for name, slices in ROWS.items():
+        lay = row_layout.place(name, [(layouts[cell], mirrored) for cell, mirrored in slices])
+        views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.row")
+        views[f"lef/{name}.lef"] = lef.write(lay)
+        views[f"cells/{name}.spice"] = spice.array(name, [(cell, circuits[cell].ports) for cell, _ in slices])
+        views[f"verilog/{name}.v"] = verilog.array(name, [circuits[cell] for cell, _ in slices])
+
     written = []
     for rel, text in views.items():
         path = out / rel
@@ -49,7 +58,7 @@ def write_all(out: Path) -> list[Path]:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         written = write_all(Path(argv[0]))

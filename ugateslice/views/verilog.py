@@ -1,5 +1,6 @@
-"""Verilog writer: one module a cell, functional body."""
 from __future__ import annotations
+
+import re
 
 from ..circuits.netlist import Circuit
 
@@ -20,21 +21,23 @@ def module(c: Circuit, generator: str = "ugateslice.views.verilog") -> str:
     return "\n".join(lines)
 
 
-def column(name: str, c: Circuit, copies: int, generator: str = "ugateslice.views.verilog") -> str:
-    """A column's functional body: each slice's function with its pins renamed PIN_i.
+def array(name: str, circuits: list[Circuit], generator: str = "ugateslice.views.verilog") -> str:
+    """Slices side by side or stacked: each slice's function with its pins renamed PIN_i.
 
     Self-contained, so a simulator needs no other file to read it.
     """
-    import re
-
-    ports = [(f"{p.name}_{i}", p.direction) for i in range(copies) for p in c.pins]
+    ports = [(f"{p.name}_{i}", p.direction) for i, c in enumerate(circuits) for p in c.pins]
     lines = [header(generator, name).rstrip("\n"), "`timescale 1ns/1ps", "",
              f"module {name} ({', '.join(p for p, _ in ports)});"]
     lines += [f"  {d} {p};" for p, d in ports]
-    names = [p.name for p in c.pins]
-    for i in range(copies):
+    for i, c in enumerate(circuits):
+        names = "|".join(p.name for p in c.pins)
         for out, expr in c.function.items():
-            renamed = re.sub(r"\b(" + "|".join(names) + r")\b", lambda m: f"{m.group(1)}_{i}", expr)
+            renamed = re.sub(r"\b(" + names + r")\b", lambda m: f"{m.group(1)}_{i}", expr)
             lines.append(f"  assign {out}_{i} = {renamed};")
     lines += ["endmodule", ""]
     return "\n".join(lines)
+
+
+def column(name: str, c: Circuit, copies: int, generator: str = "ugateslice.views.verilog") -> str:
+    return array(name, [c] * copies, generator)
