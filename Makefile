@@ -4,8 +4,11 @@ PKG := $(shell find ugateslice -name '*.py')
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(CELLS:%=build/gds/%.gds)
 STAMP := build/.requirements
+LEAF := $(shell $(PYTHON) -c 'from ugateslice.library import CELLS; print(*CELLS)')
+EXTRACTED := $(LEAF:%=build/extracted/%.spice)
+TYPICAL_LIB := lib/ugateslice_typ_1p20V_27C.lib
 
-.PHONY: all views update-views gds test pytest signoff sizing fit clean check-kit
+.PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing fit clean check-kit
 
 all: views gds
 
@@ -20,7 +23,7 @@ $(STAMP): requirements.txt
 
 # generated views
 views: build/views/.stamp
-build/views/.stamp: $(STAMP) $(PKG) | check-kit
+build/views/.stamp: $(STAMP) $(PKG) $(TYPICAL_LIB) | check-kit
 	rm -rf build/views
 	$(PYTHON) -m ugateslice.views build/views
 	@touch $@
@@ -35,6 +38,26 @@ build/gds/%.gds: layout/%.tcl | check-kit
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/logs/magic_$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "error: Magic wrote no $@ (build/logs/magic_$*.log)"; exit 1; }
+
+# netlists that are characterised, extracted by the sign-off tool
+extract: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds signoff/ugateslice.toml
+	signoff extract signoff/ugateslice.toml $*
+	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
+
+# Liberty at every corner of the specification; nothing is written unless every run passed
+lib: build/lib/.stamp
+build/lib/.stamp: $(EXTRACTED) $(STAMP) $(PKG) signoff/ugateslice.limits.toml | check-kit
+	rm -rf build/lib
+	$(PYTHON) -m ugateslice.liberty build/lib
+	@touch $@
+
+update-lib: lib
+	cp build/lib/ugateslice_*.lib lib/
+
+# the characteriser's time step against a 0.5 ps reference
+step-check: $(EXTRACTED) $(STAMP)
+	$(PYTHON) -m ugateslice.study.step
 
 # sizing decks, one folder each with the kit's .spiceinit
 SIZING := $(patsubst benches/sizing/%.sp,build/sizing/%.log,$(wildcard benches/sizing/*.sp))
@@ -57,13 +80,25 @@ fit: $(STAMP) | check-kit
 	  test -s build/gds/$$c.gds || { echo "error: Magic wrote no build/gds/$$c.gds"; exit 1; }; done
 	signoff run build/fit/fit.toml --only drc,lvs,lef,original
 
-pytest: $(STAMP)
+pytest: $(STAMP) extract
 	$(PYTHON) -m pytest -q tests
 
 test: pytest all fit
 
-signoff: all
+signoff: all lib
 	signoff run signoff/ugateslice.toml
 
 clean:
 	rm -rf build
+
+# our cells against the kit's nearest cells, in one bench
+KIT_EXTRACTED := build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_nor2_1.spice
+.PHONY: kit-comparison
+kit-comparison: reports/kit-comparison.md
+$(KIT_EXTRACTED): build/extracted/%.spice: signoff/ugateslice.toml | check-kit
+	signoff extract signoff/ugateslice.toml $*
+	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
+reports/kit-comparison.md: $(KIT_EXTRACTED) build/extracted/ugs_nand2_1.spice build/extracted/ugs_nor2_1.spice \
+		signoff/ugateslice.limits.toml $(STAMP) $(PKG) | check-kit
+	@mkdir -p reports
+	$(PYTHON) -m ugateslice.study.kit_compare $@

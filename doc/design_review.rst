@@ -2,8 +2,9 @@ Design review
 =============
 
 This is the project's one review table. It answers each finding of the two design reviews of
-the plan (D1 to D12 from the first, D13 to D15 from the second) with its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A part that is
+the plan (D1 to D12 from the first, D13 to D15 from the second) and each finding of the
+project's own work (F1 on) with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. A part that is
 not built yet is covered by its row in signoff/pending, which CI prints.
 
 Severity is graded as follows.
@@ -55,23 +56,31 @@ Severity is graded as follows.
      - medium
      - Each fault has a narrow Makefile target as its build and an item-scoped ``fails``, or
        is a command fault that runs one check.
-     - ``lef_off_track`` is a command fault running the track check once, and signoff's faults
-       check catches it in every CI run. The other five are rows ``unbuilt:fault:*``.
+     - ``lef_off_track`` runs the track check once and ``no_temp`` runs one small deck through
+       the ngspice runner. signoff's faults check catches both in every CI run. The other four
+       are rows ``unbuilt:fault:*``.
    * - D5
      - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked
        for -40 C can run at 27 C.
      - high
      - The ngspice runner removes the header's ``.temp``, writes exactly one of the requested
        value and checks the TEMP that the log reports.
-     - Not built (characterisation). Row ``unbuilt:fault:no_temp``. The runner's tests owe a
-       header's ``.temp`` replaced, a deck without ``.temp`` and a log with another TEMP.
+     - tests/test_ngspice.py runs a header saying 27 C at -40 C and finds one ``.temp -40`` and
+       TEMP = -40 in the log. A deck left without ``.temp`` fails at 27 and at -40 C, a
+       ``.temp`` hidden in an included file fails, and a log with another TEMP fails. The
+       ``no_temp`` fault (a patch that drops the runner's ``.temp`` line) is caught by
+       signoff's faults check in every CI run.
    * - D6
      - A stopped ring has no period, so "a missing measure fails" turns "not oscillating" into
        a crash and ``halts`` can never be measured.
      - medium
      - A bench declares the measures that may be absent. Ring figures count rail-to-rail swings
        from the written waveform, so a flat trace gives 0 and the bench exits 0.
-     - Not built. Rows ``ugateslice:spec:ring_*`` and ``unbuilt:structure:ring_*``.
+     - The runner's half is built. A deck names its optional measures, and an optional
+       measure that ngspice reports as failed reads "absent" (None), never zero.
+       tests/test_ngspice.py holds an absent optional measure, a missing undeclared one and a
+       failed undeclared one (both fail). The swing count and the flat-waveform test come with
+       the rings (rows ``ugateslice:spec:ring_*`` and ``unbuilt:structure:ring_*``).
    * - D7
      - At 0.9 V and -40 C tau is about 229 ps, so a nominal window leaves runs unresolved, and
        an unbracketed bisection converges to the window's edge.
@@ -101,7 +110,18 @@ Severity is graded as follows.
      - medium
      - Maximum step 10 ps, finer only around the edge, windows from the expected delay,
        constraint grids 3 x 3 with 12 counted halvings, and a budget counted in transients.
-     - Not built. Row ``unbuilt:study:liberty``.
+       The combinational part is built. One ngspice process a cell, pin and corner runs its
+       49 points. Time points are forced every 10 ps or finer across each input ramp and the
+       output's expected edge, and the window after a ramp is ten expected 50% times (from a DC
+       drive sweep of the same netlist), checked to have settled within 1% of the rail. The
+       budget is 150 transients an input pin, cell and corner.
+     - The characterisation stage of every CI run prints transients and CPU seconds per cell and
+       corner. On 2026-12-22 (this machine, ``make lib``) the two gates took 98 transients and
+       11 to 17 CPU seconds each per corner, 1.9 to 2.3 CPU minutes for all five corners,
+       against the budget of 1.5 CPU minutes per two-input gate and corner. In ``make step-check``
+       (2026-12-22) the 49 points of ugs_nand2_1 pin A at typical 27 C agreed with a 0.5 ps
+       reference within 1.6 ps in delay and 0.7 ps in slew, at 5.2 against 47 CPU seconds. The constraint grids come with the flip-flops
+       (rows ``unbuilt:cell:ugs_dffsr_*``).
    * - D11
      - The die sits inside signoff without a budget (DRC about 4 to 5 minutes on one thread,
        LVS and pex of about 5,000 transistors).
@@ -142,3 +162,16 @@ Severity is graded as follows.
        signal and supply I/O cell, with its area reserved. The die's own check lists each pad
        with its opening, and a planted case leaves one pad without it.
      - Not built. Row ``review2:die_bond_pads``.
+   * - F1
+     - Every ``fall_power`` entry of our Liberty is slightly negative (-0.1 to -0.3 fJ at
+       typical 27 C). The input edge that makes the output fall couples charge back into VDD
+       through the pMOS gates, and that charge is drawn again on the opposite edge. The kit's
+       Liberty splits the same cycle into two positive figures (1.70 and 2.34 fJ for
+       sg13g2_nand2_1), so a tool that clips negative energy would overstate ours slightly.
+     - low
+     - None. The split counts each joule drawn from VDD once, in the window where it flows,
+       and the rise plus fall sum is one cycle's energy. Each Liberty header states the
+       convention.
+     - signoff's arcs check holds rise plus fall within 1.35 of its own simulation at every
+       corner. tests/test_kit_compare.py checks one cycle's energy of ugs_nand2_1 against a
+       separate deck within 5%. reports/kit-comparison.md sets the sums beside the kit's.

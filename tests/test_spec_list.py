@@ -24,6 +24,10 @@ def read_pending(path: Path) -> dict[str, str]:
     return rows
 
 
+# the study reports, by study
+REPORTS = {"kit_compare": "kit-comparison.md", "metastability": "metastability.md", "predictions": "predictions.md"}
+
+
 def config() -> dict:
     return tomllib.loads((ROOT / "signoff/ugateslice.toml").read_text())
 
@@ -38,8 +42,7 @@ def built_parts() -> dict[str, set[str]]:
         "structure": {s for s in spec.STRUCTURES if s in benches or f"ugs_{s}" in cells},
         "fault": {f["name"] for f in cfg.get("fault", [])},
         "study": ({"liberty"} if libs else set())
-        | {s for s in ("kit_compare", "metastability", "predictions")
-           if (ROOT / "reports" / f"{s.replace('_', '-')}.md").exists()},
+        | {s for s, report in REPORTS.items() if (ROOT / "reports" / report).exists()},
         "bench": benches,
     }
 

@@ -8,8 +8,12 @@ from ..layout import column as column_layout
 from ..layout import magic
 from ..layout import row as row_layout
 from ..layout.slice import FitError, build
+from ..liberty import reader
 from ..library import CELLS, COLUMNS, ROWS
 from . import lef, spice, verilog
+
+# Verilog specify delays come from the committed typical Liberty
+TYPICAL_LIB = Path("lib/ugateslice_typ_1p20V_27C.lib")
 
 USAGE = "usage: python3 -m ugateslice.views OUT   (writes OUT/layout, OUT/lef, OUT/cells, OUT/verilog)"
 
@@ -18,6 +22,9 @@ def write_all(out: Path) -> list[Path]:
     views: dict[str, str] = {}
     layouts = {}
     circuits = {}
+    delays = reader.specify_delays(TYPICAL_LIB)
+    slew_ns, load_pf = reader.specify_point(TYPICAL_LIB)
+    source = f"{TYPICAL_LIB.stem} at {slew_ns * 1000:g} ps input slew and {load_pf * 1000:g} fF load"
 
     # ---- CELLS ----
     for name, make in CELLS.items():
@@ -28,7 +35,9 @@ def write_all(out: Path) -> list[Path]:
         views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.slice")
         views[f"lef/{name}.lef"] = lef.write(lay)
         views[f"cells/{name}.spice"] = spice.subckt(c)
-        views[f"verilog/{name}.v"] = verilog.module(c)
+        if name not in delays:
+            print(f"note: {name} is not in {TYPICAL_LIB}, so its Verilog has no specify", file=sys.stderr)
+        views[f"verilog/{name}.v"] = verilog.module(c, arcs=delays.get(name), source=source)
 
     # ---- COLUMNS ----
     for name, (cell, copies) in COLUMNS.items():
@@ -62,7 +71,7 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         written = write_all(Path(argv[0]))
-    except (FitError, kit.KitError) as exc:
+    except (FitError, kit.KitError, reader.LibertyError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} views under {argv[0]}")

@@ -1,0 +1,236 @@
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ugateslice.liberty import __main__ as cli
+from ugateslice.liberty import characterise as ch
+from ugateslice.liberty import decks, extracted, logic, reader, writer
+from ugateslice.sim import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "liberty"
+TYPICAL = ROOT / "lib" / "ugateslice_typ_1p20V_27C.lib"
+TYP = ngspice.corners()["typ_1p20V_27C"]
+
+
+# ---- SLOWEST SIDE STATE ----
+
+def test_slowest_picks_greater_in_both_orders():
+    assert ch.slowest([1.0, 2.0]) == 1
+    assert ch.slowest([2.0, 1.0]) == 0
+    assert ch.slowest([1.0, 3.0, 2.0]) == 1
+
+
+def test_slowest_keeps_first_of_equals():
+    assert ch.slowest([2.0, 2.0]) == 0
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([])
+
+
+# ---- FUNCTIONS AND ARCS ----
+
+def test_precedence_of_not_and_or():
+    assert logic.evaluate("!A & B", {"A": 0, "B": 0}) == 0
+    assert logic.evaluate("!A & B", {"A": 0, "B": 1}) == 1
+    assert logic.evaluate("A | B & !C", {"A": 0, "B": 1, "C": 1}) == 0
+    assert logic.evaluate("A ^ B | C", {"A": 1, "B": 1, "C": 1}) == 1
+
+
+@pytest.mark.parametrize("expr", ["!(A & B", "A & & B", "A $ B", "A & D"])
+def test_garbled_function_fails(expr):
+    with pytest.raises(logic.FunctionError):
+        logic.evaluate(expr, {"A": 1, "B": 0})
+
+
+def test_side_states_of_aoi21():
+    arcs = {a.pin: a for a in logic.arcs(["A1", "A2", "B"], "Y", "!((A1 & A2) | B)")}
+    assert arcs["A1"].states == ({"A2": 1, "B": 0},)
+    assert len(arcs["B"].states) == 3
+    assert all(a.negative for a in arcs.values())
+
+
+def test_non_unate_arc_refused():
+    with pytest.raises(logic.FunctionError, match="not unate"):
+        logic.arcs(["A", "B"], "Y", "A ^ B")
+
+
+# ---- EXTRACTED NETLISTS ----
+
+def test_missing_extraction_names_file(tmp_path):
+    with pytest.raises(extracted.NetlistError, match=r"ugs_nand2_1.spice is missing"):
+        extracted.read("ugs_nand2_1", tmp_path)
+
+
+def test_truncated_netlist_names_file():
+    with pytest.raises(extracted.NetlistError, match=r"truncated/ugs_nor2_1.spice: no `.ends"):
+        extracted.read("ugs_nor2_1", CASES / "truncated")
+
+
+def test_garbled_netlist_names_file():
+    with pytest.raises(extracted.NetlistError, match=r"garbled/ugs_nor2_1.spice, statement 4"):
+        extracted.read("ugs_nor2_1", CASES / "garbled")
+
+
+def test_extracted_netlist_read():
+    net = extracted.read("ugs_nand2_1", ROOT / "build" / "extracted")
+    assert net.ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert len(net.devices) == 4
+    assert 0 < net.wiring_f("Y") < 5e-15
+
+
+# ---- BUDGET AND WINDOWS ----
+
+def test_budget_just_met_and_just_past():
+    budget = ch.TRANSIENTS_PER_PIN * 2
+    ch.check_budget("ugs_nand2_1", "typ_1p20V_27C", budget, 2)
+    with pytest.raises(ch.CharacteriseError, match="over the budget"):
+        ch.check_budget("ugs_nand2_1", "typ_1p20V_27C", budget + 1, 2)
+
+
+def _one_point(settled_v: float, negative: bool = True) -> tuple:
+    a = logic.Arc("A", "Y", negative, ({"B": 1},))
+    pt = decks.Point(0, 0, 0)
+    w = decks.window(20e-12, 10e-12, 10e-12)
+    values = {f"{k}0_0_0_{e}": 1e-12 for k in "dtqc" for e in (0, 1)}
+    values["y0_0_0_0"] = settled_v
+    values["y0_0_0_1"] = 1.2
+    return values, a, {pt: w}
+
+
+def test_unsettled_output_fails():
+    values, a, windows = _one_point(0.2)
+    with pytest.raises(ch.CharacteriseError, match="not settled"):
+        ch._tables(values, a, 0, [20e-12], [1e-15], windows, 1.2, (0.0, 0.0))
+
+
+def test_settled_output_just_inside():
+    values, a, windows = _one_point(0.0119)
+    ch._tables(values, a, 0, [20e-12], [1e-15], windows, 1.2, (0.0, 0.0))
+
+
+def test_load_energy_taken_from_the_rising_edge_only():
+    values, a, windows = _one_point(0.0)
+    values["q0_0_0_0"] = -1e-16           # output falls in window 0
+    values["q0_0_0_1"] = -2e-14           # output rises in window 1
+    t = ch._tables(values, a, 0, [20e-12], [10e-15], windows, 1.2, (0.0, 0.0))
+    assert t["e0"][0][0] == pytest.approx(1.2e-16 * 1e12)
+    assert t["e1"][0][0] == pytest.approx((2.4e-14 - 10e-15 * 1.44) * 1e12)
+
+
+# ---- BAD INPUT STOPS EVERY LIBERTY ----
+
+def _stale(out: Path) -> Path:
+    out.mkdir()
+    stale = out / "ugateslice_typ_1p20V_27C.lib"
+    stale.write_text("stale\n")
+    return stale
+
+
+def test_truncated_netlist_writes_no_liberty(tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(ROOT / "build" / "extracted" / "ugs_nand2_1.spice", folder)
+    shutil.copy(CASES / "truncated" / "ugs_nor2_1.spice", folder)
+    stale = _stale(tmp_path / "lib")
+    rc = cli.main([str(tmp_path / "lib"), "--extracted", str(folder), "--corners", "typ_1p20V_27C"])
+    assert rc == 1
+    assert "ugs_nor2_1.spice" in capsys.readouterr().err
+    assert not stale.exists() and not list((tmp_path / "lib").glob("*.lib"))
+
+
+def test_corner_without_models_writes_no_liberty(tmp_path, monkeypatch, capsys):
+    corners = dict(ngspice.corners())
+    corners["typ_1p20V_27C"] = ngspice.Corner("typ_1p20V_27C", "zz", 1.2, 27.0)
+    monkeypatch.setattr(ngspice, "corners", lambda *a: corners)
+    stale = _stale(tmp_path / "lib")
+    assert cli.main([str(tmp_path / "lib"), "--corners", "typ_1p20V_27C"]) == 1
+    assert "cornerMOSlv.lib" in capsys.readouterr().err
+    assert not stale.exists()
+
+
+def test_unsettled_cell_writes_no_liberty(tmp_path, capsys):
+    # weak_device/ugs_nor2_1.spice: one pull-down device 0.01 um wide, too weak to settle in the window
+    stale = _stale(tmp_path / "lib")
+    rc = cli.main([str(tmp_path / "lib"), "--extracted", str(CASES / "weak_device"), "--corners",
+                   "typ_1p20V_27C", "-j", "4"])
+    assert rc == 1
+    assert "ugs_nor2_1 at typ_1p20V_27C" in capsys.readouterr().err
+    assert not stale.exists() and not list((tmp_path / "lib").glob("*.lib"))
+
+
+# ---- LIBERTY WRITER AND READER ----
+
+def _result() -> ch.CellResult:
+    r = ch.CellResult("ugs_test_1", TYP, ["A", "B"], ["Y"], {"Y": "!(A & B)"}, 7.0, [0.01, 0.1], [0.001, 0.01])
+    r.timing.append(ch.TimingArc("A", "Y", True, "B",
+                                 cell_rise=[[1, 2], [3, 4]], rise_transition=[[5, 6], [7, 8]],
+                                 cell_fall=[[9, 10], [11, 12]], fall_transition=[[13, 14], [15, 16]],
+                                 rise_energy=[[0.1, 0.2], [0.3, 0.4]], fall_energy=[[0.5, 0.6], [0.7, 0.8]]))
+    r.capacitance = {"A": (0.002, 0.003), "B": (0.004, 0.005)}
+    r.leakage = [("!A & !B", 10.0), ("!A & B", 20.0), ("A & !B", 30.0), ("A & B", 40.0)]
+    return r
+
+
+def test_liberty_tables_in_place(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(writer.library("typ_1p20V_27C", [_result()]))
+    lib = parse_liberty(path.read_text())
+    assert float(lib["slew_lower_threshold_pct_rise"]) == 20
+    assert float(lib["input_threshold_pct_fall"]) == 50
+    cell = lib.get_groups("cell")[0]
+    y = [p for p in cell.get_groups("pin") if p.args == ["Y"]][0]
+    timing = y.get_groups("timing")[0]
+    assert str(timing["when"]).strip('"') == "B"
+    assert timing.get_groups("cell_rise")[0].get_array("values")[1][0] == 3
+    assert timing.get_groups("cell_fall")[0].get_array("values")[0][1] == 10
+    a = [p for p in cell.get_groups("pin") if p.args == ["A"]][0]
+    assert float(a["rise_capacitance"]) == 0.002 and float(a["fall_capacitance"]) == 0.003
+    assert float(cell["cell_leakage_power"]) == 25
+    assert reader.specify_delays(path)["ugs_test_1"][("A", "Y")] == (4, 12)
+
+
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text(writer.library("typ_1p20V_27C", [_result()])[:900])
+    with pytest.raises(reader.LibertyError, match="cut.lib: not readable Liberty"):
+        reader.specify_delays(path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(reader.LibertyError, match="Liberty file missing"):
+        reader.specify_delays(tmp_path / "none.lib")
+
+
+# ---- HAND CHECK ----
+
+# At the fastest slew and the largest load the delay is the load's RC time. R is the integral
+# of dV / I over the output's first half swing (a DC sweep of the extracted devices), C is the
+# load and the extracted wiring on Y.
+def test_nand2_delay_against_rc_estimate(tmp_path):
+    lines = (CASES / "nand2_drive.sp").read_text().splitlines()
+    deck = ngspice.Deck(lines[0].lstrip("* "), "\n".join(lines[1:]) + "\n", ["k_fall", "k_rise"])
+    k = ngspice.run(deck, TYP.temp, "drive", ngspice.models_header(TYP), base=CASES, runs=tmp_path).values
+
+    lib = parse_liberty(TYPICAL.read_text())
+    cell = [c for c in lib.get_groups("cell") if c.args == ["ugs_nand2_1"]][0]
+    timing = [t for t in cell.get_groups("pin")[-1].get_groups("timing") if str(t["related_pin"]).strip('"') == "A"][0]
+    load_f = float(lib.get_groups("lu_table_template")[0].get_array("index_2")[0][-1]) * 1e-12
+    fall_s = float(timing.get_groups("cell_fall")[0].get_array("values")[0][-1]) * 1e-9
+    rise_s = float(timing.get_groups("cell_rise")[0].get_array("values")[0][-1]) * 1e-9
+
+    c_f = load_f + extracted.read("ugs_nand2_1", ROOT / "build" / "extracted").wiring_f("Y")
+    fall_est, rise_est = k["k_fall"] * c_f, k["k_rise"] * c_f
+    # each edge within 10%: a factor of two fails
+    assert fall_s == pytest.approx(fall_est, rel=0.10)
+    assert rise_s == pytest.approx(rise_est, rel=0.10)
+    # rise over fall within 3%: swapped edges invert the ratio, which moves it by 14% here
+    ratio, ratio_est = rise_s / fall_s, rise_est / fall_est
+    assert ratio == pytest.approx(ratio_est, rel=0.03)
+    assert abs((1 / ratio) / ratio_est - 1) > 0.06

@@ -1,0 +1,241 @@
+from __future__ import annotations
+
+import os
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..sim import ngspice
+from . import decks, extracted, logic
+
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
+TRANSIENTS_PER_PIN = 150        # count budget per input pin, cell and corner
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation that cannot finish; no Liberty is written."""
+
+
+@dataclass
+class TimingArc:
+    pin: str
+    output: str
+    negative: bool
+    when: str
+    cell_rise: list[list[float]]         # ns, [slew][load]
+    rise_transition: list[list[float]]
+    cell_fall: list[list[float]]
+    fall_transition: list[list[float]]
+    rise_energy: list[list[float]]       # pJ, output rising
+    fall_energy: list[list[float]]
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: ngspice.Corner
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]
+    area_um2: float
+    slews_ns: list[float]
+    loads_pf: list[float]
+    timing: list[TimingArc] = field(default_factory=list)
+    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pF rise, fall
+    leakage: list[tuple[str, float]] = field(default_factory=list)             # when, pW
+    transients: int = 0
+    cpu_s: float = 0.0
+
+
+def grid() -> tuple[list[float], list[float]]:
+    """Input slews (ns) and loads (pF) of the kit's typical Liberty's delay template."""
+    from liberty.parser import parse_liberty
+
+    path = kit.kit_file(KIT_LIB)
+    lib = parse_liberty(path.read_text())
+    for g in lib.get_groups("lu_table_template"):
+        if g.args == [GRID_TEMPLATE]:
+            return [float(x) for x in g.get_array("index_1")[0]], [float(x) for x in g.get_array("index_2")[0]]
+    raise kit.KitError(f"lu_table_template {GRID_TEMPLATE} not found in {path}")
+
+
+def slowest(totals: list[float]) -> int:
+    """Index of the greatest total delay; the first of equals."""
+    if not totals:
+        raise CharacteriseError("no side state to choose from")
+    return max(range(len(totals)), key=lambda n: (totals[n], -n))
+
+
+def check_budget(cell: str, corner: str, transients: int, inputs: int) -> None:
+    budget = TRANSIENTS_PER_PIN * inputs
+    if transients > budget:
+        raise CharacteriseError(f"{cell} at {corner}: {transients} transients, over the budget of {budget}")
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: ngspice.Corner
+    kind: str                   # drive, leakage, arc
+    deck: ngspice.Deck
+    windows: dict = field(default_factory=dict)
+    arc: logic.Arc | None = None
+    runs: str = "char"
+
+    @property
+    def name(self) -> str:
+        pin = f"_{self.arc.pin}" if self.arc else ""
+        return f"{self.runs}/{self.corner.name}/{self.cell}/{self.kind}{pin}"
+
+
+def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]:
+    """Run every job; raise with every failure's message once all have ended."""
+    results, errors = {}, []
+
+    def one(job: Job):
+        return job.name, ngspice.run(job.deck, job.corner.temp, job.name, header_of(job.corner))
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = [pool.submit(one, j) for j in jobs]
+        for f in futures:
+            try:
+                name, result = f.result()
+                results[name] = result
+            except (ngspice.RunError, kit.KitError) as exc:
+                errors.append(str(exc))
+    if errors:
+        raise CharacteriseError("; ".join(errors))
+    return results
+
+
+def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[float],
+            windows: dict, vdd: float, leak_after: tuple[float, float]) -> dict:
+    n_s, n_l = len(slews), len(loads)
+    t = {k: [[0.0] * n_l for _ in range(n_s)] for k in
+         ("d0", "d1", "t0", "t1", "e0", "e1", "c0", "c1")}
+    first_rises = not a.negative
+    for i in range(n_s):
+        for j in range(n_l):
+            pt = decks.Point(s, i, j)
+            w = windows[pt]
+            tag = pt.tag()
+            for e, (frm, to) in enumerate(((w.t0, w.t1), (w.t1, w.t2))):
+                out_rises = first_rises if e == 0 else not first_rises
+                final = vdd if out_rises else 0.0
+                y = values[f"y{tag}_{e}"]
+                if abs(y - final) > decks.SETTLED * vdd:
+                    raise CharacteriseError(
+                        f"{a.pin}->{a.output} state {s} slew {i} load {j}: the output is at {y:.4g} V "
+                        f"at the window's end, not settled near {final:g} V")
+                energy = -vdd * values[f"q{tag}_{e}"] - leak_after[e] * (to - frm)
+                if out_rises:
+                    energy -= loads[j] * vdd * vdd
+                t[f"d{e}"][i][j] = values[f"d{tag}_{e}"] * 1e9
+                t[f"t{e}"][i][j] = values[f"t{tag}_{e}"] * 1e9
+                t[f"e{e}"][i][j] = energy * 1e12
+                # charge over swing: the pin rises in window 0 and falls in window 1
+                t[f"c{e}"][i][j] = (-1 if e == 0 else 1) * values[f"c{tag}_{e}"] / vdd * 1e12
+    return t
+
+
+def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
+                 workers: int = os.cpu_count() or 1, header_of=ngspice.models_header,
+                 points: tuple[list[float], list[float]] | None = None, runs: str = "char") -> list[CellResult]:
+    """cells: name -> (inputs, outputs, function, area_um2); points: slews (ns) and loads (pF),
+    by default the kit's grid; runs: the folder under build/runs."""
+    slews_ns, loads_pf = points or grid()
+    slews = [x * 1e-9 for x in slews_ns]
+    loads = [x * 1e-12 for x in loads_pf]
+    for corner in corners:
+        header_of(corner)                # a corner with no models stops here, before any run
+
+    nets, plans = {}, {}
+    for cell, (inputs, outputs, function, _) in cells.items():
+        net = extracted.read(cell, folder)
+        expected = inputs + outputs + ["VDD", "VSS"]
+        if sorted(net.ports) != sorted(expected):
+            raise CharacteriseError(f"{net.path}: ports {' '.join(net.ports)}, the cell has {' '.join(expected)}")
+        nets[cell] = net
+        if len(outputs) != 1:
+            raise CharacteriseError(f"{cell}: only one-output cells are characterised")
+        plans[cell] = logic.arcs(inputs, outputs[0], function[outputs[0]])
+
+    # ---- DRIVE AND LEAKAGE ----
+    first = []
+    for corner in corners:
+        for cell, (inputs, outputs, _, _) in cells.items():
+            path = str(nets[cell].path.resolve())
+            first.append(Job(cell, corner, "drive",
+                             decks.drive(cell, path, nets[cell].ports, inputs, outputs[0], plans[cell], corner.vdd),
+                             runs=runs))
+            first.append(Job(cell, corner, "leakage",
+                             decks.leakage(cell, path, nets[cell].ports, inputs, logic.all_states(inputs), corner.vdd),
+                             runs=runs))
+    done = _pool(first, header_of, workers)
+
+    # ---- ARCS ----
+    second = []
+    for corner in corners:
+        for cell, (inputs, outputs, _, _) in cells.items():
+            path = str(nets[cell].path.resolve())
+            k = done[f"{runs}/{corner.name}/{cell}/drive"].values
+            c_self = nets[cell].wiring_f(outputs[0])
+            for a in plans[cell]:
+                first_edge, second_edge = ("f", "r") if a.negative else ("r", "f")
+                k1 = [k[f"k_{a.pin.lower()}_{s}_{first_edge}"] for s in range(len(a.states))]
+                k2 = [k[f"k_{a.pin.lower()}_{s}_{second_edge}"] for s in range(len(a.states))]
+                deck, windows = decks.arc(cell, path, nets[cell].ports, inputs, outputs[0], a, slews, loads, k1, k2,
+                                          c_self, corner.vdd)
+                second.append(Job(cell, corner, "arc", deck, windows, a, runs))
+    done |= _pool(second, header_of, workers)
+
+    # ---- TABLES ----
+    results = []
+    for corner in corners:
+        for cell, (inputs, outputs, function, area) in cells.items():
+            r = CellResult(cell, corner, inputs, outputs, function, area, slews_ns, loads_pf)
+            prefix = f"{runs}/{corner.name}/{cell}/"
+            own = [res for name, res in done.items() if name.startswith(prefix)]
+            r.transients = sum(res.transients for res in own)
+            r.cpu_s = sum(res.cpu_s for res in own)
+            check_budget(cell, corner.name, r.transients, len(inputs))
+
+            states = logic.all_states(inputs)
+            leak = done[prefix + "leakage"].values
+            leak_w = {tuple(sorted(st.items())): leak[f"leak_{n}"] for n, st in enumerate(states)}
+            r.leakage = [(logic.when(st), leak[f"leak_{n}"] * 1e12) for n, st in enumerate(states)]
+
+            rise_c = {p: [] for p in inputs}
+            fall_c = {p: [] for p in inputs}
+            for a in plans[cell]:
+                job = next(j for j in second if j.name == f"{prefix}arc_{a.pin}")
+                values = done[job.name].values
+                per_state = []
+                for s, state in enumerate(a.states):
+                    after = (leak_w[tuple(sorted((state | {a.pin: 1}).items()))],
+                             leak_w[tuple(sorted((state | {a.pin: 0}).items()))])
+                    try:
+                        t = _tables(values, a, s, slews, loads, job.windows, corner.vdd, after)
+                    except CharacteriseError as exc:
+                        raise CharacteriseError(f"{cell} at {corner.name} ({done[job.name].folder}): {exc}") from None
+                    per_state.append(t)
+                    rise_c[a.pin] += [x for row in t["c0"] for x in row]
+                    fall_c[a.pin] += [x for row in t["c1"] for x in row]
+                totals = [sum(map(sum, t["d0"])) + sum(map(sum, t["d1"])) for t in per_state]
+                s = slowest(totals)
+                t = per_state[s]
+                rise, fall = ("1", "0") if a.negative else ("0", "1")
+                r.timing.append(TimingArc(
+                    a.pin, a.output, a.negative, logic.when(a.states[s]),
+                    cell_rise=t[f"d{rise}"], rise_transition=t[f"t{rise}"],
+                    cell_fall=t[f"d{fall}"], fall_transition=t[f"t{fall}"],
+                    rise_energy=t[f"e{rise}"], fall_energy=t[f"e{fall}"]))
+            for p in inputs:
+                if not rise_c[p]:
+                    raise CharacteriseError(f"{cell}: input {p} switches no output")
+                r.capacitance[p] = (statistics.median(rise_c[p]), statistics.median(fall_c[p]))
+            results.append(r)
+    return results

@@ -1,0 +1,63 @@
+from __future__ import annotations
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+# the table entry that Verilog specify takes: input slew index 1, load index 1
+SPECIFY_POINT = (1, 1)
+
+
+class LibertyError(RuntimeError):
+    """A Liberty file that is missing or cannot be read; the message names it."""
+
+
+def read(path: Path):
+    if not path.is_file():
+        raise LibertyError(f"Liberty file missing: {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as exc:        # the parser raises its grammar library's own errors
+        raise LibertyError(f"{path}: not readable Liberty: {str(exc).splitlines()[0]}") from None
+
+
+def _entry(group, kind: str, where: str) -> float:
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        raise LibertyError(f"{where}: {len(tables)} {kind} tables, one expected")
+    values = tables[0].get_array("values")
+    i, j = SPECIFY_POINT
+    try:
+        return float(values[i][j])
+    except (IndexError, ValueError) as exc:
+        raise LibertyError(f"{where}: {kind} has no entry {SPECIFY_POINT}: {exc}") from None
+
+
+def specify_point(path: Path) -> tuple[float, float]:
+    """Input slew (ns) and load (pF) of SPECIFY_POINT in the delay template of the library."""
+    lib = read(path)
+    templates = lib.get_groups("lu_table_template")
+    if len(templates) != 1:
+        raise LibertyError(f"{path}: {len(templates)} delay templates, one expected")
+    i, j = SPECIFY_POINT
+    try:
+        return (float(templates[0].get_array("index_1")[0][i]), float(templates[0].get_array("index_2")[0][j]))
+    except (IndexError, ValueError, TypeError) as exc:
+        raise LibertyError(f"{path}: the delay template has no point {SPECIFY_POINT}: {exc}") from None
+
+
+def specify_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, float]]]:
+    """cell -> (input, output) -> (rise, fall) in ns, at SPECIFY_POINT of each combinational arc."""
+    lib = read(path)
+    out = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        arcs = {}
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                where = f"{path}: {name} {related} -> {pin.args[0]}"
+                arcs[(related, str(pin.args[0]))] = (_entry(timing, "cell_rise", where),
+                                                     _entry(timing, "cell_fall", where))
+        out[name] = arcs
+    return out
