@@ -46,10 +46,10 @@ Severity is graded as follows.
      - Reports read signoff's report.json, so nothing is simulated twice. CI prints wall and
        CPU minutes per stage. The goal is 110 CPU-minutes in all, with the pending row
        ``ci:cpu_minutes`` while it is missed.
-     - The stage table of every CI run. The run of 2026-12-22 on a fresh clone (8 cores, after
-       the side-abutment rows landed) took 0.76 wall and 3.27 CPU minutes in all (install
-       0.05, test 0.49, signoff 2.74 CPU minutes). The goal is judged again as
-       characterisation, the benches and the die land.
+     - The stage table of every CI run. The run of 2026-12-22 on a fresh clone of the
+       characterisation commit (8 cores) took 1.58 wall and 6.49 CPU minutes in all (install
+       0.04, views 0.06, characterise 2.96 with 980 transients, test 1.13, signoff 2.31 CPU
+       minutes). The goal is judged again as the benches and the die land.
    * - D4
      - The faults could not be caught as planned. signoff builds nothing, an unscoped ``fails``
        re-runs every cell, and a command fault runs its command twice.

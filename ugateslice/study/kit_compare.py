@@ -234,12 +234,11 @@ def missing_extractions(folder: Path) -> list[Path]:
     return [folder / f"{n}.spice" for n in names if not (folder / f"{n}.spice").is_file()]
 
 
-def compare(argv: list[str], folder: Path = extracted.EXTRACTED) -> Comparison:
+def compare(run: Run, folder: Path = extracted.EXTRACTED) -> Comparison:
     missing = missing_extractions(folder)
     if missing:
         raise CompareError("extraction missing: " + ", ".join(str(p) for p in missing)
                            + " (run `make reports/kit-comparison.md`, which extracts them)")
-    run = this_run(argv)
     table = ngspice.corners()
     absent = [n for n in CORNERS if n not in table]
     if absent:
@@ -475,9 +474,13 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--extracted", type=Path, default=extracted.EXTRACTED)
     args = parser.parse_args(argv)
 
-    args.out.unlink(missing_ok=True)
+    # the tree is read before the old report is removed, so its removal does not count as a change
     try:
-        text = report(compare(argv, args.extracted))
+        try:
+            run = this_run(argv)
+        finally:
+            args.out.unlink(missing_ok=True)
+        text = report(compare(run, args.extracted))
     except (CompareError, ch.CharacteriseError, extracted.NetlistError, ngspice.RunError, kit.KitError,
             reader.LibertyError, logic.FunctionError, FitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
