@@ -9,8 +9,8 @@ We compare our ugs_nand2_1 and ugs_nor2_1 with their nearest cells in the ihp-sg
 | Item | Value |
 |---|---|
 | Command | `python3 -m ugateslice.study.kit_compare reports/kit-comparison.md` |
-| Date (`date -u`) | Tue Dec 22 18:38:03 UTC 2026 |
-| Commit | 1a69cbf, work tree dirty (48 modified or untracked files) |
+| Date (`date -u`) | Tue Dec 22 18:57:19 UTC 2026 |
+| Commit | aa63a32, work tree clean |
 | Simulations | build/runs/kit/CORNER/CELL |
 
 ## Not compared
