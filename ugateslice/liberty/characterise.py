@@ -191,6 +191,7 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
                                           c_self, corner.vdd)
                 second.append(Job(cell, corner, "arc", deck, windows, a, runs))
     done |= _pool(second, header_of, workers)
+    arc_jobs = {j.name: j for j in second}
 
     # ---- TABLES ----
     results = []
@@ -211,7 +212,7 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
             rise_c = {p: [] for p in inputs}
             fall_c = {p: [] for p in inputs}
             for a in plans[cell]:
-                job = next(j for j in second if j.name == f"{prefix}arc_{a.pin}")
+                job = arc_jobs[f"{prefix}arc_{a.pin}"]
                 values = done[job.name].values
                 per_state = []
                 for s, state in enumerate(a.states):

@@ -125,7 +125,7 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
     y = output.lower()
     lines = _dut(ports, cell, netlist)
     lines += [f"v{p.lower()} {p.lower()} 0 pwl(0 0)" for p in inputs]
-    lines += ["cload " + y + " 0 1f", "vstep step 0 pwl(0 0)", "rstep step 0 1k",
+    lines += [f"cload {y} 0 1f", "vstep step 0 pwl(0 0)", "rstep step 0 1k",
               ".option method=gear", ".control"]
     first_out, second_out = ("fall", "rise") if a.negative else ("rise", "fall")
     measures, windows = [], {}
