@@ -59,13 +59,14 @@ update-lib: lib
 step-check: $(EXTRACTED) $(STAMP)
 	$(PYTHON) -m ugateslice.study.step
 
-# sizing decks, one folder each with the kit's .spiceinit
+# sizing decks, one folder each with the kit's .spiceinit and one ngspice thread
 SIZING := $(patsubst benches/sizing/%.sp,build/sizing/%.log,$(wildcard benches/sizing/*.sp))
 sizing: $(SIZING)
 	@grep -h "_um =" $^
 build/sizing/%.log: benches/sizing/%.sp | check-kit
 	@mkdir -p build/sizing/$*
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/$*/
+	echo "set num_threads=1" >> build/sizing/$*/.spiceinit
 	cp $< build/sizing/$*/
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
