@@ -19,6 +19,22 @@ box 11.28um 1.7um 13.68um 4.02um
 paint nwell
 box 13.2um 1.7um 15.6um 4.02um
 paint nwell
+box 15.12um 1.7um 18um 4.02um
+paint nwell
+box 17.52um 1.7um 19.92um 4.02um
+paint nwell
+box 19.44um 1.7um 22.32um 4.02um
+paint nwell
+box 21.84um 1.7um 24.24um 4.02um
+paint nwell
+box 23.76um 1.7um 26.64um 4.02um
+paint nwell
+box 26.16um 1.7um 28.56um 4.02um
+paint nwell
+box 28.08um 1.7um 30.96um 4.02um
+paint nwell
+box 30.48um 1.7um 32.88um 4.02um
+paint nwell
 box 0um 0um 1.92um 0.32um
 paint ptap
 box 1.92um 0um 3.84um 0.32um
@@ -35,6 +51,22 @@ box 11.52um 0um 13.44um 0.32um
 paint ptap
 box 13.44um 0um 15.36um 0.32um
 paint ptap
+box 15.36um 0um 17.76um 0.32um
+paint ptap
+box 17.76um 0um 19.68um 0.32um
+paint ptap
+box 19.68um 0um 22.08um 0.32um
+paint ptap
+box 22.08um 0um 24um 0.32um
+paint ptap
+box 24um 0um 26.4um 0.32um
+paint ptap
+box 26.4um 0um 28.32um 0.32um
+paint ptap
+box 28.32um 0um 30.72um 0.32um
+paint ptap
+box 30.72um 0um 32.64um 0.32um
+paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 1.92um 3.46um 3.84um 3.78um
@@ -50,6 +82,22 @@ paint ntap
 box 11.52um 3.46um 13.44um 3.78um
 paint ntap
 box 13.44um 3.46um 15.36um 3.78um
+paint ntap
+box 15.36um 3.46um 17.76um 3.78um
+paint ntap
+box 17.76um 3.46um 19.68um 3.78um
+paint ntap
+box 19.68um 3.46um 22.08um 3.78um
+paint ntap
+box 22.08um 3.46um 24um 3.78um
+paint ntap
+box 24um 3.46um 26.4um 3.78um
+paint ntap
+box 26.4um 3.46um 28.32um 3.78um
+paint ntap
+box 28.32um 3.46um 30.72um 3.78um
+paint ntap
+box 30.72um 3.46um 32.64um 3.78um
 paint ntap
 box 0.45um 0.65um 0.96um 1.39um
 paint ndiff
@@ -131,6 +179,106 @@ box 14.25um 0.65um 14.55um 1.39um
 paint ndiff
 box 14.76um 0.65um 15.06um 1.39um
 paint ndiff
+box 15.795um 0.65um 16.305um 1.39um
+paint ndiff
+box 16.305um 0.65um 16.815um 1.39um
+paint ndiff
+box 16.815um 0.65um 17.325um 0.95um
+paint ndiff
+box 15.645um 0.65um 15.945um 1.39um
+paint ndiff
+box 16.155um 0.65um 16.455um 1.39um
+paint ndiff
+box 16.665um 0.65um 16.965um 0.95um
+paint ndiff
+box 16.665um 0.65um 16.935um 1.39um
+paint ndiff
+box 17.175um 0.65um 17.475um 0.95um
+paint ndiff
+box 18.72um 0.65um 19.23um 1.39um
+paint ndiff
+box 18.21um 0.65um 18.72um 1.39um
+paint ndiff
+box 19.08um 0.65um 19.38um 1.39um
+paint ndiff
+box 18.57um 0.65um 18.87um 1.39um
+paint ndiff
+box 18.06um 0.65um 18.36um 1.39um
+paint ndiff
+box 20.115um 0.65um 20.625um 1.39um
+paint ndiff
+box 20.625um 0.65um 21.135um 1.39um
+paint ndiff
+box 21.135um 0.65um 21.645um 0.95um
+paint ndiff
+box 19.965um 0.65um 20.265um 1.39um
+paint ndiff
+box 20.475um 0.65um 20.775um 1.39um
+paint ndiff
+box 20.985um 0.65um 21.285um 0.95um
+paint ndiff
+box 20.985um 0.65um 21.255um 1.39um
+paint ndiff
+box 21.495um 0.65um 21.795um 0.95um
+paint ndiff
+box 22.53um 0.65um 23.04um 1.39um
+paint ndiff
+box 23.04um 0.65um 23.55um 1.39um
+paint ndiff
+box 22.38um 0.65um 22.68um 1.39um
+paint ndiff
+box 22.89um 0.65um 23.19um 1.39um
+paint ndiff
+box 23.4um 0.65um 23.7um 1.39um
+paint ndiff
+box 24.435um 0.65um 24.945um 1.39um
+paint ndiff
+box 24.945um 0.65um 25.455um 1.39um
+paint ndiff
+box 25.455um 0.65um 25.965um 1.39um
+paint ndiff
+box 24.285um 0.65um 24.585um 1.39um
+paint ndiff
+box 24.795um 0.65um 25.095um 1.39um
+paint ndiff
+box 25.305um 0.65um 25.605um 1.39um
+paint ndiff
+box 25.815um 0.65um 26.115um 1.39um
+paint ndiff
+box 27.36um 0.65um 27.87um 1.39um
+paint ndiff
+box 26.85um 0.65um 27.36um 1.39um
+paint ndiff
+box 27.72um 0.65um 28.02um 1.39um
+paint ndiff
+box 27.21um 0.65um 27.51um 1.39um
+paint ndiff
+box 26.7um 0.65um 27um 1.39um
+paint ndiff
+box 28.755um 0.65um 29.265um 1.39um
+paint ndiff
+box 29.265um 0.65um 29.775um 1.39um
+paint ndiff
+box 29.775um 0.65um 30.285um 1.39um
+paint ndiff
+box 28.605um 0.65um 28.905um 1.39um
+paint ndiff
+box 29.115um 0.65um 29.415um 1.39um
+paint ndiff
+box 29.625um 0.65um 29.925um 1.39um
+paint ndiff
+box 30.135um 0.65um 30.435um 1.39um
+paint ndiff
+box 31.17um 0.65um 31.68um 1.39um
+paint ndiff
+box 31.68um 0.65um 32.19um 1.39um
+paint ndiff
+box 31.02um 0.65um 31.32um 1.39um
+paint ndiff
+box 31.53um 0.65um 31.83um 1.39um
+paint ndiff
+box 32.04um 0.65um 32.34um 1.39um
+paint ndiff
 box 0.45um 2.43um 0.96um 3.13um
 paint pdiff
 box 0.96um 2.43um 1.47um 3.13um
@@ -211,6 +359,106 @@ box 14.25um 2.43um 14.55um 3.13um
 paint pdiff
 box 14.76um 2.43um 15.06um 3.13um
 paint pdiff
+box 15.795um 2.01um 16.305um 3.13um
+paint pdiff
+box 16.305um 2.01um 16.815um 3.13um
+paint pdiff
+box 16.815um 2.01um 17.325um 3.13um
+paint pdiff
+box 15.645um 2.01um 15.945um 3.13um
+paint pdiff
+box 16.155um 2.01um 16.455um 3.13um
+paint pdiff
+box 16.665um 2.01um 16.965um 3.13um
+paint pdiff
+box 17.175um 2.01um 17.475um 3.13um
+paint pdiff
+box 18.72um 2.43um 19.23um 3.13um
+paint pdiff
+box 18.21um 2.43um 18.72um 3.13um
+paint pdiff
+box 19.08um 2.43um 19.38um 3.13um
+paint pdiff
+box 18.57um 2.43um 18.87um 3.13um
+paint pdiff
+box 18.06um 2.43um 18.36um 3.13um
+paint pdiff
+box 20.115um 2.01um 20.625um 3.13um
+paint pdiff
+box 20.625um 2.01um 21.135um 3.13um
+paint pdiff
+box 21.135um 2.01um 21.645um 3.13um
+paint pdiff
+box 19.965um 2.01um 20.265um 3.13um
+paint pdiff
+box 20.475um 2.01um 20.775um 3.13um
+paint pdiff
+box 20.985um 2.01um 21.285um 3.13um
+paint pdiff
+box 21.495um 2.01um 21.795um 3.13um
+paint pdiff
+box 22.53um 2.43um 23.04um 3.13um
+paint pdiff
+box 23.04um 2.43um 23.55um 3.13um
+paint pdiff
+box 22.38um 2.43um 22.68um 3.13um
+paint pdiff
+box 22.89um 2.43um 23.19um 3.13um
+paint pdiff
+box 23.4um 2.43um 23.7um 3.13um
+paint pdiff
+box 24.435um 2.01um 24.945um 3.13um
+paint pdiff
+box 24.945um 2.01um 25.455um 3.13um
+paint pdiff
+box 25.455um 2.73um 25.965um 3.13um
+paint pdiff
+box 24.285um 2.01um 24.585um 3.13um
+paint pdiff
+box 24.795um 2.01um 25.095um 3.13um
+paint pdiff
+box 25.305um 2.73um 25.605um 3.13um
+paint pdiff
+box 25.305um 2.01um 25.575um 3.13um
+paint pdiff
+box 25.815um 2.73um 26.115um 3.13um
+paint pdiff
+box 27.36um 2.43um 27.87um 3.13um
+paint pdiff
+box 26.85um 2.43um 27.36um 3.13um
+paint pdiff
+box 27.72um 2.43um 28.02um 3.13um
+paint pdiff
+box 27.21um 2.43um 27.51um 3.13um
+paint pdiff
+box 26.7um 2.43um 27um 3.13um
+paint pdiff
+box 28.755um 2.01um 29.265um 3.13um
+paint pdiff
+box 29.265um 2.01um 29.775um 3.13um
+paint pdiff
+box 29.775um 2.73um 30.285um 3.13um
+paint pdiff
+box 28.605um 2.01um 28.905um 3.13um
+paint pdiff
+box 29.115um 2.01um 29.415um 3.13um
+paint pdiff
+box 29.625um 2.73um 29.925um 3.13um
+paint pdiff
+box 29.625um 2.01um 29.895um 3.13um
+paint pdiff
+box 30.135um 2.73um 30.435um 3.13um
+paint pdiff
+box 31.17um 2.43um 31.68um 3.13um
+paint pdiff
+box 31.68um 2.43um 32.19um 3.13um
+paint pdiff
+box 31.02um 2.43um 31.32um 3.13um
+paint pdiff
+box 31.53um 2.43um 31.83um 3.13um
+paint pdiff
+box 32.04um 2.43um 32.34um 3.13um
+paint pdiff
 box 0.64um 0.47um 0.77um 3.31um
 paint poly
 box 1.15um 0.47um 1.28um 3.31um
@@ -274,6 +522,86 @@ paint poly
 box 13.86um 1.55um 14.21um 1.85um
 paint poly
 box 14.59um 1.55um 14.94um 1.85um
+paint poly
+box 15.985um 0.47um 16.115um 3.31um
+paint poly
+box 16.495um 0.47um 16.625um 3.31um
+paint poly
+box 17.005um 0.47um 17.135um 3.31um
+paint poly
+box 15.93um 1.55um 16.23um 1.85um
+paint poly
+box 16.41um 1.55um 16.71um 1.85um
+paint poly
+box 16.89um 1.55um 17.19um 1.85um
+paint poly
+box 18.91um 0.47um 19.04um 3.31um
+paint poly
+box 18.4um 0.47um 18.53um 3.31um
+paint poly
+box 18.91um 1.55um 19.26um 1.85um
+paint poly
+box 18.18um 1.55um 18.53um 1.85um
+paint poly
+box 20.305um 0.47um 20.435um 3.31um
+paint poly
+box 20.815um 0.47um 20.945um 3.31um
+paint poly
+box 21.325um 0.47um 21.455um 3.31um
+paint poly
+box 20.25um 1.55um 20.55um 1.85um
+paint poly
+box 20.73um 1.55um 21.03um 1.85um
+paint poly
+box 21.21um 1.55um 21.51um 1.85um
+paint poly
+box 22.72um 0.47um 22.85um 3.31um
+paint poly
+box 23.23um 0.47um 23.36um 3.31um
+paint poly
+box 22.5um 1.55um 22.85um 1.85um
+paint poly
+box 23.23um 1.55um 23.58um 1.85um
+paint poly
+box 24.625um 0.47um 24.755um 3.31um
+paint poly
+box 25.135um 0.47um 25.265um 3.31um
+paint poly
+box 25.645um 0.47um 25.775um 3.31um
+paint poly
+box 24.57um 1.55um 24.87um 1.85um
+paint poly
+box 25.05um 1.55um 25.35um 1.85um
+paint poly
+box 25.53um 1.55um 25.83um 1.85um
+paint poly
+box 27.55um 0.47um 27.68um 3.31um
+paint poly
+box 27.04um 0.47um 27.17um 3.31um
+paint poly
+box 27.55um 1.55um 27.9um 1.85um
+paint poly
+box 26.82um 1.55um 27.17um 1.85um
+paint poly
+box 28.945um 0.47um 29.075um 3.31um
+paint poly
+box 29.455um 0.47um 29.585um 3.31um
+paint poly
+box 29.965um 0.47um 30.095um 3.31um
+paint poly
+box 28.89um 1.55um 29.19um 1.85um
+paint poly
+box 29.37um 1.55um 29.67um 1.85um
+paint poly
+box 29.85um 1.55um 30.15um 1.85um
+paint poly
+box 31.36um 0.47um 31.49um 3.31um
+paint poly
+box 31.87um 0.47um 32um 3.31um
+paint poly
+box 31.14um 1.55um 31.49um 1.85um
+paint poly
+box 31.87um 1.55um 32.22um 1.85um
 paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
@@ -339,6 +667,78 @@ box 14.56um 0.09um 14.72um 0.25um
 paint ptapc
 box 15.04um 0.09um 15.2um 0.25um
 paint ptapc
+box 15.52um 0.09um 15.68um 0.25um
+paint ptapc
+box 16um 0.09um 16.16um 0.25um
+paint ptapc
+box 16.48um 0.09um 16.64um 0.25um
+paint ptapc
+box 16.96um 0.09um 17.12um 0.25um
+paint ptapc
+box 17.44um 0.09um 17.6um 0.25um
+paint ptapc
+box 19.36um 0.09um 19.52um 0.25um
+paint ptapc
+box 18.88um 0.09um 19.04um 0.25um
+paint ptapc
+box 18.4um 0.09um 18.56um 0.25um
+paint ptapc
+box 17.92um 0.09um 18.08um 0.25um
+paint ptapc
+box 19.84um 0.09um 20um 0.25um
+paint ptapc
+box 20.32um 0.09um 20.48um 0.25um
+paint ptapc
+box 20.8um 0.09um 20.96um 0.25um
+paint ptapc
+box 21.28um 0.09um 21.44um 0.25um
+paint ptapc
+box 21.76um 0.09um 21.92um 0.25um
+paint ptapc
+box 22.24um 0.09um 22.4um 0.25um
+paint ptapc
+box 22.72um 0.09um 22.88um 0.25um
+paint ptapc
+box 23.2um 0.09um 23.36um 0.25um
+paint ptapc
+box 23.68um 0.09um 23.84um 0.25um
+paint ptapc
+box 24.16um 0.09um 24.32um 0.25um
+paint ptapc
+box 24.64um 0.09um 24.8um 0.25um
+paint ptapc
+box 25.12um 0.09um 25.28um 0.25um
+paint ptapc
+box 25.6um 0.09um 25.76um 0.25um
+paint ptapc
+box 26.08um 0.09um 26.24um 0.25um
+paint ptapc
+box 28um 0.09um 28.16um 0.25um
+paint ptapc
+box 27.52um 0.09um 27.68um 0.25um
+paint ptapc
+box 27.04um 0.09um 27.2um 0.25um
+paint ptapc
+box 26.56um 0.09um 26.72um 0.25um
+paint ptapc
+box 28.48um 0.09um 28.64um 0.25um
+paint ptapc
+box 28.96um 0.09um 29.12um 0.25um
+paint ptapc
+box 29.44um 0.09um 29.6um 0.25um
+paint ptapc
+box 29.92um 0.09um 30.08um 0.25um
+paint ptapc
+box 30.4um 0.09um 30.56um 0.25um
+paint ptapc
+box 30.88um 0.09um 31.04um 0.25um
+paint ptapc
+box 31.36um 0.09um 31.52um 0.25um
+paint ptapc
+box 31.84um 0.09um 32um 0.25um
+paint ptapc
+box 32.32um 0.09um 32.48um 0.25um
+paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
 box 0.64um 3.53um 0.8um 3.69um
@@ -403,6 +803,78 @@ box 14.56um 3.53um 14.72um 3.69um
 paint ntapc
 box 15.04um 3.53um 15.2um 3.69um
 paint ntapc
+box 15.52um 3.53um 15.68um 3.69um
+paint ntapc
+box 16um 3.53um 16.16um 3.69um
+paint ntapc
+box 16.48um 3.53um 16.64um 3.69um
+paint ntapc
+box 16.96um 3.53um 17.12um 3.69um
+paint ntapc
+box 17.44um 3.53um 17.6um 3.69um
+paint ntapc
+box 19.36um 3.53um 19.52um 3.69um
+paint ntapc
+box 18.88um 3.53um 19.04um 3.69um
+paint ntapc
+box 18.4um 3.53um 18.56um 3.69um
+paint ntapc
+box 17.92um 3.53um 18.08um 3.69um
+paint ntapc
+box 19.84um 3.53um 20um 3.69um
+paint ntapc
+box 20.32um 3.53um 20.48um 3.69um
+paint ntapc
+box 20.8um 3.53um 20.96um 3.69um
+paint ntapc
+box 21.28um 3.53um 21.44um 3.69um
+paint ntapc
+box 21.76um 3.53um 21.92um 3.69um
+paint ntapc
+box 22.24um 3.53um 22.4um 3.69um
+paint ntapc
+box 22.72um 3.53um 22.88um 3.69um
+paint ntapc
+box 23.2um 3.53um 23.36um 3.69um
+paint ntapc
+box 23.68um 3.53um 23.84um 3.69um
+paint ntapc
+box 24.16um 3.53um 24.32um 3.69um
+paint ntapc
+box 24.64um 3.53um 24.8um 3.69um
+paint ntapc
+box 25.12um 3.53um 25.28um 3.69um
+paint ntapc
+box 25.6um 3.53um 25.76um 3.69um
+paint ntapc
+box 26.08um 3.53um 26.24um 3.69um
+paint ntapc
+box 28um 3.53um 28.16um 3.69um
+paint ntapc
+box 27.52um 3.53um 27.68um 3.69um
+paint ntapc
+box 27.04um 3.53um 27.2um 3.69um
+paint ntapc
+box 26.56um 3.53um 26.72um 3.69um
+paint ntapc
+box 28.48um 3.53um 28.64um 3.69um
+paint ntapc
+box 28.96um 3.53um 29.12um 3.69um
+paint ntapc
+box 29.44um 3.53um 29.6um 3.69um
+paint ntapc
+box 29.92um 3.53um 30.08um 3.69um
+paint ntapc
+box 30.4um 3.53um 30.56um 3.69um
+paint ntapc
+box 30.88um 3.53um 31.04um 3.69um
+paint ntapc
+box 31.36um 3.53um 31.52um 3.69um
+paint ntapc
+box 31.84um 3.53um 32um 3.69um
+paint ntapc
+box 32.32um 3.53um 32.48um 3.69um
+paint ntapc
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -438,6 +910,50 @@ paint ndc
 box 13.81um 0.72um 13.97um 1.32um
 paint ndc
 box 14.83um 0.72um 14.99um 1.32um
+paint ndc
+box 15.715um 0.72um 15.875um 1.32um
+paint ndc
+box 16.735um 0.72um 16.895um 0.88um
+paint ndc
+box 17.245um 0.72um 17.405um 0.88um
+paint ndc
+box 19.15um 0.72um 19.31um 1.32um
+paint ndc
+box 18.13um 0.72um 18.29um 1.32um
+paint ndc
+box 20.035um 0.72um 20.195um 1.32um
+paint ndc
+box 21.055um 0.72um 21.215um 0.88um
+paint ndc
+box 21.565um 0.72um 21.725um 0.88um
+paint ndc
+box 22.45um 0.72um 22.61um 1.32um
+paint ndc
+box 23.47um 0.72um 23.63um 1.32um
+paint ndc
+box 24.355um 0.72um 24.515um 1.32um
+paint ndc
+box 24.865um 0.72um 25.025um 0.98um
+paint ndc
+box 25.375um 0.72um 25.535um 1.32um
+paint ndc
+box 25.885um 0.72um 26.045um 1.32um
+paint ndc
+box 27.79um 0.72um 27.95um 1.32um
+paint ndc
+box 26.77um 0.72um 26.93um 1.32um
+paint ndc
+box 28.675um 0.72um 28.835um 1.32um
+paint ndc
+box 29.185um 0.72um 29.345um 0.98um
+paint ndc
+box 29.695um 0.72um 29.855um 1.32um
+paint ndc
+box 30.205um 0.72um 30.365um 1.32um
+paint ndc
+box 31.09um 0.72um 31.25um 1.32um
+paint ndc
+box 32.11um 0.72um 32.27um 1.32um
 paint ndc
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
@@ -483,6 +999,58 @@ box 14.32um 2.5um 14.48um 3.06um
 paint pdc
 box 14.83um 2.5um 14.99um 3.06um
 paint pdc
+box 15.715um 2.08um 15.875um 3.06um
+paint pdc
+box 16.225um 2.42um 16.385um 3.06um
+paint pdc
+box 16.735um 2.08um 16.895um 3.06um
+paint pdc
+box 17.245um 2.08um 17.405um 3.06um
+paint pdc
+box 19.15um 2.5um 19.31um 3.06um
+paint pdc
+box 18.64um 2.5um 18.8um 3.06um
+paint pdc
+box 18.13um 2.5um 18.29um 3.06um
+paint pdc
+box 20.035um 2.08um 20.195um 3.06um
+paint pdc
+box 20.545um 2.42um 20.705um 3.06um
+paint pdc
+box 21.055um 2.08um 21.215um 3.06um
+paint pdc
+box 21.565um 2.08um 21.725um 3.06um
+paint pdc
+box 22.45um 2.5um 22.61um 3.06um
+paint pdc
+box 22.96um 2.5um 23.12um 3.06um
+paint pdc
+box 23.47um 2.5um 23.63um 3.06um
+paint pdc
+box 24.355um 2.08um 24.515um 3.06um
+paint pdc
+box 25.375um 2.8um 25.535um 3.06um
+paint pdc
+box 25.885um 2.8um 26.045um 3.06um
+paint pdc
+box 27.79um 2.5um 27.95um 3.06um
+paint pdc
+box 27.28um 2.5um 27.44um 3.06um
+paint pdc
+box 26.77um 2.5um 26.93um 3.06um
+paint pdc
+box 28.675um 2.08um 28.835um 3.06um
+paint pdc
+box 29.695um 2.8um 29.855um 3.06um
+paint pdc
+box 30.205um 2.8um 30.365um 3.06um
+paint pdc
+box 31.09um 2.5um 31.25um 3.06um
+paint pdc
+box 31.6um 2.5um 31.76um 3.06um
+paint pdc
+box 32.11um 2.5um 32.27um 3.06um
+paint pdc
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -514,6 +1082,46 @@ paint pc
 box 13.93um 1.62um 14.09um 1.78um
 paint pc
 box 14.71um 1.62um 14.87um 1.78um
+paint pc
+box 16um 1.62um 16.16um 1.78um
+paint pc
+box 16.48um 1.62um 16.64um 1.78um
+paint pc
+box 16.96um 1.62um 17.12um 1.78um
+paint pc
+box 19.03um 1.62um 19.19um 1.78um
+paint pc
+box 18.25um 1.62um 18.41um 1.78um
+paint pc
+box 20.32um 1.62um 20.48um 1.78um
+paint pc
+box 20.8um 1.62um 20.96um 1.78um
+paint pc
+box 21.28um 1.62um 21.44um 1.78um
+paint pc
+box 22.57um 1.62um 22.73um 1.78um
+paint pc
+box 23.35um 1.62um 23.51um 1.78um
+paint pc
+box 24.64um 1.62um 24.8um 1.78um
+paint pc
+box 25.12um 1.62um 25.28um 1.78um
+paint pc
+box 25.6um 1.62um 25.76um 1.78um
+paint pc
+box 27.67um 1.62um 27.83um 1.78um
+paint pc
+box 26.89um 1.62um 27.05um 1.78um
+paint pc
+box 28.96um 1.62um 29.12um 1.78um
+paint pc
+box 29.44um 1.62um 29.6um 1.78um
+paint pc
+box 29.92um 1.62um 30.08um 1.78um
+paint pc
+box 31.21um 1.62um 31.37um 1.78um
+paint pc
+box 31.99um 1.62um 32.15um 1.78um
 paint pc
 box 0um 0um 1.92um 0.26um
 paint m1
@@ -771,6 +1379,318 @@ box 15.015um 1.555um 15.225um 1.845um
 paint m1
 box 14.535um 1.08um 14.745um 1.37um
 paint m1
+box 15.36um 0um 17.76um 0.26um
+paint m1
+box 15.36um 3.52um 17.76um 3.78um
+paint m1
+box 15.715um 0um 15.875um 1.37um
+paint m1
+box 16.735um 0.67um 16.895um 1.37um
+paint m1
+box 17.245um 0um 17.405um 0.93um
+paint m1
+box 15.715um 2.03um 15.875um 3.11um
+paint m1
+box 16.225um 2.37um 16.385um 3.78um
+paint m1
+box 16.735um 2.03um 16.895um 3.11um
+paint m1
+box 17.245um 2.03um 17.405um 3.11um
+paint m1
+box 16um 1.57um 16.16um 1.83um
+paint m1
+box 15.93um 1.55um 16.23um 1.85um
+paint m1
+box 16.48um 1.57um 16.64um 1.83um
+paint m1
+box 16.41um 1.55um 16.71um 1.85um
+paint m1
+box 16.96um 1.57um 17.12um 1.83um
+paint m1
+box 16.89um 1.55um 17.19um 1.85um
+paint m1
+box 15.715um 2.03um 16.895um 2.19um
+paint m1
+box 16.735um 1.21um 17.6um 1.37um
+paint m1
+box 17.44um 1.21um 17.6um 2.19um
+paint m1
+box 17.245um 2.03um 17.6um 2.19um
+paint m1
+box 15.975um 1.555um 16.185um 1.845um
+paint m1
+box 16.455um 1.555um 16.665um 1.845um
+paint m1
+box 16.935um 1.555um 17.145um 1.845um
+paint m1
+box 17.415um 1.555um 17.625um 1.845um
+paint m1
+box 17.76um 0um 19.68um 0.26um
+paint m1
+box 17.76um 3.52um 19.68um 3.78um
+paint m1
+box 19.15um 0um 19.31um 1.37um
+paint m1
+box 18.13um 0.67um 18.29um 1.37um
+paint m1
+box 19.15um 2.45um 19.31um 3.78um
+paint m1
+box 18.64um 2.45um 18.8um 3.11um
+paint m1
+box 18.13um 2.45um 18.29um 3.78um
+paint m1
+box 18.98um 1.62um 19.24um 1.78um
+paint m1
+box 19.11um 1.62um 19.44um 1.78um
+paint m1
+box 18.2um 1.62um 18.46um 1.78um
+paint m1
+box 18um 1.62um 18.33um 1.78um
+paint m1
+box 18.64um 1.08um 18.8um 2.45um
+paint m1
+box 18.13um 1.08um 18.8um 1.37um
+paint m1
+box 19.335um 1.555um 19.545um 1.845um
+paint m1
+box 17.895um 1.555um 18.105um 1.845um
+paint m1
+box 18.375um 1.08um 18.585um 1.37um
+paint m1
+box 19.68um 0um 22.08um 0.26um
+paint m1
+box 19.68um 3.52um 22.08um 3.78um
+paint m1
+box 20.035um 0um 20.195um 1.37um
+paint m1
+box 21.055um 0.67um 21.215um 1.37um
+paint m1
+box 21.565um 0um 21.725um 0.93um
+paint m1
+box 20.035um 2.03um 20.195um 3.11um
+paint m1
+box 20.545um 2.37um 20.705um 3.78um
+paint m1
+box 21.055um 2.03um 21.215um 3.11um
+paint m1
+box 21.565um 2.03um 21.725um 3.11um
+paint m1
+box 20.32um 1.57um 20.48um 1.83um
+paint m1
+box 20.25um 1.55um 20.55um 1.85um
+paint m1
+box 20.8um 1.57um 20.96um 1.83um
+paint m1
+box 20.73um 1.55um 21.03um 1.85um
+paint m1
+box 21.28um 1.57um 21.44um 1.83um
+paint m1
+box 21.21um 1.55um 21.51um 1.85um
+paint m1
+box 20.035um 2.03um 21.215um 2.19um
+paint m1
+box 21.055um 1.21um 21.92um 1.37um
+paint m1
+box 21.76um 1.21um 21.92um 2.19um
+paint m1
+box 21.565um 2.03um 21.92um 2.19um
+paint m1
+box 20.295um 1.555um 20.505um 1.845um
+paint m1
+box 20.775um 1.555um 20.985um 1.845um
+paint m1
+box 21.255um 1.555um 21.465um 1.845um
+paint m1
+box 21.735um 1.555um 21.945um 1.845um
+paint m1
+box 22.08um 0um 24um 0.26um
+paint m1
+box 22.08um 3.52um 24um 3.78um
+paint m1
+box 22.45um 0um 22.61um 1.37um
+paint m1
+box 23.47um 0.67um 23.63um 1.37um
+paint m1
+box 22.45um 2.45um 22.61um 3.78um
+paint m1
+box 22.96um 2.45um 23.12um 3.11um
+paint m1
+box 23.47um 2.45um 23.63um 3.78um
+paint m1
+box 22.52um 1.62um 22.78um 1.78um
+paint m1
+box 22.32um 1.62um 22.65um 1.78um
+paint m1
+box 23.3um 1.62um 23.56um 1.78um
+paint m1
+box 23.43um 1.62um 23.76um 1.78um
+paint m1
+box 22.96um 1.08um 23.12um 2.45um
+paint m1
+box 22.96um 1.08um 23.63um 1.37um
+paint m1
+box 22.215um 1.555um 22.425um 1.845um
+paint m1
+box 23.655um 1.555um 23.865um 1.845um
+paint m1
+box 23.175um 1.08um 23.385um 1.37um
+paint m1
+box 24um 0um 26.4um 0.26um
+paint m1
+box 24um 3.52um 26.4um 3.78um
+paint m1
+box 24.355um 0.67um 24.515um 1.37um
+paint m1
+box 24.865um 0um 25.025um 1.03um
+paint m1
+box 25.375um 0.67um 25.535um 1.37um
+paint m1
+box 25.885um 0.67um 26.045um 1.37um
+paint m1
+box 24.355um 2.03um 24.515um 3.78um
+paint m1
+box 25.375um 2.03um 25.535um 3.11um
+paint m1
+box 25.885um 2.75um 26.045um 3.78um
+paint m1
+box 24.64um 1.57um 24.8um 1.83um
+paint m1
+box 24.57um 1.55um 24.87um 1.85um
+paint m1
+box 25.12um 1.57um 25.28um 1.83um
+paint m1
+box 25.05um 1.55um 25.35um 1.85um
+paint m1
+box 25.6um 1.57um 25.76um 1.83um
+paint m1
+box 25.53um 1.55um 25.83um 1.85um
+paint m1
+box 24.355um 1.21um 25.535um 1.37um
+paint m1
+box 25.885um 1.21um 26.24um 1.37um
+paint m1
+box 26.08um 1.21um 26.24um 2.19um
+paint m1
+box 25.375um 2.03um 26.24um 2.19um
+paint m1
+box 24.615um 1.555um 24.825um 1.845um
+paint m1
+box 25.095um 1.555um 25.305um 1.845um
+paint m1
+box 25.575um 1.555um 25.785um 1.845um
+paint m1
+box 26.055um 1.555um 26.265um 1.845um
+paint m1
+box 26.4um 0um 28.32um 0.26um
+paint m1
+box 26.4um 3.52um 28.32um 3.78um
+paint m1
+box 27.79um 0um 27.95um 1.37um
+paint m1
+box 26.77um 0.67um 26.93um 1.37um
+paint m1
+box 27.79um 2.45um 27.95um 3.78um
+paint m1
+box 27.28um 2.45um 27.44um 3.11um
+paint m1
+box 26.77um 2.45um 26.93um 3.78um
+paint m1
+box 27.62um 1.62um 27.88um 1.78um
+paint m1
+box 27.75um 1.62um 28.08um 1.78um
+paint m1
+box 26.84um 1.62um 27.1um 1.78um
+paint m1
+box 26.64um 1.62um 26.97um 1.78um
+paint m1
+box 27.28um 1.08um 27.44um 2.45um
+paint m1
+box 26.77um 1.08um 27.44um 1.37um
+paint m1
+box 27.975um 1.555um 28.185um 1.845um
+paint m1
+box 26.535um 1.555um 26.745um 1.845um
+paint m1
+box 27.015um 1.08um 27.225um 1.37um
+paint m1
+box 28.32um 0um 30.72um 0.26um
+paint m1
+box 28.32um 3.52um 30.72um 3.78um
+paint m1
+box 28.675um 0.67um 28.835um 1.37um
+paint m1
+box 29.185um 0um 29.345um 1.03um
+paint m1
+box 29.695um 0.67um 29.855um 1.37um
+paint m1
+box 30.205um 0.67um 30.365um 1.37um
+paint m1
+box 28.675um 2.03um 28.835um 3.78um
+paint m1
+box 29.695um 2.03um 29.855um 3.11um
+paint m1
+box 30.205um 2.75um 30.365um 3.78um
+paint m1
+box 28.96um 1.57um 29.12um 1.83um
+paint m1
+box 28.89um 1.55um 29.19um 1.85um
+paint m1
+box 29.44um 1.57um 29.6um 1.83um
+paint m1
+box 29.37um 1.55um 29.67um 1.85um
+paint m1
+box 29.92um 1.57um 30.08um 1.83um
+paint m1
+box 29.85um 1.55um 30.15um 1.85um
+paint m1
+box 28.675um 1.21um 29.855um 1.37um
+paint m1
+box 30.205um 1.21um 30.56um 1.37um
+paint m1
+box 30.4um 1.21um 30.56um 2.19um
+paint m1
+box 29.695um 2.03um 30.56um 2.19um
+paint m1
+box 28.935um 1.555um 29.145um 1.845um
+paint m1
+box 29.415um 1.555um 29.625um 1.845um
+paint m1
+box 29.895um 1.555um 30.105um 1.845um
+paint m1
+box 30.375um 1.555um 30.585um 1.845um
+paint m1
+box 30.72um 0um 32.64um 0.26um
+paint m1
+box 30.72um 3.52um 32.64um 3.78um
+paint m1
+box 31.09um 0um 31.25um 1.37um
+paint m1
+box 32.11um 0.67um 32.27um 1.37um
+paint m1
+box 31.09um 2.45um 31.25um 3.78um
+paint m1
+box 31.6um 2.45um 31.76um 3.11um
+paint m1
+box 32.11um 2.45um 32.27um 3.78um
+paint m1
+box 31.16um 1.62um 31.42um 1.78um
+paint m1
+box 30.96um 1.62um 31.29um 1.78um
+paint m1
+box 31.94um 1.62um 32.2um 1.78um
+paint m1
+box 32.07um 1.62um 32.4um 1.78um
+paint m1
+box 31.6um 1.08um 31.76um 2.45um
+paint m1
+box 31.6um 1.08um 32.27um 1.37um
+paint m1
+box 30.855um 1.555um 31.065um 1.845um
+paint m1
+box 32.295um 1.555um 32.505um 1.845um
+paint m1
+box 31.815um 1.08um 32.025um 1.37um
+paint m1
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -819,6 +1739,62 @@ box 15.02um 1.6um 15.22um 1.8um
 paint via1
 box 14.54um 1.125um 14.74um 1.325um
 paint via1
+box 15.98um 1.6um 16.18um 1.8um
+paint via1
+box 16.46um 1.6um 16.66um 1.8um
+paint via1
+box 16.94um 1.6um 17.14um 1.8um
+paint via1
+box 17.42um 1.6um 17.62um 1.8um
+paint via1
+box 19.34um 1.6um 19.54um 1.8um
+paint via1
+box 17.9um 1.6um 18.1um 1.8um
+paint via1
+box 18.38um 1.125um 18.58um 1.325um
+paint via1
+box 20.3um 1.6um 20.5um 1.8um
+paint via1
+box 20.78um 1.6um 20.98um 1.8um
+paint via1
+box 21.26um 1.6um 21.46um 1.8um
+paint via1
+box 21.74um 1.6um 21.94um 1.8um
+paint via1
+box 22.22um 1.6um 22.42um 1.8um
+paint via1
+box 23.66um 1.6um 23.86um 1.8um
+paint via1
+box 23.18um 1.125um 23.38um 1.325um
+paint via1
+box 24.62um 1.6um 24.82um 1.8um
+paint via1
+box 25.1um 1.6um 25.3um 1.8um
+paint via1
+box 25.58um 1.6um 25.78um 1.8um
+paint via1
+box 26.06um 1.6um 26.26um 1.8um
+paint via1
+box 27.98um 1.6um 28.18um 1.8um
+paint via1
+box 26.54um 1.6um 26.74um 1.8um
+paint via1
+box 27.02um 1.125um 27.22um 1.325um
+paint via1
+box 28.94um 1.6um 29.14um 1.8um
+paint via1
+box 29.42um 1.6um 29.62um 1.8um
+paint via1
+box 29.9um 1.6um 30.1um 1.8um
+paint via1
+box 30.38um 1.6um 30.58um 1.8um
+paint via1
+box 30.86um 1.6um 31.06um 1.8um
+paint via1
+box 32.3um 1.6um 32.5um 1.8um
+paint via1
+box 31.82um 1.125um 32.02um 1.325um
+paint via1
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -866,6 +1842,62 @@ paint m2
 box 15.02um 1.34um 15.22um 2.06um
 paint m2
 box 14.54um 0.865um 14.74um 1.585um
+paint m2
+box 15.98um 1.34um 16.18um 2.06um
+paint m2
+box 16.46um 1.34um 16.66um 2.06um
+paint m2
+box 16.94um 1.34um 17.14um 2.06um
+paint m2
+box 17.42um 1.34um 17.62um 2.06um
+paint m2
+box 19.34um 1.34um 19.54um 2.06um
+paint m2
+box 17.9um 1.34um 18.1um 2.06um
+paint m2
+box 18.38um 0.865um 18.58um 1.585um
+paint m2
+box 20.3um 1.34um 20.5um 2.06um
+paint m2
+box 20.78um 1.34um 20.98um 2.06um
+paint m2
+box 21.26um 1.34um 21.46um 2.06um
+paint m2
+box 21.74um 1.34um 21.94um 2.06um
+paint m2
+box 22.22um 1.34um 22.42um 2.06um
+paint m2
+box 23.66um 1.34um 23.86um 2.06um
+paint m2
+box 23.18um 0.865um 23.38um 1.585um
+paint m2
+box 24.62um 1.34um 24.82um 2.06um
+paint m2
+box 25.1um 1.34um 25.3um 2.06um
+paint m2
+box 25.58um 1.34um 25.78um 2.06um
+paint m2
+box 26.06um 1.34um 26.26um 2.06um
+paint m2
+box 27.98um 1.34um 28.18um 2.06um
+paint m2
+box 26.54um 1.34um 26.74um 2.06um
+paint m2
+box 27.02um 0.865um 27.22um 1.585um
+paint m2
+box 28.94um 1.34um 29.14um 2.06um
+paint m2
+box 29.42um 1.34um 29.62um 2.06um
+paint m2
+box 29.9um 1.34um 30.1um 2.06um
+paint m2
+box 30.38um 1.34um 30.58um 2.06um
+paint m2
+box 30.86um 1.34um 31.06um 2.06um
+paint m2
+box 32.3um 1.34um 32.5um 2.06um
+paint m2
+box 31.82um 0.865um 32.02um 1.585um
 paint m2
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
@@ -987,17 +2019,157 @@ label Y_7 c m2
 port make 24
 port class output
 port use signal
+box 15.98um 1.34um 16.18um 2.06um
+label A1_8 c m2
+port make 25
+port class input
+port use signal
+box 16.46um 1.34um 16.66um 2.06um
+label A2_8 c m2
+port make 26
+port class input
+port use signal
+box 16.94um 1.34um 17.14um 2.06um
+label B_8 c m2
+port make 27
+port class input
+port use signal
+box 17.42um 1.34um 17.62um 2.06um
+label Y_8 c m2
+port make 28
+port class output
+port use signal
+box 19.34um 1.34um 19.54um 2.06um
+label A_9 c m2
+port make 29
+port class input
+port use signal
+box 17.9um 1.34um 18.1um 2.06um
+label B_9 c m2
+port make 30
+port class input
+port use signal
+box 18.38um 0.865um 18.58um 1.585um
+label Y_9 c m2
+port make 31
+port class output
+port use signal
+box 20.3um 1.34um 20.5um 2.06um
+label A1_10 c m2
+port make 32
+port class input
+port use signal
+box 20.78um 1.34um 20.98um 2.06um
+label A2_10 c m2
+port make 33
+port class input
+port use signal
+box 21.26um 1.34um 21.46um 2.06um
+label B_10 c m2
+port make 34
+port class input
+port use signal
+box 21.74um 1.34um 21.94um 2.06um
+label Y_10 c m2
+port make 35
+port class output
+port use signal
+box 22.22um 1.34um 22.42um 2.06um
+label A_11 c m2
+port make 36
+port class input
+port use signal
+box 23.66um 1.34um 23.86um 2.06um
+label B_11 c m2
+port make 37
+port class input
+port use signal
+box 23.18um 0.865um 23.38um 1.585um
+label Y_11 c m2
+port make 38
+port class output
+port use signal
+box 24.62um 1.34um 24.82um 2.06um
+label A1_12 c m2
+port make 39
+port class input
+port use signal
+box 25.1um 1.34um 25.3um 2.06um
+label A2_12 c m2
+port make 40
+port class input
+port use signal
+box 25.58um 1.34um 25.78um 2.06um
+label B_12 c m2
+port make 41
+port class input
+port use signal
+box 26.06um 1.34um 26.26um 2.06um
+label Y_12 c m2
+port make 42
+port class output
+port use signal
+box 27.98um 1.34um 28.18um 2.06um
+label A_13 c m2
+port make 43
+port class input
+port use signal
+box 26.54um 1.34um 26.74um 2.06um
+label B_13 c m2
+port make 44
+port class input
+port use signal
+box 27.02um 0.865um 27.22um 1.585um
+label Y_13 c m2
+port make 45
+port class output
+port use signal
+box 28.94um 1.34um 29.14um 2.06um
+label A1_14 c m2
+port make 46
+port class input
+port use signal
+box 29.42um 1.34um 29.62um 2.06um
+label A2_14 c m2
+port make 47
+port class input
+port use signal
+box 29.9um 1.34um 30.1um 2.06um
+label B_14 c m2
+port make 48
+port class input
+port use signal
+box 30.38um 1.34um 30.58um 2.06um
+label Y_14 c m2
+port make 49
+port class output
+port use signal
+box 30.86um 1.34um 31.06um 2.06um
+label A_15 c m2
+port make 50
+port class input
+port use signal
+box 32.3um 1.34um 32.5um 2.06um
+label B_15 c m2
+port make 51
+port class input
+port use signal
+box 31.82um 0.865um 32.02um 1.585um
+label Y_15 c m2
+port make 52
+port class output
+port use signal
 box 0um 3.52um 1.92um 3.78um
 label VDD c m1
-port make 25
+port make 53
 port class inout
 port use power
 box 0um 0um 1.92um 0.26um
 label VSS c m1
-port make 26
+port make 54
 port class inout
 port use ground
-box 0um 0um 15.36um 3.78um
+box 0um 0um 32.64um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_nand2.gds
 save build/mag/ugs_row_nand2.mag

@@ -11,6 +11,22 @@ box 3.6um 1.7um 6um 4.02um
 paint nwell
 box 5.52um 1.7um 7.92um 4.02um
 paint nwell
+box 7.44um 1.7um 10.32um 4.02um
+paint nwell
+box 9.84um 1.7um 12.24um 4.02um
+paint nwell
+box 11.76um 1.7um 14.64um 4.02um
+paint nwell
+box 14.16um 1.7um 16.56um 4.02um
+paint nwell
+box 16.08um 1.7um 18.96um 4.02um
+paint nwell
+box 18.48um 1.7um 20.88um 4.02um
+paint nwell
+box 20.4um 1.7um 23.28um 4.02um
+paint nwell
+box 22.8um 1.7um 25.2um 4.02um
+paint nwell
 box 0um 0um 1.92um 0.32um
 paint ptap
 box 1.92um 0um 3.84um 0.32um
@@ -19,6 +35,22 @@ box 3.84um 0um 5.76um 0.32um
 paint ptap
 box 5.76um 0um 7.68um 0.32um
 paint ptap
+box 7.68um 0um 10.08um 0.32um
+paint ptap
+box 10.08um 0um 12um 0.32um
+paint ptap
+box 12um 0um 14.4um 0.32um
+paint ptap
+box 14.4um 0um 16.32um 0.32um
+paint ptap
+box 16.32um 0um 18.72um 0.32um
+paint ptap
+box 18.72um 0um 20.64um 0.32um
+paint ptap
+box 20.64um 0um 23.04um 0.32um
+paint ptap
+box 23.04um 0um 24.96um 0.32um
+paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 1.92um 3.46um 3.84um 3.78um
@@ -26,6 +58,22 @@ paint ntap
 box 3.84um 3.46um 5.76um 3.78um
 paint ntap
 box 5.76um 3.46um 7.68um 3.78um
+paint ntap
+box 7.68um 3.46um 10.08um 3.78um
+paint ntap
+box 10.08um 3.46um 12um 3.78um
+paint ntap
+box 12um 3.46um 14.4um 3.78um
+paint ntap
+box 14.4um 3.46um 16.32um 3.78um
+paint ntap
+box 16.32um 3.46um 18.72um 3.78um
+paint ntap
+box 18.72um 3.46um 20.64um 3.78um
+paint ntap
+box 20.64um 3.46um 23.04um 3.78um
+paint ntap
+box 23.04um 3.46um 24.96um 3.78um
 paint ntap
 box 0.45um 0.65um 0.96um 0.95um
 paint ndiff
@@ -67,6 +115,106 @@ box 6.57um 0.65um 6.87um 0.95um
 paint ndiff
 box 7.08um 0.65um 7.38um 0.95um
 paint ndiff
+box 8.115um 0.65um 8.625um 1.39um
+paint ndiff
+box 8.625um 0.65um 9.135um 1.39um
+paint ndiff
+box 9.135um 0.65um 9.645um 0.95um
+paint ndiff
+box 7.965um 0.65um 8.265um 1.39um
+paint ndiff
+box 8.475um 0.65um 8.775um 1.39um
+paint ndiff
+box 8.985um 0.65um 9.285um 0.95um
+paint ndiff
+box 8.985um 0.65um 9.255um 1.39um
+paint ndiff
+box 9.495um 0.65um 9.795um 0.95um
+paint ndiff
+box 11.04um 0.65um 11.55um 0.95um
+paint ndiff
+box 10.53um 0.65um 11.04um 0.95um
+paint ndiff
+box 11.4um 0.65um 11.7um 0.95um
+paint ndiff
+box 10.89um 0.65um 11.19um 0.95um
+paint ndiff
+box 10.38um 0.65um 10.68um 0.95um
+paint ndiff
+box 12.435um 0.65um 12.945um 1.39um
+paint ndiff
+box 12.945um 0.65um 13.455um 1.39um
+paint ndiff
+box 13.455um 0.65um 13.965um 0.95um
+paint ndiff
+box 12.285um 0.65um 12.585um 1.39um
+paint ndiff
+box 12.795um 0.65um 13.095um 1.39um
+paint ndiff
+box 13.305um 0.65um 13.605um 0.95um
+paint ndiff
+box 13.305um 0.65um 13.575um 1.39um
+paint ndiff
+box 13.815um 0.65um 14.115um 0.95um
+paint ndiff
+box 14.85um 0.65um 15.36um 0.95um
+paint ndiff
+box 15.36um 0.65um 15.87um 0.95um
+paint ndiff
+box 14.7um 0.65um 15um 0.95um
+paint ndiff
+box 15.21um 0.65um 15.51um 0.95um
+paint ndiff
+box 15.72um 0.65um 16.02um 0.95um
+paint ndiff
+box 16.755um 0.65um 17.265um 1.39um
+paint ndiff
+box 17.265um 0.65um 17.775um 1.39um
+paint ndiff
+box 17.775um 0.65um 18.285um 1.39um
+paint ndiff
+box 16.605um 0.65um 16.905um 1.39um
+paint ndiff
+box 17.115um 0.65um 17.415um 1.39um
+paint ndiff
+box 17.625um 0.65um 17.925um 1.39um
+paint ndiff
+box 18.135um 0.65um 18.435um 1.39um
+paint ndiff
+box 19.68um 0.65um 20.19um 0.95um
+paint ndiff
+box 19.17um 0.65um 19.68um 0.95um
+paint ndiff
+box 20.04um 0.65um 20.34um 0.95um
+paint ndiff
+box 19.53um 0.65um 19.83um 0.95um
+paint ndiff
+box 19.02um 0.65um 19.32um 0.95um
+paint ndiff
+box 21.075um 0.65um 21.585um 1.39um
+paint ndiff
+box 21.585um 0.65um 22.095um 1.39um
+paint ndiff
+box 22.095um 0.65um 22.605um 1.39um
+paint ndiff
+box 20.925um 0.65um 21.225um 1.39um
+paint ndiff
+box 21.435um 0.65um 21.735um 1.39um
+paint ndiff
+box 21.945um 0.65um 22.245um 1.39um
+paint ndiff
+box 22.455um 0.65um 22.755um 1.39um
+paint ndiff
+box 23.49um 0.65um 24um 0.95um
+paint ndiff
+box 24um 0.65um 24.51um 0.95um
+paint ndiff
+box 23.34um 0.65um 23.64um 0.95um
+paint ndiff
+box 23.85um 0.65um 24.15um 0.95um
+paint ndiff
+box 24.36um 0.65um 24.66um 0.95um
+paint ndiff
 box 0.45um 2.01um 0.96um 3.13um
 paint pdiff
 box 0.96um 2.01um 1.47um 3.13um
@@ -107,6 +255,106 @@ box 6.57um 2.01um 6.87um 3.13um
 paint pdiff
 box 7.08um 2.01um 7.38um 3.13um
 paint pdiff
+box 8.115um 2.01um 8.625um 3.13um
+paint pdiff
+box 8.625um 2.01um 9.135um 3.13um
+paint pdiff
+box 9.135um 2.01um 9.645um 3.13um
+paint pdiff
+box 7.965um 2.01um 8.265um 3.13um
+paint pdiff
+box 8.475um 2.01um 8.775um 3.13um
+paint pdiff
+box 8.985um 2.01um 9.285um 3.13um
+paint pdiff
+box 9.495um 2.01um 9.795um 3.13um
+paint pdiff
+box 11.04um 2.01um 11.55um 3.13um
+paint pdiff
+box 10.53um 2.01um 11.04um 3.13um
+paint pdiff
+box 11.4um 2.01um 11.7um 3.13um
+paint pdiff
+box 10.89um 2.01um 11.19um 3.13um
+paint pdiff
+box 10.38um 2.01um 10.68um 3.13um
+paint pdiff
+box 12.435um 2.01um 12.945um 3.13um
+paint pdiff
+box 12.945um 2.01um 13.455um 3.13um
+paint pdiff
+box 13.455um 2.01um 13.965um 3.13um
+paint pdiff
+box 12.285um 2.01um 12.585um 3.13um
+paint pdiff
+box 12.795um 2.01um 13.095um 3.13um
+paint pdiff
+box 13.305um 2.01um 13.605um 3.13um
+paint pdiff
+box 13.815um 2.01um 14.115um 3.13um
+paint pdiff
+box 14.85um 2.01um 15.36um 3.13um
+paint pdiff
+box 15.36um 2.01um 15.87um 3.13um
+paint pdiff
+box 14.7um 2.01um 15um 3.13um
+paint pdiff
+box 15.21um 2.01um 15.51um 3.13um
+paint pdiff
+box 15.72um 2.01um 16.02um 3.13um
+paint pdiff
+box 16.755um 2.01um 17.265um 3.13um
+paint pdiff
+box 17.265um 2.01um 17.775um 3.13um
+paint pdiff
+box 17.775um 2.73um 18.285um 3.13um
+paint pdiff
+box 16.605um 2.01um 16.905um 3.13um
+paint pdiff
+box 17.115um 2.01um 17.415um 3.13um
+paint pdiff
+box 17.625um 2.73um 17.925um 3.13um
+paint pdiff
+box 17.625um 2.01um 17.895um 3.13um
+paint pdiff
+box 18.135um 2.73um 18.435um 3.13um
+paint pdiff
+box 19.68um 2.01um 20.19um 3.13um
+paint pdiff
+box 19.17um 2.01um 19.68um 3.13um
+paint pdiff
+box 20.04um 2.01um 20.34um 3.13um
+paint pdiff
+box 19.53um 2.01um 19.83um 3.13um
+paint pdiff
+box 19.02um 2.01um 19.32um 3.13um
+paint pdiff
+box 21.075um 2.01um 21.585um 3.13um
+paint pdiff
+box 21.585um 2.01um 22.095um 3.13um
+paint pdiff
+box 22.095um 2.73um 22.605um 3.13um
+paint pdiff
+box 20.925um 2.01um 21.225um 3.13um
+paint pdiff
+box 21.435um 2.01um 21.735um 3.13um
+paint pdiff
+box 21.945um 2.73um 22.245um 3.13um
+paint pdiff
+box 21.945um 2.01um 22.215um 3.13um
+paint pdiff
+box 22.455um 2.73um 22.755um 3.13um
+paint pdiff
+box 23.49um 2.01um 24um 3.13um
+paint pdiff
+box 24um 2.01um 24.51um 3.13um
+paint pdiff
+box 23.34um 2.01um 23.64um 3.13um
+paint pdiff
+box 23.85um 2.01um 24.15um 3.13um
+paint pdiff
+box 24.36um 2.01um 24.66um 3.13um
+paint pdiff
 box 0.64um 0.47um 0.77um 3.31um
 paint poly
 box 1.15um 0.47um 1.28um 3.31um
@@ -138,6 +386,86 @@ paint poly
 box 6.18um 1.55um 6.53um 1.85um
 paint poly
 box 6.91um 1.55um 7.26um 1.85um
+paint poly
+box 8.305um 0.47um 8.435um 3.31um
+paint poly
+box 8.815um 0.47um 8.945um 3.31um
+paint poly
+box 9.325um 0.47um 9.455um 3.31um
+paint poly
+box 8.25um 1.55um 8.55um 1.85um
+paint poly
+box 8.73um 1.55um 9.03um 1.85um
+paint poly
+box 9.21um 1.55um 9.51um 1.85um
+paint poly
+box 11.23um 0.47um 11.36um 3.31um
+paint poly
+box 10.72um 0.47um 10.85um 3.31um
+paint poly
+box 11.23um 1.55um 11.58um 1.85um
+paint poly
+box 10.5um 1.55um 10.85um 1.85um
+paint poly
+box 12.625um 0.47um 12.755um 3.31um
+paint poly
+box 13.135um 0.47um 13.265um 3.31um
+paint poly
+box 13.645um 0.47um 13.775um 3.31um
+paint poly
+box 12.57um 1.55um 12.87um 1.85um
+paint poly
+box 13.05um 1.55um 13.35um 1.85um
+paint poly
+box 13.53um 1.55um 13.83um 1.85um
+paint poly
+box 15.04um 0.47um 15.17um 3.31um
+paint poly
+box 15.55um 0.47um 15.68um 3.31um
+paint poly
+box 14.82um 1.55um 15.17um 1.85um
+paint poly
+box 15.55um 1.55um 15.9um 1.85um
+paint poly
+box 16.945um 0.47um 17.075um 3.31um
+paint poly
+box 17.455um 0.47um 17.585um 3.31um
+paint poly
+box 17.965um 0.47um 18.095um 3.31um
+paint poly
+box 16.89um 1.55um 17.19um 1.85um
+paint poly
+box 17.37um 1.55um 17.67um 1.85um
+paint poly
+box 17.85um 1.55um 18.15um 1.85um
+paint poly
+box 19.87um 0.47um 20um 3.31um
+paint poly
+box 19.36um 0.47um 19.49um 3.31um
+paint poly
+box 19.87um 1.55um 20.22um 1.85um
+paint poly
+box 19.14um 1.55um 19.49um 1.85um
+paint poly
+box 21.265um 0.47um 21.395um 3.31um
+paint poly
+box 21.775um 0.47um 21.905um 3.31um
+paint poly
+box 22.285um 0.47um 22.415um 3.31um
+paint poly
+box 21.21um 1.55um 21.51um 1.85um
+paint poly
+box 21.69um 1.55um 21.99um 1.85um
+paint poly
+box 22.17um 1.55um 22.47um 1.85um
+paint poly
+box 23.68um 0.47um 23.81um 3.31um
+paint poly
+box 24.19um 0.47um 24.32um 3.31um
+paint poly
+box 23.46um 1.55um 23.81um 1.85um
+paint poly
+box 24.19um 1.55um 24.54um 1.85um
 paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
@@ -171,6 +499,78 @@ box 6.88um 0.09um 7.04um 0.25um
 paint ptapc
 box 7.36um 0.09um 7.52um 0.25um
 paint ptapc
+box 7.84um 0.09um 8um 0.25um
+paint ptapc
+box 8.32um 0.09um 8.48um 0.25um
+paint ptapc
+box 8.8um 0.09um 8.96um 0.25um
+paint ptapc
+box 9.28um 0.09um 9.44um 0.25um
+paint ptapc
+box 9.76um 0.09um 9.92um 0.25um
+paint ptapc
+box 11.68um 0.09um 11.84um 0.25um
+paint ptapc
+box 11.2um 0.09um 11.36um 0.25um
+paint ptapc
+box 10.72um 0.09um 10.88um 0.25um
+paint ptapc
+box 10.24um 0.09um 10.4um 0.25um
+paint ptapc
+box 12.16um 0.09um 12.32um 0.25um
+paint ptapc
+box 12.64um 0.09um 12.8um 0.25um
+paint ptapc
+box 13.12um 0.09um 13.28um 0.25um
+paint ptapc
+box 13.6um 0.09um 13.76um 0.25um
+paint ptapc
+box 14.08um 0.09um 14.24um 0.25um
+paint ptapc
+box 14.56um 0.09um 14.72um 0.25um
+paint ptapc
+box 15.04um 0.09um 15.2um 0.25um
+paint ptapc
+box 15.52um 0.09um 15.68um 0.25um
+paint ptapc
+box 16um 0.09um 16.16um 0.25um
+paint ptapc
+box 16.48um 0.09um 16.64um 0.25um
+paint ptapc
+box 16.96um 0.09um 17.12um 0.25um
+paint ptapc
+box 17.44um 0.09um 17.6um 0.25um
+paint ptapc
+box 17.92um 0.09um 18.08um 0.25um
+paint ptapc
+box 18.4um 0.09um 18.56um 0.25um
+paint ptapc
+box 20.32um 0.09um 20.48um 0.25um
+paint ptapc
+box 19.84um 0.09um 20um 0.25um
+paint ptapc
+box 19.36um 0.09um 19.52um 0.25um
+paint ptapc
+box 18.88um 0.09um 19.04um 0.25um
+paint ptapc
+box 20.8um 0.09um 20.96um 0.25um
+paint ptapc
+box 21.28um 0.09um 21.44um 0.25um
+paint ptapc
+box 21.76um 0.09um 21.92um 0.25um
+paint ptapc
+box 22.24um 0.09um 22.4um 0.25um
+paint ptapc
+box 22.72um 0.09um 22.88um 0.25um
+paint ptapc
+box 23.2um 0.09um 23.36um 0.25um
+paint ptapc
+box 23.68um 0.09um 23.84um 0.25um
+paint ptapc
+box 24.16um 0.09um 24.32um 0.25um
+paint ptapc
+box 24.64um 0.09um 24.8um 0.25um
+paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
 box 0.64um 3.53um 0.8um 3.69um
@@ -203,6 +603,78 @@ box 6.88um 3.53um 7.04um 3.69um
 paint ntapc
 box 7.36um 3.53um 7.52um 3.69um
 paint ntapc
+box 7.84um 3.53um 8um 3.69um
+paint ntapc
+box 8.32um 3.53um 8.48um 3.69um
+paint ntapc
+box 8.8um 3.53um 8.96um 3.69um
+paint ntapc
+box 9.28um 3.53um 9.44um 3.69um
+paint ntapc
+box 9.76um 3.53um 9.92um 3.69um
+paint ntapc
+box 11.68um 3.53um 11.84um 3.69um
+paint ntapc
+box 11.2um 3.53um 11.36um 3.69um
+paint ntapc
+box 10.72um 3.53um 10.88um 3.69um
+paint ntapc
+box 10.24um 3.53um 10.4um 3.69um
+paint ntapc
+box 12.16um 3.53um 12.32um 3.69um
+paint ntapc
+box 12.64um 3.53um 12.8um 3.69um
+paint ntapc
+box 13.12um 3.53um 13.28um 3.69um
+paint ntapc
+box 13.6um 3.53um 13.76um 3.69um
+paint ntapc
+box 14.08um 3.53um 14.24um 3.69um
+paint ntapc
+box 14.56um 3.53um 14.72um 3.69um
+paint ntapc
+box 15.04um 3.53um 15.2um 3.69um
+paint ntapc
+box 15.52um 3.53um 15.68um 3.69um
+paint ntapc
+box 16um 3.53um 16.16um 3.69um
+paint ntapc
+box 16.48um 3.53um 16.64um 3.69um
+paint ntapc
+box 16.96um 3.53um 17.12um 3.69um
+paint ntapc
+box 17.44um 3.53um 17.6um 3.69um
+paint ntapc
+box 17.92um 3.53um 18.08um 3.69um
+paint ntapc
+box 18.4um 3.53um 18.56um 3.69um
+paint ntapc
+box 20.32um 3.53um 20.48um 3.69um
+paint ntapc
+box 19.84um 3.53um 20um 3.69um
+paint ntapc
+box 19.36um 3.53um 19.52um 3.69um
+paint ntapc
+box 18.88um 3.53um 19.04um 3.69um
+paint ntapc
+box 20.8um 3.53um 20.96um 3.69um
+paint ntapc
+box 21.28um 3.53um 21.44um 3.69um
+paint ntapc
+box 21.76um 3.53um 21.92um 3.69um
+paint ntapc
+box 22.24um 3.53um 22.4um 3.69um
+paint ntapc
+box 22.72um 3.53um 22.88um 3.69um
+paint ntapc
+box 23.2um 3.53um 23.36um 3.69um
+paint ntapc
+box 23.68um 3.53um 23.84um 3.69um
+paint ntapc
+box 24.16um 3.53um 24.32um 3.69um
+paint ntapc
+box 24.64um 3.53um 24.8um 3.69um
+paint ntapc
 box 0.37um 0.72um 0.53um 0.88um
 paint ndc
 box 0.88um 0.72um 1.04um 0.88um
@@ -227,6 +699,58 @@ box 6.64um 0.72um 6.8um 0.88um
 paint ndc
 box 7.15um 0.72um 7.31um 0.88um
 paint ndc
+box 8.035um 0.72um 8.195um 1.32um
+paint ndc
+box 9.055um 0.72um 9.215um 0.88um
+paint ndc
+box 9.565um 0.72um 9.725um 0.88um
+paint ndc
+box 11.47um 0.72um 11.63um 0.88um
+paint ndc
+box 10.96um 0.72um 11.12um 0.88um
+paint ndc
+box 10.45um 0.72um 10.61um 0.88um
+paint ndc
+box 12.355um 0.72um 12.515um 1.32um
+paint ndc
+box 13.375um 0.72um 13.535um 0.88um
+paint ndc
+box 13.885um 0.72um 14.045um 0.88um
+paint ndc
+box 14.77um 0.72um 14.93um 0.88um
+paint ndc
+box 15.28um 0.72um 15.44um 0.88um
+paint ndc
+box 15.79um 0.72um 15.95um 0.88um
+paint ndc
+box 16.675um 0.72um 16.835um 1.32um
+paint ndc
+box 17.185um 0.72um 17.345um 0.98um
+paint ndc
+box 17.695um 0.72um 17.855um 1.32um
+paint ndc
+box 18.205um 0.72um 18.365um 1.32um
+paint ndc
+box 20.11um 0.72um 20.27um 0.88um
+paint ndc
+box 19.6um 0.72um 19.76um 0.88um
+paint ndc
+box 19.09um 0.72um 19.25um 0.88um
+paint ndc
+box 20.995um 0.72um 21.155um 1.32um
+paint ndc
+box 21.505um 0.72um 21.665um 0.98um
+paint ndc
+box 22.015um 0.72um 22.175um 1.32um
+paint ndc
+box 22.525um 0.72um 22.685um 1.32um
+paint ndc
+box 23.41um 0.72um 23.57um 0.88um
+paint ndc
+box 23.92um 0.72um 24.08um 0.88um
+paint ndc
+box 24.43um 0.72um 24.59um 0.88um
+paint ndc
 box 0.37um 2.08um 0.53um 3.06um
 paint pdc
 box 1.39um 2.08um 1.55um 3.06um
@@ -243,6 +767,50 @@ box 6.13um 2.08um 6.29um 3.06um
 paint pdc
 box 7.15um 2.08um 7.31um 3.06um
 paint pdc
+box 8.035um 2.08um 8.195um 3.06um
+paint pdc
+box 8.545um 2.42um 8.705um 3.06um
+paint pdc
+box 9.055um 2.08um 9.215um 3.06um
+paint pdc
+box 9.565um 2.08um 9.725um 3.06um
+paint pdc
+box 11.47um 2.08um 11.63um 3.06um
+paint pdc
+box 10.45um 2.08um 10.61um 3.06um
+paint pdc
+box 12.355um 2.08um 12.515um 3.06um
+paint pdc
+box 12.865um 2.42um 13.025um 3.06um
+paint pdc
+box 13.375um 2.08um 13.535um 3.06um
+paint pdc
+box 13.885um 2.08um 14.045um 3.06um
+paint pdc
+box 14.77um 2.08um 14.93um 3.06um
+paint pdc
+box 15.79um 2.08um 15.95um 3.06um
+paint pdc
+box 16.675um 2.08um 16.835um 3.06um
+paint pdc
+box 17.695um 2.8um 17.855um 3.06um
+paint pdc
+box 18.205um 2.8um 18.365um 3.06um
+paint pdc
+box 20.11um 2.08um 20.27um 3.06um
+paint pdc
+box 19.09um 2.08um 19.25um 3.06um
+paint pdc
+box 20.995um 2.08um 21.155um 3.06um
+paint pdc
+box 22.015um 2.8um 22.175um 3.06um
+paint pdc
+box 22.525um 2.8um 22.685um 3.06um
+paint pdc
+box 23.41um 2.08um 23.57um 3.06um
+paint pdc
+box 24.43um 2.08um 24.59um 3.06um
+paint pdc
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -258,6 +826,46 @@ paint pc
 box 6.25um 1.62um 6.41um 1.78um
 paint pc
 box 7.03um 1.62um 7.19um 1.78um
+paint pc
+box 8.32um 1.62um 8.48um 1.78um
+paint pc
+box 8.8um 1.62um 8.96um 1.78um
+paint pc
+box 9.28um 1.62um 9.44um 1.78um
+paint pc
+box 11.35um 1.62um 11.51um 1.78um
+paint pc
+box 10.57um 1.62um 10.73um 1.78um
+paint pc
+box 12.64um 1.62um 12.8um 1.78um
+paint pc
+box 13.12um 1.62um 13.28um 1.78um
+paint pc
+box 13.6um 1.62um 13.76um 1.78um
+paint pc
+box 14.89um 1.62um 15.05um 1.78um
+paint pc
+box 15.67um 1.62um 15.83um 1.78um
+paint pc
+box 16.96um 1.62um 17.12um 1.78um
+paint pc
+box 17.44um 1.62um 17.6um 1.78um
+paint pc
+box 17.92um 1.62um 18.08um 1.78um
+paint pc
+box 19.99um 1.62um 20.15um 1.78um
+paint pc
+box 19.21um 1.62um 19.37um 1.78um
+paint pc
+box 21.28um 1.62um 21.44um 1.78um
+paint pc
+box 21.76um 1.62um 21.92um 1.78um
+paint pc
+box 22.24um 1.62um 22.4um 1.78um
+paint pc
+box 23.53um 1.62um 23.69um 1.78um
+paint pc
+box 24.31um 1.62um 24.47um 1.78um
 paint pc
 box 0um 0um 1.92um 0.26um
 paint m1
@@ -387,6 +995,318 @@ box 7.335um 1.555um 7.545um 1.845um
 paint m1
 box 6.855um 2.03um 7.065um 2.32um
 paint m1
+box 7.68um 0um 10.08um 0.26um
+paint m1
+box 7.68um 3.52um 10.08um 3.78um
+paint m1
+box 8.035um 0um 8.195um 1.37um
+paint m1
+box 9.055um 0.67um 9.215um 1.37um
+paint m1
+box 9.565um 0um 9.725um 0.93um
+paint m1
+box 8.035um 2.03um 8.195um 3.11um
+paint m1
+box 8.545um 2.37um 8.705um 3.78um
+paint m1
+box 9.055um 2.03um 9.215um 3.11um
+paint m1
+box 9.565um 2.03um 9.725um 3.11um
+paint m1
+box 8.32um 1.57um 8.48um 1.83um
+paint m1
+box 8.25um 1.55um 8.55um 1.85um
+paint m1
+box 8.8um 1.57um 8.96um 1.83um
+paint m1
+box 8.73um 1.55um 9.03um 1.85um
+paint m1
+box 9.28um 1.57um 9.44um 1.83um
+paint m1
+box 9.21um 1.55um 9.51um 1.85um
+paint m1
+box 8.035um 2.03um 9.215um 2.19um
+paint m1
+box 9.055um 1.21um 9.92um 1.37um
+paint m1
+box 9.76um 1.21um 9.92um 2.19um
+paint m1
+box 9.565um 2.03um 9.92um 2.19um
+paint m1
+box 8.295um 1.555um 8.505um 1.845um
+paint m1
+box 8.775um 1.555um 8.985um 1.845um
+paint m1
+box 9.255um 1.555um 9.465um 1.845um
+paint m1
+box 9.735um 1.555um 9.945um 1.845um
+paint m1
+box 10.08um 0um 12um 0.26um
+paint m1
+box 10.08um 3.52um 12um 3.78um
+paint m1
+box 11.47um 0um 11.63um 0.93um
+paint m1
+box 10.96um 0.67um 11.12um 0.93um
+paint m1
+box 10.45um 0um 10.61um 0.93um
+paint m1
+box 11.47um 2.03um 11.63um 3.78um
+paint m1
+box 10.45um 2.03um 10.61um 3.11um
+paint m1
+box 11.3um 1.62um 11.56um 1.78um
+paint m1
+box 11.43um 1.62um 11.76um 1.78um
+paint m1
+box 10.52um 1.62um 10.78um 1.78um
+paint m1
+box 10.32um 1.62um 10.65um 1.78um
+paint m1
+box 10.96um 0.93um 11.12um 2.32um
+paint m1
+box 10.45um 2.03um 11.12um 2.32um
+paint m1
+box 11.655um 1.555um 11.865um 1.845um
+paint m1
+box 10.215um 1.555um 10.425um 1.845um
+paint m1
+box 10.695um 2.03um 10.905um 2.32um
+paint m1
+box 12um 0um 14.4um 0.26um
+paint m1
+box 12um 3.52um 14.4um 3.78um
+paint m1
+box 12.355um 0um 12.515um 1.37um
+paint m1
+box 13.375um 0.67um 13.535um 1.37um
+paint m1
+box 13.885um 0um 14.045um 0.93um
+paint m1
+box 12.355um 2.03um 12.515um 3.11um
+paint m1
+box 12.865um 2.37um 13.025um 3.78um
+paint m1
+box 13.375um 2.03um 13.535um 3.11um
+paint m1
+box 13.885um 2.03um 14.045um 3.11um
+paint m1
+box 12.64um 1.57um 12.8um 1.83um
+paint m1
+box 12.57um 1.55um 12.87um 1.85um
+paint m1
+box 13.12um 1.57um 13.28um 1.83um
+paint m1
+box 13.05um 1.55um 13.35um 1.85um
+paint m1
+box 13.6um 1.57um 13.76um 1.83um
+paint m1
+box 13.53um 1.55um 13.83um 1.85um
+paint m1
+box 12.355um 2.03um 13.535um 2.19um
+paint m1
+box 13.375um 1.21um 14.24um 1.37um
+paint m1
+box 14.08um 1.21um 14.24um 2.19um
+paint m1
+box 13.885um 2.03um 14.24um 2.19um
+paint m1
+box 12.615um 1.555um 12.825um 1.845um
+paint m1
+box 13.095um 1.555um 13.305um 1.845um
+paint m1
+box 13.575um 1.555um 13.785um 1.845um
+paint m1
+box 14.055um 1.555um 14.265um 1.845um
+paint m1
+box 14.4um 0um 16.32um 0.26um
+paint m1
+box 14.4um 3.52um 16.32um 3.78um
+paint m1
+box 14.77um 0um 14.93um 0.93um
+paint m1
+box 15.28um 0.67um 15.44um 0.93um
+paint m1
+box 15.79um 0um 15.95um 0.93um
+paint m1
+box 14.77um 2.03um 14.93um 3.78um
+paint m1
+box 15.79um 2.03um 15.95um 3.11um
+paint m1
+box 14.84um 1.62um 15.1um 1.78um
+paint m1
+box 14.64um 1.62um 14.97um 1.78um
+paint m1
+box 15.62um 1.62um 15.88um 1.78um
+paint m1
+box 15.75um 1.62um 16.08um 1.78um
+paint m1
+box 15.28um 0.93um 15.44um 2.32um
+paint m1
+box 15.28um 2.03um 15.95um 2.32um
+paint m1
+box 14.535um 1.555um 14.745um 1.845um
+paint m1
+box 15.975um 1.555um 16.185um 1.845um
+paint m1
+box 15.495um 2.03um 15.705um 2.32um
+paint m1
+box 16.32um 0um 18.72um 0.26um
+paint m1
+box 16.32um 3.52um 18.72um 3.78um
+paint m1
+box 16.675um 0.67um 16.835um 1.37um
+paint m1
+box 17.185um 0um 17.345um 1.03um
+paint m1
+box 17.695um 0.67um 17.855um 1.37um
+paint m1
+box 18.205um 0.67um 18.365um 1.37um
+paint m1
+box 16.675um 2.03um 16.835um 3.78um
+paint m1
+box 17.695um 2.03um 17.855um 3.11um
+paint m1
+box 18.205um 2.75um 18.365um 3.78um
+paint m1
+box 16.96um 1.57um 17.12um 1.83um
+paint m1
+box 16.89um 1.55um 17.19um 1.85um
+paint m1
+box 17.44um 1.57um 17.6um 1.83um
+paint m1
+box 17.37um 1.55um 17.67um 1.85um
+paint m1
+box 17.92um 1.57um 18.08um 1.83um
+paint m1
+box 17.85um 1.55um 18.15um 1.85um
+paint m1
+box 16.675um 1.21um 17.855um 1.37um
+paint m1
+box 18.205um 1.21um 18.56um 1.37um
+paint m1
+box 18.4um 1.21um 18.56um 2.19um
+paint m1
+box 17.695um 2.03um 18.56um 2.19um
+paint m1
+box 16.935um 1.555um 17.145um 1.845um
+paint m1
+box 17.415um 1.555um 17.625um 1.845um
+paint m1
+box 17.895um 1.555um 18.105um 1.845um
+paint m1
+box 18.375um 1.555um 18.585um 1.845um
+paint m1
+box 18.72um 0um 20.64um 0.26um
+paint m1
+box 18.72um 3.52um 20.64um 3.78um
+paint m1
+box 20.11um 0um 20.27um 0.93um
+paint m1
+box 19.6um 0.67um 19.76um 0.93um
+paint m1
+box 19.09um 0um 19.25um 0.93um
+paint m1
+box 20.11um 2.03um 20.27um 3.78um
+paint m1
+box 19.09um 2.03um 19.25um 3.11um
+paint m1
+box 19.94um 1.62um 20.2um 1.78um
+paint m1
+box 20.07um 1.62um 20.4um 1.78um
+paint m1
+box 19.16um 1.62um 19.42um 1.78um
+paint m1
+box 18.96um 1.62um 19.29um 1.78um
+paint m1
+box 19.6um 0.93um 19.76um 2.32um
+paint m1
+box 19.09um 2.03um 19.76um 2.32um
+paint m1
+box 20.295um 1.555um 20.505um 1.845um
+paint m1
+box 18.855um 1.555um 19.065um 1.845um
+paint m1
+box 19.335um 2.03um 19.545um 2.32um
+paint m1
+box 20.64um 0um 23.04um 0.26um
+paint m1
+box 20.64um 3.52um 23.04um 3.78um
+paint m1
+box 20.995um 0.67um 21.155um 1.37um
+paint m1
+box 21.505um 0um 21.665um 1.03um
+paint m1
+box 22.015um 0.67um 22.175um 1.37um
+paint m1
+box 22.525um 0.67um 22.685um 1.37um
+paint m1
+box 20.995um 2.03um 21.155um 3.78um
+paint m1
+box 22.015um 2.03um 22.175um 3.11um
+paint m1
+box 22.525um 2.75um 22.685um 3.78um
+paint m1
+box 21.28um 1.57um 21.44um 1.83um
+paint m1
+box 21.21um 1.55um 21.51um 1.85um
+paint m1
+box 21.76um 1.57um 21.92um 1.83um
+paint m1
+box 21.69um 1.55um 21.99um 1.85um
+paint m1
+box 22.24um 1.57um 22.4um 1.83um
+paint m1
+box 22.17um 1.55um 22.47um 1.85um
+paint m1
+box 20.995um 1.21um 22.175um 1.37um
+paint m1
+box 22.525um 1.21um 22.88um 1.37um
+paint m1
+box 22.72um 1.21um 22.88um 2.19um
+paint m1
+box 22.015um 2.03um 22.88um 2.19um
+paint m1
+box 21.255um 1.555um 21.465um 1.845um
+paint m1
+box 21.735um 1.555um 21.945um 1.845um
+paint m1
+box 22.215um 1.555um 22.425um 1.845um
+paint m1
+box 22.695um 1.555um 22.905um 1.845um
+paint m1
+box 23.04um 0um 24.96um 0.26um
+paint m1
+box 23.04um 3.52um 24.96um 3.78um
+paint m1
+box 23.41um 0um 23.57um 0.93um
+paint m1
+box 23.92um 0.67um 24.08um 0.93um
+paint m1
+box 24.43um 0um 24.59um 0.93um
+paint m1
+box 23.41um 2.03um 23.57um 3.78um
+paint m1
+box 24.43um 2.03um 24.59um 3.11um
+paint m1
+box 23.48um 1.62um 23.74um 1.78um
+paint m1
+box 23.28um 1.62um 23.61um 1.78um
+paint m1
+box 24.26um 1.62um 24.52um 1.78um
+paint m1
+box 24.39um 1.62um 24.72um 1.78um
+paint m1
+box 23.92um 0.93um 24.08um 2.32um
+paint m1
+box 23.92um 2.03um 24.59um 2.32um
+paint m1
+box 23.175um 1.555um 23.385um 1.845um
+paint m1
+box 24.615um 1.555um 24.825um 1.845um
+paint m1
+box 24.135um 2.03um 24.345um 2.32um
+paint m1
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -411,6 +1331,62 @@ box 7.34um 1.6um 7.54um 1.8um
 paint via1
 box 6.86um 2.075um 7.06um 2.275um
 paint via1
+box 8.3um 1.6um 8.5um 1.8um
+paint via1
+box 8.78um 1.6um 8.98um 1.8um
+paint via1
+box 9.26um 1.6um 9.46um 1.8um
+paint via1
+box 9.74um 1.6um 9.94um 1.8um
+paint via1
+box 11.66um 1.6um 11.86um 1.8um
+paint via1
+box 10.22um 1.6um 10.42um 1.8um
+paint via1
+box 10.7um 2.075um 10.9um 2.275um
+paint via1
+box 12.62um 1.6um 12.82um 1.8um
+paint via1
+box 13.1um 1.6um 13.3um 1.8um
+paint via1
+box 13.58um 1.6um 13.78um 1.8um
+paint via1
+box 14.06um 1.6um 14.26um 1.8um
+paint via1
+box 14.54um 1.6um 14.74um 1.8um
+paint via1
+box 15.98um 1.6um 16.18um 1.8um
+paint via1
+box 15.5um 2.075um 15.7um 2.275um
+paint via1
+box 16.94um 1.6um 17.14um 1.8um
+paint via1
+box 17.42um 1.6um 17.62um 1.8um
+paint via1
+box 17.9um 1.6um 18.1um 1.8um
+paint via1
+box 18.38um 1.6um 18.58um 1.8um
+paint via1
+box 20.3um 1.6um 20.5um 1.8um
+paint via1
+box 18.86um 1.6um 19.06um 1.8um
+paint via1
+box 19.34um 2.075um 19.54um 2.275um
+paint via1
+box 21.26um 1.6um 21.46um 1.8um
+paint via1
+box 21.74um 1.6um 21.94um 1.8um
+paint via1
+box 22.22um 1.6um 22.42um 1.8um
+paint via1
+box 22.7um 1.6um 22.9um 1.8um
+paint via1
+box 23.18um 1.6um 23.38um 1.8um
+paint via1
+box 24.62um 1.6um 24.82um 1.8um
+paint via1
+box 24.14um 2.075um 24.34um 2.275um
+paint via1
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -434,6 +1410,62 @@ paint m2
 box 7.34um 1.34um 7.54um 2.06um
 paint m2
 box 6.86um 1.815um 7.06um 2.535um
+paint m2
+box 8.3um 1.34um 8.5um 2.06um
+paint m2
+box 8.78um 1.34um 8.98um 2.06um
+paint m2
+box 9.26um 1.34um 9.46um 2.06um
+paint m2
+box 9.74um 1.34um 9.94um 2.06um
+paint m2
+box 11.66um 1.34um 11.86um 2.06um
+paint m2
+box 10.22um 1.34um 10.42um 2.06um
+paint m2
+box 10.7um 1.815um 10.9um 2.535um
+paint m2
+box 12.62um 1.34um 12.82um 2.06um
+paint m2
+box 13.1um 1.34um 13.3um 2.06um
+paint m2
+box 13.58um 1.34um 13.78um 2.06um
+paint m2
+box 14.06um 1.34um 14.26um 2.06um
+paint m2
+box 14.54um 1.34um 14.74um 2.06um
+paint m2
+box 15.98um 1.34um 16.18um 2.06um
+paint m2
+box 15.5um 1.815um 15.7um 2.535um
+paint m2
+box 16.94um 1.34um 17.14um 2.06um
+paint m2
+box 17.42um 1.34um 17.62um 2.06um
+paint m2
+box 17.9um 1.34um 18.1um 2.06um
+paint m2
+box 18.38um 1.34um 18.58um 2.06um
+paint m2
+box 20.3um 1.34um 20.5um 2.06um
+paint m2
+box 18.86um 1.34um 19.06um 2.06um
+paint m2
+box 19.34um 1.815um 19.54um 2.535um
+paint m2
+box 21.26um 1.34um 21.46um 2.06um
+paint m2
+box 21.74um 1.34um 21.94um 2.06um
+paint m2
+box 22.22um 1.34um 22.42um 2.06um
+paint m2
+box 22.7um 1.34um 22.9um 2.06um
+paint m2
+box 23.18um 1.34um 23.38um 2.06um
+paint m2
+box 24.62um 1.34um 24.82um 2.06um
+paint m2
+box 24.14um 1.815um 24.34um 2.535um
 paint m2
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
@@ -495,17 +1527,157 @@ label Y_3 c m2
 port make 12
 port class output
 port use signal
+box 8.3um 1.34um 8.5um 2.06um
+label A1_4 c m2
+port make 13
+port class input
+port use signal
+box 8.78um 1.34um 8.98um 2.06um
+label A2_4 c m2
+port make 14
+port class input
+port use signal
+box 9.26um 1.34um 9.46um 2.06um
+label B_4 c m2
+port make 15
+port class input
+port use signal
+box 9.74um 1.34um 9.94um 2.06um
+label Y_4 c m2
+port make 16
+port class output
+port use signal
+box 11.66um 1.34um 11.86um 2.06um
+label A_5 c m2
+port make 17
+port class input
+port use signal
+box 10.22um 1.34um 10.42um 2.06um
+label B_5 c m2
+port make 18
+port class input
+port use signal
+box 10.7um 1.815um 10.9um 2.535um
+label Y_5 c m2
+port make 19
+port class output
+port use signal
+box 12.62um 1.34um 12.82um 2.06um
+label A1_6 c m2
+port make 20
+port class input
+port use signal
+box 13.1um 1.34um 13.3um 2.06um
+label A2_6 c m2
+port make 21
+port class input
+port use signal
+box 13.58um 1.34um 13.78um 2.06um
+label B_6 c m2
+port make 22
+port class input
+port use signal
+box 14.06um 1.34um 14.26um 2.06um
+label Y_6 c m2
+port make 23
+port class output
+port use signal
+box 14.54um 1.34um 14.74um 2.06um
+label A_7 c m2
+port make 24
+port class input
+port use signal
+box 15.98um 1.34um 16.18um 2.06um
+label B_7 c m2
+port make 25
+port class input
+port use signal
+box 15.5um 1.815um 15.7um 2.535um
+label Y_7 c m2
+port make 26
+port class output
+port use signal
+box 16.94um 1.34um 17.14um 2.06um
+label A1_8 c m2
+port make 27
+port class input
+port use signal
+box 17.42um 1.34um 17.62um 2.06um
+label A2_8 c m2
+port make 28
+port class input
+port use signal
+box 17.9um 1.34um 18.1um 2.06um
+label B_8 c m2
+port make 29
+port class input
+port use signal
+box 18.38um 1.34um 18.58um 2.06um
+label Y_8 c m2
+port make 30
+port class output
+port use signal
+box 20.3um 1.34um 20.5um 2.06um
+label A_9 c m2
+port make 31
+port class input
+port use signal
+box 18.86um 1.34um 19.06um 2.06um
+label B_9 c m2
+port make 32
+port class input
+port use signal
+box 19.34um 1.815um 19.54um 2.535um
+label Y_9 c m2
+port make 33
+port class output
+port use signal
+box 21.26um 1.34um 21.46um 2.06um
+label A1_10 c m2
+port make 34
+port class input
+port use signal
+box 21.74um 1.34um 21.94um 2.06um
+label A2_10 c m2
+port make 35
+port class input
+port use signal
+box 22.22um 1.34um 22.42um 2.06um
+label B_10 c m2
+port make 36
+port class input
+port use signal
+box 22.7um 1.34um 22.9um 2.06um
+label Y_10 c m2
+port make 37
+port class output
+port use signal
+box 23.18um 1.34um 23.38um 2.06um
+label A_11 c m2
+port make 38
+port class input
+port use signal
+box 24.62um 1.34um 24.82um 2.06um
+label B_11 c m2
+port make 39
+port class input
+port use signal
+box 24.14um 1.815um 24.34um 2.535um
+label Y_11 c m2
+port make 40
+port class output
+port use signal
 box 0um 3.52um 1.92um 3.78um
 label VDD c m1
-port make 13
+port make 41
 port class inout
 port use power
 box 0um 0um 1.92um 0.26um
 label VSS c m1
-port make 14
+port make 42
 port class inout
 port use ground
-box 0um 0um 7.68um 3.78um
+box 0um 0um 24.96um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_nor2.gds
 save build/mag/ugs_row_nor2.mag

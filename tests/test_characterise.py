@@ -159,7 +159,7 @@ def test_unsettled_cell_writes_no_liberty(tmp_path, capsys):
     # weak_device/ugs_nor2_1.spice: one pull-down device 0.01 um wide, too weak to settle in the window
     stale = _stale(tmp_path / "lib")
     rc = cli.main([str(tmp_path / "lib"), "--extracted", str(CASES / "weak_device"), "--corners",
-                   "typ_1p20V_27C", "-j", "4"])
+                   "typ_1p20V_27C", "--cells", "ugs_nand2_1", "ugs_nor2_1", "-j", "4"])
     assert rc == 1
     assert "ugs_nor2_1 at typ_1p20V_27C" in capsys.readouterr().err
     assert not stale.exists() and not list((tmp_path / "lib").glob("*.lib"))

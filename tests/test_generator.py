@@ -11,7 +11,7 @@ from ugateslice.layout.slice import FitError
 from ugateslice.template import template, um
 from ugateslice.views import __main__ as views_main
 
-GATES = [gates.nand2, gates.nor2]
+GATES = [gates.nand2, gates.nor2, gates.aoi21, gates.oai21]
 
 
 @pytest.mark.parametrize("make", GATES)
@@ -167,3 +167,82 @@ def test_width_off_the_grid_is_refused():
     # 502 nm fits the row but lies off the kit's 5 nm grid; the drawing would be off grid too
     with pytest.raises(FitError, match="not on the 5 nm grid"):
         slice_layout.build(gates.nand2(wn=502))
+
+
+def test_aoi21_row_plan_that_misplaces_a_device_names_it():
+    c = dataclasses.replace(gates.aoi21(), prow=["p1", "MP0", "VDD", "MP1", "p1", "MP2", "VDD"])
+    with pytest.raises(ValueError, match="MP2"):
+        slice_layout.build(c)
+
+
+def test_wide_oai21_b_names_cell_row_and_shortfall():
+    t = template()
+    with pytest.raises(FitError) as exc:
+        slice_layout.build(gates.oai21(wb=t.pmos_max_w + 100))
+    msg = str(exc.value)
+    assert "ugs_oai21_1" in msg and "pMOS row" in msg and "MP2" in msg and "0.1 um" in msg
+
+
+@pytest.mark.parametrize("make", [gates.aoi21, gates.oai21])
+def test_three_input_gates_fill_five_sites(make):
+    t = template()
+    c = make()
+    span = len(c.gates) * t.gate_pitch + 2 * t.sd_extension + 2 * t.side_margin
+    assert t.width(c.sites - 1) < span <= t.width(c.sites)
+    assert sorted(p.track for p in c.pins) == [1, 2, 3, 4]
+
+
+# ---- CONTACT TRIM, STEPPED COLUMNS, PADS ON THEIR TRACKS ----
+
+@pytest.mark.parametrize("make, kind", [(gates.aoi21, "p"), (gates.oai21, "n")])
+def test_trimmed_contact_leaves_its_lane_m1_space(make, kind):
+    t = template()
+    c = make()
+    lay = slice_layout.build(c)
+    (_, column), trim = next(iter(c.trim.items()))
+    x = slice_layout.Geometry(t, lay.width, len(c.gates), 0, 0).col_x(column)
+    lane_net = "p1" if kind == "p" else "n1"
+    lane = [r for r in lay.on("m1") if r.net == lane_net and r.x0 < x < r.x1]
+    strip = [r for r in lay.on("m1") if r.x0 < x < r.x1 and r.x1 - r.x0 == t.cont and r.net in ("VDD", "VSS")]
+    assert len(lane) == 1 and len(strip) == 1
+    gap = strip[0].y0 - lane[0].y1 if kind == "p" else lane[0].y0 - strip[0].y1
+    assert gap == t.m1_space
+
+
+def test_contact_trimmed_below_one_cut_is_refused():
+    t = template()
+    c = gates.aoi21()
+    c = dataclasses.replace(c, trim={("p", 1): t.pmos_max_w - 2 * t.cont_act_enc - t.cont + t.grid})
+    with pytest.raises(FitError, match=r"ugs_aoi21_1: pMOS column 1 \(VDD\) trimmed"):
+        slice_layout.build(c)
+
+
+def test_column_between_unequal_devices_keeps_gat_d_and_act_c():
+    # aoi21's Y column 2 joins A2's nMOS (0.74 um) and B's (0.30 um)
+    t = template()
+    c = gates.aoi21()
+    lay = slice_layout.build(c)
+    b_top = t.nmos_bottom + c.device("MN2").w_nm
+    b_gate = next(r for r in lay.on("poly") if r.net == "B" and r.y1 - r.y0 > t.height // 2)
+    a2_gate = next(r for r in lay.on("poly") if r.net == "A2" and r.y1 - r.y0 > t.height // 2)
+    above = [r for r in lay.on("ndiff") if r.net == "Y" and r.y1 > b_top]
+    assert above
+    for r in above:
+        assert b_gate.x0 - r.x1 >= kit.rule_nm("Gat_d")
+        assert r.x1 - a2_gate.x1 >= kit.rule_nm("Act_c")
+    for cut in (r for r in lay.on("ndc") if r.net == "Y"):
+        assert cut.y1 + t.cont_act_enc <= b_top
+
+
+@pytest.mark.parametrize("make", [gates.aoi21, gates.oai21])
+def test_pad_on_its_track_meets_the_metal1_area(make):
+    t = template()
+    c = make()
+    lay = slice_layout.build(c)
+    for k, gate in enumerate(c.gates):
+        pc = next(r for r in lay.on("pc") if r.net == gate)
+        via = next(r for r in lay.on("via1") if r.net == gate)
+        assert (pc.x0 + pc.x1) // 2 == (via.x0 + via.x1) // 2 == t.track_x(next(p.track for p in c.pins if p.name == gate))
+        holding = [r for r in lay.on("m1") if r.net == gate and r.x0 <= via.x0 and via.x1 <= r.x1
+                   and r.x0 <= pc.x0 and pc.x1 <= r.x1 and r.y0 <= pc.y0 and pc.y1 <= r.y1]
+        assert any((r.x1 - r.x0) * (r.y1 - r.y0) >= t.m1_min_area for r in holding), gate

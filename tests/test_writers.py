@@ -92,6 +92,18 @@ def test_spice_subckt_of_nand2():
         assert params["l"].endswith("u") and _nm(params["l"][:-1]) == d.l_nm
 
 
+@pytest.mark.parametrize("make", [gates.aoi21, gates.oai21])
+def test_spice_subckt_of_three_input_gates(make):
+    c = make()
+    lines = spice.subckt(c).splitlines()
+    assert lines[1] == f".subckt {c.name} A1 A2 B Y VDD VSS"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    assert len(devices) == 6
+    assert all(words[-1] == "m=1" for words in devices)
+    widths = {words[0]: _nm(words[6].removeprefix("w=").removesuffix("u")) for words in devices}
+    assert widths == {f"X{d.name}": d.w_nm for d in c.devices}
+
+
 # --- LEF
 
 def test_lef_of_nand2_slice():
@@ -187,13 +199,15 @@ def test_magic_tcl_refuses_an_unknown_layer():
 
 # --- Verilog
 
-@pytest.mark.parametrize("make, expr", [(gates.nand2, "!(A & B)"), (gates.nor2, "!(A | B)")])
-def test_verilog_module(make, expr):
+@pytest.mark.parametrize("make, inputs, expr", [(gates.nand2, "A, B", "!(A & B)"), (gates.nor2, "A, B", "!(A | B)"),
+                                                 (gates.aoi21, "A1, A2, B", "!((A1 & A2) | B)"),
+                                                 (gates.oai21, "A1, A2, B", "!((A1 | A2) & B)")])
+def test_verilog_module(make, inputs, expr):
     c = make()
     lines = verilog.module(c).splitlines()
     assert lines[0].startswith("// ") and "ugateslice.views.verilog" in lines[0]
-    assert f"module {c.name} (A, B, Y);" in lines
-    assert "  input A, B;" in lines
+    assert f"module {c.name} ({inputs}, Y);" in lines
+    assert f"  input {inputs};" in lines
     assert "  output Y;" in lines
     assert f"  assign Y = {expr};" in lines
     assert lines[-1] == "endmodule"

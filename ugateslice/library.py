@@ -5,12 +5,16 @@ from .circuits import gates
 CELLS = {
     "ugs_nand2_1": gates.nand2,
     "ugs_nor2_1": gates.nor2,
+    "ugs_aoi21_1": gates.aoi21,
+    "ugs_oai21_1": gates.oai21,
 }
 
 # two-slice columns: the slice and its MX mirror, so top and bottom edges abut
 COLUMNS = {
     "ugs_col2_nand2": ("ugs_nand2_1", 2),
     "ugs_col2_nor2": ("ugs_nor2_1", 2),
+    "ugs_col2_aoi21": ("ugs_aoi21_1", 2),
+    "ugs_col2_oai21": ("ugs_oai21_1", 2),
 }
 
 

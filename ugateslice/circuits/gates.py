@@ -12,6 +12,7 @@ L_NM = 130          # the lv devices' drawn length (architecture R2); one table 
 # equals fall at fan-out 4 of the gate itself, tt 27 C.
 NAND2_WN, NAND2_WP = 740, 700
 NOR2_WN, NOR2_WP = 300, 1120
+OAI21_WB = 400      # B's pMOS; the stacks of both gates and AOI21's B take template numbers
 
 
 def _output_jog(g, net: str, x_from: int, x_to: int, in_nmos_row: bool) -> list[tuple]:
@@ -110,8 +111,118 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
     return c
 
 
+def _lane(g, kind: str, x_from: int, x_to: int, net: str) -> tuple:
+    """Metal1 along a row's edge at the gap, from x_from to x_to (outer edges).
+
+    A contacted column of another net that the lane passes is trimmed by _lane_trim().
+    """
+    t = g.t
+    y0 = g.strip_top_n() - t.m1_width if kind == "n" else g.strip_bottom_p()
+    return ("m1", min(x_from, x_to), y0, max(x_from, x_to), y0 + t.m1_width, net)
+
+
+def _lane_trim() -> int:
+    t = template()
+    return t.m1_width + t.m1_space
+
+
+def _output_by_track(g, net: str, n_col: int, p_col: int, track: int) -> list[tuple]:
+    """Metal1 from the output's nMOS column to its pMOS column by way of its pin's track.
+
+    A lane at each row's edge runs from the column to a vertical on the track, which holds
+    the pin's via; the gap between the rows stays free for the gate contacts.
+    """
+    t = g.t
+    strip, half = t.cont // 2, t.m1_width // 2
+    x = t.track_x(track)
+
+    def lane(kind: str, col: int) -> tuple:
+        side = 1 if x > g.col_x(col) else -1
+        return _lane(g, kind, g.col_x(col) - side * strip, x + side * half, net)
+
+    n_lane, p_lane = lane("n", n_col), lane("p", p_col)
+    return [n_lane, ("m1", x - half, n_lane[2], x + half, p_lane[4], net), p_lane]
+
+
+def _gate21(name: str, devices: list[Device], nrow: list[str], prow: list[str], function: str,
+            shared: tuple[str, str], sizing: str) -> Circuit:
+    """AOI21 or OAI21 in five sites: gates A1, A2, B, pins on tracks 1 to 4, pads on the tracks.
+
+    `shared` is the row and net of the parallel pair's node, contacted at columns 0 and 2 and
+    joined by a lane past the trimmed supply contact of column 1.
+    """
+    kind, node = shared
+    pins = [Pin("A1", "input", 1), Pin("A2", "input", 2), Pin("B", "input", 3), Pin("Y", "output", 4)]
+
+    def routes(g):
+        strip = g.t.cont // 2
+        return [_lane(g, kind, g.col_x(0) - strip, g.col_x(2) + strip, node),
+                *_output_by_track(g, "Y", nrow[::2].index("Y"), prow[::2].index("Y"), pins[-1].track)]
+
+    return Circuit(
+        name=name,
+        pins=pins,
+        devices=devices,
+        gates=["A1", "A2", "B"],
+        nrow=nrow,
+        prow=prow,
+        function={"Y": function},
+        sites=5,
+        routes=routes,
+        pads={k: (None, None, True) for k in range(3)},
+        trim={(kind, 1): _lane_trim()},
+        sizing=sizing,
+    )
+
+
+def aoi21(name: str = "ugs_aoi21_1", wn: int | None = None, wp: int | None = None,
+          wb: int | None = None) -> Circuit:
+    t = template()
+    wn = t.nmos_max_w if wn is None else wn
+    wp = t.pmos_max_w if wp is None else wp
+    # B's nMOS at the narrowest width that holds a contact: its rise exceeds its fall at every
+    # width the deck sweeps, in B's slowest side state
+    wb = t.cont + 2 * t.cont_act_enc if wb is None else wb
+    devices = [
+        Device("MN0", "n", "n1", "A1", "VSS", wn, L_NM),
+        Device("MN1", "n", "Y", "A2", "n1", wn, L_NM),
+        Device("MN2", "n", "Y", "B", "VSS", wb, L_NM),
+        Device("MP0", "p", "p1", "A1", "VDD", wp, L_NM),
+        Device("MP1", "p", "p1", "A2", "VDD", wp, L_NM),
+        Device("MP2", "p", "Y", "B", "p1", wp, L_NM),
+    ]
+    return _gate21(name, devices,
+                   nrow=["VSS", "MN0", "n1", "MN1", "Y", "MN2", "VSS"],
+                   prow=["p1", "MP0", "VDD", "MP1", "p1", "MP2", "Y"],
+                   function="!((A1 & A2) | B)", shared=("p", "p1"), sizing=SIZING["aoi21"])
+
+
+def oai21(name: str = "ugs_oai21_1", wn: int | None = None, wp: int | None = None,
+          wb: int = OAI21_WB) -> Circuit:
+    t = template()
+    wn = t.nmos_max_w if wn is None else wn
+    wp = t.pmos_max_w if wp is None else wp
+    devices = [
+        Device("MN0", "n", "n1", "A1", "VSS", wn, L_NM),
+        Device("MN1", "n", "n1", "A2", "VSS", wn, L_NM),
+        Device("MN2", "n", "Y", "B", "n1", wn, L_NM),
+        Device("MP0", "p", "p1", "A1", "VDD", wp, L_NM),
+        Device("MP1", "p", "Y", "A2", "p1", wp, L_NM),
+        Device("MP2", "p", "Y", "B", "VDD", wb, L_NM),
+    ]
+    return _gate21(name, devices,
+                   nrow=["n1", "MN0", "VSS", "MN1", "n1", "MN2", "Y"],
+                   prow=["VDD", "MP0", "p1", "MP1", "Y", "MP2", "VDD"],
+                   function="!((A1 | A2) & B)", shared=("n", "n1"), sizing=SIZING["oai21"])
+
+
 SIZING = {
     "nand2": "nMOS stack 0.74 um (the nMOS row maximum); pMOS 0.70 um, where rise equals fall at fan-out 4",
     "nor2": "pMOS stack 1.12 um (the pMOS row maximum); nMOS 0.30 um, the narrowest that holds a contact "
             "(rise still exceeds fall there by 2 ps at fan-out 4)",
+    "aoi21": "nMOS stack A1-A2 0.74 um and every pMOS 1.12 um (the row maxima); B's nMOS 0.30 um, the "
+             "narrowest that holds a contact (rise still exceeds fall there by 15 ps at fan-out 4 in B's "
+             "slowest side state, A1 low and A2 high)",
+    "oai21": "pMOS stack A1-A2 1.12 um and every nMOS 0.74 um (the row maxima); B's pMOS 0.40 um, where rise "
+             "equals fall at fan-out 4 in B's slowest side state (A1 high, A2 low)",
 }

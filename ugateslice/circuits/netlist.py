@@ -54,9 +54,13 @@ class Circuit:
     function: dict[str, str]
     sites: int
     routes: object = None          # callable(geometry) -> list of (layer, x0, y0, x1, y1, net)
-    # gate column -> (contact centre offset from the gate, centre y or None for the gate-contact
-    # row, True where the Metal1 end caps stand above and below the contact rather than beside it)
-    pads: dict[int, tuple[int, int | None, bool]] = field(default_factory=dict)
+    # gate column -> (contact centre offset from the gate or None for the centre of its pin's
+    # track, centre y or None for the gate-contact row, True where the Metal1 end caps stand
+    # above and below the contact rather than beside it)
+    pads: dict[int, tuple[int | None, int | None, bool]] = field(default_factory=dict)
+    # ("n" or "p", S/D column) -> nm by which that column's contact and Metal1 stop short of the
+    # row's edge at the gap, leaving a lane there for a route of another net
+    trim: dict[tuple[str, int], int] = field(default_factory=dict)
     col0: int | None = None       # x of the first S/D column, where centring leaves no track for a pin
     pin_y: object = None          # callable(geometry) -> {pin: via centre y (nm)}; default the gate-contact row
     sizing: str = ""

@@ -1,10 +1,11 @@
 """One leaf cell in the slice template: rows, taps, rails, gates, contacts, pins and routes."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from ..circuits.netlist import Circuit, Device
-from ..template import Template, template, um
+from ..template import Template, ceil_grid, template, um
 from .shapes import Layout, Port
 
 
@@ -131,25 +132,47 @@ def build(c: Circuit) -> Layout:
             y0, y1 = (t.nmos_bottom, t.nmos_bottom + d.w_nm) if kind == "n" else (t.pmos_top - d.w_nm, t.pmos_top)
             lay.add(diff, g.col_x(k), y0, g.col_x(k + 1), y1)
         # S/D columns: each side of each device; a break gives two columns at its ends
-        sd: list[tuple[int, str, list[int]]] = []
+        def span(w: int) -> tuple[int, int]:
+            return (t.nmos_bottom, t.nmos_bottom + w) if kind == "n" else (t.pmos_top - w, t.pmos_top)
+
+        columns: dict[int, tuple[str, dict[str, int]]] = {}
         for k, (left, dev, right) in enumerate(row):
             if dev is None:
                 continue
-            for j, net in ((k, left), (k + 1, right)):
-                sd.append((j, net, [c.device(dev).w_nm]))
-        merged: dict[int, tuple[str, int]] = {}
-        for j, net, ws in sd:
-            if j in merged and merged[j][0] != net:
-                raise ValueError(f"{c.name}: column {j} of the {kind}MOS row is both {merged[j][0]} and {net}")
-            merged[j] = (net, max(ws + [merged.get(j, ("", 0))[1]]))
-        for j, (net, w) in sorted(merged.items()):
+            # the device stands right of column k and left of column k + 1
+            for j, net, side in ((k, left, "right"), (k + 1, right, "left")):
+                if j in columns and columns[j][0] != net:
+                    raise ValueError(f"{c.name}: column {j} of the {kind}MOS row is both {columns[j][0]} and {net}")
+                columns.setdefault(j, (net, {}))[1][side] = c.device(dev).w_nm
+        for j, (net, widths) in sorted(columns.items()):
             x = g.col_x(j)
-            y0, y1 = (t.nmos_bottom, t.nmos_bottom + w) if kind == "n" else (t.pmos_top - w, t.pmos_top)
-            lay.add(diff, x - t.sd_extension, y0, x + t.sd_extension, y1, net)
+            y0, y1 = span(max(widths.values()))
+            n0, n1 = span(min(widths.values()))
+            if (n0, n1) == (y0, y1):
+                lay.add(diff, x - t.sd_extension, y0, x + t.sd_extension, y1, net)
+            else:
+                # Past the narrower device the column keeps Gat.d from that device's gate and
+                # reaches no further, which leaves the wider one more than Act.c; the contact
+                # stays within the narrower device.
+                reach = t.gate_pitch // 2 - t.gate_length // 2 - t.poly_act_space
+                wide_left = widths["left"] > widths["right"]
+                lay.add(diff, x - t.sd_extension, n0, x + t.sd_extension, n1, net)
+                lay.add(diff, x - t.sd_extension if wide_left else x - reach, y0,
+                        x + reach if wide_left else x + t.sd_extension, y1, net)
             if seen.get(net, 0) < 2 and net not in ports:
                 continue
-            lay.add(cont, x - half, y0 + t.cont_act_enc, x + half, y1 - t.cont_act_enc, net)
-            m0, m1_ = y0 + t.cont_act_enc - t.cont_m1_end, y1 - t.cont_act_enc + t.cont_m1_end
+            cut0, cut1 = y0 + t.cont_act_enc, y1 - t.cont_act_enc
+            trim = c.trim.get((kind, j), 0)
+            if kind == "n":
+                cut1 -= trim
+            else:
+                cut0 += trim
+            m0, m1_ = cut0 - t.cont_m1_end, cut1 + t.cont_m1_end
+            cut0, cut1 = max(cut0, n0 + t.cont_act_enc), min(cut1, n1 - t.cont_act_enc)
+            if cut1 - cut0 < t.cont:
+                raise FitError(f"{c.name}: {kind}MOS column {j} ({net}) trimmed by {um(trim)} um leaves "
+                               f"{um(max(cut1 - cut0, 0))} um for its contact, which needs {um(t.cont)} um")
+            lay.add(cont, x - half, cut0, x + half, cut1, net)
             if net == "VSS" and kind == "n":
                 m0 = 0
             if net == "VDD" and kind == "p":
@@ -170,7 +193,10 @@ def build(c: Circuit) -> Layout:
     for k, (dx, y, upright) in c.pads.items():
         gate = c.gates[k]
         gx = g.gate_x(k)
-        cx, cy = gx + dx, (t.pc_y if y is None else y)
+        if dx is None and gate not in pins:
+            raise ValueError(f"{c.name}: the pad of gate {gate} is placed on its pin's track, and {gate} has no pin")
+        cx = t.track_x(pins[gate].track) if dx is None else gx + dx
+        cy = t.pc_y if y is None else y
         if cy - half - t.cont_poly_act_space < g.ntop or cy + half + t.cont_poly_act_space > g.pbot:
             raise FitError(f"{c.name}: gate contact of {gate} lies within {um(t.cont_poly_act_space)} um of Activ")
         lay.add("poly", min(gx - t.gate_length // 2, cx - pad_half), cy - pad_half,
@@ -180,7 +206,14 @@ def build(c: Circuit) -> Layout:
             lay.add("m1", cx - half, cy - half - t.cont_m1_end, cx + half, cy + half + t.cont_m1_end, gate)
         else:
             lay.add("m1", cx - half - t.cont_m1_end, cy - half, cx + half + t.cont_m1_end, cy + half, gate)
-        if gate in pins:
+        if gate in pins and t.track_x(pins[gate].track) == cx:
+            # Pad and via share one Metal1 rectangle, a square of the kit's minimum area where the
+            # gap allows, else as tall as M1.b from the rows' strips allows and wide enough.
+            room = min(cy - g.strip_top_n(), g.strip_bottom_p() - cy) - t.m1_space
+            rise = min(ceil_grid(math.isqrt(t.m1_min_area), 2 * t.grid) // 2, room)
+            run = ceil_grid(-(-t.m1_min_area // (2 * rise)), 2 * t.grid) // 2
+            lay.add("m1", cx - run, cy - rise, cx + run, cy + rise, gate)
+        elif gate in pins:
             # the join to the via is no taller than the pad or the via's Metal1, so no notch forms
             p = pins[gate]
             tx = t.track_x(p.track)
