@@ -175,3 +175,20 @@ Severity is graded as follows.
      - signoff's arcs check holds rise plus fall within 1.35 of its own simulation at every
        corner. tests/test_kit_compare.py checks one cycle's energy of ugs_nand2_1 against a
        separate deck within 5%. reports/kit-comparison.md sets the sums beside the kit's.
+   * - F2
+     - ugs_aoi21_1's first drawing failed Gat.d and then Act.c in the kit's deck. The Y column
+       between A2's nMOS (0.74 um) and B's (0.30 um) was as tall as A2's device, so it came
+       0.04 um from B's gate above B's device.
+     - medium
+     - Past the narrower device the column keeps Gat.d from its gate, the wider device keeps
+       more than Act.c, and the contact stays within the narrower device.
+     - tests/test_generator.py (test_column_between_unequal_devices_keeps_gat_d_and_act_c) and
+       signoff's drc on ugs_aoi21_1, ugs_oai21_1 and their columns and rows.
+   * - F3
+     - A gate contact on its pin's track, with the via on top, left a Metal1 piece of
+       0.06 um² (M1.d is 0.09 um²) in ugs_aoi21_1 and ugs_oai21_1.
+     - medium
+     - Such a contact and its via share one Metal1 square of the kit's minimum area, as tall as
+       M1.b from the rows' strips allows.
+     - tests/test_generator.py (test_pad_on_its_track_meets_the_metal1_area) and signoff's drc
+       on the same cells.
