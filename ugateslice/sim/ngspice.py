@@ -247,6 +247,20 @@ def signoff_header() -> str | None:
     return header.read_text()
 
 
+def read_deck(path: Path, measures: list[str], optional: list[str], include: Path | None = None) -> Deck:
+    """A deck file as the runner takes it, with a netlist .include after its title where given."""
+    if not path.is_file():
+        raise RunError(f"deck missing: {path}")
+    lines = path.read_text().splitlines()
+    body = lines[1:]
+    if include is not None:
+        if not include.is_file():
+            raise RunError(f"netlist missing: {include}")
+        body = [f".include {include.resolve()}"] + body
+    return Deck(title=lines[0].lstrip("* ").strip() if lines else path.name,
+                body="\n".join(body) + "\n", measures=measures, optional=optional)
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m ugateslice.sim.ngspice",
                                      description="Run one deck through the project's ngspice runner.")
@@ -255,15 +269,11 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--temp", type=float, help="default: the corner's")
     parser.add_argument("--measure", default="", help="comma-separated measures that must be printed")
     parser.add_argument("--optional", default="", help="comma-separated measures that may be absent")
+    parser.add_argument("--include", type=Path, help="a netlist put in after the title, as signoff puts in its cells")
     args = parser.parse_args(argv)
     try:
-        if not args.deck.is_file():
-            raise RunError(f"deck missing: {args.deck}")
-        lines = args.deck.read_text().splitlines()
-        deck = Deck(title=lines[0].lstrip("* ").strip() if lines else args.deck.name,
-                    body="\n".join(lines[1:]) + "\n",
-                    measures=[m for m in args.measure.split(",") if m],
-                    optional=[m for m in args.optional.split(",") if m])
+        deck = read_deck(args.deck, [m for m in args.measure.split(",") if m],
+                         [m for m in args.optional.split(",") if m], args.include)
         corner = corners()[args.corner] if args.corner in corners() else None
         if corner is None:
             raise RunError(f"corner {args.corner} is not in {LIMITS}")
