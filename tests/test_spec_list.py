@@ -59,10 +59,42 @@ def test_each_part_is_built_or_pending(kind):
         assert (part in built) != (key in pending), f"{part}: built {part in built}, pending {key in pending}"
 
 
+def instantiated(deck: Path) -> set[str]:
+    """The subcircuits that a deck's x lines name (the last word that is no parameter)."""
+    names = set()
+    for line in deck.read_text().splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1])
+    return names
+
+
+def runnable_benches() -> set[str]:
+    """Benches whose deck exists and instantiates library cells only; signoff stops any other."""
+    cfg = config()
+    cells = built_parts()["cell"]
+    runnable = set()
+    for b in cfg.get("bench", []):
+        if "deck" not in b:
+            runnable.add(b["name"])
+            continue
+        deck = ROOT / b["deck"]
+        assert deck.is_file(), f"bench {b['name']}: deck missing: {b['deck']}"
+        names = instantiated(deck)
+        if names and names <= cells:
+            runnable.add(b["name"])
+    return runnable
+
+
+def test_instantiated_reads_the_cell_of_a_deck():
+    assert instantiated(ROOT / "benches/runner/nand2_dc.sp") == {"ugs_nand2_1"}
+    assert instantiated(ROOT / "benches/hold/hold_rslatch_b.sp") == {"ugs_rslatch_b"}
+
+
 def test_each_locked_row_has_its_bench_or_is_pending():
     pending = read_pending(ROOT / "signoff/pending")
     limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
-    benches = built_parts()["bench"]
+    benches = runnable_benches()
     for row in limits["spec"]:
         bench = row["figure"].split(".")[0]
         key = f"ugateslice:spec:{row['name']}"
