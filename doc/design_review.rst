@@ -175,3 +175,13 @@ Severity is graded as follows.
      - signoff's arcs check holds rise plus fall within 1.35 of its own simulation at every
        corner. tests/test_kit_compare.py checks one cycle's energy of ugs_nand2_1 against a
        separate deck within 5%. reports/kit-comparison.md sets the sums beside the kit's.
+   * - F2
+     - A latch whose cross-coupling is cut keeps a state as charge on its floating gate. With
+       2 fF from Q to that gate it held both states for 100 us at -40, 27 and 150 C, so a
+       hold bench with a short hold would pass it.
+     - high
+     - The hold benches wait 10 ms in each state. Runs of the deck with its hold changed lost
+       a state by 2 ms at -40 C, with the bench's 1 Tohm shunt and without it (README section 9).
+     - tests/test_hold.py runs the bench on tests/cases/hold/cut_coupled_a.spice at -40 C and
+       on the plain cut at -40 and 150 C, each below 2 states with the lost one named. The
+       ``rslatch_cut`` fault comes with ugs_rslatch_a (row ``unbuilt:fault:rslatch_cut``).

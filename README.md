@@ -261,3 +261,85 @@ characteriser with a message naming the file, and then no Liberty is written at 
 | tests/test_characterise.py | the delay of ugs_nand2_1 (A to Y, 18.6 ps, 300 fF, typical 27 C) within 10% of an RC estimate from a DC sweep of the extracted devices, and its rise over fall within 3% of the estimate's |
 | `make step-check` | the 10 ps grid of one arc against a 0.5 ps reference |
 | reports/kit-comparison.md | ours against sg13g2_nand2_1 and sg13g2_nor2_1 at -40, 27 and 125 C |
+
+## 9. Hold benches
+
+The rows hold_rslatch_a and hold_rslatch_b of the specification ask that each RS latch holds
+both of its states at every corner, on the netlist that signoff extracts. Their benches,
+benches/hold/hold_rslatch_a.sp and benches/hold/hold_rslatch_b.sp, are plain ngspice decks
+that differ only in the cell, and signoff/ugateslice.toml names them as `[[bench]]` entries.
+signoff supplies the models, the temperature, `{vdd}` and the cell, so the decks hold none of
+them. A test holds the two decks equal but for the cell's name.
+
+| step | time | S_N | R_N |
+|---|---|---|---|
+| operating point, the latch starts reset | 0 | high | low |
+| release | 1 ns | high | rises |
+| set pulse | 2 ns, 1 ns long | low | high |
+| hold, then read Q and Q_N | 10 ms | high | high |
+| reset pulse | 1 ns after the reading, 1 ns long | high | low |
+| hold, then read Q and Q_N | 10 ms | high | high |
+
+Edges take 50 ps, and each output is loaded with 3 fF, a little over one ugs_nand2_1 input. A
+state counts as held when, at its reading, each output lies within 10% of vdd of the rail that
+the state requires (for the set state Q at least 0.9 vdd and Q_N at most 0.1 vdd, and the
+opposite for reset). The bench prints `set_held` and `reset_held` (0 or 1), `states_held`
+(their sum) and the four voltages it read, so the log names the state that was lost. A reading
+that fails prints "failed", which signoff and the project's runner count as a failed run, never
+as a value.
+
+The hold is 10 ms, about 2e8 set delays of the latch (50 ps from S_N to Q for good_a at typical
+27 C, measured by the deck with two `.meas` lines added). A latch whose cross-coupling is cut
+cannot keep both states once its floating gate has settled, because both holds then see the
+same inputs and the same gate voltage. Until it settles, the gate keeps charge. With 2 fF from
+Q to the floating gate (tests/cases/hold/cut_coupled_a.spice) the latch held both states for
+100 us at -40, 27 and 150 C, so a short hold would pass it. The runs below are the deck with
+its hold and shunt changed, through the runner.
+
+| hold | shunt | -40 C | 27 C | 150 C |
+|---|---|---|---|---|
+| 1 us | 1 Tohm | 2 | 2 | 1 |
+| 100 us | 1 Tohm | 2 | 2 | 2 |
+| 1 ms | 1 Tohm | 1 | 1 | 0 |
+| 1 ms | none | 2 | 1 | 1 |
+| 2 ms | none | 1 | 1 | 1 |
+| 10 ms | none | 1 | 1 | 1 |
+| 10 ms | 1 Tohm (the bench) | 1 | 1 | 0 |
+
+Every node has 1 Tohm to ground (`.option rshunt=1e12`), so that a floating gate cannot make
+the operating point singular. A working latch drives each node through an on device, so the
+shunt's 1.2 pA moves nothing there. On a floating gate the shunt is of the order of the gate
+leakage and changes where the gate settles and which state is lost, as the table shows. The
+hold is long enough for the gate to settle with the shunt and without it.
+
+### 9.1 Runs
+
+signoff cannot run a bench whose cell is not in its library. `signoff sim` stops with
+"bench hold_rslatch_b instantiates none of the cells ...", and `signoff run --only spec`
+reports both rows as errors, open under their rows in signoff/pending, until the latches are
+library cells. The decks were therefore run in two other ways on 2026-12-22 (ngspice-45,
+signoff 1.6c), and every run below printed all seven figures.
+
+- `signoff sim` with `-j 2` on scratch configurations under build/ that include the locked
+  limits and list one latch as their only cell: the fit study's ugs_rslatch_b on signoff's
+  extraction, and good_a, cut_a and short_q_qn_a of tests/cases/hold, each as the schematic
+  of ugs_rslatch_a (`--schematic`).
+- The project's runner, which puts the netlist in after the deck's title:
+  `python3 -m ugateslice.sim.ngspice benches/hold/hold_rslatch_a.sp --include NETLIST
+  --corner CORNER --measure states_held,set_held,reset_held`.
+
+| netlist | bench | how | -40 C | 27 C | 125 C | 150 C | slow 1.08 V 125 C |
+|---|---|---|---|---|---|---|---|
+| fit study's ugs_rslatch_b, extracted by `signoff extract` | b | signoff sim, runner | 2 | 2 | 2 | 2 | 2 |
+| fit study's ugs_rslatch_b, schematic | b | runner | 2 | 2 | 2 | 2 | 2 |
+| good_a (configuration A, schematic) | a | signoff sim, runner | 2 | 2 | 2 | 2 | 2 |
+| cut_a (the gates fed by Q float) | a | signoff sim, runner | 1, set lost | 1, set lost | 0 | 0 | 1, set lost |
+| cut_coupled_a (as cut_a, 2 fF from Q to the floating gate) | a | runner | 1, set lost | 1, set lost | 0 | 0 | 1, set lost |
+| short_q_qn_a (Q shorted to Q_N) | a | signoff sim, runner | 0 | 0 | 0 | 0 | 0 |
+| short_q_vss_a (Q shorted to VSS) | a | runner | 1, set lost | 1, set lost | 1, set lost | 1, set lost | 1, set lost |
+
+The figures are `states_held` at the four typical corners and the slow corner of the
+specification. Where signoff and the runner both ran a netlist, they printed the same voltages
+to the digits that signoff shows. Each run takes under a CPU second. tests/test_hold.py runs
+the deck files themselves on these netlists, on the fit study's circuit of configuration B and
+on forced outputs 0.1% of vdd inside and outside each band.
