@@ -192,3 +192,14 @@ Severity is graded as follows.
        M1.b from the rows' strips allows.
      - tests/test_generator.py (test_pad_on_its_track_meets_the_metal1_area) and signoff's drc
        on the same cells.
+   * - F4
+     - A latch whose cross-coupling is cut keeps a state as charge on its floating gate. With
+       2 fF from Q to that gate it held both states for 100 us at -40, 27 and 150 C, so a
+       hold bench with a short hold would pass it.
+     - high
+     - The hold benches wait 10 ms in each state. Runs of the deck with its hold changed lost
+       a state by 2 ms at -40 C, with the bench's 1 Tohm shunt and without it (README section 9).
+     - tests/test_hold.py runs the bench on tests/cases/hold/cut_coupled_a.spice at -40 C and
+       on the plain cut at -40 and 150 C, each below 2 states with the lost one named. The
+       ``rslatch_cut`` fault (the contact of Q's feedback left out of ugs_rslatch_a) is caught
+       by signoff's faults check in every CI run.
