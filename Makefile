@@ -8,7 +8,7 @@ LEAF := $(shell $(PYTHON) -c 'from ugateslice.library import CELLS; print(*CELLS
 EXTRACTED := $(LEAF:%=build/extracted/%.spice)
 TYPICAL_LIB := lib/ugateslice_typ_1p20V_27C.lib
 
-.PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing fit clean check-kit
+.PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing clean check-kit
 
 all: views gds
 
@@ -71,20 +71,10 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
 
-# template fit study
-fit: $(STAMP) | check-kit
-	rm -rf build/fit
-	$(PYTHON) -m ugateslice.study.fit build/fit
-	@mkdir -p build/gds build/mag build/logs
-	for f in build/fit/*.tcl; do c=$$(basename $$f .tcl); \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $$f > build/logs/magic_$$c.log 2>&1 < /dev/null || exit 1; \
-	  test -s build/gds/$$c.gds || { echo "error: Magic wrote no build/gds/$$c.gds"; exit 1; }; done
-	signoff run build/fit/fit.toml --only drc,lvs,lef,original
-
 pytest: $(STAMP) extract
 	$(PYTHON) -m pytest -q tests
 
-test: pytest all fit
+test: pytest all
 
 signoff: all lib
 	signoff run signoff/ugateslice.toml

@@ -203,3 +203,14 @@ Severity is graded as follows.
        on the plain cut at -40 and 150 C, each below 2 states with the lost one named. The
        ``rslatch_cut`` fault (the contact of Q's feedback left out of ugs_rslatch_a) is caught
        by signoff's faults check in every CI run.
+   * - F5
+     - signoff's arcs check does not simulate a set-reset latch's energy ("not simulated, since
+       no allowed input sequence shows them"), so a latch's ``rise_power`` could be counted on
+       both outputs, or keep the load's C V^2, and still pass sign-off.
+     - high
+     - The event's energy is written once, on the output that rises, and the Liberty header
+       says so. A second simulation checks one table entry.
+     - tests/test_srlatch.py (test_latch_energy_against_second_simulation) runs one set and one
+       release of ugs_rslatch_a from a deck of its own at the grid's second slew and load. The
+       set must agree within 3% and the release within 10%, and either mistake moves the set
+       by more than a factor of two.

@@ -19,6 +19,22 @@ box 14.16um 1.7um 17.04um 4.02um
 paint nwell
 box 16.56um 1.7um 19.44um 4.02um
 paint nwell
+box 18.96um 1.7um 22.32um 4.02um
+paint nwell
+box 21.84um 1.7um 24.72um 4.02um
+paint nwell
+box 24.24um 1.7um 27.6um 4.02um
+paint nwell
+box 27.12um 1.7um 30um 4.02um
+paint nwell
+box 29.52um 1.7um 33.36um 4.02um
+paint nwell
+box 32.88um 1.7um 35.76um 4.02um
+paint nwell
+box 35.28um 1.7um 39.12um 4.02um
+paint nwell
+box 38.64um 1.7um 41.52um 4.02um
+paint nwell
 box 0um 0um 2.4um 0.32um
 paint ptap
 box 2.4um 0um 4.8um 0.32um
@@ -35,6 +51,22 @@ box 14.4um 0um 16.8um 0.32um
 paint ptap
 box 16.8um 0um 19.2um 0.32um
 paint ptap
+box 19.2um 0um 22.08um 0.32um
+paint ptap
+box 22.08um 0um 24.48um 0.32um
+paint ptap
+box 24.48um 0um 27.36um 0.32um
+paint ptap
+box 27.36um 0um 29.76um 0.32um
+paint ptap
+box 29.76um 0um 33.12um 0.32um
+paint ptap
+box 33.12um 0um 35.52um 0.32um
+paint ptap
+box 35.52um 0um 38.88um 0.32um
+paint ptap
+box 38.88um 0um 41.28um 0.32um
+paint ptap
 box 0um 3.46um 2.4um 3.78um
 paint ntap
 box 2.4um 3.46um 4.8um 3.78um
@@ -50,6 +82,22 @@ paint ntap
 box 14.4um 3.46um 16.8um 3.78um
 paint ntap
 box 16.8um 3.46um 19.2um 3.78um
+paint ntap
+box 19.2um 3.46um 22.08um 3.78um
+paint ntap
+box 22.08um 3.46um 24.48um 3.78um
+paint ntap
+box 24.48um 3.46um 27.36um 3.78um
+paint ntap
+box 27.36um 3.46um 29.76um 3.78um
+paint ntap
+box 29.76um 3.46um 33.12um 3.78um
+paint ntap
+box 33.12um 3.46um 35.52um 3.78um
+paint ntap
+box 35.52um 3.46um 38.88um 3.78um
+paint ntap
+box 38.88um 3.46um 41.28um 3.78um
 paint ntap
 box 0.435um 0.65um 0.945um 1.39um
 paint ndiff
@@ -175,6 +223,146 @@ box 18.105um 0.65um 18.375um 1.39um
 paint ndiff
 box 18.615um 0.65um 18.915um 0.95um
 paint ndiff
+box 19.62um 0.65um 20.13um 1.39um
+paint ndiff
+box 20.13um 0.65um 20.64um 1.39um
+paint ndiff
+box 20.64um 0.65um 21.15um 1.39um
+paint ndiff
+box 21.15um 0.65um 21.66um 1.39um
+paint ndiff
+box 19.47um 0.65um 19.77um 1.39um
+paint ndiff
+box 19.98um 0.65um 20.28um 1.39um
+paint ndiff
+box 20.49um 0.65um 20.79um 1.39um
+paint ndiff
+box 21um 0.65um 21.3um 1.39um
+paint ndiff
+box 21.51um 0.65um 21.81um 1.39um
+paint ndiff
+box 23.535um 0.65um 24.045um 1.39um
+paint ndiff
+box 23.025um 0.65um 23.535um 1.39um
+paint ndiff
+box 22.515um 0.65um 23.025um 0.95um
+paint ndiff
+box 23.895um 0.65um 24.195um 1.39um
+paint ndiff
+box 23.385um 0.65um 23.685um 1.39um
+paint ndiff
+box 22.875um 0.65um 23.175um 0.95um
+paint ndiff
+box 22.905um 0.65um 23.175um 1.39um
+paint ndiff
+box 22.365um 0.65um 22.665um 0.95um
+paint ndiff
+box 24.9um 0.65um 25.41um 1.39um
+paint ndiff
+box 25.41um 0.65um 25.92um 1.39um
+paint ndiff
+box 25.92um 0.65um 26.43um 1.39um
+paint ndiff
+box 26.43um 0.65um 26.94um 1.39um
+paint ndiff
+box 24.75um 0.65um 25.05um 1.39um
+paint ndiff
+box 25.26um 0.65um 25.56um 1.39um
+paint ndiff
+box 25.77um 0.65um 26.07um 1.39um
+paint ndiff
+box 26.28um 0.65um 26.58um 1.39um
+paint ndiff
+box 26.79um 0.65um 27.09um 1.39um
+paint ndiff
+box 27.795um 0.65um 28.305um 1.39um
+paint ndiff
+box 28.305um 0.65um 28.815um 1.39um
+paint ndiff
+box 28.815um 0.65um 29.325um 0.95um
+paint ndiff
+box 27.645um 0.65um 27.945um 1.39um
+paint ndiff
+box 28.155um 0.65um 28.455um 1.39um
+paint ndiff
+box 28.665um 0.65um 28.965um 0.95um
+paint ndiff
+box 28.665um 0.65um 28.935um 1.39um
+paint ndiff
+box 29.175um 0.65um 29.475um 0.95um
+paint ndiff
+box 30.165um 0.65um 30.675um 1.39um
+paint ndiff
+box 30.675um 0.65um 31.185um 1.39um
+paint ndiff
+box 31.695um 0.65um 32.205um 1.39um
+paint ndiff
+box 32.205um 0.65um 32.715um 1.39um
+paint ndiff
+box 30.015um 0.65um 30.315um 1.39um
+paint ndiff
+box 30.525um 0.65um 30.825um 1.39um
+paint ndiff
+box 31.035um 0.65um 31.335um 1.39um
+paint ndiff
+box 31.545um 0.65um 31.845um 1.39um
+paint ndiff
+box 32.055um 0.65um 32.355um 1.39um
+paint ndiff
+box 32.565um 0.65um 32.865um 1.39um
+paint ndiff
+box 34.575um 0.65um 35.085um 1.39um
+paint ndiff
+box 34.065um 0.65um 34.575um 1.39um
+paint ndiff
+box 33.555um 0.65um 34.065um 0.95um
+paint ndiff
+box 34.935um 0.65um 35.235um 1.39um
+paint ndiff
+box 34.425um 0.65um 34.725um 1.39um
+paint ndiff
+box 33.915um 0.65um 34.215um 0.95um
+paint ndiff
+box 33.945um 0.65um 34.215um 1.39um
+paint ndiff
+box 33.405um 0.65um 33.705um 0.95um
+paint ndiff
+box 35.925um 0.65um 36.435um 1.39um
+paint ndiff
+box 36.435um 0.65um 36.945um 1.39um
+paint ndiff
+box 37.455um 0.65um 37.965um 1.39um
+paint ndiff
+box 37.965um 0.65um 38.475um 1.39um
+paint ndiff
+box 35.775um 0.65um 36.075um 1.39um
+paint ndiff
+box 36.285um 0.65um 36.585um 1.39um
+paint ndiff
+box 36.795um 0.65um 37.095um 1.39um
+paint ndiff
+box 37.305um 0.65um 37.605um 1.39um
+paint ndiff
+box 37.815um 0.65um 38.115um 1.39um
+paint ndiff
+box 38.325um 0.65um 38.625um 1.39um
+paint ndiff
+box 39.315um 0.65um 39.825um 1.39um
+paint ndiff
+box 39.825um 0.65um 40.335um 1.39um
+paint ndiff
+box 40.335um 0.65um 40.845um 0.95um
+paint ndiff
+box 39.165um 0.65um 39.465um 1.39um
+paint ndiff
+box 39.675um 0.65um 39.975um 1.39um
+paint ndiff
+box 40.185um 0.65um 40.485um 0.95um
+paint ndiff
+box 40.185um 0.65um 40.455um 1.39um
+paint ndiff
+box 40.695um 0.65um 40.995um 0.95um
+paint ndiff
 box 0.435um 2.01um 0.945um 3.13um
 paint pdiff
 box 0.945um 2.01um 1.455um 3.13um
@@ -291,6 +479,138 @@ box 18.105um 2.01um 18.405um 3.13um
 paint pdiff
 box 18.615um 2.01um 18.915um 3.13um
 paint pdiff
+box 19.62um 2.47um 20.13um 3.13um
+paint pdiff
+box 20.13um 2.47um 20.64um 3.13um
+paint pdiff
+box 20.64um 2.47um 21.15um 3.13um
+paint pdiff
+box 21.15um 2.47um 21.66um 3.13um
+paint pdiff
+box 19.47um 2.47um 19.77um 3.13um
+paint pdiff
+box 19.98um 2.47um 20.28um 3.13um
+paint pdiff
+box 20.49um 2.47um 20.79um 3.13um
+paint pdiff
+box 21um 2.47um 21.3um 3.13um
+paint pdiff
+box 21.51um 2.47um 21.81um 3.13um
+paint pdiff
+box 23.535um 2.01um 24.045um 3.13um
+paint pdiff
+box 23.025um 2.01um 23.535um 3.13um
+paint pdiff
+box 22.515um 2.01um 23.025um 3.13um
+paint pdiff
+box 23.895um 2.01um 24.195um 3.13um
+paint pdiff
+box 23.385um 2.01um 23.685um 3.13um
+paint pdiff
+box 22.875um 2.01um 23.175um 3.13um
+paint pdiff
+box 22.365um 2.01um 22.665um 3.13um
+paint pdiff
+box 24.9um 2.47um 25.41um 3.13um
+paint pdiff
+box 25.41um 2.47um 25.92um 3.13um
+paint pdiff
+box 25.92um 2.47um 26.43um 3.13um
+paint pdiff
+box 26.43um 2.47um 26.94um 3.13um
+paint pdiff
+box 24.75um 2.47um 25.05um 3.13um
+paint pdiff
+box 25.26um 2.47um 25.56um 3.13um
+paint pdiff
+box 25.77um 2.47um 26.07um 3.13um
+paint pdiff
+box 26.28um 2.47um 26.58um 3.13um
+paint pdiff
+box 26.79um 2.47um 27.09um 3.13um
+paint pdiff
+box 27.795um 2.01um 28.305um 3.13um
+paint pdiff
+box 28.305um 2.01um 28.815um 3.13um
+paint pdiff
+box 28.815um 2.01um 29.325um 3.13um
+paint pdiff
+box 27.645um 2.01um 27.945um 3.13um
+paint pdiff
+box 28.155um 2.01um 28.455um 3.13um
+paint pdiff
+box 28.665um 2.01um 28.965um 3.13um
+paint pdiff
+box 29.175um 2.01um 29.475um 3.13um
+paint pdiff
+box 30.165um 2.47um 30.675um 3.13um
+paint pdiff
+box 30.675um 2.47um 31.185um 3.13um
+paint pdiff
+box 31.695um 2.47um 32.205um 3.13um
+paint pdiff
+box 32.205um 2.47um 32.715um 3.13um
+paint pdiff
+box 30.015um 2.47um 30.315um 3.13um
+paint pdiff
+box 30.525um 2.47um 30.825um 3.13um
+paint pdiff
+box 31.035um 2.47um 31.335um 3.13um
+paint pdiff
+box 31.545um 2.47um 31.845um 3.13um
+paint pdiff
+box 32.055um 2.47um 32.355um 3.13um
+paint pdiff
+box 32.565um 2.47um 32.865um 3.13um
+paint pdiff
+box 34.575um 2.01um 35.085um 3.13um
+paint pdiff
+box 34.065um 2.01um 34.575um 3.13um
+paint pdiff
+box 33.555um 2.01um 34.065um 3.13um
+paint pdiff
+box 34.935um 2.01um 35.235um 3.13um
+paint pdiff
+box 34.425um 2.01um 34.725um 3.13um
+paint pdiff
+box 33.915um 2.01um 34.215um 3.13um
+paint pdiff
+box 33.405um 2.01um 33.705um 3.13um
+paint pdiff
+box 35.925um 2.47um 36.435um 3.13um
+paint pdiff
+box 36.435um 2.47um 36.945um 3.13um
+paint pdiff
+box 37.455um 2.47um 37.965um 3.13um
+paint pdiff
+box 37.965um 2.47um 38.475um 3.13um
+paint pdiff
+box 35.775um 2.47um 36.075um 3.13um
+paint pdiff
+box 36.285um 2.47um 36.585um 3.13um
+paint pdiff
+box 36.795um 2.47um 37.095um 3.13um
+paint pdiff
+box 37.305um 2.47um 37.605um 3.13um
+paint pdiff
+box 37.815um 2.47um 38.115um 3.13um
+paint pdiff
+box 38.325um 2.47um 38.625um 3.13um
+paint pdiff
+box 39.315um 2.01um 39.825um 3.13um
+paint pdiff
+box 39.825um 2.01um 40.335um 3.13um
+paint pdiff
+box 40.335um 2.01um 40.845um 3.13um
+paint pdiff
+box 39.165um 2.01um 39.465um 3.13um
+paint pdiff
+box 39.675um 2.01um 39.975um 3.13um
+paint pdiff
+box 40.185um 2.01um 40.485um 3.13um
+paint pdiff
+box 40.695um 2.01um 40.995um 3.13um
+paint pdiff
 box 0.625um 0.47um 0.755um 3.31um
 paint poly
 box 1.135um 0.47um 1.265um 3.31um
@@ -387,6 +707,126 @@ box 17.85um 1.55um 18.15um 1.85um
 paint poly
 box 18.33um 1.55um 18.63um 1.85um
 paint poly
+box 19.81um 0.47um 19.94um 3.31um
+paint poly
+box 20.32um 0.47um 20.45um 3.31um
+paint poly
+box 20.83um 0.47um 20.96um 3.31um
+paint poly
+box 21.34um 0.47um 21.47um 3.31um
+paint poly
+box 19.64um 1.53um 19.94um 1.83um
+paint poly
+box 21.34um 2.01um 21.64um 2.31um
+paint poly
+box 20.66um 1.53um 20.96um 1.83um
+paint poly
+box 20.32um 2.01um 20.62um 2.31um
+paint poly
+box 23.725um 0.47um 23.855um 3.31um
+paint poly
+box 23.215um 0.47um 23.345um 3.31um
+paint poly
+box 22.705um 0.47um 22.835um 3.31um
+paint poly
+box 23.61um 1.55um 23.91um 1.85um
+paint poly
+box 23.13um 1.55um 23.43um 1.85um
+paint poly
+box 22.65um 1.55um 22.95um 1.85um
+paint poly
+box 25.09um 0.47um 25.22um 3.31um
+paint poly
+box 25.6um 0.47um 25.73um 3.31um
+paint poly
+box 26.11um 0.47um 26.24um 3.31um
+paint poly
+box 26.62um 0.47um 26.75um 3.31um
+paint poly
+box 24.92um 1.53um 25.22um 1.83um
+paint poly
+box 26.62um 2.01um 26.92um 2.31um
+paint poly
+box 25.94um 1.53um 26.24um 1.83um
+paint poly
+box 25.6um 2.01um 25.9um 2.31um
+paint poly
+box 27.985um 0.47um 28.115um 3.31um
+paint poly
+box 28.495um 0.47um 28.625um 3.31um
+paint poly
+box 29.005um 0.47um 29.135um 3.31um
+paint poly
+box 27.93um 1.55um 28.23um 1.85um
+paint poly
+box 28.41um 1.55um 28.71um 1.85um
+paint poly
+box 28.89um 1.55um 29.19um 1.85um
+paint poly
+box 30.355um 0.47um 30.485um 3.31um
+paint poly
+box 30.865um 0.47um 30.995um 3.31um
+paint poly
+box 31.885um 0.47um 32.015um 3.31um
+paint poly
+box 32.395um 0.47um 32.525um 3.31um
+paint poly
+box 30.065um 1.55um 30.485um 1.85um
+paint poly
+box 32.395um 2.03um 32.695um 2.33um
+paint poly
+box 31.175um 2.03um 31.475um 2.33um
+paint poly
+box 31.325um 2.115um 32.015um 2.245um
+paint poly
+box 31.405um 1.55um 31.705um 1.85um
+paint poly
+box 30.865um 1.635um 31.555um 1.765um
+paint poly
+box 34.765um 0.47um 34.895um 3.31um
+paint poly
+box 34.255um 0.47um 34.385um 3.31um
+paint poly
+box 33.745um 0.47um 33.875um 3.31um
+paint poly
+box 34.65um 1.55um 34.95um 1.85um
+paint poly
+box 34.17um 1.55um 34.47um 1.85um
+paint poly
+box 33.69um 1.55um 33.99um 1.85um
+paint poly
+box 36.115um 0.47um 36.245um 3.31um
+paint poly
+box 36.625um 0.47um 36.755um 3.31um
+paint poly
+box 37.645um 0.47um 37.775um 3.31um
+paint poly
+box 38.155um 0.47um 38.285um 3.31um
+paint poly
+box 35.825um 1.55um 36.245um 1.85um
+paint poly
+box 38.155um 2.03um 38.455um 2.33um
+paint poly
+box 36.935um 2.03um 37.235um 2.33um
+paint poly
+box 37.085um 2.115um 37.775um 2.245um
+paint poly
+box 37.165um 1.55um 37.465um 1.85um
+paint poly
+box 36.625um 1.635um 37.315um 1.765um
+paint poly
+box 39.505um 0.47um 39.635um 3.31um
+paint poly
+box 40.015um 0.47um 40.145um 3.31um
+paint poly
+box 40.525um 0.47um 40.655um 3.31um
+paint poly
+box 39.45um 1.55um 39.75um 1.85um
+paint poly
+box 39.93um 1.55um 40.23um 1.85um
+paint poly
+box 40.41um 1.55um 40.71um 1.85um
+paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -466,6 +906,98 @@ paint ptapc
 box 18.4um 0.09um 18.56um 0.25um
 paint ptapc
 box 18.88um 0.09um 19.04um 0.25um
+paint ptapc
+box 19.36um 0.09um 19.52um 0.25um
+paint ptapc
+box 19.84um 0.09um 20um 0.25um
+paint ptapc
+box 20.32um 0.09um 20.48um 0.25um
+paint ptapc
+box 20.8um 0.09um 20.96um 0.25um
+paint ptapc
+box 21.28um 0.09um 21.44um 0.25um
+paint ptapc
+box 21.76um 0.09um 21.92um 0.25um
+paint ptapc
+box 24.16um 0.09um 24.32um 0.25um
+paint ptapc
+box 23.68um 0.09um 23.84um 0.25um
+paint ptapc
+box 23.2um 0.09um 23.36um 0.25um
+paint ptapc
+box 22.72um 0.09um 22.88um 0.25um
+paint ptapc
+box 22.24um 0.09um 22.4um 0.25um
+paint ptapc
+box 24.64um 0.09um 24.8um 0.25um
+paint ptapc
+box 25.12um 0.09um 25.28um 0.25um
+paint ptapc
+box 25.6um 0.09um 25.76um 0.25um
+paint ptapc
+box 26.08um 0.09um 26.24um 0.25um
+paint ptapc
+box 26.56um 0.09um 26.72um 0.25um
+paint ptapc
+box 27.04um 0.09um 27.2um 0.25um
+paint ptapc
+box 27.52um 0.09um 27.68um 0.25um
+paint ptapc
+box 28um 0.09um 28.16um 0.25um
+paint ptapc
+box 28.48um 0.09um 28.64um 0.25um
+paint ptapc
+box 28.96um 0.09um 29.12um 0.25um
+paint ptapc
+box 29.44um 0.09um 29.6um 0.25um
+paint ptapc
+box 29.92um 0.09um 30.08um 0.25um
+paint ptapc
+box 30.4um 0.09um 30.56um 0.25um
+paint ptapc
+box 30.88um 0.09um 31.04um 0.25um
+paint ptapc
+box 31.36um 0.09um 31.52um 0.25um
+paint ptapc
+box 31.84um 0.09um 32um 0.25um
+paint ptapc
+box 32.32um 0.09um 32.48um 0.25um
+paint ptapc
+box 32.8um 0.09um 32.96um 0.25um
+paint ptapc
+box 35.2um 0.09um 35.36um 0.25um
+paint ptapc
+box 34.72um 0.09um 34.88um 0.25um
+paint ptapc
+box 34.24um 0.09um 34.4um 0.25um
+paint ptapc
+box 33.76um 0.09um 33.92um 0.25um
+paint ptapc
+box 33.28um 0.09um 33.44um 0.25um
+paint ptapc
+box 35.68um 0.09um 35.84um 0.25um
+paint ptapc
+box 36.16um 0.09um 36.32um 0.25um
+paint ptapc
+box 36.64um 0.09um 36.8um 0.25um
+paint ptapc
+box 37.12um 0.09um 37.28um 0.25um
+paint ptapc
+box 37.6um 0.09um 37.76um 0.25um
+paint ptapc
+box 38.08um 0.09um 38.24um 0.25um
+paint ptapc
+box 38.56um 0.09um 38.72um 0.25um
+paint ptapc
+box 39.04um 0.09um 39.2um 0.25um
+paint ptapc
+box 39.52um 0.09um 39.68um 0.25um
+paint ptapc
+box 40um 0.09um 40.16um 0.25um
+paint ptapc
+box 40.48um 0.09um 40.64um 0.25um
+paint ptapc
+box 40.96um 0.09um 41.12um 0.25um
 paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
@@ -547,6 +1079,98 @@ box 18.4um 3.53um 18.56um 3.69um
 paint ntapc
 box 18.88um 3.53um 19.04um 3.69um
 paint ntapc
+box 19.36um 3.53um 19.52um 3.69um
+paint ntapc
+box 19.84um 3.53um 20um 3.69um
+paint ntapc
+box 20.32um 3.53um 20.48um 3.69um
+paint ntapc
+box 20.8um 3.53um 20.96um 3.69um
+paint ntapc
+box 21.28um 3.53um 21.44um 3.69um
+paint ntapc
+box 21.76um 3.53um 21.92um 3.69um
+paint ntapc
+box 24.16um 3.53um 24.32um 3.69um
+paint ntapc
+box 23.68um 3.53um 23.84um 3.69um
+paint ntapc
+box 23.2um 3.53um 23.36um 3.69um
+paint ntapc
+box 22.72um 3.53um 22.88um 3.69um
+paint ntapc
+box 22.24um 3.53um 22.4um 3.69um
+paint ntapc
+box 24.64um 3.53um 24.8um 3.69um
+paint ntapc
+box 25.12um 3.53um 25.28um 3.69um
+paint ntapc
+box 25.6um 3.53um 25.76um 3.69um
+paint ntapc
+box 26.08um 3.53um 26.24um 3.69um
+paint ntapc
+box 26.56um 3.53um 26.72um 3.69um
+paint ntapc
+box 27.04um 3.53um 27.2um 3.69um
+paint ntapc
+box 27.52um 3.53um 27.68um 3.69um
+paint ntapc
+box 28um 3.53um 28.16um 3.69um
+paint ntapc
+box 28.48um 3.53um 28.64um 3.69um
+paint ntapc
+box 28.96um 3.53um 29.12um 3.69um
+paint ntapc
+box 29.44um 3.53um 29.6um 3.69um
+paint ntapc
+box 29.92um 3.53um 30.08um 3.69um
+paint ntapc
+box 30.4um 3.53um 30.56um 3.69um
+paint ntapc
+box 30.88um 3.53um 31.04um 3.69um
+paint ntapc
+box 31.36um 3.53um 31.52um 3.69um
+paint ntapc
+box 31.84um 3.53um 32um 3.69um
+paint ntapc
+box 32.32um 3.53um 32.48um 3.69um
+paint ntapc
+box 32.8um 3.53um 32.96um 3.69um
+paint ntapc
+box 35.2um 3.53um 35.36um 3.69um
+paint ntapc
+box 34.72um 3.53um 34.88um 3.69um
+paint ntapc
+box 34.24um 3.53um 34.4um 3.69um
+paint ntapc
+box 33.76um 3.53um 33.92um 3.69um
+paint ntapc
+box 33.28um 3.53um 33.44um 3.69um
+paint ntapc
+box 35.68um 3.53um 35.84um 3.69um
+paint ntapc
+box 36.16um 3.53um 36.32um 3.69um
+paint ntapc
+box 36.64um 3.53um 36.8um 3.69um
+paint ntapc
+box 37.12um 3.53um 37.28um 3.69um
+paint ntapc
+box 37.6um 3.53um 37.76um 3.69um
+paint ntapc
+box 38.08um 3.53um 38.24um 3.69um
+paint ntapc
+box 38.56um 3.53um 38.72um 3.69um
+paint ntapc
+box 39.04um 3.53um 39.2um 3.69um
+paint ntapc
+box 39.52um 3.53um 39.68um 3.69um
+paint ntapc
+box 40um 3.53um 40.16um 3.69um
+paint ntapc
+box 40.48um 3.53um 40.64um 3.69um
+paint ntapc
+box 40.96um 3.53um 41.12um 3.69um
+paint ntapc
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 1.375um 0.72um 1.535um 0.88um
@@ -598,6 +1222,58 @@ paint ndc
 box 18.175um 0.72um 18.335um 0.88um
 paint ndc
 box 18.685um 0.72um 18.845um 0.88um
+paint ndc
+box 19.54um 0.72um 19.7um 1.32um
+paint ndc
+box 20.56um 0.72um 20.72um 1.32um
+paint ndc
+box 21.58um 0.72um 21.74um 1.32um
+paint ndc
+box 23.965um 0.72um 24.125um 1.32um
+paint ndc
+box 22.945um 0.72um 23.105um 0.88um
+paint ndc
+box 22.435um 0.72um 22.595um 0.88um
+paint ndc
+box 24.82um 0.72um 24.98um 1.32um
+paint ndc
+box 25.84um 0.72um 26um 1.32um
+paint ndc
+box 26.86um 0.72um 27.02um 1.32um
+paint ndc
+box 27.715um 0.72um 27.875um 1.32um
+paint ndc
+box 28.735um 0.72um 28.895um 0.88um
+paint ndc
+box 29.245um 0.72um 29.405um 0.88um
+paint ndc
+box 30.085um 0.72um 30.245um 1.32um
+paint ndc
+box 31.105um 0.72um 31.265um 1.32um
+paint ndc
+box 31.615um 0.72um 31.775um 1.32um
+paint ndc
+box 32.635um 0.72um 32.795um 1.32um
+paint ndc
+box 35.005um 0.72um 35.165um 1.32um
+paint ndc
+box 33.985um 0.72um 34.145um 0.88um
+paint ndc
+box 33.475um 0.72um 33.635um 0.88um
+paint ndc
+box 35.845um 0.72um 36.005um 1.32um
+paint ndc
+box 36.865um 0.72um 37.025um 1.32um
+paint ndc
+box 37.375um 0.72um 37.535um 1.32um
+paint ndc
+box 38.395um 0.72um 38.555um 1.32um
+paint ndc
+box 39.235um 0.72um 39.395um 1.32um
+paint ndc
+box 40.255um 0.72um 40.415um 0.88um
+paint ndc
+box 40.765um 0.72um 40.925um 0.88um
 paint ndc
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
@@ -659,6 +1335,82 @@ box 18.175um 2.08um 18.335um 3.06um
 paint pdc
 box 18.685um 2.08um 18.845um 3.06um
 paint pdc
+box 19.54um 2.54um 19.7um 3.06um
+paint pdc
+box 20.05um 2.54um 20.21um 3.06um
+paint pdc
+box 20.56um 2.54um 20.72um 3.06um
+paint pdc
+box 21.07um 2.54um 21.23um 3.06um
+paint pdc
+box 21.58um 2.54um 21.74um 3.06um
+paint pdc
+box 23.965um 2.08um 24.125um 3.06um
+paint pdc
+box 23.455um 2.42um 23.615um 3.06um
+paint pdc
+box 22.945um 2.08um 23.105um 3.06um
+paint pdc
+box 22.435um 2.08um 22.595um 3.06um
+paint pdc
+box 24.82um 2.54um 24.98um 3.06um
+paint pdc
+box 25.33um 2.54um 25.49um 3.06um
+paint pdc
+box 25.84um 2.54um 26um 3.06um
+paint pdc
+box 26.35um 2.54um 26.51um 3.06um
+paint pdc
+box 26.86um 2.54um 27.02um 3.06um
+paint pdc
+box 27.715um 2.08um 27.875um 3.06um
+paint pdc
+box 28.225um 2.42um 28.385um 3.06um
+paint pdc
+box 28.735um 2.08um 28.895um 3.06um
+paint pdc
+box 29.245um 2.08um 29.405um 3.06um
+paint pdc
+box 30.085um 2.54um 30.245um 3.06um
+paint pdc
+box 30.595um 2.54um 30.755um 3.06um
+paint pdc
+box 31.105um 2.54um 31.265um 3.06um
+paint pdc
+box 31.615um 2.54um 31.775um 3.06um
+paint pdc
+box 32.125um 2.54um 32.285um 3.06um
+paint pdc
+box 32.635um 2.54um 32.795um 3.06um
+paint pdc
+box 35.005um 2.08um 35.165um 3.06um
+paint pdc
+box 34.495um 2.42um 34.655um 3.06um
+paint pdc
+box 33.985um 2.08um 34.145um 3.06um
+paint pdc
+box 33.475um 2.08um 33.635um 3.06um
+paint pdc
+box 35.845um 2.54um 36.005um 3.06um
+paint pdc
+box 36.355um 2.54um 36.515um 3.06um
+paint pdc
+box 36.865um 2.54um 37.025um 3.06um
+paint pdc
+box 37.375um 2.54um 37.535um 3.06um
+paint pdc
+box 37.885um 2.54um 38.045um 3.06um
+paint pdc
+box 38.395um 2.54um 38.555um 3.06um
+paint pdc
+box 39.235um 2.08um 39.395um 3.06um
+paint pdc
+box 39.745um 2.42um 39.905um 3.06um
+paint pdc
+box 40.255um 2.08um 40.415um 3.06um
+paint pdc
+box 40.765um 2.08um 40.925um 3.06um
+paint pdc
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -706,6 +1458,62 @@ paint pc
 box 17.92um 1.62um 18.08um 1.78um
 paint pc
 box 18.4um 1.62um 18.56um 1.78um
+paint pc
+box 19.71um 1.6um 19.87um 1.76um
+paint pc
+box 21.41um 2.08um 21.57um 2.24um
+paint pc
+box 20.73um 1.6um 20.89um 1.76um
+paint pc
+box 20.39um 2.08um 20.55um 2.24um
+paint pc
+box 23.68um 1.62um 23.84um 1.78um
+paint pc
+box 23.2um 1.62um 23.36um 1.78um
+paint pc
+box 22.72um 1.62um 22.88um 1.78um
+paint pc
+box 24.99um 1.6um 25.15um 1.76um
+paint pc
+box 26.69um 2.08um 26.85um 2.24um
+paint pc
+box 26.01um 1.6um 26.17um 1.76um
+paint pc
+box 25.67um 2.08um 25.83um 2.24um
+paint pc
+box 28um 1.62um 28.16um 1.78um
+paint pc
+box 28.48um 1.62um 28.64um 1.78um
+paint pc
+box 28.96um 1.62um 29.12um 1.78um
+paint pc
+box 30.135um 1.62um 30.295um 1.78um
+paint pc
+box 32.465um 2.1um 32.625um 2.26um
+paint pc
+box 31.245um 2.1um 31.405um 2.26um
+paint pc
+box 31.475um 1.62um 31.635um 1.78um
+paint pc
+box 34.72um 1.62um 34.88um 1.78um
+paint pc
+box 34.24um 1.62um 34.4um 1.78um
+paint pc
+box 33.76um 1.62um 33.92um 1.78um
+paint pc
+box 35.895um 1.62um 36.055um 1.78um
+paint pc
+box 38.225um 2.1um 38.385um 2.26um
+paint pc
+box 37.005um 2.1um 37.165um 2.26um
+paint pc
+box 37.235um 1.62um 37.395um 1.78um
+paint pc
+box 39.52um 1.62um 39.68um 1.78um
+paint pc
+box 40um 1.62um 40.16um 1.78um
+paint pc
+box 40.48um 1.62um 40.64um 1.78um
 paint pc
 box 0um 0um 2.4um 0.26um
 paint m1
@@ -1075,6 +1883,394 @@ box 18.375um 1.555um 18.585um 1.845um
 paint m1
 box 18.855um 1.555um 19.065um 1.845um
 paint m1
+box 19.2um 0um 22.08um 0.26um
+paint m1
+box 19.2um 3.52um 22.08um 3.78um
+paint m1
+box 19.54um 0.67um 19.7um 1.37um
+paint m1
+box 20.56um 0um 20.72um 1.37um
+paint m1
+box 21.58um 0.67um 21.74um 1.37um
+paint m1
+box 19.54um 2.49um 19.7um 3.78um
+paint m1
+box 20.05um 2.49um 20.21um 3.11um
+paint m1
+box 20.56um 2.49um 20.72um 3.78um
+paint m1
+box 21.07um 2.49um 21.23um 3.11um
+paint m1
+box 21.58um 2.49um 21.74um 3.78um
+paint m1
+box 19.71um 1.55um 19.87um 1.81um
+paint m1
+box 19.44um 1.575um 19.79um 1.785um
+paint m1
+box 21.41um 2.03um 21.57um 2.29um
+paint m1
+box 21.49um 2.055um 21.84um 2.265um
+paint m1
+box 20.05um 1.08um 20.21um 2.49um
+paint m1
+box 19.54um 1.08um 20.21um 1.37um
+paint m1
+box 21.07um 1.08um 21.23um 2.49um
+paint m1
+box 21.07um 1.08um 21.74um 1.37um
+paint m1
+box 20.05um 1.55um 20.89um 1.81um
+paint m1
+box 20.39um 2.03um 21.23um 2.29um
+paint m1
+box 19.295um 1.575um 19.585um 1.785um
+paint m1
+box 21.695um 2.055um 21.985um 2.265um
+paint m1
+box 20.255um 1.575um 20.545um 1.785um
+paint m1
+box 20.735um 2.055um 21.025um 2.265um
+paint m1
+box 22.08um 0um 24.48um 0.26um
+paint m1
+box 22.08um 3.52um 24.48um 3.78um
+paint m1
+box 23.965um 0um 24.125um 1.37um
+paint m1
+box 22.945um 0.67um 23.105um 1.37um
+paint m1
+box 22.435um 0um 22.595um 0.93um
+paint m1
+box 23.965um 2.03um 24.125um 3.11um
+paint m1
+box 23.455um 2.37um 23.615um 3.78um
+paint m1
+box 22.945um 2.03um 23.105um 3.11um
+paint m1
+box 22.435um 2.03um 22.595um 3.11um
+paint m1
+box 23.68um 1.57um 23.84um 1.83um
+paint m1
+box 23.61um 1.55um 23.91um 1.85um
+paint m1
+box 23.2um 1.57um 23.36um 1.83um
+paint m1
+box 23.13um 1.55um 23.43um 1.85um
+paint m1
+box 22.72um 1.57um 22.88um 1.83um
+paint m1
+box 22.65um 1.55um 22.95um 1.85um
+paint m1
+box 22.945um 2.03um 24.125um 2.19um
+paint m1
+box 22.24um 1.21um 23.105um 1.37um
+paint m1
+box 22.24um 1.21um 22.4um 2.19um
+paint m1
+box 22.24um 2.03um 22.595um 2.19um
+paint m1
+box 23.655um 1.555um 23.865um 1.845um
+paint m1
+box 23.175um 1.555um 23.385um 1.845um
+paint m1
+box 22.695um 1.555um 22.905um 1.845um
+paint m1
+box 22.215um 1.555um 22.425um 1.845um
+paint m1
+box 24.48um 0um 27.36um 0.26um
+paint m1
+box 24.48um 3.52um 27.36um 3.78um
+paint m1
+box 24.82um 0.67um 24.98um 1.37um
+paint m1
+box 25.84um 0um 26um 1.37um
+paint m1
+box 26.86um 0.67um 27.02um 1.37um
+paint m1
+box 24.82um 2.49um 24.98um 3.78um
+paint m1
+box 25.33um 2.49um 25.49um 3.11um
+paint m1
+box 25.84um 2.49um 26um 3.78um
+paint m1
+box 26.35um 2.49um 26.51um 3.11um
+paint m1
+box 26.86um 2.49um 27.02um 3.78um
+paint m1
+box 24.99um 1.55um 25.15um 1.81um
+paint m1
+box 24.72um 1.575um 25.07um 1.785um
+paint m1
+box 26.69um 2.03um 26.85um 2.29um
+paint m1
+box 26.77um 2.055um 27.12um 2.265um
+paint m1
+box 25.33um 1.08um 25.49um 2.49um
+paint m1
+box 24.82um 1.08um 25.49um 1.37um
+paint m1
+box 26.35um 1.08um 26.51um 2.49um
+paint m1
+box 26.35um 1.08um 27.02um 1.37um
+paint m1
+box 25.33um 1.55um 26.17um 1.81um
+paint m1
+box 25.67um 2.03um 26.51um 2.29um
+paint m1
+box 24.575um 1.575um 24.865um 1.785um
+paint m1
+box 26.975um 2.055um 27.265um 2.265um
+paint m1
+box 25.535um 1.575um 25.825um 1.785um
+paint m1
+box 26.015um 2.055um 26.305um 2.265um
+paint m1
+box 27.36um 0um 29.76um 0.26um
+paint m1
+box 27.36um 3.52um 29.76um 3.78um
+paint m1
+box 27.715um 0um 27.875um 1.37um
+paint m1
+box 28.735um 0.67um 28.895um 1.37um
+paint m1
+box 29.245um 0um 29.405um 0.93um
+paint m1
+box 27.715um 2.03um 27.875um 3.11um
+paint m1
+box 28.225um 2.37um 28.385um 3.78um
+paint m1
+box 28.735um 2.03um 28.895um 3.11um
+paint m1
+box 29.245um 2.03um 29.405um 3.11um
+paint m1
+box 28um 1.57um 28.16um 1.83um
+paint m1
+box 27.93um 1.55um 28.23um 1.85um
+paint m1
+box 28.48um 1.57um 28.64um 1.83um
+paint m1
+box 28.41um 1.55um 28.71um 1.85um
+paint m1
+box 28.96um 1.57um 29.12um 1.83um
+paint m1
+box 28.89um 1.55um 29.19um 1.85um
+paint m1
+box 27.715um 2.03um 28.895um 2.19um
+paint m1
+box 28.735um 1.21um 29.6um 1.37um
+paint m1
+box 29.44um 1.21um 29.6um 2.19um
+paint m1
+box 29.245um 2.03um 29.6um 2.19um
+paint m1
+box 27.975um 1.555um 28.185um 1.845um
+paint m1
+box 28.455um 1.555um 28.665um 1.845um
+paint m1
+box 28.935um 1.555um 29.145um 1.845um
+paint m1
+box 29.415um 1.555um 29.625um 1.845um
+paint m1
+box 29.76um 0um 33.12um 0.26um
+paint m1
+box 29.76um 3.52um 33.12um 3.78um
+paint m1
+box 30.085um 0um 30.245um 1.37um
+paint m1
+box 31.105um 0.67um 31.265um 1.37um
+paint m1
+box 31.615um 0.67um 31.775um 1.37um
+paint m1
+box 32.635um 0um 32.795um 1.37um
+paint m1
+box 30.085um 2.49um 30.245um 3.78um
+paint m1
+box 30.595um 2.49um 30.755um 3.11um
+paint m1
+box 31.105um 2.49um 31.265um 3.78um
+paint m1
+box 31.615um 2.49um 31.775um 3.78um
+paint m1
+box 32.125um 2.49um 32.285um 3.11um
+paint m1
+box 32.635um 2.49um 32.795um 3.78um
+paint m1
+box 30.085um 1.62um 30.345um 1.78um
+paint m1
+box 30.215um 1.62um 30.48um 1.78um
+paint m1
+box 32.465um 2.05um 32.625um 2.31um
+paint m1
+box 32.545um 2.075um 32.88um 2.285um
+paint m1
+box 31.105um 1.32um 31.265um 2.285um
+paint m1
+box 30.595um 2.075um 31.455um 2.285um
+paint m1
+box 30.595um 2.075um 30.755um 2.49um
+paint m1
+box 31.615um 1.32um 31.775um 1.845um
+paint m1
+box 31.475um 1.555um 32.285um 1.845um
+paint m1
+box 32.125um 1.555um 32.285um 2.49um
+paint m1
+box 31.475um 1.57um 31.635um 1.83um
+paint m1
+box 30.375um 1.555um 30.585um 1.845um
+paint m1
+box 32.735um 2.075um 33.025um 2.285um
+paint m1
+box 30.815um 2.075um 31.105um 2.285um
+paint m1
+box 31.815um 1.555um 32.025um 1.845um
+paint m1
+box 33.12um 0um 35.52um 0.26um
+paint m1
+box 33.12um 3.52um 35.52um 3.78um
+paint m1
+box 35.005um 0um 35.165um 1.37um
+paint m1
+box 33.985um 0.67um 34.145um 1.37um
+paint m1
+box 33.475um 0um 33.635um 0.93um
+paint m1
+box 35.005um 2.03um 35.165um 3.11um
+paint m1
+box 34.495um 2.37um 34.655um 3.78um
+paint m1
+box 33.985um 2.03um 34.145um 3.11um
+paint m1
+box 33.475um 2.03um 33.635um 3.11um
+paint m1
+box 34.72um 1.57um 34.88um 1.83um
+paint m1
+box 34.65um 1.55um 34.95um 1.85um
+paint m1
+box 34.24um 1.57um 34.4um 1.83um
+paint m1
+box 34.17um 1.55um 34.47um 1.85um
+paint m1
+box 33.76um 1.57um 33.92um 1.83um
+paint m1
+box 33.69um 1.55um 33.99um 1.85um
+paint m1
+box 33.985um 2.03um 35.165um 2.19um
+paint m1
+box 33.28um 1.21um 34.145um 1.37um
+paint m1
+box 33.28um 1.21um 33.44um 2.19um
+paint m1
+box 33.28um 2.03um 33.635um 2.19um
+paint m1
+box 34.695um 1.555um 34.905um 1.845um
+paint m1
+box 34.215um 1.555um 34.425um 1.845um
+paint m1
+box 33.735um 1.555um 33.945um 1.845um
+paint m1
+box 33.255um 1.555um 33.465um 1.845um
+paint m1
+box 35.52um 0um 38.88um 0.26um
+paint m1
+box 35.52um 3.52um 38.88um 3.78um
+paint m1
+box 35.845um 0um 36.005um 1.37um
+paint m1
+box 36.865um 0.67um 37.025um 1.37um
+paint m1
+box 37.375um 0.67um 37.535um 1.37um
+paint m1
+box 38.395um 0um 38.555um 1.37um
+paint m1
+box 35.845um 2.49um 36.005um 3.78um
+paint m1
+box 36.355um 2.49um 36.515um 3.11um
+paint m1
+box 36.865um 2.49um 37.025um 3.78um
+paint m1
+box 37.375um 2.49um 37.535um 3.78um
+paint m1
+box 37.885um 2.49um 38.045um 3.11um
+paint m1
+box 38.395um 2.49um 38.555um 3.78um
+paint m1
+box 35.845um 1.62um 36.105um 1.78um
+paint m1
+box 35.975um 1.62um 36.24um 1.78um
+paint m1
+box 38.225um 2.05um 38.385um 2.31um
+paint m1
+box 38.305um 2.075um 38.64um 2.285um
+paint m1
+box 36.865um 1.32um 37.025um 2.285um
+paint m1
+box 36.355um 2.075um 37.215um 2.285um
+paint m1
+box 36.355um 2.075um 36.515um 2.49um
+paint m1
+box 37.375um 1.32um 37.535um 1.845um
+paint m1
+box 37.235um 1.555um 38.045um 1.845um
+paint m1
+box 37.885um 1.555um 38.045um 2.49um
+paint m1
+box 37.235um 1.57um 37.395um 1.83um
+paint m1
+box 36.135um 1.555um 36.345um 1.845um
+paint m1
+box 38.495um 2.075um 38.785um 2.285um
+paint m1
+box 36.575um 2.075um 36.865um 2.285um
+paint m1
+box 37.575um 1.555um 37.785um 1.845um
+paint m1
+box 38.88um 0um 41.28um 0.26um
+paint m1
+box 38.88um 3.52um 41.28um 3.78um
+paint m1
+box 39.235um 0um 39.395um 1.37um
+paint m1
+box 40.255um 0.67um 40.415um 1.37um
+paint m1
+box 40.765um 0um 40.925um 0.93um
+paint m1
+box 39.235um 2.03um 39.395um 3.11um
+paint m1
+box 39.745um 2.37um 39.905um 3.78um
+paint m1
+box 40.255um 2.03um 40.415um 3.11um
+paint m1
+box 40.765um 2.03um 40.925um 3.11um
+paint m1
+box 39.52um 1.57um 39.68um 1.83um
+paint m1
+box 39.45um 1.55um 39.75um 1.85um
+paint m1
+box 40um 1.57um 40.16um 1.83um
+paint m1
+box 39.93um 1.55um 40.23um 1.85um
+paint m1
+box 40.48um 1.57um 40.64um 1.83um
+paint m1
+box 40.41um 1.55um 40.71um 1.85um
+paint m1
+box 39.235um 2.03um 40.415um 2.19um
+paint m1
+box 40.255um 1.21um 41.12um 1.37um
+paint m1
+box 40.96um 1.21um 41.12um 2.19um
+paint m1
+box 40.765um 2.03um 41.12um 2.19um
+paint m1
+box 39.495um 1.555um 39.705um 1.845um
+paint m1
+box 39.975um 1.555um 40.185um 1.845um
+paint m1
+box 40.455um 1.555um 40.665um 1.845um
+paint m1
+box 40.935um 1.555um 41.145um 1.845um
+paint m1
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -1139,6 +2335,70 @@ box 18.38um 1.6um 18.58um 1.8um
 paint via1
 box 18.86um 1.6um 19.06um 1.8um
 paint via1
+box 19.34um 1.58um 19.54um 1.78um
+paint via1
+box 21.74um 2.06um 21.94um 2.26um
+paint via1
+box 20.3um 1.58um 20.5um 1.78um
+paint via1
+box 20.78um 2.06um 20.98um 2.26um
+paint via1
+box 23.66um 1.6um 23.86um 1.8um
+paint via1
+box 23.18um 1.6um 23.38um 1.8um
+paint via1
+box 22.7um 1.6um 22.9um 1.8um
+paint via1
+box 22.22um 1.6um 22.42um 1.8um
+paint via1
+box 24.62um 1.58um 24.82um 1.78um
+paint via1
+box 27.02um 2.06um 27.22um 2.26um
+paint via1
+box 25.58um 1.58um 25.78um 1.78um
+paint via1
+box 26.06um 2.06um 26.26um 2.26um
+paint via1
+box 27.98um 1.6um 28.18um 1.8um
+paint via1
+box 28.46um 1.6um 28.66um 1.8um
+paint via1
+box 28.94um 1.6um 29.14um 1.8um
+paint via1
+box 29.42um 1.6um 29.62um 1.8um
+paint via1
+box 30.38um 1.6um 30.58um 1.8um
+paint via1
+box 32.78um 2.08um 32.98um 2.28um
+paint via1
+box 30.86um 2.08um 31.06um 2.28um
+paint via1
+box 31.82um 1.6um 32.02um 1.8um
+paint via1
+box 34.7um 1.6um 34.9um 1.8um
+paint via1
+box 34.22um 1.6um 34.42um 1.8um
+paint via1
+box 33.74um 1.6um 33.94um 1.8um
+paint via1
+box 33.26um 1.6um 33.46um 1.8um
+paint via1
+box 36.14um 1.6um 36.34um 1.8um
+paint via1
+box 38.54um 2.08um 38.74um 2.28um
+paint via1
+box 36.62um 2.08um 36.82um 2.28um
+paint via1
+box 37.58um 1.6um 37.78um 1.8um
+paint via1
+box 39.5um 1.6um 39.7um 1.8um
+paint via1
+box 39.98um 1.6um 40.18um 1.8um
+paint via1
+box 40.46um 1.6um 40.66um 1.8um
+paint via1
+box 40.94um 1.6um 41.14um 1.8um
+paint via1
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -1202,6 +2462,70 @@ paint m2
 box 18.38um 1.34um 18.58um 2.06um
 paint m2
 box 18.86um 1.34um 19.06um 2.06um
+paint m2
+box 19.34um 1.32um 19.54um 2.04um
+paint m2
+box 21.74um 1.8um 21.94um 2.52um
+paint m2
+box 20.3um 1.32um 20.5um 2.04um
+paint m2
+box 20.78um 1.8um 20.98um 2.52um
+paint m2
+box 23.66um 1.34um 23.86um 2.06um
+paint m2
+box 23.18um 1.34um 23.38um 2.06um
+paint m2
+box 22.7um 1.34um 22.9um 2.06um
+paint m2
+box 22.22um 1.34um 22.42um 2.06um
+paint m2
+box 24.62um 1.32um 24.82um 2.04um
+paint m2
+box 27.02um 1.8um 27.22um 2.52um
+paint m2
+box 25.58um 1.32um 25.78um 2.04um
+paint m2
+box 26.06um 1.8um 26.26um 2.52um
+paint m2
+box 27.98um 1.34um 28.18um 2.06um
+paint m2
+box 28.46um 1.34um 28.66um 2.06um
+paint m2
+box 28.94um 1.34um 29.14um 2.06um
+paint m2
+box 29.42um 1.34um 29.62um 2.06um
+paint m2
+box 30.38um 1.34um 30.58um 2.06um
+paint m2
+box 32.78um 1.82um 32.98um 2.54um
+paint m2
+box 30.86um 1.82um 31.06um 2.54um
+paint m2
+box 31.82um 1.34um 32.02um 2.06um
+paint m2
+box 34.7um 1.34um 34.9um 2.06um
+paint m2
+box 34.22um 1.34um 34.42um 2.06um
+paint m2
+box 33.74um 1.34um 33.94um 2.06um
+paint m2
+box 33.26um 1.34um 33.46um 2.06um
+paint m2
+box 36.14um 1.34um 36.34um 2.06um
+paint m2
+box 38.54um 1.82um 38.74um 2.54um
+paint m2
+box 36.62um 1.82um 36.82um 2.54um
+paint m2
+box 37.58um 1.34um 37.78um 2.06um
+paint m2
+box 39.5um 1.34um 39.7um 2.06um
+paint m2
+box 39.98um 1.34um 40.18um 2.06um
+paint m2
+box 40.46um 1.34um 40.66um 2.06um
+paint m2
+box 40.94um 1.34um 41.14um 2.06um
 paint m2
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
@@ -1363,17 +2687,177 @@ label Y_7 c m2
 port make 32
 port class output
 port use signal
+box 19.34um 1.32um 19.54um 2.04um
+label S_N_8 c m2
+port make 33
+port class input
+port use signal
+box 21.74um 1.8um 21.94um 2.52um
+label R_N_8 c m2
+port make 34
+port class input
+port use signal
+box 20.3um 1.32um 20.5um 2.04um
+label Q_8 c m2
+port make 35
+port class output
+port use signal
+box 20.78um 1.8um 20.98um 2.52um
+label Q_N_8 c m2
+port make 36
+port class output
+port use signal
+box 23.66um 1.34um 23.86um 2.06um
+label A1_9 c m2
+port make 37
+port class input
+port use signal
+box 23.18um 1.34um 23.38um 2.06um
+label A2_9 c m2
+port make 38
+port class input
+port use signal
+box 22.7um 1.34um 22.9um 2.06um
+label B_9 c m2
+port make 39
+port class input
+port use signal
+box 22.22um 1.34um 22.42um 2.06um
+label Y_9 c m2
+port make 40
+port class output
+port use signal
+box 24.62um 1.32um 24.82um 2.04um
+label S_N_10 c m2
+port make 41
+port class input
+port use signal
+box 27.02um 1.8um 27.22um 2.52um
+label R_N_10 c m2
+port make 42
+port class input
+port use signal
+box 25.58um 1.32um 25.78um 2.04um
+label Q_10 c m2
+port make 43
+port class output
+port use signal
+box 26.06um 1.8um 26.26um 2.52um
+label Q_N_10 c m2
+port make 44
+port class output
+port use signal
+box 27.98um 1.34um 28.18um 2.06um
+label A1_11 c m2
+port make 45
+port class input
+port use signal
+box 28.46um 1.34um 28.66um 2.06um
+label A2_11 c m2
+port make 46
+port class input
+port use signal
+box 28.94um 1.34um 29.14um 2.06um
+label B_11 c m2
+port make 47
+port class input
+port use signal
+box 29.42um 1.34um 29.62um 2.06um
+label Y_11 c m2
+port make 48
+port class output
+port use signal
+box 30.38um 1.34um 30.58um 2.06um
+label S_N_12 c m2
+port make 49
+port class input
+port use signal
+box 32.78um 1.82um 32.98um 2.54um
+label R_N_12 c m2
+port make 50
+port class input
+port use signal
+box 30.86um 1.82um 31.06um 2.54um
+label Q_12 c m2
+port make 51
+port class output
+port use signal
+box 31.82um 1.34um 32.02um 2.06um
+label Q_N_12 c m2
+port make 52
+port class output
+port use signal
+box 34.7um 1.34um 34.9um 2.06um
+label A1_13 c m2
+port make 53
+port class input
+port use signal
+box 34.22um 1.34um 34.42um 2.06um
+label A2_13 c m2
+port make 54
+port class input
+port use signal
+box 33.74um 1.34um 33.94um 2.06um
+label B_13 c m2
+port make 55
+port class input
+port use signal
+box 33.26um 1.34um 33.46um 2.06um
+label Y_13 c m2
+port make 56
+port class output
+port use signal
+box 36.14um 1.34um 36.34um 2.06um
+label S_N_14 c m2
+port make 57
+port class input
+port use signal
+box 38.54um 1.82um 38.74um 2.54um
+label R_N_14 c m2
+port make 58
+port class input
+port use signal
+box 36.62um 1.82um 36.82um 2.54um
+label Q_14 c m2
+port make 59
+port class output
+port use signal
+box 37.58um 1.34um 37.78um 2.06um
+label Q_N_14 c m2
+port make 60
+port class output
+port use signal
+box 39.5um 1.34um 39.7um 2.06um
+label A1_15 c m2
+port make 61
+port class input
+port use signal
+box 39.98um 1.34um 40.18um 2.06um
+label A2_15 c m2
+port make 62
+port class input
+port use signal
+box 40.46um 1.34um 40.66um 2.06um
+label B_15 c m2
+port make 63
+port class input
+port use signal
+box 40.94um 1.34um 41.14um 2.06um
+label Y_15 c m2
+port make 64
+port class output
+port use signal
 box 0um 3.52um 2.4um 3.78um
 label VDD c m1
-port make 33
+port make 65
 port class inout
 port use power
 box 0um 0um 2.4um 0.26um
 label VSS c m1
-port make 34
+port make 66
 port class inout
 port use ground
-box 0um 0um 19.2um 3.78um
+box 0um 0um 41.28um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_aoi21.gds
 save build/mag/ugs_row_aoi21.mag

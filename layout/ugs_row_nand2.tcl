@@ -35,6 +35,22 @@ box 28.08um 1.7um 30.96um 4.02um
 paint nwell
 box 30.48um 1.7um 32.88um 4.02um
 paint nwell
+box 32.4um 1.7um 35.76um 4.02um
+paint nwell
+box 35.28um 1.7um 37.68um 4.02um
+paint nwell
+box 37.2um 1.7um 40.56um 4.02um
+paint nwell
+box 40.08um 1.7um 42.48um 4.02um
+paint nwell
+box 42um 1.7um 45.84um 4.02um
+paint nwell
+box 45.36um 1.7um 47.76um 4.02um
+paint nwell
+box 47.28um 1.7um 51.12um 4.02um
+paint nwell
+box 50.64um 1.7um 53.04um 4.02um
+paint nwell
 box 0um 0um 1.92um 0.32um
 paint ptap
 box 1.92um 0um 3.84um 0.32um
@@ -67,6 +83,22 @@ box 28.32um 0um 30.72um 0.32um
 paint ptap
 box 30.72um 0um 32.64um 0.32um
 paint ptap
+box 32.64um 0um 35.52um 0.32um
+paint ptap
+box 35.52um 0um 37.44um 0.32um
+paint ptap
+box 37.44um 0um 40.32um 0.32um
+paint ptap
+box 40.32um 0um 42.24um 0.32um
+paint ptap
+box 42.24um 0um 45.6um 0.32um
+paint ptap
+box 45.6um 0um 47.52um 0.32um
+paint ptap
+box 47.52um 0um 50.88um 0.32um
+paint ptap
+box 50.88um 0um 52.8um 0.32um
+paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 1.92um 3.46um 3.84um 3.78um
@@ -98,6 +130,22 @@ paint ntap
 box 28.32um 3.46um 30.72um 3.78um
 paint ntap
 box 30.72um 3.46um 32.64um 3.78um
+paint ntap
+box 32.64um 3.46um 35.52um 3.78um
+paint ntap
+box 35.52um 3.46um 37.44um 3.78um
+paint ntap
+box 37.44um 3.46um 40.32um 3.78um
+paint ntap
+box 40.32um 3.46um 42.24um 3.78um
+paint ntap
+box 42.24um 3.46um 45.6um 3.78um
+paint ntap
+box 45.6um 3.46um 47.52um 3.78um
+paint ntap
+box 47.52um 3.46um 50.88um 3.78um
+paint ntap
+box 50.88um 3.46um 52.8um 3.78um
 paint ntap
 box 0.45um 0.65um 0.96um 1.39um
 paint ndiff
@@ -279,6 +327,122 @@ box 31.53um 0.65um 31.83um 1.39um
 paint ndiff
 box 32.04um 0.65um 32.34um 1.39um
 paint ndiff
+box 33.06um 0.65um 33.57um 1.39um
+paint ndiff
+box 33.57um 0.65um 34.08um 1.39um
+paint ndiff
+box 34.08um 0.65um 34.59um 1.39um
+paint ndiff
+box 34.59um 0.65um 35.1um 1.39um
+paint ndiff
+box 32.91um 0.65um 33.21um 1.39um
+paint ndiff
+box 33.42um 0.65um 33.72um 1.39um
+paint ndiff
+box 33.93um 0.65um 34.23um 1.39um
+paint ndiff
+box 34.44um 0.65um 34.74um 1.39um
+paint ndiff
+box 34.95um 0.65um 35.25um 1.39um
+paint ndiff
+box 36.48um 0.65um 36.99um 1.39um
+paint ndiff
+box 35.97um 0.65um 36.48um 1.39um
+paint ndiff
+box 36.84um 0.65um 37.14um 1.39um
+paint ndiff
+box 36.33um 0.65um 36.63um 1.39um
+paint ndiff
+box 35.82um 0.65um 36.12um 1.39um
+paint ndiff
+box 37.86um 0.65um 38.37um 1.39um
+paint ndiff
+box 38.37um 0.65um 38.88um 1.39um
+paint ndiff
+box 38.88um 0.65um 39.39um 1.39um
+paint ndiff
+box 39.39um 0.65um 39.9um 1.39um
+paint ndiff
+box 37.71um 0.65um 38.01um 1.39um
+paint ndiff
+box 38.22um 0.65um 38.52um 1.39um
+paint ndiff
+box 38.73um 0.65um 39.03um 1.39um
+paint ndiff
+box 39.24um 0.65um 39.54um 1.39um
+paint ndiff
+box 39.75um 0.65um 40.05um 1.39um
+paint ndiff
+box 40.77um 0.65um 41.28um 1.39um
+paint ndiff
+box 41.28um 0.65um 41.79um 1.39um
+paint ndiff
+box 40.62um 0.65um 40.92um 1.39um
+paint ndiff
+box 41.13um 0.65um 41.43um 1.39um
+paint ndiff
+box 41.64um 0.65um 41.94um 1.39um
+paint ndiff
+box 42.645um 0.65um 43.155um 1.39um
+paint ndiff
+box 43.155um 0.65um 43.665um 1.39um
+paint ndiff
+box 44.175um 0.65um 44.685um 1.39um
+paint ndiff
+box 44.685um 0.65um 45.195um 1.39um
+paint ndiff
+box 42.495um 0.65um 42.795um 1.39um
+paint ndiff
+box 43.005um 0.65um 43.305um 1.39um
+paint ndiff
+box 43.515um 0.65um 43.815um 1.39um
+paint ndiff
+box 44.025um 0.65um 44.325um 1.39um
+paint ndiff
+box 44.535um 0.65um 44.835um 1.39um
+paint ndiff
+box 45.045um 0.65um 45.345um 1.39um
+paint ndiff
+box 46.56um 0.65um 47.07um 1.39um
+paint ndiff
+box 46.05um 0.65um 46.56um 1.39um
+paint ndiff
+box 46.92um 0.65um 47.22um 1.39um
+paint ndiff
+box 46.41um 0.65um 46.71um 1.39um
+paint ndiff
+box 45.9um 0.65um 46.2um 1.39um
+paint ndiff
+box 47.925um 0.65um 48.435um 1.39um
+paint ndiff
+box 48.435um 0.65um 48.945um 1.39um
+paint ndiff
+box 49.455um 0.65um 49.965um 1.39um
+paint ndiff
+box 49.965um 0.65um 50.475um 1.39um
+paint ndiff
+box 47.775um 0.65um 48.075um 1.39um
+paint ndiff
+box 48.285um 0.65um 48.585um 1.39um
+paint ndiff
+box 48.795um 0.65um 49.095um 1.39um
+paint ndiff
+box 49.305um 0.65um 49.605um 1.39um
+paint ndiff
+box 49.815um 0.65um 50.115um 1.39um
+paint ndiff
+box 50.325um 0.65um 50.625um 1.39um
+paint ndiff
+box 51.33um 0.65um 51.84um 1.39um
+paint ndiff
+box 51.84um 0.65um 52.35um 1.39um
+paint ndiff
+box 51.18um 0.65um 51.48um 1.39um
+paint ndiff
+box 51.69um 0.65um 51.99um 1.39um
+paint ndiff
+box 52.2um 0.65um 52.5um 1.39um
+paint ndiff
 box 0.45um 2.43um 0.96um 3.13um
 paint pdiff
 box 0.96um 2.43um 1.47um 3.13um
@@ -459,6 +623,122 @@ box 31.53um 2.43um 31.83um 3.13um
 paint pdiff
 box 32.04um 2.43um 32.34um 3.13um
 paint pdiff
+box 33.06um 2.47um 33.57um 3.13um
+paint pdiff
+box 33.57um 2.47um 34.08um 3.13um
+paint pdiff
+box 34.08um 2.47um 34.59um 3.13um
+paint pdiff
+box 34.59um 2.47um 35.1um 3.13um
+paint pdiff
+box 32.91um 2.47um 33.21um 3.13um
+paint pdiff
+box 33.42um 2.47um 33.72um 3.13um
+paint pdiff
+box 33.93um 2.47um 34.23um 3.13um
+paint pdiff
+box 34.44um 2.47um 34.74um 3.13um
+paint pdiff
+box 34.95um 2.47um 35.25um 3.13um
+paint pdiff
+box 36.48um 2.43um 36.99um 3.13um
+paint pdiff
+box 35.97um 2.43um 36.48um 3.13um
+paint pdiff
+box 36.84um 2.43um 37.14um 3.13um
+paint pdiff
+box 36.33um 2.43um 36.63um 3.13um
+paint pdiff
+box 35.82um 2.43um 36.12um 3.13um
+paint pdiff
+box 37.86um 2.47um 38.37um 3.13um
+paint pdiff
+box 38.37um 2.47um 38.88um 3.13um
+paint pdiff
+box 38.88um 2.47um 39.39um 3.13um
+paint pdiff
+box 39.39um 2.47um 39.9um 3.13um
+paint pdiff
+box 37.71um 2.47um 38.01um 3.13um
+paint pdiff
+box 38.22um 2.47um 38.52um 3.13um
+paint pdiff
+box 38.73um 2.47um 39.03um 3.13um
+paint pdiff
+box 39.24um 2.47um 39.54um 3.13um
+paint pdiff
+box 39.75um 2.47um 40.05um 3.13um
+paint pdiff
+box 40.77um 2.43um 41.28um 3.13um
+paint pdiff
+box 41.28um 2.43um 41.79um 3.13um
+paint pdiff
+box 40.62um 2.43um 40.92um 3.13um
+paint pdiff
+box 41.13um 2.43um 41.43um 3.13um
+paint pdiff
+box 41.64um 2.43um 41.94um 3.13um
+paint pdiff
+box 42.645um 2.47um 43.155um 3.13um
+paint pdiff
+box 43.155um 2.47um 43.665um 3.13um
+paint pdiff
+box 44.175um 2.47um 44.685um 3.13um
+paint pdiff
+box 44.685um 2.47um 45.195um 3.13um
+paint pdiff
+box 42.495um 2.47um 42.795um 3.13um
+paint pdiff
+box 43.005um 2.47um 43.305um 3.13um
+paint pdiff
+box 43.515um 2.47um 43.815um 3.13um
+paint pdiff
+box 44.025um 2.47um 44.325um 3.13um
+paint pdiff
+box 44.535um 2.47um 44.835um 3.13um
+paint pdiff
+box 45.045um 2.47um 45.345um 3.13um
+paint pdiff
+box 46.56um 2.43um 47.07um 3.13um
+paint pdiff
+box 46.05um 2.43um 46.56um 3.13um
+paint pdiff
+box 46.92um 2.43um 47.22um 3.13um
+paint pdiff
+box 46.41um 2.43um 46.71um 3.13um
+paint pdiff
+box 45.9um 2.43um 46.2um 3.13um
+paint pdiff
+box 47.925um 2.47um 48.435um 3.13um
+paint pdiff
+box 48.435um 2.47um 48.945um 3.13um
+paint pdiff
+box 49.455um 2.47um 49.965um 3.13um
+paint pdiff
+box 49.965um 2.47um 50.475um 3.13um
+paint pdiff
+box 47.775um 2.47um 48.075um 3.13um
+paint pdiff
+box 48.285um 2.47um 48.585um 3.13um
+paint pdiff
+box 48.795um 2.47um 49.095um 3.13um
+paint pdiff
+box 49.305um 2.47um 49.605um 3.13um
+paint pdiff
+box 49.815um 2.47um 50.115um 3.13um
+paint pdiff
+box 50.325um 2.47um 50.625um 3.13um
+paint pdiff
+box 51.33um 2.43um 51.84um 3.13um
+paint pdiff
+box 51.84um 2.43um 52.35um 3.13um
+paint pdiff
+box 51.18um 2.43um 51.48um 3.13um
+paint pdiff
+box 51.69um 2.43um 51.99um 3.13um
+paint pdiff
+box 52.2um 2.43um 52.5um 3.13um
+paint pdiff
 box 0.64um 0.47um 0.77um 3.31um
 paint poly
 box 1.15um 0.47um 1.28um 3.31um
@@ -603,6 +883,110 @@ box 31.14um 1.55um 31.49um 1.85um
 paint poly
 box 31.87um 1.55um 32.22um 1.85um
 paint poly
+box 33.25um 0.47um 33.38um 3.31um
+paint poly
+box 33.76um 0.47um 33.89um 3.31um
+paint poly
+box 34.27um 0.47um 34.4um 3.31um
+paint poly
+box 34.78um 0.47um 34.91um 3.31um
+paint poly
+box 33.08um 1.53um 33.38um 1.83um
+paint poly
+box 34.78um 2.01um 35.08um 2.31um
+paint poly
+box 34.1um 1.53um 34.4um 1.83um
+paint poly
+box 33.76um 2.01um 34.06um 2.31um
+paint poly
+box 36.67um 0.47um 36.8um 3.31um
+paint poly
+box 36.16um 0.47um 36.29um 3.31um
+paint poly
+box 36.67um 1.55um 37.02um 1.85um
+paint poly
+box 35.94um 1.55um 36.29um 1.85um
+paint poly
+box 38.05um 0.47um 38.18um 3.31um
+paint poly
+box 38.56um 0.47um 38.69um 3.31um
+paint poly
+box 39.07um 0.47um 39.2um 3.31um
+paint poly
+box 39.58um 0.47um 39.71um 3.31um
+paint poly
+box 37.88um 1.53um 38.18um 1.83um
+paint poly
+box 39.58um 2.01um 39.88um 2.31um
+paint poly
+box 38.9um 1.53um 39.2um 1.83um
+paint poly
+box 38.56um 2.01um 38.86um 2.31um
+paint poly
+box 40.96um 0.47um 41.09um 3.31um
+paint poly
+box 41.47um 0.47um 41.6um 3.31um
+paint poly
+box 40.74um 1.55um 41.09um 1.85um
+paint poly
+box 41.47um 1.55um 41.82um 1.85um
+paint poly
+box 42.835um 0.47um 42.965um 3.31um
+paint poly
+box 43.345um 0.47um 43.475um 3.31um
+paint poly
+box 44.365um 0.47um 44.495um 3.31um
+paint poly
+box 44.875um 0.47um 45.005um 3.31um
+paint poly
+box 42.545um 1.55um 42.965um 1.85um
+paint poly
+box 44.875um 2.03um 45.175um 2.33um
+paint poly
+box 43.655um 2.03um 43.955um 2.33um
+paint poly
+box 43.805um 2.115um 44.495um 2.245um
+paint poly
+box 43.885um 1.55um 44.185um 1.85um
+paint poly
+box 43.345um 1.635um 44.035um 1.765um
+paint poly
+box 46.75um 0.47um 46.88um 3.31um
+paint poly
+box 46.24um 0.47um 46.37um 3.31um
+paint poly
+box 46.75um 1.55um 47.1um 1.85um
+paint poly
+box 46.02um 1.55um 46.37um 1.85um
+paint poly
+box 48.115um 0.47um 48.245um 3.31um
+paint poly
+box 48.625um 0.47um 48.755um 3.31um
+paint poly
+box 49.645um 0.47um 49.775um 3.31um
+paint poly
+box 50.155um 0.47um 50.285um 3.31um
+paint poly
+box 47.825um 1.55um 48.245um 1.85um
+paint poly
+box 50.155um 2.03um 50.455um 2.33um
+paint poly
+box 48.935um 2.03um 49.235um 2.33um
+paint poly
+box 49.085um 2.115um 49.775um 2.245um
+paint poly
+box 49.165um 1.55um 49.465um 1.85um
+paint poly
+box 48.625um 1.635um 49.315um 1.765um
+paint poly
+box 51.52um 0.47um 51.65um 3.31um
+paint poly
+box 52.03um 0.47um 52.16um 3.31um
+paint poly
+box 51.3um 1.55um 51.65um 1.85um
+paint poly
+box 52.03um 1.55um 52.38um 1.85um
+paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -738,6 +1122,90 @@ paint ptapc
 box 31.84um 0.09um 32um 0.25um
 paint ptapc
 box 32.32um 0.09um 32.48um 0.25um
+paint ptapc
+box 32.8um 0.09um 32.96um 0.25um
+paint ptapc
+box 33.28um 0.09um 33.44um 0.25um
+paint ptapc
+box 33.76um 0.09um 33.92um 0.25um
+paint ptapc
+box 34.24um 0.09um 34.4um 0.25um
+paint ptapc
+box 34.72um 0.09um 34.88um 0.25um
+paint ptapc
+box 35.2um 0.09um 35.36um 0.25um
+paint ptapc
+box 37.12um 0.09um 37.28um 0.25um
+paint ptapc
+box 36.64um 0.09um 36.8um 0.25um
+paint ptapc
+box 36.16um 0.09um 36.32um 0.25um
+paint ptapc
+box 35.68um 0.09um 35.84um 0.25um
+paint ptapc
+box 37.6um 0.09um 37.76um 0.25um
+paint ptapc
+box 38.08um 0.09um 38.24um 0.25um
+paint ptapc
+box 38.56um 0.09um 38.72um 0.25um
+paint ptapc
+box 39.04um 0.09um 39.2um 0.25um
+paint ptapc
+box 39.52um 0.09um 39.68um 0.25um
+paint ptapc
+box 40um 0.09um 40.16um 0.25um
+paint ptapc
+box 40.48um 0.09um 40.64um 0.25um
+paint ptapc
+box 40.96um 0.09um 41.12um 0.25um
+paint ptapc
+box 41.44um 0.09um 41.6um 0.25um
+paint ptapc
+box 41.92um 0.09um 42.08um 0.25um
+paint ptapc
+box 42.4um 0.09um 42.56um 0.25um
+paint ptapc
+box 42.88um 0.09um 43.04um 0.25um
+paint ptapc
+box 43.36um 0.09um 43.52um 0.25um
+paint ptapc
+box 43.84um 0.09um 44um 0.25um
+paint ptapc
+box 44.32um 0.09um 44.48um 0.25um
+paint ptapc
+box 44.8um 0.09um 44.96um 0.25um
+paint ptapc
+box 45.28um 0.09um 45.44um 0.25um
+paint ptapc
+box 47.2um 0.09um 47.36um 0.25um
+paint ptapc
+box 46.72um 0.09um 46.88um 0.25um
+paint ptapc
+box 46.24um 0.09um 46.4um 0.25um
+paint ptapc
+box 45.76um 0.09um 45.92um 0.25um
+paint ptapc
+box 47.68um 0.09um 47.84um 0.25um
+paint ptapc
+box 48.16um 0.09um 48.32um 0.25um
+paint ptapc
+box 48.64um 0.09um 48.8um 0.25um
+paint ptapc
+box 49.12um 0.09um 49.28um 0.25um
+paint ptapc
+box 49.6um 0.09um 49.76um 0.25um
+paint ptapc
+box 50.08um 0.09um 50.24um 0.25um
+paint ptapc
+box 50.56um 0.09um 50.72um 0.25um
+paint ptapc
+box 51.04um 0.09um 51.2um 0.25um
+paint ptapc
+box 51.52um 0.09um 51.68um 0.25um
+paint ptapc
+box 52um 0.09um 52.16um 0.25um
+paint ptapc
+box 52.48um 0.09um 52.64um 0.25um
 paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
@@ -875,6 +1343,90 @@ box 31.84um 3.53um 32um 3.69um
 paint ntapc
 box 32.32um 3.53um 32.48um 3.69um
 paint ntapc
+box 32.8um 3.53um 32.96um 3.69um
+paint ntapc
+box 33.28um 3.53um 33.44um 3.69um
+paint ntapc
+box 33.76um 3.53um 33.92um 3.69um
+paint ntapc
+box 34.24um 3.53um 34.4um 3.69um
+paint ntapc
+box 34.72um 3.53um 34.88um 3.69um
+paint ntapc
+box 35.2um 3.53um 35.36um 3.69um
+paint ntapc
+box 37.12um 3.53um 37.28um 3.69um
+paint ntapc
+box 36.64um 3.53um 36.8um 3.69um
+paint ntapc
+box 36.16um 3.53um 36.32um 3.69um
+paint ntapc
+box 35.68um 3.53um 35.84um 3.69um
+paint ntapc
+box 37.6um 3.53um 37.76um 3.69um
+paint ntapc
+box 38.08um 3.53um 38.24um 3.69um
+paint ntapc
+box 38.56um 3.53um 38.72um 3.69um
+paint ntapc
+box 39.04um 3.53um 39.2um 3.69um
+paint ntapc
+box 39.52um 3.53um 39.68um 3.69um
+paint ntapc
+box 40um 3.53um 40.16um 3.69um
+paint ntapc
+box 40.48um 3.53um 40.64um 3.69um
+paint ntapc
+box 40.96um 3.53um 41.12um 3.69um
+paint ntapc
+box 41.44um 3.53um 41.6um 3.69um
+paint ntapc
+box 41.92um 3.53um 42.08um 3.69um
+paint ntapc
+box 42.4um 3.53um 42.56um 3.69um
+paint ntapc
+box 42.88um 3.53um 43.04um 3.69um
+paint ntapc
+box 43.36um 3.53um 43.52um 3.69um
+paint ntapc
+box 43.84um 3.53um 44um 3.69um
+paint ntapc
+box 44.32um 3.53um 44.48um 3.69um
+paint ntapc
+box 44.8um 3.53um 44.96um 3.69um
+paint ntapc
+box 45.28um 3.53um 45.44um 3.69um
+paint ntapc
+box 47.2um 3.53um 47.36um 3.69um
+paint ntapc
+box 46.72um 3.53um 46.88um 3.69um
+paint ntapc
+box 46.24um 3.53um 46.4um 3.69um
+paint ntapc
+box 45.76um 3.53um 45.92um 3.69um
+paint ntapc
+box 47.68um 3.53um 47.84um 3.69um
+paint ntapc
+box 48.16um 3.53um 48.32um 3.69um
+paint ntapc
+box 48.64um 3.53um 48.8um 3.69um
+paint ntapc
+box 49.12um 3.53um 49.28um 3.69um
+paint ntapc
+box 49.6um 3.53um 49.76um 3.69um
+paint ntapc
+box 50.08um 3.53um 50.24um 3.69um
+paint ntapc
+box 50.56um 3.53um 50.72um 3.69um
+paint ntapc
+box 51.04um 3.53um 51.2um 3.69um
+paint ntapc
+box 51.52um 3.53um 51.68um 3.69um
+paint ntapc
+box 52um 3.53um 52.16um 3.69um
+paint ntapc
+box 52.48um 3.53um 52.64um 3.69um
+paint ntapc
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -954,6 +1506,50 @@ paint ndc
 box 31.09um 0.72um 31.25um 1.32um
 paint ndc
 box 32.11um 0.72um 32.27um 1.32um
+paint ndc
+box 32.98um 0.72um 33.14um 1.32um
+paint ndc
+box 34um 0.72um 34.16um 1.32um
+paint ndc
+box 35.02um 0.72um 35.18um 1.32um
+paint ndc
+box 36.91um 0.72um 37.07um 1.32um
+paint ndc
+box 35.89um 0.72um 36.05um 1.32um
+paint ndc
+box 37.78um 0.72um 37.94um 1.32um
+paint ndc
+box 38.8um 0.72um 38.96um 1.32um
+paint ndc
+box 39.82um 0.72um 39.98um 1.32um
+paint ndc
+box 40.69um 0.72um 40.85um 1.32um
+paint ndc
+box 41.71um 0.72um 41.87um 1.32um
+paint ndc
+box 42.565um 0.72um 42.725um 1.32um
+paint ndc
+box 43.585um 0.72um 43.745um 1.32um
+paint ndc
+box 44.095um 0.72um 44.255um 1.32um
+paint ndc
+box 45.115um 0.72um 45.275um 1.32um
+paint ndc
+box 46.99um 0.72um 47.15um 1.32um
+paint ndc
+box 45.97um 0.72um 46.13um 1.32um
+paint ndc
+box 47.845um 0.72um 48.005um 1.32um
+paint ndc
+box 48.865um 0.72um 49.025um 1.32um
+paint ndc
+box 49.375um 0.72um 49.535um 1.32um
+paint ndc
+box 50.395um 0.72um 50.555um 1.32um
+paint ndc
+box 51.25um 0.72um 51.41um 1.32um
+paint ndc
+box 52.27um 0.72um 52.43um 1.32um
 paint ndc
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
@@ -1051,6 +1647,74 @@ box 31.6um 2.5um 31.76um 3.06um
 paint pdc
 box 32.11um 2.5um 32.27um 3.06um
 paint pdc
+box 32.98um 2.54um 33.14um 3.06um
+paint pdc
+box 33.49um 2.54um 33.65um 3.06um
+paint pdc
+box 34um 2.54um 34.16um 3.06um
+paint pdc
+box 34.51um 2.54um 34.67um 3.06um
+paint pdc
+box 35.02um 2.54um 35.18um 3.06um
+paint pdc
+box 36.91um 2.5um 37.07um 3.06um
+paint pdc
+box 36.4um 2.5um 36.56um 3.06um
+paint pdc
+box 35.89um 2.5um 36.05um 3.06um
+paint pdc
+box 37.78um 2.54um 37.94um 3.06um
+paint pdc
+box 38.29um 2.54um 38.45um 3.06um
+paint pdc
+box 38.8um 2.54um 38.96um 3.06um
+paint pdc
+box 39.31um 2.54um 39.47um 3.06um
+paint pdc
+box 39.82um 2.54um 39.98um 3.06um
+paint pdc
+box 40.69um 2.5um 40.85um 3.06um
+paint pdc
+box 41.2um 2.5um 41.36um 3.06um
+paint pdc
+box 41.71um 2.5um 41.87um 3.06um
+paint pdc
+box 42.565um 2.54um 42.725um 3.06um
+paint pdc
+box 43.075um 2.54um 43.235um 3.06um
+paint pdc
+box 43.585um 2.54um 43.745um 3.06um
+paint pdc
+box 44.095um 2.54um 44.255um 3.06um
+paint pdc
+box 44.605um 2.54um 44.765um 3.06um
+paint pdc
+box 45.115um 2.54um 45.275um 3.06um
+paint pdc
+box 46.99um 2.5um 47.15um 3.06um
+paint pdc
+box 46.48um 2.5um 46.64um 3.06um
+paint pdc
+box 45.97um 2.5um 46.13um 3.06um
+paint pdc
+box 47.845um 2.54um 48.005um 3.06um
+paint pdc
+box 48.355um 2.54um 48.515um 3.06um
+paint pdc
+box 48.865um 2.54um 49.025um 3.06um
+paint pdc
+box 49.375um 2.54um 49.535um 3.06um
+paint pdc
+box 49.885um 2.54um 50.045um 3.06um
+paint pdc
+box 50.395um 2.54um 50.555um 3.06um
+paint pdc
+box 51.25um 2.5um 51.41um 3.06um
+paint pdc
+box 51.76um 2.5um 51.92um 3.06um
+paint pdc
+box 52.27um 2.5um 52.43um 3.06um
+paint pdc
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -1122,6 +1786,54 @@ paint pc
 box 31.21um 1.62um 31.37um 1.78um
 paint pc
 box 31.99um 1.62um 32.15um 1.78um
+paint pc
+box 33.15um 1.6um 33.31um 1.76um
+paint pc
+box 34.85um 2.08um 35.01um 2.24um
+paint pc
+box 34.17um 1.6um 34.33um 1.76um
+paint pc
+box 33.83um 2.08um 33.99um 2.24um
+paint pc
+box 36.79um 1.62um 36.95um 1.78um
+paint pc
+box 36.01um 1.62um 36.17um 1.78um
+paint pc
+box 37.95um 1.6um 38.11um 1.76um
+paint pc
+box 39.65um 2.08um 39.81um 2.24um
+paint pc
+box 38.97um 1.6um 39.13um 1.76um
+paint pc
+box 38.63um 2.08um 38.79um 2.24um
+paint pc
+box 40.81um 1.62um 40.97um 1.78um
+paint pc
+box 41.59um 1.62um 41.75um 1.78um
+paint pc
+box 42.615um 1.62um 42.775um 1.78um
+paint pc
+box 44.945um 2.1um 45.105um 2.26um
+paint pc
+box 43.725um 2.1um 43.885um 2.26um
+paint pc
+box 43.955um 1.62um 44.115um 1.78um
+paint pc
+box 46.87um 1.62um 47.03um 1.78um
+paint pc
+box 46.09um 1.62um 46.25um 1.78um
+paint pc
+box 47.895um 1.62um 48.055um 1.78um
+paint pc
+box 50.225um 2.1um 50.385um 2.26um
+paint pc
+box 49.005um 2.1um 49.165um 2.26um
+paint pc
+box 49.235um 1.62um 49.395um 1.78um
+paint pc
+box 51.37um 1.62um 51.53um 1.78um
+paint pc
+box 52.15um 1.62um 52.31um 1.78um
 paint pc
 box 0um 0um 1.92um 0.26um
 paint m1
@@ -1691,6 +2403,338 @@ box 32.295um 1.555um 32.505um 1.845um
 paint m1
 box 31.815um 1.08um 32.025um 1.37um
 paint m1
+box 32.64um 0um 35.52um 0.26um
+paint m1
+box 32.64um 3.52um 35.52um 3.78um
+paint m1
+box 32.98um 0.67um 33.14um 1.37um
+paint m1
+box 34um 0um 34.16um 1.37um
+paint m1
+box 35.02um 0.67um 35.18um 1.37um
+paint m1
+box 32.98um 2.49um 33.14um 3.78um
+paint m1
+box 33.49um 2.49um 33.65um 3.11um
+paint m1
+box 34um 2.49um 34.16um 3.78um
+paint m1
+box 34.51um 2.49um 34.67um 3.11um
+paint m1
+box 35.02um 2.49um 35.18um 3.78um
+paint m1
+box 33.15um 1.55um 33.31um 1.81um
+paint m1
+box 32.88um 1.575um 33.23um 1.785um
+paint m1
+box 34.85um 2.03um 35.01um 2.29um
+paint m1
+box 34.93um 2.055um 35.28um 2.265um
+paint m1
+box 33.49um 1.08um 33.65um 2.49um
+paint m1
+box 32.98um 1.08um 33.65um 1.37um
+paint m1
+box 34.51um 1.08um 34.67um 2.49um
+paint m1
+box 34.51um 1.08um 35.18um 1.37um
+paint m1
+box 33.49um 1.55um 34.33um 1.81um
+paint m1
+box 33.83um 2.03um 34.67um 2.29um
+paint m1
+box 32.735um 1.575um 33.025um 1.785um
+paint m1
+box 35.135um 2.055um 35.425um 2.265um
+paint m1
+box 33.695um 1.575um 33.985um 1.785um
+paint m1
+box 34.175um 2.055um 34.465um 2.265um
+paint m1
+box 35.52um 0um 37.44um 0.26um
+paint m1
+box 35.52um 3.52um 37.44um 3.78um
+paint m1
+box 36.91um 0um 37.07um 1.37um
+paint m1
+box 35.89um 0.67um 36.05um 1.37um
+paint m1
+box 36.91um 2.45um 37.07um 3.78um
+paint m1
+box 36.4um 2.45um 36.56um 3.11um
+paint m1
+box 35.89um 2.45um 36.05um 3.78um
+paint m1
+box 36.74um 1.62um 37um 1.78um
+paint m1
+box 36.87um 1.62um 37.2um 1.78um
+paint m1
+box 35.96um 1.62um 36.22um 1.78um
+paint m1
+box 35.76um 1.62um 36.09um 1.78um
+paint m1
+box 36.4um 1.08um 36.56um 2.45um
+paint m1
+box 35.89um 1.08um 36.56um 1.37um
+paint m1
+box 37.095um 1.555um 37.305um 1.845um
+paint m1
+box 35.655um 1.555um 35.865um 1.845um
+paint m1
+box 36.135um 1.08um 36.345um 1.37um
+paint m1
+box 37.44um 0um 40.32um 0.26um
+paint m1
+box 37.44um 3.52um 40.32um 3.78um
+paint m1
+box 37.78um 0.67um 37.94um 1.37um
+paint m1
+box 38.8um 0um 38.96um 1.37um
+paint m1
+box 39.82um 0.67um 39.98um 1.37um
+paint m1
+box 37.78um 2.49um 37.94um 3.78um
+paint m1
+box 38.29um 2.49um 38.45um 3.11um
+paint m1
+box 38.8um 2.49um 38.96um 3.78um
+paint m1
+box 39.31um 2.49um 39.47um 3.11um
+paint m1
+box 39.82um 2.49um 39.98um 3.78um
+paint m1
+box 37.95um 1.55um 38.11um 1.81um
+paint m1
+box 37.68um 1.575um 38.03um 1.785um
+paint m1
+box 39.65um 2.03um 39.81um 2.29um
+paint m1
+box 39.73um 2.055um 40.08um 2.265um
+paint m1
+box 38.29um 1.08um 38.45um 2.49um
+paint m1
+box 37.78um 1.08um 38.45um 1.37um
+paint m1
+box 39.31um 1.08um 39.47um 2.49um
+paint m1
+box 39.31um 1.08um 39.98um 1.37um
+paint m1
+box 38.29um 1.55um 39.13um 1.81um
+paint m1
+box 38.63um 2.03um 39.47um 2.29um
+paint m1
+box 37.535um 1.575um 37.825um 1.785um
+paint m1
+box 39.935um 2.055um 40.225um 2.265um
+paint m1
+box 38.495um 1.575um 38.785um 1.785um
+paint m1
+box 38.975um 2.055um 39.265um 2.265um
+paint m1
+box 40.32um 0um 42.24um 0.26um
+paint m1
+box 40.32um 3.52um 42.24um 3.78um
+paint m1
+box 40.69um 0um 40.85um 1.37um
+paint m1
+box 41.71um 0.67um 41.87um 1.37um
+paint m1
+box 40.69um 2.45um 40.85um 3.78um
+paint m1
+box 41.2um 2.45um 41.36um 3.11um
+paint m1
+box 41.71um 2.45um 41.87um 3.78um
+paint m1
+box 40.76um 1.62um 41.02um 1.78um
+paint m1
+box 40.56um 1.62um 40.89um 1.78um
+paint m1
+box 41.54um 1.62um 41.8um 1.78um
+paint m1
+box 41.67um 1.62um 42um 1.78um
+paint m1
+box 41.2um 1.08um 41.36um 2.45um
+paint m1
+box 41.2um 1.08um 41.87um 1.37um
+paint m1
+box 40.455um 1.555um 40.665um 1.845um
+paint m1
+box 41.895um 1.555um 42.105um 1.845um
+paint m1
+box 41.415um 1.08um 41.625um 1.37um
+paint m1
+box 42.24um 0um 45.6um 0.26um
+paint m1
+box 42.24um 3.52um 45.6um 3.78um
+paint m1
+box 42.565um 0um 42.725um 1.37um
+paint m1
+box 43.585um 0.67um 43.745um 1.37um
+paint m1
+box 44.095um 0.67um 44.255um 1.37um
+paint m1
+box 45.115um 0um 45.275um 1.37um
+paint m1
+box 42.565um 2.49um 42.725um 3.78um
+paint m1
+box 43.075um 2.49um 43.235um 3.11um
+paint m1
+box 43.585um 2.49um 43.745um 3.78um
+paint m1
+box 44.095um 2.49um 44.255um 3.78um
+paint m1
+box 44.605um 2.49um 44.765um 3.11um
+paint m1
+box 45.115um 2.49um 45.275um 3.78um
+paint m1
+box 42.565um 1.62um 42.825um 1.78um
+paint m1
+box 42.695um 1.62um 42.96um 1.78um
+paint m1
+box 44.945um 2.05um 45.105um 2.31um
+paint m1
+box 45.025um 2.075um 45.36um 2.285um
+paint m1
+box 43.585um 1.32um 43.745um 2.285um
+paint m1
+box 43.075um 2.075um 43.935um 2.285um
+paint m1
+box 43.075um 2.075um 43.235um 2.49um
+paint m1
+box 44.095um 1.32um 44.255um 1.845um
+paint m1
+box 43.955um 1.555um 44.765um 1.845um
+paint m1
+box 44.605um 1.555um 44.765um 2.49um
+paint m1
+box 43.955um 1.57um 44.115um 1.83um
+paint m1
+box 42.855um 1.555um 43.065um 1.845um
+paint m1
+box 45.215um 2.075um 45.505um 2.285um
+paint m1
+box 43.295um 2.075um 43.585um 2.285um
+paint m1
+box 44.295um 1.555um 44.505um 1.845um
+paint m1
+box 45.6um 0um 47.52um 0.26um
+paint m1
+box 45.6um 3.52um 47.52um 3.78um
+paint m1
+box 46.99um 0um 47.15um 1.37um
+paint m1
+box 45.97um 0.67um 46.13um 1.37um
+paint m1
+box 46.99um 2.45um 47.15um 3.78um
+paint m1
+box 46.48um 2.45um 46.64um 3.11um
+paint m1
+box 45.97um 2.45um 46.13um 3.78um
+paint m1
+box 46.82um 1.62um 47.08um 1.78um
+paint m1
+box 46.95um 1.62um 47.28um 1.78um
+paint m1
+box 46.04um 1.62um 46.3um 1.78um
+paint m1
+box 45.84um 1.62um 46.17um 1.78um
+paint m1
+box 46.48um 1.08um 46.64um 2.45um
+paint m1
+box 45.97um 1.08um 46.64um 1.37um
+paint m1
+box 47.175um 1.555um 47.385um 1.845um
+paint m1
+box 45.735um 1.555um 45.945um 1.845um
+paint m1
+box 46.215um 1.08um 46.425um 1.37um
+paint m1
+box 47.52um 0um 50.88um 0.26um
+paint m1
+box 47.52um 3.52um 50.88um 3.78um
+paint m1
+box 47.845um 0um 48.005um 1.37um
+paint m1
+box 48.865um 0.67um 49.025um 1.37um
+paint m1
+box 49.375um 0.67um 49.535um 1.37um
+paint m1
+box 50.395um 0um 50.555um 1.37um
+paint m1
+box 47.845um 2.49um 48.005um 3.78um
+paint m1
+box 48.355um 2.49um 48.515um 3.11um
+paint m1
+box 48.865um 2.49um 49.025um 3.78um
+paint m1
+box 49.375um 2.49um 49.535um 3.78um
+paint m1
+box 49.885um 2.49um 50.045um 3.11um
+paint m1
+box 50.395um 2.49um 50.555um 3.78um
+paint m1
+box 47.845um 1.62um 48.105um 1.78um
+paint m1
+box 47.975um 1.62um 48.24um 1.78um
+paint m1
+box 50.225um 2.05um 50.385um 2.31um
+paint m1
+box 50.305um 2.075um 50.64um 2.285um
+paint m1
+box 48.865um 1.32um 49.025um 2.285um
+paint m1
+box 48.355um 2.075um 49.215um 2.285um
+paint m1
+box 48.355um 2.075um 48.515um 2.49um
+paint m1
+box 49.375um 1.32um 49.535um 1.845um
+paint m1
+box 49.235um 1.555um 50.045um 1.845um
+paint m1
+box 49.885um 1.555um 50.045um 2.49um
+paint m1
+box 49.235um 1.57um 49.395um 1.83um
+paint m1
+box 48.135um 1.555um 48.345um 1.845um
+paint m1
+box 50.495um 2.075um 50.785um 2.285um
+paint m1
+box 48.575um 2.075um 48.865um 2.285um
+paint m1
+box 49.575um 1.555um 49.785um 1.845um
+paint m1
+box 50.88um 0um 52.8um 0.26um
+paint m1
+box 50.88um 3.52um 52.8um 3.78um
+paint m1
+box 51.25um 0um 51.41um 1.37um
+paint m1
+box 52.27um 0.67um 52.43um 1.37um
+paint m1
+box 51.25um 2.45um 51.41um 3.78um
+paint m1
+box 51.76um 2.45um 51.92um 3.11um
+paint m1
+box 52.27um 2.45um 52.43um 3.78um
+paint m1
+box 51.32um 1.62um 51.58um 1.78um
+paint m1
+box 51.12um 1.62um 51.45um 1.78um
+paint m1
+box 52.1um 1.62um 52.36um 1.78um
+paint m1
+box 52.23um 1.62um 52.56um 1.78um
+paint m1
+box 51.76um 1.08um 51.92um 2.45um
+paint m1
+box 51.76um 1.08um 52.43um 1.37um
+paint m1
+box 51.015um 1.555um 51.225um 1.845um
+paint m1
+box 52.455um 1.555um 52.665um 1.845um
+paint m1
+box 51.975um 1.08um 52.185um 1.37um
+paint m1
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -1795,6 +2839,62 @@ box 32.3um 1.6um 32.5um 1.8um
 paint via1
 box 31.82um 1.125um 32.02um 1.325um
 paint via1
+box 32.78um 1.58um 32.98um 1.78um
+paint via1
+box 35.18um 2.06um 35.38um 2.26um
+paint via1
+box 33.74um 1.58um 33.94um 1.78um
+paint via1
+box 34.22um 2.06um 34.42um 2.26um
+paint via1
+box 37.1um 1.6um 37.3um 1.8um
+paint via1
+box 35.66um 1.6um 35.86um 1.8um
+paint via1
+box 36.14um 1.125um 36.34um 1.325um
+paint via1
+box 37.58um 1.58um 37.78um 1.78um
+paint via1
+box 39.98um 2.06um 40.18um 2.26um
+paint via1
+box 38.54um 1.58um 38.74um 1.78um
+paint via1
+box 39.02um 2.06um 39.22um 2.26um
+paint via1
+box 40.46um 1.6um 40.66um 1.8um
+paint via1
+box 41.9um 1.6um 42.1um 1.8um
+paint via1
+box 41.42um 1.125um 41.62um 1.325um
+paint via1
+box 42.86um 1.6um 43.06um 1.8um
+paint via1
+box 45.26um 2.08um 45.46um 2.28um
+paint via1
+box 43.34um 2.08um 43.54um 2.28um
+paint via1
+box 44.3um 1.6um 44.5um 1.8um
+paint via1
+box 47.18um 1.6um 47.38um 1.8um
+paint via1
+box 45.74um 1.6um 45.94um 1.8um
+paint via1
+box 46.22um 1.125um 46.42um 1.325um
+paint via1
+box 48.14um 1.6um 48.34um 1.8um
+paint via1
+box 50.54um 2.08um 50.74um 2.28um
+paint via1
+box 48.62um 2.08um 48.82um 2.28um
+paint via1
+box 49.58um 1.6um 49.78um 1.8um
+paint via1
+box 51.02um 1.6um 51.22um 1.8um
+paint via1
+box 52.46um 1.6um 52.66um 1.8um
+paint via1
+box 51.98um 1.125um 52.18um 1.325um
+paint via1
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -1898,6 +2998,62 @@ paint m2
 box 32.3um 1.34um 32.5um 2.06um
 paint m2
 box 31.82um 0.865um 32.02um 1.585um
+paint m2
+box 32.78um 1.32um 32.98um 2.04um
+paint m2
+box 35.18um 1.8um 35.38um 2.52um
+paint m2
+box 33.74um 1.32um 33.94um 2.04um
+paint m2
+box 34.22um 1.8um 34.42um 2.52um
+paint m2
+box 37.1um 1.34um 37.3um 2.06um
+paint m2
+box 35.66um 1.34um 35.86um 2.06um
+paint m2
+box 36.14um 0.865um 36.34um 1.585um
+paint m2
+box 37.58um 1.32um 37.78um 2.04um
+paint m2
+box 39.98um 1.8um 40.18um 2.52um
+paint m2
+box 38.54um 1.32um 38.74um 2.04um
+paint m2
+box 39.02um 1.8um 39.22um 2.52um
+paint m2
+box 40.46um 1.34um 40.66um 2.06um
+paint m2
+box 41.9um 1.34um 42.1um 2.06um
+paint m2
+box 41.42um 0.865um 41.62um 1.585um
+paint m2
+box 42.86um 1.34um 43.06um 2.06um
+paint m2
+box 45.26um 1.82um 45.46um 2.54um
+paint m2
+box 43.34um 1.82um 43.54um 2.54um
+paint m2
+box 44.3um 1.34um 44.5um 2.06um
+paint m2
+box 47.18um 1.34um 47.38um 2.06um
+paint m2
+box 45.74um 1.34um 45.94um 2.06um
+paint m2
+box 46.22um 0.865um 46.42um 1.585um
+paint m2
+box 48.14um 1.34um 48.34um 2.06um
+paint m2
+box 50.54um 1.82um 50.74um 2.54um
+paint m2
+box 48.62um 1.82um 48.82um 2.54um
+paint m2
+box 49.58um 1.34um 49.78um 2.06um
+paint m2
+box 51.02um 1.34um 51.22um 2.06um
+paint m2
+box 52.46um 1.34um 52.66um 2.06um
+paint m2
+box 51.98um 0.865um 52.18um 1.585um
 paint m2
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
@@ -2159,17 +3315,157 @@ label Y_15 c m2
 port make 52
 port class output
 port use signal
+box 32.78um 1.32um 32.98um 2.04um
+label S_N_16 c m2
+port make 53
+port class input
+port use signal
+box 35.18um 1.8um 35.38um 2.52um
+label R_N_16 c m2
+port make 54
+port class input
+port use signal
+box 33.74um 1.32um 33.94um 2.04um
+label Q_16 c m2
+port make 55
+port class output
+port use signal
+box 34.22um 1.8um 34.42um 2.52um
+label Q_N_16 c m2
+port make 56
+port class output
+port use signal
+box 37.1um 1.34um 37.3um 2.06um
+label A_17 c m2
+port make 57
+port class input
+port use signal
+box 35.66um 1.34um 35.86um 2.06um
+label B_17 c m2
+port make 58
+port class input
+port use signal
+box 36.14um 0.865um 36.34um 1.585um
+label Y_17 c m2
+port make 59
+port class output
+port use signal
+box 37.58um 1.32um 37.78um 2.04um
+label S_N_18 c m2
+port make 60
+port class input
+port use signal
+box 39.98um 1.8um 40.18um 2.52um
+label R_N_18 c m2
+port make 61
+port class input
+port use signal
+box 38.54um 1.32um 38.74um 2.04um
+label Q_18 c m2
+port make 62
+port class output
+port use signal
+box 39.02um 1.8um 39.22um 2.52um
+label Q_N_18 c m2
+port make 63
+port class output
+port use signal
+box 40.46um 1.34um 40.66um 2.06um
+label A_19 c m2
+port make 64
+port class input
+port use signal
+box 41.9um 1.34um 42.1um 2.06um
+label B_19 c m2
+port make 65
+port class input
+port use signal
+box 41.42um 0.865um 41.62um 1.585um
+label Y_19 c m2
+port make 66
+port class output
+port use signal
+box 42.86um 1.34um 43.06um 2.06um
+label S_N_20 c m2
+port make 67
+port class input
+port use signal
+box 45.26um 1.82um 45.46um 2.54um
+label R_N_20 c m2
+port make 68
+port class input
+port use signal
+box 43.34um 1.82um 43.54um 2.54um
+label Q_20 c m2
+port make 69
+port class output
+port use signal
+box 44.3um 1.34um 44.5um 2.06um
+label Q_N_20 c m2
+port make 70
+port class output
+port use signal
+box 47.18um 1.34um 47.38um 2.06um
+label A_21 c m2
+port make 71
+port class input
+port use signal
+box 45.74um 1.34um 45.94um 2.06um
+label B_21 c m2
+port make 72
+port class input
+port use signal
+box 46.22um 0.865um 46.42um 1.585um
+label Y_21 c m2
+port make 73
+port class output
+port use signal
+box 48.14um 1.34um 48.34um 2.06um
+label S_N_22 c m2
+port make 74
+port class input
+port use signal
+box 50.54um 1.82um 50.74um 2.54um
+label R_N_22 c m2
+port make 75
+port class input
+port use signal
+box 48.62um 1.82um 48.82um 2.54um
+label Q_22 c m2
+port make 76
+port class output
+port use signal
+box 49.58um 1.34um 49.78um 2.06um
+label Q_N_22 c m2
+port make 77
+port class output
+port use signal
+box 51.02um 1.34um 51.22um 2.06um
+label A_23 c m2
+port make 78
+port class input
+port use signal
+box 52.46um 1.34um 52.66um 2.06um
+label B_23 c m2
+port make 79
+port class input
+port use signal
+box 51.98um 0.865um 52.18um 1.585um
+label Y_23 c m2
+port make 80
+port class output
+port use signal
 box 0um 3.52um 1.92um 3.78um
 label VDD c m1
-port make 53
+port make 81
 port class inout
 port use power
 box 0um 0um 1.92um 0.26um
 label VSS c m1
-port make 54
+port make 82
 port class inout
 port use ground
-box 0um 0um 32.64um 3.78um
+box 0um 0um 52.8um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_nand2.gds
 save build/mag/ugs_row_nand2.mag

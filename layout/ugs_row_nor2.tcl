@@ -27,6 +27,22 @@ box 20.4um 1.7um 23.28um 4.02um
 paint nwell
 box 22.8um 1.7um 25.2um 4.02um
 paint nwell
+box 24.72um 1.7um 28.08um 4.02um
+paint nwell
+box 27.6um 1.7um 30um 4.02um
+paint nwell
+box 29.52um 1.7um 32.88um 4.02um
+paint nwell
+box 32.4um 1.7um 34.8um 4.02um
+paint nwell
+box 34.32um 1.7um 38.16um 4.02um
+paint nwell
+box 37.68um 1.7um 40.08um 4.02um
+paint nwell
+box 39.6um 1.7um 43.44um 4.02um
+paint nwell
+box 42.96um 1.7um 45.36um 4.02um
+paint nwell
 box 0um 0um 1.92um 0.32um
 paint ptap
 box 1.92um 0um 3.84um 0.32um
@@ -51,6 +67,22 @@ box 20.64um 0um 23.04um 0.32um
 paint ptap
 box 23.04um 0um 24.96um 0.32um
 paint ptap
+box 24.96um 0um 27.84um 0.32um
+paint ptap
+box 27.84um 0um 29.76um 0.32um
+paint ptap
+box 29.76um 0um 32.64um 0.32um
+paint ptap
+box 32.64um 0um 34.56um 0.32um
+paint ptap
+box 34.56um 0um 37.92um 0.32um
+paint ptap
+box 37.92um 0um 39.84um 0.32um
+paint ptap
+box 39.84um 0um 43.2um 0.32um
+paint ptap
+box 43.2um 0um 45.12um 0.32um
+paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 1.92um 3.46um 3.84um 3.78um
@@ -74,6 +106,22 @@ paint ntap
 box 20.64um 3.46um 23.04um 3.78um
 paint ntap
 box 23.04um 3.46um 24.96um 3.78um
+paint ntap
+box 24.96um 3.46um 27.84um 3.78um
+paint ntap
+box 27.84um 3.46um 29.76um 3.78um
+paint ntap
+box 29.76um 3.46um 32.64um 3.78um
+paint ntap
+box 32.64um 3.46um 34.56um 3.78um
+paint ntap
+box 34.56um 3.46um 37.92um 3.78um
+paint ntap
+box 37.92um 3.46um 39.84um 3.78um
+paint ntap
+box 39.84um 3.46um 43.2um 3.78um
+paint ntap
+box 43.2um 3.46um 45.12um 3.78um
 paint ntap
 box 0.45um 0.65um 0.96um 0.95um
 paint ndiff
@@ -215,6 +263,122 @@ box 23.85um 0.65um 24.15um 0.95um
 paint ndiff
 box 24.36um 0.65um 24.66um 0.95um
 paint ndiff
+box 25.38um 0.65um 25.89um 1.39um
+paint ndiff
+box 25.89um 0.65um 26.4um 1.39um
+paint ndiff
+box 26.4um 0.65um 26.91um 1.39um
+paint ndiff
+box 26.91um 0.65um 27.42um 1.39um
+paint ndiff
+box 25.23um 0.65um 25.53um 1.39um
+paint ndiff
+box 25.74um 0.65um 26.04um 1.39um
+paint ndiff
+box 26.25um 0.65um 26.55um 1.39um
+paint ndiff
+box 26.76um 0.65um 27.06um 1.39um
+paint ndiff
+box 27.27um 0.65um 27.57um 1.39um
+paint ndiff
+box 28.8um 0.65um 29.31um 0.95um
+paint ndiff
+box 28.29um 0.65um 28.8um 0.95um
+paint ndiff
+box 29.16um 0.65um 29.46um 0.95um
+paint ndiff
+box 28.65um 0.65um 28.95um 0.95um
+paint ndiff
+box 28.14um 0.65um 28.44um 0.95um
+paint ndiff
+box 30.18um 0.65um 30.69um 1.39um
+paint ndiff
+box 30.69um 0.65um 31.2um 1.39um
+paint ndiff
+box 31.2um 0.65um 31.71um 1.39um
+paint ndiff
+box 31.71um 0.65um 32.22um 1.39um
+paint ndiff
+box 30.03um 0.65um 30.33um 1.39um
+paint ndiff
+box 30.54um 0.65um 30.84um 1.39um
+paint ndiff
+box 31.05um 0.65um 31.35um 1.39um
+paint ndiff
+box 31.56um 0.65um 31.86um 1.39um
+paint ndiff
+box 32.07um 0.65um 32.37um 1.39um
+paint ndiff
+box 33.09um 0.65um 33.6um 0.95um
+paint ndiff
+box 33.6um 0.65um 34.11um 0.95um
+paint ndiff
+box 32.94um 0.65um 33.24um 0.95um
+paint ndiff
+box 33.45um 0.65um 33.75um 0.95um
+paint ndiff
+box 33.96um 0.65um 34.26um 0.95um
+paint ndiff
+box 34.965um 0.65um 35.475um 1.39um
+paint ndiff
+box 35.475um 0.65um 35.985um 1.39um
+paint ndiff
+box 36.495um 0.65um 37.005um 1.39um
+paint ndiff
+box 37.005um 0.65um 37.515um 1.39um
+paint ndiff
+box 34.815um 0.65um 35.115um 1.39um
+paint ndiff
+box 35.325um 0.65um 35.625um 1.39um
+paint ndiff
+box 35.835um 0.65um 36.135um 1.39um
+paint ndiff
+box 36.345um 0.65um 36.645um 1.39um
+paint ndiff
+box 36.855um 0.65um 37.155um 1.39um
+paint ndiff
+box 37.365um 0.65um 37.665um 1.39um
+paint ndiff
+box 38.88um 0.65um 39.39um 0.95um
+paint ndiff
+box 38.37um 0.65um 38.88um 0.95um
+paint ndiff
+box 39.24um 0.65um 39.54um 0.95um
+paint ndiff
+box 38.73um 0.65um 39.03um 0.95um
+paint ndiff
+box 38.22um 0.65um 38.52um 0.95um
+paint ndiff
+box 40.245um 0.65um 40.755um 1.39um
+paint ndiff
+box 40.755um 0.65um 41.265um 1.39um
+paint ndiff
+box 41.775um 0.65um 42.285um 1.39um
+paint ndiff
+box 42.285um 0.65um 42.795um 1.39um
+paint ndiff
+box 40.095um 0.65um 40.395um 1.39um
+paint ndiff
+box 40.605um 0.65um 40.905um 1.39um
+paint ndiff
+box 41.115um 0.65um 41.415um 1.39um
+paint ndiff
+box 41.625um 0.65um 41.925um 1.39um
+paint ndiff
+box 42.135um 0.65um 42.435um 1.39um
+paint ndiff
+box 42.645um 0.65um 42.945um 1.39um
+paint ndiff
+box 43.65um 0.65um 44.16um 0.95um
+paint ndiff
+box 44.16um 0.65um 44.67um 0.95um
+paint ndiff
+box 43.5um 0.65um 43.8um 0.95um
+paint ndiff
+box 44.01um 0.65um 44.31um 0.95um
+paint ndiff
+box 44.52um 0.65um 44.82um 0.95um
+paint ndiff
 box 0.45um 2.01um 0.96um 3.13um
 paint pdiff
 box 0.96um 2.01um 1.47um 3.13um
@@ -355,6 +519,122 @@ box 23.85um 2.01um 24.15um 3.13um
 paint pdiff
 box 24.36um 2.01um 24.66um 3.13um
 paint pdiff
+box 25.38um 2.47um 25.89um 3.13um
+paint pdiff
+box 25.89um 2.47um 26.4um 3.13um
+paint pdiff
+box 26.4um 2.47um 26.91um 3.13um
+paint pdiff
+box 26.91um 2.47um 27.42um 3.13um
+paint pdiff
+box 25.23um 2.47um 25.53um 3.13um
+paint pdiff
+box 25.74um 2.47um 26.04um 3.13um
+paint pdiff
+box 26.25um 2.47um 26.55um 3.13um
+paint pdiff
+box 26.76um 2.47um 27.06um 3.13um
+paint pdiff
+box 27.27um 2.47um 27.57um 3.13um
+paint pdiff
+box 28.8um 2.01um 29.31um 3.13um
+paint pdiff
+box 28.29um 2.01um 28.8um 3.13um
+paint pdiff
+box 29.16um 2.01um 29.46um 3.13um
+paint pdiff
+box 28.65um 2.01um 28.95um 3.13um
+paint pdiff
+box 28.14um 2.01um 28.44um 3.13um
+paint pdiff
+box 30.18um 2.47um 30.69um 3.13um
+paint pdiff
+box 30.69um 2.47um 31.2um 3.13um
+paint pdiff
+box 31.2um 2.47um 31.71um 3.13um
+paint pdiff
+box 31.71um 2.47um 32.22um 3.13um
+paint pdiff
+box 30.03um 2.47um 30.33um 3.13um
+paint pdiff
+box 30.54um 2.47um 30.84um 3.13um
+paint pdiff
+box 31.05um 2.47um 31.35um 3.13um
+paint pdiff
+box 31.56um 2.47um 31.86um 3.13um
+paint pdiff
+box 32.07um 2.47um 32.37um 3.13um
+paint pdiff
+box 33.09um 2.01um 33.6um 3.13um
+paint pdiff
+box 33.6um 2.01um 34.11um 3.13um
+paint pdiff
+box 32.94um 2.01um 33.24um 3.13um
+paint pdiff
+box 33.45um 2.01um 33.75um 3.13um
+paint pdiff
+box 33.96um 2.01um 34.26um 3.13um
+paint pdiff
+box 34.965um 2.47um 35.475um 3.13um
+paint pdiff
+box 35.475um 2.47um 35.985um 3.13um
+paint pdiff
+box 36.495um 2.47um 37.005um 3.13um
+paint pdiff
+box 37.005um 2.47um 37.515um 3.13um
+paint pdiff
+box 34.815um 2.47um 35.115um 3.13um
+paint pdiff
+box 35.325um 2.47um 35.625um 3.13um
+paint pdiff
+box 35.835um 2.47um 36.135um 3.13um
+paint pdiff
+box 36.345um 2.47um 36.645um 3.13um
+paint pdiff
+box 36.855um 2.47um 37.155um 3.13um
+paint pdiff
+box 37.365um 2.47um 37.665um 3.13um
+paint pdiff
+box 38.88um 2.01um 39.39um 3.13um
+paint pdiff
+box 38.37um 2.01um 38.88um 3.13um
+paint pdiff
+box 39.24um 2.01um 39.54um 3.13um
+paint pdiff
+box 38.73um 2.01um 39.03um 3.13um
+paint pdiff
+box 38.22um 2.01um 38.52um 3.13um
+paint pdiff
+box 40.245um 2.47um 40.755um 3.13um
+paint pdiff
+box 40.755um 2.47um 41.265um 3.13um
+paint pdiff
+box 41.775um 2.47um 42.285um 3.13um
+paint pdiff
+box 42.285um 2.47um 42.795um 3.13um
+paint pdiff
+box 40.095um 2.47um 40.395um 3.13um
+paint pdiff
+box 40.605um 2.47um 40.905um 3.13um
+paint pdiff
+box 41.115um 2.47um 41.415um 3.13um
+paint pdiff
+box 41.625um 2.47um 41.925um 3.13um
+paint pdiff
+box 42.135um 2.47um 42.435um 3.13um
+paint pdiff
+box 42.645um 2.47um 42.945um 3.13um
+paint pdiff
+box 43.65um 2.01um 44.16um 3.13um
+paint pdiff
+box 44.16um 2.01um 44.67um 3.13um
+paint pdiff
+box 43.5um 2.01um 43.8um 3.13um
+paint pdiff
+box 44.01um 2.01um 44.31um 3.13um
+paint pdiff
+box 44.52um 2.01um 44.82um 3.13um
+paint pdiff
 box 0.64um 0.47um 0.77um 3.31um
 paint poly
 box 1.15um 0.47um 1.28um 3.31um
@@ -467,6 +747,110 @@ box 23.46um 1.55um 23.81um 1.85um
 paint poly
 box 24.19um 1.55um 24.54um 1.85um
 paint poly
+box 25.57um 0.47um 25.7um 3.31um
+paint poly
+box 26.08um 0.47um 26.21um 3.31um
+paint poly
+box 26.59um 0.47um 26.72um 3.31um
+paint poly
+box 27.1um 0.47um 27.23um 3.31um
+paint poly
+box 25.4um 1.53um 25.7um 1.83um
+paint poly
+box 27.1um 2.01um 27.4um 2.31um
+paint poly
+box 26.42um 1.53um 26.72um 1.83um
+paint poly
+box 26.08um 2.01um 26.38um 2.31um
+paint poly
+box 28.99um 0.47um 29.12um 3.31um
+paint poly
+box 28.48um 0.47um 28.61um 3.31um
+paint poly
+box 28.99um 1.55um 29.34um 1.85um
+paint poly
+box 28.26um 1.55um 28.61um 1.85um
+paint poly
+box 30.37um 0.47um 30.5um 3.31um
+paint poly
+box 30.88um 0.47um 31.01um 3.31um
+paint poly
+box 31.39um 0.47um 31.52um 3.31um
+paint poly
+box 31.9um 0.47um 32.03um 3.31um
+paint poly
+box 30.2um 1.53um 30.5um 1.83um
+paint poly
+box 31.9um 2.01um 32.2um 2.31um
+paint poly
+box 31.22um 1.53um 31.52um 1.83um
+paint poly
+box 30.88um 2.01um 31.18um 2.31um
+paint poly
+box 33.28um 0.47um 33.41um 3.31um
+paint poly
+box 33.79um 0.47um 33.92um 3.31um
+paint poly
+box 33.06um 1.55um 33.41um 1.85um
+paint poly
+box 33.79um 1.55um 34.14um 1.85um
+paint poly
+box 35.155um 0.47um 35.285um 3.31um
+paint poly
+box 35.665um 0.47um 35.795um 3.31um
+paint poly
+box 36.685um 0.47um 36.815um 3.31um
+paint poly
+box 37.195um 0.47um 37.325um 3.31um
+paint poly
+box 34.865um 1.55um 35.285um 1.85um
+paint poly
+box 37.195um 2.03um 37.495um 2.33um
+paint poly
+box 35.975um 2.03um 36.275um 2.33um
+paint poly
+box 36.125um 2.115um 36.815um 2.245um
+paint poly
+box 36.205um 1.55um 36.505um 1.85um
+paint poly
+box 35.665um 1.635um 36.355um 1.765um
+paint poly
+box 39.07um 0.47um 39.2um 3.31um
+paint poly
+box 38.56um 0.47um 38.69um 3.31um
+paint poly
+box 39.07um 1.55um 39.42um 1.85um
+paint poly
+box 38.34um 1.55um 38.69um 1.85um
+paint poly
+box 40.435um 0.47um 40.565um 3.31um
+paint poly
+box 40.945um 0.47um 41.075um 3.31um
+paint poly
+box 41.965um 0.47um 42.095um 3.31um
+paint poly
+box 42.475um 0.47um 42.605um 3.31um
+paint poly
+box 40.145um 1.55um 40.565um 1.85um
+paint poly
+box 42.475um 2.03um 42.775um 2.33um
+paint poly
+box 41.255um 2.03um 41.555um 2.33um
+paint poly
+box 41.405um 2.115um 42.095um 2.245um
+paint poly
+box 41.485um 1.55um 41.785um 1.85um
+paint poly
+box 40.945um 1.635um 41.635um 1.765um
+paint poly
+box 43.84um 0.47um 43.97um 3.31um
+paint poly
+box 44.35um 0.47um 44.48um 3.31um
+paint poly
+box 43.62um 1.55um 43.97um 1.85um
+paint poly
+box 44.35um 1.55um 44.7um 1.85um
+paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -570,6 +954,90 @@ paint ptapc
 box 24.16um 0.09um 24.32um 0.25um
 paint ptapc
 box 24.64um 0.09um 24.8um 0.25um
+paint ptapc
+box 25.12um 0.09um 25.28um 0.25um
+paint ptapc
+box 25.6um 0.09um 25.76um 0.25um
+paint ptapc
+box 26.08um 0.09um 26.24um 0.25um
+paint ptapc
+box 26.56um 0.09um 26.72um 0.25um
+paint ptapc
+box 27.04um 0.09um 27.2um 0.25um
+paint ptapc
+box 27.52um 0.09um 27.68um 0.25um
+paint ptapc
+box 29.44um 0.09um 29.6um 0.25um
+paint ptapc
+box 28.96um 0.09um 29.12um 0.25um
+paint ptapc
+box 28.48um 0.09um 28.64um 0.25um
+paint ptapc
+box 28um 0.09um 28.16um 0.25um
+paint ptapc
+box 29.92um 0.09um 30.08um 0.25um
+paint ptapc
+box 30.4um 0.09um 30.56um 0.25um
+paint ptapc
+box 30.88um 0.09um 31.04um 0.25um
+paint ptapc
+box 31.36um 0.09um 31.52um 0.25um
+paint ptapc
+box 31.84um 0.09um 32um 0.25um
+paint ptapc
+box 32.32um 0.09um 32.48um 0.25um
+paint ptapc
+box 32.8um 0.09um 32.96um 0.25um
+paint ptapc
+box 33.28um 0.09um 33.44um 0.25um
+paint ptapc
+box 33.76um 0.09um 33.92um 0.25um
+paint ptapc
+box 34.24um 0.09um 34.4um 0.25um
+paint ptapc
+box 34.72um 0.09um 34.88um 0.25um
+paint ptapc
+box 35.2um 0.09um 35.36um 0.25um
+paint ptapc
+box 35.68um 0.09um 35.84um 0.25um
+paint ptapc
+box 36.16um 0.09um 36.32um 0.25um
+paint ptapc
+box 36.64um 0.09um 36.8um 0.25um
+paint ptapc
+box 37.12um 0.09um 37.28um 0.25um
+paint ptapc
+box 37.6um 0.09um 37.76um 0.25um
+paint ptapc
+box 39.52um 0.09um 39.68um 0.25um
+paint ptapc
+box 39.04um 0.09um 39.2um 0.25um
+paint ptapc
+box 38.56um 0.09um 38.72um 0.25um
+paint ptapc
+box 38.08um 0.09um 38.24um 0.25um
+paint ptapc
+box 40um 0.09um 40.16um 0.25um
+paint ptapc
+box 40.48um 0.09um 40.64um 0.25um
+paint ptapc
+box 40.96um 0.09um 41.12um 0.25um
+paint ptapc
+box 41.44um 0.09um 41.6um 0.25um
+paint ptapc
+box 41.92um 0.09um 42.08um 0.25um
+paint ptapc
+box 42.4um 0.09um 42.56um 0.25um
+paint ptapc
+box 42.88um 0.09um 43.04um 0.25um
+paint ptapc
+box 43.36um 0.09um 43.52um 0.25um
+paint ptapc
+box 43.84um 0.09um 44um 0.25um
+paint ptapc
+box 44.32um 0.09um 44.48um 0.25um
+paint ptapc
+box 44.8um 0.09um 44.96um 0.25um
 paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
@@ -675,6 +1143,90 @@ box 24.16um 3.53um 24.32um 3.69um
 paint ntapc
 box 24.64um 3.53um 24.8um 3.69um
 paint ntapc
+box 25.12um 3.53um 25.28um 3.69um
+paint ntapc
+box 25.6um 3.53um 25.76um 3.69um
+paint ntapc
+box 26.08um 3.53um 26.24um 3.69um
+paint ntapc
+box 26.56um 3.53um 26.72um 3.69um
+paint ntapc
+box 27.04um 3.53um 27.2um 3.69um
+paint ntapc
+box 27.52um 3.53um 27.68um 3.69um
+paint ntapc
+box 29.44um 3.53um 29.6um 3.69um
+paint ntapc
+box 28.96um 3.53um 29.12um 3.69um
+paint ntapc
+box 28.48um 3.53um 28.64um 3.69um
+paint ntapc
+box 28um 3.53um 28.16um 3.69um
+paint ntapc
+box 29.92um 3.53um 30.08um 3.69um
+paint ntapc
+box 30.4um 3.53um 30.56um 3.69um
+paint ntapc
+box 30.88um 3.53um 31.04um 3.69um
+paint ntapc
+box 31.36um 3.53um 31.52um 3.69um
+paint ntapc
+box 31.84um 3.53um 32um 3.69um
+paint ntapc
+box 32.32um 3.53um 32.48um 3.69um
+paint ntapc
+box 32.8um 3.53um 32.96um 3.69um
+paint ntapc
+box 33.28um 3.53um 33.44um 3.69um
+paint ntapc
+box 33.76um 3.53um 33.92um 3.69um
+paint ntapc
+box 34.24um 3.53um 34.4um 3.69um
+paint ntapc
+box 34.72um 3.53um 34.88um 3.69um
+paint ntapc
+box 35.2um 3.53um 35.36um 3.69um
+paint ntapc
+box 35.68um 3.53um 35.84um 3.69um
+paint ntapc
+box 36.16um 3.53um 36.32um 3.69um
+paint ntapc
+box 36.64um 3.53um 36.8um 3.69um
+paint ntapc
+box 37.12um 3.53um 37.28um 3.69um
+paint ntapc
+box 37.6um 3.53um 37.76um 3.69um
+paint ntapc
+box 39.52um 3.53um 39.68um 3.69um
+paint ntapc
+box 39.04um 3.53um 39.2um 3.69um
+paint ntapc
+box 38.56um 3.53um 38.72um 3.69um
+paint ntapc
+box 38.08um 3.53um 38.24um 3.69um
+paint ntapc
+box 40um 3.53um 40.16um 3.69um
+paint ntapc
+box 40.48um 3.53um 40.64um 3.69um
+paint ntapc
+box 40.96um 3.53um 41.12um 3.69um
+paint ntapc
+box 41.44um 3.53um 41.6um 3.69um
+paint ntapc
+box 41.92um 3.53um 42.08um 3.69um
+paint ntapc
+box 42.4um 3.53um 42.56um 3.69um
+paint ntapc
+box 42.88um 3.53um 43.04um 3.69um
+paint ntapc
+box 43.36um 3.53um 43.52um 3.69um
+paint ntapc
+box 43.84um 3.53um 44um 3.69um
+paint ntapc
+box 44.32um 3.53um 44.48um 3.69um
+paint ntapc
+box 44.8um 3.53um 44.96um 3.69um
+paint ntapc
 box 0.37um 0.72um 0.53um 0.88um
 paint ndc
 box 0.88um 0.72um 1.04um 0.88um
@@ -751,6 +1303,58 @@ box 23.92um 0.72um 24.08um 0.88um
 paint ndc
 box 24.43um 0.72um 24.59um 0.88um
 paint ndc
+box 25.3um 0.72um 25.46um 1.32um
+paint ndc
+box 26.32um 0.72um 26.48um 1.32um
+paint ndc
+box 27.34um 0.72um 27.5um 1.32um
+paint ndc
+box 29.23um 0.72um 29.39um 0.88um
+paint ndc
+box 28.72um 0.72um 28.88um 0.88um
+paint ndc
+box 28.21um 0.72um 28.37um 0.88um
+paint ndc
+box 30.1um 0.72um 30.26um 1.32um
+paint ndc
+box 31.12um 0.72um 31.28um 1.32um
+paint ndc
+box 32.14um 0.72um 32.3um 1.32um
+paint ndc
+box 33.01um 0.72um 33.17um 0.88um
+paint ndc
+box 33.52um 0.72um 33.68um 0.88um
+paint ndc
+box 34.03um 0.72um 34.19um 0.88um
+paint ndc
+box 34.885um 0.72um 35.045um 1.32um
+paint ndc
+box 35.905um 0.72um 36.065um 1.32um
+paint ndc
+box 36.415um 0.72um 36.575um 1.32um
+paint ndc
+box 37.435um 0.72um 37.595um 1.32um
+paint ndc
+box 39.31um 0.72um 39.47um 0.88um
+paint ndc
+box 38.8um 0.72um 38.96um 0.88um
+paint ndc
+box 38.29um 0.72um 38.45um 0.88um
+paint ndc
+box 40.165um 0.72um 40.325um 1.32um
+paint ndc
+box 41.185um 0.72um 41.345um 1.32um
+paint ndc
+box 41.695um 0.72um 41.855um 1.32um
+paint ndc
+box 42.715um 0.72um 42.875um 1.32um
+paint ndc
+box 43.57um 0.72um 43.73um 0.88um
+paint ndc
+box 44.08um 0.72um 44.24um 0.88um
+paint ndc
+box 44.59um 0.72um 44.75um 0.88um
+paint ndc
 box 0.37um 2.08um 0.53um 3.06um
 paint pdc
 box 1.39um 2.08um 1.55um 3.06um
@@ -811,6 +1415,66 @@ box 23.41um 2.08um 23.57um 3.06um
 paint pdc
 box 24.43um 2.08um 24.59um 3.06um
 paint pdc
+box 25.3um 2.54um 25.46um 3.06um
+paint pdc
+box 25.81um 2.54um 25.97um 3.06um
+paint pdc
+box 26.32um 2.54um 26.48um 3.06um
+paint pdc
+box 26.83um 2.54um 26.99um 3.06um
+paint pdc
+box 27.34um 2.54um 27.5um 3.06um
+paint pdc
+box 29.23um 2.08um 29.39um 3.06um
+paint pdc
+box 28.21um 2.08um 28.37um 3.06um
+paint pdc
+box 30.1um 2.54um 30.26um 3.06um
+paint pdc
+box 30.61um 2.54um 30.77um 3.06um
+paint pdc
+box 31.12um 2.54um 31.28um 3.06um
+paint pdc
+box 31.63um 2.54um 31.79um 3.06um
+paint pdc
+box 32.14um 2.54um 32.3um 3.06um
+paint pdc
+box 33.01um 2.08um 33.17um 3.06um
+paint pdc
+box 34.03um 2.08um 34.19um 3.06um
+paint pdc
+box 34.885um 2.54um 35.045um 3.06um
+paint pdc
+box 35.395um 2.54um 35.555um 3.06um
+paint pdc
+box 35.905um 2.54um 36.065um 3.06um
+paint pdc
+box 36.415um 2.54um 36.575um 3.06um
+paint pdc
+box 36.925um 2.54um 37.085um 3.06um
+paint pdc
+box 37.435um 2.54um 37.595um 3.06um
+paint pdc
+box 39.31um 2.08um 39.47um 3.06um
+paint pdc
+box 38.29um 2.08um 38.45um 3.06um
+paint pdc
+box 40.165um 2.54um 40.325um 3.06um
+paint pdc
+box 40.675um 2.54um 40.835um 3.06um
+paint pdc
+box 41.185um 2.54um 41.345um 3.06um
+paint pdc
+box 41.695um 2.54um 41.855um 3.06um
+paint pdc
+box 42.205um 2.54um 42.365um 3.06um
+paint pdc
+box 42.715um 2.54um 42.875um 3.06um
+paint pdc
+box 43.57um 2.08um 43.73um 3.06um
+paint pdc
+box 44.59um 2.08um 44.75um 3.06um
+paint pdc
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -866,6 +1530,54 @@ paint pc
 box 23.53um 1.62um 23.69um 1.78um
 paint pc
 box 24.31um 1.62um 24.47um 1.78um
+paint pc
+box 25.47um 1.6um 25.63um 1.76um
+paint pc
+box 27.17um 2.08um 27.33um 2.24um
+paint pc
+box 26.49um 1.6um 26.65um 1.76um
+paint pc
+box 26.15um 2.08um 26.31um 2.24um
+paint pc
+box 29.11um 1.62um 29.27um 1.78um
+paint pc
+box 28.33um 1.62um 28.49um 1.78um
+paint pc
+box 30.27um 1.6um 30.43um 1.76um
+paint pc
+box 31.97um 2.08um 32.13um 2.24um
+paint pc
+box 31.29um 1.6um 31.45um 1.76um
+paint pc
+box 30.95um 2.08um 31.11um 2.24um
+paint pc
+box 33.13um 1.62um 33.29um 1.78um
+paint pc
+box 33.91um 1.62um 34.07um 1.78um
+paint pc
+box 34.935um 1.62um 35.095um 1.78um
+paint pc
+box 37.265um 2.1um 37.425um 2.26um
+paint pc
+box 36.045um 2.1um 36.205um 2.26um
+paint pc
+box 36.275um 1.62um 36.435um 1.78um
+paint pc
+box 39.19um 1.62um 39.35um 1.78um
+paint pc
+box 38.41um 1.62um 38.57um 1.78um
+paint pc
+box 40.215um 1.62um 40.375um 1.78um
+paint pc
+box 42.545um 2.1um 42.705um 2.26um
+paint pc
+box 41.325um 2.1um 41.485um 2.26um
+paint pc
+box 41.555um 1.62um 41.715um 1.78um
+paint pc
+box 43.69um 1.62um 43.85um 1.78um
+paint pc
+box 44.47um 1.62um 44.63um 1.78um
 paint pc
 box 0um 0um 1.92um 0.26um
 paint m1
@@ -1307,6 +2019,338 @@ box 24.615um 1.555um 24.825um 1.845um
 paint m1
 box 24.135um 2.03um 24.345um 2.32um
 paint m1
+box 24.96um 0um 27.84um 0.26um
+paint m1
+box 24.96um 3.52um 27.84um 3.78um
+paint m1
+box 25.3um 0.67um 25.46um 1.37um
+paint m1
+box 26.32um 0um 26.48um 1.37um
+paint m1
+box 27.34um 0.67um 27.5um 1.37um
+paint m1
+box 25.3um 2.49um 25.46um 3.78um
+paint m1
+box 25.81um 2.49um 25.97um 3.11um
+paint m1
+box 26.32um 2.49um 26.48um 3.78um
+paint m1
+box 26.83um 2.49um 26.99um 3.11um
+paint m1
+box 27.34um 2.49um 27.5um 3.78um
+paint m1
+box 25.47um 1.55um 25.63um 1.81um
+paint m1
+box 25.2um 1.575um 25.55um 1.785um
+paint m1
+box 27.17um 2.03um 27.33um 2.29um
+paint m1
+box 27.25um 2.055um 27.6um 2.265um
+paint m1
+box 25.81um 1.08um 25.97um 2.49um
+paint m1
+box 25.3um 1.08um 25.97um 1.37um
+paint m1
+box 26.83um 1.08um 26.99um 2.49um
+paint m1
+box 26.83um 1.08um 27.5um 1.37um
+paint m1
+box 25.81um 1.55um 26.65um 1.81um
+paint m1
+box 26.15um 2.03um 26.99um 2.29um
+paint m1
+box 25.055um 1.575um 25.345um 1.785um
+paint m1
+box 27.455um 2.055um 27.745um 2.265um
+paint m1
+box 26.015um 1.575um 26.305um 1.785um
+paint m1
+box 26.495um 2.055um 26.785um 2.265um
+paint m1
+box 27.84um 0um 29.76um 0.26um
+paint m1
+box 27.84um 3.52um 29.76um 3.78um
+paint m1
+box 29.23um 0um 29.39um 0.93um
+paint m1
+box 28.72um 0.67um 28.88um 0.93um
+paint m1
+box 28.21um 0um 28.37um 0.93um
+paint m1
+box 29.23um 2.03um 29.39um 3.78um
+paint m1
+box 28.21um 2.03um 28.37um 3.11um
+paint m1
+box 29.06um 1.62um 29.32um 1.78um
+paint m1
+box 29.19um 1.62um 29.52um 1.78um
+paint m1
+box 28.28um 1.62um 28.54um 1.78um
+paint m1
+box 28.08um 1.62um 28.41um 1.78um
+paint m1
+box 28.72um 0.93um 28.88um 2.32um
+paint m1
+box 28.21um 2.03um 28.88um 2.32um
+paint m1
+box 29.415um 1.555um 29.625um 1.845um
+paint m1
+box 27.975um 1.555um 28.185um 1.845um
+paint m1
+box 28.455um 2.03um 28.665um 2.32um
+paint m1
+box 29.76um 0um 32.64um 0.26um
+paint m1
+box 29.76um 3.52um 32.64um 3.78um
+paint m1
+box 30.1um 0.67um 30.26um 1.37um
+paint m1
+box 31.12um 0um 31.28um 1.37um
+paint m1
+box 32.14um 0.67um 32.3um 1.37um
+paint m1
+box 30.1um 2.49um 30.26um 3.78um
+paint m1
+box 30.61um 2.49um 30.77um 3.11um
+paint m1
+box 31.12um 2.49um 31.28um 3.78um
+paint m1
+box 31.63um 2.49um 31.79um 3.11um
+paint m1
+box 32.14um 2.49um 32.3um 3.78um
+paint m1
+box 30.27um 1.55um 30.43um 1.81um
+paint m1
+box 30um 1.575um 30.35um 1.785um
+paint m1
+box 31.97um 2.03um 32.13um 2.29um
+paint m1
+box 32.05um 2.055um 32.4um 2.265um
+paint m1
+box 30.61um 1.08um 30.77um 2.49um
+paint m1
+box 30.1um 1.08um 30.77um 1.37um
+paint m1
+box 31.63um 1.08um 31.79um 2.49um
+paint m1
+box 31.63um 1.08um 32.3um 1.37um
+paint m1
+box 30.61um 1.55um 31.45um 1.81um
+paint m1
+box 30.95um 2.03um 31.79um 2.29um
+paint m1
+box 29.855um 1.575um 30.145um 1.785um
+paint m1
+box 32.255um 2.055um 32.545um 2.265um
+paint m1
+box 30.815um 1.575um 31.105um 1.785um
+paint m1
+box 31.295um 2.055um 31.585um 2.265um
+paint m1
+box 32.64um 0um 34.56um 0.26um
+paint m1
+box 32.64um 3.52um 34.56um 3.78um
+paint m1
+box 33.01um 0um 33.17um 0.93um
+paint m1
+box 33.52um 0.67um 33.68um 0.93um
+paint m1
+box 34.03um 0um 34.19um 0.93um
+paint m1
+box 33.01um 2.03um 33.17um 3.78um
+paint m1
+box 34.03um 2.03um 34.19um 3.11um
+paint m1
+box 33.08um 1.62um 33.34um 1.78um
+paint m1
+box 32.88um 1.62um 33.21um 1.78um
+paint m1
+box 33.86um 1.62um 34.12um 1.78um
+paint m1
+box 33.99um 1.62um 34.32um 1.78um
+paint m1
+box 33.52um 0.93um 33.68um 2.32um
+paint m1
+box 33.52um 2.03um 34.19um 2.32um
+paint m1
+box 32.775um 1.555um 32.985um 1.845um
+paint m1
+box 34.215um 1.555um 34.425um 1.845um
+paint m1
+box 33.735um 2.03um 33.945um 2.32um
+paint m1
+box 34.56um 0um 37.92um 0.26um
+paint m1
+box 34.56um 3.52um 37.92um 3.78um
+paint m1
+box 34.885um 0um 35.045um 1.37um
+paint m1
+box 35.905um 0.67um 36.065um 1.37um
+paint m1
+box 36.415um 0.67um 36.575um 1.37um
+paint m1
+box 37.435um 0um 37.595um 1.37um
+paint m1
+box 34.885um 2.49um 35.045um 3.78um
+paint m1
+box 35.395um 2.49um 35.555um 3.11um
+paint m1
+box 35.905um 2.49um 36.065um 3.78um
+paint m1
+box 36.415um 2.49um 36.575um 3.78um
+paint m1
+box 36.925um 2.49um 37.085um 3.11um
+paint m1
+box 37.435um 2.49um 37.595um 3.78um
+paint m1
+box 34.885um 1.62um 35.145um 1.78um
+paint m1
+box 35.015um 1.62um 35.28um 1.78um
+paint m1
+box 37.265um 2.05um 37.425um 2.31um
+paint m1
+box 37.345um 2.075um 37.68um 2.285um
+paint m1
+box 35.905um 1.32um 36.065um 2.285um
+paint m1
+box 35.395um 2.075um 36.255um 2.285um
+paint m1
+box 35.395um 2.075um 35.555um 2.49um
+paint m1
+box 36.415um 1.32um 36.575um 1.845um
+paint m1
+box 36.275um 1.555um 37.085um 1.845um
+paint m1
+box 36.925um 1.555um 37.085um 2.49um
+paint m1
+box 36.275um 1.57um 36.435um 1.83um
+paint m1
+box 35.175um 1.555um 35.385um 1.845um
+paint m1
+box 37.535um 2.075um 37.825um 2.285um
+paint m1
+box 35.615um 2.075um 35.905um 2.285um
+paint m1
+box 36.615um 1.555um 36.825um 1.845um
+paint m1
+box 37.92um 0um 39.84um 0.26um
+paint m1
+box 37.92um 3.52um 39.84um 3.78um
+paint m1
+box 39.31um 0um 39.47um 0.93um
+paint m1
+box 38.8um 0.67um 38.96um 0.93um
+paint m1
+box 38.29um 0um 38.45um 0.93um
+paint m1
+box 39.31um 2.03um 39.47um 3.78um
+paint m1
+box 38.29um 2.03um 38.45um 3.11um
+paint m1
+box 39.14um 1.62um 39.4um 1.78um
+paint m1
+box 39.27um 1.62um 39.6um 1.78um
+paint m1
+box 38.36um 1.62um 38.62um 1.78um
+paint m1
+box 38.16um 1.62um 38.49um 1.78um
+paint m1
+box 38.8um 0.93um 38.96um 2.32um
+paint m1
+box 38.29um 2.03um 38.96um 2.32um
+paint m1
+box 39.495um 1.555um 39.705um 1.845um
+paint m1
+box 38.055um 1.555um 38.265um 1.845um
+paint m1
+box 38.535um 2.03um 38.745um 2.32um
+paint m1
+box 39.84um 0um 43.2um 0.26um
+paint m1
+box 39.84um 3.52um 43.2um 3.78um
+paint m1
+box 40.165um 0um 40.325um 1.37um
+paint m1
+box 41.185um 0.67um 41.345um 1.37um
+paint m1
+box 41.695um 0.67um 41.855um 1.37um
+paint m1
+box 42.715um 0um 42.875um 1.37um
+paint m1
+box 40.165um 2.49um 40.325um 3.78um
+paint m1
+box 40.675um 2.49um 40.835um 3.11um
+paint m1
+box 41.185um 2.49um 41.345um 3.78um
+paint m1
+box 41.695um 2.49um 41.855um 3.78um
+paint m1
+box 42.205um 2.49um 42.365um 3.11um
+paint m1
+box 42.715um 2.49um 42.875um 3.78um
+paint m1
+box 40.165um 1.62um 40.425um 1.78um
+paint m1
+box 40.295um 1.62um 40.56um 1.78um
+paint m1
+box 42.545um 2.05um 42.705um 2.31um
+paint m1
+box 42.625um 2.075um 42.96um 2.285um
+paint m1
+box 41.185um 1.32um 41.345um 2.285um
+paint m1
+box 40.675um 2.075um 41.535um 2.285um
+paint m1
+box 40.675um 2.075um 40.835um 2.49um
+paint m1
+box 41.695um 1.32um 41.855um 1.845um
+paint m1
+box 41.555um 1.555um 42.365um 1.845um
+paint m1
+box 42.205um 1.555um 42.365um 2.49um
+paint m1
+box 41.555um 1.57um 41.715um 1.83um
+paint m1
+box 40.455um 1.555um 40.665um 1.845um
+paint m1
+box 42.815um 2.075um 43.105um 2.285um
+paint m1
+box 40.895um 2.075um 41.185um 2.285um
+paint m1
+box 41.895um 1.555um 42.105um 1.845um
+paint m1
+box 43.2um 0um 45.12um 0.26um
+paint m1
+box 43.2um 3.52um 45.12um 3.78um
+paint m1
+box 43.57um 0um 43.73um 0.93um
+paint m1
+box 44.08um 0.67um 44.24um 0.93um
+paint m1
+box 44.59um 0um 44.75um 0.93um
+paint m1
+box 43.57um 2.03um 43.73um 3.78um
+paint m1
+box 44.59um 2.03um 44.75um 3.11um
+paint m1
+box 43.64um 1.62um 43.9um 1.78um
+paint m1
+box 43.44um 1.62um 43.77um 1.78um
+paint m1
+box 44.42um 1.62um 44.68um 1.78um
+paint m1
+box 44.55um 1.62um 44.88um 1.78um
+paint m1
+box 44.08um 0.93um 44.24um 2.32um
+paint m1
+box 44.08um 2.03um 44.75um 2.32um
+paint m1
+box 43.335um 1.555um 43.545um 1.845um
+paint m1
+box 44.775um 1.555um 44.985um 1.845um
+paint m1
+box 44.295um 2.03um 44.505um 2.32um
+paint m1
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -1387,6 +2431,62 @@ box 24.62um 1.6um 24.82um 1.8um
 paint via1
 box 24.14um 2.075um 24.34um 2.275um
 paint via1
+box 25.1um 1.58um 25.3um 1.78um
+paint via1
+box 27.5um 2.06um 27.7um 2.26um
+paint via1
+box 26.06um 1.58um 26.26um 1.78um
+paint via1
+box 26.54um 2.06um 26.74um 2.26um
+paint via1
+box 29.42um 1.6um 29.62um 1.8um
+paint via1
+box 27.98um 1.6um 28.18um 1.8um
+paint via1
+box 28.46um 2.075um 28.66um 2.275um
+paint via1
+box 29.9um 1.58um 30.1um 1.78um
+paint via1
+box 32.3um 2.06um 32.5um 2.26um
+paint via1
+box 30.86um 1.58um 31.06um 1.78um
+paint via1
+box 31.34um 2.06um 31.54um 2.26um
+paint via1
+box 32.78um 1.6um 32.98um 1.8um
+paint via1
+box 34.22um 1.6um 34.42um 1.8um
+paint via1
+box 33.74um 2.075um 33.94um 2.275um
+paint via1
+box 35.18um 1.6um 35.38um 1.8um
+paint via1
+box 37.58um 2.08um 37.78um 2.28um
+paint via1
+box 35.66um 2.08um 35.86um 2.28um
+paint via1
+box 36.62um 1.6um 36.82um 1.8um
+paint via1
+box 39.5um 1.6um 39.7um 1.8um
+paint via1
+box 38.06um 1.6um 38.26um 1.8um
+paint via1
+box 38.54um 2.075um 38.74um 2.275um
+paint via1
+box 40.46um 1.6um 40.66um 1.8um
+paint via1
+box 42.86um 2.08um 43.06um 2.28um
+paint via1
+box 40.94um 2.08um 41.14um 2.28um
+paint via1
+box 41.9um 1.6um 42.1um 1.8um
+paint via1
+box 43.34um 1.6um 43.54um 1.8um
+paint via1
+box 44.78um 1.6um 44.98um 1.8um
+paint via1
+box 44.3um 2.075um 44.5um 2.275um
+paint via1
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -1466,6 +2566,62 @@ paint m2
 box 24.62um 1.34um 24.82um 2.06um
 paint m2
 box 24.14um 1.815um 24.34um 2.535um
+paint m2
+box 25.1um 1.32um 25.3um 2.04um
+paint m2
+box 27.5um 1.8um 27.7um 2.52um
+paint m2
+box 26.06um 1.32um 26.26um 2.04um
+paint m2
+box 26.54um 1.8um 26.74um 2.52um
+paint m2
+box 29.42um 1.34um 29.62um 2.06um
+paint m2
+box 27.98um 1.34um 28.18um 2.06um
+paint m2
+box 28.46um 1.815um 28.66um 2.535um
+paint m2
+box 29.9um 1.32um 30.1um 2.04um
+paint m2
+box 32.3um 1.8um 32.5um 2.52um
+paint m2
+box 30.86um 1.32um 31.06um 2.04um
+paint m2
+box 31.34um 1.8um 31.54um 2.52um
+paint m2
+box 32.78um 1.34um 32.98um 2.06um
+paint m2
+box 34.22um 1.34um 34.42um 2.06um
+paint m2
+box 33.74um 1.815um 33.94um 2.535um
+paint m2
+box 35.18um 1.34um 35.38um 2.06um
+paint m2
+box 37.58um 1.82um 37.78um 2.54um
+paint m2
+box 35.66um 1.82um 35.86um 2.54um
+paint m2
+box 36.62um 1.34um 36.82um 2.06um
+paint m2
+box 39.5um 1.34um 39.7um 2.06um
+paint m2
+box 38.06um 1.34um 38.26um 2.06um
+paint m2
+box 38.54um 1.815um 38.74um 2.535um
+paint m2
+box 40.46um 1.34um 40.66um 2.06um
+paint m2
+box 42.86um 1.82um 43.06um 2.54um
+paint m2
+box 40.94um 1.82um 41.14um 2.54um
+paint m2
+box 41.9um 1.34um 42.1um 2.06um
+paint m2
+box 43.34um 1.34um 43.54um 2.06um
+paint m2
+box 44.78um 1.34um 44.98um 2.06um
+paint m2
+box 44.3um 1.815um 44.5um 2.535um
 paint m2
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
@@ -1667,17 +2823,157 @@ label Y_11 c m2
 port make 40
 port class output
 port use signal
+box 25.1um 1.32um 25.3um 2.04um
+label S_N_12 c m2
+port make 41
+port class input
+port use signal
+box 27.5um 1.8um 27.7um 2.52um
+label R_N_12 c m2
+port make 42
+port class input
+port use signal
+box 26.06um 1.32um 26.26um 2.04um
+label Q_12 c m2
+port make 43
+port class output
+port use signal
+box 26.54um 1.8um 26.74um 2.52um
+label Q_N_12 c m2
+port make 44
+port class output
+port use signal
+box 29.42um 1.34um 29.62um 2.06um
+label A_13 c m2
+port make 45
+port class input
+port use signal
+box 27.98um 1.34um 28.18um 2.06um
+label B_13 c m2
+port make 46
+port class input
+port use signal
+box 28.46um 1.815um 28.66um 2.535um
+label Y_13 c m2
+port make 47
+port class output
+port use signal
+box 29.9um 1.32um 30.1um 2.04um
+label S_N_14 c m2
+port make 48
+port class input
+port use signal
+box 32.3um 1.8um 32.5um 2.52um
+label R_N_14 c m2
+port make 49
+port class input
+port use signal
+box 30.86um 1.32um 31.06um 2.04um
+label Q_14 c m2
+port make 50
+port class output
+port use signal
+box 31.34um 1.8um 31.54um 2.52um
+label Q_N_14 c m2
+port make 51
+port class output
+port use signal
+box 32.78um 1.34um 32.98um 2.06um
+label A_15 c m2
+port make 52
+port class input
+port use signal
+box 34.22um 1.34um 34.42um 2.06um
+label B_15 c m2
+port make 53
+port class input
+port use signal
+box 33.74um 1.815um 33.94um 2.535um
+label Y_15 c m2
+port make 54
+port class output
+port use signal
+box 35.18um 1.34um 35.38um 2.06um
+label S_N_16 c m2
+port make 55
+port class input
+port use signal
+box 37.58um 1.82um 37.78um 2.54um
+label R_N_16 c m2
+port make 56
+port class input
+port use signal
+box 35.66um 1.82um 35.86um 2.54um
+label Q_16 c m2
+port make 57
+port class output
+port use signal
+box 36.62um 1.34um 36.82um 2.06um
+label Q_N_16 c m2
+port make 58
+port class output
+port use signal
+box 39.5um 1.34um 39.7um 2.06um
+label A_17 c m2
+port make 59
+port class input
+port use signal
+box 38.06um 1.34um 38.26um 2.06um
+label B_17 c m2
+port make 60
+port class input
+port use signal
+box 38.54um 1.815um 38.74um 2.535um
+label Y_17 c m2
+port make 61
+port class output
+port use signal
+box 40.46um 1.34um 40.66um 2.06um
+label S_N_18 c m2
+port make 62
+port class input
+port use signal
+box 42.86um 1.82um 43.06um 2.54um
+label R_N_18 c m2
+port make 63
+port class input
+port use signal
+box 40.94um 1.82um 41.14um 2.54um
+label Q_18 c m2
+port make 64
+port class output
+port use signal
+box 41.9um 1.34um 42.1um 2.06um
+label Q_N_18 c m2
+port make 65
+port class output
+port use signal
+box 43.34um 1.34um 43.54um 2.06um
+label A_19 c m2
+port make 66
+port class input
+port use signal
+box 44.78um 1.34um 44.98um 2.06um
+label B_19 c m2
+port make 67
+port class input
+port use signal
+box 44.3um 1.815um 44.5um 2.535um
+label Y_19 c m2
+port make 68
+port class output
+port use signal
 box 0um 3.52um 1.92um 3.78um
 label VDD c m1
-port make 41
+port make 69
 port class inout
 port use power
 box 0um 0um 1.92um 0.26um
 label VSS c m1
-port make 42
+port make 70
 port class inout
 port use ground
-box 0um 0um 24.96um 3.78um
+box 0um 0um 45.12um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_nor2.gds
 save build/mag/ugs_row_nor2.mag

@@ -11,6 +11,22 @@ box 4.56um 1.7um 7.44um 4.02um
 paint nwell
 box 6.96um 1.7um 9.84um 4.02um
 paint nwell
+box 9.36um 1.7um 12.72um 4.02um
+paint nwell
+box 12.24um 1.7um 15.12um 4.02um
+paint nwell
+box 14.64um 1.7um 18um 4.02um
+paint nwell
+box 17.52um 1.7um 20.4um 4.02um
+paint nwell
+box 19.92um 1.7um 23.76um 4.02um
+paint nwell
+box 23.28um 1.7um 26.16um 4.02um
+paint nwell
+box 25.68um 1.7um 29.52um 4.02um
+paint nwell
+box 29.04um 1.7um 31.92um 4.02um
+paint nwell
 box 0um 0um 2.4um 0.32um
 paint ptap
 box 2.4um 0um 4.8um 0.32um
@@ -19,6 +35,22 @@ box 4.8um 0um 7.2um 0.32um
 paint ptap
 box 7.2um 0um 9.6um 0.32um
 paint ptap
+box 9.6um 0um 12.48um 0.32um
+paint ptap
+box 12.48um 0um 14.88um 0.32um
+paint ptap
+box 14.88um 0um 17.76um 0.32um
+paint ptap
+box 17.76um 0um 20.16um 0.32um
+paint ptap
+box 20.16um 0um 23.52um 0.32um
+paint ptap
+box 23.52um 0um 25.92um 0.32um
+paint ptap
+box 25.92um 0um 29.28um 0.32um
+paint ptap
+box 29.28um 0um 31.68um 0.32um
+paint ptap
 box 0um 3.46um 2.4um 3.78um
 paint ntap
 box 2.4um 3.46um 4.8um 3.78um
@@ -26,6 +58,22 @@ paint ntap
 box 4.8um 3.46um 7.2um 3.78um
 paint ntap
 box 7.2um 3.46um 9.6um 3.78um
+paint ntap
+box 9.6um 3.46um 12.48um 3.78um
+paint ntap
+box 12.48um 3.46um 14.88um 3.78um
+paint ntap
+box 14.88um 3.46um 17.76um 3.78um
+paint ntap
+box 17.76um 3.46um 20.16um 3.78um
+paint ntap
+box 20.16um 3.46um 23.52um 3.78um
+paint ntap
+box 23.52um 3.46um 25.92um 3.78um
+paint ntap
+box 25.92um 3.46um 29.28um 3.78um
+paint ntap
+box 29.28um 3.46um 31.68um 3.78um
 paint ntap
 box 0.435um 0.65um 0.945um 1.39um
 paint ndiff
@@ -82,6 +130,138 @@ paint ndiff
 box 8.505um 0.65um 8.805um 1.39um
 paint ndiff
 box 9.015um 0.65um 9.315um 1.39um
+paint ndiff
+box 10.02um 0.65um 10.53um 1.39um
+paint ndiff
+box 10.53um 0.65um 11.04um 1.39um
+paint ndiff
+box 11.04um 0.65um 11.55um 1.39um
+paint ndiff
+box 11.55um 0.65um 12.06um 1.39um
+paint ndiff
+box 9.87um 0.65um 10.17um 1.39um
+paint ndiff
+box 10.38um 0.65um 10.68um 1.39um
+paint ndiff
+box 10.89um 0.65um 11.19um 1.39um
+paint ndiff
+box 11.4um 0.65um 11.7um 1.39um
+paint ndiff
+box 11.91um 0.65um 12.21um 1.39um
+paint ndiff
+box 13.935um 0.65um 14.445um 1.39um
+paint ndiff
+box 13.425um 0.65um 13.935um 1.39um
+paint ndiff
+box 12.915um 0.65um 13.425um 1.39um
+paint ndiff
+box 14.295um 0.65um 14.595um 1.39um
+paint ndiff
+box 13.785um 0.65um 14.085um 1.39um
+paint ndiff
+box 13.275um 0.65um 13.575um 1.39um
+paint ndiff
+box 12.765um 0.65um 13.065um 1.39um
+paint ndiff
+box 15.3um 0.65um 15.81um 1.39um
+paint ndiff
+box 15.81um 0.65um 16.32um 1.39um
+paint ndiff
+box 16.32um 0.65um 16.83um 1.39um
+paint ndiff
+box 16.83um 0.65um 17.34um 1.39um
+paint ndiff
+box 15.15um 0.65um 15.45um 1.39um
+paint ndiff
+box 15.66um 0.65um 15.96um 1.39um
+paint ndiff
+box 16.17um 0.65um 16.47um 1.39um
+paint ndiff
+box 16.68um 0.65um 16.98um 1.39um
+paint ndiff
+box 17.19um 0.65um 17.49um 1.39um
+paint ndiff
+box 18.195um 0.65um 18.705um 1.39um
+paint ndiff
+box 18.705um 0.65um 19.215um 1.39um
+paint ndiff
+box 19.215um 0.65um 19.725um 1.39um
+paint ndiff
+box 18.045um 0.65um 18.345um 1.39um
+paint ndiff
+box 18.555um 0.65um 18.855um 1.39um
+paint ndiff
+box 19.065um 0.65um 19.365um 1.39um
+paint ndiff
+box 19.575um 0.65um 19.875um 1.39um
+paint ndiff
+box 20.565um 0.65um 21.075um 1.39um
+paint ndiff
+box 21.075um 0.65um 21.585um 1.39um
+paint ndiff
+box 22.095um 0.65um 22.605um 1.39um
+paint ndiff
+box 22.605um 0.65um 23.115um 1.39um
+paint ndiff
+box 20.415um 0.65um 20.715um 1.39um
+paint ndiff
+box 20.925um 0.65um 21.225um 1.39um
+paint ndiff
+box 21.435um 0.65um 21.735um 1.39um
+paint ndiff
+box 21.945um 0.65um 22.245um 1.39um
+paint ndiff
+box 22.455um 0.65um 22.755um 1.39um
+paint ndiff
+box 22.965um 0.65um 23.265um 1.39um
+paint ndiff
+box 24.975um 0.65um 25.485um 1.39um
+paint ndiff
+box 24.465um 0.65um 24.975um 1.39um
+paint ndiff
+box 23.955um 0.65um 24.465um 1.39um
+paint ndiff
+box 25.335um 0.65um 25.635um 1.39um
+paint ndiff
+box 24.825um 0.65um 25.125um 1.39um
+paint ndiff
+box 24.315um 0.65um 24.615um 1.39um
+paint ndiff
+box 23.805um 0.65um 24.105um 1.39um
+paint ndiff
+box 26.325um 0.65um 26.835um 1.39um
+paint ndiff
+box 26.835um 0.65um 27.345um 1.39um
+paint ndiff
+box 27.855um 0.65um 28.365um 1.39um
+paint ndiff
+box 28.365um 0.65um 28.875um 1.39um
+paint ndiff
+box 26.175um 0.65um 26.475um 1.39um
+paint ndiff
+box 26.685um 0.65um 26.985um 1.39um
+paint ndiff
+box 27.195um 0.65um 27.495um 1.39um
+paint ndiff
+box 27.705um 0.65um 28.005um 1.39um
+paint ndiff
+box 28.215um 0.65um 28.515um 1.39um
+paint ndiff
+box 28.725um 0.65um 29.025um 1.39um
+paint ndiff
+box 29.715um 0.65um 30.225um 1.39um
+paint ndiff
+box 30.225um 0.65um 30.735um 1.39um
+paint ndiff
+box 30.735um 0.65um 31.245um 1.39um
+paint ndiff
+box 29.565um 0.65um 29.865um 1.39um
+paint ndiff
+box 30.075um 0.65um 30.375um 1.39um
+paint ndiff
+box 30.585um 0.65um 30.885um 1.39um
+paint ndiff
+box 31.095um 0.65um 31.395um 1.39um
 paint ndiff
 box 0.435um 2.01um 0.945um 3.13um
 paint pdiff
@@ -147,6 +327,146 @@ box 8.505um 2.01um 8.775um 3.13um
 paint pdiff
 box 9.015um 2.73um 9.315um 3.13um
 paint pdiff
+box 10.02um 2.47um 10.53um 3.13um
+paint pdiff
+box 10.53um 2.47um 11.04um 3.13um
+paint pdiff
+box 11.04um 2.47um 11.55um 3.13um
+paint pdiff
+box 11.55um 2.47um 12.06um 3.13um
+paint pdiff
+box 9.87um 2.47um 10.17um 3.13um
+paint pdiff
+box 10.38um 2.47um 10.68um 3.13um
+paint pdiff
+box 10.89um 2.47um 11.19um 3.13um
+paint pdiff
+box 11.4um 2.47um 11.7um 3.13um
+paint pdiff
+box 11.91um 2.47um 12.21um 3.13um
+paint pdiff
+box 13.935um 2.01um 14.445um 3.13um
+paint pdiff
+box 13.425um 2.01um 13.935um 3.13um
+paint pdiff
+box 12.915um 2.73um 13.425um 3.13um
+paint pdiff
+box 14.295um 2.01um 14.595um 3.13um
+paint pdiff
+box 13.785um 2.01um 14.085um 3.13um
+paint pdiff
+box 13.275um 2.73um 13.575um 3.13um
+paint pdiff
+box 13.305um 2.01um 13.575um 3.13um
+paint pdiff
+box 12.765um 2.73um 13.065um 3.13um
+paint pdiff
+box 15.3um 2.47um 15.81um 3.13um
+paint pdiff
+box 15.81um 2.47um 16.32um 3.13um
+paint pdiff
+box 16.32um 2.47um 16.83um 3.13um
+paint pdiff
+box 16.83um 2.47um 17.34um 3.13um
+paint pdiff
+box 15.15um 2.47um 15.45um 3.13um
+paint pdiff
+box 15.66um 2.47um 15.96um 3.13um
+paint pdiff
+box 16.17um 2.47um 16.47um 3.13um
+paint pdiff
+box 16.68um 2.47um 16.98um 3.13um
+paint pdiff
+box 17.19um 2.47um 17.49um 3.13um
+paint pdiff
+box 18.195um 2.01um 18.705um 3.13um
+paint pdiff
+box 18.705um 2.01um 19.215um 3.13um
+paint pdiff
+box 19.215um 2.73um 19.725um 3.13um
+paint pdiff
+box 18.045um 2.01um 18.345um 3.13um
+paint pdiff
+box 18.555um 2.01um 18.855um 3.13um
+paint pdiff
+box 19.065um 2.73um 19.365um 3.13um
+paint pdiff
+box 19.065um 2.01um 19.335um 3.13um
+paint pdiff
+box 19.575um 2.73um 19.875um 3.13um
+paint pdiff
+box 20.565um 2.47um 21.075um 3.13um
+paint pdiff
+box 21.075um 2.47um 21.585um 3.13um
+paint pdiff
+box 22.095um 2.47um 22.605um 3.13um
+paint pdiff
+box 22.605um 2.47um 23.115um 3.13um
+paint pdiff
+box 20.415um 2.47um 20.715um 3.13um
+paint pdiff
+box 20.925um 2.47um 21.225um 3.13um
+paint pdiff
+box 21.435um 2.47um 21.735um 3.13um
+paint pdiff
+box 21.945um 2.47um 22.245um 3.13um
+paint pdiff
+box 22.455um 2.47um 22.755um 3.13um
+paint pdiff
+box 22.965um 2.47um 23.265um 3.13um
+paint pdiff
+box 24.975um 2.01um 25.485um 3.13um
+paint pdiff
+box 24.465um 2.01um 24.975um 3.13um
+paint pdiff
+box 23.955um 2.73um 24.465um 3.13um
+paint pdiff
+box 25.335um 2.01um 25.635um 3.13um
+paint pdiff
+box 24.825um 2.01um 25.125um 3.13um
+paint pdiff
+box 24.315um 2.73um 24.615um 3.13um
+paint pdiff
+box 24.345um 2.01um 24.615um 3.13um
+paint pdiff
+box 23.805um 2.73um 24.105um 3.13um
+paint pdiff
+box 26.325um 2.47um 26.835um 3.13um
+paint pdiff
+box 26.835um 2.47um 27.345um 3.13um
+paint pdiff
+box 27.855um 2.47um 28.365um 3.13um
+paint pdiff
+box 28.365um 2.47um 28.875um 3.13um
+paint pdiff
+box 26.175um 2.47um 26.475um 3.13um
+paint pdiff
+box 26.685um 2.47um 26.985um 3.13um
+paint pdiff
+box 27.195um 2.47um 27.495um 3.13um
+paint pdiff
+box 27.705um 2.47um 28.005um 3.13um
+paint pdiff
+box 28.215um 2.47um 28.515um 3.13um
+paint pdiff
+box 28.725um 2.47um 29.025um 3.13um
+paint pdiff
+box 29.715um 2.01um 30.225um 3.13um
+paint pdiff
+box 30.225um 2.01um 30.735um 3.13um
+paint pdiff
+box 30.735um 2.73um 31.245um 3.13um
+paint pdiff
+box 29.565um 2.01um 29.865um 3.13um
+paint pdiff
+box 30.075um 2.01um 30.375um 3.13um
+paint pdiff
+box 30.585um 2.73um 30.885um 3.13um
+paint pdiff
+box 30.585um 2.01um 30.855um 3.13um
+paint pdiff
+box 31.095um 2.73um 31.395um 3.13um
+paint pdiff
 box 0.625um 0.47um 0.755um 3.31um
 paint poly
 box 1.135um 0.47um 1.265um 3.31um
@@ -195,6 +515,126 @@ box 8.25um 1.55um 8.55um 1.85um
 paint poly
 box 8.73um 1.55um 9.03um 1.85um
 paint poly
+box 10.21um 0.47um 10.34um 3.31um
+paint poly
+box 10.72um 0.47um 10.85um 3.31um
+paint poly
+box 11.23um 0.47um 11.36um 3.31um
+paint poly
+box 11.74um 0.47um 11.87um 3.31um
+paint poly
+box 10.04um 1.53um 10.34um 1.83um
+paint poly
+box 11.74um 2.01um 12.04um 2.31um
+paint poly
+box 11.06um 1.53um 11.36um 1.83um
+paint poly
+box 10.72um 2.01um 11.02um 2.31um
+paint poly
+box 14.125um 0.47um 14.255um 3.31um
+paint poly
+box 13.615um 0.47um 13.745um 3.31um
+paint poly
+box 13.105um 0.47um 13.235um 3.31um
+paint poly
+box 14.01um 1.55um 14.31um 1.85um
+paint poly
+box 13.53um 1.55um 13.83um 1.85um
+paint poly
+box 13.05um 1.55um 13.35um 1.85um
+paint poly
+box 15.49um 0.47um 15.62um 3.31um
+paint poly
+box 16um 0.47um 16.13um 3.31um
+paint poly
+box 16.51um 0.47um 16.64um 3.31um
+paint poly
+box 17.02um 0.47um 17.15um 3.31um
+paint poly
+box 15.32um 1.53um 15.62um 1.83um
+paint poly
+box 17.02um 2.01um 17.32um 2.31um
+paint poly
+box 16.34um 1.53um 16.64um 1.83um
+paint poly
+box 16um 2.01um 16.3um 2.31um
+paint poly
+box 18.385um 0.47um 18.515um 3.31um
+paint poly
+box 18.895um 0.47um 19.025um 3.31um
+paint poly
+box 19.405um 0.47um 19.535um 3.31um
+paint poly
+box 18.33um 1.55um 18.63um 1.85um
+paint poly
+box 18.81um 1.55um 19.11um 1.85um
+paint poly
+box 19.29um 1.55um 19.59um 1.85um
+paint poly
+box 20.755um 0.47um 20.885um 3.31um
+paint poly
+box 21.265um 0.47um 21.395um 3.31um
+paint poly
+box 22.285um 0.47um 22.415um 3.31um
+paint poly
+box 22.795um 0.47um 22.925um 3.31um
+paint poly
+box 20.465um 1.55um 20.885um 1.85um
+paint poly
+box 22.795um 2.03um 23.095um 2.33um
+paint poly
+box 21.575um 2.03um 21.875um 2.33um
+paint poly
+box 21.725um 2.115um 22.415um 2.245um
+paint poly
+box 21.805um 1.55um 22.105um 1.85um
+paint poly
+box 21.265um 1.635um 21.955um 1.765um
+paint poly
+box 25.165um 0.47um 25.295um 3.31um
+paint poly
+box 24.655um 0.47um 24.785um 3.31um
+paint poly
+box 24.145um 0.47um 24.275um 3.31um
+paint poly
+box 25.05um 1.55um 25.35um 1.85um
+paint poly
+box 24.57um 1.55um 24.87um 1.85um
+paint poly
+box 24.09um 1.55um 24.39um 1.85um
+paint poly
+box 26.515um 0.47um 26.645um 3.31um
+paint poly
+box 27.025um 0.47um 27.155um 3.31um
+paint poly
+box 28.045um 0.47um 28.175um 3.31um
+paint poly
+box 28.555um 0.47um 28.685um 3.31um
+paint poly
+box 26.225um 1.55um 26.645um 1.85um
+paint poly
+box 28.555um 2.03um 28.855um 2.33um
+paint poly
+box 27.335um 2.03um 27.635um 2.33um
+paint poly
+box 27.485um 2.115um 28.175um 2.245um
+paint poly
+box 27.565um 1.55um 27.865um 1.85um
+paint poly
+box 27.025um 1.635um 27.715um 1.765um
+paint poly
+box 29.905um 0.47um 30.035um 3.31um
+paint poly
+box 30.415um 0.47um 30.545um 3.31um
+paint poly
+box 30.925um 0.47um 31.055um 3.31um
+paint poly
+box 29.85um 1.55um 30.15um 1.85um
+paint poly
+box 30.33um 1.55um 30.63um 1.85um
+paint poly
+box 30.81um 1.55um 31.11um 1.85um
+paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -234,6 +674,98 @@ paint ptapc
 box 8.8um 0.09um 8.96um 0.25um
 paint ptapc
 box 9.28um 0.09um 9.44um 0.25um
+paint ptapc
+box 9.76um 0.09um 9.92um 0.25um
+paint ptapc
+box 10.24um 0.09um 10.4um 0.25um
+paint ptapc
+box 10.72um 0.09um 10.88um 0.25um
+paint ptapc
+box 11.2um 0.09um 11.36um 0.25um
+paint ptapc
+box 11.68um 0.09um 11.84um 0.25um
+paint ptapc
+box 12.16um 0.09um 12.32um 0.25um
+paint ptapc
+box 14.56um 0.09um 14.72um 0.25um
+paint ptapc
+box 14.08um 0.09um 14.24um 0.25um
+paint ptapc
+box 13.6um 0.09um 13.76um 0.25um
+paint ptapc
+box 13.12um 0.09um 13.28um 0.25um
+paint ptapc
+box 12.64um 0.09um 12.8um 0.25um
+paint ptapc
+box 15.04um 0.09um 15.2um 0.25um
+paint ptapc
+box 15.52um 0.09um 15.68um 0.25um
+paint ptapc
+box 16um 0.09um 16.16um 0.25um
+paint ptapc
+box 16.48um 0.09um 16.64um 0.25um
+paint ptapc
+box 16.96um 0.09um 17.12um 0.25um
+paint ptapc
+box 17.44um 0.09um 17.6um 0.25um
+paint ptapc
+box 17.92um 0.09um 18.08um 0.25um
+paint ptapc
+box 18.4um 0.09um 18.56um 0.25um
+paint ptapc
+box 18.88um 0.09um 19.04um 0.25um
+paint ptapc
+box 19.36um 0.09um 19.52um 0.25um
+paint ptapc
+box 19.84um 0.09um 20um 0.25um
+paint ptapc
+box 20.32um 0.09um 20.48um 0.25um
+paint ptapc
+box 20.8um 0.09um 20.96um 0.25um
+paint ptapc
+box 21.28um 0.09um 21.44um 0.25um
+paint ptapc
+box 21.76um 0.09um 21.92um 0.25um
+paint ptapc
+box 22.24um 0.09um 22.4um 0.25um
+paint ptapc
+box 22.72um 0.09um 22.88um 0.25um
+paint ptapc
+box 23.2um 0.09um 23.36um 0.25um
+paint ptapc
+box 25.6um 0.09um 25.76um 0.25um
+paint ptapc
+box 25.12um 0.09um 25.28um 0.25um
+paint ptapc
+box 24.64um 0.09um 24.8um 0.25um
+paint ptapc
+box 24.16um 0.09um 24.32um 0.25um
+paint ptapc
+box 23.68um 0.09um 23.84um 0.25um
+paint ptapc
+box 26.08um 0.09um 26.24um 0.25um
+paint ptapc
+box 26.56um 0.09um 26.72um 0.25um
+paint ptapc
+box 27.04um 0.09um 27.2um 0.25um
+paint ptapc
+box 27.52um 0.09um 27.68um 0.25um
+paint ptapc
+box 28um 0.09um 28.16um 0.25um
+paint ptapc
+box 28.48um 0.09um 28.64um 0.25um
+paint ptapc
+box 28.96um 0.09um 29.12um 0.25um
+paint ptapc
+box 29.44um 0.09um 29.6um 0.25um
+paint ptapc
+box 29.92um 0.09um 30.08um 0.25um
+paint ptapc
+box 30.4um 0.09um 30.56um 0.25um
+paint ptapc
+box 30.88um 0.09um 31.04um 0.25um
+paint ptapc
+box 31.36um 0.09um 31.52um 0.25um
 paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
@@ -275,6 +807,98 @@ box 8.8um 3.53um 8.96um 3.69um
 paint ntapc
 box 9.28um 3.53um 9.44um 3.69um
 paint ntapc
+box 9.76um 3.53um 9.92um 3.69um
+paint ntapc
+box 10.24um 3.53um 10.4um 3.69um
+paint ntapc
+box 10.72um 3.53um 10.88um 3.69um
+paint ntapc
+box 11.2um 3.53um 11.36um 3.69um
+paint ntapc
+box 11.68um 3.53um 11.84um 3.69um
+paint ntapc
+box 12.16um 3.53um 12.32um 3.69um
+paint ntapc
+box 14.56um 3.53um 14.72um 3.69um
+paint ntapc
+box 14.08um 3.53um 14.24um 3.69um
+paint ntapc
+box 13.6um 3.53um 13.76um 3.69um
+paint ntapc
+box 13.12um 3.53um 13.28um 3.69um
+paint ntapc
+box 12.64um 3.53um 12.8um 3.69um
+paint ntapc
+box 15.04um 3.53um 15.2um 3.69um
+paint ntapc
+box 15.52um 3.53um 15.68um 3.69um
+paint ntapc
+box 16um 3.53um 16.16um 3.69um
+paint ntapc
+box 16.48um 3.53um 16.64um 3.69um
+paint ntapc
+box 16.96um 3.53um 17.12um 3.69um
+paint ntapc
+box 17.44um 3.53um 17.6um 3.69um
+paint ntapc
+box 17.92um 3.53um 18.08um 3.69um
+paint ntapc
+box 18.4um 3.53um 18.56um 3.69um
+paint ntapc
+box 18.88um 3.53um 19.04um 3.69um
+paint ntapc
+box 19.36um 3.53um 19.52um 3.69um
+paint ntapc
+box 19.84um 3.53um 20um 3.69um
+paint ntapc
+box 20.32um 3.53um 20.48um 3.69um
+paint ntapc
+box 20.8um 3.53um 20.96um 3.69um
+paint ntapc
+box 21.28um 3.53um 21.44um 3.69um
+paint ntapc
+box 21.76um 3.53um 21.92um 3.69um
+paint ntapc
+box 22.24um 3.53um 22.4um 3.69um
+paint ntapc
+box 22.72um 3.53um 22.88um 3.69um
+paint ntapc
+box 23.2um 3.53um 23.36um 3.69um
+paint ntapc
+box 25.6um 3.53um 25.76um 3.69um
+paint ntapc
+box 25.12um 3.53um 25.28um 3.69um
+paint ntapc
+box 24.64um 3.53um 24.8um 3.69um
+paint ntapc
+box 24.16um 3.53um 24.32um 3.69um
+paint ntapc
+box 23.68um 3.53um 23.84um 3.69um
+paint ntapc
+box 26.08um 3.53um 26.24um 3.69um
+paint ntapc
+box 26.56um 3.53um 26.72um 3.69um
+paint ntapc
+box 27.04um 3.53um 27.2um 3.69um
+paint ntapc
+box 27.52um 3.53um 27.68um 3.69um
+paint ntapc
+box 28um 3.53um 28.16um 3.69um
+paint ntapc
+box 28.48um 3.53um 28.64um 3.69um
+paint ntapc
+box 28.96um 3.53um 29.12um 3.69um
+paint ntapc
+box 29.44um 3.53um 29.6um 3.69um
+paint ntapc
+box 29.92um 3.53um 30.08um 3.69um
+paint ntapc
+box 30.4um 3.53um 30.56um 3.69um
+paint ntapc
+box 30.88um 3.53um 31.04um 3.69um
+paint ntapc
+box 31.36um 3.53um 31.52um 3.69um
+paint ntapc
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 0.865um 0.72um 1.025um 0.98um
@@ -307,6 +931,66 @@ box 8.575um 0.72um 8.735um 1.32um
 paint ndc
 box 9.085um 0.72um 9.245um 1.32um
 paint ndc
+box 9.94um 0.72um 10.1um 1.32um
+paint ndc
+box 10.96um 0.72um 11.12um 1.32um
+paint ndc
+box 11.98um 0.72um 12.14um 1.32um
+paint ndc
+box 14.365um 0.72um 14.525um 1.32um
+paint ndc
+box 13.855um 0.72um 14.015um 0.98um
+paint ndc
+box 13.345um 0.72um 13.505um 1.32um
+paint ndc
+box 12.835um 0.72um 12.995um 1.32um
+paint ndc
+box 15.22um 0.72um 15.38um 1.32um
+paint ndc
+box 16.24um 0.72um 16.4um 1.32um
+paint ndc
+box 17.26um 0.72um 17.42um 1.32um
+paint ndc
+box 18.115um 0.72um 18.275um 1.32um
+paint ndc
+box 18.625um 0.72um 18.785um 0.98um
+paint ndc
+box 19.135um 0.72um 19.295um 1.32um
+paint ndc
+box 19.645um 0.72um 19.805um 1.32um
+paint ndc
+box 20.485um 0.72um 20.645um 1.32um
+paint ndc
+box 21.505um 0.72um 21.665um 1.32um
+paint ndc
+box 22.015um 0.72um 22.175um 1.32um
+paint ndc
+box 23.035um 0.72um 23.195um 1.32um
+paint ndc
+box 25.405um 0.72um 25.565um 1.32um
+paint ndc
+box 24.895um 0.72um 25.055um 0.98um
+paint ndc
+box 24.385um 0.72um 24.545um 1.32um
+paint ndc
+box 23.875um 0.72um 24.035um 1.32um
+paint ndc
+box 26.245um 0.72um 26.405um 1.32um
+paint ndc
+box 27.265um 0.72um 27.425um 1.32um
+paint ndc
+box 27.775um 0.72um 27.935um 1.32um
+paint ndc
+box 28.795um 0.72um 28.955um 1.32um
+paint ndc
+box 29.635um 0.72um 29.795um 1.32um
+paint ndc
+box 30.145um 0.72um 30.305um 0.98um
+paint ndc
+box 30.655um 0.72um 30.815um 1.32um
+paint ndc
+box 31.165um 0.72um 31.325um 1.32um
+paint ndc
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 1.375um 2.8um 1.535um 3.06um
@@ -331,6 +1015,74 @@ box 8.575um 2.8um 8.735um 3.06um
 paint pdc
 box 9.085um 2.8um 9.245um 3.06um
 paint pdc
+box 9.94um 2.54um 10.1um 3.06um
+paint pdc
+box 10.45um 2.54um 10.61um 3.06um
+paint pdc
+box 10.96um 2.54um 11.12um 3.06um
+paint pdc
+box 11.47um 2.54um 11.63um 3.06um
+paint pdc
+box 11.98um 2.54um 12.14um 3.06um
+paint pdc
+box 14.365um 2.08um 14.525um 3.06um
+paint pdc
+box 13.345um 2.8um 13.505um 3.06um
+paint pdc
+box 12.835um 2.8um 12.995um 3.06um
+paint pdc
+box 15.22um 2.54um 15.38um 3.06um
+paint pdc
+box 15.73um 2.54um 15.89um 3.06um
+paint pdc
+box 16.24um 2.54um 16.4um 3.06um
+paint pdc
+box 16.75um 2.54um 16.91um 3.06um
+paint pdc
+box 17.26um 2.54um 17.42um 3.06um
+paint pdc
+box 18.115um 2.08um 18.275um 3.06um
+paint pdc
+box 19.135um 2.8um 19.295um 3.06um
+paint pdc
+box 19.645um 2.8um 19.805um 3.06um
+paint pdc
+box 20.485um 2.54um 20.645um 3.06um
+paint pdc
+box 20.995um 2.54um 21.155um 3.06um
+paint pdc
+box 21.505um 2.54um 21.665um 3.06um
+paint pdc
+box 22.015um 2.54um 22.175um 3.06um
+paint pdc
+box 22.525um 2.54um 22.685um 3.06um
+paint pdc
+box 23.035um 2.54um 23.195um 3.06um
+paint pdc
+box 25.405um 2.08um 25.565um 3.06um
+paint pdc
+box 24.385um 2.8um 24.545um 3.06um
+paint pdc
+box 23.875um 2.8um 24.035um 3.06um
+paint pdc
+box 26.245um 2.54um 26.405um 3.06um
+paint pdc
+box 26.755um 2.54um 26.915um 3.06um
+paint pdc
+box 27.265um 2.54um 27.425um 3.06um
+paint pdc
+box 27.775um 2.54um 27.935um 3.06um
+paint pdc
+box 28.285um 2.54um 28.445um 3.06um
+paint pdc
+box 28.795um 2.54um 28.955um 3.06um
+paint pdc
+box 29.635um 2.08um 29.795um 3.06um
+paint pdc
+box 30.655um 2.8um 30.815um 3.06um
+paint pdc
+box 31.165um 2.8um 31.325um 3.06um
+paint pdc
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -354,6 +1106,62 @@ paint pc
 box 8.32um 1.62um 8.48um 1.78um
 paint pc
 box 8.8um 1.62um 8.96um 1.78um
+paint pc
+box 10.11um 1.6um 10.27um 1.76um
+paint pc
+box 11.81um 2.08um 11.97um 2.24um
+paint pc
+box 11.13um 1.6um 11.29um 1.76um
+paint pc
+box 10.79um 2.08um 10.95um 2.24um
+paint pc
+box 14.08um 1.62um 14.24um 1.78um
+paint pc
+box 13.6um 1.62um 13.76um 1.78um
+paint pc
+box 13.12um 1.62um 13.28um 1.78um
+paint pc
+box 15.39um 1.6um 15.55um 1.76um
+paint pc
+box 17.09um 2.08um 17.25um 2.24um
+paint pc
+box 16.41um 1.6um 16.57um 1.76um
+paint pc
+box 16.07um 2.08um 16.23um 2.24um
+paint pc
+box 18.4um 1.62um 18.56um 1.78um
+paint pc
+box 18.88um 1.62um 19.04um 1.78um
+paint pc
+box 19.36um 1.62um 19.52um 1.78um
+paint pc
+box 20.535um 1.62um 20.695um 1.78um
+paint pc
+box 22.865um 2.1um 23.025um 2.26um
+paint pc
+box 21.645um 2.1um 21.805um 2.26um
+paint pc
+box 21.875um 1.62um 22.035um 1.78um
+paint pc
+box 25.12um 1.62um 25.28um 1.78um
+paint pc
+box 24.64um 1.62um 24.8um 1.78um
+paint pc
+box 24.16um 1.62um 24.32um 1.78um
+paint pc
+box 26.295um 1.62um 26.455um 1.78um
+paint pc
+box 28.625um 2.1um 28.785um 2.26um
+paint pc
+box 27.405um 2.1um 27.565um 2.26um
+paint pc
+box 27.635um 1.62um 27.795um 1.78um
+paint pc
+box 29.92um 1.62um 30.08um 1.78um
+paint pc
+box 30.4um 1.62um 30.56um 1.78um
+paint pc
+box 30.88um 1.62um 31.04um 1.78um
 paint pc
 box 0um 0um 2.4um 0.26um
 paint m1
@@ -539,6 +1347,394 @@ box 8.775um 1.555um 8.985um 1.845um
 paint m1
 box 9.255um 1.555um 9.465um 1.845um
 paint m1
+box 9.6um 0um 12.48um 0.26um
+paint m1
+box 9.6um 3.52um 12.48um 3.78um
+paint m1
+box 9.94um 0.67um 10.1um 1.37um
+paint m1
+box 10.96um 0um 11.12um 1.37um
+paint m1
+box 11.98um 0.67um 12.14um 1.37um
+paint m1
+box 9.94um 2.49um 10.1um 3.78um
+paint m1
+box 10.45um 2.49um 10.61um 3.11um
+paint m1
+box 10.96um 2.49um 11.12um 3.78um
+paint m1
+box 11.47um 2.49um 11.63um 3.11um
+paint m1
+box 11.98um 2.49um 12.14um 3.78um
+paint m1
+box 10.11um 1.55um 10.27um 1.81um
+paint m1
+box 9.84um 1.575um 10.19um 1.785um
+paint m1
+box 11.81um 2.03um 11.97um 2.29um
+paint m1
+box 11.89um 2.055um 12.24um 2.265um
+paint m1
+box 10.45um 1.08um 10.61um 2.49um
+paint m1
+box 9.94um 1.08um 10.61um 1.37um
+paint m1
+box 11.47um 1.08um 11.63um 2.49um
+paint m1
+box 11.47um 1.08um 12.14um 1.37um
+paint m1
+box 10.45um 1.55um 11.29um 1.81um
+paint m1
+box 10.79um 2.03um 11.63um 2.29um
+paint m1
+box 9.695um 1.575um 9.985um 1.785um
+paint m1
+box 12.095um 2.055um 12.385um 2.265um
+paint m1
+box 10.655um 1.575um 10.945um 1.785um
+paint m1
+box 11.135um 2.055um 11.425um 2.265um
+paint m1
+box 12.48um 0um 14.88um 0.26um
+paint m1
+box 12.48um 3.52um 14.88um 3.78um
+paint m1
+box 14.365um 0.67um 14.525um 1.37um
+paint m1
+box 13.855um 0um 14.015um 1.03um
+paint m1
+box 13.345um 0.67um 13.505um 1.37um
+paint m1
+box 12.835um 0.67um 12.995um 1.37um
+paint m1
+box 14.365um 2.03um 14.525um 3.78um
+paint m1
+box 13.345um 2.03um 13.505um 3.11um
+paint m1
+box 12.835um 2.75um 12.995um 3.78um
+paint m1
+box 14.08um 1.57um 14.24um 1.83um
+paint m1
+box 14.01um 1.55um 14.31um 1.85um
+paint m1
+box 13.6um 1.57um 13.76um 1.83um
+paint m1
+box 13.53um 1.55um 13.83um 1.85um
+paint m1
+box 13.12um 1.57um 13.28um 1.83um
+paint m1
+box 13.05um 1.55um 13.35um 1.85um
+paint m1
+box 13.345um 1.21um 14.525um 1.37um
+paint m1
+box 12.64um 1.21um 12.995um 1.37um
+paint m1
+box 12.64um 1.21um 12.8um 2.19um
+paint m1
+box 12.64um 2.03um 13.505um 2.19um
+paint m1
+box 14.055um 1.555um 14.265um 1.845um
+paint m1
+box 13.575um 1.555um 13.785um 1.845um
+paint m1
+box 13.095um 1.555um 13.305um 1.845um
+paint m1
+box 12.615um 1.555um 12.825um 1.845um
+paint m1
+box 14.88um 0um 17.76um 0.26um
+paint m1
+box 14.88um 3.52um 17.76um 3.78um
+paint m1
+box 15.22um 0.67um 15.38um 1.37um
+paint m1
+box 16.24um 0um 16.4um 1.37um
+paint m1
+box 17.26um 0.67um 17.42um 1.37um
+paint m1
+box 15.22um 2.49um 15.38um 3.78um
+paint m1
+box 15.73um 2.49um 15.89um 3.11um
+paint m1
+box 16.24um 2.49um 16.4um 3.78um
+paint m1
+box 16.75um 2.49um 16.91um 3.11um
+paint m1
+box 17.26um 2.49um 17.42um 3.78um
+paint m1
+box 15.39um 1.55um 15.55um 1.81um
+paint m1
+box 15.12um 1.575um 15.47um 1.785um
+paint m1
+box 17.09um 2.03um 17.25um 2.29um
+paint m1
+box 17.17um 2.055um 17.52um 2.265um
+paint m1
+box 15.73um 1.08um 15.89um 2.49um
+paint m1
+box 15.22um 1.08um 15.89um 1.37um
+paint m1
+box 16.75um 1.08um 16.91um 2.49um
+paint m1
+box 16.75um 1.08um 17.42um 1.37um
+paint m1
+box 15.73um 1.55um 16.57um 1.81um
+paint m1
+box 16.07um 2.03um 16.91um 2.29um
+paint m1
+box 14.975um 1.575um 15.265um 1.785um
+paint m1
+box 17.375um 2.055um 17.665um 2.265um
+paint m1
+box 15.935um 1.575um 16.225um 1.785um
+paint m1
+box 16.415um 2.055um 16.705um 2.265um
+paint m1
+box 17.76um 0um 20.16um 0.26um
+paint m1
+box 17.76um 3.52um 20.16um 3.78um
+paint m1
+box 18.115um 0.67um 18.275um 1.37um
+paint m1
+box 18.625um 0um 18.785um 1.03um
+paint m1
+box 19.135um 0.67um 19.295um 1.37um
+paint m1
+box 19.645um 0.67um 19.805um 1.37um
+paint m1
+box 18.115um 2.03um 18.275um 3.78um
+paint m1
+box 19.135um 2.03um 19.295um 3.11um
+paint m1
+box 19.645um 2.75um 19.805um 3.78um
+paint m1
+box 18.4um 1.57um 18.56um 1.83um
+paint m1
+box 18.33um 1.55um 18.63um 1.85um
+paint m1
+box 18.88um 1.57um 19.04um 1.83um
+paint m1
+box 18.81um 1.55um 19.11um 1.85um
+paint m1
+box 19.36um 1.57um 19.52um 1.83um
+paint m1
+box 19.29um 1.55um 19.59um 1.85um
+paint m1
+box 18.115um 1.21um 19.295um 1.37um
+paint m1
+box 19.645um 1.21um 20um 1.37um
+paint m1
+box 19.84um 1.21um 20um 2.19um
+paint m1
+box 19.135um 2.03um 20um 2.19um
+paint m1
+box 18.375um 1.555um 18.585um 1.845um
+paint m1
+box 18.855um 1.555um 19.065um 1.845um
+paint m1
+box 19.335um 1.555um 19.545um 1.845um
+paint m1
+box 19.815um 1.555um 20.025um 1.845um
+paint m1
+box 20.16um 0um 23.52um 0.26um
+paint m1
+box 20.16um 3.52um 23.52um 3.78um
+paint m1
+box 20.485um 0um 20.645um 1.37um
+paint m1
+box 21.505um 0.67um 21.665um 1.37um
+paint m1
+box 22.015um 0.67um 22.175um 1.37um
+paint m1
+box 23.035um 0um 23.195um 1.37um
+paint m1
+box 20.485um 2.49um 20.645um 3.78um
+paint m1
+box 20.995um 2.49um 21.155um 3.11um
+paint m1
+box 21.505um 2.49um 21.665um 3.78um
+paint m1
+box 22.015um 2.49um 22.175um 3.78um
+paint m1
+box 22.525um 2.49um 22.685um 3.11um
+paint m1
+box 23.035um 2.49um 23.195um 3.78um
+paint m1
+box 20.485um 1.62um 20.745um 1.78um
+paint m1
+box 20.615um 1.62um 20.88um 1.78um
+paint m1
+box 22.865um 2.05um 23.025um 2.31um
+paint m1
+box 22.945um 2.075um 23.28um 2.285um
+paint m1
+box 21.505um 1.32um 21.665um 2.285um
+paint m1
+box 20.995um 2.075um 21.855um 2.285um
+paint m1
+box 20.995um 2.075um 21.155um 2.49um
+paint m1
+box 22.015um 1.32um 22.175um 1.845um
+paint m1
+box 21.875um 1.555um 22.685um 1.845um
+paint m1
+box 22.525um 1.555um 22.685um 2.49um
+paint m1
+box 21.875um 1.57um 22.035um 1.83um
+paint m1
+box 20.775um 1.555um 20.985um 1.845um
+paint m1
+box 23.135um 2.075um 23.425um 2.285um
+paint m1
+box 21.215um 2.075um 21.505um 2.285um
+paint m1
+box 22.215um 1.555um 22.425um 1.845um
+paint m1
+box 23.52um 0um 25.92um 0.26um
+paint m1
+box 23.52um 3.52um 25.92um 3.78um
+paint m1
+box 25.405um 0.67um 25.565um 1.37um
+paint m1
+box 24.895um 0um 25.055um 1.03um
+paint m1
+box 24.385um 0.67um 24.545um 1.37um
+paint m1
+box 23.875um 0.67um 24.035um 1.37um
+paint m1
+box 25.405um 2.03um 25.565um 3.78um
+paint m1
+box 24.385um 2.03um 24.545um 3.11um
+paint m1
+box 23.875um 2.75um 24.035um 3.78um
+paint m1
+box 25.12um 1.57um 25.28um 1.83um
+paint m1
+box 25.05um 1.55um 25.35um 1.85um
+paint m1
+box 24.64um 1.57um 24.8um 1.83um
+paint m1
+box 24.57um 1.55um 24.87um 1.85um
+paint m1
+box 24.16um 1.57um 24.32um 1.83um
+paint m1
+box 24.09um 1.55um 24.39um 1.85um
+paint m1
+box 24.385um 1.21um 25.565um 1.37um
+paint m1
+box 23.68um 1.21um 24.035um 1.37um
+paint m1
+box 23.68um 1.21um 23.84um 2.19um
+paint m1
+box 23.68um 2.03um 24.545um 2.19um
+paint m1
+box 25.095um 1.555um 25.305um 1.845um
+paint m1
+box 24.615um 1.555um 24.825um 1.845um
+paint m1
+box 24.135um 1.555um 24.345um 1.845um
+paint m1
+box 23.655um 1.555um 23.865um 1.845um
+paint m1
+box 25.92um 0um 29.28um 0.26um
+paint m1
+box 25.92um 3.52um 29.28um 3.78um
+paint m1
+box 26.245um 0um 26.405um 1.37um
+paint m1
+box 27.265um 0.67um 27.425um 1.37um
+paint m1
+box 27.775um 0.67um 27.935um 1.37um
+paint m1
+box 28.795um 0um 28.955um 1.37um
+paint m1
+box 26.245um 2.49um 26.405um 3.78um
+paint m1
+box 26.755um 2.49um 26.915um 3.11um
+paint m1
+box 27.265um 2.49um 27.425um 3.78um
+paint m1
+box 27.775um 2.49um 27.935um 3.78um
+paint m1
+box 28.285um 2.49um 28.445um 3.11um
+paint m1
+box 28.795um 2.49um 28.955um 3.78um
+paint m1
+box 26.245um 1.62um 26.505um 1.78um
+paint m1
+box 26.375um 1.62um 26.64um 1.78um
+paint m1
+box 28.625um 2.05um 28.785um 2.31um
+paint m1
+box 28.705um 2.075um 29.04um 2.285um
+paint m1
+box 27.265um 1.32um 27.425um 2.285um
+paint m1
+box 26.755um 2.075um 27.615um 2.285um
+paint m1
+box 26.755um 2.075um 26.915um 2.49um
+paint m1
+box 27.775um 1.32um 27.935um 1.845um
+paint m1
+box 27.635um 1.555um 28.445um 1.845um
+paint m1
+box 28.285um 1.555um 28.445um 2.49um
+paint m1
+box 27.635um 1.57um 27.795um 1.83um
+paint m1
+box 26.535um 1.555um 26.745um 1.845um
+paint m1
+box 28.895um 2.075um 29.185um 2.285um
+paint m1
+box 26.975um 2.075um 27.265um 2.285um
+paint m1
+box 27.975um 1.555um 28.185um 1.845um
+paint m1
+box 29.28um 0um 31.68um 0.26um
+paint m1
+box 29.28um 3.52um 31.68um 3.78um
+paint m1
+box 29.635um 0.67um 29.795um 1.37um
+paint m1
+box 30.145um 0um 30.305um 1.03um
+paint m1
+box 30.655um 0.67um 30.815um 1.37um
+paint m1
+box 31.165um 0.67um 31.325um 1.37um
+paint m1
+box 29.635um 2.03um 29.795um 3.78um
+paint m1
+box 30.655um 2.03um 30.815um 3.11um
+paint m1
+box 31.165um 2.75um 31.325um 3.78um
+paint m1
+box 29.92um 1.57um 30.08um 1.83um
+paint m1
+box 29.85um 1.55um 30.15um 1.85um
+paint m1
+box 30.4um 1.57um 30.56um 1.83um
+paint m1
+box 30.33um 1.55um 30.63um 1.85um
+paint m1
+box 30.88um 1.57um 31.04um 1.83um
+paint m1
+box 30.81um 1.55um 31.11um 1.85um
+paint m1
+box 29.635um 1.21um 30.815um 1.37um
+paint m1
+box 31.165um 1.21um 31.52um 1.37um
+paint m1
+box 31.36um 1.21um 31.52um 2.19um
+paint m1
+box 30.655um 2.03um 31.52um 2.19um
+paint m1
+box 29.895um 1.555um 30.105um 1.845um
+paint m1
+box 30.375um 1.555um 30.585um 1.845um
+paint m1
+box 30.855um 1.555um 31.065um 1.845um
+paint m1
+box 31.335um 1.555um 31.545um 1.845um
+paint m1
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -571,6 +1767,70 @@ box 8.78um 1.6um 8.98um 1.8um
 paint via1
 box 9.26um 1.6um 9.46um 1.8um
 paint via1
+box 9.74um 1.58um 9.94um 1.78um
+paint via1
+box 12.14um 2.06um 12.34um 2.26um
+paint via1
+box 10.7um 1.58um 10.9um 1.78um
+paint via1
+box 11.18um 2.06um 11.38um 2.26um
+paint via1
+box 14.06um 1.6um 14.26um 1.8um
+paint via1
+box 13.58um 1.6um 13.78um 1.8um
+paint via1
+box 13.1um 1.6um 13.3um 1.8um
+paint via1
+box 12.62um 1.6um 12.82um 1.8um
+paint via1
+box 15.02um 1.58um 15.22um 1.78um
+paint via1
+box 17.42um 2.06um 17.62um 2.26um
+paint via1
+box 15.98um 1.58um 16.18um 1.78um
+paint via1
+box 16.46um 2.06um 16.66um 2.26um
+paint via1
+box 18.38um 1.6um 18.58um 1.8um
+paint via1
+box 18.86um 1.6um 19.06um 1.8um
+paint via1
+box 19.34um 1.6um 19.54um 1.8um
+paint via1
+box 19.82um 1.6um 20.02um 1.8um
+paint via1
+box 20.78um 1.6um 20.98um 1.8um
+paint via1
+box 23.18um 2.08um 23.38um 2.28um
+paint via1
+box 21.26um 2.08um 21.46um 2.28um
+paint via1
+box 22.22um 1.6um 22.42um 1.8um
+paint via1
+box 25.1um 1.6um 25.3um 1.8um
+paint via1
+box 24.62um 1.6um 24.82um 1.8um
+paint via1
+box 24.14um 1.6um 24.34um 1.8um
+paint via1
+box 23.66um 1.6um 23.86um 1.8um
+paint via1
+box 26.54um 1.6um 26.74um 1.8um
+paint via1
+box 28.94um 2.08um 29.14um 2.28um
+paint via1
+box 27.02um 2.08um 27.22um 2.28um
+paint via1
+box 27.98um 1.6um 28.18um 1.8um
+paint via1
+box 29.9um 1.6um 30.1um 1.8um
+paint via1
+box 30.38um 1.6um 30.58um 1.8um
+paint via1
+box 30.86um 1.6um 31.06um 1.8um
+paint via1
+box 31.34um 1.6um 31.54um 1.8um
+paint via1
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -602,6 +1862,70 @@ paint m2
 box 8.78um 1.34um 8.98um 2.06um
 paint m2
 box 9.26um 1.34um 9.46um 2.06um
+paint m2
+box 9.74um 1.32um 9.94um 2.04um
+paint m2
+box 12.14um 1.8um 12.34um 2.52um
+paint m2
+box 10.7um 1.32um 10.9um 2.04um
+paint m2
+box 11.18um 1.8um 11.38um 2.52um
+paint m2
+box 14.06um 1.34um 14.26um 2.06um
+paint m2
+box 13.58um 1.34um 13.78um 2.06um
+paint m2
+box 13.1um 1.34um 13.3um 2.06um
+paint m2
+box 12.62um 1.34um 12.82um 2.06um
+paint m2
+box 15.02um 1.32um 15.22um 2.04um
+paint m2
+box 17.42um 1.8um 17.62um 2.52um
+paint m2
+box 15.98um 1.32um 16.18um 2.04um
+paint m2
+box 16.46um 1.8um 16.66um 2.52um
+paint m2
+box 18.38um 1.34um 18.58um 2.06um
+paint m2
+box 18.86um 1.34um 19.06um 2.06um
+paint m2
+box 19.34um 1.34um 19.54um 2.06um
+paint m2
+box 19.82um 1.34um 20.02um 2.06um
+paint m2
+box 20.78um 1.34um 20.98um 2.06um
+paint m2
+box 23.18um 1.82um 23.38um 2.54um
+paint m2
+box 21.26um 1.82um 21.46um 2.54um
+paint m2
+box 22.22um 1.34um 22.42um 2.06um
+paint m2
+box 25.1um 1.34um 25.3um 2.06um
+paint m2
+box 24.62um 1.34um 24.82um 2.06um
+paint m2
+box 24.14um 1.34um 24.34um 2.06um
+paint m2
+box 23.66um 1.34um 23.86um 2.06um
+paint m2
+box 26.54um 1.34um 26.74um 2.06um
+paint m2
+box 28.94um 1.82um 29.14um 2.54um
+paint m2
+box 27.02um 1.82um 27.22um 2.54um
+paint m2
+box 27.98um 1.34um 28.18um 2.06um
+paint m2
+box 29.9um 1.34um 30.1um 2.06um
+paint m2
+box 30.38um 1.34um 30.58um 2.06um
+paint m2
+box 30.86um 1.34um 31.06um 2.06um
+paint m2
+box 31.34um 1.34um 31.54um 2.06um
 paint m2
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
@@ -683,17 +2007,177 @@ label Y_3 c m2
 port make 16
 port class output
 port use signal
+box 9.74um 1.32um 9.94um 2.04um
+label S_N_4 c m2
+port make 17
+port class input
+port use signal
+box 12.14um 1.8um 12.34um 2.52um
+label R_N_4 c m2
+port make 18
+port class input
+port use signal
+box 10.7um 1.32um 10.9um 2.04um
+label Q_4 c m2
+port make 19
+port class output
+port use signal
+box 11.18um 1.8um 11.38um 2.52um
+label Q_N_4 c m2
+port make 20
+port class output
+port use signal
+box 14.06um 1.34um 14.26um 2.06um
+label A1_5 c m2
+port make 21
+port class input
+port use signal
+box 13.58um 1.34um 13.78um 2.06um
+label A2_5 c m2
+port make 22
+port class input
+port use signal
+box 13.1um 1.34um 13.3um 2.06um
+label B_5 c m2
+port make 23
+port class input
+port use signal
+box 12.62um 1.34um 12.82um 2.06um
+label Y_5 c m2
+port make 24
+port class output
+port use signal
+box 15.02um 1.32um 15.22um 2.04um
+label S_N_6 c m2
+port make 25
+port class input
+port use signal
+box 17.42um 1.8um 17.62um 2.52um
+label R_N_6 c m2
+port make 26
+port class input
+port use signal
+box 15.98um 1.32um 16.18um 2.04um
+label Q_6 c m2
+port make 27
+port class output
+port use signal
+box 16.46um 1.8um 16.66um 2.52um
+label Q_N_6 c m2
+port make 28
+port class output
+port use signal
+box 18.38um 1.34um 18.58um 2.06um
+label A1_7 c m2
+port make 29
+port class input
+port use signal
+box 18.86um 1.34um 19.06um 2.06um
+label A2_7 c m2
+port make 30
+port class input
+port use signal
+box 19.34um 1.34um 19.54um 2.06um
+label B_7 c m2
+port make 31
+port class input
+port use signal
+box 19.82um 1.34um 20.02um 2.06um
+label Y_7 c m2
+port make 32
+port class output
+port use signal
+box 20.78um 1.34um 20.98um 2.06um
+label S_N_8 c m2
+port make 33
+port class input
+port use signal
+box 23.18um 1.82um 23.38um 2.54um
+label R_N_8 c m2
+port make 34
+port class input
+port use signal
+box 21.26um 1.82um 21.46um 2.54um
+label Q_8 c m2
+port make 35
+port class output
+port use signal
+box 22.22um 1.34um 22.42um 2.06um
+label Q_N_8 c m2
+port make 36
+port class output
+port use signal
+box 25.1um 1.34um 25.3um 2.06um
+label A1_9 c m2
+port make 37
+port class input
+port use signal
+box 24.62um 1.34um 24.82um 2.06um
+label A2_9 c m2
+port make 38
+port class input
+port use signal
+box 24.14um 1.34um 24.34um 2.06um
+label B_9 c m2
+port make 39
+port class input
+port use signal
+box 23.66um 1.34um 23.86um 2.06um
+label Y_9 c m2
+port make 40
+port class output
+port use signal
+box 26.54um 1.34um 26.74um 2.06um
+label S_N_10 c m2
+port make 41
+port class input
+port use signal
+box 28.94um 1.82um 29.14um 2.54um
+label R_N_10 c m2
+port make 42
+port class input
+port use signal
+box 27.02um 1.82um 27.22um 2.54um
+label Q_10 c m2
+port make 43
+port class output
+port use signal
+box 27.98um 1.34um 28.18um 2.06um
+label Q_N_10 c m2
+port make 44
+port class output
+port use signal
+box 29.9um 1.34um 30.1um 2.06um
+label A1_11 c m2
+port make 45
+port class input
+port use signal
+box 30.38um 1.34um 30.58um 2.06um
+label A2_11 c m2
+port make 46
+port class input
+port use signal
+box 30.86um 1.34um 31.06um 2.06um
+label B_11 c m2
+port make 47
+port class input
+port use signal
+box 31.34um 1.34um 31.54um 2.06um
+label Y_11 c m2
+port make 48
+port class output
+port use signal
 box 0um 3.52um 2.4um 3.78um
 label VDD c m1
-port make 17
+port make 49
 port class inout
 port use power
 box 0um 0um 2.4um 0.26um
 label VSS c m1
-port make 18
+port make 50
 port class inout
 port use ground
-box 0um 0um 9.6um 3.78um
+box 0um 0um 31.68um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_oai21.gds
 save build/mag/ugs_row_oai21.mag

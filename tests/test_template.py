@@ -152,7 +152,7 @@ def test_readme_table_is_the_template_table():
     assert text[begin:end] == template.markdown_table(), "regenerate with `python -m ugateslice.template`"
 
 
-@pytest.mark.parametrize("module", ["ugateslice.template", "ugateslice.study.fit", "ugateslice.views"])
+@pytest.mark.parametrize("module", ["ugateslice.template", "ugateslice.views"])
 def test_commands_without_pdk_root_stop_naming_it(module, tmp_path):
     import subprocess
     import sys

@@ -1,12 +1,14 @@
 from __future__ import annotations
 
-from .circuits import gates
+from .circuits import gates, latch
 
 CELLS = {
     "ugs_nand2_1": gates.nand2,
     "ugs_nor2_1": gates.nor2,
     "ugs_aoi21_1": gates.aoi21,
     "ugs_oai21_1": gates.oai21,
+    "ugs_rslatch_a": latch.rslatch_a,
+    "ugs_rslatch_b": latch.rslatch_b,
 }
 
 # two-slice columns: the slice and its MX mirror, so top and bottom edges abut
@@ -15,6 +17,8 @@ COLUMNS = {
     "ugs_col2_nor2": ("ugs_nor2_1", 2),
     "ugs_col2_aoi21": ("ugs_aoi21_1", 2),
     "ugs_col2_oai21": ("ugs_oai21_1", 2),
+    "ugs_col2_rslatch_a": ("ugs_rslatch_a", 2),
+    "ugs_col2_rslatch_b": ("ugs_rslatch_b", 2),
 }
 
 

@@ -6,7 +6,7 @@ the nMOS next to VSS, with the set or reset device above it as a cascode.
 from __future__ import annotations
 
 from ..template import template
-from .gates import L_NM
+from .gates import L_NM, _output_jog
 from .netlist import Circuit, Device, Pin
 
 # nMOS stack at the nMOS row maximum, as ugs_nand2_1; pMOS 0.66 um, the widest that leaves
@@ -84,4 +84,66 @@ def rslatch_b(name: str = "ugs_rslatch_b", wn: int = LATCH_WN, wp: int = LATCH_W
     s_off = -(t.gate_pitch // 2 - t.cont // 2 - t.cont_m1_end) - t.cont // 2
     c.pads = {0: (s_off, y_qn, False), 4: (r_off, y_q, True)}
     c.pin_y = lambda g: {"S_N": y_qn, "Q_N": y_qn, "Q": y_q, "R_N": y_q}
+    return c
+
+
+def rslatch_a(name: str = "ugs_rslatch_a", wn: int = LATCH_WN, wp: int = LATCH_WP) -> Circuit:
+    devices = [
+        Device("MN0", "n", "Q", "S_N", "n1", wn, L_NM),
+        Device("MN1", "n", "n1", "Q_N", "VSS", wn, L_NM),    # feedback next to VSS
+        Device("MN2", "n", "n2", "Q", "VSS", wn, L_NM),      # feedback next to VSS
+        Device("MN3", "n", "Q_N", "R_N", "n2", wn, L_NM),
+        Device("MP0", "p", "Q", "S_N", "VDD", wp, L_NM),
+        Device("MP1", "p", "Q", "Q_N", "VDD", wp, L_NM),
+        Device("MP2", "p", "Q_N", "Q", "VDD", wp, L_NM),
+        Device("MP3", "p", "Q_N", "R_N", "VDD", wp, L_NM),
+    ]
+
+    t = template()
+    half = t.cont // 2
+    pad = half + t.cont_poly_enc
+    bar = half + t.cont_m1_end               # bars enclose their contacts with end caps above and below
+    via_wide = t.via1 // 2 + t.via1_m1_enc
+    # Q's level: the S_N contact's Metal1 keeps M1.b above the output jogs, and S_N's via clears
+    # the nMOS strips; Q_N's level one poly pad and Gat.b higher, since the two feedback pads
+    # nearly meet in x
+    jog_top = t.nmos_bottom + wn - t.cont_act_enc + t.cont_m1_end
+    y_q = max(jog_top + t.m1_space + bar, jog_top + t.m1_space + via_wide)
+    y_q = -(-y_q // t.grid) * t.grid
+    y_qn = y_q + 2 * pad + t.poly_space
+    # a contact beside an output strip keeps M1.b from it
+    beside = t.cont // 2 + t.m1_space + half
+
+    def routes(g):
+        r = _output_jog(g, "Q", g.col_x(1), g.col_x(0), in_nmos_row=True)
+        r += _output_jog(g, "Q_N", g.col_x(3), g.col_x(4), in_nmos_row=True)
+        x_q = g.col_x(3) - beside             # Q's gate contact, left of Q_N's strip
+        x_qn = g.col_x(1) + beside            # Q_N's gate contact, right of Q's strip
+        strip = t.cont // 2
+        # Q: a bar from its strip to the contact on gate Q, with a poly pad over the gate line
+        r.append(("m1", g.col_x(1) - strip, y_q - bar, x_q + half, y_q + bar, "Q"))
+        r.append(("pc", x_q - half, y_q - half, x_q + half, y_q + half, "Q"))
+        r.append(("poly", x_q - pad, y_q - pad, max(x_q + pad, g.gate_x(2) + t.gate_length // 2), y_q + pad, "Q"))
+        # Q_N: the mirror image, one level up
+        r.append(("m1", x_qn - half, y_qn - bar, g.col_x(3) + strip, y_qn + bar, "Q_N"))
+        r.append(("pc", x_qn - half, y_qn - half, x_qn + half, y_qn + half, "Q_N"))
+        r.append(("poly", min(x_qn - pad, g.gate_x(1) - t.gate_length // 2), y_qn - pad, x_qn + pad, y_qn + pad, "Q_N"))
+        return r
+
+    c = Circuit(
+        name=name,
+        pins=[Pin("S_N", "input", 0, via_wide=True), Pin("R_N", "input", 5, via_wide=True),
+              Pin("Q", "output", 2, via_wide=True), Pin("Q_N", "output", 3, via_wide=True)],
+        devices=devices,
+        gates=["S_N", "Q_N", "Q", "R_N"],
+        nrow=["Q", "MN0", "n1", "MN1", "VSS", "MN2", "n2", "MN3", "Q_N"],
+        prow=["VDD", "MP0", "Q", "MP1", "VDD", "MP2", "Q_N", "MP3", "VDD"],
+        function={"Q": "!(S_N & Q_N)", "Q_N": "!(R_N & Q)"},
+        sites=6,
+        routes=routes,
+    )
+    # S_N's and R_N's contacts move away from the output strips beside their gates
+    s_off = -(beside - t.gate_pitch // 2)
+    c.pads = {0: (s_off, y_q, True), 3: (-s_off, y_qn, True)}
+    c.pin_y = lambda g: {"S_N": y_q, "Q": y_q, "Q_N": y_qn, "R_N": y_qn}
     return c

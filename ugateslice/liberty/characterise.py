@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..sim import ngspice
-from . import decks, extracted, logic
+from . import decks, extracted, logic, srlatch
 
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -25,12 +25,13 @@ class TimingArc:
     output: str
     negative: bool
     when: str
-    cell_rise: list[list[float]]         # ns, [slew][load]
-    rise_transition: list[list[float]]
-    cell_fall: list[list[float]]
-    fall_transition: list[list[float]]
-    rise_energy: list[list[float]]       # pJ, output rising
-    fall_energy: list[list[float]]
+    cell_rise: list[list[float]] | None          # ns, [slew][load]; None where the arc has no such edge
+    rise_transition: list[list[float]] | None
+    cell_fall: list[list[float]] | None
+    fall_transition: list[list[float]] | None
+    rise_energy: list[list[float]] | None        # pJ, output rising
+    fall_energy: list[list[float]] | None
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -46,6 +47,8 @@ class CellResult:
     timing: list[TimingArc] = field(default_factory=list)
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pF rise, fall
     leakage: list[tuple[str, float]] = field(default_factory=list)             # when, pW
+    latch: logic.SRLatch | None = None
+    input_energy: dict[str, list[float]] = field(default_factory=dict)   # pJ by slew, an input rising alone
     transients: int = 0
     cpu_s: float = 0.0
 
@@ -159,8 +162,15 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
         if sorted(net.ports) != sorted(expected):
             raise CharacteriseError(f"{net.path}: ports {' '.join(net.ports)}, the cell has {' '.join(expected)}")
         nets[cell] = net
+        try:
+            latch = logic.sr_latch(inputs, outputs, function)
+        except logic.FunctionError as exc:
+            raise CharacteriseError(f"{cell}: {exc}") from None
+        if latch:
+            plans[cell] = latch
+            continue
         if len(outputs) != 1:
-            raise CharacteriseError(f"{cell}: only one-output cells are characterised")
+            raise CharacteriseError(f"{cell}: only one-output cells and the set-reset latch are characterised")
         plans[cell] = logic.arcs(inputs, outputs[0], function[outputs[0]])
 
     # ---- DRIVE AND LEAKAGE ----
@@ -168,6 +178,9 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
     for corner in corners:
         for cell, (inputs, outputs, _, _) in cells.items():
             path = str(nets[cell].path.resolve())
+            if isinstance(plans[cell], logic.SRLatch):
+                first += _latch_first(cell, corner, path, nets[cell].ports, plans[cell], slews, loads, runs)
+                continue
             first.append(Job(cell, corner, "drive",
                              decks.drive(cell, path, nets[cell].ports, inputs, outputs[0], plans[cell], corner.vdd),
                              runs=runs))
@@ -181,6 +194,9 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
     for corner in corners:
         for cell, (inputs, outputs, _, _) in cells.items():
             path = str(nets[cell].path.resolve())
+            if isinstance(plans[cell], logic.SRLatch):
+                second += _latch_second(cell, corner, path, nets[cell], plans[cell], slews, loads, runs, done)
+                continue
             k = done[f"{runs}/{corner.name}/{cell}/drive"].values
             c_self = nets[cell].wiring_f(outputs[0])
             for a in plans[cell]:
@@ -203,6 +219,10 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
             r.transients = sum(res.transients for res in own)
             r.cpu_s = sum(res.cpu_s for res in own)
             check_budget(cell, corner.name, r.transients, len(inputs))
+            if isinstance(plans[cell], logic.SRLatch):
+                _latch_tables(r, plans[cell], done, prefix, arc_jobs, slews, loads)
+                results.append(r)
+                continue
 
             states = logic.all_states(inputs)
             leak = done[prefix + "leakage"].values
@@ -240,3 +260,102 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
                 r.capacitance[p] = (statistics.median(rise_c[p]), statistics.median(fall_c[p]))
             results.append(r)
     return results
+
+
+# ---- SET-RESET LATCH ----
+
+def _latch_first(cell: str, corner: ngspice.Corner, path: str, ports: list[str], latch: logic.SRLatch,
+                 slews: list[float], loads: list[float], runs: str) -> list[Job]:
+    """The leakage transient, and a probe of each event at the slowest slew and the least and greatest load."""
+    jobs = [Job(cell, corner, f"leakage_q{int(high)}", srlatch.leakage(cell, path, ports, latch, high, corner.vdd),
+                runs=runs) for high in (True, False)]
+    probe_points = [(len(slews) - 1, 0), (len(slews) - 1, len(loads) - 1)]
+    for e in srlatch.events(latch):
+        deck, windows = srlatch.arc(cell, path, ports, e, probe_points, slews, loads, None, corner.vdd,
+                                    fixed_window=srlatch.PROBE_WINDOW_S)
+        jobs.append(Job(cell, corner, f"probe_{srlatch.tag(e)}", deck, windows, runs=runs))
+    return jobs
+
+
+def _latch_second(cell: str, corner: ngspice.Corner, path: str, net, latch: logic.SRLatch, slews: list[float],
+                  loads: list[float], runs: str, done: dict) -> list[Job]:
+    jobs = []
+    last_slew, last_load = len(slews) - 1, len(loads) - 1
+    for e in srlatch.events(latch):
+        probe = done[f"{runs}/{corner.name}/{cell}/probe_{srlatch.tag(e)}"].values
+        k = srlatch.tag(e)
+        least, most = probe[f"d{k}_{last_slew}_0"], probe[f"d{k}_{last_slew}_{last_load}"]
+        if least <= 0 or most <= 0:
+            raise CharacteriseError(f"{cell} at {corner.name}: the probe of {e.pin} -> {e.loaded} measured "
+                                    f"delays {least:.4g} s and {most:.4g} s")
+
+        # delay grows about linearly with load; the slowest slew's figure bounds the faster ones
+        def t50(i: int, j: int, least=least, most=most) -> float:
+            share = (loads[j] - loads[0]) / (loads[-1] - loads[0])
+            return least + share * (most - least)
+
+        points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+        deck, windows = srlatch.arc(cell, path, net.ports, e, points, slews, loads, t50, corner.vdd)
+        jobs.append(Job(cell, corner, f"arc_{k}", deck, windows, runs=runs))
+    return jobs
+
+
+def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, arc_jobs: dict,
+                  slews: list[float], loads: list[float]) -> None:
+    vdd = r.corner.vdd
+    leak = done[prefix + "leakage_q1"].values | done[prefix + "leakage_q0"].values
+    expected = {"held_q1": vdd, "set": vdd, "both": 0.0, "held_q0": -vdd, "reset": -vdd}
+    for name, difference in expected.items():
+        if abs(leak[f"state_{name}"] - difference) > decks.SETTLED * vdd:
+            raise CharacteriseError(f"{r.cell} at {r.corner.name}: in the {name} state {latch.q} - {latch.qn} "
+                                    f"is {leak[f'state_{name}']:.4g} V, not {difference:g} V")
+    r.leakage = [("", leak[f"leak_{name}"] * 1e12) for name in expected]
+    r.latch = latch
+    after = {latch.set_pin: (leak["leak_set"], leak["leak_held_q1"]),
+             latch.reset_pin: (leak["leak_reset"], leak["leak_held_q0"])}
+
+    n_s, n_l = len(slews), len(loads)
+    caps = {p: ([], []) for p in (latch.set_pin, latch.reset_pin)}
+    released = {p: [[] for _ in range(n_s)] for p in caps}
+    for e in srlatch.events(latch):
+        k = srlatch.tag(e)
+        job = arc_jobs[f"{prefix}arc_{k}"]
+        values = done[job.name].values
+        delay = [[0.0] * n_l for _ in range(n_s)]
+        slew = [[0.0] * n_l for _ in range(n_s)]
+        energy = [[0.0] * n_l for _ in range(n_s)]
+        for i in range(n_s):
+            for j in range(n_l):
+                w = job.windows[(i, j)]
+                m = f"{k}_{i}_{j}"
+                final_y, final_z = (vdd, 0.0) if e.rises else (0.0, vdd)
+                for n in (0, 1):
+                    y, z = values[f"y{m}_{n}"], values[f"z{m}_{n}"]
+                    if abs(y - final_y) > decks.SETTLED * vdd or abs(z - final_z) > decks.SETTLED * vdd:
+                        raise CharacteriseError(
+                            f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
+                            f"slew {i} load {j}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
+                            f"window {n}, not settled near {final_y:g} and {final_z:g} V")
+                delay[i][j] = values[f"d{m}"] * 1e9
+                slew[i][j] = values[f"t{m}"] * 1e9
+                # the event's energy, less leakage and the CV^2 of whichever output rises into its load
+                charged = loads[j] if e.rises else loads[0]
+                energy[i][j] = (-vdd * values[f"q{m}_0"] - after[e.pin][0] * (w.t1 - w.t0)
+                                - charged * vdd * vdd) * 1e12
+                released[e.pin][i].append((-vdd * values[f"q{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
+                caps[e.pin][1].append(values[f"c{m}_0"] / vdd * 1e12)
+                caps[e.pin][0].append(-values[f"c{m}_1"] / vdd * 1e12)
+        # Q rises on the set pin and falls on the reset pin; Q_N the other way round
+        negative = e.rises
+        timing_type = "preset" if (e.pin == latch.set_pin) else "clear"
+        tables = dict(cell_rise=None, rise_transition=None, cell_fall=None, fall_transition=None,
+                      rise_energy=None, fall_energy=None)
+        edge = "rise" if e.rises else "fall"
+        tables[f"cell_{edge}"] = delay
+        tables[f"{edge}_transition"] = slew
+        if e.rises:
+            tables["rise_energy"] = energy      # the event's energy, counted once: on the output that rises
+        r.timing.append(TimingArc(e.pin, e.loaded, negative, "", timing_type=timing_type, **tables))
+    for p, (rise, fall) in caps.items():
+        r.capacitance[p] = (statistics.median(rise), statistics.median(fall))
+        r.input_energy[p] = [statistics.fmean(row) for row in released[p]]

@@ -9,7 +9,7 @@ START_S = 20e-12        # rest before the first input edge
 MAX_STEP_S = 10e-12     # the transient's maximum step
 FINE_STEPS = 40         # forced time points across each input ramp and the output's expected edge
 SETTLE_T50 = 10         # window after a ramp, in expected 50% output times
-MIN_WINDOW_S = 200e-12  # least window after a ramp
+MIN_WINDOW_S = 400e-12  # least window after a ramp; 200 ps left OAI21 1.1% short of its rail at the slow corner
 SETTLED = 0.01          # share of the swing the output may still be from its rail at a window's end
 DC_STEP_V = 0.005       # output voltage step of the drive sweeps
 
@@ -118,6 +118,9 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
         vdd: float) -> tuple[Deck, dict[Point, Window]]:
     """One transient a grid point and side state: the pin rises at t0 and falls at t1.
 
+    Each point starts from a fresh circuit (`reset`, then its own alters): a point that followed
+    others once stopped with 'timestep too small' at a source's corner, and ran clean alone.
+
     k_first and k_second are the drive figures of the output's first and second edge per side
     state; the windows and the forced time points follow from them and the load.
     """
@@ -130,10 +133,9 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
     first_out, second_out = ("fall", "rise") if a.negative else ("rise", "fall")
     measures, windows = [], {}
     for s, state in enumerate(a.states):
-        for p, v in state.items():
-            lines.append(f"alter @v{p.lower()}[pwl] = [ 0 {v * vdd:.6g} 1 {v * vdd:.6g} ]")
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
+                lines += [f"alter @v{p.lower()}[pwl] = [ 0 {v * vdd:.6g} 1 {v * vdd:.6g} ]" for p, v in state.items()]
                 pt = Point(s, i, j)
                 c = load + c_self
                 t50a, t50b = k_first[s] * c, k_second[s] * c
@@ -159,7 +161,7 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
                         f"meas tran y{tag}_{e} find v({y}) at={to:.6g}",
                     ]
                     measures += [f"{k}{tag}_{e}" for k in "dtqcy"]
-                lines.append("destroy all")
+                lines += ["destroy all", "reset"]
     lines += [".endc", ".end"]
     deck = Deck(f"arc {a.pin} -> {output} of {cell}", "\n".join(lines) + "\n", measures,
                 analyses=len(a.states) * len(slews) * len(loads))

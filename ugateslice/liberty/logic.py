@@ -110,3 +110,35 @@ def when(state: dict[str, int]) -> str:
 
 def all_states(inputs: list[str]) -> list[dict[str, int]]:
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+@dataclass(frozen=True)
+class SRLatch:
+    set_pin: str        # active low; drives q high
+    reset_pin: str      # active low; drives qn high
+    q: str
+    qn: str
+
+
+def sr_latch(inputs: list[str], outputs: list[str], function: dict[str, str]) -> SRLatch | None:
+    """The cross-coupled NAND2 pair, read from its functions; None for a cell without feedback."""
+    feedback = [o for o in outputs if set(_tokens(function[o])) & set(outputs)]
+    if not feedback:
+        return None
+    if len(inputs) != 2 or len(outputs) != 2 or len(feedback) != 2:
+        raise FunctionError(f"outputs {', '.join(outputs)} feed back, and only the NAND2 set-reset latch is "
+                            "characterised")
+    found = {}
+    for out, other in ((outputs[0], outputs[1]), (outputs[1], outputs[0])):
+        pins = [p for p in inputs if p in _tokens(function[out])]
+        if len(pins) != 1:
+            raise FunctionError(f"{out} = '{function[out]}' is not a NAND of one input and {other}")
+        pin = pins[0]
+        for a, b in itertools.product((0, 1), repeat=2):
+            if evaluate(function[out], {pin: a, other: b}) != 1 - (a & b):
+                raise FunctionError(f"{out} = '{function[out]}' is not !({pin} & {other})")
+        found[out] = pin
+    q, qn = outputs
+    if found[q] == found[qn]:
+        raise FunctionError(f"{q} and {qn} are set by the same input {found[q]}")
+    return SRLatch(found[q], found[qn], q, qn)

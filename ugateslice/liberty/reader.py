@@ -47,7 +47,10 @@ def specify_point(path: Path) -> tuple[float, float]:
 
 
 def specify_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, float]]]:
-    """cell -> (input, output) -> (rise, fall) in ns, at SPECIFY_POINT of each combinational arc."""
+    """cell -> (input, output) -> (rise, fall) in ns, at SPECIFY_POINT of each arc.
+
+    A latch's preset or clear arc moves its output one way only; its one table gives both values.
+    """
     lib = read(path)
     out = {}
     for cell in lib.get_groups("cell"):
@@ -57,6 +60,11 @@ def specify_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, f
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
                 where = f"{path}: {name} {related} -> {pin.args[0]}"
+                present = [k for k in ("cell_rise", "cell_fall") if timing.get_groups(k)]
+                if timing.get("timing_type") in ("preset", "clear") and len(present) == 1:
+                    value = _entry(timing, present[0], where)
+                    arcs[(related, str(pin.args[0]))] = (value, value)
+                    continue
                 arcs[(related, str(pin.args[0]))] = (_entry(timing, "cell_rise", where),
                                                      _entry(timing, "cell_fall", where))
         out[name] = arcs

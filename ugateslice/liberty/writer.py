@@ -7,6 +7,7 @@ from .characterise import CellResult
 GENERATOR = "ugateslice.liberty"
 DELAY = "delay_7x7"
 ENERGY = "energy_7x7"
+INPUT_ENERGY = "energy_1x7"
 DELAY_PCT = 50
 SLEW_LOWER_PCT, SLEW_UPPER_PCT = 20, 80
 
@@ -49,7 +50,10 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
            "     (straight input ramps of slew / 0.6 from rail to rail). Internal energy of an edge:",
            "     the VDD supply's energy over the edge's window, less leakage and, for a rising output,",
            "     the load's C V^2. The charge an input edge couples into VDD is counted in its own",
-           "     window, so a falling output's figure can be negative; rise plus fall is one cycle. */"]
+           "     window, so a falling output's figure can be negative; rise plus fall is one cycle.",
+           "     A set-reset latch's set or reset moves both outputs; the event's energy is given once,",
+           "     on the output that rises, with the grid's load on that output and the least load on",
+           "     the other. An input rising alone, which moves no output, has its energy on its pin. */"]
     for edge in ("rise", "fall"):
         out += [f"  input_threshold_pct_{edge} : {DELAY_PCT};", f"  output_threshold_pct_{edge} : {DELAY_PCT};",
                 f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER_PCT};",
@@ -77,6 +81,10 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{_row(c0.slews_ns)}");',
             f'    index_2 ("{_row(c0.loads_pf)}");',
+            "  }",
+            f"  power_lut_template ({INPUT_ENERGY}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{_row(c0.slews_ns)}");',
             "  }"]
     for c in cells:
         if c.corner != corner or c.slews_ns != c0.slews_ns or c.loads_pf != c0.loads_pf:
@@ -91,35 +99,58 @@ def _cell(c: CellResult) -> list[str]:
            f"    area : {_num(c.area_um2)};",
            f"    cell_leakage_power : {_num(statistics.fmean(v for _, v in c.leakage))};"]
     for when, value in c.leakage:
-        out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_num(value)};", "    }"]
+        if when:
+            out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_num(value)};", "    }"]
+    if c.latch:
+        out += ['    latch ("IQ", "IQN") {',
+                f'      preset : "!{c.latch.set_pin}";',
+                f'      clear : "!{c.latch.reset_pin}";',
+                "      clear_preset_var1 : H;",
+                "      clear_preset_var2 : H;",
+                "    }"]
     for pin in c.inputs:
         rise, fall = c.capacitance[pin]
         out += [f"    pin ({pin}) {{",
                 "      direction : input;",
                 f"      capacitance : {_num((rise + fall) / 2)};",
                 f"      rise_capacitance : {_num(rise)};",
-                f"      fall_capacitance : {_num(fall)};",
-                "    }"]
+                f"      fall_capacitance : {_num(fall)};"]
+        if pin in c.input_energy:
+            out += ["      internal_power () {", f"        rise_power ({INPUT_ENERGY}) {{",
+                    f'          values ("{_row(c.input_energy[pin])}");', "        }", "      }"]
+        out.append("    }")
     for output in c.outputs:
         out += [f"    pin ({output}) {{",
                 "      direction : output;",
-                f'      function : "{c.function[output]}";',
+                f'      function : "{_function(c, output)}";',
                 f"      max_capacitance : {_num(c.loads_pf[-1])};"]
         for t in (t for t in c.timing if t.output == output):
             out += ["      timing () {",
                     f'        related_pin : "{t.pin}";',
                     f"        timing_sense : {'negative_unate' if t.negative else 'positive_unate'};",
-                    "        timing_type : combinational;",
-                    f'        when : "{t.when}";']
+                    f"        timing_type : {t.timing_type};"]
+            if t.when:
+                out.append(f'        when : "{t.when}";')
             for kind, table in (("cell_rise", t.cell_rise), ("rise_transition", t.rise_transition),
                                 ("cell_fall", t.cell_fall), ("fall_transition", t.fall_transition)):
-                out += _table(kind, DELAY, table, "        ")
+                if table is not None:
+                    out += _table(kind, DELAY, table, "        ")
             out.append("      }")
-        for t in (t for t in c.timing if t.output == output):
-            out += ["      internal_power () {", f'        related_pin : "{t.pin}";', f'        when : "{t.when}";']
-            out += _table("rise_power", ENERGY, t.rise_energy, "        ")
-            out += _table("fall_power", ENERGY, t.fall_energy, "        ")
+        for t in (t for t in c.timing if t.output == output and (t.rise_energy or t.fall_energy)):
+            out += ["      internal_power () {", f'        related_pin : "{t.pin}";']
+            if t.when:
+                out.append(f'        when : "{t.when}";')
+            for kind, table in (("rise_power", t.rise_energy), ("fall_power", t.fall_energy)):
+                if table is not None:
+                    out += _table(kind, ENERGY, table, "        ")
             out.append("      }")
         out.append("    }")
     out.append("  }")
     return out
+
+
+def _function(c: CellResult, output: str) -> str:
+    """A latch's outputs are its state variables; a gate's are its Verilog expressions."""
+    if c.latch:
+        return {c.latch.q: "IQ", c.latch.qn: "IQN"}[output]
+    return c.function[output]
