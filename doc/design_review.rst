@@ -214,3 +214,26 @@ Severity is graded as follows.
        release of ugs_rslatch_a from a deck of its own at the grid's second slew and load. The
        set must agree within 3% and the release within 10%, and either mistake moves the set
        by more than a factor of two.
+   * - F6
+     - Characterising AOI21, OAI21 and the latches stopped three times with no Liberty written.
+       An AOI21 point at the slow corner ended with 'timestep too small' where a forced time
+       point fell on the input ramp's corner, and a latch point did so after the points before
+       it in the same process while it ran clean alone. An OAI21 output at the slow corner
+       ended its 200 ps window 1.1% short of its rail.
+     - medium
+     - Forced time points start half a step after each ramp's corner, each grid point starts
+       from a fresh circuit (``reset`` and its own alters), and the least window is 400 ps.
+       The settle check at 1% is unchanged.
+     - ``make lib`` at every corner in every CI run, where any failed point writes no Liberty.
+       tests/test_characterise.py keeps the settle check's cases just inside and just outside.
+   * - F7
+     - With one row a cell holding every later cell, ugs_row_nand2 had 24 slices and 53
+       inputs. signoff's logic check walks 300 random single-input steps through a wide cell,
+       and in that walk one NAND2 never had both inputs high and one latch never stored both
+       states, so the row's Verilog items failed at every corner.
+     - medium
+     - One row a cell with itself (4 slices) and one row a pair of cells at all four pairings
+       (5 slices). Every pair of side edges still meets once. The latches' Verilog holds its
+       state in a register, so releasing both inputs together cannot loop with no delay.
+     - signoff's logic, drc and lvs on all 21 rows (801 of 801 logic items in the run before
+       the commit), and tests/test_spec_list.py, which holds the rows to every pairing.

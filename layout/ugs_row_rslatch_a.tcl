@@ -11,14 +11,6 @@ box 5.52um 1.7um 8.88um 4.02um
 paint nwell
 box 8.4um 1.7um 11.76um 4.02um
 paint nwell
-box 11.28um 1.7um 15.12um 4.02um
-paint nwell
-box 14.64um 1.7um 18um 4.02um
-paint nwell
-box 17.52um 1.7um 21.36um 4.02um
-paint nwell
-box 20.88um 1.7um 24.24um 4.02um
-paint nwell
 box 0um 0um 2.88um 0.32um
 paint ptap
 box 2.88um 0um 5.76um 0.32um
@@ -27,14 +19,6 @@ box 5.76um 0um 8.64um 0.32um
 paint ptap
 box 8.64um 0um 11.52um 0.32um
 paint ptap
-box 11.52um 0um 14.88um 0.32um
-paint ptap
-box 14.88um 0um 17.76um 0.32um
-paint ptap
-box 17.76um 0um 21.12um 0.32um
-paint ptap
-box 21.12um 0um 24um 0.32um
-paint ptap
 box 0um 3.46um 2.88um 3.78um
 paint ntap
 box 2.88um 3.46um 5.76um 3.78um
@@ -42,14 +26,6 @@ paint ntap
 box 5.76um 3.46um 8.64um 3.78um
 paint ntap
 box 8.64um 3.46um 11.52um 3.78um
-paint ntap
-box 11.52um 3.46um 14.88um 3.78um
-paint ntap
-box 14.88um 3.46um 17.76um 3.78um
-paint ntap
-box 17.76um 3.46um 21.12um 3.78um
-paint ntap
-box 21.12um 3.46um 24um 3.78um
 paint ntap
 box 0.42um 0.65um 0.93um 1.39um
 paint ndiff
@@ -123,82 +99,6 @@ box 10.44um 0.65um 10.74um 1.39um
 paint ndiff
 box 10.95um 0.65um 11.25um 1.39um
 paint ndiff
-box 11.925um 0.65um 12.435um 1.39um
-paint ndiff
-box 12.435um 0.65um 12.945um 1.39um
-paint ndiff
-box 13.455um 0.65um 13.965um 1.39um
-paint ndiff
-box 13.965um 0.65um 14.475um 1.39um
-paint ndiff
-box 11.775um 0.65um 12.075um 1.39um
-paint ndiff
-box 12.285um 0.65um 12.585um 1.39um
-paint ndiff
-box 12.795um 0.65um 13.095um 1.39um
-paint ndiff
-box 13.305um 0.65um 13.605um 1.39um
-paint ndiff
-box 13.815um 0.65um 14.115um 1.39um
-paint ndiff
-box 14.325um 0.65um 14.625um 1.39um
-paint ndiff
-box 16.83um 0.65um 17.34um 1.39um
-paint ndiff
-box 16.32um 0.65um 16.83um 1.39um
-paint ndiff
-box 15.81um 0.65um 16.32um 1.39um
-paint ndiff
-box 15.3um 0.65um 15.81um 1.39um
-paint ndiff
-box 17.19um 0.65um 17.49um 1.39um
-paint ndiff
-box 16.68um 0.65um 16.98um 1.39um
-paint ndiff
-box 16.17um 0.65um 16.47um 1.39um
-paint ndiff
-box 15.66um 0.65um 15.96um 1.39um
-paint ndiff
-box 15.15um 0.65um 15.45um 1.39um
-paint ndiff
-box 18.165um 0.65um 18.675um 1.39um
-paint ndiff
-box 18.675um 0.65um 19.185um 1.39um
-paint ndiff
-box 19.695um 0.65um 20.205um 1.39um
-paint ndiff
-box 20.205um 0.65um 20.715um 1.39um
-paint ndiff
-box 18.015um 0.65um 18.315um 1.39um
-paint ndiff
-box 18.525um 0.65um 18.825um 1.39um
-paint ndiff
-box 19.035um 0.65um 19.335um 1.39um
-paint ndiff
-box 19.545um 0.65um 19.845um 1.39um
-paint ndiff
-box 20.055um 0.65um 20.355um 1.39um
-paint ndiff
-box 20.565um 0.65um 20.865um 1.39um
-paint ndiff
-box 21.54um 0.65um 22.05um 1.39um
-paint ndiff
-box 22.05um 0.65um 22.56um 1.39um
-paint ndiff
-box 22.56um 0.65um 23.07um 1.39um
-paint ndiff
-box 23.07um 0.65um 23.58um 1.39um
-paint ndiff
-box 21.39um 0.65um 21.69um 1.39um
-paint ndiff
-box 21.9um 0.65um 22.2um 1.39um
-paint ndiff
-box 22.41um 0.65um 22.71um 1.39um
-paint ndiff
-box 22.92um 0.65um 23.22um 1.39um
-paint ndiff
-box 23.43um 0.65um 23.73um 1.39um
-paint ndiff
 box 0.42um 2.47um 0.93um 3.13um
 paint pdiff
 box 0.93um 2.47um 1.44um 3.13um
@@ -271,82 +171,6 @@ box 10.44um 2.47um 10.74um 3.13um
 paint pdiff
 box 10.95um 2.47um 11.25um 3.13um
 paint pdiff
-box 11.925um 2.47um 12.435um 3.13um
-paint pdiff
-box 12.435um 2.47um 12.945um 3.13um
-paint pdiff
-box 13.455um 2.47um 13.965um 3.13um
-paint pdiff
-box 13.965um 2.47um 14.475um 3.13um
-paint pdiff
-box 11.775um 2.47um 12.075um 3.13um
-paint pdiff
-box 12.285um 2.47um 12.585um 3.13um
-paint pdiff
-box 12.795um 2.47um 13.095um 3.13um
-paint pdiff
-box 13.305um 2.47um 13.605um 3.13um
-paint pdiff
-box 13.815um 2.47um 14.115um 3.13um
-paint pdiff
-box 14.325um 2.47um 14.625um 3.13um
-paint pdiff
-box 16.83um 2.47um 17.34um 3.13um
-paint pdiff
-box 16.32um 2.47um 16.83um 3.13um
-paint pdiff
-box 15.81um 2.47um 16.32um 3.13um
-paint pdiff
-box 15.3um 2.47um 15.81um 3.13um
-paint pdiff
-box 17.19um 2.47um 17.49um 3.13um
-paint pdiff
-box 16.68um 2.47um 16.98um 3.13um
-paint pdiff
-box 16.17um 2.47um 16.47um 3.13um
-paint pdiff
-box 15.66um 2.47um 15.96um 3.13um
-paint pdiff
-box 15.15um 2.47um 15.45um 3.13um
-paint pdiff
-box 18.165um 2.47um 18.675um 3.13um
-paint pdiff
-box 18.675um 2.47um 19.185um 3.13um
-paint pdiff
-box 19.695um 2.47um 20.205um 3.13um
-paint pdiff
-box 20.205um 2.47um 20.715um 3.13um
-paint pdiff
-box 18.015um 2.47um 18.315um 3.13um
-paint pdiff
-box 18.525um 2.47um 18.825um 3.13um
-paint pdiff
-box 19.035um 2.47um 19.335um 3.13um
-paint pdiff
-box 19.545um 2.47um 19.845um 3.13um
-paint pdiff
-box 20.055um 2.47um 20.355um 3.13um
-paint pdiff
-box 20.565um 2.47um 20.865um 3.13um
-paint pdiff
-box 21.54um 2.47um 22.05um 3.13um
-paint pdiff
-box 22.05um 2.47um 22.56um 3.13um
-paint pdiff
-box 22.56um 2.47um 23.07um 3.13um
-paint pdiff
-box 23.07um 2.47um 23.58um 3.13um
-paint pdiff
-box 21.39um 2.47um 21.69um 3.13um
-paint pdiff
-box 21.9um 2.47um 22.2um 3.13um
-paint pdiff
-box 22.41um 2.47um 22.71um 3.13um
-paint pdiff
-box 22.92um 2.47um 23.22um 3.13um
-paint pdiff
-box 23.43um 2.47um 23.73um 3.13um
-paint pdiff
 box 0.61um 0.47um 0.74um 3.31um
 paint poly
 box 1.12um 0.47um 1.25um 3.31um
@@ -411,78 +235,6 @@ box 10.1um 1.53um 10.4um 1.83um
 paint poly
 box 9.76um 2.01um 10.06um 2.31um
 paint poly
-box 12.115um 0.47um 12.245um 3.31um
-paint poly
-box 12.625um 0.47um 12.755um 3.31um
-paint poly
-box 13.645um 0.47um 13.775um 3.31um
-paint poly
-box 14.155um 0.47um 14.285um 3.31um
-paint poly
-box 11.825um 1.55um 12.245um 1.85um
-paint poly
-box 14.155um 2.03um 14.455um 2.33um
-paint poly
-box 12.935um 2.03um 13.235um 2.33um
-paint poly
-box 13.085um 2.115um 13.775um 2.245um
-paint poly
-box 13.165um 1.55um 13.465um 1.85um
-paint poly
-box 12.625um 1.635um 13.315um 1.765um
-paint poly
-box 17.02um 0.47um 17.15um 3.31um
-paint poly
-box 16.51um 0.47um 16.64um 3.31um
-paint poly
-box 16um 0.47um 16.13um 3.31um
-paint poly
-box 15.49um 0.47um 15.62um 3.31um
-paint poly
-box 17.02um 1.53um 17.32um 1.83um
-paint poly
-box 15.32um 2.01um 15.62um 2.31um
-paint poly
-box 16um 1.53um 16.3um 1.83um
-paint poly
-box 16.34um 2.01um 16.64um 2.31um
-paint poly
-box 18.355um 0.47um 18.485um 3.31um
-paint poly
-box 18.865um 0.47um 18.995um 3.31um
-paint poly
-box 19.885um 0.47um 20.015um 3.31um
-paint poly
-box 20.395um 0.47um 20.525um 3.31um
-paint poly
-box 18.065um 1.55um 18.485um 1.85um
-paint poly
-box 20.395um 2.03um 20.695um 2.33um
-paint poly
-box 19.175um 2.03um 19.475um 2.33um
-paint poly
-box 19.325um 2.115um 20.015um 2.245um
-paint poly
-box 19.405um 1.55um 19.705um 1.85um
-paint poly
-box 18.865um 1.635um 19.555um 1.765um
-paint poly
-box 21.73um 0.47um 21.86um 3.31um
-paint poly
-box 22.24um 0.47um 22.37um 3.31um
-paint poly
-box 22.75um 0.47um 22.88um 3.31um
-paint poly
-box 23.26um 0.47um 23.39um 3.31um
-paint poly
-box 21.56um 1.53um 21.86um 1.83um
-paint poly
-box 23.26um 2.01um 23.56um 2.31um
-paint poly
-box 22.58um 1.53um 22.88um 1.83um
-paint poly
-box 22.24um 2.01um 22.54um 2.31um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -530,58 +282,6 @@ paint ptapc
 box 10.72um 0.09um 10.88um 0.25um
 paint ptapc
 box 11.2um 0.09um 11.36um 0.25um
-paint ptapc
-box 11.68um 0.09um 11.84um 0.25um
-paint ptapc
-box 12.16um 0.09um 12.32um 0.25um
-paint ptapc
-box 12.64um 0.09um 12.8um 0.25um
-paint ptapc
-box 13.12um 0.09um 13.28um 0.25um
-paint ptapc
-box 13.6um 0.09um 13.76um 0.25um
-paint ptapc
-box 14.08um 0.09um 14.24um 0.25um
-paint ptapc
-box 14.56um 0.09um 14.72um 0.25um
-paint ptapc
-box 17.44um 0.09um 17.6um 0.25um
-paint ptapc
-box 16.96um 0.09um 17.12um 0.25um
-paint ptapc
-box 16.48um 0.09um 16.64um 0.25um
-paint ptapc
-box 16um 0.09um 16.16um 0.25um
-paint ptapc
-box 15.52um 0.09um 15.68um 0.25um
-paint ptapc
-box 15.04um 0.09um 15.2um 0.25um
-paint ptapc
-box 17.92um 0.09um 18.08um 0.25um
-paint ptapc
-box 18.4um 0.09um 18.56um 0.25um
-paint ptapc
-box 18.88um 0.09um 19.04um 0.25um
-paint ptapc
-box 19.36um 0.09um 19.52um 0.25um
-paint ptapc
-box 19.84um 0.09um 20um 0.25um
-paint ptapc
-box 20.32um 0.09um 20.48um 0.25um
-paint ptapc
-box 20.8um 0.09um 20.96um 0.25um
-paint ptapc
-box 21.28um 0.09um 21.44um 0.25um
-paint ptapc
-box 21.76um 0.09um 21.92um 0.25um
-paint ptapc
-box 22.24um 0.09um 22.4um 0.25um
-paint ptapc
-box 22.72um 0.09um 22.88um 0.25um
-paint ptapc
-box 23.2um 0.09um 23.36um 0.25um
-paint ptapc
-box 23.68um 0.09um 23.84um 0.25um
 paint ptapc
 box 0.16um 3.53um 0.32um 3.69um
 paint ntapc
@@ -631,58 +331,6 @@ box 10.72um 3.53um 10.88um 3.69um
 paint ntapc
 box 11.2um 3.53um 11.36um 3.69um
 paint ntapc
-box 11.68um 3.53um 11.84um 3.69um
-paint ntapc
-box 12.16um 3.53um 12.32um 3.69um
-paint ntapc
-box 12.64um 3.53um 12.8um 3.69um
-paint ntapc
-box 13.12um 3.53um 13.28um 3.69um
-paint ntapc
-box 13.6um 3.53um 13.76um 3.69um
-paint ntapc
-box 14.08um 3.53um 14.24um 3.69um
-paint ntapc
-box 14.56um 3.53um 14.72um 3.69um
-paint ntapc
-box 17.44um 3.53um 17.6um 3.69um
-paint ntapc
-box 16.96um 3.53um 17.12um 3.69um
-paint ntapc
-box 16.48um 3.53um 16.64um 3.69um
-paint ntapc
-box 16um 3.53um 16.16um 3.69um
-paint ntapc
-box 15.52um 3.53um 15.68um 3.69um
-paint ntapc
-box 15.04um 3.53um 15.2um 3.69um
-paint ntapc
-box 17.92um 3.53um 18.08um 3.69um
-paint ntapc
-box 18.4um 3.53um 18.56um 3.69um
-paint ntapc
-box 18.88um 3.53um 19.04um 3.69um
-paint ntapc
-box 19.36um 3.53um 19.52um 3.69um
-paint ntapc
-box 19.84um 3.53um 20um 3.69um
-paint ntapc
-box 20.32um 3.53um 20.48um 3.69um
-paint ntapc
-box 20.8um 3.53um 20.96um 3.69um
-paint ntapc
-box 21.28um 3.53um 21.44um 3.69um
-paint ntapc
-box 21.76um 3.53um 21.92um 3.69um
-paint ntapc
-box 22.24um 3.53um 22.4um 3.69um
-paint ntapc
-box 22.72um 3.53um 22.88um 3.69um
-paint ntapc
-box 23.2um 3.53um 23.36um 3.69um
-paint ntapc
-box 23.68um 3.53um 23.84um 3.69um
-paint ntapc
 box 0.34um 0.72um 0.5um 1.32um
 paint ndc
 box 1.36um 0.72um 1.52um 1.32um
@@ -706,34 +354,6 @@ paint ndc
 box 10um 0.72um 10.16um 1.32um
 paint ndc
 box 11.02um 0.72um 11.18um 1.32um
-paint ndc
-box 11.845um 0.72um 12.005um 1.32um
-paint ndc
-box 12.865um 0.72um 13.025um 1.32um
-paint ndc
-box 13.375um 0.72um 13.535um 1.32um
-paint ndc
-box 14.395um 0.72um 14.555um 1.32um
-paint ndc
-box 17.26um 0.72um 17.42um 1.32um
-paint ndc
-box 16.24um 0.72um 16.4um 1.32um
-paint ndc
-box 15.22um 0.72um 15.38um 1.32um
-paint ndc
-box 18.085um 0.72um 18.245um 1.32um
-paint ndc
-box 19.105um 0.72um 19.265um 1.32um
-paint ndc
-box 19.615um 0.72um 19.775um 1.32um
-paint ndc
-box 20.635um 0.72um 20.795um 1.32um
-paint ndc
-box 21.46um 0.72um 21.62um 1.32um
-paint ndc
-box 22.48um 0.72um 22.64um 1.32um
-paint ndc
-box 23.5um 0.72um 23.66um 1.32um
 paint ndc
 box 0.34um 2.54um 0.5um 3.06um
 paint pdc
@@ -775,50 +395,6 @@ box 10.51um 2.54um 10.67um 3.06um
 paint pdc
 box 11.02um 2.54um 11.18um 3.06um
 paint pdc
-box 11.845um 2.54um 12.005um 3.06um
-paint pdc
-box 12.355um 2.54um 12.515um 3.06um
-paint pdc
-box 12.865um 2.54um 13.025um 3.06um
-paint pdc
-box 13.375um 2.54um 13.535um 3.06um
-paint pdc
-box 13.885um 2.54um 14.045um 3.06um
-paint pdc
-box 14.395um 2.54um 14.555um 3.06um
-paint pdc
-box 17.26um 2.54um 17.42um 3.06um
-paint pdc
-box 16.75um 2.54um 16.91um 3.06um
-paint pdc
-box 16.24um 2.54um 16.4um 3.06um
-paint pdc
-box 15.73um 2.54um 15.89um 3.06um
-paint pdc
-box 15.22um 2.54um 15.38um 3.06um
-paint pdc
-box 18.085um 2.54um 18.245um 3.06um
-paint pdc
-box 18.595um 2.54um 18.755um 3.06um
-paint pdc
-box 19.105um 2.54um 19.265um 3.06um
-paint pdc
-box 19.615um 2.54um 19.775um 3.06um
-paint pdc
-box 20.125um 2.54um 20.285um 3.06um
-paint pdc
-box 20.635um 2.54um 20.795um 3.06um
-paint pdc
-box 21.46um 2.54um 21.62um 3.06um
-paint pdc
-box 21.97um 2.54um 22.13um 3.06um
-paint pdc
-box 22.48um 2.54um 22.64um 3.06um
-paint pdc
-box 22.99um 2.54um 23.15um 3.06um
-paint pdc
-box 23.5um 2.54um 23.66um 3.06um
-paint pdc
 box 0.51um 1.6um 0.67um 1.76um
 paint pc
 box 2.21um 2.08um 2.37um 2.24um
@@ -850,38 +426,6 @@ paint pc
 box 10.17um 1.6um 10.33um 1.76um
 paint pc
 box 9.83um 2.08um 9.99um 2.24um
-paint pc
-box 11.895um 1.62um 12.055um 1.78um
-paint pc
-box 14.225um 2.1um 14.385um 2.26um
-paint pc
-box 13.005um 2.1um 13.165um 2.26um
-paint pc
-box 13.235um 1.62um 13.395um 1.78um
-paint pc
-box 17.09um 1.6um 17.25um 1.76um
-paint pc
-box 15.39um 2.08um 15.55um 2.24um
-paint pc
-box 16.07um 1.6um 16.23um 1.76um
-paint pc
-box 16.41um 2.08um 16.57um 2.24um
-paint pc
-box 18.135um 1.62um 18.295um 1.78um
-paint pc
-box 20.465um 2.1um 20.625um 2.26um
-paint pc
-box 19.245um 2.1um 19.405um 2.26um
-paint pc
-box 19.475um 1.62um 19.635um 1.78um
-paint pc
-box 21.63um 1.6um 21.79um 1.76um
-paint pc
-box 23.33um 2.08um 23.49um 2.24um
-paint pc
-box 22.65um 1.6um 22.81um 1.76um
-paint pc
-box 22.31um 2.08um 22.47um 2.24um
 paint pc
 box 0um 0um 2.88um 0.26um
 paint m1
@@ -1075,210 +619,6 @@ box 9.695um 1.575um 9.985um 1.785um
 paint m1
 box 10.175um 2.055um 10.465um 2.265um
 paint m1
-box 11.52um 0um 14.88um 0.26um
-paint m1
-box 11.52um 3.52um 14.88um 3.78um
-paint m1
-box 11.845um 0um 12.005um 1.37um
-paint m1
-box 12.865um 0.67um 13.025um 1.37um
-paint m1
-box 13.375um 0.67um 13.535um 1.37um
-paint m1
-box 14.395um 0um 14.555um 1.37um
-paint m1
-box 11.845um 2.49um 12.005um 3.78um
-paint m1
-box 12.355um 2.49um 12.515um 3.11um
-paint m1
-box 12.865um 2.49um 13.025um 3.78um
-paint m1
-box 13.375um 2.49um 13.535um 3.78um
-paint m1
-box 13.885um 2.49um 14.045um 3.11um
-paint m1
-box 14.395um 2.49um 14.555um 3.78um
-paint m1
-box 11.845um 1.62um 12.105um 1.78um
-paint m1
-box 11.975um 1.62um 12.24um 1.78um
-paint m1
-box 14.225um 2.05um 14.385um 2.31um
-paint m1
-box 14.305um 2.075um 14.64um 2.285um
-paint m1
-box 12.865um 1.32um 13.025um 2.285um
-paint m1
-box 12.355um 2.075um 13.215um 2.285um
-paint m1
-box 12.355um 2.075um 12.515um 2.49um
-paint m1
-box 13.375um 1.32um 13.535um 1.845um
-paint m1
-box 13.235um 1.555um 14.045um 1.845um
-paint m1
-box 13.885um 1.555um 14.045um 2.49um
-paint m1
-box 13.235um 1.57um 13.395um 1.83um
-paint m1
-box 12.135um 1.555um 12.345um 1.845um
-paint m1
-box 14.495um 2.075um 14.785um 2.285um
-paint m1
-box 12.575um 2.075um 12.865um 2.285um
-paint m1
-box 13.575um 1.555um 13.785um 1.845um
-paint m1
-box 14.88um 0um 17.76um 0.26um
-paint m1
-box 14.88um 3.52um 17.76um 3.78um
-paint m1
-box 17.26um 0.67um 17.42um 1.37um
-paint m1
-box 16.24um 0um 16.4um 1.37um
-paint m1
-box 15.22um 0.67um 15.38um 1.37um
-paint m1
-box 17.26um 2.49um 17.42um 3.78um
-paint m1
-box 16.75um 2.49um 16.91um 3.11um
-paint m1
-box 16.24um 2.49um 16.4um 3.78um
-paint m1
-box 15.73um 2.49um 15.89um 3.11um
-paint m1
-box 15.22um 2.49um 15.38um 3.78um
-paint m1
-box 17.09um 1.55um 17.25um 1.81um
-paint m1
-box 17.17um 1.575um 17.52um 1.785um
-paint m1
-box 15.39um 2.03um 15.55um 2.29um
-paint m1
-box 15.12um 2.055um 15.47um 2.265um
-paint m1
-box 16.75um 1.08um 16.91um 2.49um
-paint m1
-box 16.75um 1.08um 17.42um 1.37um
-paint m1
-box 15.73um 1.08um 15.89um 2.49um
-paint m1
-box 15.22um 1.08um 15.89um 1.37um
-paint m1
-box 16.07um 1.55um 16.91um 1.81um
-paint m1
-box 15.73um 2.03um 16.57um 2.29um
-paint m1
-box 17.375um 1.575um 17.665um 1.785um
-paint m1
-box 14.975um 2.055um 15.265um 2.265um
-paint m1
-box 16.415um 1.575um 16.705um 1.785um
-paint m1
-box 15.935um 2.055um 16.225um 2.265um
-paint m1
-box 17.76um 0um 21.12um 0.26um
-paint m1
-box 17.76um 3.52um 21.12um 3.78um
-paint m1
-box 18.085um 0um 18.245um 1.37um
-paint m1
-box 19.105um 0.67um 19.265um 1.37um
-paint m1
-box 19.615um 0.67um 19.775um 1.37um
-paint m1
-box 20.635um 0um 20.795um 1.37um
-paint m1
-box 18.085um 2.49um 18.245um 3.78um
-paint m1
-box 18.595um 2.49um 18.755um 3.11um
-paint m1
-box 19.105um 2.49um 19.265um 3.78um
-paint m1
-box 19.615um 2.49um 19.775um 3.78um
-paint m1
-box 20.125um 2.49um 20.285um 3.11um
-paint m1
-box 20.635um 2.49um 20.795um 3.78um
-paint m1
-box 18.085um 1.62um 18.345um 1.78um
-paint m1
-box 18.215um 1.62um 18.48um 1.78um
-paint m1
-box 20.465um 2.05um 20.625um 2.31um
-paint m1
-box 20.545um 2.075um 20.88um 2.285um
-paint m1
-box 19.105um 1.32um 19.265um 2.285um
-paint m1
-box 18.595um 2.075um 19.455um 2.285um
-paint m1
-box 18.595um 2.075um 18.755um 2.49um
-paint m1
-box 19.615um 1.32um 19.775um 1.845um
-paint m1
-box 19.475um 1.555um 20.285um 1.845um
-paint m1
-box 20.125um 1.555um 20.285um 2.49um
-paint m1
-box 19.475um 1.57um 19.635um 1.83um
-paint m1
-box 18.375um 1.555um 18.585um 1.845um
-paint m1
-box 20.735um 2.075um 21.025um 2.285um
-paint m1
-box 18.815um 2.075um 19.105um 2.285um
-paint m1
-box 19.815um 1.555um 20.025um 1.845um
-paint m1
-box 21.12um 0um 24um 0.26um
-paint m1
-box 21.12um 3.52um 24um 3.78um
-paint m1
-box 21.46um 0.67um 21.62um 1.37um
-paint m1
-box 22.48um 0um 22.64um 1.37um
-paint m1
-box 23.5um 0.67um 23.66um 1.37um
-paint m1
-box 21.46um 2.49um 21.62um 3.78um
-paint m1
-box 21.97um 2.49um 22.13um 3.11um
-paint m1
-box 22.48um 2.49um 22.64um 3.78um
-paint m1
-box 22.99um 2.49um 23.15um 3.11um
-paint m1
-box 23.5um 2.49um 23.66um 3.78um
-paint m1
-box 21.63um 1.55um 21.79um 1.81um
-paint m1
-box 21.36um 1.575um 21.71um 1.785um
-paint m1
-box 23.33um 2.03um 23.49um 2.29um
-paint m1
-box 23.41um 2.055um 23.76um 2.265um
-paint m1
-box 21.97um 1.08um 22.13um 2.49um
-paint m1
-box 21.46um 1.08um 22.13um 1.37um
-paint m1
-box 22.99um 1.08um 23.15um 2.49um
-paint m1
-box 22.99um 1.08um 23.66um 1.37um
-paint m1
-box 21.97um 1.55um 22.81um 1.81um
-paint m1
-box 22.31um 2.03um 23.15um 2.29um
-paint m1
-box 21.215um 1.575um 21.505um 1.785um
-paint m1
-box 23.615um 2.055um 23.905um 2.265um
-paint m1
-box 22.175um 1.575um 22.465um 1.785um
-paint m1
-box 22.655um 2.055um 22.945um 2.265um
-paint m1
 box 0.14um 1.58um 0.34um 1.78um
 paint via1
 box 2.54um 2.06um 2.74um 2.26um
@@ -1311,38 +651,6 @@ box 9.74um 1.58um 9.94um 1.78um
 paint via1
 box 10.22um 2.06um 10.42um 2.26um
 paint via1
-box 12.14um 1.6um 12.34um 1.8um
-paint via1
-box 14.54um 2.08um 14.74um 2.28um
-paint via1
-box 12.62um 2.08um 12.82um 2.28um
-paint via1
-box 13.58um 1.6um 13.78um 1.8um
-paint via1
-box 17.42um 1.58um 17.62um 1.78um
-paint via1
-box 15.02um 2.06um 15.22um 2.26um
-paint via1
-box 16.46um 1.58um 16.66um 1.78um
-paint via1
-box 15.98um 2.06um 16.18um 2.26um
-paint via1
-box 18.38um 1.6um 18.58um 1.8um
-paint via1
-box 20.78um 2.08um 20.98um 2.28um
-paint via1
-box 18.86um 2.08um 19.06um 2.28um
-paint via1
-box 19.82um 1.6um 20.02um 1.8um
-paint via1
-box 21.26um 1.58um 21.46um 1.78um
-paint via1
-box 23.66um 2.06um 23.86um 2.26um
-paint via1
-box 22.22um 1.58um 22.42um 1.78um
-paint via1
-box 22.7um 2.06um 22.9um 2.26um
-paint via1
 box 0.14um 1.32um 0.34um 2.04um
 paint m2
 box 2.54um 1.8um 2.74um 2.52um
@@ -1374,38 +682,6 @@ paint m2
 box 9.74um 1.32um 9.94um 2.04um
 paint m2
 box 10.22um 1.8um 10.42um 2.52um
-paint m2
-box 12.14um 1.34um 12.34um 2.06um
-paint m2
-box 14.54um 1.82um 14.74um 2.54um
-paint m2
-box 12.62um 1.82um 12.82um 2.54um
-paint m2
-box 13.58um 1.34um 13.78um 2.06um
-paint m2
-box 17.42um 1.32um 17.62um 2.04um
-paint m2
-box 15.02um 1.8um 15.22um 2.52um
-paint m2
-box 16.46um 1.32um 16.66um 2.04um
-paint m2
-box 15.98um 1.8um 16.18um 2.52um
-paint m2
-box 18.38um 1.34um 18.58um 2.06um
-paint m2
-box 20.78um 1.82um 20.98um 2.54um
-paint m2
-box 18.86um 1.82um 19.06um 2.54um
-paint m2
-box 19.82um 1.34um 20.02um 2.06um
-paint m2
-box 21.26um 1.32um 21.46um 2.04um
-paint m2
-box 23.66um 1.8um 23.86um 2.52um
-paint m2
-box 22.22um 1.32um 22.42um 2.04um
-paint m2
-box 22.7um 1.8um 22.9um 2.52um
 paint m2
 box 0.14um 1.32um 0.34um 2.04um
 label S_N_0 c m2
@@ -1487,97 +763,17 @@ label Q_N_3 c m2
 port make 16
 port class output
 port use signal
-box 12.14um 1.34um 12.34um 2.06um
-label S_N_4 c m2
-port make 17
-port class input
-port use signal
-box 14.54um 1.82um 14.74um 2.54um
-label R_N_4 c m2
-port make 18
-port class input
-port use signal
-box 12.62um 1.82um 12.82um 2.54um
-label Q_4 c m2
-port make 19
-port class output
-port use signal
-box 13.58um 1.34um 13.78um 2.06um
-label Q_N_4 c m2
-port make 20
-port class output
-port use signal
-box 17.42um 1.32um 17.62um 2.04um
-label S_N_5 c m2
-port make 21
-port class input
-port use signal
-box 15.02um 1.8um 15.22um 2.52um
-label R_N_5 c m2
-port make 22
-port class input
-port use signal
-box 16.46um 1.32um 16.66um 2.04um
-label Q_5 c m2
-port make 23
-port class output
-port use signal
-box 15.98um 1.8um 16.18um 2.52um
-label Q_N_5 c m2
-port make 24
-port class output
-port use signal
-box 18.38um 1.34um 18.58um 2.06um
-label S_N_6 c m2
-port make 25
-port class input
-port use signal
-box 20.78um 1.82um 20.98um 2.54um
-label R_N_6 c m2
-port make 26
-port class input
-port use signal
-box 18.86um 1.82um 19.06um 2.54um
-label Q_6 c m2
-port make 27
-port class output
-port use signal
-box 19.82um 1.34um 20.02um 2.06um
-label Q_N_6 c m2
-port make 28
-port class output
-port use signal
-box 21.26um 1.32um 21.46um 2.04um
-label S_N_7 c m2
-port make 29
-port class input
-port use signal
-box 23.66um 1.8um 23.86um 2.52um
-label R_N_7 c m2
-port make 30
-port class input
-port use signal
-box 22.22um 1.32um 22.42um 2.04um
-label Q_7 c m2
-port make 31
-port class output
-port use signal
-box 22.7um 1.8um 22.9um 2.52um
-label Q_N_7 c m2
-port make 32
-port class output
-port use signal
 box 0um 3.52um 2.88um 3.78um
 label VDD c m1
-port make 33
+port make 17
 port class inout
 port use power
 box 0um 0um 2.88um 0.26um
 label VSS c m1
-port make 34
+port make 18
 port class inout
 port use ground
-box 0um 0um 24um 3.78um
+box 0um 0um 11.52um 3.78um
 property FIXED_BBOX [box values]
 gds write build/gds/ugs_row_rslatch_a.gds
 save build/mag/ugs_row_rslatch_a.mag

@@ -4,11 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ugateslice.circuits.latch import rslatch_b
 from ugateslice.sim import ngspice
 from ugateslice.sim.ngspice import RunError
-from ugateslice.study.fit import GENERATOR
-from ugateslice.views import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "hold"
@@ -40,10 +37,8 @@ def test_latch_a_holds_both_states(tmp_path, corner):
     assert _named(values) == []
 
 
-def test_latch_b_from_its_generator_holds_both_states(tmp_path):
-    netlist = tmp_path / "ugs_rslatch_b.spice"
-    netlist.write_text(spice.subckt(rslatch_b(), GENERATOR))
-    values = _hold(netlist, tmp_path, "typ_1p20V_150C", config="b")
+def test_latch_b_schematic_holds_both_states(tmp_path):
+    values = _hold(ROOT / "cells" / "ugs_rslatch_b.spice", tmp_path, "typ_1p20V_150C", config="b")
     assert values["states_held"] == 2
 
 

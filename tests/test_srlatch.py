@@ -201,3 +201,14 @@ def test_latch_energy_against_second_simulation(tmp_path):
     assert set_pj == pytest.approx(set_est, rel=0.03)
     # the release, averaged over the loads of both events in the table, within 10%
     assert release_pj == pytest.approx(release_est, rel=0.10)
+
+
+# ---- VERILOG OF A LATCH ----
+
+def test_latch_verilog_holds_a_state_and_has_no_feedback_assign():
+    from ugateslice.circuits.latch import rslatch_a
+    from ugateslice.views import verilog
+    text = verilog.array("ugs_row_x", [rslatch_a(), rslatch_a()])
+    assert "always @(S_N_1 or R_N_1)" in text and "assign Q_N_1 = q_n_1_state;" in text
+    assert "2'b01: {q_0_state, q_n_0_state} = 2'b10;" in text
+    assert "!(S_N" not in text

@@ -48,8 +48,8 @@ def side_pairings(slices: list[tuple[str, bool]]) -> set[frozenset[tuple[str, st
     return pairs
 
 
-# one row a cell: the cell with itself, then with every cell listed after it
-ROWS = {
-    f"ugs_row_{short_name(cell)}": row_slices(cell, list(CELLS)[i + 1:])
-    for i, cell in enumerate(CELLS)
-}
+# one row a cell with itself, and one row for each pair of cells at all four pairings, so that
+# no row holds more inputs than signoff's logic check can walk through
+ROWS = {f"ugs_row_{short_name(cell)}": row_slices(cell, []) for cell in CELLS}
+ROWS |= {f"ugs_row_{short_name(cell)}_{short_name(other)}": row_slices(cell, [other])[3:]
+         for i, cell in enumerate(CELLS) for other in list(CELLS)[i + 1:]}

@@ -10,8 +10,24 @@ module ugs_col2_rslatch_a (S_N_0, R_N_0, Q_0, Q_N_0, S_N_1, R_N_1, Q_1, Q_N_1);
   input R_N_1;
   output Q_1;
   output Q_N_1;
-  assign Q_0 = !(S_N_0 & Q_N_0);
-  assign Q_N_0 = !(R_N_0 & Q_0);
-  assign Q_1 = !(S_N_1 & Q_N_1);
-  assign Q_N_1 = !(R_N_1 & Q_1);
+  reg q_0_state, q_n_0_state;
+  always @(S_N_0 or R_N_0)
+    case ({S_N_0, R_N_0})
+      2'b00: {q_0_state, q_n_0_state} = 2'b11;
+      2'b01: {q_0_state, q_n_0_state} = 2'b10;
+      2'b10: {q_0_state, q_n_0_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_0 = q_0_state;
+  assign Q_N_0 = q_n_0_state;
+  reg q_1_state, q_n_1_state;
+  always @(S_N_1 or R_N_1)
+    case ({S_N_1, R_N_1})
+      2'b00: {q_1_state, q_n_1_state} = 2'b11;
+      2'b01: {q_1_state, q_n_1_state} = 2'b10;
+      2'b10: {q_1_state, q_n_1_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_1 = q_1_state;
+  assign Q_N_1 = q_n_1_state;
 endmodule

@@ -8,6 +8,6 @@ module ugs_nand2_1 (A, B, Y);
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
     (A => Y) = (0.1641, 0.1496);
-    (B => Y) = (0.1599, 0.1481);
+    (B => Y) = (0.1599, 0.1480);
   endspecify
 endmodule

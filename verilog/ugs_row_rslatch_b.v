@@ -18,12 +18,44 @@ module ugs_row_rslatch_b (S_N_0, R_N_0, Q_0, Q_N_0, S_N_1, R_N_1, Q_1, Q_N_1, S_
   input R_N_3;
   output Q_3;
   output Q_N_3;
-  assign Q_0 = !(S_N_0 & Q_N_0);
-  assign Q_N_0 = !(R_N_0 & Q_0);
-  assign Q_1 = !(S_N_1 & Q_N_1);
-  assign Q_N_1 = !(R_N_1 & Q_1);
-  assign Q_2 = !(S_N_2 & Q_N_2);
-  assign Q_N_2 = !(R_N_2 & Q_2);
-  assign Q_3 = !(S_N_3 & Q_N_3);
-  assign Q_N_3 = !(R_N_3 & Q_3);
+  reg q_0_state, q_n_0_state;
+  always @(S_N_0 or R_N_0)
+    case ({S_N_0, R_N_0})
+      2'b00: {q_0_state, q_n_0_state} = 2'b11;
+      2'b01: {q_0_state, q_n_0_state} = 2'b10;
+      2'b10: {q_0_state, q_n_0_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_0 = q_0_state;
+  assign Q_N_0 = q_n_0_state;
+  reg q_1_state, q_n_1_state;
+  always @(S_N_1 or R_N_1)
+    case ({S_N_1, R_N_1})
+      2'b00: {q_1_state, q_n_1_state} = 2'b11;
+      2'b01: {q_1_state, q_n_1_state} = 2'b10;
+      2'b10: {q_1_state, q_n_1_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_1 = q_1_state;
+  assign Q_N_1 = q_n_1_state;
+  reg q_2_state, q_n_2_state;
+  always @(S_N_2 or R_N_2)
+    case ({S_N_2, R_N_2})
+      2'b00: {q_2_state, q_n_2_state} = 2'b11;
+      2'b01: {q_2_state, q_n_2_state} = 2'b10;
+      2'b10: {q_2_state, q_n_2_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_2 = q_2_state;
+  assign Q_N_2 = q_n_2_state;
+  reg q_3_state, q_n_3_state;
+  always @(S_N_3 or R_N_3)
+    case ({S_N_3, R_N_3})
+      2'b00: {q_3_state, q_n_3_state} = 2'b11;
+      2'b01: {q_3_state, q_n_3_state} = 2'b10;
+      2'b10: {q_3_state, q_n_3_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q_3 = q_3_state;
+  assign Q_N_3 = q_n_3_state;
 endmodule

@@ -4,6 +4,21 @@
 module ugs_rslatch_a (S_N, R_N, Q, Q_N);
   input S_N, R_N;
   output Q, Q_N;
-  assign Q = !(S_N & Q_N);
-  assign Q_N = !(R_N & Q);
+  reg q_state, q_n_state;
+  always @(S_N or R_N)
+    case ({S_N, R_N})
+      2'b00: {q_state, q_n_state} = 2'b11;
+      2'b01: {q_state, q_n_state} = 2'b10;
+      2'b10: {q_state, q_n_state} = 2'b01;
+      default: ;
+    endcase
+  assign Q = q_state;
+  assign Q_N = q_n_state;
+  specify
+    // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
+    (S_N => Q) = (0.1762, 0.1762);
+    (R_N => Q) = (0.2132, 0.2132);
+    (S_N => Q_N) = (0.2138, 0.2138);
+    (R_N => Q_N) = (0.1756, 0.1756);
+  endspecify
 endmodule

@@ -105,11 +105,13 @@ def window(slew_s: float, t50_first: float, t50_second: float) -> Window:
 
 def _fine(w: Window, t50_first: float, t50_second: float) -> list[float]:
     """Time points forced across each ramp and the output's expected edge after it."""
+    # The points start half a step after each ramp's corner: one on the corner stopped an AOI21
+    # point at the slow corner with 'timestep too small', even from a fresh circuit.
     times = []
     for start, t50 in ((w.t0, t50_first), (w.t1, t50_second)):
         span = w.ramp + 2 * t50
         step = min(span / FINE_STEPS, MAX_STEP_S)
-        times += [start + n * step for n in range(int(span / step) + 1)]
+        times += [start + (n + 0.5) * step for n in range(int(span / step) + 1)]
     return times
 
 

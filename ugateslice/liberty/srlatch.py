@@ -75,7 +75,7 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
         fine = []
         for start in (w.t0, w.t1):
             step = min(span / decks.FINE_STEPS, decks.MAX_STEP_S)
-            fine += [start + n * step for n in range(int(span / step) + 1)]
+            fine += [start + (n + 0.5) * step for n in range(int(span / step) + 1)]    # off the corners, as decks
         k = f"{tag(e)}_{i}_{j}"
         lo, hi = (0.2 * vdd, 0.8 * vdd) if e.rises else (0.8 * vdd, 0.2 * vdd)
         lines += [f"alter @v{pin}[pwl] = [ {decks._pwl(wave)} ]",

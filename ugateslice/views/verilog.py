@@ -3,6 +3,7 @@ from __future__ import annotations
 import re
 
 from ..circuits.netlist import Circuit
+from ..liberty.logic import sr_latch
 
 
 def header(generator: str, cell: str) -> str:
@@ -15,6 +16,33 @@ def specify(arcs: dict[tuple[str, str], tuple[float, float]], source: str) -> li
     return lines + ["  endspecify"]
 
 
+def body(c: Circuit, suffix: str = "") -> list[str]:
+    """The cell's function with every pin renamed PIN + suffix.
+
+    A set-reset latch is written as its state, set, cleared or held, and not as two assigns
+    that feed back: those oscillate with no delay when both inputs rise together.
+    """
+    names = "|".join(p.name for p in c.pins)
+    ins = [p.name for p in c.pins if p.direction == "input"]
+    outs = [p.name for p in c.pins if p.direction == "output"]
+    latch = sr_latch(ins, outs, c.function)
+    if latch is None:
+        return [f"  assign {out}{suffix} = " + re.sub(r"\b(" + names + r")\b", lambda m: m.group(1) + suffix,
+                                                        c.function[out]) + ";" for out in outs]
+    s, r, q, qn = (n + suffix for n in (latch.set_pin, latch.reset_pin, latch.q, latch.qn))
+    state, state_n = f"{q.lower()}_state", f"{qn.lower()}_state"
+    return [f"  reg {state}, {state_n};",
+            f"  always @({s} or {r})",
+            f"    case ({{{s}, {r}}})",
+            f"      2'b00: {{{state}, {state_n}}} = 2'b11;",
+            f"      2'b01: {{{state}, {state_n}}} = 2'b10;",
+            f"      2'b10: {{{state}, {state_n}}} = 2'b01;",
+            "      default: ;",
+            "    endcase",
+            f"  assign {q} = {state};",
+            f"  assign {qn} = {state_n};"]
+
+
 def module(c: Circuit, generator: str = "ugateslice.views.verilog",
            arcs: dict[tuple[str, str], tuple[float, float]] | None = None, source: str = "") -> str:
     ins = [p.name for p in c.pins if p.direction == "input"]
@@ -22,8 +50,7 @@ def module(c: Circuit, generator: str = "ugateslice.views.verilog",
     lines = [header(generator, c.name).rstrip("\n"), "`timescale 1ns/1ps", "",
              f"module {c.name} ({', '.join(p.name for p in c.pins)});"]
     lines += [f"  input {', '.join(ins)};", f"  output {', '.join(outs)};"]
-    for out in outs:
-        lines.append(f"  assign {out} = {c.function[out]};")
+    lines += body(c)
     if arcs:
         lines += specify(arcs, source)
     lines += ["endmodule", ""]
@@ -40,10 +67,7 @@ def array(name: str, circuits: list[Circuit], generator: str = "ugateslice.views
              f"module {name} ({', '.join(p for p, _ in ports)});"]
     lines += [f"  {d} {p};" for p, d in ports]
     for i, c in enumerate(circuits):
-        names = "|".join(p.name for p in c.pins)
-        for out, expr in c.function.items():
-            renamed = re.sub(r"\b(" + names + r")\b", lambda m: f"{m.group(1)}_{i}", expr)
-            lines.append(f"  assign {out}_{i} = {renamed};")
+        lines += body(c, f"_{i}")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 

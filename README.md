@@ -19,12 +19,8 @@ the kit's own.
 | ugs_rslatch_a | RS latch of two NAND2, configuration A (section 5.1) | 2.88 x 3.78 um (6 tracks) |
 | ugs_rslatch_b | RS latch of two NAND2, configuration B | 3.36 x 3.78 um (7 tracks) |
 | ugs_col2_NAME | the cell and its MX mirror stacked, VDD shared, for each cell above (nand2, nor2, aoi21, oai21, rslatch_a, rslatch_b) | the cell's width x 7.56 um |
-| ugs_row_nand2 | ugs_nand2_1 beside itself and beside each later cell at every pairing of side edges (24 slices) | 52.8 x 3.78 um |
-| ugs_row_nor2 | ugs_nor2_1 beside itself and each cell after it (20 slices) | 45.12 x 3.78 um |
-| ugs_row_aoi21 | the same for ugs_aoi21_1 (16 slices) | 41.28 x 3.78 um |
-| ugs_row_oai21 | the same for ugs_oai21_1 (12 slices) | 31.68 x 3.78 um |
-| ugs_row_rslatch_a | ugs_rslatch_a beside itself and ugs_rslatch_b (8 slices) | 24.0 x 3.78 um |
-| ugs_row_rslatch_b | ugs_rslatch_b beside itself (4 slices) | 13.44 x 3.78 um |
+| ugs_row_NAME | the cell beside itself at every pairing of side edges, for each cell above (4 slices) | 4 x the cell's width x 3.78 um |
+| ugs_row_NAME_OTHER | the cell beside each later cell at all four pairings, one row a pair, 15 rows (5 slices) | 3 x the cell's width + 2 x the other's, x 3.78 um |
 
 The pins of ugs_aoi21_1 and ugs_oai21_1 stand on tracks 1 to 4 (A1, A2, B, Y), and track 0
 holds a column's VSS strap.
@@ -152,13 +148,17 @@ are listed as cells of signoff/ugateslice.toml, so that drc and lvs judge every 
 meets. Every library cell must join a row in both orientations, and the generator in
 `ugateslice/library.py` enforces a stronger rule.
 
-- Each cell has a row of its own, ugs_row_NAME. It starts with the cell beside itself right
-  to left, right to right and left to left.
-- The row then places each cell listed after it at all four pairings (right to left, right
-  to right, left to left, left to right).
+- Each cell has a row of its own, ugs_row_NAME. It places the cell beside itself right to
+  left, right to right and left to left.
+- Each pair of cells has a row, ugs_row_NAME_OTHER, with the first cell listed in
+  `ugateslice/library.py` on the left. It places the two at all four pairings (right to left,
+  right to right, left to left, left to right).
 - Each cell thus stands unmirrored and mirrored about its y axis, and every pair of side
   edges in the library meets once. A test holds the rows to this.
-- For n cells the rows hold 2 n (n + 1) slices in all (84 for the six cells now).
+- For n cells the rows hold 4 n + 5 n (n - 1) / 2 slices in all (99 for the six cells now).
+  One row a pair keeps each row's inputs few enough for signoff's logic check, which walks
+  300 random single-input steps through a row. With one row a cell and all later cells in
+  it, ugs_row_nand2 had 53 inputs, and the walk never set both inputs of one NAND2 high.
 
 Each cell also has a two-slice column (the slice and its MX mirror, VDD shared).
 
@@ -246,15 +246,15 @@ two VSS rails.
  y 0    +==========================+  VSS (slice 0)
 ```
 
-The row ugs_row_nand2, left to right (N is ugs_nand2_1, R is ugs_nor2_1, A is ugs_aoi21_1, O
-is ugs_oai21_1, a prime marks a slice mirrored about its y axis, widths not to scale). The pins
-of slice k are named as in a column.
+The rows ugs_row_nand2 and ugs_row_nand2_nor2, left to right (N is ugs_nand2_1, R is
+ugs_nor2_1, a prime marks a slice mirrored about its y axis). The pins of slice k are named as
+in a column.
 
 ```
- +----+----+----+----+----+----+----+----+----+----+----+----+----+----+----+----+
- | N  | N  | N' | N  | R  | N' | R  | N  | A  | N' | A  | N  | O  | N' | O  | N  |
- +----+----+----+----+----+----+----+----+----+----+----+----+----+----+----+----+
-     R|L  R|R  L|L  R|L  R|R  L|L  R|L  R|L  R|R  L|L  R|L  R|L  R|R  L|L  R|L      edges that meet
+ +----+----+----+----+          +----+----+----+----+----+
+ | N  | N  | N' | N  |          | N  | R  | N' | R  | N  |
+ +----+----+----+----+          +----+----+----+----+----+
+     R|L  R|R  L|L                  R|L  R|R  L|L  R|L       edges that meet
 ```
 
 ## 7. Sign-off and what is open
