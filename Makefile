@@ -83,13 +83,15 @@ clean:
 	rm -rf build
 
 # our cells against the kit's nearest cells, in one bench
-KIT_EXTRACTED := build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_nor2_1.spice
+KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1
+OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1
+KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 .PHONY: kit-comparison
 kit-comparison: reports/kit-comparison.md
 $(KIT_EXTRACTED): build/extracted/%.spice: signoff/ugateslice.toml | check-kit
 	signoff extract signoff/ugateslice.toml $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
-reports/kit-comparison.md: $(KIT_EXTRACTED) build/extracted/ugs_nand2_1.spice build/extracted/ugs_nor2_1.spice \
+reports/kit-comparison.md: $(KIT_EXTRACTED) $(OWN_COMPARED:%=build/extracted/%.spice) \
 		signoff/ugateslice.limits.toml $(STAMP) $(PKG) | check-kit
 	@mkdir -p reports
 	$(PYTHON) -m ugateslice.study.kit_compare $@

@@ -78,6 +78,45 @@ def test_cycle_energy_matches_the_characteriser(tmp_path):
         assert not agrees(measured_j, internal_j * factor)
 
 
+# ---- PIN MAP ----
+
+def _kit_cell(pair: kc.Pair) -> tuple:
+    lib, path = kc.kit_liberty()
+    return kc.kit_cell(lib, path, pair, cell_table([pair.own])[pair.own], 9.0)
+
+
+def test_pin_map_reads_the_kits_b1_as_our_b():
+    [pair] = [p for p in kc.PAIRS if p.own == "ugs_aoi21_1"]
+    assert pair.pins["B1"] == "B" and pair.pin_of(pair.kit, "B") == "B1" and pair.pin_of(pair.own, "B") == "B"
+    inputs, outputs, function, area = _kit_cell(pair)
+    assert (inputs, outputs, area) == (["A1", "A2", "B1"], ["Y"], 9.0)
+    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 1, "B1": 0}) == 0
+    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
+    for pair in kc.PAIRS:
+        assert sorted(_kit_cell(pair)[0]) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
+
+
+def test_pin_map_whose_functions_differ_fails():
+    swapped = kc.Pair("ugs_aoi21_1", "sg13g2_a21oi_1", {"A1": "A1", "A2": "B", "B1": "A2", "Y": "Y"}, ("A1",))
+    with pytest.raises(kc.CompareError, match=r"sg13g2_a21oi_1 computes Y = .*ugs_aoi21_1 computes Y = .*"
+                                              r"B1 as A2.*they differ at"):
+        _kit_cell(swapped)
+    other_cell = kc.Pair("ugs_oai21_1", "sg13g2_a21oi_1", {"A1": "A1", "A2": "A2", "B1": "B", "Y": "Y"}, ("A1",))
+    with pytest.raises(kc.CompareError, match="they differ at"):
+        _kit_cell(other_cell)
+
+
+def test_pin_map_with_a_missing_pin_fails():
+    for pins in ({"A1": "A1", "A2": "A2", "Y": "Y"},                  # no B1
+                 {"A1": "A1", "A2": "A2", "B": "B", "Y": "Y"},        # B, which the kit's cell lacks
+                 {"A1": "A1", "A2": "A2", "B1": "A2", "Y": "Y"}):     # our B read from nothing
+        with pytest.raises(kc.CompareError, match=r"sg13g2_a21oi_1 has pins Y A1 A2 B1 and ugs_aoi21_1 has "
+                                                  r"A1 A2 B Y, but the pin map reads"):
+            _kit_cell(kc.Pair("ugs_aoi21_1", "sg13g2_a21oi_1", pins, ("A1",)))
+    with pytest.raises(kc.CompareError, match="pin A1 is an input, and our Y is an output"):
+        _kit_cell(kc.Pair("ugs_aoi21_1", "sg13g2_a21oi_1", {"A1": "Y", "A2": "A2", "B1": "B", "Y": "A1"}, ("A2",)))
+
+
 # ---- MISSING EXTRACTION ----
 
 def test_missing_kit_extraction_names_the_file(tmp_path, capsys):
@@ -86,7 +125,7 @@ def test_missing_kit_extraction_names_the_file(tmp_path, capsys):
     out = tmp_path / "kit-comparison.md"
     assert kc.main([str(out), "--extracted", str(empty)]) == 1
     err = capsys.readouterr().err
-    for name in ("sg13g2_nand2_1", "sg13g2_nor2_1"):
+    for name in kc.KIT_NAMES:
         assert str(empty / f"{name}.spice") in err
     assert not out.exists()
 
@@ -107,19 +146,30 @@ MADE_UP = {
 }
 
 
-def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: float) -> ch.CellResult:
-    r = ch.CellResult(cell, corner, ["A", "B"], ["Y"], {"Y": "!(A & B)"}, area, [0.1], [0.01])
+def _arc(pin: str, when: str, v: dict[str, float], scale: float) -> ch.TimingArc:
+    def one(label: str) -> list[list[float]]:
+        return [[v[label] * scale / 1e3]]
+
+    return ch.TimingArc(pin, "Y", True, when, one("Delay, output rise (ps)"), one("Output slew, rise (ps)"),
+                        one("Delay, output fall (ps)"), one("Output slew, fall (ps)"),
+                        one("Internal energy, output rise (fJ)"), one("Internal energy, output fall (fJ)"))
+
+
+def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: float,
+            whens: dict[str, str] | None = None) -> ch.CellResult:
+    """The first input's arc carries the values, each later input's the values times its place.
+    whens: the side state of each input's arc, by default two-input states."""
+    whens = whens or {"A": "B", "B": "A"}
+    inputs = list(whens)
+    r = ch.CellResult(cell, corner, inputs, ["Y"], {"Y": "!(A & B)"}, area, [0.1], [0.01])
     v = values
-    r.timing = [ch.TimingArc("A", "Y", True, "B",
-                             [[v["Delay, output rise (ps)"] / 1e3]], [[v["Output slew, rise (ps)"] / 1e3]],
-                             [[v["Delay, output fall (ps)"] / 1e3]], [[v["Output slew, fall (ps)"] / 1e3]],
-                             [[v["Internal energy, output rise (fJ)"] / 1e3]],
-                             [[v["Internal energy, output fall (fJ)"] / 1e3]]),
-                ch.TimingArc("B", "Y", True, "A", [[9.0]], [[9.0]], [[9.0]], [[9.0]], [[9.0]], [[9.0]])]
+    r.timing = [_arc(pin, when, v, n + 1) for n, (pin, when) in enumerate(whens.items())]
     leak = v["Leakage, mean of the input states (pW)"]
-    r.leakage = [("!A & !B", 0.5 * leak), ("!A & B", 1.5 * leak), ("A & !B", leak), ("A & B", leak)]
-    r.capacitance = {p: (0.9 * v[f"Input capacitance {p} (fF)"] / 1e3, 1.1 * v[f"Input capacitance {p} (fF)"] / 1e3)
-                     for p in ("A", "B")}
+    r.leakage = [(f"state {n}", leak * (0.5 if n % 2 else 1.5)) for n in range(2 ** len(inputs))]
+    # the last input takes B's capacitance, every other one A's
+    for n, p in enumerate(inputs):
+        c = v[f"Input capacitance {'B' if n == len(inputs) - 1 else 'A'} (fF)"] / 1e3
+        r.capacitance[p] = (0.9 * c, 1.1 * c)
     return r
 
 
@@ -129,6 +179,18 @@ def _net(cell: str, wn: float, wp: float) -> extracted.Extracted:
                ("X2", kit.PMOS, {"D": "Y", "G": "A", "S": "VDD", "B": "VDD", "w": f"{wp}u", "l": "0.13u"}),
                ("X3", kit.PMOS, {"D": "VDD", "G": "B", "S": "Y", "B": "VDD", "w": f"{wp}u", "l": "0.13u"})]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "Y", "VDD", "VSS"], devices)
+
+
+def _aoi21_net(cell: str, b: str, wn_b: float) -> extracted.Extracted:
+    """An AOI21 whose third input is named b: A1 and A2 in series in the nmos, in parallel in the pmos."""
+    def device(name: str, model: str, d: str, g: str, s: str, w: float):
+        bulk = "VSS" if model == kit.NMOS else "VDD"
+        return name, model, {"D": d, "G": g, "S": s, "B": bulk, "w": f"{w}u", "l": "0.13u"}
+
+    devices = [device("X0", kit.NMOS, "Y", "A1", "n1", 0.74), device("X1", kit.NMOS, "n1", "A2", "VSS", 0.74),
+               device("X2", kit.NMOS, "Y", b, "VSS", wn_b), device("X3", kit.PMOS, "VDD", "A1", "p1", 1.12),
+               device("X4", kit.PMOS, "p1", "A2", "VDD", 1.12), device("X5", kit.PMOS, "p1", b, "Y", 1.12)]
+    return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A1", "A2", b, "Y", "VDD", "VSS"], devices)
 
 
 def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
@@ -145,23 +207,40 @@ def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
     return tables
 
 
+OWN_WHENS = {"A1": "A2 & !B", "A2": "A1 & !B", "B": "A1 & !A2"}
+KIT_WHENS = {"A1": "A2 & !B1", "A2": "A1 & !B1", "B1": "!A1 & A2"}
+
+
+def _comparison(results: list[ch.CellResult], nets: dict, liberty: dict) -> kc.Comparison:
+    return kc.Comparison(kc.Point(0.0966, 0.0116, 0.0029), kc.Run("python3 -m x", "today", "abc1234", 0),
+                         results, nets, liberty)
+
+
 def test_report_rows_and_ratios():
     hot = CORNERS["typ_1p20V_125C"]
     nand = {k: a for k, (a, _) in MADE_UP.items()}
     kit_nand = {k: b for k, (_, b) in MADE_UP.items()}
     results = []
     for corner, scale in ((TYP, 1.0), (hot, 2.0)):
-        # the NOR2 pair takes the NAND2 pair's figures the other way round
-        for cell, values, area in (("ugs_nand2_1", nand, 7.0), ("sg13g2_nand2_1", kit_nand, 10.0),
-                                   ("ugs_nor2_1", kit_nand, 10.0), ("sg13g2_nor2_1", nand, 7.0)):
-            results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area))
+        # the NOR2 pair takes the NAND2 pair's figures the other way round, and so does OAI21 against AOI21
+        for cell, values, area, whens in (
+                ("ugs_nand2_1", nand, 7.0, None), ("sg13g2_nand2_1", kit_nand, 10.0, None),
+                ("ugs_nor2_1", kit_nand, 10.0, None), ("sg13g2_nor2_1", nand, 7.0, None),
+                ("ugs_aoi21_1", nand, 9.0, OWN_WHENS), ("sg13g2_a21oi_1", kit_nand, 9.0, KIT_WHENS),
+                ("ugs_oai21_1", kit_nand, 9.0, OWN_WHENS), ("sg13g2_o21ai_1", nand, 9.0, KIT_WHENS)):
+            results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area, whens))
     nets = {"ugs_nand2_1": _net("ugs_nand2_1", 0.74, 0.7), "sg13g2_nand2_1": _net("sg13g2_nand2_1", 0.74, 1.12),
-            "ugs_nor2_1": _net("ugs_nor2_1", 0.3, 1.12), "sg13g2_nor2_1": _net("sg13g2_nor2_1", 0.74, 1.12)}
-    liberty = {"sg13g2_nand2_1": {k: v / 2 for k, v in kit_nand.items()} | {kc.FIGURES[6]: 1.0},
-               "sg13g2_nor2_1": {k: v * 4 for k, v in nand.items()} | {kc.FIGURES[6]: 1.0}}
-    comparison = kc.Comparison(kc.Point(0.0966, 0.0116, 0.0029), kc.Run("python3 -m x", "today", "abc1234", 0),
-                               results, nets, liberty)
-    text = kc.report(comparison)
+            "ugs_nor2_1": _net("ugs_nor2_1", 0.3, 1.12), "sg13g2_nor2_1": _net("sg13g2_nor2_1", 0.74, 1.12),
+            "ugs_aoi21_1": _aoi21_net("ugs_aoi21_1", "B", 0.3), "ugs_oai21_1": _aoi21_net("ugs_oai21_1", "B", 0.3),
+            "sg13g2_a21oi_1": _aoi21_net("sg13g2_a21oi_1", "B1", 0.74),
+            "sg13g2_o21ai_1": _aoi21_net("sg13g2_o21ai_1", "B1", 0.74)}
+    liberty = {"sg13g2_nand2_1": {k: v / 2 for k, v in kit_nand.items()} | {kc.ARC_FIGURES[6]: 1.0},
+               "sg13g2_nor2_1": {k: v * 4 for k, v in nand.items()} | {kc.ARC_FIGURES[6]: 1.0}}
+    pairs = {p.kit: p for p in kc.PAIRS}
+    for name in ("sg13g2_a21oi_1", "sg13g2_o21ai_1"):
+        bench = kc.figures(next(r for r in results if r.cell == name and r.corner == TYP), pairs[name])
+        liberty[name] = {k: (v if isinstance(v, str) else v / 2) for k, v in bench.items()}
+    text = kc.report(_comparison(results, nets, liberty))
     assert text.splitlines()[0] == f"Generated by {kc.GENERATOR}. Regenerate it with `make {kc.TARGET}`."
     tables = _tables(text)
 
@@ -169,6 +248,7 @@ def test_report_rows_and_ratios():
                                   ("NOR2: ugs_nor2_1 against sg13g2_nor2_1", kit_nand, nand)):
         for subsection, scale in (("27 C (typ_1p20V_27C)", 1.0), ("125 C (typ_1p20V_125C)", 2.0)):
             rows = tables[(section, subsection)]
+            assert len(rows) == len(MADE_UP) + 2          # the header and the energy sum
             for label in MADE_UP:
                 assert rows[label] == [kc.number(ours[label] * scale), kc.number(theirs[label] * scale),
                                        f"{ours[label] / theirs[label]:.2f}"], (section, subsection, label)
@@ -180,16 +260,37 @@ def test_report_rows_and_ratios():
     assert cells["Area (um2)"] == ["7.00", "10.0", "0.70"]
     assert cells["pmos W at A (um)"] == ["0.700", "1.12", "0.62"]
     assert cells["nmos at A"][:2] == ["series, next to VSS", "series, next to VSS"]
+    assert "nmos at B" not in cells
 
-    check = tables[("Bench check", "")]
+    # the kit's B1 stands in our B's rows; B's arc carries the values three times over
+    rows = tables[("AOI21: ugs_aoi21_1 against sg13g2_a21oi_1", "125 C (typ_1p20V_125C)")]
+    label = "Delay, output rise (ps)"
+    assert rows[f"B to Y, {label[0].lower()}{label[1:]}"] == [
+        kc.number(nand[label] * 6), kc.number(kit_nand[label] * 6), f"{nand[label] / kit_nand[label]:.2f}"]
+    assert rows["A1 to Y, side inputs"] == ["A2 & !B", "A2 & !B", ""]
+    assert rows["B to Y, side inputs"] == ["A1 & !A2", "!A1 & A2", ""]
+    assert rows["Input capacitance B (fF)"][:2] == [kc.number(nand["Input capacitance B (fF)"] * 2),
+                                                    kc.number(kit_nand["Input capacitance B (fF)"] * 2)]
+    assert not any("B1" in k for k in rows)
+    assert ("Note that the pin B arcs are taken in different side states (A1 & !A2 in ugs_aoi21_1 and "
+            "!A1 & A2 in sg13g2_a21oi_1), each its own cell's slowest.") in text
+    cells = tables[("AOI21: ugs_aoi21_1 against sg13g2_a21oi_1", "Cells")]
+    assert cells["nmos W at B (um)"] == ["0.300", "0.740", "0.41"]
+    assert cells["nmos at B"][:2] == ["parallel", "parallel"]
+    assert cells["pmos at B"][:2] == ["series, next to Y", "series, next to Y"]
+    assert "The kit's B1 is read as our B." in text
+
+    check = tables[("Bench check", "sg13g2_nand2_1 and sg13g2_nor2_1")]
     assert check["Delay, output rise (ps)"] == ["80.0", "40.0", "2.00", "120", "480", "0.25"]
+    check = tables[("Bench check", "sg13g2_a21oi_1 and sg13g2_o21ai_1")]
+    assert check["B to Y, side inputs"] == ["!A1 & A2", "!A1 & A2", ""] * 2
+    assert check["Input capacitance B (fF)"][2] == "2.00"
 
 
 def test_report_wants_every_cell_and_corner():
     results = [_result("ugs_nand2_1", TYP, {k: a for k, (a, _) in MADE_UP.items()}, 7.0)]
-    comparison = kc.Comparison(kc.Point(0.0966, 0.0116, 0.0029), kc.Run("x", "today", "abc1234", 0), results, {}, {})
     with pytest.raises(kc.CompareError, match=r"no result for .*sg13g2_nand2_1 at typ_1p20V_27C"):
-        kc.report(comparison)
+        kc.report(_comparison(results, {}, {}))
 
 
 def test_ratio_of_zero_kit_figure_fails():

@@ -19,16 +19,49 @@ from ..sim import ngspice
 
 GENERATOR = "ugateslice.study.kit_compare"
 TARGET = "reports/kit-comparison.md"
-PAIRS = {"ugs_nand2_1": "sg13g2_nand2_1", "ugs_nor2_1": "sg13g2_nor2_1"}
 CORNERS = ["typ_1p20V_27C", "typ_1p20V_m40C", "typ_1p20V_125C"]    # the first one leads the report
-PIN = "A"
 SLEW_INDEX = 1              # entry of the delay template's index_1
 LOAD_CELL, LOAD_PIN = "sg13g2_nand2_1", "A"
 FANOUT = 4
 WORKERS = 3                 # other runs share the machine's cores
 RUNS = "kit"                # folder under build/runs
 
-FIGURES = (
+
+@dataclass(frozen=True)
+class Pair:
+    own: str
+    kit: str
+    pins: dict[str, str]    # the kit's pin -> ours, every pin of the kit's cell
+    arcs: tuple[str, ...]   # our input pins whose arcs are reported
+
+    @property
+    def title(self) -> str:
+        return self.own.removeprefix("ugs_").removesuffix("_1").upper()
+
+    def names(self, cell: str) -> dict[str, str]:
+        """The cell's pin -> ours; our own cell keeps its names."""
+        return self.pins if cell == self.kit else {ours: ours for ours in self.pins.values()}
+
+    def pin_of(self, cell: str, ours: str) -> str:
+        return next(p for p, o in self.names(cell).items() if o == ours)
+
+    @property
+    def reading(self) -> str:
+        return ", ".join(f"{k} as {v}" for k, v in self.pins.items())
+
+
+TWO_INPUTS = {"A": "A", "B": "B", "Y": "Y"}
+THREE_INPUTS = {"A1": "A1", "A2": "A2", "B1": "B", "Y": "Y"}
+PAIRS = [
+    Pair("ugs_nand2_1", "sg13g2_nand2_1", TWO_INPUTS, ("A",)),
+    Pair("ugs_nor2_1", "sg13g2_nor2_1", TWO_INPUTS, ("A",)),
+    Pair("ugs_aoi21_1", "sg13g2_a21oi_1", THREE_INPUTS, ("A1", "A2", "B")),
+    Pair("ugs_oai21_1", "sg13g2_o21ai_1", THREE_INPUTS, ("A1", "A2", "B")),
+]
+OWN_NAMES = [p.own for p in PAIRS]
+KIT_NAMES = [p.kit for p in PAIRS]
+
+ARC_FIGURES = (
     "Delay, output rise (ps)",
     "Delay, output fall (ps)",
     "Output slew, rise (ps)",
@@ -36,10 +69,23 @@ FIGURES = (
     "Internal energy, output rise (fJ)",
     "Internal energy, output fall (fJ)",
     "Internal energy, rise plus fall (fJ)",
-    "Leakage, mean of the input states (pW)",
-    "Input capacitance A (fF)",
-    "Input capacitance B (fF)",
 )
+LEAKAGE = "Leakage, mean of the input states (pW)"
+
+
+def arc_label(pair: Pair, pin: str, output: str, figure: str) -> str:
+    """A pair with one reported arc keeps the bare figure; with more, the arc leads."""
+    if len(pair.arcs) == 1:
+        return figure
+    return f"{pin} to {output}, {figure[0].lower()}{figure[1:]}"
+
+
+def side_label(pin: str, output: str) -> str:
+    return f"{pin} to {output}, side inputs"
+
+
+def capacitance_label(pin: str) -> str:
+    return f"Input capacitance {pin} (fF)"
 
 
 class CompareError(RuntimeError):
@@ -119,28 +165,39 @@ def _verilog(function: str) -> str:
     return function.replace("*", "&").replace("+", "|")
 
 
+def kit_cell(lib, path: Path, pair: Pair, own: tuple, area: float) -> tuple:
+    """The kit's counterpart as (inputs, outputs, function, area) in the kit's pin names, with its
+    inputs in the order of ours. Read through the pair's pin map, it must compute our cell's function."""
+    cell = _cell(lib, pair.kit, path)
+    where = f"{path}: {pair.kit}"
+    pins = {_text(p.args[0]): p for p in cell.get_groups("pin")}
+    own_inputs, own_outputs, own_function, _ = own
+    unmapped = [n for n in pins if n not in pair.pins]
+    absent = [n for n in pair.pins if n not in pins]
+    if unmapped or absent or sorted(pair.pins.values()) != sorted(own_inputs + own_outputs):
+        raise CompareError(f"{where} has pins {' '.join(pins)} and {pair.own} has "
+                           f"{' '.join(own_inputs + own_outputs)}, but the pin map reads {pair.reading}")
+    direction = {n: _text(_attribute(p, "direction", f"{where} pin {n}")) for n, p in pins.items()}
+    for n, ours in pair.pins.items():
+        expected = "input" if ours in own_inputs else "output"
+        if direction[n] != expected:
+            raise CompareError(f"{where}: pin {n} is an {direction[n]}, and our {ours} is an {expected}")
+    inputs = [pair.pin_of(pair.kit, p) for p in own_inputs]
+    outputs = [pair.pin_of(pair.kit, p) for p in own_outputs]
+    function = {n: _verilog(_text(_attribute(pins[n], "function", f"{where} pin {n}"))) for n in outputs}
+    for state in logic.all_states(own_inputs):
+        theirs = {n: state[pair.pins[n]] for n in inputs}
+        for out in outputs:
+            ours = pair.pins[out]
+            if logic.evaluate(function[out], theirs) != logic.evaluate(own_function[ours], state):
+                raise CompareError(f"{pair.kit} computes {out} = {function[out]} and {pair.own} computes "
+                                   f"{ours} = {own_function[ours]}: with the kit's pins read as {pair.reading}, "
+                                   f"they differ at {logic.when(state)}")
+    return inputs, outputs, function, area
+
+
 def kit_cells(lib, path: Path, ours: dict, areas: dict[str, float]) -> dict:
-    """The kit's counterparts as (inputs, outputs, function, area); each must compute our cell's function."""
-    table = {}
-    for own, name in PAIRS.items():
-        cell = _cell(lib, name, path)
-        where = f"{path}: {name}"
-        pins = {_text(p.args[0]): p for p in cell.get_groups("pin")}
-        direction = {n: _text(_attribute(p, "direction", f"{where} pin {n}")) for n, p in pins.items()}
-        inputs = [n for n in pins if direction[n] == "input"]
-        outputs = [n for n in pins if direction[n] == "output"]
-        function = {n: _verilog(_text(_attribute(pins[n], "function", f"{where} pin {n}"))) for n in outputs}
-        own_inputs, own_outputs, own_function, _ = ours[own]
-        if sorted(inputs) != sorted(own_inputs) or outputs != own_outputs:
-            raise CompareError(f"{path}: {name} has pins {' '.join(inputs + outputs)}, "
-                               f"{own} has {' '.join(own_inputs + own_outputs)}")
-        for state in logic.all_states(own_inputs):
-            for out in outputs:
-                if logic.evaluate(function[out], state) != logic.evaluate(own_function[out], state):
-                    raise CompareError(f"{name} computes {out} = {function[out]}, "
-                                       f"{own} computes {own_function[out]}: they differ at {logic.when(state)}")
-        table[name] = (own_inputs, outputs, function, areas[name])
-    return table
+    return {p.kit: kit_cell(lib, path, p, ours[p.own], areas[p.kit]) for p in PAIRS}
 
 
 def lef_areas(names: list[str]) -> dict[str, float]:
@@ -161,9 +218,9 @@ def lef_areas(names: list[str]) -> dict[str, float]:
 def other_drives(lib) -> list[str]:
     """The kit's cells with the footprint of a compared cell that are not compared themselves."""
     cells = lib.get_groups("cell")
-    footprints = {_text(c.get("cell_footprint")) for c in cells if _text(c.args[0]) in PAIRS.values()}
+    footprints = {_text(c.get("cell_footprint")) for c in cells if _text(c.args[0]) in KIT_NAMES}
     return [_text(c.args[0]) for c in cells
-            if _text(c.get("cell_footprint")) in footprints and _text(c.args[0]) not in PAIRS.values()]
+            if _text(c.get("cell_footprint")) in footprints and _text(c.args[0]) not in KIT_NAMES]
 
 
 def _interpolate(index: list[float], values: list[float], x: float) -> float:
@@ -174,17 +231,65 @@ def _interpolate(index: list[float], values: list[float], x: float) -> float:
     raise CompareError(f"{x:g} lies outside the index {index[0]:g} to {index[-1]:g}")
 
 
-def liberty_figures(lib, path: Path, name: str, point: Point) -> dict[str, float]:
-    """The kit's own Liberty figures at the bench point: the slew is an index entry, the load is interpolated."""
-    cell = _cell(lib, name, path)
-    where = f"{path}: {name} {PIN} -> Y"
-    out = _group(cell, "pin", "Y", where)
+def _state(when: str) -> dict[str, int]:
+    """The side state of a `when` that logic.when wrote."""
+    if when == "1":
+        return {}
+    return {term.removeprefix("!"): int(not term.startswith("!")) for term in when.split(" & ")}
 
-    def entry(group_name: str, kind: str) -> float:
-        groups = [g for g in out.get_groups(group_name) if _text(g.get("related_pin")) == PIN]
+
+def _renamed(state: dict[str, int], names: dict[str, str], order: list[str]) -> str:
+    mapped = {names[p]: v for p, v in state.items()}
+    return logic.when({p: mapped[p] for p in order if p in mapped})
+
+
+def _names_exactly(expression: str, side: dict[str, int]) -> bool:
+    """Whether a Liberty `when` holds in the side state and in no other state of the same inputs."""
+    return all(logic.evaluate(expression, s) == int(s == side) for s in logic.all_states(list(side)))
+
+
+def _liberty_arc(out, kind: str, pin: str, side: dict[str, int], where: str):
+    """The pin's one group of this kind; of several, the one whose `when` names the side state,
+    or else the one without a `when`."""
+    groups = [g for g in out.get_groups(kind) if _text(g.get("related_pin")) == pin]
+    if len(groups) != 1:
+        named = [g for g in groups if g.get("when") is not None
+                 and _names_exactly(_verilog(_text(g.get("when"))), side)]
+        groups = named or [g for g in groups if g.get("when") is None]
         if len(groups) != 1:
-            raise CompareError(f"{where}: {len(groups)} {group_name} groups, one expected")
-        tables = groups[0].get_groups(kind)
+            raise CompareError(f"{where}: {len(groups)} {kind} groups for the side state {logic.when(side)}, "
+                               "one expected")
+    when = groups[0].get("when")
+    return groups[0], (None if when is None else _verilog(_text(when)))
+
+
+def _assemble(pair: Pair, output: str, arcs: dict[str, tuple], leakage_pw: float,
+              capacitance_ff: dict[str, float]) -> dict[str, str | float]:
+    """The figures of one cell under our pin names: arcs maps our pin to (side inputs, delay rise,
+    delay fall, slew rise, slew fall, energy rise, energy fall)."""
+    values: dict[str, str | float] = {}
+    for pin in pair.arcs:
+        side, *numbers = arcs[pin]
+        if len(pair.arcs) > 1:
+            values[side_label(pin, output)] = side
+        numbers.append(numbers[4] + numbers[5])
+        values |= {arc_label(pair, pin, output, f): v for f, v in zip(ARC_FIGURES, numbers)}
+    values[LEAKAGE] = leakage_pw
+    return values | {capacitance_label(p): v for p, v in capacitance_ff.items()}
+
+
+def liberty_figures(lib, path: Path, pair: Pair, point: Point, bench: ch.CellResult) -> dict[str, str | float]:
+    """The kit's own Liberty figures at the bench point: the slew is an index entry, the load is interpolated.
+    A state-dependent arc is read in the side state that our bench kept."""
+    name = pair.kit
+    names = pair.names(name)
+    order = [names[p] for p in bench.inputs]
+    cell = _cell(lib, name, path)
+    output = bench.outputs[0]
+    out = _group(cell, "pin", output, f"{path}: {name}")
+
+    def entry(group, kind: str, where: str) -> float:
+        tables = group.get_groups(kind)
         if len(tables) != 1:
             raise CompareError(f"{where}: {len(tables)} {kind} tables, one expected")
         t = tables[0]
@@ -193,22 +298,31 @@ def liberty_figures(lib, path: Path, name: str, point: Point) -> dict[str, float
         if point.slew_ns not in slews:
             raise CompareError(f"{where}: {kind} has no row for the slew {point.slew_ns:g} ns")
         row = slews.index(point.slew_ns)
-        return _interpolate(loads, [float(x) for x in t.get_array("values")[row]], point.load_pf)
+        return _interpolate(loads, [float(x) for x in t.get_array("values")[row]], point.load_pf) * 1e3
+
+    arcs = {}
+    for ours in pair.arcs:
+        pin = pair.pin_of(name, ours)
+        where = f"{path}: {name} {pin} -> {output}"
+        side = _state(_arc(bench, pin).when)
+        timing, when = _liberty_arc(out, "timing", pin, side, where)
+        power, power_when = _liberty_arc(out, "internal_power", pin, side, where)
+        if power_when != when:
+            raise CompareError(f"{where}: the timing group is read for `{when}` and internal_power for `{power_when}`")
+        if when is not None and not _names_exactly(when, side):
+            raise CompareError(f"{where}: the only arc is for `{when}`, and the bench kept {logic.when(side)}")
+        shown = "no when" if when is None else _renamed(side, names, order)
+        arcs[ours] = (shown, entry(timing, "cell_rise", where), entry(timing, "cell_fall", where),
+                      entry(timing, "rise_transition", where), entry(timing, "fall_transition", where),
+                      entry(power, "rise_power", where), entry(power, "fall_power", where))
 
     leakage = [float(_attribute(g, "value", f"{path}: {name} leakage_power"))
                for g in cell.get_groups("leakage_power") if g.get("when") is not None]
-    inputs = [p for p in cell.get_groups("pin") if _text(p.get("direction")) == "input"]
-    if len(leakage) != 2 ** len(inputs):
-        raise CompareError(f"{path}: {name} has {len(leakage)} leakage states for {len(inputs)} inputs")
-    capacitance = [float(_attribute(_group(cell, "pin", p, f"{path}: {name}"), "capacitance",
-                                    f"{path}: {name} pin {p}")) for p in ("A", "B")]
-    rise_energy = entry("internal_power", "rise_power") * 1e3
-    fall_energy = entry("internal_power", "fall_power") * 1e3
-    values = (entry("timing", "cell_rise") * 1e3, entry("timing", "cell_fall") * 1e3,
-              entry("timing", "rise_transition") * 1e3, entry("timing", "fall_transition") * 1e3,
-              rise_energy, fall_energy, rise_energy + fall_energy,
-              statistics.mean(leakage), capacitance[0] * 1e3, capacitance[1] * 1e3)
-    return dict(zip(FIGURES, values))
+    if len(leakage) != 2 ** len(bench.inputs):
+        raise CompareError(f"{path}: {name} has {len(leakage)} leakage states for {len(bench.inputs)} inputs")
+    capacitance = {names[p]: float(_attribute(_group(cell, "pin", p, f"{path}: {name}"), "capacitance",
+                                              f"{path}: {name} pin {p}")) * 1e3 for p in bench.inputs}
+    return _assemble(pair, names[output], arcs, statistics.mean(leakage), capacitance)
 
 
 # ---- RUN ----
@@ -230,8 +344,7 @@ def this_run(argv: list[str]) -> Run:
 
 
 def missing_extractions(folder: Path) -> list[Path]:
-    names = list(PAIRS) + list(PAIRS.values())
-    return [folder / f"{n}.spice" for n in names if not (folder / f"{n}.spice").is_file()]
+    return [folder / f"{n}.spice" for n in OWN_NAMES + KIT_NAMES if not (folder / f"{n}.spice").is_file()]
 
 
 def compare(run: Run, folder: Path = extracted.EXTRACTED) -> Comparison:
@@ -247,12 +360,13 @@ def compare(run: Run, folder: Path = extracted.EXTRACTED) -> Comparison:
 
     lib, path = kit_liberty()
     point = bench_point(lib, path)
-    ours = cell_table(list(PAIRS))
-    cells = ours | kit_cells(lib, path, ours, lef_areas(list(PAIRS.values())))
+    ours = cell_table(OWN_NAMES)
+    cells = ours | kit_cells(lib, path, ours, lef_areas(KIT_NAMES))
     results = ch.characterise(cells, corners, folder, workers=WORKERS,
                               points=([point.slew_ns], [point.load_pf]), runs=RUNS)
+    bench = {r.cell: r for r in results if r.corner.name == CORNERS[0]}
     return Comparison(point, run, results, {n: extracted.read(n, folder) for n in cells},
-                      {n: liberty_figures(lib, path, n, point) for n in PAIRS.values()},
+                      {p.kit: liberty_figures(lib, path, p, point, bench[p.kit]) for p in PAIRS},
                       other_drives(lib), [n for n in table if n not in CORNERS])
 
 
@@ -264,20 +378,26 @@ def _one(table: list[list[float]], where: str) -> float:
     return table[0][0]
 
 
-def figures(r: ch.CellResult) -> dict[str, float]:
-    arcs = [a for a in r.timing if a.pin == PIN]
+def _arc(r: ch.CellResult, pin: str) -> ch.TimingArc:
+    arcs = [a for a in r.timing if a.pin == pin]
     if len(arcs) != 1:
-        raise CompareError(f"{r.cell} at {r.corner.name}: {len(arcs)} arcs from pin {PIN}, one expected")
-    a = arcs[0]
+        raise CompareError(f"{r.cell} at {r.corner.name}: {len(arcs)} arcs from pin {pin}, one expected")
+    return arcs[0]
+
+
+def figures(r: ch.CellResult, pair: Pair) -> dict[str, str | float]:
+    names = pair.names(r.cell)
+    order = [names[p] for p in r.inputs]
     where = f"{r.cell} at {r.corner.name}"
-    rise_energy = _one(a.rise_energy, where) * 1e3
-    fall_energy = _one(a.fall_energy, where) * 1e3
-    values = (_one(a.cell_rise, where) * 1e3, _one(a.cell_fall, where) * 1e3,
-              _one(a.rise_transition, where) * 1e3, _one(a.fall_transition, where) * 1e3,
-              rise_energy, fall_energy, rise_energy + fall_energy,
-              statistics.mean(v for _, v in r.leakage),
-              statistics.mean(r.capacitance["A"]) * 1e3, statistics.mean(r.capacitance["B"]) * 1e3)
-    return dict(zip(FIGURES, values))
+    arcs = {}
+    for ours in pair.arcs:
+        a = _arc(r, pair.pin_of(r.cell, ours))
+        arcs[ours] = (_renamed(_state(a.when), names, order),
+                      _one(a.cell_rise, where) * 1e3, _one(a.cell_fall, where) * 1e3,
+                      _one(a.rise_transition, where) * 1e3, _one(a.fall_transition, where) * 1e3,
+                      _one(a.rise_energy, where) * 1e3, _one(a.fall_energy, where) * 1e3)
+    capacitance = {names[p]: statistics.mean(r.capacitance[p]) * 1e3 for p in r.inputs}
+    return _assemble(pair, names[r.outputs[0]], arcs, statistics.mean(v for _, v in r.leakage), capacitance)
 
 
 def _width_um(text: str, where: str) -> float:
@@ -287,26 +407,29 @@ def _width_um(text: str, where: str) -> float:
         raise CompareError(f"{where}: not a width: {text}") from None
 
 
-def devices(net: extracted.Extracted, output: str) -> dict[str, str | float]:
-    """Summed widths by device type and gate pin, and where pin A's devices sit in their stack."""
+def devices(net: extracted.Extracted, pair: Pair, inputs: list[str], output: str) -> dict[str, str | float]:
+    """Summed widths by device type and input pin, and where the devices of each reported arc's pin
+    sit in their stack, under our pin names."""
+    names = pair.names(net.name)
     rows: dict[str, str | float] = {}
     rails = {kit.NMOS: "VSS", kit.PMOS: "VDD"}
     for model, kind in ((kit.NMOS, "nmos"), (kit.PMOS, "pmos")):
-        for pin in ("A", "B"):
+        for pin in inputs:
+            ours = names[pin]
             own = [nodes for _, m, nodes in net.devices if m == model and nodes["G"] == pin]
             if not own:
                 raise CompareError(f"{net.path}: no {model} with its gate on {pin}")
-            rows[f"{kind} W at {pin} (um)"] = sum(_width_um(n["w"], str(net.path)) for n in own)
-            if pin == PIN:
+            rows[f"{kind} W at {ours} (um)"] = sum(_width_um(n["w"], str(net.path)) for n in own)
+            if ours in pair.arcs:
                 ends = {n["D"] for n in own} | {n["S"] for n in own}
                 if {output, rails[model]} <= ends:
-                    rows[f"{kind} at {pin}"] = "parallel"
+                    rows[f"{kind} at {ours}"] = "parallel"
                 elif output in ends:
-                    rows[f"{kind} at {pin}"] = f"series, next to {output}"
+                    rows[f"{kind} at {ours}"] = f"series, next to {names[output]}"
                 elif rails[model] in ends:
-                    rows[f"{kind} at {pin}"] = f"series, next to {rails[model]}"
+                    rows[f"{kind} at {ours}"] = f"series, next to {rails[model]}"
                 else:
-                    rows[f"{kind} at {pin}"] = "series, inside the stack"
+                    rows[f"{kind} at {ours}"] = "series, inside the stack"
     return rows
 
 
@@ -356,6 +479,16 @@ def _listed(words: list[str]) -> str:
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def _state_notes(pair: Pair, own: dict, theirs: dict, output: str) -> list[str]:
+    notes = []
+    for pin in pair.arcs:
+        label = side_label(pin, output)
+        if label in own and own[label] != theirs[label]:
+            notes.append(f"Note that the pin {pin} arcs are taken in different side states ({own[label]} in "
+                         f"{pair.own} and {theirs[label]} in {pair.kit}), each its own cell's slowest.")
+    return notes
+
+
 def report(comparison: Comparison) -> str:
     c = comparison
     by_key = {(r.cell, r.corner.name): r for r in c.results}
@@ -363,28 +496,36 @@ def report(comparison: Comparison) -> str:
     for r in c.results:
         if r.corner not in corners:
             corners.append(r.corner)
-    names = list(PAIRS) + list(PAIRS.values())
-    missing = [f"{n} at {x.name}" for x in corners for n in names if (n, x.name) not in by_key]
+    missing = [f"{n} at {x.name}" for x in corners for n in OWN_NAMES + KIT_NAMES if (n, x.name) not in by_key]
     if missing:
         raise CompareError(f"no result for {', '.join(missing)}")
     first = corners[0]
     point = c.point
-    own_names, kit_names = list(PAIRS), list(PAIRS.values())
     process = _listed(sorted({x.process for x in corners}))
     vdd = _listed(sorted({f"{x.vdd:g} V" for x in corners}))
     temps = _listed([f"{x.temp:g}" for x in sorted(corners, key=lambda x: x.temp)])
+    single = [p for p in PAIRS if len(p.arcs) == 1]
+    several = [p for p in PAIRS if len(p.arcs) > 1]
 
     # ---- INTRODUCTION AND RUN ----
     out = [f"Generated by {GENERATOR}. Regenerate it with `make {TARGET}`.", "",
-           "# Our NAND2 and NOR2 against the kit's cells", "",
-           f"We compare our {_listed(own_names)} with their nearest cells in the {kit.KIT} kit, "
-           f"{_listed(kit_names)}. The four extracted netlists run in the same testbench, which is the "
-           "characteriser of ugateslice.liberty with one grid point. "
+           f"# Our {_listed([p.title for p in PAIRS])} against the kit's cells", "",
+           f"We compare our {_listed(OWN_NAMES)} with their nearest cells in the {kit.KIT} kit, "
+           f"{_listed(KIT_NAMES)}. The extracted netlists of these cells run in the same testbench, "
+           "which is the characteriser of ugateslice.liberty with one grid point. "
            f"The corners are {process} at {vdd}, at {temps} C. "
-           f"Every delay, slew and energy below is for the pin {PIN} arc ({PIN} to Y). "
-           f"The other input is held at the value that lets {PIN} switch the output. "
-           "The ratio columns are ours divided by the kit's.", "",
-           "## Run", ""]
+           "The ratio columns are ours divided by the kit's."]
+    for pin in sorted({p.arcs[0] for p in single}):
+        titles = _listed([p.title for p in single if p.arcs[0] == pin])
+        out += ["", f"For {titles} every delay, slew and energy below is for the pin {pin} arc ({pin} to Y). "
+                f"The other input is held at the value that lets {pin} switch the output."]
+    if several:
+        renamed = sorted({f"{k} is read as our {v}" for p in several for k, v in p.pins.items() if k != v})
+        out += ["", f"For {_listed([p.title for p in several])} the arc of every input is given. "
+                "Where more than one state of the side inputs lets the pin switch the output, the characteriser "
+                "keeps the slowest (the greatest sum of rise and fall delay), and each table names the state kept."
+                + (f" Pins are named as in our cells. The kit's {_listed(renamed)}." if renamed else "")]
+    out += ["", "## Run", ""]
     tree = (f"dirty ({c.run.changed_files} modified or untracked files)" if c.run.changed_files else "clean")
     out += _table(["Item", "Value"], [
         ["Command", f"`{c.run.command}`"],
@@ -401,8 +542,14 @@ def report(comparison: Comparison) -> str:
     if c.other_corners:
         out[-1] += f" Our limits file also holds {_listed(c.other_corners)}, which this comparison leaves out."
     out += ["- The output pin's own capacitance.",
-            f"- The full tables of the kit's {ch.GRID_TEMPLATE} template. We compare one slew and one load.",
-            "- The pin B arc. It is simulated in the same runs but not reported."]
+            f"- The full tables of the kit's {ch.GRID_TEMPLATE} template. We compare one slew and one load."]
+    if single:
+        unreported = sorted({x for q in single for x in by_key[(q.own, first.name)].inputs if x not in q.arcs})
+        out.append(f"- The pin {_listed(unreported)} arc of {_listed([q.title for q in single])}. "
+                   "It is simulated in the same runs but not reported.")
+    if several:
+        out.append(f"- For {_listed([p.title for p in several])}, the side states that the characteriser "
+                   "does not keep. They are simulated but not reported.")
 
     # ---- BENCH POINT ----
     ramp_ps = decks.ramp_s(point.slew_ns * 1e-9) * 1e12
@@ -428,24 +575,31 @@ def report(comparison: Comparison) -> str:
             "The sum of the two edges is the energy of one full cycle and compares like with like."]
 
     # ---- PAIRS ----
-    for own, theirs in PAIRS.items():
-        title = theirs.removeprefix("sg13g2_").removesuffix("_1").upper()
-        out += ["", f"## {title}: {own} against {theirs}", "", "### Cells", ""]
+    for pair in PAIRS:
+        own, theirs = pair.own, pair.kit
+        out += ["", f"## {pair.title}: {own} against {theirs}", "", "### Cells", ""]
         own_result, kit_result = by_key[(own, first.name)], by_key[(theirs, first.name)]
-        own_rows = {"Area (um2)": own_result.area_um2} | devices(c.nets[own], own_result.outputs[0])
-        kit_rows = {"Area (um2)": kit_result.area_um2} | devices(c.nets[theirs], kit_result.outputs[0])
+        own_rows = {"Area (um2)": own_result.area_um2} | devices(c.nets[own], pair, own_result.inputs,
+                                                                 own_result.outputs[0])
+        kit_rows = {"Area (um2)": kit_result.area_um2} | devices(c.nets[theirs], pair, kit_result.inputs,
+                                                                 kit_result.outputs[0])
         out += _table(["Figure", own, theirs, "Ours/kit"], _pair_rows(own_rows, kit_rows, own))
-        for kind in ("nmos", "pmos"):
-            key = f"{kind} at {PIN}"
-            if own_rows[key] != kit_rows[key]:
-                out += ["", f"Note that pin {PIN} drives {_device(kind, own_rows[key])} in {own} and "
-                        f"{_device(kind, kit_rows[key])} in {theirs}. "
-                        f"The pin {PIN} arcs therefore compare different positions in the stack."]
+        for pin in pair.arcs:
+            for kind in ("nmos", "pmos"):
+                key = f"{kind} at {pin}"
+                if own_rows[key] != kit_rows[key]:
+                    out += ["", f"Note that pin {pin} drives {_device(kind, own_rows[key])} in {own} and "
+                            f"{_device(kind, kit_rows[key])} in {theirs}. "
+                            f"The pin {pin} arcs therefore compare different positions in the stack."]
+        output = pair.names(own)[own_result.outputs[0]]
         for corner in corners:
-            own_result, kit_result = by_key[(own, corner.name)], by_key[(theirs, corner.name)]
+            own_figures = figures(by_key[(own, corner.name)], pair)
+            kit_figures = figures(by_key[(theirs, corner.name)], pair)
             out += ["", f"### {_temp(corner)} ({corner.name})", ""]
             out += _table(["Figure", own, theirs, "Ours/kit"],
-                          _pair_rows(figures(own_result), figures(kit_result), f"{own} at {corner.name}"))
+                          _pair_rows(own_figures, kit_figures, f"{own} at {corner.name}"))
+            for note in _state_notes(pair, own_figures, kit_figures, output):
+                out += ["", note]
 
     # ---- BENCH CHECK ----
     out += ["", "## Bench check", "",
@@ -453,23 +607,30 @@ def report(comparison: Comparison) -> str:
             f"({Path(ch.KIT_LIB).name}) at the same point. The Liberty's load axis is interpolated linearly, "
             "and its internal_power tables are read in pJ. "
             "The two characterisers split the energy between the edges differently, "
-            "so only the sum of the two edges compares like with like.", ""]
-    header, rows = ["Figure"], {label: [label] for label in FIGURES}
-    for name in kit_names:
-        if name not in c.liberty:
-            raise CompareError(f"no Liberty figures for {name}")
-        bench = figures(by_key[(name, first.name)])
-        header += [f"{name} bench", "Liberty", "Bench/Liberty"]
-        for label in FIGURES:
-            rows[label] += [number(bench[label]), number(c.liberty[name][label]),
-                            ratio(bench[label], c.liberty[name][label], f"{name} Liberty, {label}")]
-    out += _table(header, list(rows.values()))
+            "so only the sum of the two edges compares like with like."]
+    if several:
+        out[-1] += (" Where the Liberty gives an arc for several side states, the one for the state that our "
+                    "bench kept is read, or else the arc without a `when` (shown as no when).")
+    groups: dict[tuple[str, ...], list[tuple[Pair, dict, dict]]] = {}
+    for pair in PAIRS:
+        if pair.kit not in c.liberty:
+            raise CompareError(f"no Liberty figures for {pair.kit}")
+        bench = figures(by_key[(pair.kit, first.name)], pair)
+        groups.setdefault(tuple(bench), []).append((pair, bench, c.liberty[pair.kit]))
+    for labels, members in groups.items():
+        out += ["", f"### {_listed([pair.kit for pair, _, _ in members])}", ""]
+        header, rows = ["Figure"], {label: [label] for label in labels}
+        for pair, bench, liberty in members:
+            header += [f"{pair.kit} bench", "Liberty", "Bench/Liberty"]
+            for row in _pair_rows(bench, liberty, f"{pair.kit} Liberty"):
+                rows[row[0]] += row[1:]
+        out += _table(header, list(rows.values()))
     return "\n".join(out) + "\n"
 
 
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}",
-                                     description="Compare our NAND2 and NOR2 with the kit's in one bench.")
+                                     description="Compare our gates with the kit's nearest cells in one bench.")
     parser.add_argument("out", type=Path)
     parser.add_argument("--extracted", type=Path, default=extracted.EXTRACTED)
     args = parser.parse_args(argv)

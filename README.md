@@ -320,7 +320,7 @@ characteriser with a message naming the file, and then no Liberty is written at 
 | tests/test_srlatch.py | one set and one release of ugs_rslatch_a (96.6 ps, 23.4 fF, typical 27 C) from a deck of its own, against the latch's energy tables |
 | tests/test_characterise.py | the delay of ugs_nand2_1 (A to Y, 18.6 ps, 300 fF, typical 27 C) within 10% of an RC estimate from a DC sweep of the extracted devices, and its rise over fall within 3% of the estimate's |
 | `make step-check` | the 10 ps grid of one arc against a 0.5 ps reference |
-| reports/kit-comparison.md | ours against sg13g2_nand2_1 and sg13g2_nor2_1 at -40, 27 and 125 C |
+| reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1 at -40, 27 and 125 C, in pin A's arc for NAND2 and NOR2 and every input's arc for AOI21 and OAI21 (the kit's B1 read as our B) |
 
 ## 9. Hold benches
 
