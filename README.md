@@ -45,7 +45,7 @@ requirements.txt first.
 
 | target | what it does |
 |---|---|
-| `make lib` | extracts the gates with `signoff extract` and characterises them into build/lib (section 8) |
+| `make lib` | extracts the cells with `signoff extract` and characterises them into build/lib (section 8) |
 | `make update-lib` | copies build/lib over the committed Liberty after a change that moves it |
 | `make step-check` | the characteriser's time step against a 0.5 ps reference (section 8) |
 | `make reports/kit-comparison.md` | the comparison with the kit's cells (section 8) |
