@@ -46,10 +46,10 @@ Severity is graded as follows.
      - Reports read signoff's report.json, so nothing is simulated twice. CI prints wall and
        CPU minutes per stage. The goal is 110 CPU-minutes in all, with the pending row
        ``ci:cpu_minutes`` while it is missed.
-     - The stage table of every CI run. The run of 2026-12-22 on a fresh clone of the
-       characterisation commit (8 cores) took 1.58 wall and 6.49 CPU minutes in all (install
-       0.04, views 0.06, characterise 2.96 with 980 transients, test 1.13, signoff 2.31 CPU
-       minutes). The goal is judged again as the benches and the die land.
+     - The stage table of every CI run. The run of 2026-12-22 on a fresh clone of f136320
+       (six cells, 33 signoff cells, 8 cores) took 6.31 wall and 38.79 CPU minutes in all
+       (install 0.04, views 0.19, characterise 15.96 with 5470 transients, test 0.68, signoff
+       21.92 CPU minutes). The goal is judged again as the benches and the die land.
    * - D4
      - The faults could not be caught as planned. signoff builds nothing, an unscoped ``fails``
        re-runs every cell, and a command fault runs its command twice.
@@ -237,3 +237,13 @@ Severity is graded as follows.
        state in a register, so releasing both inputs together cannot loop with no delay.
      - signoff's logic, drc and lvs on all 21 rows (801 of 801 logic items in the run before
        the commit), and tests/test_spec_list.py, which holds the rows to every pairing.
+   * - F8
+     - The kit comparison sets our slowest side state beside the kit's table for the same pin.
+       For OAI21 pin B the kit's Liberty has a ``when`` group only for another state, so the
+       report reads its group without a ``when``, whose energy sum is 1.48 times ours where the
+       other arcs lie between 0.85 and 1.1.
+     - low
+     - None yet. The report names the side state of each side and the group it read, so the
+       reader can see where they differ. A comparison in one fixed state needs the
+       characteriser to keep every side state's tables.
+     - reports/kit-comparison.md, regenerated on a clean tree of the commit it names.
