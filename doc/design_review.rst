@@ -238,10 +238,11 @@ Severity is graded as follows.
      - signoff's logic, drc and lvs on all 21 rows (801 of 801 logic items in the run before
        the commit), and tests/test_spec_list.py, which holds the rows to every pairing.
    * - F8
-     - The kit comparison sets our slowest side state beside the kit's table for the same pin.
-       For OAI21 pin B the kit's Liberty has a ``when`` group only for another state, so the
-       report reads its group without a ``when``, whose energy sum is 1.48 times ours where the
-       other arcs lie between 0.85 and 1.1.
+     - The kit comparison's bench check sets the kit's cells in our bench against the kit's
+       Liberty, in the side state our bench kept. For sg13g2_o21ai_1 pin B the kit's Liberty
+       has a ``when`` group only for another state, so the report reads its group without a
+       ``when``. There the bench's energy sum is 1.48 times the Liberty's, where the other
+       arcs' energy sums in the check lie between 0.85 and 1.12.
      - low
      - None yet. The report names the side state of each side and the group it read, so the
        reader can see where they differ. A comparison in one fixed state needs the
