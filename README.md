@@ -405,5 +405,5 @@ instantiates none of the cells ...". The decks were therefore first run in two o
 The figures are `states_held` at the four typical corners and the slow corner of the
 specification. Where signoff and the runner both ran a netlist, they printed the same voltages
 to the digits that signoff shows. Each run takes under a CPU second. tests/test_hold.py runs
-the deck files themselves on these netlists, on the fit study's circuit of configuration B and
-on forced outputs 0.1% of vdd inside and outside each band.
+the deck files themselves on these netlists, on the schematic of ugs_rslatch_b and on forced
+outputs 0.1% of vdd inside and outside each band.
