@@ -82,7 +82,7 @@ def check_budget(cell: str, corner: str, transients: int, inputs: int) -> None:
 class Job:
     cell: str
     corner: ngspice.Corner
-    kind: str                   # drive, leakage, arc
+    kind: str                   # drive, leakage, arc; a latch's leakage_q0/q1, probe_* and arc_*
     deck: ngspice.Deck
     windows: dict = field(default_factory=dict)
     arc: logic.Arc | None = None
@@ -266,7 +266,7 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
 
 def _latch_first(cell: str, corner: ngspice.Corner, path: str, ports: list[str], latch: logic.SRLatch,
                  slews: list[float], loads: list[float], runs: str) -> list[Job]:
-    """The leakage transient, and a probe of each event at the slowest slew and the least and greatest load."""
+    """Leakage in both stored values, and a probe of each event at the slowest slew and the least and greatest load."""
     jobs = [Job(cell, corner, f"leakage_q{int(high)}", srlatch.leakage(cell, path, ports, latch, high, corner.vdd),
                 runs=runs) for high in (True, False)]
     probe_points = [(len(slews) - 1, 0), (len(slews) - 1, len(loads) - 1)]

@@ -29,20 +29,13 @@ def tag(e: Event) -> str:
     return f"{e.pin}_{e.loaded}".lower()
 
 
-@dataclass
-class Window:
-    t0: float           # the pin starts to fall
-    t1: float           # the pin starts to rise again
-    t2: float           # stop
-    ramp: float
-
-
-def window(slew_s: float, t50_s: float) -> Window:
+def window(slew_s: float, t50_s: float) -> decks.Window:
+    """The pin falls at t0 and rises again at t1, after the prepare edge has settled."""
     ramp = decks.ramp_s(slew_s)
     t0 = decks.START_S + decks.ramp_s(decks.MIN_WINDOW_S) + decks.MIN_WINDOW_S
     t1 = t0 + ramp + max(decks.SETTLE_T50 * t50_s, decks.MIN_WINDOW_S)
     t2 = t1 + ramp + decks.MIN_WINDOW_S
-    return Window(t0, t1, t2, ramp)
+    return decks.Window(t0, t1, t2, ramp)
 
 
 def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[int, int]], slews: list[float],
