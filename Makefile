@@ -71,6 +71,10 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 	cd build/sizing/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(notdir $<) > ../$*.log 2>&1
 	@! grep -i "error" $@
 
+# the metastability report, from the last signoff run (its meta_* benches simulate every figure)
+reports/metastability.md: build/signoff/ugateslice/report.json $(PKG)
+	$(PYTHON) -m ugateslice.study.meta_report build/signoff/ugateslice $@
+
 pytest: $(STAMP) extract
 	$(PYTHON) -m pytest -q tests
 

@@ -38,8 +38,9 @@ def _farads(text: str, where: str) -> float:
     return float(m.group(1)) * scale[unit]
 
 
-def read(cell: str, folder: Path = EXTRACTED) -> Extracted:
-    path = folder / f"{cell}.spice"
+def read(cell: str, folder: Path = EXTRACTED, path: Path | None = None) -> Extracted:
+    """The cell's subcircuit in FOLDER/CELL.spice, or in PATH where given (a bench's netlist)."""
+    path = folder / f"{cell}.spice" if path is None else path
     if not path.is_file():
         raise NetlistError(f"no extraction of {cell}: {path} is missing (run `signoff extract`)")
     lines = [ln.strip() for ln in path.read_text(errors="replace").splitlines()]
