@@ -29,9 +29,11 @@ Severity is graded as follows.
      - high
      - GBW, A0 and f_3dB stay the paper's figures from the cascade. The counted tau is read
        from the cascade's stage response as D13 sets out.
-     - Not built. Rows ``unbuilt:study:metastability``, ``ugateslice:spec:tau_agree_*`` and
-       ``review2:tau_agree_method``. The study owes a test on an ideal Miller model and a run of
-       the inverter pair within 10% of its transient.
+     - tests/test_metastability.py runs the three readings on an ideal Miller model, analytic
+       and through ngspice, and the root of H(s) = -1 is the closest. On the kit's inverter
+       pair the three-stage root reads 37.8 against 25.9 ps by transient, a listed miss (F9).
+       The RS latches agree within 8 to 22% in the signoff run of c12a36a (README section 10).
+       The flip-flops' part stays in row ``unbuilt:study:metastability``.
    * - D2
      - The flip-flop's metastable loop is not three copies of one gate. Equal-fanout copies
        give tau 28 to 43% off.
@@ -87,8 +89,10 @@ Severity is graded as follows.
      - medium
      - Each run ends set, reset or unresolved. The window is the delay plus 20 tau_ac. Both
        bracket ends must differ before halving, and an undefined tau fails the bench.
-     - Not built. Row ``unbuilt:study:metastability``. The study owes tests of the unresolved,
-       unbracketed and empty-window cases.
+     - tests/test_metastability.py: unbracketed ends, an unresolved end, an unresolved run
+       before any hang, the 40-halving limit, a growth window with too few points, a run that
+       never resolves and one that never hangs all fail. In the signoff run of c12a36a the slowest
+       point (configuration A, 0.9 V, -40 C) gave tau_tran = 316 ps with every run resolved.
    * - D8
      - VDD and VSS would be OBS in the LEF, and cells would default to row cells.
      - medium
@@ -145,7 +149,9 @@ Severity is graded as follows.
        reported (A0 f_3dB, the unity-gain frequency, the real root of H(s) = -1 of a fitted
        stage response). The counted one is chosen on an ideal Miller model before any
        transient is compared. The admittance tau is reported as tau_y and never counted.
-     - Not built. Row ``review2:tau_agree_method``.
+     - ``meta_rslatch_a`` and ``meta_rslatch_b`` print ``agree_temps`` from tau_ac, the root of
+       the cascade's fitted H(s) = -1, and print tau_y beside it. reports/metastability.md has
+       every column. The flip-flops' benches are not built (rows ``ugateslice:spec:tau_agree_dffsr_*``).
    * - D14
      - A rising D near the clock hangs g1 to g4 together, so cutting one feedback input leaves
        the g1/g2 loop closed. The bench could pass on a falling D alone.
@@ -248,3 +254,24 @@ Severity is graded as follows.
        reader can see where they differ. A comparison in one fixed state needs the
        characteriser to keep every side state's tables.
      - reports/kit-comparison.md, regenerated on a clean tree of the commit it names.
+   * - F9
+     - The paper's cascade (three copies, the third as the second's load) reads the root of
+       H(s) = -1 long, because the third copy's output is unloaded and its Miller capacitance
+       loads node 3 more than the partner gate loads the latch's node. On the ideal model the
+       error is 1.3% at Cg = 0.1 C and 10.7% at Cg = 0.4 C. On the kit's inverter pair, which
+       has no wiring, tau_ac reads 37.8 ps against 25.9 ps by transient.
+     - medium
+     - None in the method, which is the one the specification names. The RS latches, whose
+       wiring dilutes the Miller coupling, agree within 25% (A 8 to 12% long, B 17 to 22%).
+       A latch with a larger Miller share could miss, and the report lists every miss.
+     - Listed misses in tests/test_metastability.py (strict xfail): the inverter pair within
+       25%, and the ideal model at Cg = 0.4 C within 5%.
+   * - F10
+     - The cascade copies only the gate that drives Q. The two gates of a latch are drawn
+       differently (their feedback bars sit at two levels), so the gate that drives Q_N has
+       other wiring and another Vm.
+     - low
+     - The cascade must be built of one gate, or the bias drifts by the gain times the two
+       gates' difference in Vm at each stage. tau_y comes from the whole closed latch and so
+       includes both gates.
+     - tau_y lies within 2.5% of tau_tran at every point of the signoff run of c12a36a.

@@ -189,7 +189,8 @@ def render(run: Path, commit: str) -> str:
         counts = []
         for vdd in supplies:
             key = (ROWS[bench], f"typ_1p20V_27C vdd={vdd:g}")
-            counts.append(f"{agree.get(key, 'missing')} at {vdd:g} V")
+            value = agree.get(key)
+            counts.append(f"{float(value):g} at {vdd:g} V" if value is not None else f"missing at {vdd:g} V")
         out += [f"agree_temps (row {ROWS[bench]}): {', '.join(counts)}.", "",
                 "| V | C | Vm (V) | A0 | f_3dB (MHz) | GBW (GHz) | f_u (GHz) | tau_gbw (ps) | tau_fu (ps) "
                 "| tau_ac (ps) | tau_y (ps) | tau_tran (ps) | tau_ac / tau_tran | fit residual |",
