@@ -478,7 +478,8 @@ reads report.json, spec/values.csv and each meta bench's log. The report has one
 faster, and lists every miss. The benches also draw the transfer curve with Vm, |H| with f_3dB
 and f_u, and the growth fit of each point under build/plots, which is not committed.
 
-In the signoff run on c12a36a (the report names it), both rows read 4 of 4 at every supply.
+The signoff runs in CI on c12a36a and on 0d370b6 gave the same figures to the digits printed, and
+the report names the second. Both rows read 4 of 4 at every supply.
 tau_ac lies 8 to 12% above tau_tran for configuration A and 17 to 22% above for B, and tau_y
 lies within 2.5% of tau_tran at every point. Configuration B has the higher GBW and the
 shorter tau_tran at every point, which is the reverse of the ranking in the paper's Table II. At
