@@ -33,7 +33,7 @@ Severity is graded as follows.
        and through ngspice, and the root of H(s) = -1 is the closest. On the kit's inverter
        pair the three-stage root reads 37.8 against 25.9 ps by transient, a listed miss (F9).
        The RS latches agree within 8 to 22% in the signoff run of c12a36a (README section 10).
-       The flip-flops' part stays in row ``unbuilt:study:metastability``.
+       The flip-flops' part stays in rows ``ugateslice:spec:tau_agree_dffsr_*``.
    * - D2
      - The flip-flop's metastable loop is not three copies of one gate. Equal-fanout copies
        give tau 28 to 43% off.
