@@ -343,7 +343,7 @@ def test_inverter_pair_of_the_kit_method_against_transient():
                       "x1 n2 n1 vdd vss sg13g2_inv_1", "x2 n1 n2 vdd vss sg13g2_inv_1",
                       f".ic v(n1)={vm + 0.25e-3:.9g} v(n2)={vm - 0.25e-3:.9g}",
                       ".control", "tran 0.5p 400p 0 0.5p uic",
-                      *meta._wrdata("pair.txt", ["v(n1)", "v(n2)"]), ".endc", ".end"]) + "\n"
+                      *meta.wrdata_lines("pair.txt", ["v(n1)", "v(n2)"]), ".endc", ".end"]) + "\n"
     pair = ngspice.run(ngspice.Deck("inverter pair", body, analyses=1), 27, "test/meta_inv_pair", header)
     wave = meta.read_columns(pair.folder / "pair.txt", 2)
     tau_tran_ps = meta.growth_fit(wave[:, 0], wave[:, 1] - wave[:, 2], 0).tau_s * 1e12

@@ -70,7 +70,7 @@ def rows_of(run: Path, bench: str) -> list[Row]:
             continue
         values = read_log(sub / "command.log")
         for temp in meta.TEMPS_C:
-            t = meta._temp_name(temp)
+            t = meta.temp_name(temp)
             try:
                 figures = {name: values[f"{name}_{t}"] for name in meta.FIGURES + meta.EXTRA}
             except KeyError as exc:

@@ -134,7 +134,7 @@ def storing_gate(net: extracted.Extracted, latch: Latch, name: str = "storing_ga
 
 # ---- DECKS ----
 
-def _wrdata(path: str, vectors: list[str]) -> list[str]:
+def wrdata_lines(path: str, vectors: list[str]) -> list[str]:
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(vectors)}"]
 
 
@@ -142,7 +142,7 @@ def dc_deck(gate: str, vdd: float, start: float, stop: float, step: float, data:
     body = [gate, f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"vhold hold 0 {vdd:g}", "vin in 0 0",
             "x1 in out hold vdd vss storing_gate",
             ".control", f"dc vin {start:.9g} {stop:.9g} {step:.9g}",
-            *_wrdata(data, ["v(out)"]), ".endc", ".end"]
+            *wrdata_lines(data, ["v(out)"]), ".endc", ".end"]
     return ngspice.Deck("storing gate DC transfer", "\n".join(body) + "\n", analyses=1)
 
 
@@ -158,7 +158,7 @@ def cascade_deck(gate: str, vdd: float, vm: float, data: str) -> ngspice.Deck:
             "x3 n3 n4 hold vdd vss storing_gate",
             ".control", "op", "let vn2 = v(n2)", "let vn3 = v(n3)", "print vn2 vn3", _ac_line(),
             "let h = v(n3)/v(n2)", "let h_re = real(h)", "let h_im = imag(h)",
-            *_wrdata(data, ["h_re", "h_im"]), ".endc", ".end"]
+            *wrdata_lines(data, ["h_re", "h_im"]), ".endc", ".end"]
     return ngspice.Deck("storing gate cascade at Vm", "\n".join(body) + "\n",
                         measures=["vn2", "vn3"], analyses=2)
 
@@ -177,7 +177,7 @@ def closed_deck(include: str, cell: str, ports: list[str], latch: Latch, vdd: fl
             f".nodeset v(q)={vm:.9g} v(qn)={vm:.9g}",
             ".control", "op", "let vq = v(q)", "let vqn = v(qn)", "print vq vqn", _ac_line(),
             "let z_re = real(v(q))", "let z_im = imag(v(q))",
-            *_wrdata(data, ["z_re", "z_im"]), ".endc", ".end"]
+            *wrdata_lines(data, ["z_re", "z_im"]), ".endc", ".end"]
     return ngspice.Deck("closed latch at its metastable point", "\n".join(body) + "\n",
                         measures=["vq", "vqn"], analyses=2)
 
@@ -194,7 +194,7 @@ def release_deck(include: str, cell: str, ports: list[str], latch: Latch, vdd: f
             f"vother other 0 pwl(0 0 {t_other:.15g} 0 {t_other + RAMP_S:.15g} {vdd:g})",
             f"xdut {' '.join(nodes[p] for p in ports)} {cell}",
             ".control", f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}",
-            *_wrdata(data, ["v(q)", "v(qn)"]), ".endc", ".end"]
+            *wrdata_lines(data, ["v(q)", "v(qn)"]), ".endc", ".end"]
     return ngspice.Deck("latch release", "\n".join(body) + "\n", analyses=1)
 
 
@@ -464,7 +464,7 @@ class Point:
         return abs(self.tau_ac_ps - self.tau_tran_ps) <= AGREE_FRACTION * self.tau_tran_ps
 
 
-def _temp_name(temp: float) -> str:
+def temp_name(temp: float) -> str:
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
@@ -483,7 +483,7 @@ def _run_point(p: Point, latch: Latch, netlist: Path, header: str, folder: Path,
     net = extracted.read(p.cell, path=netlist)
     gate = storing_gate(net, latch)
     include = f".include {netlist.resolve()}"
-    tag = f"{p.cell}_{p.vdd:g}V_{_temp_name(p.temp)}C"
+    tag = f"{p.cell}_{p.vdd:g}V_{temp_name(p.temp)}C"
     runs = folder / tag
 
     def sim(deck: ngspice.Deck, name: str) -> ngspice.Result:
@@ -608,7 +608,7 @@ EXTRA = ("tau_gbw_ps", "tau_fu_ps", "fit_misfit", "growth_residual", "growth_poi
 def bench_lines(points: list[Point]) -> list[str]:
     lines = [f"agree_temps = {sum(p.agrees for p in points)}"]
     for p in points:
-        t = _temp_name(p.temp)
+        t = temp_name(p.temp)
         lines += [f"{name}_{t} = {getattr(p, name):.6g}" for name in FIGURES + EXTRA]
     return lines
 
