@@ -97,6 +97,17 @@ def test_response_without_regeneration_gives_no_root():
         meta.fitted_root(freq, h, "regeneration")
 
 
+@pytest.mark.parametrize("v2, v3, fails", [
+    (0.58, 0.58 + 0.0099, False), (0.58, 0.58 + 0.0101, True), (0.58 - 0.0101, 0.58, True), (0.58, 0.58 - 0.0099, False),
+])
+def test_cascade_bias_limit(v2, v3, fails):
+    if fails:
+        with pytest.raises(meta.StudyError, match="from Vm"):
+            meta.check_bias(0.58, v2, v3)
+    else:
+        meta.check_bias(0.58, v2, v3)
+
+
 # ---- DATA FILES ----
 
 @pytest.mark.parametrize("name, message", [

@@ -39,6 +39,7 @@ DC_STEP_V = 0.005
 DC_FINE_HALF_V = 0.005
 DC_FINE_STEP_V = 10e-6
 METASTABLE_OP_V = 0.010              # largest |Q - Q_N| of the closed latch's operating point
+CASCADE_BIAS_V = 0.010               # largest distance of the cascade's nodes 2 and 3 from Vm
 
 # bisection of the release offset
 RELEASE_AT_S = 100e-12
@@ -240,6 +241,14 @@ def crossing(vin: np.ndarray, vout: np.ndarray) -> float:
 
 
 # ---- AC READINGS ----
+
+def check_bias(vm: float, v2: float, v3: float) -> None:
+    """The cascade's inner nodes must sit at Vm, or every stage is read away from its metastable point."""
+    worst = max(abs(v2 - vm), abs(v3 - vm))
+    if worst > CASCADE_BIAS_V:
+        raise StudyError(f"the cascade's nodes 2 and 3 sit at {v2:.4f} and {v3:.4f} V, up to "
+                         f"{worst * 1e3:.3g} mV from Vm {vm:.4f} V (at most {CASCADE_BIAS_V * 1e3:g} mV)")
+
 
 def gain_readings(freq_hz: np.ndarray, h: np.ndarray) -> dict[str, float]:
     """A0 (lowest frequency), f_3dB, GBW = A0 f_3dB and the unity-gain frequency of |H|."""
@@ -503,6 +512,7 @@ def _run_point(p: Point, latch: Latch, netlist: Path, header: str, folder: Path,
 
     # cascade
     cascade = sim(cascade_deck(gate, p.vdd, p.vm_v, "h.txt"), "cascade")
+    check_bias(p.vm_v, cascade.values["vn2"], cascade.values["vn3"])
     ac = read_columns(cascade.folder / "h.txt", 2)
     freq, h = ac[:, 0], ac[:, 1] + 1j * ac[:, 2]
     readings = ac_readings(freq, h)

@@ -453,7 +453,8 @@ gate loads Q in the latch. The error grows with the Miller coupling, and at Cg =
 
 A fit counts when its greatest relative misfit over the band is at most 5%. At least three
 orders must give a root, and the roots must lie within 5% of their median, or the point fails.
-The closed latch's operating point must have Q and Q_N within 10 mV of each other.
+The cascade's nodes 2 and 3 must lie within 10 mV of Vm, and the closed latch's operating
+point must have Q and Q_N within 10 mV of each other.
 
 The bisection starts from offsets of -50 and +50 ps. The two ends must be a set and a reset,
 or the point fails. Those two runs take 40 tau_ac past the later release, and the longer of
