@@ -1,29 +1,44 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+READY := $(VENV)/.ready
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PKG := $(shell find ugateslice -name '*.py')
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(CELLS:%=build/gds/%.gds)
-STAMP := build/.requirements
-LEAF := $(shell $(PYTHON) -c 'from ugateslice.library import CELLS; print(*CELLS)')
-EXTRACTED := $(LEAF:%=build/extracted/%.spice)
 TYPICAL_LIB := lib/ugateslice_typ_1p20V_27C.lib
+
+# every recipe, signoff's fault commands and command benches included, finds the environment's python3 first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing clean check-kit
 
 all: views gds
 
+# ---- PYTHON ENVIRONMENT ----
+# Nothing is trusted until .ready exists, so a failed or stopped install is made again from the start.
+$(READY): requirements.txt
+	@rm -rf $(VENV)
+	@command -v python3.11 >/dev/null || { echo "error: make needs python3.11 on PATH to build $(VENV) (README section 3)"; exit 1; }
+	python3.11 -m venv --system-site-packages $(VENV) || { rm -rf $(VENV); exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt || { rm -rf $(VENV); exit 1; }
+	@touch $@
+
+# the leaf cells, read from the library once the environment stands
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/leaf.mk
+endif
+build/leaf.mk: $(READY) $(PKG)
+	$(PYTHON) -c 'from ugateslice.library import CELLS; print("LEAF :=", *CELLS)' > $@.part
+	@mv $@.part $@
+EXTRACTED := $(LEAF:%=build/extracted/%.spice)
+
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "error: kit file missing: $(MAGICRC)"; exit 1; }
 
-$(STAMP): requirements.txt
-	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
-	@touch $@
-
 # generated views
 views: build/views/.stamp
-build/views/.stamp: $(STAMP) $(PKG) $(TYPICAL_LIB) | check-kit
+build/views/.stamp: $(READY) $(PKG) $(TYPICAL_LIB) | check-kit
 	rm -rf build/views
 	$(PYTHON) -m ugateslice.views build/views
 	@touch $@
@@ -47,7 +62,7 @@ build/extracted/%.spice: build/gds/%.gds signoff/ugateslice.toml
 
 # Liberty at every corner of the specification; nothing is written unless every run passed
 lib: build/lib/.stamp
-build/lib/.stamp: $(EXTRACTED) $(STAMP) $(PKG) signoff/ugateslice.limits.toml | check-kit
+build/lib/.stamp: $(EXTRACTED) $(READY) $(PKG) signoff/ugateslice.limits.toml | check-kit
 	rm -rf build/lib
 	$(PYTHON) -m ugateslice.liberty build/lib
 	@touch $@
@@ -56,7 +71,7 @@ update-lib: lib
 	cp build/lib/ugateslice_*.lib lib/
 
 # the characteriser's time step against a 0.5 ps reference
-step-check: $(EXTRACTED) $(STAMP)
+step-check: $(EXTRACTED) $(READY)
 	$(PYTHON) -m ugateslice.study.step
 
 # sizing decks, one folder each with the kit's .spiceinit and one ngspice thread
@@ -75,7 +90,7 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 reports/metastability.md: build/signoff/ugateslice/report.json $(PKG)
 	$(PYTHON) -m ugateslice.study.meta_report build/signoff/ugateslice $@
 
-pytest: $(STAMP) extract
+pytest: $(READY) extract
 	$(PYTHON) -m pytest -q tests
 
 test: pytest all
@@ -96,6 +111,6 @@ $(KIT_EXTRACTED): build/extracted/%.spice: signoff/ugateslice.toml | check-kit
 	signoff extract signoff/ugateslice.toml $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 reports/kit-comparison.md: $(KIT_EXTRACTED) $(OWN_COMPARED:%=build/extracted/%.spice) \
-		signoff/ugateslice.limits.toml $(STAMP) $(PKG) | check-kit
+		signoff/ugateslice.limits.toml $(READY) $(PKG) | check-kit
 	@mkdir -p reports
 	$(PYTHON) -m ugateslice.study.kit_compare $@

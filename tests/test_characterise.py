@@ -196,6 +196,24 @@ def test_liberty_tables_in_place(tmp_path):
     assert reader.specify_delays(path)["ugs_test_1"][("A", "Y")] == (4, 12)
 
 
+def test_one_input_cell_has_no_when(tmp_path):
+    [arc] = logic.arcs(["A"], "Y", "!A")
+    r = ch.CellResult("ugs_test_1", TYP, ["A"], ["Y"], {"Y": "!A"}, 3.0, [0.01, 0.1], [0.001, 0.01])
+    r.timing.append(ch.TimingArc("A", "Y", True, logic.when(arc.states[0]),
+                                 cell_rise=[[1, 2], [3, 4]], rise_transition=[[5, 6], [7, 8]],
+                                 cell_fall=[[9, 10], [11, 12]], fall_transition=[[13, 14], [15, 16]],
+                                 rise_energy=[[0.1, 0.2], [0.3, 0.4]], fall_energy=[[0.5, 0.6], [0.7, 0.8]]))
+    r.capacitance = {"A": (0.002, 0.003)}
+    r.leakage = [(logic.when(s), 10.0 * (n + 1)) for n, s in enumerate(logic.all_states(["A"]))]
+    path = tmp_path / "inv.lib"
+    path.write_text(writer.library("typ_1p20V_27C", [r]))
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    [y] = [p for p in cell.get_groups("pin") if p.args == ["Y"]]
+    assert y.get_groups("timing")[0].get("when") is None
+    assert y.get_groups("internal_power")[0].get("when") is None
+    assert [str(g["when"]).strip('"') for g in cell.get_groups("leakage_power")] == ["!A", "A"]
+
+
 def test_garbled_liberty_fails(tmp_path):
     path = tmp_path / "cut.lib"
     path.write_text(writer.library("typ_1p20V_27C", [_result()])[:900])

@@ -105,7 +105,8 @@ def arcs(inputs: list[str], output: str, expr: str) -> list[Arc]:
 
 
 def when(state: dict[str, int]) -> str:
-    return " & ".join(p if v else f"!{p}" for p, v in state.items()) or "1"
+    """The Liberty condition of a state; empty for no side input, so a one-input cell's groups carry no `when`."""
+    return " & ".join(p if v else f"!{p}" for p, v in state.items())
 
 
 def all_states(inputs: list[str]) -> list[dict[str, int]]:

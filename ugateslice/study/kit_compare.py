@@ -233,7 +233,7 @@ def _interpolate(index: list[float], values: list[float], x: float) -> float:
 
 def _state(when: str) -> dict[str, int]:
     """The side state of a `when` that logic.when wrote."""
-    if when == "1":
+    if not when:
         return {}
     return {term.removeprefix("!"): int(not term.startswith("!")) for term in when.split(" & ")}
 
