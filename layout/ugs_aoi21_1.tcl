@@ -3,54 +3,14 @@ drc off
 snap user
 gds readonly false
 load ugs_aoi21_1 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.64um 4.02um
 paint nwell
 box 0um 0um 2.4um 0.32um
 paint ptap
 box 0um 3.46um 2.4um 3.78um
 paint ntap
-box 0.435um 0.65um 0.945um 1.39um
-paint ndiff
-box 0.945um 0.65um 1.455um 1.39um
-paint ndiff
-box 1.455um 0.65um 1.965um 0.95um
-paint ndiff
-box 0.285um 0.65um 0.585um 1.39um
-paint ndiff
-box 0.795um 0.65um 1.095um 1.39um
-paint ndiff
-box 1.305um 0.65um 1.605um 0.95um
-paint ndiff
-box 1.305um 0.65um 1.575um 1.39um
-paint ndiff
-box 1.815um 0.65um 2.115um 0.95um
-paint ndiff
-box 0.435um 2.01um 0.945um 3.13um
-paint pdiff
-box 0.945um 2.01um 1.455um 3.13um
-paint pdiff
-box 1.455um 2.01um 1.965um 3.13um
-paint pdiff
-box 0.285um 2.01um 0.585um 3.13um
-paint pdiff
-box 0.795um 2.01um 1.095um 3.13um
-paint pdiff
-box 1.305um 2.01um 1.605um 3.13um
-paint pdiff
-box 1.815um 2.01um 2.115um 3.13um
-paint pdiff
-box 0.625um 0.47um 0.755um 3.31um
-paint poly
-box 1.135um 0.47um 1.265um 3.31um
-paint poly
-box 1.645um 0.47um 1.775um 3.31um
-paint poly
-box 0.57um 1.55um 0.87um 1.85um
-paint poly
-box 1.05um 1.55um 1.35um 1.85um
-paint poly
-box 1.53um 1.55um 1.83um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -71,12 +31,46 @@ box 1.6um 3.53um 1.76um 3.69um
 paint ntapc
 box 2.08um 3.53um 2.24um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.435um 0.65um 0.945um 1.39um
+paint ndiff
+box 0.945um 0.65um 1.455um 1.39um
+paint ndiff
+box 1.455um 0.65um 1.965um 0.95um
+paint ndiff
+box 0.285um 0.65um 0.585um 1.39um
+paint ndiff
+box 0.795um 0.65um 1.095um 1.39um
+paint ndiff
+box 1.305um 0.65um 1.605um 0.95um
+paint ndiff
+box 1.305um 0.65um 1.575um 1.39um
+paint ndiff
+box 1.815um 0.65um 2.115um 0.95um
+paint ndiff
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 1.375um 0.72um 1.535um 0.88um
 paint ndc
 box 1.885um 0.72um 2.045um 0.88um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.435um 2.01um 0.945um 3.13um
+paint pdiff
+box 0.945um 2.01um 1.455um 3.13um
+paint pdiff
+box 1.455um 2.01um 1.965um 3.13um
+paint pdiff
+box 0.285um 2.01um 0.585um 3.13um
+paint pdiff
+box 0.795um 2.01um 1.095um 3.13um
+paint pdiff
+box 1.305um 2.01um 1.605um 3.13um
+paint pdiff
+box 1.815um 2.01um 2.115um 3.13um
+paint pdiff
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 0.865um 2.42um 1.025um 3.06um
@@ -85,12 +79,28 @@ box 1.375um 2.08um 1.535um 3.06um
 paint pdc
 box 1.885um 2.08um 2.045um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.625um 0.47um 0.755um 3.31um
+paint poly
+box 1.135um 0.47um 1.265um 3.31um
+paint poly
+box 1.645um 0.47um 1.775um 3.31um
+paint poly
+box 0.57um 1.55um 0.87um 1.85um
+paint poly
+box 1.05um 1.55um 1.35um 1.85um
+paint poly
+box 1.53um 1.55um 1.83um 1.85um
+paint poly
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
 paint pc
 box 1.6um 1.62um 1.76um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.4um 0.26um
 paint m1
 box 0um 3.52um 2.4um 3.78um
@@ -137,6 +147,8 @@ box 1.575um 1.555um 1.785um 1.845um
 paint m1
 box 2.055um 1.555um 2.265um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -145,6 +157,8 @@ box 1.58um 1.6um 1.78um 1.8um
 paint via1
 box 2.06um 1.6um 2.26um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -153,6 +167,8 @@ box 1.58um 1.34um 1.78um 2.06um
 paint m2
 box 2.06um 1.34um 2.26um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label A1 c m2
 port make 1
@@ -183,8 +199,12 @@ label VSS c m1
 port make 6
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 2.4um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_aoi21_1.gds
 save build/mag/ugs_aoi21_1.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_col2_nand2 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box -0.24um 3.54um 2.16um 5.86um
@@ -15,62 +17,6 @@ box 0um 3.46um 1.92um 3.78um
 paint ntap
 box 0um 3.78um 1.92um 4.1um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 0.45um 6.17um 0.96um 6.91um
-paint ndiff
-box 0.96um 6.17um 1.47um 6.91um
-paint ndiff
-box 0.3um 6.17um 0.6um 6.91um
-paint ndiff
-box 0.81um 6.17um 1.11um 6.91um
-paint ndiff
-box 1.32um 6.17um 1.62um 6.91um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 0.45um 4.43um 0.96um 5.13um
-paint pdiff
-box 0.96um 4.43um 1.47um 5.13um
-paint pdiff
-box 0.3um 4.43um 0.6um 5.13um
-paint pdiff
-box 0.81um 4.43um 1.11um 5.13um
-paint pdiff
-box 1.32um 4.43um 1.62um 5.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
-box 0.64um 4.25um 0.77um 7.09um
-paint poly
-box 1.15um 4.25um 1.28um 7.09um
-paint poly
-box 0.42um 5.71um 0.77um 6.01um
-paint poly
-box 1.15um 5.71um 1.5um 6.01um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -103,6 +49,28 @@ box 1.12um 3.87um 1.28um 4.03um
 paint ntapc
 box 1.6um 3.87um 1.76um 4.03um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
+box 0.45um 6.17um 0.96um 6.91um
+paint ndiff
+box 0.96um 6.17um 1.47um 6.91um
+paint ndiff
+box 0.3um 6.17um 0.6um 6.91um
+paint ndiff
+box 0.81um 6.17um 1.11um 6.91um
+paint ndiff
+box 1.32um 6.17um 1.62um 6.91um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -111,6 +79,28 @@ box 0.37um 6.24um 0.53um 6.84um
 paint ndc
 box 1.39um 6.24um 1.55um 6.84um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
+box 0.45um 4.43um 0.96um 5.13um
+paint pdiff
+box 0.96um 4.43um 1.47um 5.13um
+paint pdiff
+box 0.3um 4.43um 0.6um 5.13um
+paint pdiff
+box 0.81um 4.43um 1.11um 5.13um
+paint pdiff
+box 1.32um 4.43um 1.62um 5.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
@@ -123,6 +113,24 @@ box 0.88um 4.5um 1.04um 5.06um
 paint pdc
 box 1.39um 4.5um 1.55um 5.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
+box 0.64um 4.25um 0.77um 7.09um
+paint poly
+box 1.15um 4.25um 1.28um 7.09um
+paint poly
+box 0.42um 5.71um 0.77um 6.01um
+paint poly
+box 1.15um 5.71um 1.5um 6.01um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -131,6 +139,8 @@ box 0.49um 5.78um 0.65um 5.94um
 paint pc
 box 1.27um 5.78um 1.43um 5.94um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -195,6 +205,8 @@ box 1.575um 5.715um 1.785um 6.005um
 paint m1
 box 1.095um 6.19um 1.305um 6.48um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -211,6 +223,8 @@ box 0.62um 0.045um 0.82um 0.245um
 paint via1
 box 0.62um 7.315um 0.82um 7.515um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -225,6 +239,8 @@ box 1.1um 5.975um 1.3um 6.695um
 paint m2
 box 0.62um 0um 0.82um 7.56um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
 port make 1
@@ -265,8 +281,12 @@ label VSS c m1
 port make 8
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 1.92um 7.56um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_col2_nand2.gds
 save build/mag/ugs_col2_nand2.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_col2_oai21 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.64um 4.02um
 paint nwell
 box -0.24um 3.54um 2.64um 5.86um
@@ -15,90 +17,6 @@ box 0um 3.46um 2.4um 3.78um
 paint ntap
 box 0um 3.78um 2.4um 4.1um
 paint ntap
-box 0.435um 0.65um 0.945um 1.39um
-paint ndiff
-box 0.945um 0.65um 1.455um 1.39um
-paint ndiff
-box 1.455um 0.65um 1.965um 1.39um
-paint ndiff
-box 0.285um 0.65um 0.585um 1.39um
-paint ndiff
-box 0.795um 0.65um 1.095um 1.39um
-paint ndiff
-box 1.305um 0.65um 1.605um 1.39um
-paint ndiff
-box 1.815um 0.65um 2.115um 1.39um
-paint ndiff
-box 0.435um 6.17um 0.945um 6.91um
-paint ndiff
-box 0.945um 6.17um 1.455um 6.91um
-paint ndiff
-box 1.455um 6.17um 1.965um 6.91um
-paint ndiff
-box 0.285um 6.17um 0.585um 6.91um
-paint ndiff
-box 0.795um 6.17um 1.095um 6.91um
-paint ndiff
-box 1.305um 6.17um 1.605um 6.91um
-paint ndiff
-box 1.815um 6.17um 2.115um 6.91um
-paint ndiff
-box 0.435um 2.01um 0.945um 3.13um
-paint pdiff
-box 0.945um 2.01um 1.455um 3.13um
-paint pdiff
-box 1.455um 2.73um 1.965um 3.13um
-paint pdiff
-box 0.285um 2.01um 0.585um 3.13um
-paint pdiff
-box 0.795um 2.01um 1.095um 3.13um
-paint pdiff
-box 1.305um 2.73um 1.605um 3.13um
-paint pdiff
-box 1.305um 2.01um 1.575um 3.13um
-paint pdiff
-box 1.815um 2.73um 2.115um 3.13um
-paint pdiff
-box 0.435um 4.43um 0.945um 5.55um
-paint pdiff
-box 0.945um 4.43um 1.455um 5.55um
-paint pdiff
-box 1.455um 4.43um 1.965um 4.83um
-paint pdiff
-box 0.285um 4.43um 0.585um 5.55um
-paint pdiff
-box 0.795um 4.43um 1.095um 5.55um
-paint pdiff
-box 1.305um 4.43um 1.605um 4.83um
-paint pdiff
-box 1.305um 4.43um 1.575um 5.55um
-paint pdiff
-box 1.815um 4.43um 2.115um 4.83um
-paint pdiff
-box 0.625um 0.47um 0.755um 3.31um
-paint poly
-box 1.135um 0.47um 1.265um 3.31um
-paint poly
-box 1.645um 0.47um 1.775um 3.31um
-paint poly
-box 0.57um 1.55um 0.87um 1.85um
-paint poly
-box 1.05um 1.55um 1.35um 1.85um
-paint poly
-box 1.53um 1.55um 1.83um 1.85um
-paint poly
-box 0.625um 4.25um 0.755um 7.09um
-paint poly
-box 1.135um 4.25um 1.265um 7.09um
-paint poly
-box 1.645um 4.25um 1.775um 7.09um
-paint poly
-box 0.57um 5.71um 0.87um 6.01um
-paint poly
-box 1.05um 5.71um 1.35um 6.01um
-paint poly
-box 1.53um 5.71um 1.83um 6.01um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -139,6 +57,36 @@ box 1.6um 3.87um 1.76um 4.03um
 paint ntapc
 box 2.08um 3.87um 2.24um 4.03um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.435um 0.65um 0.945um 1.39um
+paint ndiff
+box 0.945um 0.65um 1.455um 1.39um
+paint ndiff
+box 1.455um 0.65um 1.965um 1.39um
+paint ndiff
+box 0.285um 0.65um 0.585um 1.39um
+paint ndiff
+box 0.795um 0.65um 1.095um 1.39um
+paint ndiff
+box 1.305um 0.65um 1.605um 1.39um
+paint ndiff
+box 1.815um 0.65um 2.115um 1.39um
+paint ndiff
+box 0.435um 6.17um 0.945um 6.91um
+paint ndiff
+box 0.945um 6.17um 1.455um 6.91um
+paint ndiff
+box 1.455um 6.17um 1.965um 6.91um
+paint ndiff
+box 0.285um 6.17um 0.585um 6.91um
+paint ndiff
+box 0.795um 6.17um 1.095um 6.91um
+paint ndiff
+box 1.305um 6.17um 1.605um 6.91um
+paint ndiff
+box 1.815um 6.17um 2.115um 6.91um
+paint ndiff
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 0.865um 0.72um 1.025um 0.98um
@@ -155,6 +103,40 @@ box 1.375um 6.24um 1.535um 6.84um
 paint ndc
 box 1.885um 6.24um 2.045um 6.84um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.435um 2.01um 0.945um 3.13um
+paint pdiff
+box 0.945um 2.01um 1.455um 3.13um
+paint pdiff
+box 1.455um 2.73um 1.965um 3.13um
+paint pdiff
+box 0.285um 2.01um 0.585um 3.13um
+paint pdiff
+box 0.795um 2.01um 1.095um 3.13um
+paint pdiff
+box 1.305um 2.73um 1.605um 3.13um
+paint pdiff
+box 1.305um 2.01um 1.575um 3.13um
+paint pdiff
+box 1.815um 2.73um 2.115um 3.13um
+paint pdiff
+box 0.435um 4.43um 0.945um 5.55um
+paint pdiff
+box 0.945um 4.43um 1.455um 5.55um
+paint pdiff
+box 1.455um 4.43um 1.965um 4.83um
+paint pdiff
+box 0.285um 4.43um 0.585um 5.55um
+paint pdiff
+box 0.795um 4.43um 1.095um 5.55um
+paint pdiff
+box 1.305um 4.43um 1.605um 4.83um
+paint pdiff
+box 1.305um 4.43um 1.575um 5.55um
+paint pdiff
+box 1.815um 4.43um 2.115um 4.83um
+paint pdiff
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 1.375um 2.8um 1.535um 3.06um
@@ -167,6 +149,32 @@ box 1.375um 4.5um 1.535um 4.76um
 paint pdc
 box 1.885um 4.5um 2.045um 4.76um
 paint pdc
+
+# ---- GATES ----
+box 0.625um 0.47um 0.755um 3.31um
+paint poly
+box 1.135um 0.47um 1.265um 3.31um
+paint poly
+box 1.645um 0.47um 1.775um 3.31um
+paint poly
+box 0.57um 1.55um 0.87um 1.85um
+paint poly
+box 1.05um 1.55um 1.35um 1.85um
+paint poly
+box 1.53um 1.55um 1.83um 1.85um
+paint poly
+box 0.625um 4.25um 0.755um 7.09um
+paint poly
+box 1.135um 4.25um 1.265um 7.09um
+paint poly
+box 1.645um 4.25um 1.775um 7.09um
+paint poly
+box 0.57um 5.71um 0.87um 6.01um
+paint poly
+box 1.05um 5.71um 1.35um 6.01um
+paint poly
+box 1.53um 5.71um 1.83um 6.01um
+paint poly
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -179,6 +187,8 @@ box 1.12um 5.78um 1.28um 5.94um
 paint pc
 box 1.6um 5.78um 1.76um 5.94um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.4um 0.26um
 paint m1
 box 0um 3.52um 2.4um 3.78um
@@ -271,6 +281,8 @@ box 1.575um 5.715um 1.785um 6.005um
 paint m1
 box 2.055um 5.715um 2.265um 6.005um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -291,6 +303,8 @@ box 0.14um 0.045um 0.34um 0.245um
 paint via1
 box 0.14um 7.315um 0.34um 7.515um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -309,6 +323,8 @@ box 2.06um 5.5um 2.26um 6.22um
 paint m2
 box 0.14um 0um 0.34um 7.56um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
 port make 1
@@ -359,8 +375,12 @@ label VSS c m1
 port make 10
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 2.4um 7.56um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_col2_oai21.gds
 save build/mag/ugs_col2_oai21.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_col2_rslatch_a -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.12um 4.02um
 paint nwell
 box -0.24um 3.54um 3.12um 5.86um
@@ -15,110 +17,6 @@ box 0um 3.46um 2.88um 3.78um
 paint ntap
 box 0um 3.78um 2.88um 4.1um
 paint ntap
-box 0.42um 0.65um 0.93um 1.39um
-paint ndiff
-box 0.93um 0.65um 1.44um 1.39um
-paint ndiff
-box 1.44um 0.65um 1.95um 1.39um
-paint ndiff
-box 1.95um 0.65um 2.46um 1.39um
-paint ndiff
-box 0.27um 0.65um 0.57um 1.39um
-paint ndiff
-box 0.78um 0.65um 1.08um 1.39um
-paint ndiff
-box 1.29um 0.65um 1.59um 1.39um
-paint ndiff
-box 1.8um 0.65um 2.1um 1.39um
-paint ndiff
-box 2.31um 0.65um 2.61um 1.39um
-paint ndiff
-box 0.42um 6.17um 0.93um 6.91um
-paint ndiff
-box 0.93um 6.17um 1.44um 6.91um
-paint ndiff
-box 1.44um 6.17um 1.95um 6.91um
-paint ndiff
-box 1.95um 6.17um 2.46um 6.91um
-paint ndiff
-box 0.27um 6.17um 0.57um 6.91um
-paint ndiff
-box 0.78um 6.17um 1.08um 6.91um
-paint ndiff
-box 1.29um 6.17um 1.59um 6.91um
-paint ndiff
-box 1.8um 6.17um 2.1um 6.91um
-paint ndiff
-box 2.31um 6.17um 2.61um 6.91um
-paint ndiff
-box 0.42um 2.47um 0.93um 3.13um
-paint pdiff
-box 0.93um 2.47um 1.44um 3.13um
-paint pdiff
-box 1.44um 2.47um 1.95um 3.13um
-paint pdiff
-box 1.95um 2.47um 2.46um 3.13um
-paint pdiff
-box 0.27um 2.47um 0.57um 3.13um
-paint pdiff
-box 0.78um 2.47um 1.08um 3.13um
-paint pdiff
-box 1.29um 2.47um 1.59um 3.13um
-paint pdiff
-box 1.8um 2.47um 2.1um 3.13um
-paint pdiff
-box 2.31um 2.47um 2.61um 3.13um
-paint pdiff
-box 0.42um 4.43um 0.93um 5.09um
-paint pdiff
-box 0.93um 4.43um 1.44um 5.09um
-paint pdiff
-box 1.44um 4.43um 1.95um 5.09um
-paint pdiff
-box 1.95um 4.43um 2.46um 5.09um
-paint pdiff
-box 0.27um 4.43um 0.57um 5.09um
-paint pdiff
-box 0.78um 4.43um 1.08um 5.09um
-paint pdiff
-box 1.29um 4.43um 1.59um 5.09um
-paint pdiff
-box 1.8um 4.43um 2.1um 5.09um
-paint pdiff
-box 2.31um 4.43um 2.61um 5.09um
-paint pdiff
-box 0.61um 0.47um 0.74um 3.31um
-paint poly
-box 1.12um 0.47um 1.25um 3.31um
-paint poly
-box 1.63um 0.47um 1.76um 3.31um
-paint poly
-box 2.14um 0.47um 2.27um 3.31um
-paint poly
-box 0.44um 1.53um 0.74um 1.83um
-paint poly
-box 2.14um 2.01um 2.44um 2.31um
-paint poly
-box 1.46um 1.53um 1.76um 1.83um
-paint poly
-box 1.12um 2.01um 1.42um 2.31um
-paint poly
-box 0.61um 4.25um 0.74um 7.09um
-paint poly
-box 1.12um 4.25um 1.25um 7.09um
-paint poly
-box 1.63um 4.25um 1.76um 7.09um
-paint poly
-box 2.14um 4.25um 2.27um 7.09um
-paint poly
-box 0.44um 5.73um 0.74um 6.03um
-paint poly
-box 2.14um 5.25um 2.44um 5.55um
-paint poly
-box 1.46um 5.73um 1.76um 6.03um
-paint poly
-box 1.12um 5.25um 1.42um 5.55um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -167,6 +65,44 @@ box 2.08um 3.87um 2.24um 4.03um
 paint ntapc
 box 2.56um 3.87um 2.72um 4.03um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.42um 0.65um 0.93um 1.39um
+paint ndiff
+box 0.93um 0.65um 1.44um 1.39um
+paint ndiff
+box 1.44um 0.65um 1.95um 1.39um
+paint ndiff
+box 1.95um 0.65um 2.46um 1.39um
+paint ndiff
+box 0.27um 0.65um 0.57um 1.39um
+paint ndiff
+box 0.78um 0.65um 1.08um 1.39um
+paint ndiff
+box 1.29um 0.65um 1.59um 1.39um
+paint ndiff
+box 1.8um 0.65um 2.1um 1.39um
+paint ndiff
+box 2.31um 0.65um 2.61um 1.39um
+paint ndiff
+box 0.42um 6.17um 0.93um 6.91um
+paint ndiff
+box 0.93um 6.17um 1.44um 6.91um
+paint ndiff
+box 1.44um 6.17um 1.95um 6.91um
+paint ndiff
+box 1.95um 6.17um 2.46um 6.91um
+paint ndiff
+box 0.27um 6.17um 0.57um 6.91um
+paint ndiff
+box 0.78um 6.17um 1.08um 6.91um
+paint ndiff
+box 1.29um 6.17um 1.59um 6.91um
+paint ndiff
+box 1.8um 6.17um 2.1um 6.91um
+paint ndiff
+box 2.31um 6.17um 2.61um 6.91um
+paint ndiff
 box 0.34um 0.72um 0.5um 1.32um
 paint ndc
 box 1.36um 0.72um 1.52um 1.32um
@@ -179,6 +115,44 @@ box 1.36um 6.24um 1.52um 6.84um
 paint ndc
 box 2.38um 6.24um 2.54um 6.84um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.42um 2.47um 0.93um 3.13um
+paint pdiff
+box 0.93um 2.47um 1.44um 3.13um
+paint pdiff
+box 1.44um 2.47um 1.95um 3.13um
+paint pdiff
+box 1.95um 2.47um 2.46um 3.13um
+paint pdiff
+box 0.27um 2.47um 0.57um 3.13um
+paint pdiff
+box 0.78um 2.47um 1.08um 3.13um
+paint pdiff
+box 1.29um 2.47um 1.59um 3.13um
+paint pdiff
+box 1.8um 2.47um 2.1um 3.13um
+paint pdiff
+box 2.31um 2.47um 2.61um 3.13um
+paint pdiff
+box 0.42um 4.43um 0.93um 5.09um
+paint pdiff
+box 0.93um 4.43um 1.44um 5.09um
+paint pdiff
+box 1.44um 4.43um 1.95um 5.09um
+paint pdiff
+box 1.95um 4.43um 2.46um 5.09um
+paint pdiff
+box 0.27um 4.43um 0.57um 5.09um
+paint pdiff
+box 0.78um 4.43um 1.08um 5.09um
+paint pdiff
+box 1.29um 4.43um 1.59um 5.09um
+paint pdiff
+box 1.8um 4.43um 2.1um 5.09um
+paint pdiff
+box 2.31um 4.43um 2.61um 5.09um
+paint pdiff
 box 0.34um 2.54um 0.5um 3.06um
 paint pdc
 box 0.85um 2.54um 1.01um 3.06um
@@ -199,6 +173,40 @@ box 1.87um 4.5um 2.03um 5.02um
 paint pdc
 box 2.38um 4.5um 2.54um 5.02um
 paint pdc
+
+# ---- GATES ----
+box 0.61um 0.47um 0.74um 3.31um
+paint poly
+box 1.12um 0.47um 1.25um 3.31um
+paint poly
+box 1.63um 0.47um 1.76um 3.31um
+paint poly
+box 2.14um 0.47um 2.27um 3.31um
+paint poly
+box 0.44um 1.53um 0.74um 1.83um
+paint poly
+box 2.14um 2.01um 2.44um 2.31um
+paint poly
+box 1.46um 1.53um 1.76um 1.83um
+paint poly
+box 1.12um 2.01um 1.42um 2.31um
+paint poly
+box 0.61um 4.25um 0.74um 7.09um
+paint poly
+box 1.12um 4.25um 1.25um 7.09um
+paint poly
+box 1.63um 4.25um 1.76um 7.09um
+paint poly
+box 2.14um 4.25um 2.27um 7.09um
+paint poly
+box 0.44um 5.73um 0.74um 6.03um
+paint poly
+box 2.14um 5.25um 2.44um 5.55um
+paint poly
+box 1.46um 5.73um 1.76um 6.03um
+paint poly
+box 1.12um 5.25um 1.42um 5.55um
+paint poly
 box 0.51um 1.6um 0.67um 1.76um
 paint pc
 box 2.21um 2.08um 2.37um 2.24um
@@ -215,6 +223,8 @@ box 1.53um 5.8um 1.69um 5.96um
 paint pc
 box 1.19um 5.32um 1.35um 5.48um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.88um 0.26um
 paint m1
 box 0um 3.52um 2.88um 3.78um
@@ -311,6 +321,8 @@ box 1.055um 5.775um 1.345um 5.985um
 paint m1
 box 1.535um 5.295um 1.825um 5.505um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.58um 0.34um 1.78um
 paint via1
 box 2.54um 2.06um 2.74um 2.26um
@@ -331,6 +343,8 @@ box 0.62um 0.045um 0.82um 0.245um
 paint via1
 box 0.62um 7.315um 0.82um 7.515um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.32um 0.34um 2.04um
 paint m2
 box 2.54um 1.8um 2.74um 2.52um
@@ -349,6 +363,8 @@ box 1.58um 5.04um 1.78um 5.76um
 paint m2
 box 0.62um 0um 0.82um 7.56um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.32um 0.34um 2.04um
 label S_N_0 c m2
 port make 1
@@ -399,8 +415,12 @@ label VSS c m1
 port make 10
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 2.88um 7.56um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_col2_rslatch_a.gds
 save build/mag/ugs_col2_rslatch_a.mag
 quit -noprompt

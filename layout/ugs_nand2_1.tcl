@@ -3,40 +3,14 @@ drc off
 snap user
 gds readonly false
 load ugs_nand2_1 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box 0um 0um 1.92um 0.32um
 paint ptap
 box 0um 3.46um 1.92um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -53,20 +27,56 @@ box 1.12um 3.53um 1.28um 3.69um
 paint ntapc
 box 1.6um 3.53um 1.76um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
 paint pdc
 box 1.39um 2.5um 1.55um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -99,18 +109,24 @@ box 1.575um 1.555um 1.785um 1.845um
 paint m1
 box 1.095um 1.08um 1.305um 1.37um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
 paint via1
 box 1.1um 1.125um 1.3um 1.325um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
 paint m2
 box 1.1um 0.865um 1.3um 1.585um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A c m2
 port make 1
@@ -136,8 +152,12 @@ label VSS c m1
 port make 5
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 1.92um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_nand2_1.gds
 save build/mag/ugs_nand2_1.mag
 quit -noprompt

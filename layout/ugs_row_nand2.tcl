@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_nand2 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box 1.68um 1.7um 4.08um 4.02um
@@ -27,118 +29,6 @@ box 3.84um 3.46um 5.76um 3.78um
 paint ntap
 box 5.76um 3.46um 7.68um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 2.37um 0.65um 2.88um 1.39um
-paint ndiff
-box 2.88um 0.65um 3.39um 1.39um
-paint ndiff
-box 2.22um 0.65um 2.52um 1.39um
-paint ndiff
-box 2.73um 0.65um 3.03um 1.39um
-paint ndiff
-box 3.24um 0.65um 3.54um 1.39um
-paint ndiff
-box 4.8um 0.65um 5.31um 1.39um
-paint ndiff
-box 4.29um 0.65um 4.8um 1.39um
-paint ndiff
-box 5.16um 0.65um 5.46um 1.39um
-paint ndiff
-box 4.65um 0.65um 4.95um 1.39um
-paint ndiff
-box 4.14um 0.65um 4.44um 1.39um
-paint ndiff
-box 6.21um 0.65um 6.72um 1.39um
-paint ndiff
-box 6.72um 0.65um 7.23um 1.39um
-paint ndiff
-box 6.06um 0.65um 6.36um 1.39um
-paint ndiff
-box 6.57um 0.65um 6.87um 1.39um
-paint ndiff
-box 7.08um 0.65um 7.38um 1.39um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 2.37um 2.43um 2.88um 3.13um
-paint pdiff
-box 2.88um 2.43um 3.39um 3.13um
-paint pdiff
-box 2.22um 2.43um 2.52um 3.13um
-paint pdiff
-box 2.73um 2.43um 3.03um 3.13um
-paint pdiff
-box 3.24um 2.43um 3.54um 3.13um
-paint pdiff
-box 4.8um 2.43um 5.31um 3.13um
-paint pdiff
-box 4.29um 2.43um 4.8um 3.13um
-paint pdiff
-box 5.16um 2.43um 5.46um 3.13um
-paint pdiff
-box 4.65um 2.43um 4.95um 3.13um
-paint pdiff
-box 4.14um 2.43um 4.44um 3.13um
-paint pdiff
-box 6.21um 2.43um 6.72um 3.13um
-paint pdiff
-box 6.72um 2.43um 7.23um 3.13um
-paint pdiff
-box 6.06um 2.43um 6.36um 3.13um
-paint pdiff
-box 6.57um 2.43um 6.87um 3.13um
-paint pdiff
-box 7.08um 2.43um 7.38um 3.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
-box 2.56um 0.47um 2.69um 3.31um
-paint poly
-box 3.07um 0.47um 3.2um 3.31um
-paint poly
-box 2.34um 1.55um 2.69um 1.85um
-paint poly
-box 3.07um 1.55um 3.42um 1.85um
-paint poly
-box 4.99um 0.47um 5.12um 3.31um
-paint poly
-box 4.48um 0.47um 4.61um 3.31um
-paint poly
-box 4.99um 1.55um 5.34um 1.85um
-paint poly
-box 4.26um 1.55um 4.61um 1.85um
-paint poly
-box 6.4um 0.47um 6.53um 3.31um
-paint poly
-box 6.91um 0.47um 7.04um 3.31um
-paint poly
-box 6.18um 1.55um 6.53um 1.85um
-paint poly
-box 6.91um 1.55um 7.26um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -203,6 +93,48 @@ box 6.88um 3.53um 7.04um 3.69um
 paint ntapc
 box 7.36um 3.53um 7.52um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
+box 2.37um 0.65um 2.88um 1.39um
+paint ndiff
+box 2.88um 0.65um 3.39um 1.39um
+paint ndiff
+box 2.22um 0.65um 2.52um 1.39um
+paint ndiff
+box 2.73um 0.65um 3.03um 1.39um
+paint ndiff
+box 3.24um 0.65um 3.54um 1.39um
+paint ndiff
+box 4.8um 0.65um 5.31um 1.39um
+paint ndiff
+box 4.29um 0.65um 4.8um 1.39um
+paint ndiff
+box 5.16um 0.65um 5.46um 1.39um
+paint ndiff
+box 4.65um 0.65um 4.95um 1.39um
+paint ndiff
+box 4.14um 0.65um 4.44um 1.39um
+paint ndiff
+box 6.21um 0.65um 6.72um 1.39um
+paint ndiff
+box 6.72um 0.65um 7.23um 1.39um
+paint ndiff
+box 6.06um 0.65um 6.36um 1.39um
+paint ndiff
+box 6.57um 0.65um 6.87um 1.39um
+paint ndiff
+box 7.08um 0.65um 7.38um 1.39um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -219,6 +151,48 @@ box 6.13um 0.72um 6.29um 1.32um
 paint ndc
 box 7.15um 0.72um 7.31um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
+box 2.37um 2.43um 2.88um 3.13um
+paint pdiff
+box 2.88um 2.43um 3.39um 3.13um
+paint pdiff
+box 2.22um 2.43um 2.52um 3.13um
+paint pdiff
+box 2.73um 2.43um 3.03um 3.13um
+paint pdiff
+box 3.24um 2.43um 3.54um 3.13um
+paint pdiff
+box 4.8um 2.43um 5.31um 3.13um
+paint pdiff
+box 4.29um 2.43um 4.8um 3.13um
+paint pdiff
+box 5.16um 2.43um 5.46um 3.13um
+paint pdiff
+box 4.65um 2.43um 4.95um 3.13um
+paint pdiff
+box 4.14um 2.43um 4.44um 3.13um
+paint pdiff
+box 6.21um 2.43um 6.72um 3.13um
+paint pdiff
+box 6.72um 2.43um 7.23um 3.13um
+paint pdiff
+box 6.06um 2.43um 6.36um 3.13um
+paint pdiff
+box 6.57um 2.43um 6.87um 3.13um
+paint pdiff
+box 7.08um 2.43um 7.38um 3.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
@@ -243,6 +217,40 @@ box 6.64um 2.5um 6.8um 3.06um
 paint pdc
 box 7.15um 2.5um 7.31um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
+box 2.56um 0.47um 2.69um 3.31um
+paint poly
+box 3.07um 0.47um 3.2um 3.31um
+paint poly
+box 2.34um 1.55um 2.69um 1.85um
+paint poly
+box 3.07um 1.55um 3.42um 1.85um
+paint poly
+box 4.99um 0.47um 5.12um 3.31um
+paint poly
+box 4.48um 0.47um 4.61um 3.31um
+paint poly
+box 4.99um 1.55um 5.34um 1.85um
+paint poly
+box 4.26um 1.55um 4.61um 1.85um
+paint poly
+box 6.4um 0.47um 6.53um 3.31um
+paint poly
+box 6.91um 0.47um 7.04um 3.31um
+paint poly
+box 6.18um 1.55um 6.53um 1.85um
+paint poly
+box 6.91um 1.55um 7.26um 1.85um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -259,6 +267,8 @@ box 6.25um 1.62um 6.41um 1.78um
 paint pc
 box 7.03um 1.62um 7.19um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -387,6 +397,8 @@ box 7.335um 1.555um 7.545um 1.845um
 paint m1
 box 6.855um 1.08um 7.065um 1.37um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -411,6 +423,8 @@ box 7.34um 1.6um 7.54um 1.8um
 paint via1
 box 6.86um 1.125um 7.06um 1.325um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -435,6 +449,8 @@ box 7.34um 1.34um 7.54um 2.06um
 paint m2
 box 6.86um 0.865um 7.06um 1.585um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
 port make 1
@@ -505,8 +521,12 @@ label VSS c m1
 port make 14
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 7.68um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_nand2.gds
 save build/mag/ugs_row_nand2.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_nand2_aoi21 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box 1.68um 1.7um 4.56um 4.02um
@@ -33,174 +35,6 @@ box 6.24um 3.46um 8.64um 3.78um
 paint ntap
 box 8.64um 3.46um 10.56um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 2.355um 0.65um 2.865um 1.39um
-paint ndiff
-box 2.865um 0.65um 3.375um 1.39um
-paint ndiff
-box 3.375um 0.65um 3.885um 0.95um
-paint ndiff
-box 2.205um 0.65um 2.505um 1.39um
-paint ndiff
-box 2.715um 0.65um 3.015um 1.39um
-paint ndiff
-box 3.225um 0.65um 3.525um 0.95um
-paint ndiff
-box 3.225um 0.65um 3.495um 1.39um
-paint ndiff
-box 3.735um 0.65um 4.035um 0.95um
-paint ndiff
-box 5.28um 0.65um 5.79um 1.39um
-paint ndiff
-box 4.77um 0.65um 5.28um 1.39um
-paint ndiff
-box 5.64um 0.65um 5.94um 1.39um
-paint ndiff
-box 5.13um 0.65um 5.43um 1.39um
-paint ndiff
-box 4.62um 0.65um 4.92um 1.39um
-paint ndiff
-box 6.675um 0.65um 7.185um 1.39um
-paint ndiff
-box 7.185um 0.65um 7.695um 1.39um
-paint ndiff
-box 7.695um 0.65um 8.205um 0.95um
-paint ndiff
-box 6.525um 0.65um 6.825um 1.39um
-paint ndiff
-box 7.035um 0.65um 7.335um 1.39um
-paint ndiff
-box 7.545um 0.65um 7.845um 0.95um
-paint ndiff
-box 7.545um 0.65um 7.815um 1.39um
-paint ndiff
-box 8.055um 0.65um 8.355um 0.95um
-paint ndiff
-box 9.09um 0.65um 9.6um 1.39um
-paint ndiff
-box 9.6um 0.65um 10.11um 1.39um
-paint ndiff
-box 8.94um 0.65um 9.24um 1.39um
-paint ndiff
-box 9.45um 0.65um 9.75um 1.39um
-paint ndiff
-box 9.96um 0.65um 10.26um 1.39um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 2.355um 2.01um 2.865um 3.13um
-paint pdiff
-box 2.865um 2.01um 3.375um 3.13um
-paint pdiff
-box 3.375um 2.01um 3.885um 3.13um
-paint pdiff
-box 2.205um 2.01um 2.505um 3.13um
-paint pdiff
-box 2.715um 2.01um 3.015um 3.13um
-paint pdiff
-box 3.225um 2.01um 3.525um 3.13um
-paint pdiff
-box 3.735um 2.01um 4.035um 3.13um
-paint pdiff
-box 5.28um 2.43um 5.79um 3.13um
-paint pdiff
-box 4.77um 2.43um 5.28um 3.13um
-paint pdiff
-box 5.64um 2.43um 5.94um 3.13um
-paint pdiff
-box 5.13um 2.43um 5.43um 3.13um
-paint pdiff
-box 4.62um 2.43um 4.92um 3.13um
-paint pdiff
-box 6.675um 2.01um 7.185um 3.13um
-paint pdiff
-box 7.185um 2.01um 7.695um 3.13um
-paint pdiff
-box 7.695um 2.01um 8.205um 3.13um
-paint pdiff
-box 6.525um 2.01um 6.825um 3.13um
-paint pdiff
-box 7.035um 2.01um 7.335um 3.13um
-paint pdiff
-box 7.545um 2.01um 7.845um 3.13um
-paint pdiff
-box 8.055um 2.01um 8.355um 3.13um
-paint pdiff
-box 9.09um 2.43um 9.6um 3.13um
-paint pdiff
-box 9.6um 2.43um 10.11um 3.13um
-paint pdiff
-box 8.94um 2.43um 9.24um 3.13um
-paint pdiff
-box 9.45um 2.43um 9.75um 3.13um
-paint pdiff
-box 9.96um 2.43um 10.26um 3.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
-box 2.545um 0.47um 2.675um 3.31um
-paint poly
-box 3.055um 0.47um 3.185um 3.31um
-paint poly
-box 3.565um 0.47um 3.695um 3.31um
-paint poly
-box 2.49um 1.55um 2.79um 1.85um
-paint poly
-box 2.97um 1.55um 3.27um 1.85um
-paint poly
-box 3.45um 1.55um 3.75um 1.85um
-paint poly
-box 5.47um 0.47um 5.6um 3.31um
-paint poly
-box 4.96um 0.47um 5.09um 3.31um
-paint poly
-box 5.47um 1.55um 5.82um 1.85um
-paint poly
-box 4.74um 1.55um 5.09um 1.85um
-paint poly
-box 6.865um 0.47um 6.995um 3.31um
-paint poly
-box 7.375um 0.47um 7.505um 3.31um
-paint poly
-box 7.885um 0.47um 8.015um 3.31um
-paint poly
-box 6.81um 1.55um 7.11um 1.85um
-paint poly
-box 7.29um 1.55um 7.59um 1.85um
-paint poly
-box 7.77um 1.55um 8.07um 1.85um
-paint poly
-box 9.28um 0.47um 9.41um 3.31um
-paint poly
-box 9.79um 0.47um 9.92um 3.31um
-paint poly
-box 9.06um 1.55um 9.41um 1.85um
-paint poly
-box 9.79um 1.55um 10.14um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -289,6 +123,70 @@ box 9.76um 3.53um 9.92um 3.69um
 paint ntapc
 box 10.24um 3.53um 10.4um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
+box 2.355um 0.65um 2.865um 1.39um
+paint ndiff
+box 2.865um 0.65um 3.375um 1.39um
+paint ndiff
+box 3.375um 0.65um 3.885um 0.95um
+paint ndiff
+box 2.205um 0.65um 2.505um 1.39um
+paint ndiff
+box 2.715um 0.65um 3.015um 1.39um
+paint ndiff
+box 3.225um 0.65um 3.525um 0.95um
+paint ndiff
+box 3.225um 0.65um 3.495um 1.39um
+paint ndiff
+box 3.735um 0.65um 4.035um 0.95um
+paint ndiff
+box 5.28um 0.65um 5.79um 1.39um
+paint ndiff
+box 4.77um 0.65um 5.28um 1.39um
+paint ndiff
+box 5.64um 0.65um 5.94um 1.39um
+paint ndiff
+box 5.13um 0.65um 5.43um 1.39um
+paint ndiff
+box 4.62um 0.65um 4.92um 1.39um
+paint ndiff
+box 6.675um 0.65um 7.185um 1.39um
+paint ndiff
+box 7.185um 0.65um 7.695um 1.39um
+paint ndiff
+box 7.695um 0.65um 8.205um 0.95um
+paint ndiff
+box 6.525um 0.65um 6.825um 1.39um
+paint ndiff
+box 7.035um 0.65um 7.335um 1.39um
+paint ndiff
+box 7.545um 0.65um 7.845um 0.95um
+paint ndiff
+box 7.545um 0.65um 7.815um 1.39um
+paint ndiff
+box 8.055um 0.65um 8.355um 0.95um
+paint ndiff
+box 9.09um 0.65um 9.6um 1.39um
+paint ndiff
+box 9.6um 0.65um 10.11um 1.39um
+paint ndiff
+box 8.94um 0.65um 9.24um 1.39um
+paint ndiff
+box 9.45um 0.65um 9.75um 1.39um
+paint ndiff
+box 9.96um 0.65um 10.26um 1.39um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -313,6 +211,66 @@ box 9.01um 0.72um 9.17um 1.32um
 paint ndc
 box 10.03um 0.72um 10.19um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
+box 2.355um 2.01um 2.865um 3.13um
+paint pdiff
+box 2.865um 2.01um 3.375um 3.13um
+paint pdiff
+box 3.375um 2.01um 3.885um 3.13um
+paint pdiff
+box 2.205um 2.01um 2.505um 3.13um
+paint pdiff
+box 2.715um 2.01um 3.015um 3.13um
+paint pdiff
+box 3.225um 2.01um 3.525um 3.13um
+paint pdiff
+box 3.735um 2.01um 4.035um 3.13um
+paint pdiff
+box 5.28um 2.43um 5.79um 3.13um
+paint pdiff
+box 4.77um 2.43um 5.28um 3.13um
+paint pdiff
+box 5.64um 2.43um 5.94um 3.13um
+paint pdiff
+box 5.13um 2.43um 5.43um 3.13um
+paint pdiff
+box 4.62um 2.43um 4.92um 3.13um
+paint pdiff
+box 6.675um 2.01um 7.185um 3.13um
+paint pdiff
+box 7.185um 2.01um 7.695um 3.13um
+paint pdiff
+box 7.695um 2.01um 8.205um 3.13um
+paint pdiff
+box 6.525um 2.01um 6.825um 3.13um
+paint pdiff
+box 7.035um 2.01um 7.335um 3.13um
+paint pdiff
+box 7.545um 2.01um 7.845um 3.13um
+paint pdiff
+box 8.055um 2.01um 8.355um 3.13um
+paint pdiff
+box 9.09um 2.43um 9.6um 3.13um
+paint pdiff
+box 9.6um 2.43um 10.11um 3.13um
+paint pdiff
+box 8.94um 2.43um 9.24um 3.13um
+paint pdiff
+box 9.45um 2.43um 9.75um 3.13um
+paint pdiff
+box 9.96um 2.43um 10.26um 3.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
@@ -347,6 +305,56 @@ box 9.52um 2.5um 9.68um 3.06um
 paint pdc
 box 10.03um 2.5um 10.19um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
+box 2.545um 0.47um 2.675um 3.31um
+paint poly
+box 3.055um 0.47um 3.185um 3.31um
+paint poly
+box 3.565um 0.47um 3.695um 3.31um
+paint poly
+box 2.49um 1.55um 2.79um 1.85um
+paint poly
+box 2.97um 1.55um 3.27um 1.85um
+paint poly
+box 3.45um 1.55um 3.75um 1.85um
+paint poly
+box 5.47um 0.47um 5.6um 3.31um
+paint poly
+box 4.96um 0.47um 5.09um 3.31um
+paint poly
+box 5.47um 1.55um 5.82um 1.85um
+paint poly
+box 4.74um 1.55um 5.09um 1.85um
+paint poly
+box 6.865um 0.47um 6.995um 3.31um
+paint poly
+box 7.375um 0.47um 7.505um 3.31um
+paint poly
+box 7.885um 0.47um 8.015um 3.31um
+paint poly
+box 6.81um 1.55um 7.11um 1.85um
+paint poly
+box 7.29um 1.55um 7.59um 1.85um
+paint poly
+box 7.77um 1.55um 8.07um 1.85um
+paint poly
+box 9.28um 0.47um 9.41um 3.31um
+paint poly
+box 9.79um 0.47um 9.92um 3.31um
+paint poly
+box 9.06um 1.55um 9.41um 1.85um
+paint poly
+box 9.79um 1.55um 10.14um 1.85um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -371,6 +379,8 @@ box 9.13um 1.62um 9.29um 1.78um
 paint pc
 box 9.91um 1.62um 10.07um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -559,6 +569,8 @@ box 10.215um 1.555um 10.425um 1.845um
 paint m1
 box 9.735um 1.08um 9.945um 1.37um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -593,6 +605,8 @@ box 10.22um 1.6um 10.42um 1.8um
 paint via1
 box 9.74um 1.125um 9.94um 1.325um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -627,6 +641,8 @@ box 10.22um 1.34um 10.42um 2.06um
 paint m2
 box 9.74um 0.865um 9.94um 1.585um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
 port make 1
@@ -722,8 +738,12 @@ label VSS c m1
 port make 19
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 10.56um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_nand2_aoi21.gds
 save build/mag/ugs_row_nand2_aoi21.mag
 quit -noprompt

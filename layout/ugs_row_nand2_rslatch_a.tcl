@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_nand2_rslatch_a -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box 1.68um 1.7um 5.04um 4.02um
@@ -33,194 +35,6 @@ box 6.72um 3.46um 9.6um 3.78um
 paint ntap
 box 9.6um 3.46um 11.52um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 2.34um 0.65um 2.85um 1.39um
-paint ndiff
-box 2.85um 0.65um 3.36um 1.39um
-paint ndiff
-box 3.36um 0.65um 3.87um 1.39um
-paint ndiff
-box 3.87um 0.65um 4.38um 1.39um
-paint ndiff
-box 2.19um 0.65um 2.49um 1.39um
-paint ndiff
-box 2.7um 0.65um 3um 1.39um
-paint ndiff
-box 3.21um 0.65um 3.51um 1.39um
-paint ndiff
-box 3.72um 0.65um 4.02um 1.39um
-paint ndiff
-box 4.23um 0.65um 4.53um 1.39um
-paint ndiff
-box 5.76um 0.65um 6.27um 1.39um
-paint ndiff
-box 5.25um 0.65um 5.76um 1.39um
-paint ndiff
-box 6.12um 0.65um 6.42um 1.39um
-paint ndiff
-box 5.61um 0.65um 5.91um 1.39um
-paint ndiff
-box 5.1um 0.65um 5.4um 1.39um
-paint ndiff
-box 7.14um 0.65um 7.65um 1.39um
-paint ndiff
-box 7.65um 0.65um 8.16um 1.39um
-paint ndiff
-box 8.16um 0.65um 8.67um 1.39um
-paint ndiff
-box 8.67um 0.65um 9.18um 1.39um
-paint ndiff
-box 6.99um 0.65um 7.29um 1.39um
-paint ndiff
-box 7.5um 0.65um 7.8um 1.39um
-paint ndiff
-box 8.01um 0.65um 8.31um 1.39um
-paint ndiff
-box 8.52um 0.65um 8.82um 1.39um
-paint ndiff
-box 9.03um 0.65um 9.33um 1.39um
-paint ndiff
-box 10.05um 0.65um 10.56um 1.39um
-paint ndiff
-box 10.56um 0.65um 11.07um 1.39um
-paint ndiff
-box 9.9um 0.65um 10.2um 1.39um
-paint ndiff
-box 10.41um 0.65um 10.71um 1.39um
-paint ndiff
-box 10.92um 0.65um 11.22um 1.39um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 2.34um 2.47um 2.85um 3.13um
-paint pdiff
-box 2.85um 2.47um 3.36um 3.13um
-paint pdiff
-box 3.36um 2.47um 3.87um 3.13um
-paint pdiff
-box 3.87um 2.47um 4.38um 3.13um
-paint pdiff
-box 2.19um 2.47um 2.49um 3.13um
-paint pdiff
-box 2.7um 2.47um 3um 3.13um
-paint pdiff
-box 3.21um 2.47um 3.51um 3.13um
-paint pdiff
-box 3.72um 2.47um 4.02um 3.13um
-paint pdiff
-box 4.23um 2.47um 4.53um 3.13um
-paint pdiff
-box 5.76um 2.43um 6.27um 3.13um
-paint pdiff
-box 5.25um 2.43um 5.76um 3.13um
-paint pdiff
-box 6.12um 2.43um 6.42um 3.13um
-paint pdiff
-box 5.61um 2.43um 5.91um 3.13um
-paint pdiff
-box 5.1um 2.43um 5.4um 3.13um
-paint pdiff
-box 7.14um 2.47um 7.65um 3.13um
-paint pdiff
-box 7.65um 2.47um 8.16um 3.13um
-paint pdiff
-box 8.16um 2.47um 8.67um 3.13um
-paint pdiff
-box 8.67um 2.47um 9.18um 3.13um
-paint pdiff
-box 6.99um 2.47um 7.29um 3.13um
-paint pdiff
-box 7.5um 2.47um 7.8um 3.13um
-paint pdiff
-box 8.01um 2.47um 8.31um 3.13um
-paint pdiff
-box 8.52um 2.47um 8.82um 3.13um
-paint pdiff
-box 9.03um 2.47um 9.33um 3.13um
-paint pdiff
-box 10.05um 2.43um 10.56um 3.13um
-paint pdiff
-box 10.56um 2.43um 11.07um 3.13um
-paint pdiff
-box 9.9um 2.43um 10.2um 3.13um
-paint pdiff
-box 10.41um 2.43um 10.71um 3.13um
-paint pdiff
-box 10.92um 2.43um 11.22um 3.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
-box 2.53um 0.47um 2.66um 3.31um
-paint poly
-box 3.04um 0.47um 3.17um 3.31um
-paint poly
-box 3.55um 0.47um 3.68um 3.31um
-paint poly
-box 4.06um 0.47um 4.19um 3.31um
-paint poly
-box 2.36um 1.53um 2.66um 1.83um
-paint poly
-box 4.06um 2.01um 4.36um 2.31um
-paint poly
-box 3.38um 1.53um 3.68um 1.83um
-paint poly
-box 3.04um 2.01um 3.34um 2.31um
-paint poly
-box 5.95um 0.47um 6.08um 3.31um
-paint poly
-box 5.44um 0.47um 5.57um 3.31um
-paint poly
-box 5.95um 1.55um 6.3um 1.85um
-paint poly
-box 5.22um 1.55um 5.57um 1.85um
-paint poly
-box 7.33um 0.47um 7.46um 3.31um
-paint poly
-box 7.84um 0.47um 7.97um 3.31um
-paint poly
-box 8.35um 0.47um 8.48um 3.31um
-paint poly
-box 8.86um 0.47um 8.99um 3.31um
-paint poly
-box 7.16um 1.53um 7.46um 1.83um
-paint poly
-box 8.86um 2.01um 9.16um 2.31um
-paint poly
-box 8.18um 1.53um 8.48um 1.83um
-paint poly
-box 7.84um 2.01um 8.14um 2.31um
-paint poly
-box 10.24um 0.47um 10.37um 3.31um
-paint poly
-box 10.75um 0.47um 10.88um 3.31um
-paint poly
-box 10.02um 1.55um 10.37um 1.85um
-paint poly
-box 10.75um 1.55um 11.1um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -317,6 +131,74 @@ box 10.72um 3.53um 10.88um 3.69um
 paint ntapc
 box 11.2um 3.53um 11.36um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
+box 2.34um 0.65um 2.85um 1.39um
+paint ndiff
+box 2.85um 0.65um 3.36um 1.39um
+paint ndiff
+box 3.36um 0.65um 3.87um 1.39um
+paint ndiff
+box 3.87um 0.65um 4.38um 1.39um
+paint ndiff
+box 2.19um 0.65um 2.49um 1.39um
+paint ndiff
+box 2.7um 0.65um 3um 1.39um
+paint ndiff
+box 3.21um 0.65um 3.51um 1.39um
+paint ndiff
+box 3.72um 0.65um 4.02um 1.39um
+paint ndiff
+box 4.23um 0.65um 4.53um 1.39um
+paint ndiff
+box 5.76um 0.65um 6.27um 1.39um
+paint ndiff
+box 5.25um 0.65um 5.76um 1.39um
+paint ndiff
+box 6.12um 0.65um 6.42um 1.39um
+paint ndiff
+box 5.61um 0.65um 5.91um 1.39um
+paint ndiff
+box 5.1um 0.65um 5.4um 1.39um
+paint ndiff
+box 7.14um 0.65um 7.65um 1.39um
+paint ndiff
+box 7.65um 0.65um 8.16um 1.39um
+paint ndiff
+box 8.16um 0.65um 8.67um 1.39um
+paint ndiff
+box 8.67um 0.65um 9.18um 1.39um
+paint ndiff
+box 6.99um 0.65um 7.29um 1.39um
+paint ndiff
+box 7.5um 0.65um 7.8um 1.39um
+paint ndiff
+box 8.01um 0.65um 8.31um 1.39um
+paint ndiff
+box 8.52um 0.65um 8.82um 1.39um
+paint ndiff
+box 9.03um 0.65um 9.33um 1.39um
+paint ndiff
+box 10.05um 0.65um 10.56um 1.39um
+paint ndiff
+box 10.56um 0.65um 11.07um 1.39um
+paint ndiff
+box 9.9um 0.65um 10.2um 1.39um
+paint ndiff
+box 10.41um 0.65um 10.71um 1.39um
+paint ndiff
+box 10.92um 0.65um 11.22um 1.39um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -341,6 +223,74 @@ box 9.97um 0.72um 10.13um 1.32um
 paint ndc
 box 10.99um 0.72um 11.15um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
+box 2.34um 2.47um 2.85um 3.13um
+paint pdiff
+box 2.85um 2.47um 3.36um 3.13um
+paint pdiff
+box 3.36um 2.47um 3.87um 3.13um
+paint pdiff
+box 3.87um 2.47um 4.38um 3.13um
+paint pdiff
+box 2.19um 2.47um 2.49um 3.13um
+paint pdiff
+box 2.7um 2.47um 3um 3.13um
+paint pdiff
+box 3.21um 2.47um 3.51um 3.13um
+paint pdiff
+box 3.72um 2.47um 4.02um 3.13um
+paint pdiff
+box 4.23um 2.47um 4.53um 3.13um
+paint pdiff
+box 5.76um 2.43um 6.27um 3.13um
+paint pdiff
+box 5.25um 2.43um 5.76um 3.13um
+paint pdiff
+box 6.12um 2.43um 6.42um 3.13um
+paint pdiff
+box 5.61um 2.43um 5.91um 3.13um
+paint pdiff
+box 5.1um 2.43um 5.4um 3.13um
+paint pdiff
+box 7.14um 2.47um 7.65um 3.13um
+paint pdiff
+box 7.65um 2.47um 8.16um 3.13um
+paint pdiff
+box 8.16um 2.47um 8.67um 3.13um
+paint pdiff
+box 8.67um 2.47um 9.18um 3.13um
+paint pdiff
+box 6.99um 2.47um 7.29um 3.13um
+paint pdiff
+box 7.5um 2.47um 7.8um 3.13um
+paint pdiff
+box 8.01um 2.47um 8.31um 3.13um
+paint pdiff
+box 8.52um 2.47um 8.82um 3.13um
+paint pdiff
+box 9.03um 2.47um 9.33um 3.13um
+paint pdiff
+box 10.05um 2.43um 10.56um 3.13um
+paint pdiff
+box 10.56um 2.43um 11.07um 3.13um
+paint pdiff
+box 9.9um 2.43um 10.2um 3.13um
+paint pdiff
+box 10.41um 2.43um 10.71um 3.13um
+paint pdiff
+box 10.92um 2.43um 11.22um 3.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
@@ -379,6 +329,64 @@ box 10.48um 2.5um 10.64um 3.06um
 paint pdc
 box 10.99um 2.5um 11.15um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
+box 2.53um 0.47um 2.66um 3.31um
+paint poly
+box 3.04um 0.47um 3.17um 3.31um
+paint poly
+box 3.55um 0.47um 3.68um 3.31um
+paint poly
+box 4.06um 0.47um 4.19um 3.31um
+paint poly
+box 2.36um 1.53um 2.66um 1.83um
+paint poly
+box 4.06um 2.01um 4.36um 2.31um
+paint poly
+box 3.38um 1.53um 3.68um 1.83um
+paint poly
+box 3.04um 2.01um 3.34um 2.31um
+paint poly
+box 5.95um 0.47um 6.08um 3.31um
+paint poly
+box 5.44um 0.47um 5.57um 3.31um
+paint poly
+box 5.95um 1.55um 6.3um 1.85um
+paint poly
+box 5.22um 1.55um 5.57um 1.85um
+paint poly
+box 7.33um 0.47um 7.46um 3.31um
+paint poly
+box 7.84um 0.47um 7.97um 3.31um
+paint poly
+box 8.35um 0.47um 8.48um 3.31um
+paint poly
+box 8.86um 0.47um 8.99um 3.31um
+paint poly
+box 7.16um 1.53um 7.46um 1.83um
+paint poly
+box 8.86um 2.01um 9.16um 2.31um
+paint poly
+box 8.18um 1.53um 8.48um 1.83um
+paint poly
+box 7.84um 2.01um 8.14um 2.31um
+paint poly
+box 10.24um 0.47um 10.37um 3.31um
+paint poly
+box 10.75um 0.47um 10.88um 3.31um
+paint poly
+box 10.02um 1.55um 10.37um 1.85um
+paint poly
+box 10.75um 1.55um 11.1um 1.85um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -407,6 +415,8 @@ box 10.09um 1.62um 10.25um 1.78um
 paint pc
 box 10.87um 1.62um 11.03um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -599,6 +609,8 @@ box 11.175um 1.555um 11.385um 1.845um
 paint m1
 box 10.695um 1.08um 10.905um 1.37um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -633,6 +645,8 @@ box 11.18um 1.6um 11.38um 1.8um
 paint via1
 box 10.7um 1.125um 10.9um 1.325um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -667,6 +681,8 @@ box 11.18um 1.34um 11.38um 2.06um
 paint m2
 box 10.7um 0.865um 10.9um 1.585um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
 port make 1
@@ -762,8 +778,12 @@ label VSS c m1
 port make 19
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 11.52um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_nand2_rslatch_a.gds
 save build/mag/ugs_row_nand2_rslatch_a.mag
 quit -noprompt

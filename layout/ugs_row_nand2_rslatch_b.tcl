@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_nand2_rslatch_b -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.16um 4.02um
 paint nwell
 box 1.68um 1.7um 5.52um 4.02um
@@ -33,210 +35,6 @@ box 7.2um 3.46um 10.56um 3.78um
 paint ntap
 box 10.56um 3.46um 12.48um 3.78um
 paint ntap
-box 0.45um 0.65um 0.96um 1.39um
-paint ndiff
-box 0.96um 0.65um 1.47um 1.39um
-paint ndiff
-box 0.3um 0.65um 0.6um 1.39um
-paint ndiff
-box 0.81um 0.65um 1.11um 1.39um
-paint ndiff
-box 1.32um 0.65um 1.62um 1.39um
-paint ndiff
-box 2.325um 0.65um 2.835um 1.39um
-paint ndiff
-box 2.835um 0.65um 3.345um 1.39um
-paint ndiff
-box 3.855um 0.65um 4.365um 1.39um
-paint ndiff
-box 4.365um 0.65um 4.875um 1.39um
-paint ndiff
-box 2.175um 0.65um 2.475um 1.39um
-paint ndiff
-box 2.685um 0.65um 2.985um 1.39um
-paint ndiff
-box 3.195um 0.65um 3.495um 1.39um
-paint ndiff
-box 3.705um 0.65um 4.005um 1.39um
-paint ndiff
-box 4.215um 0.65um 4.515um 1.39um
-paint ndiff
-box 4.725um 0.65um 5.025um 1.39um
-paint ndiff
-box 6.24um 0.65um 6.75um 1.39um
-paint ndiff
-box 5.73um 0.65um 6.24um 1.39um
-paint ndiff
-box 6.6um 0.65um 6.9um 1.39um
-paint ndiff
-box 6.09um 0.65um 6.39um 1.39um
-paint ndiff
-box 5.58um 0.65um 5.88um 1.39um
-paint ndiff
-box 7.605um 0.65um 8.115um 1.39um
-paint ndiff
-box 8.115um 0.65um 8.625um 1.39um
-paint ndiff
-box 9.135um 0.65um 9.645um 1.39um
-paint ndiff
-box 9.645um 0.65um 10.155um 1.39um
-paint ndiff
-box 7.455um 0.65um 7.755um 1.39um
-paint ndiff
-box 7.965um 0.65um 8.265um 1.39um
-paint ndiff
-box 8.475um 0.65um 8.775um 1.39um
-paint ndiff
-box 8.985um 0.65um 9.285um 1.39um
-paint ndiff
-box 9.495um 0.65um 9.795um 1.39um
-paint ndiff
-box 10.005um 0.65um 10.305um 1.39um
-paint ndiff
-box 11.01um 0.65um 11.52um 1.39um
-paint ndiff
-box 11.52um 0.65um 12.03um 1.39um
-paint ndiff
-box 10.86um 0.65um 11.16um 1.39um
-paint ndiff
-box 11.37um 0.65um 11.67um 1.39um
-paint ndiff
-box 11.88um 0.65um 12.18um 1.39um
-paint ndiff
-box 0.45um 2.43um 0.96um 3.13um
-paint pdiff
-box 0.96um 2.43um 1.47um 3.13um
-paint pdiff
-box 0.3um 2.43um 0.6um 3.13um
-paint pdiff
-box 0.81um 2.43um 1.11um 3.13um
-paint pdiff
-box 1.32um 2.43um 1.62um 3.13um
-paint pdiff
-box 2.325um 2.47um 2.835um 3.13um
-paint pdiff
-box 2.835um 2.47um 3.345um 3.13um
-paint pdiff
-box 3.855um 2.47um 4.365um 3.13um
-paint pdiff
-box 4.365um 2.47um 4.875um 3.13um
-paint pdiff
-box 2.175um 2.47um 2.475um 3.13um
-paint pdiff
-box 2.685um 2.47um 2.985um 3.13um
-paint pdiff
-box 3.195um 2.47um 3.495um 3.13um
-paint pdiff
-box 3.705um 2.47um 4.005um 3.13um
-paint pdiff
-box 4.215um 2.47um 4.515um 3.13um
-paint pdiff
-box 4.725um 2.47um 5.025um 3.13um
-paint pdiff
-box 6.24um 2.43um 6.75um 3.13um
-paint pdiff
-box 5.73um 2.43um 6.24um 3.13um
-paint pdiff
-box 6.6um 2.43um 6.9um 3.13um
-paint pdiff
-box 6.09um 2.43um 6.39um 3.13um
-paint pdiff
-box 5.58um 2.43um 5.88um 3.13um
-paint pdiff
-box 7.605um 2.47um 8.115um 3.13um
-paint pdiff
-box 8.115um 2.47um 8.625um 3.13um
-paint pdiff
-box 9.135um 2.47um 9.645um 3.13um
-paint pdiff
-box 9.645um 2.47um 10.155um 3.13um
-paint pdiff
-box 7.455um 2.47um 7.755um 3.13um
-paint pdiff
-box 7.965um 2.47um 8.265um 3.13um
-paint pdiff
-box 8.475um 2.47um 8.775um 3.13um
-paint pdiff
-box 8.985um 2.47um 9.285um 3.13um
-paint pdiff
-box 9.495um 2.47um 9.795um 3.13um
-paint pdiff
-box 10.005um 2.47um 10.305um 3.13um
-paint pdiff
-box 11.01um 2.43um 11.52um 3.13um
-paint pdiff
-box 11.52um 2.43um 12.03um 3.13um
-paint pdiff
-box 10.86um 2.43um 11.16um 3.13um
-paint pdiff
-box 11.37um 2.43um 11.67um 3.13um
-paint pdiff
-box 11.88um 2.43um 12.18um 3.13um
-paint pdiff
-box 0.64um 0.47um 0.77um 3.31um
-paint poly
-box 1.15um 0.47um 1.28um 3.31um
-paint poly
-box 0.42um 1.55um 0.77um 1.85um
-paint poly
-box 1.15um 1.55um 1.5um 1.85um
-paint poly
-box 2.515um 0.47um 2.645um 3.31um
-paint poly
-box 3.025um 0.47um 3.155um 3.31um
-paint poly
-box 4.045um 0.47um 4.175um 3.31um
-paint poly
-box 4.555um 0.47um 4.685um 3.31um
-paint poly
-box 2.225um 1.55um 2.645um 1.85um
-paint poly
-box 4.555um 2.03um 4.855um 2.33um
-paint poly
-box 3.335um 2.03um 3.635um 2.33um
-paint poly
-box 3.485um 2.115um 4.175um 2.245um
-paint poly
-box 3.565um 1.55um 3.865um 1.85um
-paint poly
-box 3.025um 1.635um 3.715um 1.765um
-paint poly
-box 6.43um 0.47um 6.56um 3.31um
-paint poly
-box 5.92um 0.47um 6.05um 3.31um
-paint poly
-box 6.43um 1.55um 6.78um 1.85um
-paint poly
-box 5.7um 1.55um 6.05um 1.85um
-paint poly
-box 7.795um 0.47um 7.925um 3.31um
-paint poly
-box 8.305um 0.47um 8.435um 3.31um
-paint poly
-box 9.325um 0.47um 9.455um 3.31um
-paint poly
-box 9.835um 0.47um 9.965um 3.31um
-paint poly
-box 7.505um 1.55um 7.925um 1.85um
-paint poly
-box 9.835um 2.03um 10.135um 2.33um
-paint poly
-box 8.615um 2.03um 8.915um 2.33um
-paint poly
-box 8.765um 2.115um 9.455um 2.245um
-paint poly
-box 8.845um 1.55um 9.145um 1.85um
-paint poly
-box 8.305um 1.635um 8.995um 1.765um
-paint poly
-box 11.2um 0.47um 11.33um 3.31um
-paint poly
-box 11.71um 0.47um 11.84um 3.31um
-paint poly
-box 10.98um 1.55um 11.33um 1.85um
-paint poly
-box 11.71um 1.55um 12.06um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -341,6 +139,78 @@ box 11.68um 3.53um 11.84um 3.69um
 paint ntapc
 box 12.16um 3.53um 12.32um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.45um 0.65um 0.96um 1.39um
+paint ndiff
+box 0.96um 0.65um 1.47um 1.39um
+paint ndiff
+box 0.3um 0.65um 0.6um 1.39um
+paint ndiff
+box 0.81um 0.65um 1.11um 1.39um
+paint ndiff
+box 1.32um 0.65um 1.62um 1.39um
+paint ndiff
+box 2.325um 0.65um 2.835um 1.39um
+paint ndiff
+box 2.835um 0.65um 3.345um 1.39um
+paint ndiff
+box 3.855um 0.65um 4.365um 1.39um
+paint ndiff
+box 4.365um 0.65um 4.875um 1.39um
+paint ndiff
+box 2.175um 0.65um 2.475um 1.39um
+paint ndiff
+box 2.685um 0.65um 2.985um 1.39um
+paint ndiff
+box 3.195um 0.65um 3.495um 1.39um
+paint ndiff
+box 3.705um 0.65um 4.005um 1.39um
+paint ndiff
+box 4.215um 0.65um 4.515um 1.39um
+paint ndiff
+box 4.725um 0.65um 5.025um 1.39um
+paint ndiff
+box 6.24um 0.65um 6.75um 1.39um
+paint ndiff
+box 5.73um 0.65um 6.24um 1.39um
+paint ndiff
+box 6.6um 0.65um 6.9um 1.39um
+paint ndiff
+box 6.09um 0.65um 6.39um 1.39um
+paint ndiff
+box 5.58um 0.65um 5.88um 1.39um
+paint ndiff
+box 7.605um 0.65um 8.115um 1.39um
+paint ndiff
+box 8.115um 0.65um 8.625um 1.39um
+paint ndiff
+box 9.135um 0.65um 9.645um 1.39um
+paint ndiff
+box 9.645um 0.65um 10.155um 1.39um
+paint ndiff
+box 7.455um 0.65um 7.755um 1.39um
+paint ndiff
+box 7.965um 0.65um 8.265um 1.39um
+paint ndiff
+box 8.475um 0.65um 8.775um 1.39um
+paint ndiff
+box 8.985um 0.65um 9.285um 1.39um
+paint ndiff
+box 9.495um 0.65um 9.795um 1.39um
+paint ndiff
+box 10.005um 0.65um 10.305um 1.39um
+paint ndiff
+box 11.01um 0.65um 11.52um 1.39um
+paint ndiff
+box 11.52um 0.65um 12.03um 1.39um
+paint ndiff
+box 10.86um 0.65um 11.16um 1.39um
+paint ndiff
+box 11.37um 0.65um 11.67um 1.39um
+paint ndiff
+box 11.88um 0.65um 12.18um 1.39um
+paint ndiff
 box 0.37um 0.72um 0.53um 1.32um
 paint ndc
 box 1.39um 0.72um 1.55um 1.32um
@@ -369,6 +239,78 @@ box 10.93um 0.72um 11.09um 1.32um
 paint ndc
 box 11.95um 0.72um 12.11um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.45um 2.43um 0.96um 3.13um
+paint pdiff
+box 0.96um 2.43um 1.47um 3.13um
+paint pdiff
+box 0.3um 2.43um 0.6um 3.13um
+paint pdiff
+box 0.81um 2.43um 1.11um 3.13um
+paint pdiff
+box 1.32um 2.43um 1.62um 3.13um
+paint pdiff
+box 2.325um 2.47um 2.835um 3.13um
+paint pdiff
+box 2.835um 2.47um 3.345um 3.13um
+paint pdiff
+box 3.855um 2.47um 4.365um 3.13um
+paint pdiff
+box 4.365um 2.47um 4.875um 3.13um
+paint pdiff
+box 2.175um 2.47um 2.475um 3.13um
+paint pdiff
+box 2.685um 2.47um 2.985um 3.13um
+paint pdiff
+box 3.195um 2.47um 3.495um 3.13um
+paint pdiff
+box 3.705um 2.47um 4.005um 3.13um
+paint pdiff
+box 4.215um 2.47um 4.515um 3.13um
+paint pdiff
+box 4.725um 2.47um 5.025um 3.13um
+paint pdiff
+box 6.24um 2.43um 6.75um 3.13um
+paint pdiff
+box 5.73um 2.43um 6.24um 3.13um
+paint pdiff
+box 6.6um 2.43um 6.9um 3.13um
+paint pdiff
+box 6.09um 2.43um 6.39um 3.13um
+paint pdiff
+box 5.58um 2.43um 5.88um 3.13um
+paint pdiff
+box 7.605um 2.47um 8.115um 3.13um
+paint pdiff
+box 8.115um 2.47um 8.625um 3.13um
+paint pdiff
+box 9.135um 2.47um 9.645um 3.13um
+paint pdiff
+box 9.645um 2.47um 10.155um 3.13um
+paint pdiff
+box 7.455um 2.47um 7.755um 3.13um
+paint pdiff
+box 7.965um 2.47um 8.265um 3.13um
+paint pdiff
+box 8.475um 2.47um 8.775um 3.13um
+paint pdiff
+box 8.985um 2.47um 9.285um 3.13um
+paint pdiff
+box 9.495um 2.47um 9.795um 3.13um
+paint pdiff
+box 10.005um 2.47um 10.305um 3.13um
+paint pdiff
+box 11.01um 2.43um 11.52um 3.13um
+paint pdiff
+box 11.52um 2.43um 12.03um 3.13um
+paint pdiff
+box 10.86um 2.43um 11.16um 3.13um
+paint pdiff
+box 11.37um 2.43um 11.67um 3.13um
+paint pdiff
+box 11.88um 2.43um 12.18um 3.13um
+paint pdiff
 box 0.37um 2.5um 0.53um 3.06um
 paint pdc
 box 0.88um 2.5um 1.04um 3.06um
@@ -411,6 +353,72 @@ box 11.44um 2.5um 11.6um 3.06um
 paint pdc
 box 11.95um 2.5um 12.11um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.64um 0.47um 0.77um 3.31um
+paint poly
+box 1.15um 0.47um 1.28um 3.31um
+paint poly
+box 0.42um 1.55um 0.77um 1.85um
+paint poly
+box 1.15um 1.55um 1.5um 1.85um
+paint poly
+box 2.515um 0.47um 2.645um 3.31um
+paint poly
+box 3.025um 0.47um 3.155um 3.31um
+paint poly
+box 4.045um 0.47um 4.175um 3.31um
+paint poly
+box 4.555um 0.47um 4.685um 3.31um
+paint poly
+box 2.225um 1.55um 2.645um 1.85um
+paint poly
+box 4.555um 2.03um 4.855um 2.33um
+paint poly
+box 3.335um 2.03um 3.635um 2.33um
+paint poly
+box 3.485um 2.115um 4.175um 2.245um
+paint poly
+box 3.565um 1.55um 3.865um 1.85um
+paint poly
+box 3.025um 1.635um 3.715um 1.765um
+paint poly
+box 6.43um 0.47um 6.56um 3.31um
+paint poly
+box 5.92um 0.47um 6.05um 3.31um
+paint poly
+box 6.43um 1.55um 6.78um 1.85um
+paint poly
+box 5.7um 1.55um 6.05um 1.85um
+paint poly
+box 7.795um 0.47um 7.925um 3.31um
+paint poly
+box 8.305um 0.47um 8.435um 3.31um
+paint poly
+box 9.325um 0.47um 9.455um 3.31um
+paint poly
+box 9.835um 0.47um 9.965um 3.31um
+paint poly
+box 7.505um 1.55um 7.925um 1.85um
+paint poly
+box 9.835um 2.03um 10.135um 2.33um
+paint poly
+box 8.615um 2.03um 8.915um 2.33um
+paint poly
+box 8.765um 2.115um 9.455um 2.245um
+paint poly
+box 8.845um 1.55um 9.145um 1.85um
+paint poly
+box 8.305um 1.635um 8.995um 1.765um
+paint poly
+box 11.2um 0.47um 11.33um 3.31um
+paint poly
+box 11.71um 0.47um 11.84um 3.31um
+paint poly
+box 10.98um 1.55um 11.33um 1.85um
+paint poly
+box 11.71um 1.55um 12.06um 1.85um
+paint poly
 box 0.49um 1.62um 0.65um 1.78um
 paint pc
 box 1.27um 1.62um 1.43um 1.78um
@@ -439,6 +447,8 @@ box 11.05um 1.62um 11.21um 1.78um
 paint pc
 box 11.83um 1.62um 11.99um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 1.92um 0.26um
 paint m1
 box 0um 3.52um 1.92um 3.78um
@@ -643,6 +653,8 @@ box 12.135um 1.555um 12.345um 1.845um
 paint m1
 box 11.655um 1.08um 11.865um 1.37um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.6um 0.34um 1.8um
 paint via1
 box 1.58um 1.6um 1.78um 1.8um
@@ -677,6 +689,8 @@ box 12.14um 1.6um 12.34um 1.8um
 paint via1
 box 11.66um 1.125um 11.86um 1.325um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.34um 0.34um 2.06um
 paint m2
 box 1.58um 1.34um 1.78um 2.06um
@@ -711,6 +725,8 @@ box 12.14um 1.34um 12.34um 2.06um
 paint m2
 box 11.66um 0.865um 11.86um 1.585um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.34um 0.34um 2.06um
 label A_0 c m2
 port make 1
@@ -806,8 +822,12 @@ label VSS c m1
 port make 19
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 12.48um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_nand2_rslatch_b.gds
 save build/mag/ugs_row_nand2_rslatch_b.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_oai21 -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.64um 4.02um
 paint nwell
 box 2.16um 1.7um 5.04um 4.02um
@@ -27,174 +29,6 @@ box 4.8um 3.46um 7.2um 3.78um
 paint ntap
 box 7.2um 3.46um 9.6um 3.78um
 paint ntap
-box 0.435um 0.65um 0.945um 1.39um
-paint ndiff
-box 0.945um 0.65um 1.455um 1.39um
-paint ndiff
-box 1.455um 0.65um 1.965um 1.39um
-paint ndiff
-box 0.285um 0.65um 0.585um 1.39um
-paint ndiff
-box 0.795um 0.65um 1.095um 1.39um
-paint ndiff
-box 1.305um 0.65um 1.605um 1.39um
-paint ndiff
-box 1.815um 0.65um 2.115um 1.39um
-paint ndiff
-box 2.835um 0.65um 3.345um 1.39um
-paint ndiff
-box 3.345um 0.65um 3.855um 1.39um
-paint ndiff
-box 3.855um 0.65um 4.365um 1.39um
-paint ndiff
-box 2.685um 0.65um 2.985um 1.39um
-paint ndiff
-box 3.195um 0.65um 3.495um 1.39um
-paint ndiff
-box 3.705um 0.65um 4.005um 1.39um
-paint ndiff
-box 4.215um 0.65um 4.515um 1.39um
-paint ndiff
-box 6.255um 0.65um 6.765um 1.39um
-paint ndiff
-box 5.745um 0.65um 6.255um 1.39um
-paint ndiff
-box 5.235um 0.65um 5.745um 1.39um
-paint ndiff
-box 6.615um 0.65um 6.915um 1.39um
-paint ndiff
-box 6.105um 0.65um 6.405um 1.39um
-paint ndiff
-box 5.595um 0.65um 5.895um 1.39um
-paint ndiff
-box 5.085um 0.65um 5.385um 1.39um
-paint ndiff
-box 7.635um 0.65um 8.145um 1.39um
-paint ndiff
-box 8.145um 0.65um 8.655um 1.39um
-paint ndiff
-box 8.655um 0.65um 9.165um 1.39um
-paint ndiff
-box 7.485um 0.65um 7.785um 1.39um
-paint ndiff
-box 7.995um 0.65um 8.295um 1.39um
-paint ndiff
-box 8.505um 0.65um 8.805um 1.39um
-paint ndiff
-box 9.015um 0.65um 9.315um 1.39um
-paint ndiff
-box 0.435um 2.01um 0.945um 3.13um
-paint pdiff
-box 0.945um 2.01um 1.455um 3.13um
-paint pdiff
-box 1.455um 2.73um 1.965um 3.13um
-paint pdiff
-box 0.285um 2.01um 0.585um 3.13um
-paint pdiff
-box 0.795um 2.01um 1.095um 3.13um
-paint pdiff
-box 1.305um 2.73um 1.605um 3.13um
-paint pdiff
-box 1.305um 2.01um 1.575um 3.13um
-paint pdiff
-box 1.815um 2.73um 2.115um 3.13um
-paint pdiff
-box 2.835um 2.01um 3.345um 3.13um
-paint pdiff
-box 3.345um 2.01um 3.855um 3.13um
-paint pdiff
-box 3.855um 2.73um 4.365um 3.13um
-paint pdiff
-box 2.685um 2.01um 2.985um 3.13um
-paint pdiff
-box 3.195um 2.01um 3.495um 3.13um
-paint pdiff
-box 3.705um 2.73um 4.005um 3.13um
-paint pdiff
-box 3.705um 2.01um 3.975um 3.13um
-paint pdiff
-box 4.215um 2.73um 4.515um 3.13um
-paint pdiff
-box 6.255um 2.01um 6.765um 3.13um
-paint pdiff
-box 5.745um 2.01um 6.255um 3.13um
-paint pdiff
-box 5.235um 2.73um 5.745um 3.13um
-paint pdiff
-box 6.615um 2.01um 6.915um 3.13um
-paint pdiff
-box 6.105um 2.01um 6.405um 3.13um
-paint pdiff
-box 5.595um 2.73um 5.895um 3.13um
-paint pdiff
-box 5.625um 2.01um 5.895um 3.13um
-paint pdiff
-box 5.085um 2.73um 5.385um 3.13um
-paint pdiff
-box 7.635um 2.01um 8.145um 3.13um
-paint pdiff
-box 8.145um 2.01um 8.655um 3.13um
-paint pdiff
-box 8.655um 2.73um 9.165um 3.13um
-paint pdiff
-box 7.485um 2.01um 7.785um 3.13um
-paint pdiff
-box 7.995um 2.01um 8.295um 3.13um
-paint pdiff
-box 8.505um 2.73um 8.805um 3.13um
-paint pdiff
-box 8.505um 2.01um 8.775um 3.13um
-paint pdiff
-box 9.015um 2.73um 9.315um 3.13um
-paint pdiff
-box 0.625um 0.47um 0.755um 3.31um
-paint poly
-box 1.135um 0.47um 1.265um 3.31um
-paint poly
-box 1.645um 0.47um 1.775um 3.31um
-paint poly
-box 0.57um 1.55um 0.87um 1.85um
-paint poly
-box 1.05um 1.55um 1.35um 1.85um
-paint poly
-box 1.53um 1.55um 1.83um 1.85um
-paint poly
-box 3.025um 0.47um 3.155um 3.31um
-paint poly
-box 3.535um 0.47um 3.665um 3.31um
-paint poly
-box 4.045um 0.47um 4.175um 3.31um
-paint poly
-box 2.97um 1.55um 3.27um 1.85um
-paint poly
-box 3.45um 1.55um 3.75um 1.85um
-paint poly
-box 3.93um 1.55um 4.23um 1.85um
-paint poly
-box 6.445um 0.47um 6.575um 3.31um
-paint poly
-box 5.935um 0.47um 6.065um 3.31um
-paint poly
-box 5.425um 0.47um 5.555um 3.31um
-paint poly
-box 6.33um 1.55um 6.63um 1.85um
-paint poly
-box 5.85um 1.55um 6.15um 1.85um
-paint poly
-box 5.37um 1.55um 5.67um 1.85um
-paint poly
-box 7.825um 0.47um 7.955um 3.31um
-paint poly
-box 8.335um 0.47um 8.465um 3.31um
-paint poly
-box 8.845um 0.47um 8.975um 3.31um
-paint poly
-box 7.77um 1.55um 8.07um 1.85um
-paint poly
-box 8.25um 1.55um 8.55um 1.85um
-paint poly
-box 8.73um 1.55um 9.03um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -275,6 +109,64 @@ box 8.8um 3.53um 8.96um 3.69um
 paint ntapc
 box 9.28um 3.53um 9.44um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.435um 0.65um 0.945um 1.39um
+paint ndiff
+box 0.945um 0.65um 1.455um 1.39um
+paint ndiff
+box 1.455um 0.65um 1.965um 1.39um
+paint ndiff
+box 0.285um 0.65um 0.585um 1.39um
+paint ndiff
+box 0.795um 0.65um 1.095um 1.39um
+paint ndiff
+box 1.305um 0.65um 1.605um 1.39um
+paint ndiff
+box 1.815um 0.65um 2.115um 1.39um
+paint ndiff
+box 2.835um 0.65um 3.345um 1.39um
+paint ndiff
+box 3.345um 0.65um 3.855um 1.39um
+paint ndiff
+box 3.855um 0.65um 4.365um 1.39um
+paint ndiff
+box 2.685um 0.65um 2.985um 1.39um
+paint ndiff
+box 3.195um 0.65um 3.495um 1.39um
+paint ndiff
+box 3.705um 0.65um 4.005um 1.39um
+paint ndiff
+box 4.215um 0.65um 4.515um 1.39um
+paint ndiff
+box 6.255um 0.65um 6.765um 1.39um
+paint ndiff
+box 5.745um 0.65um 6.255um 1.39um
+paint ndiff
+box 5.235um 0.65um 5.745um 1.39um
+paint ndiff
+box 6.615um 0.65um 6.915um 1.39um
+paint ndiff
+box 6.105um 0.65um 6.405um 1.39um
+paint ndiff
+box 5.595um 0.65um 5.895um 1.39um
+paint ndiff
+box 5.085um 0.65um 5.385um 1.39um
+paint ndiff
+box 7.635um 0.65um 8.145um 1.39um
+paint ndiff
+box 8.145um 0.65um 8.655um 1.39um
+paint ndiff
+box 8.655um 0.65um 9.165um 1.39um
+paint ndiff
+box 7.485um 0.65um 7.785um 1.39um
+paint ndiff
+box 7.995um 0.65um 8.295um 1.39um
+paint ndiff
+box 8.505um 0.65um 8.805um 1.39um
+paint ndiff
+box 9.015um 0.65um 9.315um 1.39um
+paint ndiff
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 0.865um 0.72um 1.025um 0.98um
@@ -307,6 +199,72 @@ box 8.575um 0.72um 8.735um 1.32um
 paint ndc
 box 9.085um 0.72um 9.245um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.435um 2.01um 0.945um 3.13um
+paint pdiff
+box 0.945um 2.01um 1.455um 3.13um
+paint pdiff
+box 1.455um 2.73um 1.965um 3.13um
+paint pdiff
+box 0.285um 2.01um 0.585um 3.13um
+paint pdiff
+box 0.795um 2.01um 1.095um 3.13um
+paint pdiff
+box 1.305um 2.73um 1.605um 3.13um
+paint pdiff
+box 1.305um 2.01um 1.575um 3.13um
+paint pdiff
+box 1.815um 2.73um 2.115um 3.13um
+paint pdiff
+box 2.835um 2.01um 3.345um 3.13um
+paint pdiff
+box 3.345um 2.01um 3.855um 3.13um
+paint pdiff
+box 3.855um 2.73um 4.365um 3.13um
+paint pdiff
+box 2.685um 2.01um 2.985um 3.13um
+paint pdiff
+box 3.195um 2.01um 3.495um 3.13um
+paint pdiff
+box 3.705um 2.73um 4.005um 3.13um
+paint pdiff
+box 3.705um 2.01um 3.975um 3.13um
+paint pdiff
+box 4.215um 2.73um 4.515um 3.13um
+paint pdiff
+box 6.255um 2.01um 6.765um 3.13um
+paint pdiff
+box 5.745um 2.01um 6.255um 3.13um
+paint pdiff
+box 5.235um 2.73um 5.745um 3.13um
+paint pdiff
+box 6.615um 2.01um 6.915um 3.13um
+paint pdiff
+box 6.105um 2.01um 6.405um 3.13um
+paint pdiff
+box 5.595um 2.73um 5.895um 3.13um
+paint pdiff
+box 5.625um 2.01um 5.895um 3.13um
+paint pdiff
+box 5.085um 2.73um 5.385um 3.13um
+paint pdiff
+box 7.635um 2.01um 8.145um 3.13um
+paint pdiff
+box 8.145um 2.01um 8.655um 3.13um
+paint pdiff
+box 8.655um 2.73um 9.165um 3.13um
+paint pdiff
+box 7.485um 2.01um 7.785um 3.13um
+paint pdiff
+box 7.995um 2.01um 8.295um 3.13um
+paint pdiff
+box 8.505um 2.73um 8.805um 3.13um
+paint pdiff
+box 8.505um 2.01um 8.775um 3.13um
+paint pdiff
+box 9.015um 2.73um 9.315um 3.13um
+paint pdiff
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 1.375um 2.8um 1.535um 3.06um
@@ -331,6 +289,56 @@ box 8.575um 2.8um 8.735um 3.06um
 paint pdc
 box 9.085um 2.8um 9.245um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.625um 0.47um 0.755um 3.31um
+paint poly
+box 1.135um 0.47um 1.265um 3.31um
+paint poly
+box 1.645um 0.47um 1.775um 3.31um
+paint poly
+box 0.57um 1.55um 0.87um 1.85um
+paint poly
+box 1.05um 1.55um 1.35um 1.85um
+paint poly
+box 1.53um 1.55um 1.83um 1.85um
+paint poly
+box 3.025um 0.47um 3.155um 3.31um
+paint poly
+box 3.535um 0.47um 3.665um 3.31um
+paint poly
+box 4.045um 0.47um 4.175um 3.31um
+paint poly
+box 2.97um 1.55um 3.27um 1.85um
+paint poly
+box 3.45um 1.55um 3.75um 1.85um
+paint poly
+box 3.93um 1.55um 4.23um 1.85um
+paint poly
+box 6.445um 0.47um 6.575um 3.31um
+paint poly
+box 5.935um 0.47um 6.065um 3.31um
+paint poly
+box 5.425um 0.47um 5.555um 3.31um
+paint poly
+box 6.33um 1.55um 6.63um 1.85um
+paint poly
+box 5.85um 1.55um 6.15um 1.85um
+paint poly
+box 5.37um 1.55um 5.67um 1.85um
+paint poly
+box 7.825um 0.47um 7.955um 3.31um
+paint poly
+box 8.335um 0.47um 8.465um 3.31um
+paint poly
+box 8.845um 0.47um 8.975um 3.31um
+paint poly
+box 7.77um 1.55um 8.07um 1.85um
+paint poly
+box 8.25um 1.55um 8.55um 1.85um
+paint poly
+box 8.73um 1.55um 9.03um 1.85um
+paint poly
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -355,6 +363,8 @@ box 8.32um 1.62um 8.48um 1.78um
 paint pc
 box 8.8um 1.62um 8.96um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.4um 0.26um
 paint m1
 box 0um 3.52um 2.4um 3.78um
@@ -539,6 +549,8 @@ box 8.775um 1.555um 8.985um 1.845um
 paint m1
 box 9.255um 1.555um 9.465um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -571,6 +583,8 @@ box 8.78um 1.6um 8.98um 1.8um
 paint via1
 box 9.26um 1.6um 9.46um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -603,6 +617,8 @@ box 8.78um 1.34um 8.98um 2.06um
 paint m2
 box 9.26um 1.34um 9.46um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
 port make 1
@@ -693,8 +709,12 @@ label VSS c m1
 port make 18
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 9.6um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_oai21.gds
 save build/mag/ugs_row_oai21.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_oai21_rslatch_a -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.64um 4.02um
 paint nwell
 box 2.16um 1.7um 5.52um 4.02um
@@ -33,236 +35,6 @@ box 7.68um 3.46um 10.56um 3.78um
 paint ntap
 box 10.56um 3.46um 12.96um 3.78um
 paint ntap
-box 0.435um 0.65um 0.945um 1.39um
-paint ndiff
-box 0.945um 0.65um 1.455um 1.39um
-paint ndiff
-box 1.455um 0.65um 1.965um 1.39um
-paint ndiff
-box 0.285um 0.65um 0.585um 1.39um
-paint ndiff
-box 0.795um 0.65um 1.095um 1.39um
-paint ndiff
-box 1.305um 0.65um 1.605um 1.39um
-paint ndiff
-box 1.815um 0.65um 2.115um 1.39um
-paint ndiff
-box 2.82um 0.65um 3.33um 1.39um
-paint ndiff
-box 3.33um 0.65um 3.84um 1.39um
-paint ndiff
-box 3.84um 0.65um 4.35um 1.39um
-paint ndiff
-box 4.35um 0.65um 4.86um 1.39um
-paint ndiff
-box 2.67um 0.65um 2.97um 1.39um
-paint ndiff
-box 3.18um 0.65um 3.48um 1.39um
-paint ndiff
-box 3.69um 0.65um 3.99um 1.39um
-paint ndiff
-box 4.2um 0.65um 4.5um 1.39um
-paint ndiff
-box 4.71um 0.65um 5.01um 1.39um
-paint ndiff
-box 6.735um 0.65um 7.245um 1.39um
-paint ndiff
-box 6.225um 0.65um 6.735um 1.39um
-paint ndiff
-box 5.715um 0.65um 6.225um 1.39um
-paint ndiff
-box 7.095um 0.65um 7.395um 1.39um
-paint ndiff
-box 6.585um 0.65um 6.885um 1.39um
-paint ndiff
-box 6.075um 0.65um 6.375um 1.39um
-paint ndiff
-box 5.565um 0.65um 5.865um 1.39um
-paint ndiff
-box 8.1um 0.65um 8.61um 1.39um
-paint ndiff
-box 8.61um 0.65um 9.12um 1.39um
-paint ndiff
-box 9.12um 0.65um 9.63um 1.39um
-paint ndiff
-box 9.63um 0.65um 10.14um 1.39um
-paint ndiff
-box 7.95um 0.65um 8.25um 1.39um
-paint ndiff
-box 8.46um 0.65um 8.76um 1.39um
-paint ndiff
-box 8.97um 0.65um 9.27um 1.39um
-paint ndiff
-box 9.48um 0.65um 9.78um 1.39um
-paint ndiff
-box 9.99um 0.65um 10.29um 1.39um
-paint ndiff
-box 10.995um 0.65um 11.505um 1.39um
-paint ndiff
-box 11.505um 0.65um 12.015um 1.39um
-paint ndiff
-box 12.015um 0.65um 12.525um 1.39um
-paint ndiff
-box 10.845um 0.65um 11.145um 1.39um
-paint ndiff
-box 11.355um 0.65um 11.655um 1.39um
-paint ndiff
-box 11.865um 0.65um 12.165um 1.39um
-paint ndiff
-box 12.375um 0.65um 12.675um 1.39um
-paint ndiff
-box 0.435um 2.01um 0.945um 3.13um
-paint pdiff
-box 0.945um 2.01um 1.455um 3.13um
-paint pdiff
-box 1.455um 2.73um 1.965um 3.13um
-paint pdiff
-box 0.285um 2.01um 0.585um 3.13um
-paint pdiff
-box 0.795um 2.01um 1.095um 3.13um
-paint pdiff
-box 1.305um 2.73um 1.605um 3.13um
-paint pdiff
-box 1.305um 2.01um 1.575um 3.13um
-paint pdiff
-box 1.815um 2.73um 2.115um 3.13um
-paint pdiff
-box 2.82um 2.47um 3.33um 3.13um
-paint pdiff
-box 3.33um 2.47um 3.84um 3.13um
-paint pdiff
-box 3.84um 2.47um 4.35um 3.13um
-paint pdiff
-box 4.35um 2.47um 4.86um 3.13um
-paint pdiff
-box 2.67um 2.47um 2.97um 3.13um
-paint pdiff
-box 3.18um 2.47um 3.48um 3.13um
-paint pdiff
-box 3.69um 2.47um 3.99um 3.13um
-paint pdiff
-box 4.2um 2.47um 4.5um 3.13um
-paint pdiff
-box 4.71um 2.47um 5.01um 3.13um
-paint pdiff
-box 6.735um 2.01um 7.245um 3.13um
-paint pdiff
-box 6.225um 2.01um 6.735um 3.13um
-paint pdiff
-box 5.715um 2.73um 6.225um 3.13um
-paint pdiff
-box 7.095um 2.01um 7.395um 3.13um
-paint pdiff
-box 6.585um 2.01um 6.885um 3.13um
-paint pdiff
-box 6.075um 2.73um 6.375um 3.13um
-paint pdiff
-box 6.105um 2.01um 6.375um 3.13um
-paint pdiff
-box 5.565um 2.73um 5.865um 3.13um
-paint pdiff
-box 8.1um 2.47um 8.61um 3.13um
-paint pdiff
-box 8.61um 2.47um 9.12um 3.13um
-paint pdiff
-box 9.12um 2.47um 9.63um 3.13um
-paint pdiff
-box 9.63um 2.47um 10.14um 3.13um
-paint pdiff
-box 7.95um 2.47um 8.25um 3.13um
-paint pdiff
-box 8.46um 2.47um 8.76um 3.13um
-paint pdiff
-box 8.97um 2.47um 9.27um 3.13um
-paint pdiff
-box 9.48um 2.47um 9.78um 3.13um
-paint pdiff
-box 9.99um 2.47um 10.29um 3.13um
-paint pdiff
-box 10.995um 2.01um 11.505um 3.13um
-paint pdiff
-box 11.505um 2.01um 12.015um 3.13um
-paint pdiff
-box 12.015um 2.73um 12.525um 3.13um
-paint pdiff
-box 10.845um 2.01um 11.145um 3.13um
-paint pdiff
-box 11.355um 2.01um 11.655um 3.13um
-paint pdiff
-box 11.865um 2.73um 12.165um 3.13um
-paint pdiff
-box 11.865um 2.01um 12.135um 3.13um
-paint pdiff
-box 12.375um 2.73um 12.675um 3.13um
-paint pdiff
-box 0.625um 0.47um 0.755um 3.31um
-paint poly
-box 1.135um 0.47um 1.265um 3.31um
-paint poly
-box 1.645um 0.47um 1.775um 3.31um
-paint poly
-box 0.57um 1.55um 0.87um 1.85um
-paint poly
-box 1.05um 1.55um 1.35um 1.85um
-paint poly
-box 1.53um 1.55um 1.83um 1.85um
-paint poly
-box 3.01um 0.47um 3.14um 3.31um
-paint poly
-box 3.52um 0.47um 3.65um 3.31um
-paint poly
-box 4.03um 0.47um 4.16um 3.31um
-paint poly
-box 4.54um 0.47um 4.67um 3.31um
-paint poly
-box 2.84um 1.53um 3.14um 1.83um
-paint poly
-box 4.54um 2.01um 4.84um 2.31um
-paint poly
-box 3.86um 1.53um 4.16um 1.83um
-paint poly
-box 3.52um 2.01um 3.82um 2.31um
-paint poly
-box 6.925um 0.47um 7.055um 3.31um
-paint poly
-box 6.415um 0.47um 6.545um 3.31um
-paint poly
-box 5.905um 0.47um 6.035um 3.31um
-paint poly
-box 6.81um 1.55um 7.11um 1.85um
-paint poly
-box 6.33um 1.55um 6.63um 1.85um
-paint poly
-box 5.85um 1.55um 6.15um 1.85um
-paint poly
-box 8.29um 0.47um 8.42um 3.31um
-paint poly
-box 8.8um 0.47um 8.93um 3.31um
-paint poly
-box 9.31um 0.47um 9.44um 3.31um
-paint poly
-box 9.82um 0.47um 9.95um 3.31um
-paint poly
-box 8.12um 1.53um 8.42um 1.83um
-paint poly
-box 9.82um 2.01um 10.12um 2.31um
-paint poly
-box 9.14um 1.53um 9.44um 1.83um
-paint poly
-box 8.8um 2.01um 9.1um 2.31um
-paint poly
-box 11.185um 0.47um 11.315um 3.31um
-paint poly
-box 11.695um 0.47um 11.825um 3.31um
-paint poly
-box 12.205um 0.47um 12.335um 3.31um
-paint poly
-box 11.13um 1.55um 11.43um 1.85um
-paint poly
-box 11.61um 1.55um 11.91um 1.85um
-paint poly
-box 12.09um 1.55um 12.39um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -371,6 +143,86 @@ box 12.16um 3.53um 12.32um 3.69um
 paint ntapc
 box 12.64um 3.53um 12.8um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.435um 0.65um 0.945um 1.39um
+paint ndiff
+box 0.945um 0.65um 1.455um 1.39um
+paint ndiff
+box 1.455um 0.65um 1.965um 1.39um
+paint ndiff
+box 0.285um 0.65um 0.585um 1.39um
+paint ndiff
+box 0.795um 0.65um 1.095um 1.39um
+paint ndiff
+box 1.305um 0.65um 1.605um 1.39um
+paint ndiff
+box 1.815um 0.65um 2.115um 1.39um
+paint ndiff
+box 2.82um 0.65um 3.33um 1.39um
+paint ndiff
+box 3.33um 0.65um 3.84um 1.39um
+paint ndiff
+box 3.84um 0.65um 4.35um 1.39um
+paint ndiff
+box 4.35um 0.65um 4.86um 1.39um
+paint ndiff
+box 2.67um 0.65um 2.97um 1.39um
+paint ndiff
+box 3.18um 0.65um 3.48um 1.39um
+paint ndiff
+box 3.69um 0.65um 3.99um 1.39um
+paint ndiff
+box 4.2um 0.65um 4.5um 1.39um
+paint ndiff
+box 4.71um 0.65um 5.01um 1.39um
+paint ndiff
+box 6.735um 0.65um 7.245um 1.39um
+paint ndiff
+box 6.225um 0.65um 6.735um 1.39um
+paint ndiff
+box 5.715um 0.65um 6.225um 1.39um
+paint ndiff
+box 7.095um 0.65um 7.395um 1.39um
+paint ndiff
+box 6.585um 0.65um 6.885um 1.39um
+paint ndiff
+box 6.075um 0.65um 6.375um 1.39um
+paint ndiff
+box 5.565um 0.65um 5.865um 1.39um
+paint ndiff
+box 8.1um 0.65um 8.61um 1.39um
+paint ndiff
+box 8.61um 0.65um 9.12um 1.39um
+paint ndiff
+box 9.12um 0.65um 9.63um 1.39um
+paint ndiff
+box 9.63um 0.65um 10.14um 1.39um
+paint ndiff
+box 7.95um 0.65um 8.25um 1.39um
+paint ndiff
+box 8.46um 0.65um 8.76um 1.39um
+paint ndiff
+box 8.97um 0.65um 9.27um 1.39um
+paint ndiff
+box 9.48um 0.65um 9.78um 1.39um
+paint ndiff
+box 9.99um 0.65um 10.29um 1.39um
+paint ndiff
+box 10.995um 0.65um 11.505um 1.39um
+paint ndiff
+box 11.505um 0.65um 12.015um 1.39um
+paint ndiff
+box 12.015um 0.65um 12.525um 1.39um
+paint ndiff
+box 10.845um 0.65um 11.145um 1.39um
+paint ndiff
+box 11.355um 0.65um 11.655um 1.39um
+paint ndiff
+box 11.865um 0.65um 12.165um 1.39um
+paint ndiff
+box 12.375um 0.65um 12.675um 1.39um
+paint ndiff
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 0.865um 0.72um 1.025um 0.98um
@@ -407,6 +259,92 @@ box 11.935um 0.72um 12.095um 1.32um
 paint ndc
 box 12.445um 0.72um 12.605um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.435um 2.01um 0.945um 3.13um
+paint pdiff
+box 0.945um 2.01um 1.455um 3.13um
+paint pdiff
+box 1.455um 2.73um 1.965um 3.13um
+paint pdiff
+box 0.285um 2.01um 0.585um 3.13um
+paint pdiff
+box 0.795um 2.01um 1.095um 3.13um
+paint pdiff
+box 1.305um 2.73um 1.605um 3.13um
+paint pdiff
+box 1.305um 2.01um 1.575um 3.13um
+paint pdiff
+box 1.815um 2.73um 2.115um 3.13um
+paint pdiff
+box 2.82um 2.47um 3.33um 3.13um
+paint pdiff
+box 3.33um 2.47um 3.84um 3.13um
+paint pdiff
+box 3.84um 2.47um 4.35um 3.13um
+paint pdiff
+box 4.35um 2.47um 4.86um 3.13um
+paint pdiff
+box 2.67um 2.47um 2.97um 3.13um
+paint pdiff
+box 3.18um 2.47um 3.48um 3.13um
+paint pdiff
+box 3.69um 2.47um 3.99um 3.13um
+paint pdiff
+box 4.2um 2.47um 4.5um 3.13um
+paint pdiff
+box 4.71um 2.47um 5.01um 3.13um
+paint pdiff
+box 6.735um 2.01um 7.245um 3.13um
+paint pdiff
+box 6.225um 2.01um 6.735um 3.13um
+paint pdiff
+box 5.715um 2.73um 6.225um 3.13um
+paint pdiff
+box 7.095um 2.01um 7.395um 3.13um
+paint pdiff
+box 6.585um 2.01um 6.885um 3.13um
+paint pdiff
+box 6.075um 2.73um 6.375um 3.13um
+paint pdiff
+box 6.105um 2.01um 6.375um 3.13um
+paint pdiff
+box 5.565um 2.73um 5.865um 3.13um
+paint pdiff
+box 8.1um 2.47um 8.61um 3.13um
+paint pdiff
+box 8.61um 2.47um 9.12um 3.13um
+paint pdiff
+box 9.12um 2.47um 9.63um 3.13um
+paint pdiff
+box 9.63um 2.47um 10.14um 3.13um
+paint pdiff
+box 7.95um 2.47um 8.25um 3.13um
+paint pdiff
+box 8.46um 2.47um 8.76um 3.13um
+paint pdiff
+box 8.97um 2.47um 9.27um 3.13um
+paint pdiff
+box 9.48um 2.47um 9.78um 3.13um
+paint pdiff
+box 9.99um 2.47um 10.29um 3.13um
+paint pdiff
+box 10.995um 2.01um 11.505um 3.13um
+paint pdiff
+box 11.505um 2.01um 12.015um 3.13um
+paint pdiff
+box 12.015um 2.73um 12.525um 3.13um
+paint pdiff
+box 10.845um 2.01um 11.145um 3.13um
+paint pdiff
+box 11.355um 2.01um 11.655um 3.13um
+paint pdiff
+box 11.865um 2.73um 12.165um 3.13um
+paint pdiff
+box 11.865um 2.01um 12.135um 3.13um
+paint pdiff
+box 12.375um 2.73um 12.675um 3.13um
+paint pdiff
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 1.375um 2.8um 1.535um 3.06um
@@ -445,6 +383,76 @@ box 11.935um 2.8um 12.095um 3.06um
 paint pdc
 box 12.445um 2.8um 12.605um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.625um 0.47um 0.755um 3.31um
+paint poly
+box 1.135um 0.47um 1.265um 3.31um
+paint poly
+box 1.645um 0.47um 1.775um 3.31um
+paint poly
+box 0.57um 1.55um 0.87um 1.85um
+paint poly
+box 1.05um 1.55um 1.35um 1.85um
+paint poly
+box 1.53um 1.55um 1.83um 1.85um
+paint poly
+box 3.01um 0.47um 3.14um 3.31um
+paint poly
+box 3.52um 0.47um 3.65um 3.31um
+paint poly
+box 4.03um 0.47um 4.16um 3.31um
+paint poly
+box 4.54um 0.47um 4.67um 3.31um
+paint poly
+box 2.84um 1.53um 3.14um 1.83um
+paint poly
+box 4.54um 2.01um 4.84um 2.31um
+paint poly
+box 3.86um 1.53um 4.16um 1.83um
+paint poly
+box 3.52um 2.01um 3.82um 2.31um
+paint poly
+box 6.925um 0.47um 7.055um 3.31um
+paint poly
+box 6.415um 0.47um 6.545um 3.31um
+paint poly
+box 5.905um 0.47um 6.035um 3.31um
+paint poly
+box 6.81um 1.55um 7.11um 1.85um
+paint poly
+box 6.33um 1.55um 6.63um 1.85um
+paint poly
+box 5.85um 1.55um 6.15um 1.85um
+paint poly
+box 8.29um 0.47um 8.42um 3.31um
+paint poly
+box 8.8um 0.47um 8.93um 3.31um
+paint poly
+box 9.31um 0.47um 9.44um 3.31um
+paint poly
+box 9.82um 0.47um 9.95um 3.31um
+paint poly
+box 8.12um 1.53um 8.42um 1.83um
+paint poly
+box 9.82um 2.01um 10.12um 2.31um
+paint poly
+box 9.14um 1.53um 9.44um 1.83um
+paint poly
+box 8.8um 2.01um 9.1um 2.31um
+paint poly
+box 11.185um 0.47um 11.315um 3.31um
+paint poly
+box 11.695um 0.47um 11.825um 3.31um
+paint poly
+box 12.205um 0.47um 12.335um 3.31um
+paint poly
+box 11.13um 1.55um 11.43um 1.85um
+paint poly
+box 11.61um 1.55um 11.91um 1.85um
+paint poly
+box 12.09um 1.55um 12.39um 1.85um
+paint poly
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -479,6 +487,8 @@ box 11.68um 1.62um 11.84um 1.78um
 paint pc
 box 12.16um 1.62um 12.32um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.4um 0.26um
 paint m1
 box 0um 3.52um 2.4um 3.78um
@@ -713,6 +723,8 @@ box 12.135um 1.555um 12.345um 1.845um
 paint m1
 box 12.615um 1.555um 12.825um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -753,6 +765,8 @@ box 12.14um 1.6um 12.34um 1.8um
 paint via1
 box 12.62um 1.6um 12.82um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -793,6 +807,8 @@ box 12.14um 1.34um 12.34um 2.06um
 paint m2
 box 12.62um 1.34um 12.82um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
 port make 1
@@ -903,8 +919,12 @@ label VSS c m1
 port make 22
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 12.96um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_oai21_rslatch_a.gds
 save build/mag/ugs_row_oai21_rslatch_a.mag
 quit -noprompt

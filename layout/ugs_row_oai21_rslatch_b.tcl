@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_oai21_rslatch_b -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 2.64um 4.02um
 paint nwell
 box 2.16um 1.7um 6um 4.02um
@@ -33,252 +35,6 @@ box 8.16um 3.46um 11.52um 3.78um
 paint ntap
 box 11.52um 3.46um 13.92um 3.78um
 paint ntap
-box 0.435um 0.65um 0.945um 1.39um
-paint ndiff
-box 0.945um 0.65um 1.455um 1.39um
-paint ndiff
-box 1.455um 0.65um 1.965um 1.39um
-paint ndiff
-box 0.285um 0.65um 0.585um 1.39um
-paint ndiff
-box 0.795um 0.65um 1.095um 1.39um
-paint ndiff
-box 1.305um 0.65um 1.605um 1.39um
-paint ndiff
-box 1.815um 0.65um 2.115um 1.39um
-paint ndiff
-box 2.805um 0.65um 3.315um 1.39um
-paint ndiff
-box 3.315um 0.65um 3.825um 1.39um
-paint ndiff
-box 4.335um 0.65um 4.845um 1.39um
-paint ndiff
-box 4.845um 0.65um 5.355um 1.39um
-paint ndiff
-box 2.655um 0.65um 2.955um 1.39um
-paint ndiff
-box 3.165um 0.65um 3.465um 1.39um
-paint ndiff
-box 3.675um 0.65um 3.975um 1.39um
-paint ndiff
-box 4.185um 0.65um 4.485um 1.39um
-paint ndiff
-box 4.695um 0.65um 4.995um 1.39um
-paint ndiff
-box 5.205um 0.65um 5.505um 1.39um
-paint ndiff
-box 7.215um 0.65um 7.725um 1.39um
-paint ndiff
-box 6.705um 0.65um 7.215um 1.39um
-paint ndiff
-box 6.195um 0.65um 6.705um 1.39um
-paint ndiff
-box 7.575um 0.65um 7.875um 1.39um
-paint ndiff
-box 7.065um 0.65um 7.365um 1.39um
-paint ndiff
-box 6.555um 0.65um 6.855um 1.39um
-paint ndiff
-box 6.045um 0.65um 6.345um 1.39um
-paint ndiff
-box 8.565um 0.65um 9.075um 1.39um
-paint ndiff
-box 9.075um 0.65um 9.585um 1.39um
-paint ndiff
-box 10.095um 0.65um 10.605um 1.39um
-paint ndiff
-box 10.605um 0.65um 11.115um 1.39um
-paint ndiff
-box 8.415um 0.65um 8.715um 1.39um
-paint ndiff
-box 8.925um 0.65um 9.225um 1.39um
-paint ndiff
-box 9.435um 0.65um 9.735um 1.39um
-paint ndiff
-box 9.945um 0.65um 10.245um 1.39um
-paint ndiff
-box 10.455um 0.65um 10.755um 1.39um
-paint ndiff
-box 10.965um 0.65um 11.265um 1.39um
-paint ndiff
-box 11.955um 0.65um 12.465um 1.39um
-paint ndiff
-box 12.465um 0.65um 12.975um 1.39um
-paint ndiff
-box 12.975um 0.65um 13.485um 1.39um
-paint ndiff
-box 11.805um 0.65um 12.105um 1.39um
-paint ndiff
-box 12.315um 0.65um 12.615um 1.39um
-paint ndiff
-box 12.825um 0.65um 13.125um 1.39um
-paint ndiff
-box 13.335um 0.65um 13.635um 1.39um
-paint ndiff
-box 0.435um 2.01um 0.945um 3.13um
-paint pdiff
-box 0.945um 2.01um 1.455um 3.13um
-paint pdiff
-box 1.455um 2.73um 1.965um 3.13um
-paint pdiff
-box 0.285um 2.01um 0.585um 3.13um
-paint pdiff
-box 0.795um 2.01um 1.095um 3.13um
-paint pdiff
-box 1.305um 2.73um 1.605um 3.13um
-paint pdiff
-box 1.305um 2.01um 1.575um 3.13um
-paint pdiff
-box 1.815um 2.73um 2.115um 3.13um
-paint pdiff
-box 2.805um 2.47um 3.315um 3.13um
-paint pdiff
-box 3.315um 2.47um 3.825um 3.13um
-paint pdiff
-box 4.335um 2.47um 4.845um 3.13um
-paint pdiff
-box 4.845um 2.47um 5.355um 3.13um
-paint pdiff
-box 2.655um 2.47um 2.955um 3.13um
-paint pdiff
-box 3.165um 2.47um 3.465um 3.13um
-paint pdiff
-box 3.675um 2.47um 3.975um 3.13um
-paint pdiff
-box 4.185um 2.47um 4.485um 3.13um
-paint pdiff
-box 4.695um 2.47um 4.995um 3.13um
-paint pdiff
-box 5.205um 2.47um 5.505um 3.13um
-paint pdiff
-box 7.215um 2.01um 7.725um 3.13um
-paint pdiff
-box 6.705um 2.01um 7.215um 3.13um
-paint pdiff
-box 6.195um 2.73um 6.705um 3.13um
-paint pdiff
-box 7.575um 2.01um 7.875um 3.13um
-paint pdiff
-box 7.065um 2.01um 7.365um 3.13um
-paint pdiff
-box 6.555um 2.73um 6.855um 3.13um
-paint pdiff
-box 6.585um 2.01um 6.855um 3.13um
-paint pdiff
-box 6.045um 2.73um 6.345um 3.13um
-paint pdiff
-box 8.565um 2.47um 9.075um 3.13um
-paint pdiff
-box 9.075um 2.47um 9.585um 3.13um
-paint pdiff
-box 10.095um 2.47um 10.605um 3.13um
-paint pdiff
-box 10.605um 2.47um 11.115um 3.13um
-paint pdiff
-box 8.415um 2.47um 8.715um 3.13um
-paint pdiff
-box 8.925um 2.47um 9.225um 3.13um
-paint pdiff
-box 9.435um 2.47um 9.735um 3.13um
-paint pdiff
-box 9.945um 2.47um 10.245um 3.13um
-paint pdiff
-box 10.455um 2.47um 10.755um 3.13um
-paint pdiff
-box 10.965um 2.47um 11.265um 3.13um
-paint pdiff
-box 11.955um 2.01um 12.465um 3.13um
-paint pdiff
-box 12.465um 2.01um 12.975um 3.13um
-paint pdiff
-box 12.975um 2.73um 13.485um 3.13um
-paint pdiff
-box 11.805um 2.01um 12.105um 3.13um
-paint pdiff
-box 12.315um 2.01um 12.615um 3.13um
-paint pdiff
-box 12.825um 2.73um 13.125um 3.13um
-paint pdiff
-box 12.825um 2.01um 13.095um 3.13um
-paint pdiff
-box 13.335um 2.73um 13.635um 3.13um
-paint pdiff
-box 0.625um 0.47um 0.755um 3.31um
-paint poly
-box 1.135um 0.47um 1.265um 3.31um
-paint poly
-box 1.645um 0.47um 1.775um 3.31um
-paint poly
-box 0.57um 1.55um 0.87um 1.85um
-paint poly
-box 1.05um 1.55um 1.35um 1.85um
-paint poly
-box 1.53um 1.55um 1.83um 1.85um
-paint poly
-box 2.995um 0.47um 3.125um 3.31um
-paint poly
-box 3.505um 0.47um 3.635um 3.31um
-paint poly
-box 4.525um 0.47um 4.655um 3.31um
-paint poly
-box 5.035um 0.47um 5.165um 3.31um
-paint poly
-box 2.705um 1.55um 3.125um 1.85um
-paint poly
-box 5.035um 2.03um 5.335um 2.33um
-paint poly
-box 3.815um 2.03um 4.115um 2.33um
-paint poly
-box 3.965um 2.115um 4.655um 2.245um
-paint poly
-box 4.045um 1.55um 4.345um 1.85um
-paint poly
-box 3.505um 1.635um 4.195um 1.765um
-paint poly
-box 7.405um 0.47um 7.535um 3.31um
-paint poly
-box 6.895um 0.47um 7.025um 3.31um
-paint poly
-box 6.385um 0.47um 6.515um 3.31um
-paint poly
-box 7.29um 1.55um 7.59um 1.85um
-paint poly
-box 6.81um 1.55um 7.11um 1.85um
-paint poly
-box 6.33um 1.55um 6.63um 1.85um
-paint poly
-box 8.755um 0.47um 8.885um 3.31um
-paint poly
-box 9.265um 0.47um 9.395um 3.31um
-paint poly
-box 10.285um 0.47um 10.415um 3.31um
-paint poly
-box 10.795um 0.47um 10.925um 3.31um
-paint poly
-box 8.465um 1.55um 8.885um 1.85um
-paint poly
-box 10.795um 2.03um 11.095um 2.33um
-paint poly
-box 9.575um 2.03um 9.875um 2.33um
-paint poly
-box 9.725um 2.115um 10.415um 2.245um
-paint poly
-box 9.805um 1.55um 10.105um 1.85um
-paint poly
-box 9.265um 1.635um 9.955um 1.765um
-paint poly
-box 12.145um 0.47um 12.275um 3.31um
-paint poly
-box 12.655um 0.47um 12.785um 3.31um
-paint poly
-box 13.165um 0.47um 13.295um 3.31um
-paint poly
-box 12.09um 1.55um 12.39um 1.85um
-paint poly
-box 12.57um 1.55um 12.87um 1.85um
-paint poly
-box 13.05um 1.55um 13.35um 1.85um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -395,6 +151,90 @@ box 13.12um 3.53um 13.28um 3.69um
 paint ntapc
 box 13.6um 3.53um 13.76um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.435um 0.65um 0.945um 1.39um
+paint ndiff
+box 0.945um 0.65um 1.455um 1.39um
+paint ndiff
+box 1.455um 0.65um 1.965um 1.39um
+paint ndiff
+box 0.285um 0.65um 0.585um 1.39um
+paint ndiff
+box 0.795um 0.65um 1.095um 1.39um
+paint ndiff
+box 1.305um 0.65um 1.605um 1.39um
+paint ndiff
+box 1.815um 0.65um 2.115um 1.39um
+paint ndiff
+box 2.805um 0.65um 3.315um 1.39um
+paint ndiff
+box 3.315um 0.65um 3.825um 1.39um
+paint ndiff
+box 4.335um 0.65um 4.845um 1.39um
+paint ndiff
+box 4.845um 0.65um 5.355um 1.39um
+paint ndiff
+box 2.655um 0.65um 2.955um 1.39um
+paint ndiff
+box 3.165um 0.65um 3.465um 1.39um
+paint ndiff
+box 3.675um 0.65um 3.975um 1.39um
+paint ndiff
+box 4.185um 0.65um 4.485um 1.39um
+paint ndiff
+box 4.695um 0.65um 4.995um 1.39um
+paint ndiff
+box 5.205um 0.65um 5.505um 1.39um
+paint ndiff
+box 7.215um 0.65um 7.725um 1.39um
+paint ndiff
+box 6.705um 0.65um 7.215um 1.39um
+paint ndiff
+box 6.195um 0.65um 6.705um 1.39um
+paint ndiff
+box 7.575um 0.65um 7.875um 1.39um
+paint ndiff
+box 7.065um 0.65um 7.365um 1.39um
+paint ndiff
+box 6.555um 0.65um 6.855um 1.39um
+paint ndiff
+box 6.045um 0.65um 6.345um 1.39um
+paint ndiff
+box 8.565um 0.65um 9.075um 1.39um
+paint ndiff
+box 9.075um 0.65um 9.585um 1.39um
+paint ndiff
+box 10.095um 0.65um 10.605um 1.39um
+paint ndiff
+box 10.605um 0.65um 11.115um 1.39um
+paint ndiff
+box 8.415um 0.65um 8.715um 1.39um
+paint ndiff
+box 8.925um 0.65um 9.225um 1.39um
+paint ndiff
+box 9.435um 0.65um 9.735um 1.39um
+paint ndiff
+box 9.945um 0.65um 10.245um 1.39um
+paint ndiff
+box 10.455um 0.65um 10.755um 1.39um
+paint ndiff
+box 10.965um 0.65um 11.265um 1.39um
+paint ndiff
+box 11.955um 0.65um 12.465um 1.39um
+paint ndiff
+box 12.465um 0.65um 12.975um 1.39um
+paint ndiff
+box 12.975um 0.65um 13.485um 1.39um
+paint ndiff
+box 11.805um 0.65um 12.105um 1.39um
+paint ndiff
+box 12.315um 0.65um 12.615um 1.39um
+paint ndiff
+box 12.825um 0.65um 13.125um 1.39um
+paint ndiff
+box 13.335um 0.65um 13.635um 1.39um
+paint ndiff
 box 0.355um 0.72um 0.515um 1.32um
 paint ndc
 box 0.865um 0.72um 1.025um 0.98um
@@ -435,6 +275,96 @@ box 12.895um 0.72um 13.055um 1.32um
 paint ndc
 box 13.405um 0.72um 13.565um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.435um 2.01um 0.945um 3.13um
+paint pdiff
+box 0.945um 2.01um 1.455um 3.13um
+paint pdiff
+box 1.455um 2.73um 1.965um 3.13um
+paint pdiff
+box 0.285um 2.01um 0.585um 3.13um
+paint pdiff
+box 0.795um 2.01um 1.095um 3.13um
+paint pdiff
+box 1.305um 2.73um 1.605um 3.13um
+paint pdiff
+box 1.305um 2.01um 1.575um 3.13um
+paint pdiff
+box 1.815um 2.73um 2.115um 3.13um
+paint pdiff
+box 2.805um 2.47um 3.315um 3.13um
+paint pdiff
+box 3.315um 2.47um 3.825um 3.13um
+paint pdiff
+box 4.335um 2.47um 4.845um 3.13um
+paint pdiff
+box 4.845um 2.47um 5.355um 3.13um
+paint pdiff
+box 2.655um 2.47um 2.955um 3.13um
+paint pdiff
+box 3.165um 2.47um 3.465um 3.13um
+paint pdiff
+box 3.675um 2.47um 3.975um 3.13um
+paint pdiff
+box 4.185um 2.47um 4.485um 3.13um
+paint pdiff
+box 4.695um 2.47um 4.995um 3.13um
+paint pdiff
+box 5.205um 2.47um 5.505um 3.13um
+paint pdiff
+box 7.215um 2.01um 7.725um 3.13um
+paint pdiff
+box 6.705um 2.01um 7.215um 3.13um
+paint pdiff
+box 6.195um 2.73um 6.705um 3.13um
+paint pdiff
+box 7.575um 2.01um 7.875um 3.13um
+paint pdiff
+box 7.065um 2.01um 7.365um 3.13um
+paint pdiff
+box 6.555um 2.73um 6.855um 3.13um
+paint pdiff
+box 6.585um 2.01um 6.855um 3.13um
+paint pdiff
+box 6.045um 2.73um 6.345um 3.13um
+paint pdiff
+box 8.565um 2.47um 9.075um 3.13um
+paint pdiff
+box 9.075um 2.47um 9.585um 3.13um
+paint pdiff
+box 10.095um 2.47um 10.605um 3.13um
+paint pdiff
+box 10.605um 2.47um 11.115um 3.13um
+paint pdiff
+box 8.415um 2.47um 8.715um 3.13um
+paint pdiff
+box 8.925um 2.47um 9.225um 3.13um
+paint pdiff
+box 9.435um 2.47um 9.735um 3.13um
+paint pdiff
+box 9.945um 2.47um 10.245um 3.13um
+paint pdiff
+box 10.455um 2.47um 10.755um 3.13um
+paint pdiff
+box 10.965um 2.47um 11.265um 3.13um
+paint pdiff
+box 11.955um 2.01um 12.465um 3.13um
+paint pdiff
+box 12.465um 2.01um 12.975um 3.13um
+paint pdiff
+box 12.975um 2.73um 13.485um 3.13um
+paint pdiff
+box 11.805um 2.01um 12.105um 3.13um
+paint pdiff
+box 12.315um 2.01um 12.615um 3.13um
+paint pdiff
+box 12.825um 2.73um 13.125um 3.13um
+paint pdiff
+box 12.825um 2.01um 13.095um 3.13um
+paint pdiff
+box 13.335um 2.73um 13.635um 3.13um
+paint pdiff
 box 0.355um 2.08um 0.515um 3.06um
 paint pdc
 box 1.375um 2.8um 1.535um 3.06um
@@ -477,6 +407,84 @@ box 12.895um 2.8um 13.055um 3.06um
 paint pdc
 box 13.405um 2.8um 13.565um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.625um 0.47um 0.755um 3.31um
+paint poly
+box 1.135um 0.47um 1.265um 3.31um
+paint poly
+box 1.645um 0.47um 1.775um 3.31um
+paint poly
+box 0.57um 1.55um 0.87um 1.85um
+paint poly
+box 1.05um 1.55um 1.35um 1.85um
+paint poly
+box 1.53um 1.55um 1.83um 1.85um
+paint poly
+box 2.995um 0.47um 3.125um 3.31um
+paint poly
+box 3.505um 0.47um 3.635um 3.31um
+paint poly
+box 4.525um 0.47um 4.655um 3.31um
+paint poly
+box 5.035um 0.47um 5.165um 3.31um
+paint poly
+box 2.705um 1.55um 3.125um 1.85um
+paint poly
+box 5.035um 2.03um 5.335um 2.33um
+paint poly
+box 3.815um 2.03um 4.115um 2.33um
+paint poly
+box 3.965um 2.115um 4.655um 2.245um
+paint poly
+box 4.045um 1.55um 4.345um 1.85um
+paint poly
+box 3.505um 1.635um 4.195um 1.765um
+paint poly
+box 7.405um 0.47um 7.535um 3.31um
+paint poly
+box 6.895um 0.47um 7.025um 3.31um
+paint poly
+box 6.385um 0.47um 6.515um 3.31um
+paint poly
+box 7.29um 1.55um 7.59um 1.85um
+paint poly
+box 6.81um 1.55um 7.11um 1.85um
+paint poly
+box 6.33um 1.55um 6.63um 1.85um
+paint poly
+box 8.755um 0.47um 8.885um 3.31um
+paint poly
+box 9.265um 0.47um 9.395um 3.31um
+paint poly
+box 10.285um 0.47um 10.415um 3.31um
+paint poly
+box 10.795um 0.47um 10.925um 3.31um
+paint poly
+box 8.465um 1.55um 8.885um 1.85um
+paint poly
+box 10.795um 2.03um 11.095um 2.33um
+paint poly
+box 9.575um 2.03um 9.875um 2.33um
+paint poly
+box 9.725um 2.115um 10.415um 2.245um
+paint poly
+box 9.805um 1.55um 10.105um 1.85um
+paint poly
+box 9.265um 1.635um 9.955um 1.765um
+paint poly
+box 12.145um 0.47um 12.275um 3.31um
+paint poly
+box 12.655um 0.47um 12.785um 3.31um
+paint poly
+box 13.165um 0.47um 13.295um 3.31um
+paint poly
+box 12.09um 1.55um 12.39um 1.85um
+paint poly
+box 12.57um 1.55um 12.87um 1.85um
+paint poly
+box 13.05um 1.55um 13.35um 1.85um
+paint poly
 box 0.64um 1.62um 0.8um 1.78um
 paint pc
 box 1.12um 1.62um 1.28um 1.78um
@@ -511,6 +519,8 @@ box 12.64um 1.62um 12.8um 1.78um
 paint pc
 box 13.12um 1.62um 13.28um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.4um 0.26um
 paint m1
 box 0um 3.52um 2.4um 3.78um
@@ -757,6 +767,8 @@ box 13.095um 1.555um 13.305um 1.845um
 paint m1
 box 13.575um 1.555um 13.785um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 1.1um 1.6um 1.3um 1.8um
@@ -797,6 +809,8 @@ box 13.1um 1.6um 13.3um 1.8um
 paint via1
 box 13.58um 1.6um 13.78um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
@@ -837,6 +851,8 @@ box 13.1um 1.34um 13.3um 2.06um
 paint m2
 box 13.58um 1.34um 13.78um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label A1_0 c m2
 port make 1
@@ -947,8 +963,12 @@ label VSS c m1
 port make 22
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 13.92um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_oai21_rslatch_b.gds
 save build/mag/ugs_row_oai21_rslatch_b.mag
 quit -noprompt

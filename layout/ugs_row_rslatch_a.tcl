@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_rslatch_a -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.12um 4.02um
 paint nwell
 box 2.64um 1.7um 6um 4.02um
@@ -27,214 +29,6 @@ box 5.76um 3.46um 8.64um 3.78um
 paint ntap
 box 8.64um 3.46um 11.52um 3.78um
 paint ntap
-box 0.42um 0.65um 0.93um 1.39um
-paint ndiff
-box 0.93um 0.65um 1.44um 1.39um
-paint ndiff
-box 1.44um 0.65um 1.95um 1.39um
-paint ndiff
-box 1.95um 0.65um 2.46um 1.39um
-paint ndiff
-box 0.27um 0.65um 0.57um 1.39um
-paint ndiff
-box 0.78um 0.65um 1.08um 1.39um
-paint ndiff
-box 1.29um 0.65um 1.59um 1.39um
-paint ndiff
-box 1.8um 0.65um 2.1um 1.39um
-paint ndiff
-box 2.31um 0.65um 2.61um 1.39um
-paint ndiff
-box 3.3um 0.65um 3.81um 1.39um
-paint ndiff
-box 3.81um 0.65um 4.32um 1.39um
-paint ndiff
-box 4.32um 0.65um 4.83um 1.39um
-paint ndiff
-box 4.83um 0.65um 5.34um 1.39um
-paint ndiff
-box 3.15um 0.65um 3.45um 1.39um
-paint ndiff
-box 3.66um 0.65um 3.96um 1.39um
-paint ndiff
-box 4.17um 0.65um 4.47um 1.39um
-paint ndiff
-box 4.68um 0.65um 4.98um 1.39um
-paint ndiff
-box 5.19um 0.65um 5.49um 1.39um
-paint ndiff
-box 7.71um 0.65um 8.22um 1.39um
-paint ndiff
-box 7.2um 0.65um 7.71um 1.39um
-paint ndiff
-box 6.69um 0.65um 7.2um 1.39um
-paint ndiff
-box 6.18um 0.65um 6.69um 1.39um
-paint ndiff
-box 8.07um 0.65um 8.37um 1.39um
-paint ndiff
-box 7.56um 0.65um 7.86um 1.39um
-paint ndiff
-box 7.05um 0.65um 7.35um 1.39um
-paint ndiff
-box 6.54um 0.65um 6.84um 1.39um
-paint ndiff
-box 6.03um 0.65um 6.33um 1.39um
-paint ndiff
-box 9.06um 0.65um 9.57um 1.39um
-paint ndiff
-box 9.57um 0.65um 10.08um 1.39um
-paint ndiff
-box 10.08um 0.65um 10.59um 1.39um
-paint ndiff
-box 10.59um 0.65um 11.1um 1.39um
-paint ndiff
-box 8.91um 0.65um 9.21um 1.39um
-paint ndiff
-box 9.42um 0.65um 9.72um 1.39um
-paint ndiff
-box 9.93um 0.65um 10.23um 1.39um
-paint ndiff
-box 10.44um 0.65um 10.74um 1.39um
-paint ndiff
-box 10.95um 0.65um 11.25um 1.39um
-paint ndiff
-box 0.42um 2.47um 0.93um 3.13um
-paint pdiff
-box 0.93um 2.47um 1.44um 3.13um
-paint pdiff
-box 1.44um 2.47um 1.95um 3.13um
-paint pdiff
-box 1.95um 2.47um 2.46um 3.13um
-paint pdiff
-box 0.27um 2.47um 0.57um 3.13um
-paint pdiff
-box 0.78um 2.47um 1.08um 3.13um
-paint pdiff
-box 1.29um 2.47um 1.59um 3.13um
-paint pdiff
-box 1.8um 2.47um 2.1um 3.13um
-paint pdiff
-box 2.31um 2.47um 2.61um 3.13um
-paint pdiff
-box 3.3um 2.47um 3.81um 3.13um
-paint pdiff
-box 3.81um 2.47um 4.32um 3.13um
-paint pdiff
-box 4.32um 2.47um 4.83um 3.13um
-paint pdiff
-box 4.83um 2.47um 5.34um 3.13um
-paint pdiff
-box 3.15um 2.47um 3.45um 3.13um
-paint pdiff
-box 3.66um 2.47um 3.96um 3.13um
-paint pdiff
-box 4.17um 2.47um 4.47um 3.13um
-paint pdiff
-box 4.68um 2.47um 4.98um 3.13um
-paint pdiff
-box 5.19um 2.47um 5.49um 3.13um
-paint pdiff
-box 7.71um 2.47um 8.22um 3.13um
-paint pdiff
-box 7.2um 2.47um 7.71um 3.13um
-paint pdiff
-box 6.69um 2.47um 7.2um 3.13um
-paint pdiff
-box 6.18um 2.47um 6.69um 3.13um
-paint pdiff
-box 8.07um 2.47um 8.37um 3.13um
-paint pdiff
-box 7.56um 2.47um 7.86um 3.13um
-paint pdiff
-box 7.05um 2.47um 7.35um 3.13um
-paint pdiff
-box 6.54um 2.47um 6.84um 3.13um
-paint pdiff
-box 6.03um 2.47um 6.33um 3.13um
-paint pdiff
-box 9.06um 2.47um 9.57um 3.13um
-paint pdiff
-box 9.57um 2.47um 10.08um 3.13um
-paint pdiff
-box 10.08um 2.47um 10.59um 3.13um
-paint pdiff
-box 10.59um 2.47um 11.1um 3.13um
-paint pdiff
-box 8.91um 2.47um 9.21um 3.13um
-paint pdiff
-box 9.42um 2.47um 9.72um 3.13um
-paint pdiff
-box 9.93um 2.47um 10.23um 3.13um
-paint pdiff
-box 10.44um 2.47um 10.74um 3.13um
-paint pdiff
-box 10.95um 2.47um 11.25um 3.13um
-paint pdiff
-box 0.61um 0.47um 0.74um 3.31um
-paint poly
-box 1.12um 0.47um 1.25um 3.31um
-paint poly
-box 1.63um 0.47um 1.76um 3.31um
-paint poly
-box 2.14um 0.47um 2.27um 3.31um
-paint poly
-box 0.44um 1.53um 0.74um 1.83um
-paint poly
-box 2.14um 2.01um 2.44um 2.31um
-paint poly
-box 1.46um 1.53um 1.76um 1.83um
-paint poly
-box 1.12um 2.01um 1.42um 2.31um
-paint poly
-box 3.49um 0.47um 3.62um 3.31um
-paint poly
-box 4um 0.47um 4.13um 3.31um
-paint poly
-box 4.51um 0.47um 4.64um 3.31um
-paint poly
-box 5.02um 0.47um 5.15um 3.31um
-paint poly
-box 3.32um 1.53um 3.62um 1.83um
-paint poly
-box 5.02um 2.01um 5.32um 2.31um
-paint poly
-box 4.34um 1.53um 4.64um 1.83um
-paint poly
-box 4um 2.01um 4.3um 2.31um
-paint poly
-box 7.9um 0.47um 8.03um 3.31um
-paint poly
-box 7.39um 0.47um 7.52um 3.31um
-paint poly
-box 6.88um 0.47um 7.01um 3.31um
-paint poly
-box 6.37um 0.47um 6.5um 3.31um
-paint poly
-box 7.9um 1.53um 8.2um 1.83um
-paint poly
-box 6.2um 2.01um 6.5um 2.31um
-paint poly
-box 6.88um 1.53um 7.18um 1.83um
-paint poly
-box 7.22um 2.01um 7.52um 2.31um
-paint poly
-box 9.25um 0.47um 9.38um 3.31um
-paint poly
-box 9.76um 0.47um 9.89um 3.31um
-paint poly
-box 10.27um 0.47um 10.4um 3.31um
-paint poly
-box 10.78um 0.47um 10.91um 3.31um
-paint poly
-box 9.08um 1.53um 9.38um 1.83um
-paint poly
-box 10.78um 2.01um 11.08um 2.31um
-paint poly
-box 10.1um 1.53um 10.4um 1.83um
-paint poly
-box 9.76um 2.01um 10.06um 2.31um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -331,6 +125,80 @@ box 10.72um 3.53um 10.88um 3.69um
 paint ntapc
 box 11.2um 3.53um 11.36um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.42um 0.65um 0.93um 1.39um
+paint ndiff
+box 0.93um 0.65um 1.44um 1.39um
+paint ndiff
+box 1.44um 0.65um 1.95um 1.39um
+paint ndiff
+box 1.95um 0.65um 2.46um 1.39um
+paint ndiff
+box 0.27um 0.65um 0.57um 1.39um
+paint ndiff
+box 0.78um 0.65um 1.08um 1.39um
+paint ndiff
+box 1.29um 0.65um 1.59um 1.39um
+paint ndiff
+box 1.8um 0.65um 2.1um 1.39um
+paint ndiff
+box 2.31um 0.65um 2.61um 1.39um
+paint ndiff
+box 3.3um 0.65um 3.81um 1.39um
+paint ndiff
+box 3.81um 0.65um 4.32um 1.39um
+paint ndiff
+box 4.32um 0.65um 4.83um 1.39um
+paint ndiff
+box 4.83um 0.65um 5.34um 1.39um
+paint ndiff
+box 3.15um 0.65um 3.45um 1.39um
+paint ndiff
+box 3.66um 0.65um 3.96um 1.39um
+paint ndiff
+box 4.17um 0.65um 4.47um 1.39um
+paint ndiff
+box 4.68um 0.65um 4.98um 1.39um
+paint ndiff
+box 5.19um 0.65um 5.49um 1.39um
+paint ndiff
+box 7.71um 0.65um 8.22um 1.39um
+paint ndiff
+box 7.2um 0.65um 7.71um 1.39um
+paint ndiff
+box 6.69um 0.65um 7.2um 1.39um
+paint ndiff
+box 6.18um 0.65um 6.69um 1.39um
+paint ndiff
+box 8.07um 0.65um 8.37um 1.39um
+paint ndiff
+box 7.56um 0.65um 7.86um 1.39um
+paint ndiff
+box 7.05um 0.65um 7.35um 1.39um
+paint ndiff
+box 6.54um 0.65um 6.84um 1.39um
+paint ndiff
+box 6.03um 0.65um 6.33um 1.39um
+paint ndiff
+box 9.06um 0.65um 9.57um 1.39um
+paint ndiff
+box 9.57um 0.65um 10.08um 1.39um
+paint ndiff
+box 10.08um 0.65um 10.59um 1.39um
+paint ndiff
+box 10.59um 0.65um 11.1um 1.39um
+paint ndiff
+box 8.91um 0.65um 9.21um 1.39um
+paint ndiff
+box 9.42um 0.65um 9.72um 1.39um
+paint ndiff
+box 9.93um 0.65um 10.23um 1.39um
+paint ndiff
+box 10.44um 0.65um 10.74um 1.39um
+paint ndiff
+box 10.95um 0.65um 11.25um 1.39um
+paint ndiff
 box 0.34um 0.72um 0.5um 1.32um
 paint ndc
 box 1.36um 0.72um 1.52um 1.32um
@@ -355,6 +223,80 @@ box 10um 0.72um 10.16um 1.32um
 paint ndc
 box 11.02um 0.72um 11.18um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.42um 2.47um 0.93um 3.13um
+paint pdiff
+box 0.93um 2.47um 1.44um 3.13um
+paint pdiff
+box 1.44um 2.47um 1.95um 3.13um
+paint pdiff
+box 1.95um 2.47um 2.46um 3.13um
+paint pdiff
+box 0.27um 2.47um 0.57um 3.13um
+paint pdiff
+box 0.78um 2.47um 1.08um 3.13um
+paint pdiff
+box 1.29um 2.47um 1.59um 3.13um
+paint pdiff
+box 1.8um 2.47um 2.1um 3.13um
+paint pdiff
+box 2.31um 2.47um 2.61um 3.13um
+paint pdiff
+box 3.3um 2.47um 3.81um 3.13um
+paint pdiff
+box 3.81um 2.47um 4.32um 3.13um
+paint pdiff
+box 4.32um 2.47um 4.83um 3.13um
+paint pdiff
+box 4.83um 2.47um 5.34um 3.13um
+paint pdiff
+box 3.15um 2.47um 3.45um 3.13um
+paint pdiff
+box 3.66um 2.47um 3.96um 3.13um
+paint pdiff
+box 4.17um 2.47um 4.47um 3.13um
+paint pdiff
+box 4.68um 2.47um 4.98um 3.13um
+paint pdiff
+box 5.19um 2.47um 5.49um 3.13um
+paint pdiff
+box 7.71um 2.47um 8.22um 3.13um
+paint pdiff
+box 7.2um 2.47um 7.71um 3.13um
+paint pdiff
+box 6.69um 2.47um 7.2um 3.13um
+paint pdiff
+box 6.18um 2.47um 6.69um 3.13um
+paint pdiff
+box 8.07um 2.47um 8.37um 3.13um
+paint pdiff
+box 7.56um 2.47um 7.86um 3.13um
+paint pdiff
+box 7.05um 2.47um 7.35um 3.13um
+paint pdiff
+box 6.54um 2.47um 6.84um 3.13um
+paint pdiff
+box 6.03um 2.47um 6.33um 3.13um
+paint pdiff
+box 9.06um 2.47um 9.57um 3.13um
+paint pdiff
+box 9.57um 2.47um 10.08um 3.13um
+paint pdiff
+box 10.08um 2.47um 10.59um 3.13um
+paint pdiff
+box 10.59um 2.47um 11.1um 3.13um
+paint pdiff
+box 8.91um 2.47um 9.21um 3.13um
+paint pdiff
+box 9.42um 2.47um 9.72um 3.13um
+paint pdiff
+box 9.93um 2.47um 10.23um 3.13um
+paint pdiff
+box 10.44um 2.47um 10.74um 3.13um
+paint pdiff
+box 10.95um 2.47um 11.25um 3.13um
+paint pdiff
 box 0.34um 2.54um 0.5um 3.06um
 paint pdc
 box 0.85um 2.54um 1.01um 3.06um
@@ -395,6 +337,72 @@ box 10.51um 2.54um 10.67um 3.06um
 paint pdc
 box 11.02um 2.54um 11.18um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.61um 0.47um 0.74um 3.31um
+paint poly
+box 1.12um 0.47um 1.25um 3.31um
+paint poly
+box 1.63um 0.47um 1.76um 3.31um
+paint poly
+box 2.14um 0.47um 2.27um 3.31um
+paint poly
+box 0.44um 1.53um 0.74um 1.83um
+paint poly
+box 2.14um 2.01um 2.44um 2.31um
+paint poly
+box 1.46um 1.53um 1.76um 1.83um
+paint poly
+box 1.12um 2.01um 1.42um 2.31um
+paint poly
+box 3.49um 0.47um 3.62um 3.31um
+paint poly
+box 4um 0.47um 4.13um 3.31um
+paint poly
+box 4.51um 0.47um 4.64um 3.31um
+paint poly
+box 5.02um 0.47um 5.15um 3.31um
+paint poly
+box 3.32um 1.53um 3.62um 1.83um
+paint poly
+box 5.02um 2.01um 5.32um 2.31um
+paint poly
+box 4.34um 1.53um 4.64um 1.83um
+paint poly
+box 4um 2.01um 4.3um 2.31um
+paint poly
+box 7.9um 0.47um 8.03um 3.31um
+paint poly
+box 7.39um 0.47um 7.52um 3.31um
+paint poly
+box 6.88um 0.47um 7.01um 3.31um
+paint poly
+box 6.37um 0.47um 6.5um 3.31um
+paint poly
+box 7.9um 1.53um 8.2um 1.83um
+paint poly
+box 6.2um 2.01um 6.5um 2.31um
+paint poly
+box 6.88um 1.53um 7.18um 1.83um
+paint poly
+box 7.22um 2.01um 7.52um 2.31um
+paint poly
+box 9.25um 0.47um 9.38um 3.31um
+paint poly
+box 9.76um 0.47um 9.89um 3.31um
+paint poly
+box 10.27um 0.47um 10.4um 3.31um
+paint poly
+box 10.78um 0.47um 10.91um 3.31um
+paint poly
+box 9.08um 1.53um 9.38um 1.83um
+paint poly
+box 10.78um 2.01um 11.08um 2.31um
+paint poly
+box 10.1um 1.53um 10.4um 1.83um
+paint poly
+box 9.76um 2.01um 10.06um 2.31um
+paint poly
 box 0.51um 1.6um 0.67um 1.76um
 paint pc
 box 2.21um 2.08um 2.37um 2.24um
@@ -427,6 +435,8 @@ box 10.17um 1.6um 10.33um 1.76um
 paint pc
 box 9.83um 2.08um 9.99um 2.24um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.88um 0.26um
 paint m1
 box 0um 3.52um 2.88um 3.78um
@@ -619,6 +629,8 @@ box 9.695um 1.575um 9.985um 1.785um
 paint m1
 box 10.175um 2.055um 10.465um 2.265um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.58um 0.34um 1.78um
 paint via1
 box 2.54um 2.06um 2.74um 2.26um
@@ -651,6 +663,8 @@ box 9.74um 1.58um 9.94um 1.78um
 paint via1
 box 10.22um 2.06um 10.42um 2.26um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.32um 0.34um 2.04um
 paint m2
 box 2.54um 1.8um 2.74um 2.52um
@@ -683,6 +697,8 @@ box 9.74um 1.32um 9.94um 2.04um
 paint m2
 box 10.22um 1.8um 10.42um 2.52um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.32um 0.34um 2.04um
 label S_N_0 c m2
 port make 1
@@ -773,8 +789,12 @@ label VSS c m1
 port make 18
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 11.52um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_rslatch_a.gds
 save build/mag/ugs_row_rslatch_a.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_rslatch_a_rslatch_b -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.12um 4.02um
 paint nwell
 box 2.64um 1.7um 6.48um 4.02um
@@ -33,282 +35,6 @@ box 9.12um 3.46um 12.48um 3.78um
 paint ntap
 box 12.48um 3.46um 15.36um 3.78um
 paint ntap
-box 0.42um 0.65um 0.93um 1.39um
-paint ndiff
-box 0.93um 0.65um 1.44um 1.39um
-paint ndiff
-box 1.44um 0.65um 1.95um 1.39um
-paint ndiff
-box 1.95um 0.65um 2.46um 1.39um
-paint ndiff
-box 0.27um 0.65um 0.57um 1.39um
-paint ndiff
-box 0.78um 0.65um 1.08um 1.39um
-paint ndiff
-box 1.29um 0.65um 1.59um 1.39um
-paint ndiff
-box 1.8um 0.65um 2.1um 1.39um
-paint ndiff
-box 2.31um 0.65um 2.61um 1.39um
-paint ndiff
-box 3.285um 0.65um 3.795um 1.39um
-paint ndiff
-box 3.795um 0.65um 4.305um 1.39um
-paint ndiff
-box 4.815um 0.65um 5.325um 1.39um
-paint ndiff
-box 5.325um 0.65um 5.835um 1.39um
-paint ndiff
-box 3.135um 0.65um 3.435um 1.39um
-paint ndiff
-box 3.645um 0.65um 3.945um 1.39um
-paint ndiff
-box 4.155um 0.65um 4.455um 1.39um
-paint ndiff
-box 4.665um 0.65um 4.965um 1.39um
-paint ndiff
-box 5.175um 0.65um 5.475um 1.39um
-paint ndiff
-box 5.685um 0.65um 5.985um 1.39um
-paint ndiff
-box 8.19um 0.65um 8.7um 1.39um
-paint ndiff
-box 7.68um 0.65um 8.19um 1.39um
-paint ndiff
-box 7.17um 0.65um 7.68um 1.39um
-paint ndiff
-box 6.66um 0.65um 7.17um 1.39um
-paint ndiff
-box 8.55um 0.65um 8.85um 1.39um
-paint ndiff
-box 8.04um 0.65um 8.34um 1.39um
-paint ndiff
-box 7.53um 0.65um 7.83um 1.39um
-paint ndiff
-box 7.02um 0.65um 7.32um 1.39um
-paint ndiff
-box 6.51um 0.65um 6.81um 1.39um
-paint ndiff
-box 9.525um 0.65um 10.035um 1.39um
-paint ndiff
-box 10.035um 0.65um 10.545um 1.39um
-paint ndiff
-box 11.055um 0.65um 11.565um 1.39um
-paint ndiff
-box 11.565um 0.65um 12.075um 1.39um
-paint ndiff
-box 9.375um 0.65um 9.675um 1.39um
-paint ndiff
-box 9.885um 0.65um 10.185um 1.39um
-paint ndiff
-box 10.395um 0.65um 10.695um 1.39um
-paint ndiff
-box 10.905um 0.65um 11.205um 1.39um
-paint ndiff
-box 11.415um 0.65um 11.715um 1.39um
-paint ndiff
-box 11.925um 0.65um 12.225um 1.39um
-paint ndiff
-box 12.9um 0.65um 13.41um 1.39um
-paint ndiff
-box 13.41um 0.65um 13.92um 1.39um
-paint ndiff
-box 13.92um 0.65um 14.43um 1.39um
-paint ndiff
-box 14.43um 0.65um 14.94um 1.39um
-paint ndiff
-box 12.75um 0.65um 13.05um 1.39um
-paint ndiff
-box 13.26um 0.65um 13.56um 1.39um
-paint ndiff
-box 13.77um 0.65um 14.07um 1.39um
-paint ndiff
-box 14.28um 0.65um 14.58um 1.39um
-paint ndiff
-box 14.79um 0.65um 15.09um 1.39um
-paint ndiff
-box 0.42um 2.47um 0.93um 3.13um
-paint pdiff
-box 0.93um 2.47um 1.44um 3.13um
-paint pdiff
-box 1.44um 2.47um 1.95um 3.13um
-paint pdiff
-box 1.95um 2.47um 2.46um 3.13um
-paint pdiff
-box 0.27um 2.47um 0.57um 3.13um
-paint pdiff
-box 0.78um 2.47um 1.08um 3.13um
-paint pdiff
-box 1.29um 2.47um 1.59um 3.13um
-paint pdiff
-box 1.8um 2.47um 2.1um 3.13um
-paint pdiff
-box 2.31um 2.47um 2.61um 3.13um
-paint pdiff
-box 3.285um 2.47um 3.795um 3.13um
-paint pdiff
-box 3.795um 2.47um 4.305um 3.13um
-paint pdiff
-box 4.815um 2.47um 5.325um 3.13um
-paint pdiff
-box 5.325um 2.47um 5.835um 3.13um
-paint pdiff
-box 3.135um 2.47um 3.435um 3.13um
-paint pdiff
-box 3.645um 2.47um 3.945um 3.13um
-paint pdiff
-box 4.155um 2.47um 4.455um 3.13um
-paint pdiff
-box 4.665um 2.47um 4.965um 3.13um
-paint pdiff
-box 5.175um 2.47um 5.475um 3.13um
-paint pdiff
-box 5.685um 2.47um 5.985um 3.13um
-paint pdiff
-box 8.19um 2.47um 8.7um 3.13um
-paint pdiff
-box 7.68um 2.47um 8.19um 3.13um
-paint pdiff
-box 7.17um 2.47um 7.68um 3.13um
-paint pdiff
-box 6.66um 2.47um 7.17um 3.13um
-paint pdiff
-box 8.55um 2.47um 8.85um 3.13um
-paint pdiff
-box 8.04um 2.47um 8.34um 3.13um
-paint pdiff
-box 7.53um 2.47um 7.83um 3.13um
-paint pdiff
-box 7.02um 2.47um 7.32um 3.13um
-paint pdiff
-box 6.51um 2.47um 6.81um 3.13um
-paint pdiff
-box 9.525um 2.47um 10.035um 3.13um
-paint pdiff
-box 10.035um 2.47um 10.545um 3.13um
-paint pdiff
-box 11.055um 2.47um 11.565um 3.13um
-paint pdiff
-box 11.565um 2.47um 12.075um 3.13um
-paint pdiff
-box 9.375um 2.47um 9.675um 3.13um
-paint pdiff
-box 9.885um 2.47um 10.185um 3.13um
-paint pdiff
-box 10.395um 2.47um 10.695um 3.13um
-paint pdiff
-box 10.905um 2.47um 11.205um 3.13um
-paint pdiff
-box 11.415um 2.47um 11.715um 3.13um
-paint pdiff
-box 11.925um 2.47um 12.225um 3.13um
-paint pdiff
-box 12.9um 2.47um 13.41um 3.13um
-paint pdiff
-box 13.41um 2.47um 13.92um 3.13um
-paint pdiff
-box 13.92um 2.47um 14.43um 3.13um
-paint pdiff
-box 14.43um 2.47um 14.94um 3.13um
-paint pdiff
-box 12.75um 2.47um 13.05um 3.13um
-paint pdiff
-box 13.26um 2.47um 13.56um 3.13um
-paint pdiff
-box 13.77um 2.47um 14.07um 3.13um
-paint pdiff
-box 14.28um 2.47um 14.58um 3.13um
-paint pdiff
-box 14.79um 2.47um 15.09um 3.13um
-paint pdiff
-box 0.61um 0.47um 0.74um 3.31um
-paint poly
-box 1.12um 0.47um 1.25um 3.31um
-paint poly
-box 1.63um 0.47um 1.76um 3.31um
-paint poly
-box 2.14um 0.47um 2.27um 3.31um
-paint poly
-box 0.44um 1.53um 0.74um 1.83um
-paint poly
-box 2.14um 2.01um 2.44um 2.31um
-paint poly
-box 1.46um 1.53um 1.76um 1.83um
-paint poly
-box 1.12um 2.01um 1.42um 2.31um
-paint poly
-box 3.475um 0.47um 3.605um 3.31um
-paint poly
-box 3.985um 0.47um 4.115um 3.31um
-paint poly
-box 5.005um 0.47um 5.135um 3.31um
-paint poly
-box 5.515um 0.47um 5.645um 3.31um
-paint poly
-box 3.185um 1.55um 3.605um 1.85um
-paint poly
-box 5.515um 2.03um 5.815um 2.33um
-paint poly
-box 4.295um 2.03um 4.595um 2.33um
-paint poly
-box 4.445um 2.115um 5.135um 2.245um
-paint poly
-box 4.525um 1.55um 4.825um 1.85um
-paint poly
-box 3.985um 1.635um 4.675um 1.765um
-paint poly
-box 8.38um 0.47um 8.51um 3.31um
-paint poly
-box 7.87um 0.47um 8um 3.31um
-paint poly
-box 7.36um 0.47um 7.49um 3.31um
-paint poly
-box 6.85um 0.47um 6.98um 3.31um
-paint poly
-box 8.38um 1.53um 8.68um 1.83um
-paint poly
-box 6.68um 2.01um 6.98um 2.31um
-paint poly
-box 7.36um 1.53um 7.66um 1.83um
-paint poly
-box 7.7um 2.01um 8um 2.31um
-paint poly
-box 9.715um 0.47um 9.845um 3.31um
-paint poly
-box 10.225um 0.47um 10.355um 3.31um
-paint poly
-box 11.245um 0.47um 11.375um 3.31um
-paint poly
-box 11.755um 0.47um 11.885um 3.31um
-paint poly
-box 9.425um 1.55um 9.845um 1.85um
-paint poly
-box 11.755um 2.03um 12.055um 2.33um
-paint poly
-box 10.535um 2.03um 10.835um 2.33um
-paint poly
-box 10.685um 2.115um 11.375um 2.245um
-paint poly
-box 10.765um 1.55um 11.065um 1.85um
-paint poly
-box 10.225um 1.635um 10.915um 1.765um
-paint poly
-box 13.09um 0.47um 13.22um 3.31um
-paint poly
-box 13.6um 0.47um 13.73um 3.31um
-paint poly
-box 14.11um 0.47um 14.24um 3.31um
-paint poly
-box 14.62um 0.47um 14.75um 3.31um
-paint poly
-box 12.92um 1.53um 13.22um 1.83um
-paint poly
-box 14.62um 2.01um 14.92um 2.31um
-paint poly
-box 13.94um 1.53um 14.24um 1.83um
-paint poly
-box 13.6um 2.01um 13.9um 2.31um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -437,6 +163,102 @@ box 14.56um 3.53um 14.72um 3.69um
 paint ntapc
 box 15.04um 3.53um 15.2um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.42um 0.65um 0.93um 1.39um
+paint ndiff
+box 0.93um 0.65um 1.44um 1.39um
+paint ndiff
+box 1.44um 0.65um 1.95um 1.39um
+paint ndiff
+box 1.95um 0.65um 2.46um 1.39um
+paint ndiff
+box 0.27um 0.65um 0.57um 1.39um
+paint ndiff
+box 0.78um 0.65um 1.08um 1.39um
+paint ndiff
+box 1.29um 0.65um 1.59um 1.39um
+paint ndiff
+box 1.8um 0.65um 2.1um 1.39um
+paint ndiff
+box 2.31um 0.65um 2.61um 1.39um
+paint ndiff
+box 3.285um 0.65um 3.795um 1.39um
+paint ndiff
+box 3.795um 0.65um 4.305um 1.39um
+paint ndiff
+box 4.815um 0.65um 5.325um 1.39um
+paint ndiff
+box 5.325um 0.65um 5.835um 1.39um
+paint ndiff
+box 3.135um 0.65um 3.435um 1.39um
+paint ndiff
+box 3.645um 0.65um 3.945um 1.39um
+paint ndiff
+box 4.155um 0.65um 4.455um 1.39um
+paint ndiff
+box 4.665um 0.65um 4.965um 1.39um
+paint ndiff
+box 5.175um 0.65um 5.475um 1.39um
+paint ndiff
+box 5.685um 0.65um 5.985um 1.39um
+paint ndiff
+box 8.19um 0.65um 8.7um 1.39um
+paint ndiff
+box 7.68um 0.65um 8.19um 1.39um
+paint ndiff
+box 7.17um 0.65um 7.68um 1.39um
+paint ndiff
+box 6.66um 0.65um 7.17um 1.39um
+paint ndiff
+box 8.55um 0.65um 8.85um 1.39um
+paint ndiff
+box 8.04um 0.65um 8.34um 1.39um
+paint ndiff
+box 7.53um 0.65um 7.83um 1.39um
+paint ndiff
+box 7.02um 0.65um 7.32um 1.39um
+paint ndiff
+box 6.51um 0.65um 6.81um 1.39um
+paint ndiff
+box 9.525um 0.65um 10.035um 1.39um
+paint ndiff
+box 10.035um 0.65um 10.545um 1.39um
+paint ndiff
+box 11.055um 0.65um 11.565um 1.39um
+paint ndiff
+box 11.565um 0.65um 12.075um 1.39um
+paint ndiff
+box 9.375um 0.65um 9.675um 1.39um
+paint ndiff
+box 9.885um 0.65um 10.185um 1.39um
+paint ndiff
+box 10.395um 0.65um 10.695um 1.39um
+paint ndiff
+box 10.905um 0.65um 11.205um 1.39um
+paint ndiff
+box 11.415um 0.65um 11.715um 1.39um
+paint ndiff
+box 11.925um 0.65um 12.225um 1.39um
+paint ndiff
+box 12.9um 0.65um 13.41um 1.39um
+paint ndiff
+box 13.41um 0.65um 13.92um 1.39um
+paint ndiff
+box 13.92um 0.65um 14.43um 1.39um
+paint ndiff
+box 14.43um 0.65um 14.94um 1.39um
+paint ndiff
+box 12.75um 0.65um 13.05um 1.39um
+paint ndiff
+box 13.26um 0.65um 13.56um 1.39um
+paint ndiff
+box 13.77um 0.65um 14.07um 1.39um
+paint ndiff
+box 14.28um 0.65um 14.58um 1.39um
+paint ndiff
+box 14.79um 0.65um 15.09um 1.39um
+paint ndiff
 box 0.34um 0.72um 0.5um 1.32um
 paint ndc
 box 1.36um 0.72um 1.52um 1.32um
@@ -471,6 +293,102 @@ box 13.84um 0.72um 14um 1.32um
 paint ndc
 box 14.86um 0.72um 15.02um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.42um 2.47um 0.93um 3.13um
+paint pdiff
+box 0.93um 2.47um 1.44um 3.13um
+paint pdiff
+box 1.44um 2.47um 1.95um 3.13um
+paint pdiff
+box 1.95um 2.47um 2.46um 3.13um
+paint pdiff
+box 0.27um 2.47um 0.57um 3.13um
+paint pdiff
+box 0.78um 2.47um 1.08um 3.13um
+paint pdiff
+box 1.29um 2.47um 1.59um 3.13um
+paint pdiff
+box 1.8um 2.47um 2.1um 3.13um
+paint pdiff
+box 2.31um 2.47um 2.61um 3.13um
+paint pdiff
+box 3.285um 2.47um 3.795um 3.13um
+paint pdiff
+box 3.795um 2.47um 4.305um 3.13um
+paint pdiff
+box 4.815um 2.47um 5.325um 3.13um
+paint pdiff
+box 5.325um 2.47um 5.835um 3.13um
+paint pdiff
+box 3.135um 2.47um 3.435um 3.13um
+paint pdiff
+box 3.645um 2.47um 3.945um 3.13um
+paint pdiff
+box 4.155um 2.47um 4.455um 3.13um
+paint pdiff
+box 4.665um 2.47um 4.965um 3.13um
+paint pdiff
+box 5.175um 2.47um 5.475um 3.13um
+paint pdiff
+box 5.685um 2.47um 5.985um 3.13um
+paint pdiff
+box 8.19um 2.47um 8.7um 3.13um
+paint pdiff
+box 7.68um 2.47um 8.19um 3.13um
+paint pdiff
+box 7.17um 2.47um 7.68um 3.13um
+paint pdiff
+box 6.66um 2.47um 7.17um 3.13um
+paint pdiff
+box 8.55um 2.47um 8.85um 3.13um
+paint pdiff
+box 8.04um 2.47um 8.34um 3.13um
+paint pdiff
+box 7.53um 2.47um 7.83um 3.13um
+paint pdiff
+box 7.02um 2.47um 7.32um 3.13um
+paint pdiff
+box 6.51um 2.47um 6.81um 3.13um
+paint pdiff
+box 9.525um 2.47um 10.035um 3.13um
+paint pdiff
+box 10.035um 2.47um 10.545um 3.13um
+paint pdiff
+box 11.055um 2.47um 11.565um 3.13um
+paint pdiff
+box 11.565um 2.47um 12.075um 3.13um
+paint pdiff
+box 9.375um 2.47um 9.675um 3.13um
+paint pdiff
+box 9.885um 2.47um 10.185um 3.13um
+paint pdiff
+box 10.395um 2.47um 10.695um 3.13um
+paint pdiff
+box 10.905um 2.47um 11.205um 3.13um
+paint pdiff
+box 11.415um 2.47um 11.715um 3.13um
+paint pdiff
+box 11.925um 2.47um 12.225um 3.13um
+paint pdiff
+box 12.9um 2.47um 13.41um 3.13um
+paint pdiff
+box 13.41um 2.47um 13.92um 3.13um
+paint pdiff
+box 13.92um 2.47um 14.43um 3.13um
+paint pdiff
+box 14.43um 2.47um 14.94um 3.13um
+paint pdiff
+box 12.75um 2.47um 13.05um 3.13um
+paint pdiff
+box 13.26um 2.47um 13.56um 3.13um
+paint pdiff
+box 13.77um 2.47um 14.07um 3.13um
+paint pdiff
+box 14.28um 2.47um 14.58um 3.13um
+paint pdiff
+box 14.79um 2.47um 15.09um 3.13um
+paint pdiff
 box 0.34um 2.54um 0.5um 3.06um
 paint pdc
 box 0.85um 2.54um 1.01um 3.06um
@@ -525,6 +443,96 @@ box 14.35um 2.54um 14.51um 3.06um
 paint pdc
 box 14.86um 2.54um 15.02um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.61um 0.47um 0.74um 3.31um
+paint poly
+box 1.12um 0.47um 1.25um 3.31um
+paint poly
+box 1.63um 0.47um 1.76um 3.31um
+paint poly
+box 2.14um 0.47um 2.27um 3.31um
+paint poly
+box 0.44um 1.53um 0.74um 1.83um
+paint poly
+box 2.14um 2.01um 2.44um 2.31um
+paint poly
+box 1.46um 1.53um 1.76um 1.83um
+paint poly
+box 1.12um 2.01um 1.42um 2.31um
+paint poly
+box 3.475um 0.47um 3.605um 3.31um
+paint poly
+box 3.985um 0.47um 4.115um 3.31um
+paint poly
+box 5.005um 0.47um 5.135um 3.31um
+paint poly
+box 5.515um 0.47um 5.645um 3.31um
+paint poly
+box 3.185um 1.55um 3.605um 1.85um
+paint poly
+box 5.515um 2.03um 5.815um 2.33um
+paint poly
+box 4.295um 2.03um 4.595um 2.33um
+paint poly
+box 4.445um 2.115um 5.135um 2.245um
+paint poly
+box 4.525um 1.55um 4.825um 1.85um
+paint poly
+box 3.985um 1.635um 4.675um 1.765um
+paint poly
+box 8.38um 0.47um 8.51um 3.31um
+paint poly
+box 7.87um 0.47um 8um 3.31um
+paint poly
+box 7.36um 0.47um 7.49um 3.31um
+paint poly
+box 6.85um 0.47um 6.98um 3.31um
+paint poly
+box 8.38um 1.53um 8.68um 1.83um
+paint poly
+box 6.68um 2.01um 6.98um 2.31um
+paint poly
+box 7.36um 1.53um 7.66um 1.83um
+paint poly
+box 7.7um 2.01um 8um 2.31um
+paint poly
+box 9.715um 0.47um 9.845um 3.31um
+paint poly
+box 10.225um 0.47um 10.355um 3.31um
+paint poly
+box 11.245um 0.47um 11.375um 3.31um
+paint poly
+box 11.755um 0.47um 11.885um 3.31um
+paint poly
+box 9.425um 1.55um 9.845um 1.85um
+paint poly
+box 11.755um 2.03um 12.055um 2.33um
+paint poly
+box 10.535um 2.03um 10.835um 2.33um
+paint poly
+box 10.685um 2.115um 11.375um 2.245um
+paint poly
+box 10.765um 1.55um 11.065um 1.85um
+paint poly
+box 10.225um 1.635um 10.915um 1.765um
+paint poly
+box 13.09um 0.47um 13.22um 3.31um
+paint poly
+box 13.6um 0.47um 13.73um 3.31um
+paint poly
+box 14.11um 0.47um 14.24um 3.31um
+paint poly
+box 14.62um 0.47um 14.75um 3.31um
+paint poly
+box 12.92um 1.53um 13.22um 1.83um
+paint poly
+box 14.62um 2.01um 14.92um 2.31um
+paint poly
+box 13.94um 1.53um 14.24um 1.83um
+paint poly
+box 13.6um 2.01um 13.9um 2.31um
+paint poly
 box 0.51um 1.6um 0.67um 1.76um
 paint pc
 box 2.21um 2.08um 2.37um 2.24um
@@ -565,6 +573,8 @@ box 14.01um 1.6um 14.17um 1.76um
 paint pc
 box 13.67um 2.08um 13.83um 2.24um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.88um 0.26um
 paint m1
 box 0um 3.52um 2.88um 3.78um
@@ -817,6 +827,8 @@ box 13.535um 1.575um 13.825um 1.785um
 paint m1
 box 14.015um 2.055um 14.305um 2.265um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.58um 0.34um 1.78um
 paint via1
 box 2.54um 2.06um 2.74um 2.26um
@@ -857,6 +869,8 @@ box 13.58um 1.58um 13.78um 1.78um
 paint via1
 box 14.06um 2.06um 14.26um 2.26um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.32um 0.34um 2.04um
 paint m2
 box 2.54um 1.8um 2.74um 2.52um
@@ -897,6 +911,8 @@ box 13.58um 1.32um 13.78um 2.04um
 paint m2
 box 14.06um 1.8um 14.26um 2.52um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.32um 0.34um 2.04um
 label S_N_0 c m2
 port make 1
@@ -1007,8 +1023,12 @@ label VSS c m1
 port make 22
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 15.36um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_rslatch_a_rslatch_b.gds
 save build/mag/ugs_row_rslatch_a_rslatch_b.mag
 quit -noprompt

@@ -3,6 +3,8 @@ drc off
 snap user
 gds readonly false
 load ugs_row_rslatch_b -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.6um 4.02um
 paint nwell
 box 3.12um 1.7um 6.96um 4.02um
@@ -27,246 +29,6 @@ box 6.72um 3.46um 10.08um 3.78um
 paint ntap
 box 10.08um 3.46um 13.44um 3.78um
 paint ntap
-box 0.405um 0.65um 0.915um 1.39um
-paint ndiff
-box 0.915um 0.65um 1.425um 1.39um
-paint ndiff
-box 1.935um 0.65um 2.445um 1.39um
-paint ndiff
-box 2.445um 0.65um 2.955um 1.39um
-paint ndiff
-box 0.255um 0.65um 0.555um 1.39um
-paint ndiff
-box 0.765um 0.65um 1.065um 1.39um
-paint ndiff
-box 1.275um 0.65um 1.575um 1.39um
-paint ndiff
-box 1.785um 0.65um 2.085um 1.39um
-paint ndiff
-box 2.295um 0.65um 2.595um 1.39um
-paint ndiff
-box 2.805um 0.65um 3.105um 1.39um
-paint ndiff
-box 3.765um 0.65um 4.275um 1.39um
-paint ndiff
-box 4.275um 0.65um 4.785um 1.39um
-paint ndiff
-box 5.295um 0.65um 5.805um 1.39um
-paint ndiff
-box 5.805um 0.65um 6.315um 1.39um
-paint ndiff
-box 3.615um 0.65um 3.915um 1.39um
-paint ndiff
-box 4.125um 0.65um 4.425um 1.39um
-paint ndiff
-box 4.635um 0.65um 4.935um 1.39um
-paint ndiff
-box 5.145um 0.65um 5.445um 1.39um
-paint ndiff
-box 5.655um 0.65um 5.955um 1.39um
-paint ndiff
-box 6.165um 0.65um 6.465um 1.39um
-paint ndiff
-box 9.165um 0.65um 9.675um 1.39um
-paint ndiff
-box 8.655um 0.65um 9.165um 1.39um
-paint ndiff
-box 7.635um 0.65um 8.145um 1.39um
-paint ndiff
-box 7.125um 0.65um 7.635um 1.39um
-paint ndiff
-box 9.525um 0.65um 9.825um 1.39um
-paint ndiff
-box 9.015um 0.65um 9.315um 1.39um
-paint ndiff
-box 8.505um 0.65um 8.805um 1.39um
-paint ndiff
-box 7.995um 0.65um 8.295um 1.39um
-paint ndiff
-box 7.485um 0.65um 7.785um 1.39um
-paint ndiff
-box 6.975um 0.65um 7.275um 1.39um
-paint ndiff
-box 10.485um 0.65um 10.995um 1.39um
-paint ndiff
-box 10.995um 0.65um 11.505um 1.39um
-paint ndiff
-box 12.015um 0.65um 12.525um 1.39um
-paint ndiff
-box 12.525um 0.65um 13.035um 1.39um
-paint ndiff
-box 10.335um 0.65um 10.635um 1.39um
-paint ndiff
-box 10.845um 0.65um 11.145um 1.39um
-paint ndiff
-box 11.355um 0.65um 11.655um 1.39um
-paint ndiff
-box 11.865um 0.65um 12.165um 1.39um
-paint ndiff
-box 12.375um 0.65um 12.675um 1.39um
-paint ndiff
-box 12.885um 0.65um 13.185um 1.39um
-paint ndiff
-box 0.405um 2.47um 0.915um 3.13um
-paint pdiff
-box 0.915um 2.47um 1.425um 3.13um
-paint pdiff
-box 1.935um 2.47um 2.445um 3.13um
-paint pdiff
-box 2.445um 2.47um 2.955um 3.13um
-paint pdiff
-box 0.255um 2.47um 0.555um 3.13um
-paint pdiff
-box 0.765um 2.47um 1.065um 3.13um
-paint pdiff
-box 1.275um 2.47um 1.575um 3.13um
-paint pdiff
-box 1.785um 2.47um 2.085um 3.13um
-paint pdiff
-box 2.295um 2.47um 2.595um 3.13um
-paint pdiff
-box 2.805um 2.47um 3.105um 3.13um
-paint pdiff
-box 3.765um 2.47um 4.275um 3.13um
-paint pdiff
-box 4.275um 2.47um 4.785um 3.13um
-paint pdiff
-box 5.295um 2.47um 5.805um 3.13um
-paint pdiff
-box 5.805um 2.47um 6.315um 3.13um
-paint pdiff
-box 3.615um 2.47um 3.915um 3.13um
-paint pdiff
-box 4.125um 2.47um 4.425um 3.13um
-paint pdiff
-box 4.635um 2.47um 4.935um 3.13um
-paint pdiff
-box 5.145um 2.47um 5.445um 3.13um
-paint pdiff
-box 5.655um 2.47um 5.955um 3.13um
-paint pdiff
-box 6.165um 2.47um 6.465um 3.13um
-paint pdiff
-box 9.165um 2.47um 9.675um 3.13um
-paint pdiff
-box 8.655um 2.47um 9.165um 3.13um
-paint pdiff
-box 7.635um 2.47um 8.145um 3.13um
-paint pdiff
-box 7.125um 2.47um 7.635um 3.13um
-paint pdiff
-box 9.525um 2.47um 9.825um 3.13um
-paint pdiff
-box 9.015um 2.47um 9.315um 3.13um
-paint pdiff
-box 8.505um 2.47um 8.805um 3.13um
-paint pdiff
-box 7.995um 2.47um 8.295um 3.13um
-paint pdiff
-box 7.485um 2.47um 7.785um 3.13um
-paint pdiff
-box 6.975um 2.47um 7.275um 3.13um
-paint pdiff
-box 10.485um 2.47um 10.995um 3.13um
-paint pdiff
-box 10.995um 2.47um 11.505um 3.13um
-paint pdiff
-box 12.015um 2.47um 12.525um 3.13um
-paint pdiff
-box 12.525um 2.47um 13.035um 3.13um
-paint pdiff
-box 10.335um 2.47um 10.635um 3.13um
-paint pdiff
-box 10.845um 2.47um 11.145um 3.13um
-paint pdiff
-box 11.355um 2.47um 11.655um 3.13um
-paint pdiff
-box 11.865um 2.47um 12.165um 3.13um
-paint pdiff
-box 12.375um 2.47um 12.675um 3.13um
-paint pdiff
-box 12.885um 2.47um 13.185um 3.13um
-paint pdiff
-box 0.595um 0.47um 0.725um 3.31um
-paint poly
-box 1.105um 0.47um 1.235um 3.31um
-paint poly
-box 2.125um 0.47um 2.255um 3.31um
-paint poly
-box 2.635um 0.47um 2.765um 3.31um
-paint poly
-box 0.305um 1.55um 0.725um 1.85um
-paint poly
-box 2.635um 2.03um 2.935um 2.33um
-paint poly
-box 1.415um 2.03um 1.715um 2.33um
-paint poly
-box 1.565um 2.115um 2.255um 2.245um
-paint poly
-box 1.645um 1.55um 1.945um 1.85um
-paint poly
-box 1.105um 1.635um 1.795um 1.765um
-paint poly
-box 3.955um 0.47um 4.085um 3.31um
-paint poly
-box 4.465um 0.47um 4.595um 3.31um
-paint poly
-box 5.485um 0.47um 5.615um 3.31um
-paint poly
-box 5.995um 0.47um 6.125um 3.31um
-paint poly
-box 3.665um 1.55um 4.085um 1.85um
-paint poly
-box 5.995um 2.03um 6.295um 2.33um
-paint poly
-box 4.775um 2.03um 5.075um 2.33um
-paint poly
-box 4.925um 2.115um 5.615um 2.245um
-paint poly
-box 5.005um 1.55um 5.305um 1.85um
-paint poly
-box 4.465um 1.635um 5.155um 1.765um
-paint poly
-box 9.355um 0.47um 9.485um 3.31um
-paint poly
-box 8.845um 0.47um 8.975um 3.31um
-paint poly
-box 7.825um 0.47um 7.955um 3.31um
-paint poly
-box 7.315um 0.47um 7.445um 3.31um
-paint poly
-box 9.355um 1.55um 9.775um 1.85um
-paint poly
-box 7.145um 2.03um 7.445um 2.33um
-paint poly
-box 8.365um 2.03um 8.665um 2.33um
-paint poly
-box 7.825um 2.115um 8.515um 2.245um
-paint poly
-box 8.135um 1.55um 8.435um 1.85um
-paint poly
-box 8.285um 1.635um 8.975um 1.765um
-paint poly
-box 10.675um 0.47um 10.805um 3.31um
-paint poly
-box 11.185um 0.47um 11.315um 3.31um
-paint poly
-box 12.205um 0.47um 12.335um 3.31um
-paint poly
-box 12.715um 0.47um 12.845um 3.31um
-paint poly
-box 10.385um 1.55um 10.805um 1.85um
-paint poly
-box 12.715um 2.03um 13.015um 2.33um
-paint poly
-box 11.495um 2.03um 11.795um 2.33um
-paint poly
-box 11.645um 2.115um 12.335um 2.245um
-paint poly
-box 11.725um 1.55um 12.025um 1.85um
-paint poly
-box 11.185um 1.635um 11.875um 1.765um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -379,6 +141,88 @@ box 12.64um 3.53um 12.8um 3.69um
 paint ntapc
 box 13.12um 3.53um 13.28um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.405um 0.65um 0.915um 1.39um
+paint ndiff
+box 0.915um 0.65um 1.425um 1.39um
+paint ndiff
+box 1.935um 0.65um 2.445um 1.39um
+paint ndiff
+box 2.445um 0.65um 2.955um 1.39um
+paint ndiff
+box 0.255um 0.65um 0.555um 1.39um
+paint ndiff
+box 0.765um 0.65um 1.065um 1.39um
+paint ndiff
+box 1.275um 0.65um 1.575um 1.39um
+paint ndiff
+box 1.785um 0.65um 2.085um 1.39um
+paint ndiff
+box 2.295um 0.65um 2.595um 1.39um
+paint ndiff
+box 2.805um 0.65um 3.105um 1.39um
+paint ndiff
+box 3.765um 0.65um 4.275um 1.39um
+paint ndiff
+box 4.275um 0.65um 4.785um 1.39um
+paint ndiff
+box 5.295um 0.65um 5.805um 1.39um
+paint ndiff
+box 5.805um 0.65um 6.315um 1.39um
+paint ndiff
+box 3.615um 0.65um 3.915um 1.39um
+paint ndiff
+box 4.125um 0.65um 4.425um 1.39um
+paint ndiff
+box 4.635um 0.65um 4.935um 1.39um
+paint ndiff
+box 5.145um 0.65um 5.445um 1.39um
+paint ndiff
+box 5.655um 0.65um 5.955um 1.39um
+paint ndiff
+box 6.165um 0.65um 6.465um 1.39um
+paint ndiff
+box 9.165um 0.65um 9.675um 1.39um
+paint ndiff
+box 8.655um 0.65um 9.165um 1.39um
+paint ndiff
+box 7.635um 0.65um 8.145um 1.39um
+paint ndiff
+box 7.125um 0.65um 7.635um 1.39um
+paint ndiff
+box 9.525um 0.65um 9.825um 1.39um
+paint ndiff
+box 9.015um 0.65um 9.315um 1.39um
+paint ndiff
+box 8.505um 0.65um 8.805um 1.39um
+paint ndiff
+box 7.995um 0.65um 8.295um 1.39um
+paint ndiff
+box 7.485um 0.65um 7.785um 1.39um
+paint ndiff
+box 6.975um 0.65um 7.275um 1.39um
+paint ndiff
+box 10.485um 0.65um 10.995um 1.39um
+paint ndiff
+box 10.995um 0.65um 11.505um 1.39um
+paint ndiff
+box 12.015um 0.65um 12.525um 1.39um
+paint ndiff
+box 12.525um 0.65um 13.035um 1.39um
+paint ndiff
+box 10.335um 0.65um 10.635um 1.39um
+paint ndiff
+box 10.845um 0.65um 11.145um 1.39um
+paint ndiff
+box 11.355um 0.65um 11.655um 1.39um
+paint ndiff
+box 11.865um 0.65um 12.165um 1.39um
+paint ndiff
+box 12.375um 0.65um 12.675um 1.39um
+paint ndiff
+box 12.885um 0.65um 13.185um 1.39um
+paint ndiff
 box 0.325um 0.72um 0.485um 1.32um
 paint ndc
 box 1.345um 0.72um 1.505um 1.32um
@@ -411,6 +255,88 @@ box 11.935um 0.72um 12.095um 1.32um
 paint ndc
 box 12.955um 0.72um 13.115um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.405um 2.47um 0.915um 3.13um
+paint pdiff
+box 0.915um 2.47um 1.425um 3.13um
+paint pdiff
+box 1.935um 2.47um 2.445um 3.13um
+paint pdiff
+box 2.445um 2.47um 2.955um 3.13um
+paint pdiff
+box 0.255um 2.47um 0.555um 3.13um
+paint pdiff
+box 0.765um 2.47um 1.065um 3.13um
+paint pdiff
+box 1.275um 2.47um 1.575um 3.13um
+paint pdiff
+box 1.785um 2.47um 2.085um 3.13um
+paint pdiff
+box 2.295um 2.47um 2.595um 3.13um
+paint pdiff
+box 2.805um 2.47um 3.105um 3.13um
+paint pdiff
+box 3.765um 2.47um 4.275um 3.13um
+paint pdiff
+box 4.275um 2.47um 4.785um 3.13um
+paint pdiff
+box 5.295um 2.47um 5.805um 3.13um
+paint pdiff
+box 5.805um 2.47um 6.315um 3.13um
+paint pdiff
+box 3.615um 2.47um 3.915um 3.13um
+paint pdiff
+box 4.125um 2.47um 4.425um 3.13um
+paint pdiff
+box 4.635um 2.47um 4.935um 3.13um
+paint pdiff
+box 5.145um 2.47um 5.445um 3.13um
+paint pdiff
+box 5.655um 2.47um 5.955um 3.13um
+paint pdiff
+box 6.165um 2.47um 6.465um 3.13um
+paint pdiff
+box 9.165um 2.47um 9.675um 3.13um
+paint pdiff
+box 8.655um 2.47um 9.165um 3.13um
+paint pdiff
+box 7.635um 2.47um 8.145um 3.13um
+paint pdiff
+box 7.125um 2.47um 7.635um 3.13um
+paint pdiff
+box 9.525um 2.47um 9.825um 3.13um
+paint pdiff
+box 9.015um 2.47um 9.315um 3.13um
+paint pdiff
+box 8.505um 2.47um 8.805um 3.13um
+paint pdiff
+box 7.995um 2.47um 8.295um 3.13um
+paint pdiff
+box 7.485um 2.47um 7.785um 3.13um
+paint pdiff
+box 6.975um 2.47um 7.275um 3.13um
+paint pdiff
+box 10.485um 2.47um 10.995um 3.13um
+paint pdiff
+box 10.995um 2.47um 11.505um 3.13um
+paint pdiff
+box 12.015um 2.47um 12.525um 3.13um
+paint pdiff
+box 12.525um 2.47um 13.035um 3.13um
+paint pdiff
+box 10.335um 2.47um 10.635um 3.13um
+paint pdiff
+box 10.845um 2.47um 11.145um 3.13um
+paint pdiff
+box 11.355um 2.47um 11.655um 3.13um
+paint pdiff
+box 11.865um 2.47um 12.165um 3.13um
+paint pdiff
+box 12.375um 2.47um 12.675um 3.13um
+paint pdiff
+box 12.885um 2.47um 13.185um 3.13um
+paint pdiff
 box 0.325um 2.54um 0.485um 3.06um
 paint pdc
 box 0.835um 2.54um 0.995um 3.06um
@@ -459,6 +385,88 @@ box 12.445um 2.54um 12.605um 3.06um
 paint pdc
 box 12.955um 2.54um 13.115um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.595um 0.47um 0.725um 3.31um
+paint poly
+box 1.105um 0.47um 1.235um 3.31um
+paint poly
+box 2.125um 0.47um 2.255um 3.31um
+paint poly
+box 2.635um 0.47um 2.765um 3.31um
+paint poly
+box 0.305um 1.55um 0.725um 1.85um
+paint poly
+box 2.635um 2.03um 2.935um 2.33um
+paint poly
+box 1.415um 2.03um 1.715um 2.33um
+paint poly
+box 1.565um 2.115um 2.255um 2.245um
+paint poly
+box 1.645um 1.55um 1.945um 1.85um
+paint poly
+box 1.105um 1.635um 1.795um 1.765um
+paint poly
+box 3.955um 0.47um 4.085um 3.31um
+paint poly
+box 4.465um 0.47um 4.595um 3.31um
+paint poly
+box 5.485um 0.47um 5.615um 3.31um
+paint poly
+box 5.995um 0.47um 6.125um 3.31um
+paint poly
+box 3.665um 1.55um 4.085um 1.85um
+paint poly
+box 5.995um 2.03um 6.295um 2.33um
+paint poly
+box 4.775um 2.03um 5.075um 2.33um
+paint poly
+box 4.925um 2.115um 5.615um 2.245um
+paint poly
+box 5.005um 1.55um 5.305um 1.85um
+paint poly
+box 4.465um 1.635um 5.155um 1.765um
+paint poly
+box 9.355um 0.47um 9.485um 3.31um
+paint poly
+box 8.845um 0.47um 8.975um 3.31um
+paint poly
+box 7.825um 0.47um 7.955um 3.31um
+paint poly
+box 7.315um 0.47um 7.445um 3.31um
+paint poly
+box 9.355um 1.55um 9.775um 1.85um
+paint poly
+box 7.145um 2.03um 7.445um 2.33um
+paint poly
+box 8.365um 2.03um 8.665um 2.33um
+paint poly
+box 7.825um 2.115um 8.515um 2.245um
+paint poly
+box 8.135um 1.55um 8.435um 1.85um
+paint poly
+box 8.285um 1.635um 8.975um 1.765um
+paint poly
+box 10.675um 0.47um 10.805um 3.31um
+paint poly
+box 11.185um 0.47um 11.315um 3.31um
+paint poly
+box 12.205um 0.47um 12.335um 3.31um
+paint poly
+box 12.715um 0.47um 12.845um 3.31um
+paint poly
+box 10.385um 1.55um 10.805um 1.85um
+paint poly
+box 12.715um 2.03um 13.015um 2.33um
+paint poly
+box 11.495um 2.03um 11.795um 2.33um
+paint poly
+box 11.645um 2.115um 12.335um 2.245um
+paint poly
+box 11.725um 1.55um 12.025um 1.85um
+paint poly
+box 11.185um 1.635um 11.875um 1.765um
+paint poly
 box 0.375um 1.62um 0.535um 1.78um
 paint pc
 box 2.705um 2.1um 2.865um 2.26um
@@ -491,6 +499,8 @@ box 11.565um 2.1um 11.725um 2.26um
 paint pc
 box 11.795um 1.62um 11.955um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 3.36um 0.26um
 paint m1
 box 0um 3.52um 3.36um 3.78um
@@ -707,6 +717,8 @@ box 11.135um 2.075um 11.425um 2.285um
 paint m1
 box 12.135um 1.555um 12.345um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 3.02um 2.08um 3.22um 2.28um
@@ -739,6 +751,8 @@ box 11.18um 2.08um 11.38um 2.28um
 paint via1
 box 12.14um 1.6um 12.34um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 3.02um 1.82um 3.22um 2.54um
@@ -771,6 +785,8 @@ box 11.18um 1.82um 11.38um 2.54um
 paint m2
 box 12.14um 1.34um 12.34um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label S_N_0 c m2
 port make 1
@@ -861,8 +877,12 @@ label VSS c m1
 port make 18
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 13.44um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_row_rslatch_b.gds
 save build/mag/ugs_row_rslatch_b.mag
 quit -noprompt

@@ -3,64 +3,14 @@ drc off
 snap user
 gds readonly false
 load ugs_rslatch_a -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.12um 4.02um
 paint nwell
 box 0um 0um 2.88um 0.32um
 paint ptap
 box 0um 3.46um 2.88um 3.78um
 paint ntap
-box 0.42um 0.65um 0.93um 1.39um
-paint ndiff
-box 0.93um 0.65um 1.44um 1.39um
-paint ndiff
-box 1.44um 0.65um 1.95um 1.39um
-paint ndiff
-box 1.95um 0.65um 2.46um 1.39um
-paint ndiff
-box 0.27um 0.65um 0.57um 1.39um
-paint ndiff
-box 0.78um 0.65um 1.08um 1.39um
-paint ndiff
-box 1.29um 0.65um 1.59um 1.39um
-paint ndiff
-box 1.8um 0.65um 2.1um 1.39um
-paint ndiff
-box 2.31um 0.65um 2.61um 1.39um
-paint ndiff
-box 0.42um 2.47um 0.93um 3.13um
-paint pdiff
-box 0.93um 2.47um 1.44um 3.13um
-paint pdiff
-box 1.44um 2.47um 1.95um 3.13um
-paint pdiff
-box 1.95um 2.47um 2.46um 3.13um
-paint pdiff
-box 0.27um 2.47um 0.57um 3.13um
-paint pdiff
-box 0.78um 2.47um 1.08um 3.13um
-paint pdiff
-box 1.29um 2.47um 1.59um 3.13um
-paint pdiff
-box 1.8um 2.47um 2.1um 3.13um
-paint pdiff
-box 2.31um 2.47um 2.61um 3.13um
-paint pdiff
-box 0.61um 0.47um 0.74um 3.31um
-paint poly
-box 1.12um 0.47um 1.25um 3.31um
-paint poly
-box 1.63um 0.47um 1.76um 3.31um
-paint poly
-box 2.14um 0.47um 2.27um 3.31um
-paint poly
-box 0.44um 1.53um 0.74um 1.83um
-paint poly
-box 2.14um 2.01um 2.44um 2.31um
-paint poly
-box 1.46um 1.53um 1.76um 1.83um
-paint poly
-box 1.12um 2.01um 1.42um 2.31um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -85,12 +35,52 @@ box 2.08um 3.53um 2.24um 3.69um
 paint ntapc
 box 2.56um 3.53um 2.72um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.42um 0.65um 0.93um 1.39um
+paint ndiff
+box 0.93um 0.65um 1.44um 1.39um
+paint ndiff
+box 1.44um 0.65um 1.95um 1.39um
+paint ndiff
+box 1.95um 0.65um 2.46um 1.39um
+paint ndiff
+box 0.27um 0.65um 0.57um 1.39um
+paint ndiff
+box 0.78um 0.65um 1.08um 1.39um
+paint ndiff
+box 1.29um 0.65um 1.59um 1.39um
+paint ndiff
+box 1.8um 0.65um 2.1um 1.39um
+paint ndiff
+box 2.31um 0.65um 2.61um 1.39um
+paint ndiff
 box 0.34um 0.72um 0.5um 1.32um
 paint ndc
 box 1.36um 0.72um 1.52um 1.32um
 paint ndc
 box 2.38um 0.72um 2.54um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.42um 2.47um 0.93um 3.13um
+paint pdiff
+box 0.93um 2.47um 1.44um 3.13um
+paint pdiff
+box 1.44um 2.47um 1.95um 3.13um
+paint pdiff
+box 1.95um 2.47um 2.46um 3.13um
+paint pdiff
+box 0.27um 2.47um 0.57um 3.13um
+paint pdiff
+box 0.78um 2.47um 1.08um 3.13um
+paint pdiff
+box 1.29um 2.47um 1.59um 3.13um
+paint pdiff
+box 1.8um 2.47um 2.1um 3.13um
+paint pdiff
+box 2.31um 2.47um 2.61um 3.13um
+paint pdiff
 box 0.34um 2.54um 0.5um 3.06um
 paint pdc
 box 0.85um 2.54um 1.01um 3.06um
@@ -101,6 +91,24 @@ box 1.87um 2.54um 2.03um 3.06um
 paint pdc
 box 2.38um 2.54um 2.54um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.61um 0.47um 0.74um 3.31um
+paint poly
+box 1.12um 0.47um 1.25um 3.31um
+paint poly
+box 1.63um 0.47um 1.76um 3.31um
+paint poly
+box 2.14um 0.47um 2.27um 3.31um
+paint poly
+box 0.44um 1.53um 0.74um 1.83um
+paint poly
+box 2.14um 2.01um 2.44um 2.31um
+paint poly
+box 1.46um 1.53um 1.76um 1.83um
+paint poly
+box 1.12um 2.01um 1.42um 2.31um
+paint poly
 box 0.51um 1.6um 0.67um 1.76um
 paint pc
 box 2.21um 2.08um 2.37um 2.24um
@@ -109,6 +117,8 @@ box 1.53um 1.6um 1.69um 1.76um
 paint pc
 box 1.19um 2.08um 1.35um 2.24um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 2.88um 0.26um
 paint m1
 box 0um 3.52um 2.88um 3.78um
@@ -157,6 +167,8 @@ box 1.055um 1.575um 1.345um 1.785um
 paint m1
 box 1.535um 2.055um 1.825um 2.265um
 paint m1
+
+# ---- VIAS ----
 box 0.14um 1.58um 0.34um 1.78um
 paint via1
 box 2.54um 2.06um 2.74um 2.26um
@@ -165,6 +177,8 @@ box 1.1um 1.58um 1.3um 1.78um
 paint via1
 box 1.58um 2.06um 1.78um 2.26um
 paint via1
+
+# ---- METAL2 ----
 box 0.14um 1.32um 0.34um 2.04um
 paint m2
 box 2.54um 1.8um 2.74um 2.52um
@@ -173,6 +187,8 @@ box 1.1um 1.32um 1.3um 2.04um
 paint m2
 box 1.58um 1.8um 1.78um 2.52um
 paint m2
+
+# ---- PINS ----
 box 0.14um 1.32um 0.34um 2.04um
 label S_N c m2
 port make 1
@@ -203,8 +219,12 @@ label VSS c m1
 port make 6
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 2.88um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_rslatch_a.gds
 save build/mag/ugs_rslatch_a.mag
 quit -noprompt

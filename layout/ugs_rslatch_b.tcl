@@ -3,72 +3,14 @@ drc off
 snap user
 gds readonly false
 load ugs_rslatch_b -silent
+
+# ---- TAP ROWS ----
 box -0.24um 1.7um 3.6um 4.02um
 paint nwell
 box 0um 0um 3.36um 0.32um
 paint ptap
 box 0um 3.46um 3.36um 3.78um
 paint ntap
-box 0.405um 0.65um 0.915um 1.39um
-paint ndiff
-box 0.915um 0.65um 1.425um 1.39um
-paint ndiff
-box 1.935um 0.65um 2.445um 1.39um
-paint ndiff
-box 2.445um 0.65um 2.955um 1.39um
-paint ndiff
-box 0.255um 0.65um 0.555um 1.39um
-paint ndiff
-box 0.765um 0.65um 1.065um 1.39um
-paint ndiff
-box 1.275um 0.65um 1.575um 1.39um
-paint ndiff
-box 1.785um 0.65um 2.085um 1.39um
-paint ndiff
-box 2.295um 0.65um 2.595um 1.39um
-paint ndiff
-box 2.805um 0.65um 3.105um 1.39um
-paint ndiff
-box 0.405um 2.47um 0.915um 3.13um
-paint pdiff
-box 0.915um 2.47um 1.425um 3.13um
-paint pdiff
-box 1.935um 2.47um 2.445um 3.13um
-paint pdiff
-box 2.445um 2.47um 2.955um 3.13um
-paint pdiff
-box 0.255um 2.47um 0.555um 3.13um
-paint pdiff
-box 0.765um 2.47um 1.065um 3.13um
-paint pdiff
-box 1.275um 2.47um 1.575um 3.13um
-paint pdiff
-box 1.785um 2.47um 2.085um 3.13um
-paint pdiff
-box 2.295um 2.47um 2.595um 3.13um
-paint pdiff
-box 2.805um 2.47um 3.105um 3.13um
-paint pdiff
-box 0.595um 0.47um 0.725um 3.31um
-paint poly
-box 1.105um 0.47um 1.235um 3.31um
-paint poly
-box 2.125um 0.47um 2.255um 3.31um
-paint poly
-box 2.635um 0.47um 2.765um 3.31um
-paint poly
-box 0.305um 1.55um 0.725um 1.85um
-paint poly
-box 2.635um 2.03um 2.935um 2.33um
-paint poly
-box 1.415um 2.03um 1.715um 2.33um
-paint poly
-box 1.565um 2.115um 2.255um 2.245um
-paint poly
-box 1.645um 1.55um 1.945um 1.85um
-paint poly
-box 1.105um 1.635um 1.795um 1.765um
-paint poly
 box 0.16um 0.09um 0.32um 0.25um
 paint ptapc
 box 0.64um 0.09um 0.8um 0.25um
@@ -97,6 +39,28 @@ box 2.56um 3.53um 2.72um 3.69um
 paint ntapc
 box 3.04um 3.53um 3.2um 3.69um
 paint ntapc
+
+# ---- NMOS ROW ----
+box 0.405um 0.65um 0.915um 1.39um
+paint ndiff
+box 0.915um 0.65um 1.425um 1.39um
+paint ndiff
+box 1.935um 0.65um 2.445um 1.39um
+paint ndiff
+box 2.445um 0.65um 2.955um 1.39um
+paint ndiff
+box 0.255um 0.65um 0.555um 1.39um
+paint ndiff
+box 0.765um 0.65um 1.065um 1.39um
+paint ndiff
+box 1.275um 0.65um 1.575um 1.39um
+paint ndiff
+box 1.785um 0.65um 2.085um 1.39um
+paint ndiff
+box 2.295um 0.65um 2.595um 1.39um
+paint ndiff
+box 2.805um 0.65um 3.105um 1.39um
+paint ndiff
 box 0.325um 0.72um 0.485um 1.32um
 paint ndc
 box 1.345um 0.72um 1.505um 1.32um
@@ -105,6 +69,28 @@ box 1.855um 0.72um 2.015um 1.32um
 paint ndc
 box 2.875um 0.72um 3.035um 1.32um
 paint ndc
+
+# ---- PMOS ROW ----
+box 0.405um 2.47um 0.915um 3.13um
+paint pdiff
+box 0.915um 2.47um 1.425um 3.13um
+paint pdiff
+box 1.935um 2.47um 2.445um 3.13um
+paint pdiff
+box 2.445um 2.47um 2.955um 3.13um
+paint pdiff
+box 0.255um 2.47um 0.555um 3.13um
+paint pdiff
+box 0.765um 2.47um 1.065um 3.13um
+paint pdiff
+box 1.275um 2.47um 1.575um 3.13um
+paint pdiff
+box 1.785um 2.47um 2.085um 3.13um
+paint pdiff
+box 2.295um 2.47um 2.595um 3.13um
+paint pdiff
+box 2.805um 2.47um 3.105um 3.13um
+paint pdiff
 box 0.325um 2.54um 0.485um 3.06um
 paint pdc
 box 0.835um 2.54um 0.995um 3.06um
@@ -117,6 +103,28 @@ box 2.365um 2.54um 2.525um 3.06um
 paint pdc
 box 2.875um 2.54um 3.035um 3.06um
 paint pdc
+
+# ---- GATES ----
+box 0.595um 0.47um 0.725um 3.31um
+paint poly
+box 1.105um 0.47um 1.235um 3.31um
+paint poly
+box 2.125um 0.47um 2.255um 3.31um
+paint poly
+box 2.635um 0.47um 2.765um 3.31um
+paint poly
+box 0.305um 1.55um 0.725um 1.85um
+paint poly
+box 2.635um 2.03um 2.935um 2.33um
+paint poly
+box 1.415um 2.03um 1.715um 2.33um
+paint poly
+box 1.565um 2.115um 2.255um 2.245um
+paint poly
+box 1.645um 1.55um 1.945um 1.85um
+paint poly
+box 1.105um 1.635um 1.795um 1.765um
+paint poly
 box 0.375um 1.62um 0.535um 1.78um
 paint pc
 box 2.705um 2.1um 2.865um 2.26um
@@ -125,6 +133,8 @@ box 1.485um 2.1um 1.645um 2.26um
 paint pc
 box 1.715um 1.62um 1.875um 1.78um
 paint pc
+
+# ---- METAL1 ----
 box 0um 0um 3.36um 0.26um
 paint m1
 box 0um 3.52um 3.36um 3.78um
@@ -179,6 +189,8 @@ box 1.055um 2.075um 1.345um 2.285um
 paint m1
 box 2.055um 1.555um 2.265um 1.845um
 paint m1
+
+# ---- VIAS ----
 box 0.62um 1.6um 0.82um 1.8um
 paint via1
 box 3.02um 2.08um 3.22um 2.28um
@@ -187,6 +199,8 @@ box 1.1um 2.08um 1.3um 2.28um
 paint via1
 box 2.06um 1.6um 2.26um 1.8um
 paint via1
+
+# ---- METAL2 ----
 box 0.62um 1.34um 0.82um 2.06um
 paint m2
 box 3.02um 1.82um 3.22um 2.54um
@@ -195,6 +209,8 @@ box 1.1um 1.82um 1.3um 2.54um
 paint m2
 box 2.06um 1.34um 2.26um 2.06um
 paint m2
+
+# ---- PINS ----
 box 0.62um 1.34um 0.82um 2.06um
 label S_N c m2
 port make 1
@@ -225,8 +241,12 @@ label VSS c m1
 port make 6
 port class inout
 port use ground
+
+# ---- BOUNDARY ----
 box 0um 0um 3.36um 3.78um
 property FIXED_BBOX [box values]
+
+# ---- WRITE ----
 gds write build/gds/ugs_rslatch_b.gds
 save build/mag/ugs_rslatch_b.mag
 quit -noprompt
