@@ -4,6 +4,7 @@ from __future__ import annotations
 from .. import kit
 from ..template import template
 from .netlist import Circuit, Device, Pin
+from .routes import jog_centre, output_jog
 
 L_NM = 130          # the lv devices' drawn length (architecture R2); one table for later hv variants
 
@@ -13,33 +14,6 @@ L_NM = 130          # the lv devices' drawn length (architecture R2); one table 
 NAND2_WN, NAND2_WP = 740, 700
 NOR2_WN, NOR2_WP = 300, 1120
 OAI21_WB = 400      # B's pMOS; the stacks of both gates and AOI21's B take template numbers
-
-
-def _output_jog(g, net: str, x_from: int, x_to: int, in_nmos_row: bool) -> list[tuple]:
-    """Metal1 from the uncontacted middle column of one row to the contacted output of the other.
-
-    The output strip of the other row's contacted column continues through the gap over the
-    series node (which has no contact), and a 0.29 um jog joins it to the output contact of
-    this row; the pin's via sits on the jog.
-    """
-    t = g.t
-    jog_h = t.via1 + 2 * t.via1_m1_end
-    strip = t.cont // 2
-    if in_nmos_row:
-        top = g.strip_top_n()
-        jog = (top - jog_h, top)
-        vertical = ("m1", x_from - strip, jog[0], x_from + strip, g.strip_bottom_p(), net)
-    else:
-        bottom = g.strip_bottom_p()
-        jog = (bottom, bottom + jog_h)
-        vertical = ("m1", x_from - strip, g.strip_top_n(), x_from + strip, jog[1], net)
-    return [vertical, ("m1", min(x_from, x_to) - strip, jog[0], max(x_from, x_to) + strip, jog[1], net)]
-
-
-def _jog_centre(g, in_nmos_row: bool) -> int:
-    t = g.t
-    jog_h = t.via1 + 2 * t.via1_m1_end
-    return g.strip_top_n() - jog_h // 2 if in_nmos_row else g.strip_bottom_p() + jog_h // 2
 
 
 def _pad_offsets() -> tuple[int, int]:
@@ -63,7 +37,7 @@ def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> 
     ]
 
     def routes(g):
-        return _output_jog(g, "Y", g.col_x(1), g.col_x(2), in_nmos_row=True)
+        return output_jog(g, "Y", g.col_x(1), g.col_x(2), in_nmos_row=True)
 
     c = Circuit(
         name=name,
@@ -78,7 +52,7 @@ def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> 
         pads={0: (left, None, False), 1: (right, None, False)},
         sizing=SIZING["nand2"],
     )
-    c.pin_y = lambda g: {"Y": _jog_centre(g, in_nmos_row=True)}
+    c.pin_y = lambda g: {"Y": jog_centre(g, in_nmos_row=True)}
     return c
 
 
@@ -92,7 +66,7 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
     ]
 
     def routes(g):
-        return _output_jog(g, "Y", g.col_x(1), g.col_x(2), in_nmos_row=False)
+        return output_jog(g, "Y", g.col_x(1), g.col_x(2), in_nmos_row=False)
 
     c = Circuit(
         name=name,
@@ -107,7 +81,7 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
         pads={0: (left, None, False), 1: (right, None, False)},
         sizing=SIZING["nor2"],
     )
-    c.pin_y = lambda g: {"Y": _jog_centre(g, in_nmos_row=False)}
+    c.pin_y = lambda g: {"Y": jog_centre(g, in_nmos_row=False)}
     return c
 
 

@@ -6,8 +6,9 @@ the nMOS next to VSS, with the set or reset device above it as a cascode.
 from __future__ import annotations
 
 from ..template import template
-from .gates import L_NM, _output_jog
+from .gates import L_NM
 from .netlist import Circuit, Device, Pin
+from .routes import output_jog
 
 # nMOS stack at the nMOS row maximum, as ugs_nand2_1; pMOS 0.66 um, the widest that leaves
 # room in the gap for the two levels of cross-coupling (fit study, README section 4).
@@ -115,8 +116,8 @@ def rslatch_a(name: str = "ugs_rslatch_a", wn: int = LATCH_WN, wp: int = LATCH_W
     beside = t.cont // 2 + t.m1_space + half
 
     def routes(g):
-        r = _output_jog(g, "Q", g.col_x(1), g.col_x(0), in_nmos_row=True)
-        r += _output_jog(g, "Q_N", g.col_x(3), g.col_x(4), in_nmos_row=True)
+        r = output_jog(g, "Q", g.col_x(1), g.col_x(0), in_nmos_row=True)
+        r += output_jog(g, "Q_N", g.col_x(3), g.col_x(4), in_nmos_row=True)
         x_q = g.col_x(3) - beside             # Q's gate contact, left of Q_N's strip
         x_qn = g.col_x(1) + beside            # Q_N's gate contact, right of Q's strip
         strip = t.cont // 2
