@@ -1,19 +1,18 @@
-"""Series-parallel CMOS gates of the library, as circuit objects with their row plans."""
 from __future__ import annotations
 
-from .. import kit
 from ..template import template
 from .netlist import Circuit, Device, Pin
 from .routes import jog_centre, output_jog
 
-L_NM = 130          # the lv devices' drawn length (architecture R2); one table for later hv variants
+L_NM = 130          # drawn length of the lv devices
 
-# Sizes (nm), from the sizing decks in benches/sizing (README section 5 names the run):
-# the series stack takes its row's maximum, the parallel devices the width at which rise
-# equals fall at fan-out 4 of the gate itself, tt 27 C.
+# Sizes in nm from the decks in benches/sizing. A series stack takes its row's maximum, and a
+# parallel device the width at which rise equals fall at fan-out 4 of the gate itself (tt, 27 C).
+# Where rise stays above fall at every width swept, as for NOR2's nMOS, the narrowest width that
+# holds a contact is taken.
 NAND2_WN, NAND2_WP = 740, 700
 NOR2_WN, NOR2_WP = 300, 1120
-OAI21_WB = 400      # B's pMOS; the stacks of both gates and AOI21's B take template numbers
+OAI21_WB = 400      # OAI21's B pMOS
 
 
 def _pad_offsets() -> tuple[int, int]:
@@ -21,7 +20,7 @@ def _pad_offsets() -> tuple[int, int]:
     t = template()
     pad_m1_half = t.cont // 2 + t.cont_m1_end
     strip_half = t.cont // 2
-    # the output strip sits half a gate pitch from each gate; the pad moves away from it
+    # the output strip sits half a gate pitch from each gate, and the pad moves away from it
     off = strip_half + t.m1_space + pad_m1_half - t.gate_pitch // 2
     off = -(-off // t.grid) * t.grid
     return -off, off
@@ -50,7 +49,6 @@ def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> 
         sites=4,
         routes=routes,
         pads={0: (left, None, False), 1: (right, None, False)},
-        sizing=SIZING["nand2"],
     )
     c.pin_y = lambda g: {"Y": jog_centre(g, in_nmos_row=True)}
     return c
@@ -79,7 +77,6 @@ def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circ
         sites=4,
         routes=routes,
         pads={0: (left, None, False), 1: (right, None, False)},
-        sizing=SIZING["nor2"],
     )
     c.pin_y = lambda g: {"Y": jog_centre(g, in_nmos_row=False)}
     return c
@@ -104,7 +101,7 @@ def _output_by_track(g, net: str, n_col: int, p_col: int, track: int) -> list[tu
     """Metal1 from the output's nMOS column to its pMOS column by way of its pin's track.
 
     A lane at each row's edge runs from the column to a vertical on the track, which holds
-    the pin's via; the gap between the rows stays free for the gate contacts.
+    the pin's via. The gap between the rows stays free for the gate contacts.
     """
     t = g.t
     strip, half = t.cont // 2, t.m1_width // 2
@@ -119,7 +116,7 @@ def _output_by_track(g, net: str, n_col: int, p_col: int, track: int) -> list[tu
 
 
 def _gate21(name: str, devices: list[Device], nrow: list[str], prow: list[str], function: str,
-            shared: tuple[str, str], sizing: str) -> Circuit:
+            shared: tuple[str, str]) -> Circuit:
     """AOI21 or OAI21 in five sites: gates A1, A2, B, pins on tracks 1 to 4, pads on the tracks.
 
     `shared` is the row and net of the parallel pair's node, contacted at columns 0 and 2 and
@@ -145,7 +142,6 @@ def _gate21(name: str, devices: list[Device], nrow: list[str], prow: list[str], 
         routes=routes,
         pads={k: (None, None, True) for k in range(3)},
         trim={(kind, 1): _lane_trim()},
-        sizing=sizing,
     )
 
 
@@ -168,7 +164,7 @@ def aoi21(name: str = "ugs_aoi21_1", wn: int | None = None, wp: int | None = Non
     return _gate21(name, devices,
                    nrow=["VSS", "MN0", "n1", "MN1", "Y", "MN2", "VSS"],
                    prow=["p1", "MP0", "VDD", "MP1", "p1", "MP2", "Y"],
-                   function="!((A1 & A2) | B)", shared=("p", "p1"), sizing=SIZING["aoi21"])
+                   function="!((A1 & A2) | B)", shared=("p", "p1"))
 
 
 def oai21(name: str = "ugs_oai21_1", wn: int | None = None, wp: int | None = None,
@@ -187,16 +183,4 @@ def oai21(name: str = "ugs_oai21_1", wn: int | None = None, wp: int | None = Non
     return _gate21(name, devices,
                    nrow=["n1", "MN0", "VSS", "MN1", "n1", "MN2", "Y"],
                    prow=["VDD", "MP0", "p1", "MP1", "Y", "MP2", "VDD"],
-                   function="!((A1 | A2) & B)", shared=("n", "n1"), sizing=SIZING["oai21"])
-
-
-SIZING = {
-    "nand2": "nMOS stack 0.74 um (the nMOS row maximum); pMOS 0.70 um, where rise equals fall at fan-out 4",
-    "nor2": "pMOS stack 1.12 um (the pMOS row maximum); nMOS 0.30 um, the narrowest that holds a contact "
-            "(rise still exceeds fall there by 2 ps at fan-out 4)",
-    "aoi21": "nMOS stack A1-A2 0.74 um and every pMOS 1.12 um (the row maxima); B's nMOS 0.30 um, the "
-             "narrowest that holds a contact (rise still exceeds fall there by 15 ps at fan-out 4 in B's "
-             "slowest side state, A1 low and A2 high)",
-    "oai21": "pMOS stack A1-A2 1.12 um and every nMOS 0.74 um (the row maxima); B's pMOS 0.40 um, where rise "
-             "equals fall at fan-out 4 in B's slowest side state (A1 high, A2 low)",
-}
+                   function="!((A1 | A2) & B)", shared=("n", "n1"))

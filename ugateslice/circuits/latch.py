@@ -1,8 +1,3 @@
-"""RS latches of two cross-coupled NAND2 (Kim and Dutton, section II.B).
-
-Configuration B puts each gate's feedback input on the nMOS next to the output; A puts it on
-the nMOS next to VSS, with the set or reset device above it as a cascode.
-"""
 from __future__ import annotations
 
 from ..template import template
@@ -10,12 +5,13 @@ from .gates import L_NM
 from .netlist import Circuit, Device, Pin
 from .routes import output_jog
 
-# nMOS stack at the nMOS row maximum, as ugs_nand2_1; pMOS 0.66 um, the widest that leaves
-# room in the gap for the two levels of cross-coupling (fit study, README section 4).
+# The nMOS stack takes the nMOS row maximum, as in ugs_nand2_1. The pMOS takes 0.66 um, the
+# widest that leaves room in the gap for the two levels of cross-coupling.
 LATCH_WN, LATCH_WP = 740, 660
 
 
 def rslatch_b(name: str = "ugs_rslatch_b", wn: int = LATCH_WN, wp: int = LATCH_WP) -> Circuit:
+    """Configuration B of Kim and Dutton (section II.B), with each feedback input on the nMOS next to the output."""
     devices = [
         Device("MN0", "n", "n1", "S_N", "VSS", wn, L_NM),
         Device("MN1", "n", "Q", "Q_N", "n1", wn, L_NM),      # feedback next to the output
@@ -89,6 +85,9 @@ def rslatch_b(name: str = "ugs_rslatch_b", wn: int = LATCH_WN, wp: int = LATCH_W
 
 
 def rslatch_a(name: str = "ugs_rslatch_a", wn: int = LATCH_WN, wp: int = LATCH_WP) -> Circuit:
+    """Configuration A, with each feedback input on the nMOS next to VSS and the set or reset device
+    above it as a cascode.
+    """
     devices = [
         Device("MN0", "n", "Q", "S_N", "n1", wn, L_NM),
         Device("MN1", "n", "n1", "Q_N", "VSS", wn, L_NM),    # feedback next to VSS
@@ -105,9 +104,9 @@ def rslatch_a(name: str = "ugs_rslatch_a", wn: int = LATCH_WN, wp: int = LATCH_W
     pad = half + t.cont_poly_enc
     bar = half + t.cont_m1_end               # bars enclose their contacts with end caps above and below
     via_wide = t.via1 // 2 + t.via1_m1_enc
-    # Q's level: the S_N contact's Metal1 keeps M1.b above the output jogs, and S_N's via clears
-    # the nMOS strips; Q_N's level one poly pad and Gat.b higher, since the two feedback pads
-    # nearly meet in x
+    # Q's level keeps the S_N contact's Metal1 at M1.b above the output jogs and S_N's via clear
+    # of the nMOS strips. Q_N's level is one poly pad and Gat.b higher, because the two feedback
+    # pads nearly meet in x.
     jog_top = t.nmos_bottom + wn - t.cont_act_enc + t.cont_m1_end
     y_q = max(jog_top + t.m1_space + bar, jog_top + t.m1_space + via_wide)
     y_q = -(-y_q // t.grid) * t.grid

@@ -1,8 +1,3 @@
-"""The circuit object: devices, nets and sizes of one leaf cell, and its row plan.
-
-Both the schematic writer and the layout generator read this object; LVS compares what the
-two writers made of it.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -41,7 +36,7 @@ class Pin:
 class Circuit:
     """A leaf cell.
 
-    Row plan: `gates` lists the poly columns left to right (None for a diffusion break);
+    Row plan: `gates` lists the poly columns left to right (None for a diffusion break).
     `nrow` and `prow` alternate S/D nets and device names: net, dev, net, dev, ..., net,
     with '|' for a break. `function` is the Verilog expression of each output.
     """
@@ -62,8 +57,7 @@ class Circuit:
     # row's edge at the gap, leaving a lane there for a route of another net
     trim: dict[tuple[str, int], int] = field(default_factory=dict)
     col0: int | None = None       # x of the first S/D column, where centring leaves no track for a pin
-    pin_y: object = None          # callable(geometry) -> {pin: via centre y (nm)}; default the gate-contact row
-    sizing: str = ""
+    pin_y: object = None          # callable(geometry) -> {pin: via centre y (nm)}, by default the gate-contact row
 
     @property
     def ports(self) -> list[str]:

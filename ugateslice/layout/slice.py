@@ -1,16 +1,15 @@
-"""One leaf cell in the slice template: rows, taps, rails, gates, contacts, pins and routes."""
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 
-from ..circuits.netlist import Circuit, Device
+from ..circuits.netlist import Circuit
 from ..template import Template, ceil_grid, template, um
 from .shapes import Layout, Port
 
 
 class FitError(ValueError):
-    """A circuit that does not fit the template; the message names the cell, the row and the shortfall."""
+    """A circuit that does not fit the template. The message names the cell, the row and the shortfall."""
 
 
 @dataclass(frozen=True)
@@ -102,7 +101,7 @@ def build(c: Circuit) -> Layout:
     g = Geometry(t, width, len(c.gates), t.nmos_bottom + wn, t.pmos_top - wp, c.col0)
     lay = Layout(c.name, width, height)
 
-    # rails and tap rows, inside the slice; NWell past the top and side edges by NW.e
+    # rails, tap rows and NWell
     lay.add("m1", 0, 0, width, t.rail_width, "VSS")
     lay.add("m1", 0, height - t.rail_width, width, height, "VDD")
     lay.add("ptap", 0, 0, width, t.tap_height, "VSS")
@@ -114,7 +113,7 @@ def build(c: Circuit) -> Layout:
         lay.add("ntapc", x - half, height - t.tap_cont_y - t.cont, x + half, height - t.tap_cont_y, "VDD")
     lay.add("nwell", -t.nwell_overhang, t.nwell_edge, width + t.nwell_overhang, height + t.nwell_overhang, "VDD")
 
-    # count S/D columns per net: a net seen once and on no port is a series node, left uncontacted
+    # A net seen in only one S/D column and on no port is a series node, left uncontacted.
     seen: dict[str, int] = {}
     for row in (nrow, prow):
         nets = [row[0][0]] + [r for _, _, r in row]
@@ -131,7 +130,7 @@ def build(c: Circuit) -> Layout:
             d = c.device(dev)
             y0, y1 = (t.nmos_bottom, t.nmos_bottom + d.w_nm) if kind == "n" else (t.pmos_top - d.w_nm, t.pmos_top)
             lay.add(diff, g.col_x(k), y0, g.col_x(k + 1), y1)
-        # S/D columns: each side of each device; a break gives two columns at its ends
+        # S/D columns, one each side of a device and two at a break
         def span(w: int) -> tuple[int, int]:
             return (t.nmos_bottom, t.nmos_bottom + w) if kind == "n" else (t.pmos_top - w, t.pmos_top)
 
@@ -152,7 +151,7 @@ def build(c: Circuit) -> Layout:
                 lay.add(diff, x - t.sd_extension, y0, x + t.sd_extension, y1, net)
             else:
                 # Past the narrower device the column keeps Gat.d from that device's gate and
-                # reaches no further, which leaves the wider one more than Act.c; the contact
+                # reaches no further, which leaves the wider one more than Act.c. The contact
                 # stays within the narrower device.
                 reach = t.gate_pitch // 2 - t.gate_length // 2 - t.poly_act_space
                 wide_left = widths["left"] > widths["right"]
