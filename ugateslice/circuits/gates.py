@@ -4,7 +4,6 @@ from ..template import template
 from .netlist import Circuit, Device, Pin
 from .routes import jog_centre, output_jog
 
-L_NM = 130          # drawn length of the lv devices
 
 # Sizes in nm from the decks in benches/sizing. A series stack takes its row's maximum, and a
 # parallel device the width at which rise equals fall at fan-out 4 of the gate itself (tt, 27 C).
@@ -27,12 +26,13 @@ def _pad_offsets() -> tuple[int, int]:
 
 
 def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> Circuit:
+    length = template().gate_length
     left, right = _pad_offsets()
     devices = [
-        Device("MN0", "n", "n1", "A", "VSS", wn, L_NM),
-        Device("MN1", "n", "Y", "B", "n1", wn, L_NM),
-        Device("MP0", "p", "Y", "A", "VDD", wp, L_NM),
-        Device("MP1", "p", "Y", "B", "VDD", wp, L_NM),
+        Device("MN0", "n", "n1", "A", "VSS", wn, length),
+        Device("MN1", "n", "Y", "B", "n1", wn, length),
+        Device("MP0", "p", "Y", "A", "VDD", wp, length),
+        Device("MP1", "p", "Y", "B", "VDD", wp, length),
     ]
 
     def routes(g):
@@ -55,12 +55,13 @@ def nand2(name: str = "ugs_nand2_1", wn: int = NAND2_WN, wp: int = NAND2_WP) -> 
 
 
 def nor2(name: str = "ugs_nor2_1", wn: int = NOR2_WN, wp: int = NOR2_WP) -> Circuit:
+    length = template().gate_length
     left, right = _pad_offsets()
     devices = [
-        Device("MN0", "n", "Y", "A", "VSS", wn, L_NM),
-        Device("MN1", "n", "Y", "B", "VSS", wn, L_NM),
-        Device("MP0", "p", "p1", "A", "VDD", wp, L_NM),
-        Device("MP1", "p", "Y", "B", "p1", wp, L_NM),
+        Device("MN0", "n", "Y", "A", "VSS", wn, length),
+        Device("MN1", "n", "Y", "B", "VSS", wn, length),
+        Device("MP0", "p", "p1", "A", "VDD", wp, length),
+        Device("MP1", "p", "Y", "B", "p1", wp, length),
     ]
 
     def routes(g):
@@ -147,6 +148,7 @@ def _gate21(name: str, devices: list[Device], nrow: list[str], prow: list[str], 
 
 def aoi21(name: str = "ugs_aoi21_1", wn: int | None = None, wp: int | None = None,
           wb: int | None = None) -> Circuit:
+    length = template().gate_length
     t = template()
     wn = t.nmos_max_w if wn is None else wn
     wp = t.pmos_max_w if wp is None else wp
@@ -154,12 +156,12 @@ def aoi21(name: str = "ugs_aoi21_1", wn: int | None = None, wp: int | None = Non
     # width the deck sweeps, in B's slowest side state
     wb = t.cont + 2 * t.cont_act_enc if wb is None else wb
     devices = [
-        Device("MN0", "n", "n1", "A1", "VSS", wn, L_NM),
-        Device("MN1", "n", "Y", "A2", "n1", wn, L_NM),
-        Device("MN2", "n", "Y", "B", "VSS", wb, L_NM),
-        Device("MP0", "p", "p1", "A1", "VDD", wp, L_NM),
-        Device("MP1", "p", "p1", "A2", "VDD", wp, L_NM),
-        Device("MP2", "p", "Y", "B", "p1", wp, L_NM),
+        Device("MN0", "n", "n1", "A1", "VSS", wn, length),
+        Device("MN1", "n", "Y", "A2", "n1", wn, length),
+        Device("MN2", "n", "Y", "B", "VSS", wb, length),
+        Device("MP0", "p", "p1", "A1", "VDD", wp, length),
+        Device("MP1", "p", "p1", "A2", "VDD", wp, length),
+        Device("MP2", "p", "Y", "B", "p1", wp, length),
     ]
     return _gate21(name, devices,
                    nrow=["VSS", "MN0", "n1", "MN1", "Y", "MN2", "VSS"],
@@ -169,16 +171,17 @@ def aoi21(name: str = "ugs_aoi21_1", wn: int | None = None, wp: int | None = Non
 
 def oai21(name: str = "ugs_oai21_1", wn: int | None = None, wp: int | None = None,
           wb: int = OAI21_WB) -> Circuit:
+    length = template().gate_length
     t = template()
     wn = t.nmos_max_w if wn is None else wn
     wp = t.pmos_max_w if wp is None else wp
     devices = [
-        Device("MN0", "n", "n1", "A1", "VSS", wn, L_NM),
-        Device("MN1", "n", "n1", "A2", "VSS", wn, L_NM),
-        Device("MN2", "n", "Y", "B", "n1", wn, L_NM),
-        Device("MP0", "p", "p1", "A1", "VDD", wp, L_NM),
-        Device("MP1", "p", "Y", "A2", "p1", wp, L_NM),
-        Device("MP2", "p", "Y", "B", "VDD", wb, L_NM),
+        Device("MN0", "n", "n1", "A1", "VSS", wn, length),
+        Device("MN1", "n", "n1", "A2", "VSS", wn, length),
+        Device("MN2", "n", "Y", "B", "n1", wn, length),
+        Device("MP0", "p", "p1", "A1", "VDD", wp, length),
+        Device("MP1", "p", "Y", "A2", "p1", wp, length),
+        Device("MP2", "p", "Y", "B", "VDD", wb, length),
     ]
     return _gate21(name, devices,
                    nrow=["n1", "MN0", "VSS", "MN1", "n1", "MN2", "Y"],

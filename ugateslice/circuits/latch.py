@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 from ..template import template
-from .gates import L_NM
 from .netlist import Circuit, Device, Pin
 from .routes import output_jog
 
@@ -12,15 +11,16 @@ LATCH_WN, LATCH_WP = 740, 660
 
 def rslatch_b(name: str = "ugs_rslatch_b", wn: int = LATCH_WN, wp: int = LATCH_WP) -> Circuit:
     """Configuration B of Kim and Dutton (section II.B), with each feedback input on the nMOS next to the output."""
+    length = template().gate_length
     devices = [
-        Device("MN0", "n", "n1", "S_N", "VSS", wn, L_NM),
-        Device("MN1", "n", "Q", "Q_N", "n1", wn, L_NM),      # feedback next to the output
-        Device("MN2", "n", "Q_N", "Q", "n2", wn, L_NM),      # feedback next to the output
-        Device("MN3", "n", "n2", "R_N", "VSS", wn, L_NM),
-        Device("MP0", "p", "Q", "S_N", "VDD", wp, L_NM),
-        Device("MP1", "p", "Q", "Q_N", "VDD", wp, L_NM),
-        Device("MP2", "p", "Q_N", "Q", "VDD", wp, L_NM),
-        Device("MP3", "p", "Q_N", "R_N", "VDD", wp, L_NM),
+        Device("MN0", "n", "n1", "S_N", "VSS", wn, length),
+        Device("MN1", "n", "Q", "Q_N", "n1", wn, length),      # feedback next to the output
+        Device("MN2", "n", "Q_N", "Q", "n2", wn, length),      # feedback next to the output
+        Device("MN3", "n", "n2", "R_N", "VSS", wn, length),
+        Device("MP0", "p", "Q", "S_N", "VDD", wp, length),
+        Device("MP1", "p", "Q", "Q_N", "VDD", wp, length),
+        Device("MP2", "p", "Q_N", "Q", "VDD", wp, length),
+        Device("MP3", "p", "Q_N", "R_N", "VDD", wp, length),
     ]
 
     t = template()
@@ -88,15 +88,16 @@ def rslatch_a(name: str = "ugs_rslatch_a", wn: int = LATCH_WN, wp: int = LATCH_W
     """Configuration A, with each feedback input on the nMOS next to VSS and the set or reset device
     above it as a cascode.
     """
+    length = template().gate_length
     devices = [
-        Device("MN0", "n", "Q", "S_N", "n1", wn, L_NM),
-        Device("MN1", "n", "n1", "Q_N", "VSS", wn, L_NM),    # feedback next to VSS
-        Device("MN2", "n", "n2", "Q", "VSS", wn, L_NM),      # feedback next to VSS
-        Device("MN3", "n", "Q_N", "R_N", "n2", wn, L_NM),
-        Device("MP0", "p", "Q", "S_N", "VDD", wp, L_NM),
-        Device("MP1", "p", "Q", "Q_N", "VDD", wp, L_NM),
-        Device("MP2", "p", "Q_N", "Q", "VDD", wp, L_NM),
-        Device("MP3", "p", "Q_N", "R_N", "VDD", wp, L_NM),
+        Device("MN0", "n", "Q", "S_N", "n1", wn, length),
+        Device("MN1", "n", "n1", "Q_N", "VSS", wn, length),    # feedback next to VSS
+        Device("MN2", "n", "n2", "Q", "VSS", wn, length),      # feedback next to VSS
+        Device("MN3", "n", "Q_N", "R_N", "n2", wn, length),
+        Device("MP0", "p", "Q", "S_N", "VDD", wp, length),
+        Device("MP1", "p", "Q", "Q_N", "VDD", wp, length),
+        Device("MP2", "p", "Q_N", "Q", "VDD", wp, length),
+        Device("MP3", "p", "Q_N", "R_N", "VDD", wp, length),
     ]
 
     t = template()

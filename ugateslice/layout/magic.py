@@ -30,11 +30,8 @@ def _box(x0: int, y0: int, x1: int, y1: int) -> str:
     return f"box {um(x0)}um {um(y0)}um {um(x1)}um {um(y1)}um"
 
 
-def tcl(layout: Layout, generator: str, subcells: list[tuple[str, int, int, bool]] | None = None) -> str:
-    """Magic Tcl that draws `layout` and writes build/gds/NAME.gds and build/mag/NAME.mag.
-
-    subcells: (cell, x, y, mirrored) instances, already drawn by their own Tcl, placed first.
-    """
+def tcl(layout: Layout, generator: str) -> str:
+    """Magic Tcl that draws `layout` and writes build/gds/NAME.gds and build/mag/NAME.mag."""
     unknown = {r.layer for r in layout.rects} - {layer for _, layers in BLOCKS for layer in layers}
     if unknown:
         raise ValueError(f"{layout.name}: layers with no paint order: {sorted(unknown)}")
@@ -45,17 +42,6 @@ def tcl(layout: Layout, generator: str, subcells: list[tuple[str, int, int, bool
              "gds readonly false",
              f"load {layout.name} -silent",
              ]
-
-    if subcells:
-        lines += ["", _label("SUBCELLS")]
-    for idx, (cell, x, y, mirrored) in enumerate(subcells or []):
-        lines += [_box(x, y, x, y),
-                  f"getcell {cell} {'v' if mirrored else ''}".rstrip(),
-                  f"identify {cell}_{idx}"]
-        if mirrored:
-            # Move the flipped copy so its lower edge sits at y, because getcell v flips
-            # about the instance's own bounding box.
-            lines.append(f"move to {um(x)}um {um(y)}um")
 
     for title, layers in BLOCKS:
         block = [r for layer in layers for r in layout.rects if r.layer == layer]
