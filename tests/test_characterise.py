@@ -98,9 +98,10 @@ def _one_point(settled_v: float, negative: bool = True) -> tuple:
     a = logic.Arc("A", "Y", negative, ({"B": 1},))
     pt = decks.Point(0, 0, 0)
     w = decks.window(20e-12, 10e-12, 10e-12)
-    values = {f"{k}0_0_0_{e}": 1e-12 for k in "dtqc" for e in (0, 1)}
-    values["y0_0_0_0"] = settled_v
-    values["y0_0_0_1"] = 1.2
+    values = {f"{k}_0_0_0": 1e-12 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    values |= {f"{k}_0_0_0_{e}": 1e-12 for k in ("supply_charge", "input_charge") for e in (0, 1)}
+    values["output_at_end_0_0_0_0"] = settled_v
+    values["output_at_end_0_0_0_1"] = 1.2
     return values, a, {pt: w}
 
 
@@ -117,11 +118,11 @@ def test_settled_output_just_inside():
 
 def test_load_energy_taken_from_the_rising_edge_only():
     values, a, windows = _one_point(0.0)
-    values["q0_0_0_0"] = -1e-16           # output falls in window 0
-    values["q0_0_0_1"] = -2e-14           # output rises in window 1
+    values["supply_charge_0_0_0_0"] = -1e-16      # output falls in window 0
+    values["supply_charge_0_0_0_1"] = -2e-14      # output rises in window 1
     t = ch._tables(values, a, 0, [20e-12], [10e-15], windows, 1.2, (0.0, 0.0))
-    assert t["e0"][0][0] == pytest.approx(1.2e-16 * 1e12)
-    assert t["e1"][0][0] == pytest.approx((2.4e-14 - 10e-15 * 1.44) * 1e12)
+    assert t["fall_power"][0][0] == pytest.approx(1.2e-16 * 1e12)
+    assert t["rise_power"][0][0] == pytest.approx((2.4e-14 - 10e-15 * 1.44) * 1e12)
 
 
 # ---- BAD INPUT STOPS EVERY LIBERTY ----
@@ -172,7 +173,7 @@ def _result() -> ch.CellResult:
     r.timing.append(ch.TimingArc("A", "Y", True, "B",
                                  cell_rise=[[1, 2], [3, 4]], rise_transition=[[5, 6], [7, 8]],
                                  cell_fall=[[9, 10], [11, 12]], fall_transition=[[13, 14], [15, 16]],
-                                 rise_energy=[[0.1, 0.2], [0.3, 0.4]], fall_energy=[[0.5, 0.6], [0.7, 0.8]]))
+                                 rise_power=[[0.1, 0.2], [0.3, 0.4]], fall_power=[[0.5, 0.6], [0.7, 0.8]]))
     r.capacitance = {"A": (0.002, 0.003), "B": (0.004, 0.005)}
     r.leakage = [("!A & !B", 10.0), ("!A & B", 20.0), ("A & !B", 30.0), ("A & B", 40.0)]
     return r

@@ -56,7 +56,7 @@ def test_cycle_energy_matches_the_characteriser(tmp_path):
     [result] = ch.characterise(cell_table([cell]), [TYP], EXTRACTED, workers=2,
                                points=([point.slew_ns], [point.load_pf]), runs="test_kit_compare")
     [arc] = [a for a in result.timing if a.pin == "A"]
-    internal_j = (arc.rise_energy[0][0] + arc.fall_energy[0][0]) * 1e-12
+    internal_j = (arc.rise_power[0][0] + arc.fall_power[0][0]) * 1e-12
 
     net = extracted.read(cell, EXTRACTED)
     load_f = point.load_pf * 1e-12

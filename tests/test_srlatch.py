@@ -66,12 +66,13 @@ def _done(y_end: float = None, z_end: float = None, states: dict | None = None):
     for e in srlatch.events(LATCH):
         k = f"{srlatch.tag(e)}_0_0"
         y_final, z_final = (VDD, 0.0) if e.rises else (0.0, VDD)
-        v = {f"d{k}": 50e-12, f"t{k}": 40e-12, f"o{k}": 60e-12}
+        edge = srlatch.edge(e)
+        v = {f"cell_{edge}_{k}": 50e-12, f"{edge}_transition_{k}": 40e-12, f"other_delay_{k}": 60e-12}
         for n in (0, 1):
-            v[f"y{k}_{n}"] = y_final if y_end is None else y_end
-            v[f"z{k}_{n}"] = z_final if z_end is None else z_end
-            v[f"q{k}_{n}"] = -10e-15 if n == 0 else 1e-15
-            v[f"c{k}_{n}"] = 2e-15 * VDD * (1 if n == 0 else -1)
+            v[f"loaded_at_end_{k}_{n}"] = y_final if y_end is None else y_end
+            v[f"other_at_end_{k}_{n}"] = z_final if z_end is None else z_end
+            v[f"supply_charge_{k}_{n}"] = -10e-15 if n == 0 else 1e-15
+            v[f"input_charge_{k}_{n}"] = 2e-15 * VDD * (1 if n == 0 else -1)
         name = f"{prefix}arc_{srlatch.tag(e)}"
         w = srlatch.window(20e-12, 10e-12)
         jobs[name] = SimpleNamespace(name=name, windows={(0, 0): w})
@@ -110,10 +111,10 @@ def test_event_energy_once_on_the_rising_output():
     w = srlatch.window(20e-12, 10e-12)
     # 10 fC from VDD, less the set state's leakage over the window and the 1 fF load's C V^2
     expected = (VDD * 10e-15 - 2e-10 * (w.t1 - w.t0) - 1e-15 * VDD * VDD) * 1e12
-    assert arcs[("S_N", "Q")].rise_energy[0][0] == pytest.approx(expected)
-    assert arcs[("S_N", "Q_N")].rise_energy is None and arcs[("S_N", "Q_N")].fall_energy is None
-    assert arcs[("R_N", "Q_N")].rise_energy[0][0] == pytest.approx(expected)
-    assert arcs[("R_N", "Q")].fall_energy is None
+    assert arcs[("S_N", "Q")].rise_power[0][0] == pytest.approx(expected)
+    assert arcs[("S_N", "Q_N")].rise_power is None and arcs[("S_N", "Q_N")].fall_power is None
+    assert arcs[("R_N", "Q_N")].rise_power[0][0] == pytest.approx(expected)
+    assert arcs[("R_N", "Q")].fall_power is None
     # the released input: 1 fC returned to VDD, less the held state's leakage
     assert r.input_energy["S_N"][0] == pytest.approx((-VDD * 1e-15 - 1e-10 * (w.t2 - w.t1)) * 1e12)
 
@@ -122,20 +123,20 @@ def test_output_just_inside_settled():
     _tables(y_end=None)
     r, done, prefix, jobs, loads = _done()
     name = f"{prefix}arc_s_n_q"
-    done[name].values["ys_n_q_0_0_0"] = VDD * (1 - 0.0099)
+    done[name].values["loaded_at_end_s_n_q_0_0_0"] = VDD * (1 - 0.0099)
     ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
 
 
 def test_output_just_outside_unsettled_fails():
     r, done, prefix, jobs, loads = _done()
-    done[f"{prefix}arc_s_n_q"].values["ys_n_q_0_0_0"] = VDD * (1 - 0.0101)
+    done[f"{prefix}arc_s_n_q"].values["loaded_at_end_s_n_q_0_0_0"] = VDD * (1 - 0.0101)
     with pytest.raises(ch.CharacteriseError, match="not settled"):
         ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
 
 
 def test_other_output_unsettled_fails():
     r, done, prefix, jobs, loads = _done()
-    done[f"{prefix}arc_r_n_q_n"].values["zr_n_q_n_0_0_1"] = 0.6
+    done[f"{prefix}arc_r_n_q_n"].values["other_at_end_r_n_q_n_0_0_1"] = 0.6
     with pytest.raises(ch.CharacteriseError, match="window 1"):
         ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
 
@@ -152,7 +153,7 @@ def _latch_result() -> ch.CellResult:
     r = _tables()
     r.slews_ns, r.loads_pf = [0.02, 0.1], [0.001, 0.01]
     for t in r.timing:
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy"):
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power"):
             table = getattr(t, kind)
             if table is not None:
                 setattr(t, kind, [[table[0][0]] * 2, [table[0][0], table[0][0] * 2]])

@@ -29,8 +29,8 @@ class TimingArc:
     rise_transition: list[list[float]] | None
     cell_fall: list[list[float]] | None
     fall_transition: list[list[float]] | None
-    rise_energy: list[list[float]] | None        # pJ, output rising
-    fall_energy: list[list[float]] | None
+    rise_power: list[list[float]] | None         # pJ, output rising
+    fall_power: list[list[float]] | None
     timing_type: str = "combinational"
 
 
@@ -116,9 +116,12 @@ def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]
 
 def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[float],
             windows: dict, vdd: float, leak_after: tuple[float, float]) -> dict:
+    """Tables of one side state under Liberty's names. The capacitance tables go by the pin's edge,
+    the others by the output's."""
     n_s, n_l = len(slews), len(loads)
     t = {k: [[0.0] * n_l for _ in range(n_s)] for k in
-         ("d0", "d1", "t0", "t1", "e0", "e1", "c0", "c1")}
+         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+          "rise_capacitance", "fall_capacitance")}
     first_rises = not a.negative
     for i in range(n_s):
         for j in range(n_l):
@@ -127,20 +130,22 @@ def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[
             tag = pt.tag()
             for e, (frm, to) in enumerate(((w.t0, w.t1), (w.t1, w.t2))):
                 out_rises = first_rises if e == 0 else not first_rises
+                edge = "rise" if out_rises else "fall"
                 final = vdd if out_rises else 0.0
-                y = values[f"y{tag}_{e}"]
+                y = values[f"output_at_end_{tag}_{e}"]
                 if abs(y - final) > decks.SETTLED * vdd:
                     raise CharacteriseError(
                         f"{a.pin}->{a.output} state {s} slew {i} load {j}: the output is at {y:.4g} V "
                         f"at the window's end, not settled near {final:g} V")
-                energy = -vdd * values[f"q{tag}_{e}"] - leak_after[e] * (to - frm)
+                energy = -vdd * values[f"supply_charge_{tag}_{e}"] - leak_after[e] * (to - frm)
                 if out_rises:
                     energy -= loads[j] * vdd * vdd
-                t[f"d{e}"][i][j] = values[f"d{tag}_{e}"] * 1e9
-                t[f"t{e}"][i][j] = values[f"t{tag}_{e}"] * 1e9
-                t[f"e{e}"][i][j] = energy * 1e12
+                t[f"cell_{edge}"][i][j] = values[f"cell_{edge}_{tag}"] * 1e9
+                t[f"{edge}_transition"][i][j] = values[f"{edge}_transition_{tag}"] * 1e9
+                t[f"{edge}_power"][i][j] = energy * 1e12
                 # charge over swing: the pin rises in window 0 and falls in window 1
-                t[f"c{e}"][i][j] = (-1 if e == 0 else 1) * values[f"c{tag}_{e}"] / vdd * 1e12
+                pin_edge, sign = ("rise", -1) if e == 0 else ("fall", 1)
+                t[f"{pin_edge}_capacitance"][i][j] = sign * values[f"input_charge_{tag}_{e}"] / vdd * 1e12
     return t
 
 
@@ -243,17 +248,16 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
                     except CharacteriseError as exc:
                         raise CharacteriseError(f"{cell} at {corner.name} ({done[job.name].folder}): {exc}") from None
                     per_state.append(t)
-                    rise_c[a.pin] += [x for row in t["c0"] for x in row]
-                    fall_c[a.pin] += [x for row in t["c1"] for x in row]
-                totals = [sum(map(sum, t["d0"])) + sum(map(sum, t["d1"])) for t in per_state]
+                    rise_c[a.pin] += [x for row in t["rise_capacitance"] for x in row]
+                    fall_c[a.pin] += [x for row in t["fall_capacitance"] for x in row]
+                totals = [sum(map(sum, t["cell_rise"])) + sum(map(sum, t["cell_fall"])) for t in per_state]
                 s = slowest(totals)
                 t = per_state[s]
-                rise, fall = ("1", "0") if a.negative else ("0", "1")
                 r.timing.append(TimingArc(
                     a.pin, a.output, a.negative, logic.when(a.states[s]),
-                    cell_rise=t[f"d{rise}"], rise_transition=t[f"t{rise}"],
-                    cell_fall=t[f"d{fall}"], fall_transition=t[f"t{fall}"],
-                    rise_energy=t[f"e{rise}"], fall_energy=t[f"e{fall}"]))
+                    cell_rise=t["cell_rise"], rise_transition=t["rise_transition"],
+                    cell_fall=t["cell_fall"], fall_transition=t["fall_transition"],
+                    rise_power=t["rise_power"], fall_power=t["fall_power"]))
             for p in inputs:
                 if not rise_c[p]:
                     raise CharacteriseError(f"{cell}: input {p} switches no output")
@@ -284,7 +288,8 @@ def _latch_second(cell: str, corner: ngspice.Corner, path: str, net, latch: logi
     for e in srlatch.events(latch):
         probe = done[f"{runs}/{corner.name}/{cell}/probe_{srlatch.tag(e)}"].values
         k = srlatch.tag(e)
-        least, most = probe[f"d{k}_{last_slew}_0"], probe[f"d{k}_{last_slew}_{last_load}"]
+        delay = f"cell_{srlatch.edge(e)}_{k}"
+        least, most = probe[f"{delay}_{last_slew}_0"], probe[f"{delay}_{last_slew}_{last_load}"]
         if least <= 0 or most <= 0:
             raise CharacteriseError(f"{cell} at {corner.name}: the probe of {e.pin} -> {e.loaded} measured "
                                     f"delays {least:.4g} s and {most:.4g} s")
@@ -319,6 +324,7 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
     released = {p: [[] for _ in range(n_s)] for p in caps}
     for e in srlatch.events(latch):
         k = srlatch.tag(e)
+        edge = srlatch.edge(e)
         job = arc_jobs[f"{prefix}arc_{k}"]
         values = done[job.name].values
         delay = [[0.0] * n_l for _ in range(n_s)]
@@ -330,31 +336,31 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
                 m = f"{k}_{i}_{j}"
                 final_y, final_z = (vdd, 0.0) if e.rises else (0.0, vdd)
                 for n in (0, 1):
-                    y, z = values[f"y{m}_{n}"], values[f"z{m}_{n}"]
+                    y, z = values[f"loaded_at_end_{m}_{n}"], values[f"other_at_end_{m}_{n}"]
                     if abs(y - final_y) > decks.SETTLED * vdd or abs(z - final_z) > decks.SETTLED * vdd:
                         raise CharacteriseError(
                             f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
                             f"slew {i} load {j}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
                             f"window {n}, not settled near {final_y:g} and {final_z:g} V")
-                delay[i][j] = values[f"d{m}"] * 1e9
-                slew[i][j] = values[f"t{m}"] * 1e9
+                delay[i][j] = values[f"cell_{edge}_{m}"] * 1e9
+                slew[i][j] = values[f"{edge}_transition_{m}"] * 1e9
                 # the event's energy, less leakage and the CV^2 of whichever output rises into its load
                 charged = loads[j] if e.rises else loads[0]
-                energy[i][j] = (-vdd * values[f"q{m}_0"] - after[e.pin][0] * (w.t1 - w.t0)
+                energy[i][j] = (-vdd * values[f"supply_charge_{m}_0"] - after[e.pin][0] * (w.t1 - w.t0)
                                 - charged * vdd * vdd) * 1e12
-                released[e.pin][i].append((-vdd * values[f"q{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
-                caps[e.pin][1].append(values[f"c{m}_0"] / vdd * 1e12)
-                caps[e.pin][0].append(-values[f"c{m}_1"] / vdd * 1e12)
-        # Q rises on the set pin and falls on the reset pin; Q_N the other way round
+                released[e.pin][i].append(
+                    (-vdd * values[f"supply_charge_{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
+                caps[e.pin][1].append(values[f"input_charge_{m}_0"] / vdd * 1e12)
+                caps[e.pin][0].append(-values[f"input_charge_{m}_1"] / vdd * 1e12)
+        # Q rises on the set pin and falls on the reset pin, Q_N the other way round
         negative = e.rises
         timing_type = "preset" if (e.pin == latch.set_pin) else "clear"
         tables = dict(cell_rise=None, rise_transition=None, cell_fall=None, fall_transition=None,
-                      rise_energy=None, fall_energy=None)
-        edge = "rise" if e.rises else "fall"
+                      rise_power=None, fall_power=None)
         tables[f"cell_{edge}"] = delay
         tables[f"{edge}_transition"] = slew
         if e.rises:
-            tables["rise_energy"] = energy      # the event's energy, counted once: on the output that rises
+            tables["rise_power"] = energy       # the event's energy, counted once: on the output that rises
         r.timing.append(TimingArc(e.pin, e.loaded, negative, "", timing_type=timing_type, **tables))
     for p, (rise, fall) in caps.items():
         r.capacitance[p] = (statistics.median(rise), statistics.median(fall))

@@ -154,15 +154,16 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
                         (("rise", first_out, w.t0, w.t1), ("fall", second_out, w.t1, w.t2))):
                     lo, hi = (0.8 * vdd, 0.2 * vdd) if out_edge == "fall" else (0.2 * vdd, 0.8 * vdd)
                     lines += [
-                        f"meas tran d{tag}_{e} trig v({pin}) val={vdd / 2:.6g} {in_edge}=1 "
+                        f"meas tran cell_{out_edge}_{tag} trig v({pin}) val={vdd / 2:.6g} {in_edge}=1 "
                         f"targ v({y}) val={vdd / 2:.6g} {out_edge}=1",
-                        f"meas tran t{tag}_{e} trig v({y}) val={lo:.6g} {out_edge}=1 "
+                        f"meas tran {out_edge}_transition_{tag} trig v({y}) val={lo:.6g} {out_edge}=1 "
                         f"targ v({y}) val={hi:.6g} {out_edge}=1",
-                        f"meas tran q{tag}_{e} integ i(vvdd) from={frm:.6g} to={to:.6g}",
-                        f"meas tran c{tag}_{e} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
-                        f"meas tran y{tag}_{e} find v({y}) at={to:.6g}",
+                        f"meas tran supply_charge_{tag}_{e} integ i(vvdd) from={frm:.6g} to={to:.6g}",
+                        f"meas tran input_charge_{tag}_{e} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
+                        f"meas tran output_at_end_{tag}_{e} find v({y}) at={to:.6g}",
                     ]
-                    measures += [f"{k}{tag}_{e}" for k in "dtqcy"]
+                    measures += [f"cell_{out_edge}_{tag}", f"{out_edge}_transition_{tag}"]
+                    measures += [f"{k}_{tag}_{e}" for k in ("supply_charge", "input_charge", "output_at_end")]
                 lines += ["destroy all", "reset"]
     lines += [".endc", ".end"]
     deck = Deck(f"arc {a.pin} -> {output} of {cell}", "\n".join(lines) + "\n", measures,

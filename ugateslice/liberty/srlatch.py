@@ -29,6 +29,10 @@ def tag(e: Event) -> str:
     return f"{e.pin}_{e.loaded}".lower()
 
 
+def edge(e: Event) -> str:
+    return "rise" if e.rises else "fall"
+
+
 def window(slew_s: float, t50_s: float) -> decks.Window:
     """The pin falls at t0 and rises again at t1, after the prepare edge has settled."""
     ramp = decks.ramp_s(slew_s)
@@ -50,7 +54,7 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
     lines += [f"v{pin} {pin} 0 pwl(0 {vdd:.6g})", f"v{prep} {prep} 0 pwl(0 0)",
               f"cload {y} 0 1f", f"cother {z} 0 {loads[0]:.6g}",
               "vstep step 0 pwl(0 0)", "rstep step 0 1k", ".option method=gear", ".control"]
-    out_edge = "rise" if e.rises else "fall"
+    out_edge = edge(e)
     other_edge = "fall" if e.rises else "rise"
     measures, windows = [], {}
     for i, j in points:
@@ -76,15 +80,20 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
                   f"alter @vstep[pwl] = [ {decks._pwl([(t, n % 2) for n, t in enumerate(fine)])} ]",
                   f"alter cload = {loads[j]:.6g}",
                   f"tran {decks.MAX_STEP_S / 10:.4g} {w.t2 + decks.MAX_STEP_S:.6g} 0 {decks.MAX_STEP_S:.4g}",
-                  f"meas tran d{k} trig v({pin}) val={vdd / 2:.6g} fall=1 targ v({y}) val={vdd / 2:.6g} {out_edge}=1",
-                  f"meas tran t{k} trig v({y}) val={lo:.6g} {out_edge}=1 targ v({y}) val={hi:.6g} {out_edge}=1",
-                  f"meas tran o{k} trig v({pin}) val={vdd / 2:.6g} fall=1 targ v({z}) val={vdd / 2:.6g} {other_edge}=1"]
+                  f"meas tran cell_{out_edge}_{k} trig v({pin}) val={vdd / 2:.6g} fall=1 "
+                  f"targ v({y}) val={vdd / 2:.6g} {out_edge}=1",
+                  f"meas tran {out_edge}_transition_{k} trig v({y}) val={lo:.6g} {out_edge}=1 "
+                  f"targ v({y}) val={hi:.6g} {out_edge}=1",
+                  f"meas tran other_delay_{k} trig v({pin}) val={vdd / 2:.6g} fall=1 "
+                  f"targ v({z}) val={vdd / 2:.6g} {other_edge}=1"]
         for n, (frm, to) in enumerate(((w.t0, w.t1), (w.t1, w.t2))):
-            lines += [f"meas tran q{k}_{n} integ i(vvdd) from={frm:.6g} to={to:.6g}",
-                      f"meas tran c{k}_{n} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
-                      f"meas tran y{k}_{n} find v({y}) at={to:.6g}",
-                      f"meas tran z{k}_{n} find v({z}) at={to:.6g}"]
-        measures += [f"d{k}", f"t{k}", f"o{k}"] + [f"{m}{k}_{n}" for n in (0, 1) for m in "qcyz"]
+            lines += [f"meas tran supply_charge_{k}_{n} integ i(vvdd) from={frm:.6g} to={to:.6g}",
+                      f"meas tran input_charge_{k}_{n} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
+                      f"meas tran loaded_at_end_{k}_{n} find v({y}) at={to:.6g}",
+                      f"meas tran other_at_end_{k}_{n} find v({z}) at={to:.6g}"]
+        measures += [f"cell_{out_edge}_{k}", f"{out_edge}_transition_{k}", f"other_delay_{k}"]
+        measures += [f"{m}_{k}_{n}" for n in (0, 1)
+                     for m in ("supply_charge", "input_charge", "loaded_at_end", "other_at_end")]
         lines += ["destroy all", "reset"]          # a fresh circuit a point, as in decks.arc
     lines += [".endc", ".end"]
     deck = Deck(f"{'probe' if fixed_window else 'arc'} {e.pin} -> {e.loaded} of {cell}", "\n".join(lines) + "\n",

@@ -136,11 +136,11 @@ def _cell(c: CellResult) -> list[str]:
                 if table is not None:
                     out += _table(kind, DELAY, table, "        ")
             out.append("      }")
-        for t in (t for t in c.timing if t.output == output and (t.rise_energy or t.fall_energy)):
+        for t in (t for t in c.timing if t.output == output and (t.rise_power or t.fall_power)):
             out += ["      internal_power () {", f'        related_pin : "{t.pin}";']
             if t.when:
                 out.append(f'        when : "{t.when}";')
-            for kind, table in (("rise_power", t.rise_energy), ("fall_power", t.fall_energy)):
+            for kind, table in (("rise_power", t.rise_power), ("fall_power", t.fall_power)):
                 if table is not None:
                     out += _table(kind, ENERGY, table, "        ")
             out.append("      }")

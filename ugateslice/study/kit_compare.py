@@ -395,7 +395,7 @@ def figures(r: ch.CellResult, pair: Pair) -> dict[str, str | float]:
         arcs[ours] = (_renamed(_state(a.when), names, order),
                       _one(a.cell_rise, where) * 1e3, _one(a.cell_fall, where) * 1e3,
                       _one(a.rise_transition, where) * 1e3, _one(a.fall_transition, where) * 1e3,
-                      _one(a.rise_energy, where) * 1e3, _one(a.fall_energy, where) * 1e3)
+                      _one(a.rise_power, where) * 1e3, _one(a.fall_power, where) * 1e3)
     capacitance = {names[p]: statistics.mean(r.capacitance[p]) * 1e3 for p in r.inputs}
     return _assemble(pair, names[r.outputs[0]], arcs, statistics.mean(v for _, v in r.leakage), capacitance)
 

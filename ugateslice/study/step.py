@@ -44,8 +44,8 @@ def main() -> int:
         return 1
     print(f"{CELL} pin A at {CORNER}, 49 points, both edges: maximum step {decks.MAX_STEP_S * 1e12:g} ps "
           f"against {REFERENCE_STEP_S * 1e12:g} ps")
-    for kind, label in (("d", "delay"), ("t", "slew")):
-        diffs = [abs(normal[k] - reference[k]) for k in normal if k.startswith(kind)]
+    for kind, label in (("cell_", "delay"), ("_transition_", "slew")):
+        diffs = [abs(normal[k] - reference[k]) for k in normal if kind in k]
         print(f"{label}: largest difference {max(diffs) * 1e12:.2f} ps")
     return 0
 
