@@ -173,23 +173,22 @@ def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: f
     return r
 
 
+def _device(name: str, model: str, drain: str, gate: str, source: str, w: float):
+    bulk = "VSS" if model == kit.NMOS else "VDD"
+    return name, model, {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": f"{w}u", "l": "0.13u"}
+
+
 def _net(cell: str, wn: float, wp: float) -> extracted.Extracted:
-    devices = [("X0", kit.NMOS, {"D": "n1", "G": "A", "S": "VSS", "B": "VSS", "w": f"{wn}u", "l": "0.13u"}),
-               ("X1", kit.NMOS, {"D": "Y", "G": "B", "S": "n1", "B": "VSS", "w": f"{wn}u", "l": "0.13u"}),
-               ("X2", kit.PMOS, {"D": "Y", "G": "A", "S": "VDD", "B": "VDD", "w": f"{wp}u", "l": "0.13u"}),
-               ("X3", kit.PMOS, {"D": "VDD", "G": "B", "S": "Y", "B": "VDD", "w": f"{wp}u", "l": "0.13u"})]
+    devices = [_device("X0", kit.NMOS, "n1", "A", "VSS", wn), _device("X1", kit.NMOS, "Y", "B", "n1", wn),
+               _device("X2", kit.PMOS, "Y", "A", "VDD", wp), _device("X3", kit.PMOS, "VDD", "B", "Y", wp)]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "Y", "VDD", "VSS"], devices)
 
 
 def _aoi21_net(cell: str, b: str, wn_b: float) -> extracted.Extracted:
     """An AOI21 whose third input is named b: A1 and A2 in series in the nmos, in parallel in the pmos."""
-    def device(name: str, model: str, d: str, g: str, s: str, w: float):
-        bulk = "VSS" if model == kit.NMOS else "VDD"
-        return name, model, {"D": d, "G": g, "S": s, "B": bulk, "w": f"{w}u", "l": "0.13u"}
-
-    devices = [device("X0", kit.NMOS, "Y", "A1", "n1", 0.74), device("X1", kit.NMOS, "n1", "A2", "VSS", 0.74),
-               device("X2", kit.NMOS, "Y", b, "VSS", wn_b), device("X3", kit.PMOS, "VDD", "A1", "p1", 1.12),
-               device("X4", kit.PMOS, "p1", "A2", "VDD", 1.12), device("X5", kit.PMOS, "p1", b, "Y", 1.12)]
+    devices = [_device("X0", kit.NMOS, "Y", "A1", "n1", 0.74), _device("X1", kit.NMOS, "n1", "A2", "VSS", 0.74),
+               _device("X2", kit.NMOS, "Y", b, "VSS", wn_b), _device("X3", kit.PMOS, "VDD", "A1", "p1", 1.12),
+               _device("X4", kit.PMOS, "p1", "A2", "VDD", 1.12), _device("X5", kit.PMOS, "p1", b, "Y", 1.12)]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A1", "A2", b, "Y", "VDD", "VSS"], devices)
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 from .. import kit
 
 EXTRACTED = Path("build/extracted")
+TERMINALS = ("drain", "gate", "source", "bulk")
 
 
 class NetlistError(RuntimeError):
@@ -18,7 +19,7 @@ class Extracted:
     name: str
     path: Path
     ports: list[str]
-    devices: list[tuple[str, str, dict[str, str]]] = field(default_factory=list)  # name, model, nodes D G S B
+    devices: list[tuple[str, str, dict[str, str]]] = field(default_factory=list)  # name, model, terminals and sizes
     caps: list[tuple[str, str, float]] = field(default_factory=list)
 
     def wiring_f(self, net: str) -> float:
@@ -62,7 +63,7 @@ def read(cell: str, folder: Path = EXTRACTED, path: Path | None = None) -> Extra
             sizes = dict(p.split("=", 1) for p in params)
             if "w" not in sizes or "l" not in sizes:
                 raise NetlistError(f"{where}: a transistor without w or l: {ln}")
-            net.devices.append((words[0], nodes[4], dict(zip("DGSB", nodes[:4])) | sizes))
+            net.devices.append((words[0], nodes[4], dict(zip(TERMINALS, nodes[:4])) | sizes))
         elif words[0][0] in "Cc":
             if len(words) != 4:
                 raise NetlistError(f"{where}: not a two-node capacitor: {ln}")

@@ -416,12 +416,12 @@ def devices(net: extracted.Extracted, pair: Pair, inputs: list[str], output: str
     for model, kind in ((kit.NMOS, "nmos"), (kit.PMOS, "pmos")):
         for pin in inputs:
             ours = names[pin]
-            own = [nodes for _, m, nodes in net.devices if m == model and nodes["G"] == pin]
+            own = [nodes for _, m, nodes in net.devices if m == model and nodes["gate"] == pin]
             if not own:
                 raise CompareError(f"{net.path}: no {model} with its gate on {pin}")
             rows[f"{kind} W at {ours} (um)"] = sum(_width_um(n["w"], str(net.path)) for n in own)
             if ours in pair.arcs:
-                ends = {n["D"] for n in own} | {n["S"] for n in own}
+                ends = {n["drain"] for n in own} | {n["source"] for n in own}
                 if {output, rails[model]} <= ends:
                     rows[f"{kind} at {ours}"] = "parallel"
                 elif output in ends:

@@ -80,8 +80,8 @@ RAILS = ("VDD", "VSS")
 
 
 def _device_line(name: str, model: str, nodes: dict[str, str], rename: dict[str, str]) -> str:
-    terminals = [rename.get(nodes[k], nodes[k]) for k in "DGSB"]
-    params = [f"{k}={v}" for k, v in nodes.items() if k not in "DGSB"]
+    terminals = [rename.get(nodes[k], nodes[k]) for k in extracted.TERMINALS]
+    params = [f"{k}={v}" for k, v in nodes.items() if k not in extracted.TERMINALS]
     return " ".join([name, *terminals, model, *params])
 
 
@@ -101,19 +101,19 @@ def storing_gate(net: extracted.Extracted, latch: Latch, name: str = "storing_ga
     while grew:
         grew = False
         for _, _, nodes in net.devices:
-            ends = {nodes["D"], nodes["S"]}
+            ends = {nodes["drain"], nodes["source"]}
             if ends & channel:
                 for n in ends - channel:
                     if n not in ports:
                         channel.add(n)
                         grew = True
-    devices = [(d, m, nodes) for d, m, nodes in net.devices if {nodes["D"], nodes["S"]} & channel]
-    inputs = {nodes["G"] for _, _, nodes in devices}
+    devices = [(d, m, nodes) for d, m, nodes in net.devices if {nodes["drain"], nodes["source"]} & channel]
+    inputs = {nodes["gate"] for _, _, nodes in devices}
     if inputs != {latch.inp, latch.hold}:
         raise StudyError(f"{net.path}: the gate driving {latch.out} has inputs {sorted(inputs)}, "
                          f"not {latch.inp} and {latch.hold}")
     for n in (latch.inp, latch.hold):
-        kinds = {m for _, m, nodes in devices if nodes["G"] == n}
+        kinds = {m for _, m, nodes in devices if nodes["gate"] == n}
         if len(kinds) != 2:
             raise StudyError(f"{net.path}: input {n} of the gate driving {latch.out} lacks an nMOS or a pMOS")
 
