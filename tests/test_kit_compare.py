@@ -8,7 +8,7 @@ import pytest
 from ugateslice import kit
 from ugateslice.liberty import characterise as ch
 from ugateslice.liberty import extracted, logic, writer
-from ugateslice.liberty.__main__ import cell_table
+from ugateslice.liberty.cells import cell_table
 from ugateslice.sim import ngspice
 from ugateslice.study import kit_compare as kc
 
@@ -80,7 +80,7 @@ def test_cycle_energy_matches_the_characteriser(tmp_path):
 
 # ---- PIN MAP ----
 
-def _kit_cell(pair: kc.Pair) -> tuple:
+def _kit_cell(pair: kc.Pair) -> ch.Cell:
     lib, path = kc.kit_liberty()
     return kc.kit_cell(lib, path, pair, cell_table([pair.own])[pair.own], 9.0)
 
@@ -88,12 +88,12 @@ def _kit_cell(pair: kc.Pair) -> tuple:
 def test_pin_map_reads_the_kits_b1_as_our_b():
     [pair] = [p for p in kc.PAIRS if p.own == "ugs_aoi21_1"]
     assert pair.pins["B1"] == "B" and pair.pin_of(pair.kit, "B") == "B1" and pair.pin_of(pair.own, "B") == "B"
-    inputs, outputs, function, area = _kit_cell(pair)
-    assert (inputs, outputs, area) == (["A1", "A2", "B1"], ["Y"], 9.0)
-    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 1, "B1": 0}) == 0
-    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
+    cell = _kit_cell(pair)
+    assert (cell.inputs, cell.outputs, cell.area_um2) == (["A1", "A2", "B1"], ["Y"], 9.0)
+    assert logic.evaluate(cell.function["Y"], {"A1": 1, "A2": 1, "B1": 0}) == 0
+    assert logic.evaluate(cell.function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
     for pair in kc.PAIRS:
-        assert sorted(_kit_cell(pair)[0]) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
+        assert sorted(_kit_cell(pair).inputs) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
 
 
 def test_pin_map_whose_functions_differ_fails():

@@ -6,24 +6,12 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from ..layout.slice import FitError, build
+from ..layout.slice import FitError
 from ..library import CELLS
 from ..sim import ngspice
 from . import characterise as ch
 from . import extracted, writer
-
-
-def cell_table(names: list[str]) -> dict:
-    table = {}
-    for name in names:
-        if name not in CELLS:
-            raise ch.CharacteriseError(f"{name} is not a cell of the library")
-        c = CELLS[name]()
-        lay = build(c)
-        table[name] = ([p.name for p in c.pins if p.direction == "input"],
-                       [p.name for p in c.pins if p.direction == "output"],
-                       dict(c.function), lay.width * lay.height / 1e6)
-    return table
+from .cells import cell_table
 
 
 def main(argv: list[str]) -> int:

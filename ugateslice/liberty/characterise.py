@@ -16,7 +16,15 @@ TRANSIENTS_PER_PIN = 150        # count budget per input pin, cell and corner
 
 
 class CharacteriseError(RuntimeError):
-    """A characterisation that cannot finish; no Liberty is written."""
+    """A characterisation that cannot finish. No Liberty is written."""
+
+
+@dataclass(frozen=True)
+class Cell:
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]        # output -> expression
+    area_um2: float
 
 
 @dataclass
@@ -149,11 +157,11 @@ def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[
     return t
 
 
-def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
+def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
                  workers: int = os.cpu_count() or 1, header_of=ngspice.models_header,
                  points: tuple[list[float], list[float]] | None = None, runs: str = "char") -> list[CellResult]:
-    """cells: name -> (inputs, outputs, function, area_um2); points: slews (ns) and loads (pF),
-    by default the kit's grid; runs: the folder under build/runs."""
+    """Points are slews (ns) and loads (pF), by default the kit's grid, and runs names the folder
+    under build/runs."""
     slews_ns, loads_pf = points or grid()
     slews = [x * 1e-9 for x in slews_ns]
     loads = [x * 1e-12 for x in loads_pf]
@@ -161,55 +169,52 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
         header_of(corner)                # a corner with no models stops here, before any run
 
     nets, plans = {}, {}
-    for cell, (inputs, outputs, function, _) in cells.items():
+    for cell, c in cells.items():
         net = extracted.read(cell, folder)
-        expected = inputs + outputs + ["VDD", "VSS"]
+        expected = c.inputs + c.outputs + ["VDD", "VSS"]
         if sorted(net.ports) != sorted(expected):
             raise CharacteriseError(f"{net.path}: ports {' '.join(net.ports)}, the cell has {' '.join(expected)}")
         nets[cell] = net
         try:
-            latch = logic.sr_latch(inputs, outputs, function)
+            latch = logic.sr_latch(c.inputs, c.outputs, c.function)
         except logic.FunctionError as exc:
             raise CharacteriseError(f"{cell}: {exc}") from None
         if latch:
             plans[cell] = latch
             continue
-        if len(outputs) != 1:
+        if len(c.outputs) != 1:
             raise CharacteriseError(f"{cell}: only one-output cells and the set-reset latch are characterised")
-        plans[cell] = logic.arcs(inputs, outputs[0], function[outputs[0]])
+        plans[cell] = logic.arcs(c.inputs, c.outputs[0], c.function[c.outputs[0]])
 
     # ---- DRIVE AND LEAKAGE ----
     first = []
     for corner in corners:
-        for cell, (inputs, outputs, _, _) in cells.items():
+        for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
             if isinstance(plans[cell], logic.SRLatch):
                 first += _latch_first(cell, corner, path, nets[cell].ports, plans[cell], slews, loads, runs)
                 continue
-            first.append(Job(cell, corner, "drive",
-                             decks.drive(cell, path, nets[cell].ports, inputs, outputs[0], plans[cell], corner.vdd),
-                             runs=runs))
-            first.append(Job(cell, corner, "leakage",
-                             decks.leakage(cell, path, nets[cell].ports, inputs, logic.all_states(inputs), corner.vdd),
-                             runs=runs))
+            drive = decks.drive(cell, path, nets[cell].ports, c.inputs, c.outputs[0], plans[cell], corner.vdd)
+            leakage = decks.leakage(cell, path, nets[cell].ports, c.inputs, logic.all_states(c.inputs), corner.vdd)
+            first += [Job(cell, corner, "drive", drive, runs=runs), Job(cell, corner, "leakage", leakage, runs=runs)]
     done = _pool(first, header_of, workers)
 
     # ---- ARCS ----
     second = []
     for corner in corners:
-        for cell, (inputs, outputs, _, _) in cells.items():
+        for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
             if isinstance(plans[cell], logic.SRLatch):
                 second += _latch_second(cell, corner, path, nets[cell], plans[cell], slews, loads, runs, done)
                 continue
             k = done[f"{runs}/{corner.name}/{cell}/drive"].values
-            c_self = nets[cell].wiring_f(outputs[0])
+            c_self = nets[cell].wiring_f(c.outputs[0])
             for a in plans[cell]:
                 first_edge, second_edge = ("f", "r") if a.negative else ("r", "f")
                 k1 = [k[f"k_{a.pin.lower()}_{s}_{first_edge}"] for s in range(len(a.states))]
                 k2 = [k[f"k_{a.pin.lower()}_{s}_{second_edge}"] for s in range(len(a.states))]
-                deck, windows = decks.arc(cell, path, nets[cell].ports, inputs, outputs[0], a, slews, loads, k1, k2,
-                                          c_self, corner.vdd)
+                deck, windows = decks.arc(cell, path, nets[cell].ports, c.inputs, c.outputs[0], a, slews, loads,
+                                          k1, k2, c_self, corner.vdd)
                 second.append(Job(cell, corner, "arc", deck, windows, a, runs))
     done |= _pool(second, header_of, workers)
     arc_jobs = {j.name: j for j in second}
@@ -217,25 +222,25 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
     # ---- TABLES ----
     results = []
     for corner in corners:
-        for cell, (inputs, outputs, function, area) in cells.items():
-            r = CellResult(cell, corner, inputs, outputs, function, area, slews_ns, loads_pf)
+        for cell, c in cells.items():
+            r = CellResult(cell, corner, c.inputs, c.outputs, c.function, c.area_um2, slews_ns, loads_pf)
             prefix = f"{runs}/{corner.name}/{cell}/"
             own = [res for name, res in done.items() if name.startswith(prefix)]
             r.transients = sum(res.transients for res in own)
             r.cpu_s = sum(res.cpu_s for res in own)
-            check_budget(cell, corner.name, r.transients, len(inputs))
+            check_budget(cell, corner.name, r.transients, len(c.inputs))
             if isinstance(plans[cell], logic.SRLatch):
                 _latch_tables(r, plans[cell], done, prefix, arc_jobs, slews, loads)
                 results.append(r)
                 continue
 
-            states = logic.all_states(inputs)
+            states = logic.all_states(c.inputs)
             leak = done[prefix + "leakage"].values
             leak_w = {tuple(sorted(st.items())): leak[f"leak_{n}"] for n, st in enumerate(states)}
             r.leakage = [(logic.when(st), leak[f"leak_{n}"] * 1e12) for n, st in enumerate(states)]
 
-            rise_c = {p: [] for p in inputs}
-            fall_c = {p: [] for p in inputs}
+            rise_c = {p: [] for p in c.inputs}
+            fall_c = {p: [] for p in c.inputs}
             for a in plans[cell]:
                 job = arc_jobs[f"{prefix}arc_{a.pin}"]
                 values = done[job.name].values
@@ -258,7 +263,7 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
                     cell_rise=t["cell_rise"], rise_transition=t["rise_transition"],
                     cell_fall=t["cell_fall"], fall_transition=t["fall_transition"],
                     rise_power=t["rise_power"], fall_power=t["fall_power"]))
-            for p in inputs:
+            for p in c.inputs:
                 if not rise_c[p]:
                     raise CharacteriseError(f"{cell}: input {p} switches no output")
                 r.capacitance[p] = (statistics.median(rise_c[p]), statistics.median(fall_c[p]))

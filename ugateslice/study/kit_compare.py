@@ -14,7 +14,7 @@ from .. import kit
 from ..layout.slice import FitError
 from ..liberty import characterise as ch
 from ..liberty import decks, extracted, logic, reader, writer
-from ..liberty.__main__ import cell_table
+from ..liberty.cells import cell_table
 from ..sim import ngspice
 
 GENERATOR = "ugateslice.study.kit_compare"
@@ -165,38 +165,37 @@ def _verilog(function: str) -> str:
     return function.replace("*", "&").replace("+", "|")
 
 
-def kit_cell(lib, path: Path, pair: Pair, own: tuple, area: float) -> tuple:
-    """The kit's counterpart as (inputs, outputs, function, area) in the kit's pin names, with its
-    inputs in the order of ours. Read through the pair's pin map, it must compute our cell's function."""
+def kit_cell(lib, path: Path, pair: Pair, own: ch.Cell, area: float) -> ch.Cell:
+    """The kit's counterpart in the kit's pin names, with its inputs in the order of ours. Read
+    through the pair's pin map, it must compute our cell's function."""
     cell = _cell(lib, pair.kit, path)
     where = f"{path}: {pair.kit}"
     pins = {_text(p.args[0]): p for p in cell.get_groups("pin")}
-    own_inputs, own_outputs, own_function, _ = own
     unmapped = [n for n in pins if n not in pair.pins]
     absent = [n for n in pair.pins if n not in pins]
-    if unmapped or absent or sorted(pair.pins.values()) != sorted(own_inputs + own_outputs):
+    if unmapped or absent or sorted(pair.pins.values()) != sorted(own.inputs + own.outputs):
         raise CompareError(f"{where} has pins {' '.join(pins)} and {pair.own} has "
-                           f"{' '.join(own_inputs + own_outputs)}, but the pin map reads {pair.reading}")
+                           f"{' '.join(own.inputs + own.outputs)}, but the pin map reads {pair.reading}")
     direction = {n: _text(_attribute(p, "direction", f"{where} pin {n}")) for n, p in pins.items()}
     for n, ours in pair.pins.items():
-        expected = "input" if ours in own_inputs else "output"
+        expected = "input" if ours in own.inputs else "output"
         if direction[n] != expected:
             raise CompareError(f"{where}: pin {n} is an {direction[n]}, and our {ours} is an {expected}")
-    inputs = [pair.pin_of(pair.kit, p) for p in own_inputs]
-    outputs = [pair.pin_of(pair.kit, p) for p in own_outputs]
+    inputs = [pair.pin_of(pair.kit, p) for p in own.inputs]
+    outputs = [pair.pin_of(pair.kit, p) for p in own.outputs]
     function = {n: _verilog(_text(_attribute(pins[n], "function", f"{where} pin {n}"))) for n in outputs}
-    for state in logic.all_states(own_inputs):
+    for state in logic.all_states(own.inputs):
         theirs = {n: state[pair.pins[n]] for n in inputs}
         for out in outputs:
             ours = pair.pins[out]
-            if logic.evaluate(function[out], theirs) != logic.evaluate(own_function[ours], state):
+            if logic.evaluate(function[out], theirs) != logic.evaluate(own.function[ours], state):
                 raise CompareError(f"{pair.kit} computes {out} = {function[out]} and {pair.own} computes "
-                                   f"{ours} = {own_function[ours]}: with the kit's pins read as {pair.reading}, "
+                                   f"{ours} = {own.function[ours]}: with the kit's pins read as {pair.reading}, "
                                    f"they differ at {logic.when(state)}")
-    return inputs, outputs, function, area
+    return ch.Cell(inputs, outputs, function, area)
 
 
-def kit_cells(lib, path: Path, ours: dict, areas: dict[str, float]) -> dict:
+def kit_cells(lib, path: Path, ours: dict[str, ch.Cell], areas: dict[str, float]) -> dict[str, ch.Cell]:
     return {p.kit: kit_cell(lib, path, p, ours[p.own], areas[p.kit]) for p in PAIRS}
 
 
