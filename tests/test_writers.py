@@ -11,7 +11,7 @@ from ugateslice import kit
 from ugateslice.circuits import gates
 from ugateslice.layout import column, magic, row
 from ugateslice.layout import slice as slice_layout
-from ugateslice.layout.shapes import Layout, Port, Rect
+from ugateslice.layout.shapes import Layout, Port
 from ugateslice.template import template, um
 from ugateslice.views import lef, spice, verilog
 

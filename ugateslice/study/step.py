@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 from ..liberty import characterise as ch
 from ..liberty import decks, extracted, logic
