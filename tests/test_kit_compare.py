@@ -261,7 +261,7 @@ def test_report_rows_and_ratios():
     assert cells["nmos at A"][:2] == ["series, next to VSS", "series, next to VSS"]
     assert "nmos at B" not in cells
 
-    # the kit's B1 stands in our B's rows; B's arc carries the values three times over
+    # the kit's B1 stands in our B's rows, and B's arc carries the values three times over
     rows = tables[("AOI21: ugs_aoi21_1 against sg13g2_a21oi_1", "125 C (typ_1p20V_125C)")]
     label = "Delay, output rise (ps)"
     assert rows[f"B to Y, {label[0].lower()}{label[1:]}"] == [

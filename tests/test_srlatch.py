@@ -180,7 +180,7 @@ def test_latch_liberty_groups(tmp_path):
 # ---- SECOND SIMULATION ----
 
 # One set of ugs_rslatch_a at the grid's second slew and second load, from a deck of its own
-# (pulse sources, one transient); the table entries it checks are the event's energy on Q and
+# (pulse sources, one transient). The table entries it checks are the event's energy on Q and
 # the energy of S_N released.
 def test_latch_energy_against_second_simulation(tmp_path):
     lines = (CASES / "rslatch_energy.sp").read_text().splitlines()

@@ -71,7 +71,7 @@ def _lef_layers() -> set[str]:
     return set(re.findall(r"^LAYER\s+(\S+)\s*$", path.read_text(), re.M))
 
 
-# --- SPICE
+# ---- SPICE ----
 
 def test_spice_subckt_of_nand2():
     c = gates.nand2()
@@ -104,7 +104,7 @@ def test_spice_subckt_of_three_input_gates(make):
     assert widths == {f"X{d.name}": d.w_nm for d in c.devices}
 
 
-# --- LEF
+# ---- LEF ----
 
 def test_lef_of_nand2_slice():
     t = template()
@@ -149,7 +149,7 @@ def test_lef_of_a_small_layout_is_the_expected_text():
     assert lef.write(_small_layout()) == expected
 
 
-# --- Magic Tcl
+# ---- MAGIC TCL ----
 
 def test_magic_tcl_paints_every_rect_in_kit_layer_names():
     lay = slice_layout.build(gates.nand2())
@@ -197,7 +197,7 @@ def test_magic_tcl_refuses_an_unknown_layer():
         magic.tcl(lay, "test")
 
 
-# --- Verilog
+# ---- VERILOG ----
 
 @pytest.mark.parametrize("make, inputs, expr", [(gates.nand2, "A, B", "!(A & B)"), (gates.nor2, "A, B", "!(A | B)"),
                                                  (gates.aoi21, "A1, A2, B", "!((A1 & A2) | B)"),
@@ -213,7 +213,7 @@ def test_verilog_module(make, inputs, expr):
     assert lines[-1] == "endmodule"
 
 
-# --- columns
+# ---- COLUMNS ----
 
 def test_column_of_two_nand2_slices():
     t = template()

@@ -33,7 +33,7 @@ class TimingArc:
     output: str
     negative: bool
     when: str
-    cell_rise: list[list[float]] | None          # ns, [slew][load]; None where the arc has no such edge
+    cell_rise: list[list[float]] | None          # ns, [slew][load], None where the arc has no such edge
     rise_transition: list[list[float]] | None
     cell_fall: list[list[float]] | None
     fall_transition: list[list[float]] | None
@@ -74,7 +74,7 @@ def grid() -> tuple[list[float], list[float]]:
 
 
 def slowest(totals: list[float]) -> int:
-    """Index of the greatest total delay; the first of equals."""
+    """Index of the greatest total delay, the first of equals."""
     if not totals:
         raise CharacteriseError("no side state to choose from")
     return max(range(len(totals)), key=lambda n: (totals[n], -n))
@@ -90,7 +90,7 @@ def check_budget(cell: str, corner: str, transients: int, inputs: int) -> None:
 class Job:
     cell: str
     corner: ngspice.Corner
-    kind: str                   # drive, leakage, arc; a latch's leakage_q0/q1, probe_* and arc_*
+    kind: str                   # drive, leakage or arc, or a latch's leakage_q0/q1, probe_* and arc_*
     deck: ngspice.Deck
     windows: dict = field(default_factory=dict)
     arc: logic.Arc | None = None
@@ -103,7 +103,7 @@ class Job:
 
 
 def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]:
-    """Run every job; raise with every failure's message once all have ended."""
+    """Run every job, and once all have ended, raise with every failure's message."""
     results, errors = {}, []
 
     def one(job: Job):
@@ -299,7 +299,7 @@ def _latch_second(cell: str, corner: ngspice.Corner, path: str, net, latch: logi
             raise CharacteriseError(f"{cell} at {corner.name}: the probe of {e.pin} -> {e.loaded} measured "
                                     f"delays {least:.4g} s and {most:.4g} s")
 
-        # delay grows about linearly with load; the slowest slew's figure bounds the faster ones
+        # Delay grows about linearly with load, and the slowest slew's figure bounds the faster ones.
         def t50(i: int, j: int, least=least, most=most) -> float:
             share = (loads[j] - loads[0]) / (loads[-1] - loads[0])
             return least + share * (most - least)

@@ -9,7 +9,7 @@ START_S = 20e-12        # rest before the first input edge
 MAX_STEP_S = 10e-12     # the transient's maximum step
 FINE_STEPS = 40         # forced time points across each input ramp and the output's expected edge
 SETTLE_T50 = 10         # window after a ramp, in expected 50% output times
-MIN_WINDOW_S = 400e-12  # least window after a ramp; 200 ps left OAI21 1.1% short of its rail at the slow corner
+MIN_WINDOW_S = 400e-12  # least window after a ramp, as 200 ps left OAI21 1.1% short of its rail at the slow corner
 SETTLED = 0.01          # share of the swing the output may still be from its rail at a window's end
 DC_STEP_V = 0.005       # output voltage step of the drive sweeps
 
@@ -30,7 +30,7 @@ def ramp_s(slew_s: float, lower: float = 0.2, upper: float = 0.8) -> float:
 
 
 def _dut(ports: list[str], cell: str, netlist: str) -> list[str]:
-    """The cell in the netlist's own port order; nodes are the lower-case port names."""
+    """The cell in the netlist's own port order, on nodes named by the lower-case port names."""
     return [f".include {netlist}", f"xdut {' '.join(p.lower() for p in ports)} {cell}",
             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
@@ -124,7 +124,7 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
     others once stopped with 'timestep too small' at a source's corner, and ran clean alone.
 
     k_first and k_second are the drive figures of the output's first and second edge per side
-    state; the windows and the forced time points follow from them and the load.
+    state. The windows and the forced time points follow from them and the load.
     """
     pin = a.pin.lower()
     y = output.lower()

@@ -11,7 +11,7 @@ TERMINALS = ("drain", "gate", "source", "bulk")
 
 
 class NetlistError(RuntimeError):
-    """An extracted netlist that is missing, truncated or garbled; the message names the file."""
+    """An extracted netlist that is missing, truncated or garbled. The message names the file."""
 
 
 @dataclass

@@ -47,7 +47,7 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
     """One transient a grid point: the prepare input is low at the start and rises, then the pin
     falls at t0 (the measured edge) and rises at t1 (no output moves).
 
-    t50(i, j) is the expected 50% delay that sets the window; fixed_window replaces it (probe).
+    t50(i, j) is the expected 50% delay that sets the window, and fixed_window replaces it (probe).
     """
     pin, prep, y, z = e.pin.lower(), e.prepare.lower(), e.loaded.lower(), e.other.lower()
     lines = decks._dut(ports, cell, netlist)
@@ -105,7 +105,7 @@ def leakage(cell: str, netlist: str, ports: list[str], latch: SRLatch, q_high: b
             vdd: float) -> Deck:
     """Operating points of the states whose stored value is q_high.
 
-    A held state (both inputs high) is one of two solutions; a .nodeset picks it. The set or
+    A held state (both inputs high) is one of two solutions, and a .nodeset picks it. The set or
     reset state and, with Q high, the state of both inputs low have one solution, which the
     same nodeset only starts from.
     """

@@ -150,7 +150,7 @@ def _cell(c: CellResult) -> list[str]:
 
 
 def _function(c: CellResult, output: str) -> str:
-    """A latch's outputs are its state variables; a gate's are its Verilog expressions."""
+    """A latch's outputs are its state variables, and a gate's are its Verilog expressions."""
     if c.latch:
         return {c.latch.q: "IQ", c.latch.qn: "IQN"}[output]
     return c.function[output]

@@ -39,7 +39,7 @@ class Pair:
         return self.own.removeprefix("ugs_").removesuffix("_1").upper()
 
     def names(self, cell: str) -> dict[str, str]:
-        """The cell's pin -> ours; our own cell keeps its names."""
+        """The cell's pin -> ours. Our own cell keeps its names."""
         return self.pins if cell == self.kit else {ours: ours for ours in self.pins.values()}
 
     def pin_of(self, cell: str, ours: str) -> str:
@@ -74,7 +74,7 @@ LEAKAGE = "Leakage, mean of the input states (pW)"
 
 
 def arc_label(pair: Pair, pin: str, output: str, figure: str) -> str:
-    """A pair with one reported arc keeps the bare figure; with more, the arc leads."""
+    """A pair with one reported arc keeps the bare figure. With more, the arc leads."""
     if len(pair.arcs) == 1:
         return figure
     return f"{pin} to {output}, {figure[0].lower()}{figure[1:]}"
@@ -248,7 +248,7 @@ def _names_exactly(expression: str, side: dict[str, int]) -> bool:
 
 
 def _liberty_arc(out, kind: str, pin: str, side: dict[str, int], where: str):
-    """The pin's one group of this kind; of several, the one whose `when` names the side state,
+    """The pin's one group of this kind. Of several, the one whose `when` names the side state,
     or else the one without a `when`."""
     groups = [g for g in out.get_groups(kind) if _text(g.get("related_pin")) == pin]
     if len(groups) != 1:

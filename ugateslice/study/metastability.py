@@ -21,7 +21,7 @@ AGREE_FRACTION = 0.25                # of the transient tau
 # ac sweep of the cascade and of the closed latch
 AC_START_HZ, AC_STOP_HZ, AC_POINTS_PER_DECADE = 1e6, 1e12, 50
 
-# rational fit of a stage response, in s normalised to 2 pi 10 GHz (kit notes, item 12)
+# rational fit of a stage response
 FIT_NORM_HZ = 10e9
 FIT_MAX_HZ = 200e9
 FIT_ORDERS = (3, 4, 5, 6)
@@ -62,7 +62,7 @@ PLOTS = Path("build/plots")
 
 
 class StudyError(RuntimeError):
-    """A point of the study that cannot give a figure; the message names latch, temperature and supply."""
+    """A point of the study that cannot give a figure. The message names latch, temperature and supply."""
 
 
 # ---- STORING GATE ----
@@ -185,7 +185,7 @@ def closed_deck(include: str, cell: str, ports: list[str], latch: Latch, vdd: fl
 
 def release_deck(include: str, cell: str, ports: list[str], latch: Latch, vdd: float, offset_s: float,
                  stop_s: float, step_s: float, data: str) -> ngspice.Deck:
-    """Both inputs asserted, then released; R_N goes OFFSET_S after S_N (negative: before)."""
+    """Both inputs asserted, then released, R_N offset_s after S_N (negative: before)."""
     t_hold = RELEASE_AT_S + offset_s / 2
     t_other = RELEASE_AT_S - offset_s / 2
     nodes = {latch.hold: "hold", latch.other: "other", "VDD": "vdd", "VSS": "vss",
@@ -200,7 +200,7 @@ def release_deck(include: str, cell: str, ports: list[str], latch: Latch, vdd: f
 
 
 def read_columns(path: Path, columns: int) -> np.ndarray:
-    """A wrdata file with one scale column and COLUMNS vectors; raises on a missing, short or garbled file."""
+    """A wrdata file with one scale column and COLUMNS vectors. Raises on a missing, short or garbled file."""
     if not path.is_file():
         raise StudyError(f"{path}: no data written")
     lines = path.read_text(errors="replace").splitlines()
@@ -274,8 +274,8 @@ def gain_readings(freq_hz: np.ndarray, h: np.ndarray) -> dict[str, float]:
 
 
 def rational_fit(freq_hz: np.ndarray, h: np.ndarray, order: int) -> tuple[np.ndarray, np.ndarray, float]:
-    """N(s)/D(s) of equal order in s / (2 pi FIT_NORM_HZ), D(0) = 1; coefficients lowest first,
-    and the greatest relative misfit over the points."""
+    """N(s)/D(s) of equal order in s / (2 pi FIT_NORM_HZ) with D(0) = 1, as coefficients lowest
+    first, and the greatest relative misfit over the points."""
     s = 1j * freq_hz / FIT_NORM_HZ
     powers = np.vander(s, order + 1, increasing=True)
     weight = 1.0 / np.abs(h)
@@ -338,7 +338,7 @@ def fitted_root(freq_hz: np.ndarray, h: np.ndarray, kind: str) -> Root:
 
 
 def ac_readings(freq_hz: np.ndarray, h: np.ndarray) -> dict[str, float]:
-    """The three tau readings of one stage response; tau_ac is the counted one."""
+    """The three tau readings of one stage response. The counted one is tau_ac."""
     g = gain_readings(freq_hz, h)
     root = fitted_root(freq_hz, h, "regeneration")
     taus = {"gbw": 1 / (2 * math.pi * g["gbw_hz"]), "fu": 1 / (2 * math.pi * g["fu_hz"]),
