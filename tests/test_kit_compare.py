@@ -8,7 +8,7 @@ import pytest
 from ugateslice import kit
 from ugateslice.liberty import characterise as ch
 from ugateslice.liberty import extracted, logic, writer
-from ugateslice.liberty.__main__ import cell_table
+from ugateslice.liberty.cells import cell_table
 from ugateslice.sim import ngspice
 from ugateslice.study import kit_compare as kc
 
@@ -56,7 +56,7 @@ def test_cycle_energy_matches_the_characteriser(tmp_path):
     [result] = ch.characterise(cell_table([cell]), [TYP], EXTRACTED, workers=2,
                                points=([point.slew_ns], [point.load_pf]), runs="test_kit_compare")
     [arc] = [a for a in result.timing if a.pin == "A"]
-    internal_j = (arc.rise_energy[0][0] + arc.fall_energy[0][0]) * 1e-12
+    internal_j = (arc.rise_power[0][0] + arc.fall_power[0][0]) * 1e-12
 
     net = extracted.read(cell, EXTRACTED)
     load_f = point.load_pf * 1e-12
@@ -80,7 +80,7 @@ def test_cycle_energy_matches_the_characteriser(tmp_path):
 
 # ---- PIN MAP ----
 
-def _kit_cell(pair: kc.Pair) -> tuple:
+def _kit_cell(pair: kc.Pair) -> ch.Cell:
     lib, path = kc.kit_liberty()
     return kc.kit_cell(lib, path, pair, cell_table([pair.own])[pair.own], 9.0)
 
@@ -88,12 +88,12 @@ def _kit_cell(pair: kc.Pair) -> tuple:
 def test_pin_map_reads_the_kits_b1_as_our_b():
     [pair] = [p for p in kc.PAIRS if p.own == "ugs_aoi21_1"]
     assert pair.pins["B1"] == "B" and pair.pin_of(pair.kit, "B") == "B1" and pair.pin_of(pair.own, "B") == "B"
-    inputs, outputs, function, area = _kit_cell(pair)
-    assert (inputs, outputs, area) == (["A1", "A2", "B1"], ["Y"], 9.0)
-    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 1, "B1": 0}) == 0
-    assert logic.evaluate(function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
+    cell = _kit_cell(pair)
+    assert (cell.inputs, cell.outputs, cell.area_um2) == (["A1", "A2", "B1"], ["Y"], 9.0)
+    assert logic.evaluate(cell.function["Y"], {"A1": 1, "A2": 1, "B1": 0}) == 0
+    assert logic.evaluate(cell.function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
     for pair in kc.PAIRS:
-        assert sorted(_kit_cell(pair)[0]) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
+        assert sorted(_kit_cell(pair).inputs) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
 
 
 def test_pin_map_whose_functions_differ_fails():
@@ -173,23 +173,22 @@ def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: f
     return r
 
 
+def _device(name: str, model: str, drain: str, gate: str, source: str, w: float):
+    bulk = "VSS" if model == kit.NMOS else "VDD"
+    return name, model, {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": f"{w}u", "l": "0.13u"}
+
+
 def _net(cell: str, wn: float, wp: float) -> extracted.Extracted:
-    devices = [("X0", kit.NMOS, {"D": "n1", "G": "A", "S": "VSS", "B": "VSS", "w": f"{wn}u", "l": "0.13u"}),
-               ("X1", kit.NMOS, {"D": "Y", "G": "B", "S": "n1", "B": "VSS", "w": f"{wn}u", "l": "0.13u"}),
-               ("X2", kit.PMOS, {"D": "Y", "G": "A", "S": "VDD", "B": "VDD", "w": f"{wp}u", "l": "0.13u"}),
-               ("X3", kit.PMOS, {"D": "VDD", "G": "B", "S": "Y", "B": "VDD", "w": f"{wp}u", "l": "0.13u"})]
+    devices = [_device("X0", kit.NMOS, "n1", "A", "VSS", wn), _device("X1", kit.NMOS, "Y", "B", "n1", wn),
+               _device("X2", kit.PMOS, "Y", "A", "VDD", wp), _device("X3", kit.PMOS, "VDD", "B", "Y", wp)]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "Y", "VDD", "VSS"], devices)
 
 
 def _aoi21_net(cell: str, b: str, wn_b: float) -> extracted.Extracted:
     """An AOI21 whose third input is named b: A1 and A2 in series in the nmos, in parallel in the pmos."""
-    def device(name: str, model: str, d: str, g: str, s: str, w: float):
-        bulk = "VSS" if model == kit.NMOS else "VDD"
-        return name, model, {"D": d, "G": g, "S": s, "B": bulk, "w": f"{w}u", "l": "0.13u"}
-
-    devices = [device("X0", kit.NMOS, "Y", "A1", "n1", 0.74), device("X1", kit.NMOS, "n1", "A2", "VSS", 0.74),
-               device("X2", kit.NMOS, "Y", b, "VSS", wn_b), device("X3", kit.PMOS, "VDD", "A1", "p1", 1.12),
-               device("X4", kit.PMOS, "p1", "A2", "VDD", 1.12), device("X5", kit.PMOS, "p1", b, "Y", 1.12)]
+    devices = [_device("X0", kit.NMOS, "Y", "A1", "n1", 0.74), _device("X1", kit.NMOS, "n1", "A2", "VSS", 0.74),
+               _device("X2", kit.NMOS, "Y", b, "VSS", wn_b), _device("X3", kit.PMOS, "VDD", "A1", "p1", 1.12),
+               _device("X4", kit.PMOS, "p1", "A2", "VDD", 1.12), _device("X5", kit.PMOS, "p1", b, "Y", 1.12)]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A1", "A2", b, "Y", "VDD", "VSS"], devices)
 
 
@@ -262,7 +261,7 @@ def test_report_rows_and_ratios():
     assert cells["nmos at A"][:2] == ["series, next to VSS", "series, next to VSS"]
     assert "nmos at B" not in cells
 
-    # the kit's B1 stands in our B's rows; B's arc carries the values three times over
+    # the kit's B1 stands in our B's rows, and B's arc carries the values three times over
     rows = tables[("AOI21: ugs_aoi21_1 against sg13g2_a21oi_1", "125 C (typ_1p20V_125C)")]
     label = "Delay, output rise (ps)"
     assert rows[f"B to Y, {label[0].lower()}{label[1:]}"] == [

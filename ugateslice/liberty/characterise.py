@@ -16,7 +16,15 @@ TRANSIENTS_PER_PIN = 150        # count budget per input pin, cell and corner
 
 
 class CharacteriseError(RuntimeError):
-    """A characterisation that cannot finish; no Liberty is written."""
+    """A characterisation that cannot finish. No Liberty is written."""
+
+
+@dataclass(frozen=True)
+class Cell:
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]        # output -> expression
+    area_um2: float
 
 
 @dataclass
@@ -25,12 +33,12 @@ class TimingArc:
     output: str
     negative: bool
     when: str
-    cell_rise: list[list[float]] | None          # ns, [slew][load]; None where the arc has no such edge
+    cell_rise: list[list[float]] | None          # ns, [slew][load], None where the arc has no such edge
     rise_transition: list[list[float]] | None
     cell_fall: list[list[float]] | None
     fall_transition: list[list[float]] | None
-    rise_energy: list[list[float]] | None        # pJ, output rising
-    fall_energy: list[list[float]] | None
+    rise_power: list[list[float]] | None         # pJ, output rising
+    fall_power: list[list[float]] | None
     timing_type: str = "combinational"
 
 
@@ -66,7 +74,7 @@ def grid() -> tuple[list[float], list[float]]:
 
 
 def slowest(totals: list[float]) -> int:
-    """Index of the greatest total delay; the first of equals."""
+    """Index of the greatest total delay, the first of equals."""
     if not totals:
         raise CharacteriseError("no side state to choose from")
     return max(range(len(totals)), key=lambda n: (totals[n], -n))
@@ -82,7 +90,7 @@ def check_budget(cell: str, corner: str, transients: int, inputs: int) -> None:
 class Job:
     cell: str
     corner: ngspice.Corner
-    kind: str                   # drive, leakage, arc; a latch's leakage_q0/q1, probe_* and arc_*
+    kind: str                   # drive, leakage or arc, or a latch's leakage_q0/q1, probe_* and arc_*
     deck: ngspice.Deck
     windows: dict = field(default_factory=dict)
     arc: logic.Arc | None = None
@@ -95,7 +103,7 @@ class Job:
 
 
 def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]:
-    """Run every job; raise with every failure's message once all have ended."""
+    """Run every job, and once all have ended, raise with every failure's message."""
     results, errors = {}, []
 
     def one(job: Job):
@@ -116,9 +124,12 @@ def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]
 
 def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[float],
             windows: dict, vdd: float, leak_after: tuple[float, float]) -> dict:
+    """Tables of one side state under Liberty's names. The capacitance tables go by the pin's edge,
+    the others by the output's."""
     n_s, n_l = len(slews), len(loads)
     t = {k: [[0.0] * n_l for _ in range(n_s)] for k in
-         ("d0", "d1", "t0", "t1", "e0", "e1", "c0", "c1")}
+         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+          "rise_capacitance", "fall_capacitance")}
     first_rises = not a.negative
     for i in range(n_s):
         for j in range(n_l):
@@ -127,28 +138,30 @@ def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[
             tag = pt.tag()
             for e, (frm, to) in enumerate(((w.t0, w.t1), (w.t1, w.t2))):
                 out_rises = first_rises if e == 0 else not first_rises
+                edge = "rise" if out_rises else "fall"
                 final = vdd if out_rises else 0.0
-                y = values[f"y{tag}_{e}"]
+                y = values[f"output_at_end_{tag}_{e}"]
                 if abs(y - final) > decks.SETTLED * vdd:
                     raise CharacteriseError(
                         f"{a.pin}->{a.output} state {s} slew {i} load {j}: the output is at {y:.4g} V "
                         f"at the window's end, not settled near {final:g} V")
-                energy = -vdd * values[f"q{tag}_{e}"] - leak_after[e] * (to - frm)
+                energy = -vdd * values[f"supply_charge_{tag}_{e}"] - leak_after[e] * (to - frm)
                 if out_rises:
                     energy -= loads[j] * vdd * vdd
-                t[f"d{e}"][i][j] = values[f"d{tag}_{e}"] * 1e9
-                t[f"t{e}"][i][j] = values[f"t{tag}_{e}"] * 1e9
-                t[f"e{e}"][i][j] = energy * 1e12
+                t[f"cell_{edge}"][i][j] = values[f"cell_{edge}_{tag}"] * 1e9
+                t[f"{edge}_transition"][i][j] = values[f"{edge}_transition_{tag}"] * 1e9
+                t[f"{edge}_power"][i][j] = energy * 1e12
                 # charge over swing: the pin rises in window 0 and falls in window 1
-                t[f"c{e}"][i][j] = (-1 if e == 0 else 1) * values[f"c{tag}_{e}"] / vdd * 1e12
+                pin_edge, sign = ("rise", -1) if e == 0 else ("fall", 1)
+                t[f"{pin_edge}_capacitance"][i][j] = sign * values[f"input_charge_{tag}_{e}"] / vdd * 1e12
     return t
 
 
-def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
+def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
                  workers: int = os.cpu_count() or 1, header_of=ngspice.models_header,
                  points: tuple[list[float], list[float]] | None = None, runs: str = "char") -> list[CellResult]:
-    """cells: name -> (inputs, outputs, function, area_um2); points: slews (ns) and loads (pF),
-    by default the kit's grid; runs: the folder under build/runs."""
+    """Points are slews (ns) and loads (pF), by default the kit's grid, and runs names the folder
+    under build/runs."""
     slews_ns, loads_pf = points or grid()
     slews = [x * 1e-9 for x in slews_ns]
     loads = [x * 1e-12 for x in loads_pf]
@@ -156,55 +169,52 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
         header_of(corner)                # a corner with no models stops here, before any run
 
     nets, plans = {}, {}
-    for cell, (inputs, outputs, function, _) in cells.items():
+    for cell, c in cells.items():
         net = extracted.read(cell, folder)
-        expected = inputs + outputs + ["VDD", "VSS"]
+        expected = c.inputs + c.outputs + ["VDD", "VSS"]
         if sorted(net.ports) != sorted(expected):
             raise CharacteriseError(f"{net.path}: ports {' '.join(net.ports)}, the cell has {' '.join(expected)}")
         nets[cell] = net
         try:
-            latch = logic.sr_latch(inputs, outputs, function)
+            latch = logic.sr_latch(c.inputs, c.outputs, c.function)
         except logic.FunctionError as exc:
             raise CharacteriseError(f"{cell}: {exc}") from None
         if latch:
             plans[cell] = latch
             continue
-        if len(outputs) != 1:
+        if len(c.outputs) != 1:
             raise CharacteriseError(f"{cell}: only one-output cells and the set-reset latch are characterised")
-        plans[cell] = logic.arcs(inputs, outputs[0], function[outputs[0]])
+        plans[cell] = logic.arcs(c.inputs, c.outputs[0], c.function[c.outputs[0]])
 
     # ---- DRIVE AND LEAKAGE ----
     first = []
     for corner in corners:
-        for cell, (inputs, outputs, _, _) in cells.items():
+        for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
             if isinstance(plans[cell], logic.SRLatch):
                 first += _latch_first(cell, corner, path, nets[cell].ports, plans[cell], slews, loads, runs)
                 continue
-            first.append(Job(cell, corner, "drive",
-                             decks.drive(cell, path, nets[cell].ports, inputs, outputs[0], plans[cell], corner.vdd),
-                             runs=runs))
-            first.append(Job(cell, corner, "leakage",
-                             decks.leakage(cell, path, nets[cell].ports, inputs, logic.all_states(inputs), corner.vdd),
-                             runs=runs))
+            drive = decks.drive(cell, path, nets[cell].ports, c.inputs, c.outputs[0], plans[cell], corner.vdd)
+            leakage = decks.leakage(cell, path, nets[cell].ports, c.inputs, logic.all_states(c.inputs), corner.vdd)
+            first += [Job(cell, corner, "drive", drive, runs=runs), Job(cell, corner, "leakage", leakage, runs=runs)]
     done = _pool(first, header_of, workers)
 
     # ---- ARCS ----
     second = []
     for corner in corners:
-        for cell, (inputs, outputs, _, _) in cells.items():
+        for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
             if isinstance(plans[cell], logic.SRLatch):
                 second += _latch_second(cell, corner, path, nets[cell], plans[cell], slews, loads, runs, done)
                 continue
             k = done[f"{runs}/{corner.name}/{cell}/drive"].values
-            c_self = nets[cell].wiring_f(outputs[0])
+            c_self = nets[cell].wiring_f(c.outputs[0])
             for a in plans[cell]:
                 first_edge, second_edge = ("f", "r") if a.negative else ("r", "f")
                 k1 = [k[f"k_{a.pin.lower()}_{s}_{first_edge}"] for s in range(len(a.states))]
                 k2 = [k[f"k_{a.pin.lower()}_{s}_{second_edge}"] for s in range(len(a.states))]
-                deck, windows = decks.arc(cell, path, nets[cell].ports, inputs, outputs[0], a, slews, loads, k1, k2,
-                                          c_self, corner.vdd)
+                deck, windows = decks.arc(cell, path, nets[cell].ports, c.inputs, c.outputs[0], a, slews, loads,
+                                          k1, k2, c_self, corner.vdd)
                 second.append(Job(cell, corner, "arc", deck, windows, a, runs))
     done |= _pool(second, header_of, workers)
     arc_jobs = {j.name: j for j in second}
@@ -212,25 +222,25 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
     # ---- TABLES ----
     results = []
     for corner in corners:
-        for cell, (inputs, outputs, function, area) in cells.items():
-            r = CellResult(cell, corner, inputs, outputs, function, area, slews_ns, loads_pf)
+        for cell, c in cells.items():
+            r = CellResult(cell, corner, c.inputs, c.outputs, c.function, c.area_um2, slews_ns, loads_pf)
             prefix = f"{runs}/{corner.name}/{cell}/"
             own = [res for name, res in done.items() if name.startswith(prefix)]
             r.transients = sum(res.transients for res in own)
             r.cpu_s = sum(res.cpu_s for res in own)
-            check_budget(cell, corner.name, r.transients, len(inputs))
+            check_budget(cell, corner.name, r.transients, len(c.inputs))
             if isinstance(plans[cell], logic.SRLatch):
                 _latch_tables(r, plans[cell], done, prefix, arc_jobs, slews, loads)
                 results.append(r)
                 continue
 
-            states = logic.all_states(inputs)
+            states = logic.all_states(c.inputs)
             leak = done[prefix + "leakage"].values
             leak_w = {tuple(sorted(st.items())): leak[f"leak_{n}"] for n, st in enumerate(states)}
             r.leakage = [(logic.when(st), leak[f"leak_{n}"] * 1e12) for n, st in enumerate(states)]
 
-            rise_c = {p: [] for p in inputs}
-            fall_c = {p: [] for p in inputs}
+            rise_c = {p: [] for p in c.inputs}
+            fall_c = {p: [] for p in c.inputs}
             for a in plans[cell]:
                 job = arc_jobs[f"{prefix}arc_{a.pin}"]
                 values = done[job.name].values
@@ -243,18 +253,17 @@ def characterise(cells: dict, corners: list[ngspice.Corner], folder: Path = extr
                     except CharacteriseError as exc:
                         raise CharacteriseError(f"{cell} at {corner.name} ({done[job.name].folder}): {exc}") from None
                     per_state.append(t)
-                    rise_c[a.pin] += [x for row in t["c0"] for x in row]
-                    fall_c[a.pin] += [x for row in t["c1"] for x in row]
-                totals = [sum(map(sum, t["d0"])) + sum(map(sum, t["d1"])) for t in per_state]
+                    rise_c[a.pin] += [x for row in t["rise_capacitance"] for x in row]
+                    fall_c[a.pin] += [x for row in t["fall_capacitance"] for x in row]
+                totals = [sum(map(sum, t["cell_rise"])) + sum(map(sum, t["cell_fall"])) for t in per_state]
                 s = slowest(totals)
                 t = per_state[s]
-                rise, fall = ("1", "0") if a.negative else ("0", "1")
                 r.timing.append(TimingArc(
                     a.pin, a.output, a.negative, logic.when(a.states[s]),
-                    cell_rise=t[f"d{rise}"], rise_transition=t[f"t{rise}"],
-                    cell_fall=t[f"d{fall}"], fall_transition=t[f"t{fall}"],
-                    rise_energy=t[f"e{rise}"], fall_energy=t[f"e{fall}"]))
-            for p in inputs:
+                    cell_rise=t["cell_rise"], rise_transition=t["rise_transition"],
+                    cell_fall=t["cell_fall"], fall_transition=t["fall_transition"],
+                    rise_power=t["rise_power"], fall_power=t["fall_power"]))
+            for p in c.inputs:
                 if not rise_c[p]:
                     raise CharacteriseError(f"{cell}: input {p} switches no output")
                 r.capacitance[p] = (statistics.median(rise_c[p]), statistics.median(fall_c[p]))
@@ -284,12 +293,13 @@ def _latch_second(cell: str, corner: ngspice.Corner, path: str, net, latch: logi
     for e in srlatch.events(latch):
         probe = done[f"{runs}/{corner.name}/{cell}/probe_{srlatch.tag(e)}"].values
         k = srlatch.tag(e)
-        least, most = probe[f"d{k}_{last_slew}_0"], probe[f"d{k}_{last_slew}_{last_load}"]
+        delay = f"cell_{srlatch.edge(e)}_{k}"
+        least, most = probe[f"{delay}_{last_slew}_0"], probe[f"{delay}_{last_slew}_{last_load}"]
         if least <= 0 or most <= 0:
             raise CharacteriseError(f"{cell} at {corner.name}: the probe of {e.pin} -> {e.loaded} measured "
                                     f"delays {least:.4g} s and {most:.4g} s")
 
-        # delay grows about linearly with load; the slowest slew's figure bounds the faster ones
+        # Delay grows about linearly with load, and the slowest slew's figure bounds the faster ones.
         def t50(i: int, j: int, least=least, most=most) -> float:
             share = (loads[j] - loads[0]) / (loads[-1] - loads[0])
             return least + share * (most - least)
@@ -319,6 +329,7 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
     released = {p: [[] for _ in range(n_s)] for p in caps}
     for e in srlatch.events(latch):
         k = srlatch.tag(e)
+        edge = srlatch.edge(e)
         job = arc_jobs[f"{prefix}arc_{k}"]
         values = done[job.name].values
         delay = [[0.0] * n_l for _ in range(n_s)]
@@ -330,31 +341,31 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
                 m = f"{k}_{i}_{j}"
                 final_y, final_z = (vdd, 0.0) if e.rises else (0.0, vdd)
                 for n in (0, 1):
-                    y, z = values[f"y{m}_{n}"], values[f"z{m}_{n}"]
+                    y, z = values[f"loaded_at_end_{m}_{n}"], values[f"other_at_end_{m}_{n}"]
                     if abs(y - final_y) > decks.SETTLED * vdd or abs(z - final_z) > decks.SETTLED * vdd:
                         raise CharacteriseError(
                             f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
                             f"slew {i} load {j}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
                             f"window {n}, not settled near {final_y:g} and {final_z:g} V")
-                delay[i][j] = values[f"d{m}"] * 1e9
-                slew[i][j] = values[f"t{m}"] * 1e9
+                delay[i][j] = values[f"cell_{edge}_{m}"] * 1e9
+                slew[i][j] = values[f"{edge}_transition_{m}"] * 1e9
                 # the event's energy, less leakage and the CV^2 of whichever output rises into its load
                 charged = loads[j] if e.rises else loads[0]
-                energy[i][j] = (-vdd * values[f"q{m}_0"] - after[e.pin][0] * (w.t1 - w.t0)
+                energy[i][j] = (-vdd * values[f"supply_charge_{m}_0"] - after[e.pin][0] * (w.t1 - w.t0)
                                 - charged * vdd * vdd) * 1e12
-                released[e.pin][i].append((-vdd * values[f"q{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
-                caps[e.pin][1].append(values[f"c{m}_0"] / vdd * 1e12)
-                caps[e.pin][0].append(-values[f"c{m}_1"] / vdd * 1e12)
-        # Q rises on the set pin and falls on the reset pin; Q_N the other way round
+                released[e.pin][i].append(
+                    (-vdd * values[f"supply_charge_{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
+                caps[e.pin][1].append(values[f"input_charge_{m}_0"] / vdd * 1e12)
+                caps[e.pin][0].append(-values[f"input_charge_{m}_1"] / vdd * 1e12)
+        # Q rises on the set pin and falls on the reset pin, Q_N the other way round
         negative = e.rises
         timing_type = "preset" if (e.pin == latch.set_pin) else "clear"
         tables = dict(cell_rise=None, rise_transition=None, cell_fall=None, fall_transition=None,
-                      rise_energy=None, fall_energy=None)
-        edge = "rise" if e.rises else "fall"
+                      rise_power=None, fall_power=None)
         tables[f"cell_{edge}"] = delay
         tables[f"{edge}_transition"] = slew
         if e.rises:
-            tables["rise_energy"] = energy      # the event's energy, counted once: on the output that rises
+            tables["rise_power"] = energy       # the event's energy, counted once: on the output that rises
         r.timing.append(TimingArc(e.pin, e.loaded, negative, "", timing_type=timing_type, **tables))
     for p, (rise, fall) in caps.items():
         r.capacitance[p] = (statistics.median(rise), statistics.median(fall))

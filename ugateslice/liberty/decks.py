@@ -9,7 +9,7 @@ START_S = 20e-12        # rest before the first input edge
 MAX_STEP_S = 10e-12     # the transient's maximum step
 FINE_STEPS = 40         # forced time points across each input ramp and the output's expected edge
 SETTLE_T50 = 10         # window after a ramp, in expected 50% output times
-MIN_WINDOW_S = 400e-12  # least window after a ramp; 200 ps left OAI21 1.1% short of its rail at the slow corner
+MIN_WINDOW_S = 400e-12  # least window after a ramp, as 200 ps left OAI21 1.1% short of its rail at the slow corner
 SETTLED = 0.01          # share of the swing the output may still be from its rail at a window's end
 DC_STEP_V = 0.005       # output voltage step of the drive sweeps
 
@@ -30,7 +30,7 @@ def ramp_s(slew_s: float, lower: float = 0.2, upper: float = 0.8) -> float:
 
 
 def _dut(ports: list[str], cell: str, netlist: str) -> list[str]:
-    """The cell in the netlist's own port order; nodes are the lower-case port names."""
+    """The cell in the netlist's own port order, on nodes named by the lower-case port names."""
     return [f".include {netlist}", f"xdut {' '.join(p.lower() for p in ports)} {cell}",
             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
@@ -124,7 +124,7 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
     others once stopped with 'timestep too small' at a source's corner, and ran clean alone.
 
     k_first and k_second are the drive figures of the output's first and second edge per side
-    state; the windows and the forced time points follow from them and the load.
+    state. The windows and the forced time points follow from them and the load.
     """
     pin = a.pin.lower()
     y = output.lower()
@@ -154,15 +154,16 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
                         (("rise", first_out, w.t0, w.t1), ("fall", second_out, w.t1, w.t2))):
                     lo, hi = (0.8 * vdd, 0.2 * vdd) if out_edge == "fall" else (0.2 * vdd, 0.8 * vdd)
                     lines += [
-                        f"meas tran d{tag}_{e} trig v({pin}) val={vdd / 2:.6g} {in_edge}=1 "
+                        f"meas tran cell_{out_edge}_{tag} trig v({pin}) val={vdd / 2:.6g} {in_edge}=1 "
                         f"targ v({y}) val={vdd / 2:.6g} {out_edge}=1",
-                        f"meas tran t{tag}_{e} trig v({y}) val={lo:.6g} {out_edge}=1 "
+                        f"meas tran {out_edge}_transition_{tag} trig v({y}) val={lo:.6g} {out_edge}=1 "
                         f"targ v({y}) val={hi:.6g} {out_edge}=1",
-                        f"meas tran q{tag}_{e} integ i(vvdd) from={frm:.6g} to={to:.6g}",
-                        f"meas tran c{tag}_{e} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
-                        f"meas tran y{tag}_{e} find v({y}) at={to:.6g}",
+                        f"meas tran supply_charge_{tag}_{e} integ i(vvdd) from={frm:.6g} to={to:.6g}",
+                        f"meas tran input_charge_{tag}_{e} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
+                        f"meas tran output_at_end_{tag}_{e} find v({y}) at={to:.6g}",
                     ]
-                    measures += [f"{k}{tag}_{e}" for k in "dtqcy"]
+                    measures += [f"cell_{out_edge}_{tag}", f"{out_edge}_transition_{tag}"]
+                    measures += [f"{k}_{tag}_{e}" for k in ("supply_charge", "input_charge", "output_at_end")]
                 lines += ["destroy all", "reset"]
     lines += [".endc", ".end"]
     deck = Deck(f"arc {a.pin} -> {output} of {cell}", "\n".join(lines) + "\n", measures,

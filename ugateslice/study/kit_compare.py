@@ -14,7 +14,7 @@ from .. import kit
 from ..layout.slice import FitError
 from ..liberty import characterise as ch
 from ..liberty import decks, extracted, logic, reader, writer
-from ..liberty.__main__ import cell_table
+from ..liberty.cells import cell_table
 from ..sim import ngspice
 
 GENERATOR = "ugateslice.study.kit_compare"
@@ -39,7 +39,7 @@ class Pair:
         return self.own.removeprefix("ugs_").removesuffix("_1").upper()
 
     def names(self, cell: str) -> dict[str, str]:
-        """The cell's pin -> ours; our own cell keeps its names."""
+        """The cell's pin -> ours. Our own cell keeps its names."""
         return self.pins if cell == self.kit else {ours: ours for ours in self.pins.values()}
 
     def pin_of(self, cell: str, ours: str) -> str:
@@ -74,7 +74,7 @@ LEAKAGE = "Leakage, mean of the input states (pW)"
 
 
 def arc_label(pair: Pair, pin: str, output: str, figure: str) -> str:
-    """A pair with one reported arc keeps the bare figure; with more, the arc leads."""
+    """A pair with one reported arc keeps the bare figure. With more, the arc leads."""
     if len(pair.arcs) == 1:
         return figure
     return f"{pin} to {output}, {figure[0].lower()}{figure[1:]}"
@@ -165,38 +165,37 @@ def _verilog(function: str) -> str:
     return function.replace("*", "&").replace("+", "|")
 
 
-def kit_cell(lib, path: Path, pair: Pair, own: tuple, area: float) -> tuple:
-    """The kit's counterpart as (inputs, outputs, function, area) in the kit's pin names, with its
-    inputs in the order of ours. Read through the pair's pin map, it must compute our cell's function."""
+def kit_cell(lib, path: Path, pair: Pair, own: ch.Cell, area: float) -> ch.Cell:
+    """The kit's counterpart in the kit's pin names, with its inputs in the order of ours. Read
+    through the pair's pin map, it must compute our cell's function."""
     cell = _cell(lib, pair.kit, path)
     where = f"{path}: {pair.kit}"
     pins = {_text(p.args[0]): p for p in cell.get_groups("pin")}
-    own_inputs, own_outputs, own_function, _ = own
     unmapped = [n for n in pins if n not in pair.pins]
     absent = [n for n in pair.pins if n not in pins]
-    if unmapped or absent or sorted(pair.pins.values()) != sorted(own_inputs + own_outputs):
+    if unmapped or absent or sorted(pair.pins.values()) != sorted(own.inputs + own.outputs):
         raise CompareError(f"{where} has pins {' '.join(pins)} and {pair.own} has "
-                           f"{' '.join(own_inputs + own_outputs)}, but the pin map reads {pair.reading}")
+                           f"{' '.join(own.inputs + own.outputs)}, but the pin map reads {pair.reading}")
     direction = {n: _text(_attribute(p, "direction", f"{where} pin {n}")) for n, p in pins.items()}
     for n, ours in pair.pins.items():
-        expected = "input" if ours in own_inputs else "output"
+        expected = "input" if ours in own.inputs else "output"
         if direction[n] != expected:
             raise CompareError(f"{where}: pin {n} is an {direction[n]}, and our {ours} is an {expected}")
-    inputs = [pair.pin_of(pair.kit, p) for p in own_inputs]
-    outputs = [pair.pin_of(pair.kit, p) for p in own_outputs]
+    inputs = [pair.pin_of(pair.kit, p) for p in own.inputs]
+    outputs = [pair.pin_of(pair.kit, p) for p in own.outputs]
     function = {n: _verilog(_text(_attribute(pins[n], "function", f"{where} pin {n}"))) for n in outputs}
-    for state in logic.all_states(own_inputs):
+    for state in logic.all_states(own.inputs):
         theirs = {n: state[pair.pins[n]] for n in inputs}
         for out in outputs:
             ours = pair.pins[out]
-            if logic.evaluate(function[out], theirs) != logic.evaluate(own_function[ours], state):
+            if logic.evaluate(function[out], theirs) != logic.evaluate(own.function[ours], state):
                 raise CompareError(f"{pair.kit} computes {out} = {function[out]} and {pair.own} computes "
-                                   f"{ours} = {own_function[ours]}: with the kit's pins read as {pair.reading}, "
+                                   f"{ours} = {own.function[ours]}: with the kit's pins read as {pair.reading}, "
                                    f"they differ at {logic.when(state)}")
-    return inputs, outputs, function, area
+    return ch.Cell(inputs, outputs, function, area)
 
 
-def kit_cells(lib, path: Path, ours: dict, areas: dict[str, float]) -> dict:
+def kit_cells(lib, path: Path, ours: dict[str, ch.Cell], areas: dict[str, float]) -> dict[str, ch.Cell]:
     return {p.kit: kit_cell(lib, path, p, ours[p.own], areas[p.kit]) for p in PAIRS}
 
 
@@ -249,7 +248,7 @@ def _names_exactly(expression: str, side: dict[str, int]) -> bool:
 
 
 def _liberty_arc(out, kind: str, pin: str, side: dict[str, int], where: str):
-    """The pin's one group of this kind; of several, the one whose `when` names the side state,
+    """The pin's one group of this kind. Of several, the one whose `when` names the side state,
     or else the one without a `when`."""
     groups = [g for g in out.get_groups(kind) if _text(g.get("related_pin")) == pin]
     if len(groups) != 1:
@@ -395,7 +394,7 @@ def figures(r: ch.CellResult, pair: Pair) -> dict[str, str | float]:
         arcs[ours] = (_renamed(_state(a.when), names, order),
                       _one(a.cell_rise, where) * 1e3, _one(a.cell_fall, where) * 1e3,
                       _one(a.rise_transition, where) * 1e3, _one(a.fall_transition, where) * 1e3,
-                      _one(a.rise_energy, where) * 1e3, _one(a.fall_energy, where) * 1e3)
+                      _one(a.rise_power, where) * 1e3, _one(a.fall_power, where) * 1e3)
     capacitance = {names[p]: statistics.mean(r.capacitance[p]) * 1e3 for p in r.inputs}
     return _assemble(pair, names[r.outputs[0]], arcs, statistics.mean(v for _, v in r.leakage), capacitance)
 
@@ -416,12 +415,12 @@ def devices(net: extracted.Extracted, pair: Pair, inputs: list[str], output: str
     for model, kind in ((kit.NMOS, "nmos"), (kit.PMOS, "pmos")):
         for pin in inputs:
             ours = names[pin]
-            own = [nodes for _, m, nodes in net.devices if m == model and nodes["G"] == pin]
+            own = [nodes for _, m, nodes in net.devices if m == model and nodes["gate"] == pin]
             if not own:
                 raise CompareError(f"{net.path}: no {model} with its gate on {pin}")
             rows[f"{kind} W at {ours} (um)"] = sum(_width_um(n["w"], str(net.path)) for n in own)
             if ours in pair.arcs:
-                ends = {n["D"] for n in own} | {n["S"] for n in own}
+                ends = {n["drain"] for n in own} | {n["source"] for n in own}
                 if {output, rails[model]} <= ends:
                     rows[f"{kind} at {ours}"] = "parallel"
                 elif output in ends:
