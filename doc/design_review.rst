@@ -275,3 +275,39 @@ Severity is graded as follows.
        gates' difference in Vm at each stage. tau_y comes from the whole closed latch and so
        includes both gates.
      - tau_y lies within 2.5% of tau_tran at every point of the signoff run of c12a36a.
+   * - F11
+     - Each energy window ended while the supply current still flowed. On ugs_nand2_1 pin A at
+       typical 27 C the current was 38 nA at the end of a 2190 ps window, and a run to
+       4100 ps collected another 0.04 fJ (about 1%). A stack node that an edge leaves floating
+       creeps towards its rail in subthreshold, and its current falls only as 1/t.
+     - high
+     - Every window after a ramp lasts at least 10 ns, and the characteriser stops unless the
+       supply current at each window's end is within 10 nA of the leakage of the state after
+       the edge. The charge drawn later is not counted, and each Liberty header says so.
+     - tests/test_characterise.py and tests/test_srlatch.py (a tail just inside and just
+       outside the tolerance, above and below the leakage), and the check at every point of
+       `make lib` in CI.
+   * - F12
+     - `make` installed requirements.txt into whatever python3 came first on PATH and checked
+       no version. On a stock Debian Python (3.13, externally managed) the first pip call
+       fails.
+     - medium
+     - `make` builds the project environment build/venv from python3.11 and runs every
+       target through it, with its bin first on PATH for signoff's commands. Without
+       python3.11 it stops with one line, and an unfinished environment is removed.
+     - tests/test_environment.py (no python3.11, a half-made environment, a failed venv step),
+       and the install stage of `.ci/run`.
+   * - F13
+     - A cell with one input got ``when : "1"`` on its timing and internal power groups.
+     - low
+     - The side state of a one-input arc writes no ``when``.
+     - tests/test_characterise.py (an inverter's Liberty read back).
+   * - F14
+     - The test that an unsettled cell writes no Liberty used a NOR2 with a 0.01 um pull-down.
+       Once the least window rose from 400 ps to 8 ns that cell settled, so the test no longer
+       reached the check.
+     - medium
+     - The test input is now a NOR2 whose low output an always-on pMOS holds tens of
+       millivolts above VSS, which no window length can settle.
+     - tests/test_characterise.py (the characteriser stops with "not settled" and writes no
+       Liberty).

@@ -102,6 +102,7 @@ def _one_point(settled_v: float, negative: bool = True) -> tuple:
     values |= {f"{k}_0_0_0_{e}": 1e-12 for k in ("supply_charge", "input_charge") for e in (0, 1)}
     values["output_at_end_0_0_0_0"] = settled_v
     values["output_at_end_0_0_0_1"] = 1.2
+    values |= {f"supply_current_at_end_0_0_0_{e}": 0.0 for e in (0, 1)}
     return values, a, {pt: w}
 
 
@@ -114,6 +115,27 @@ def test_unsettled_output_fails():
 def test_settled_output_just_inside():
     values, a, windows = _one_point(0.0119)
     ch._tables(values, a, 0, [20e-12], [1e-15], windows, 1.2, (0.0, 0.0))
+
+
+LEAK_W = (1.2e-9, 2.4e-9)       # 1 nA and 2 nA at 1.2 V, after each edge
+
+
+@pytest.mark.parametrize("drawn_na", [1 + 9.9, 1 - 9.9])
+def test_supply_tail_just_inside(drawn_na):
+    values, a, windows = _one_point(0.0)
+    values["supply_current_at_end_0_0_0_0"] = -drawn_na * 1e-9
+    values["supply_current_at_end_0_0_0_1"] = -2e-9
+    ch._tables(values, a, 0, [20e-12], [1e-15], windows, 1.2, LEAK_W)
+
+
+@pytest.mark.parametrize("window, drawn_na", [(0, 1 + 10.1), (0, 1 - 10.1), (1, 2 + 10.1), (1, 2 - 10.1)])
+def test_supply_tail_just_outside_fails(window, drawn_na):
+    values, a, windows = _one_point(0.0)
+    values["supply_current_at_end_0_0_0_0"] = -1e-9
+    values["supply_current_at_end_0_0_0_1"] = -2e-9
+    values[f"supply_current_at_end_0_0_0_{window}"] = -drawn_na * 1e-9
+    with pytest.raises(ch.CharacteriseError, match=f"window {window}: the supply draws"):
+        ch._tables(values, a, 0, [20e-12], [1e-15], windows, 1.2, LEAK_W)
 
 
 def test_load_energy_taken_from_the_rising_edge_only():
@@ -157,9 +179,10 @@ def test_corner_without_models_writes_no_liberty(tmp_path, monkeypatch, capsys):
 
 
 def test_unsettled_cell_writes_no_liberty(tmp_path, capsys):
-    # weak_device/ugs_nor2_1.spice: one pull-down device 0.01 um wide, too weak to settle in the window
+    # fighting_device/ugs_nor2_1.spice: an always-on pMOS (0.3 um by 0.5 um) on Y holds the low output
+    # tens of millivolts above VSS
     stale = _stale(tmp_path / "lib")
-    rc = cli.main([str(tmp_path / "lib"), "--extracted", str(CASES / "weak_device"), "--corners",
+    rc = cli.main([str(tmp_path / "lib"), "--extracted", str(CASES / "fighting_device"), "--corners",
                    "typ_1p20V_27C", "--cells", "ugs_nand2_1", "ugs_nor2_1", "-j", "4"])
     assert rc == 1
     assert "ugs_nor2_1 at typ_1p20V_27C" in capsys.readouterr().err
@@ -203,7 +226,7 @@ def test_one_input_cell_has_no_when(tmp_path):
     r.timing.append(ch.TimingArc("A", "Y", True, logic.when(arc.states[0]),
                                  cell_rise=[[1, 2], [3, 4]], rise_transition=[[5, 6], [7, 8]],
                                  cell_fall=[[9, 10], [11, 12]], fall_transition=[[13, 14], [15, 16]],
-                                 rise_energy=[[0.1, 0.2], [0.3, 0.4]], fall_energy=[[0.5, 0.6], [0.7, 0.8]]))
+                                 rise_power=[[0.1, 0.2], [0.3, 0.4]], fall_power=[[0.5, 0.6], [0.7, 0.8]]))
     r.capacitance = {"A": (0.002, 0.003)}
     r.leakage = [(logic.when(s), 10.0 * (n + 1)) for n, s in enumerate(logic.all_states(["A"]))]
     path = tmp_path / "inv.lib"

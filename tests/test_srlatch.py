@@ -73,6 +73,7 @@ def _done(y_end: float = None, z_end: float = None, states: dict | None = None):
             v[f"other_at_end_{k}_{n}"] = z_final if z_end is None else z_end
             v[f"supply_charge_{k}_{n}"] = -10e-15 if n == 0 else 1e-15
             v[f"input_charge_{k}_{n}"] = 2e-15 * VDD * (1 if n == 0 else -1)
+            v[f"supply_current_at_end_{k}_{n}"] = -(2e-10 if n == 0 else 1e-10) / VDD     # the leakage
         name = f"{prefix}arc_{srlatch.tag(e)}"
         w = srlatch.window(20e-12, 10e-12)
         jobs[name] = SimpleNamespace(name=name, windows={(0, 0): w})
@@ -131,6 +132,19 @@ def test_output_just_outside_unsettled_fails():
     r, done, prefix, jobs, loads = _done()
     done[f"{prefix}arc_s_n_q"].values["loaded_at_end_s_n_q_0_0_0"] = VDD * (1 - 0.0101)
     with pytest.raises(ch.CharacteriseError, match="not settled"):
+        ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
+
+
+def test_supply_tail_just_inside_settled():
+    r, done, prefix, jobs, loads = _done()
+    done[f"{prefix}arc_s_n_q"].values["supply_current_at_end_s_n_q_0_0_1"] = -(1e-10 / VDD + 9.9e-9)
+    ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
+
+
+def test_supply_tail_just_outside_fails():
+    r, done, prefix, jobs, loads = _done()
+    done[f"{prefix}arc_r_n_q"].values["supply_current_at_end_r_n_q_0_0_0"] = -(2e-10 / VDD + 10.1e-9)
+    with pytest.raises(ch.CharacteriseError, match="window 0: the supply draws"):
         ch._latch_tables(r, LATCH, done, prefix, jobs, [20e-12], loads)
 
 

@@ -7,8 +7,8 @@ module ugs_aoi21_1 (A1, A2, B, Y);
   assign Y = !((A1 & A2) | B);
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (A1 => Y) = (0.2038, 0.1606);
-    (A2 => Y) = (0.1974, 0.1585);
+    (A1 => Y) = (0.2050, 0.1606);
+    (A2 => Y) = (0.1986, 0.1585);
     (B => Y) = (0.1975, 0.1945);
   endspecify
 endmodule

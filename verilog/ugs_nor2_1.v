@@ -7,7 +7,7 @@ module ugs_nor2_1 (A, B, Y);
   assign Y = !(A | B);
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (A => Y) = (0.1877, 0.1962);
+    (A => Y) = (0.1882, 0.1962);
     (B => Y) = (0.1874, 0.1905);
   endspecify
 endmodule

@@ -7,8 +7,8 @@ module ugs_oai21_1 (A1, A2, B, Y);
   assign Y = !((A1 | A2) & B);
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (A1 => Y) = (0.2038, 0.1609);
+    (A1 => Y) = (0.2044, 0.1609);
     (A2 => Y) = (0.2026, 0.1562);
-    (B => Y) = (0.2496, 0.1542);
+    (B => Y) = (0.2498, 0.1542);
   endspecify
 endmodule

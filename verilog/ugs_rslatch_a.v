@@ -16,9 +16,9 @@ module ugs_rslatch_a (S_N, R_N, Q, Q_N);
   assign Q_N = q_n_state;
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (S_N => Q) = (0.1762, 0.1762);
-    (R_N => Q) = (0.2132, 0.2132);
-    (S_N => Q_N) = (0.2138, 0.2138);
+    (S_N => Q) = (0.1763, 0.1763);
+    (R_N => Q) = (0.2138, 0.2138);
+    (S_N => Q_N) = (0.2144, 0.2144);
     (R_N => Q_N) = (0.1756, 0.1756);
   endspecify
 endmodule

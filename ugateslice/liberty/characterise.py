@@ -122,6 +122,18 @@ def _pool(jobs: list[Job], header_of, workers: int) -> dict[str, ngspice.Result]
     return results
 
 
+def check_supply(where: str, supply_a: float, leakage_w: float, vdd: float) -> None:
+    """Stop unless the supply current at a window's end is within SUPPLY_SETTLED_A of the leakage.
+
+    supply_a is ngspice's i(vvdd), negative while the supply delivers current.
+    """
+    drawn, leak = -supply_a, leakage_w / vdd
+    if abs(drawn - leak) > decks.SUPPLY_SETTLED_A:
+        raise CharacteriseError(
+            f"{where}: the supply draws {drawn * 1e9:.4g} nA at the window's end, not within "
+            f"{decks.SUPPLY_SETTLED_A * 1e9:g} nA of the leakage's {leak * 1e9:.4g} nA")
+
+
 def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[float],
             windows: dict, vdd: float, leak_after: tuple[float, float]) -> dict:
     """Tables of one side state under Liberty's names. The capacitance tables go by the pin's edge,
@@ -145,6 +157,8 @@ def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[
                     raise CharacteriseError(
                         f"{a.pin}->{a.output} state {s} slew {i} load {j}: the output is at {y:.4g} V "
                         f"at the window's end, not settled near {final:g} V")
+                check_supply(f"{a.pin}->{a.output} state {s} slew {i} load {j} window {e}",
+                             values[f"supply_current_at_end_{tag}_{e}"], leak_after[e], vdd)
                 energy = -vdd * values[f"supply_charge_{tag}_{e}"] - leak_after[e] * (to - frm)
                 if out_rises:
                     energy -= loads[j] * vdd * vdd
@@ -347,6 +361,9 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
                             f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
                             f"slew {i} load {j}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
                             f"window {n}, not settled near {final_y:g} and {final_z:g} V")
+                    check_supply(f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
+                                 f"slew {i} load {j} window {n}", values[f"supply_current_at_end_{m}_{n}"],
+                                 after[e.pin][n], vdd)
                 delay[i][j] = values[f"cell_{edge}_{m}"] * 1e9
                 slew[i][j] = values[f"{edge}_transition_{m}"] * 1e9
                 # the event's energy, less leakage and the CV^2 of whichever output rises into its load

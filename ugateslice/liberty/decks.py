@@ -9,8 +9,13 @@ START_S = 20e-12        # rest before the first input edge
 MAX_STEP_S = 10e-12     # the transient's maximum step
 FINE_STEPS = 40         # forced time points across each input ramp and the output's expected edge
 SETTLE_T50 = 10         # window after a ramp, in expected 50% output times
-MIN_WINDOW_S = 400e-12  # least window after a ramp, as 200 ps left OAI21 1.1% short of its rail at the slow corner
 SETTLED = 0.01          # share of the swing the output may still be from its rail at a window's end
+SUPPLY_SETTLED_A = 10e-9    # how far the supply current may still be from the leakage at a window's end
+
+# Keep every window after a ramp at least this long. A stack node left floating by an edge creeps
+# to its rail in subthreshold, and the supply current it draws falls only as 1/t, so shorter
+# windows end before the current is within SUPPLY_SETTLED_A of the leakage.
+MIN_WINDOW_S = 10e-9
 DC_STEP_V = 0.005       # output voltage step of the drive sweeps
 
 
@@ -161,9 +166,11 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
                         f"meas tran supply_charge_{tag}_{e} integ i(vvdd) from={frm:.6g} to={to:.6g}",
                         f"meas tran input_charge_{tag}_{e} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
                         f"meas tran output_at_end_{tag}_{e} find v({y}) at={to:.6g}",
+                        f"meas tran supply_current_at_end_{tag}_{e} find i(vvdd) at={to:.6g}",
                     ]
                     measures += [f"cell_{out_edge}_{tag}", f"{out_edge}_transition_{tag}"]
-                    measures += [f"{k}_{tag}_{e}" for k in ("supply_charge", "input_charge", "output_at_end")]
+                    measures += [f"{k}_{tag}_{e}" for k in ("supply_charge", "input_charge", "output_at_end",
+                                                              "supply_current_at_end")]
                 lines += ["destroy all", "reset"]
     lines += [".endc", ".end"]
     deck = Deck(f"arc {a.pin} -> {output} of {cell}", "\n".join(lines) + "\n", measures,

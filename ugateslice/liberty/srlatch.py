@@ -7,6 +7,7 @@ from . import decks
 from .logic import SRLatch
 
 PROBE_WINDOW_S = 30e-9   # the probe's window after its edge, past the slowest corner's worst delay
+PREPARE_SLEW_S = 400e-12  # the prepare input's edge, which is not measured
 
 
 @dataclass(frozen=True)
@@ -36,7 +37,7 @@ def edge(e: Event) -> str:
 def window(slew_s: float, t50_s: float) -> decks.Window:
     """The pin falls at t0 and rises again at t1, after the prepare edge has settled."""
     ramp = decks.ramp_s(slew_s)
-    t0 = decks.START_S + decks.ramp_s(decks.MIN_WINDOW_S) + decks.MIN_WINDOW_S
+    t0 = decks.START_S + decks.ramp_s(PREPARE_SLEW_S) + decks.MIN_WINDOW_S
     t1 = t0 + ramp + max(decks.SETTLE_T50 * t50_s, decks.MIN_WINDOW_S)
     t2 = t1 + ramp + decks.MIN_WINDOW_S
     return decks.Window(t0, t1, t2, ramp)
@@ -65,7 +66,7 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
             w.t1 = w.t0 + w.ramp + fixed_window
             w.t2 = w.t1 + w.ramp + decks.MIN_WINDOW_S
         windows[(i, j)] = w
-        prep_ramp = decks.ramp_s(decks.MIN_WINDOW_S)
+        prep_ramp = decks.ramp_s(PREPARE_SLEW_S)
         prep_wave = [(0, 0), (decks.START_S, 0), (decks.START_S + prep_ramp, vdd), (w.t2 + 1e-9, vdd)]
         wave = [(0, vdd), (w.t0, vdd), (w.t0 + w.ramp, 0), (w.t1, 0), (w.t1 + w.ramp, vdd), (w.t2 + 1e-9, vdd)]
         span = w.ramp + 2 * t50(i, j) if fixed_window is None else w.ramp + fixed_window
@@ -90,10 +91,12 @@ def arc(cell: str, netlist: str, ports: list[str], e: Event, points: list[tuple[
             lines += [f"meas tran supply_charge_{k}_{n} integ i(vvdd) from={frm:.6g} to={to:.6g}",
                       f"meas tran input_charge_{k}_{n} integ i(v{pin}) from={frm:.6g} to={to:.6g}",
                       f"meas tran loaded_at_end_{k}_{n} find v({y}) at={to:.6g}",
-                      f"meas tran other_at_end_{k}_{n} find v({z}) at={to:.6g}"]
+                      f"meas tran other_at_end_{k}_{n} find v({z}) at={to:.6g}",
+                      f"meas tran supply_current_at_end_{k}_{n} find i(vvdd) at={to:.6g}"]
         measures += [f"cell_{out_edge}_{k}", f"{out_edge}_transition_{k}", f"other_delay_{k}"]
         measures += [f"{m}_{k}_{n}" for n in (0, 1)
-                     for m in ("supply_charge", "input_charge", "loaded_at_end", "other_at_end")]
+                     for m in ("supply_charge", "input_charge", "loaded_at_end", "other_at_end",
+                               "supply_current_at_end")]
         lines += ["destroy all", "reset"]          # a fresh circuit a point, as in decks.arc
     lines += [".endc", ".end"]
     deck = Deck(f"{'probe' if fixed_window else 'arc'} {e.pin} -> {e.loaded} of {cell}", "\n".join(lines) + "\n",

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import statistics
 
+from . import decks
 from .characterise import CellResult
 
 GENERATOR = "ugateslice.liberty"
@@ -46,11 +47,18 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
            '  leakage_power_unit : "1pW";',
            '  pulling_resistance_unit : "1kohm";',
            "  capacitive_load_unit (1, pf);",
-           "  /* delay from 50% of the input to 50% of the output; slew from 20% to 80% of the swing",
-           "     (straight input ramps of slew / 0.6 from rail to rail). Internal energy of an edge:",
-           "     the VDD supply's energy over the edge's window, less leakage and, for a rising output,",
-           "     the load's C V^2. The charge an input edge couples into VDD is counted in its own",
-           "     window, so a falling output's figure can be negative; rise plus fall is one cycle.",
+           "  /* Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the",
+           "     swing (straight input ramps of slew / 0.6 from rail to rail). The internal energy of an",
+           "     edge is the VDD supply's energy over the edge's window, less leakage and, for a rising",
+           "     output, the load's C V^2. The charge an input edge couples into VDD is counted in its",
+           "     own window, so a falling output's figure can be negative. Rise plus fall is one cycle.",
+           f"     A window lasts {decks.SETTLE_T50} expected 50% output times after its ramp, and at least "
+           f"{decks.MIN_WINDOW_S * 1e9:g} ns.",
+           f"     At its end the output is within {decks.SETTLED:.0%} of its rail and the supply current "
+           f"within {decks.SUPPLY_SETTLED_A * 1e9:g} nA",
+           "     of the leakage, or no Liberty is written. A stack node that an edge leaves floating",
+           "     still creeps towards its rail in subthreshold after that, and the charge it draws",
+           "     later is not counted.",
            "     A set-reset latch's set or reset moves both outputs; the event's energy is given once,",
            "     on the output that rises, with the grid's load on that output and the least load on",
            "     the other. An input rising alone, which moves no output, has its energy on its pin. */"]
