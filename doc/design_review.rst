@@ -247,8 +247,8 @@ Severity is graded as follows.
      - The kit comparison's bench check sets the kit's cells in our bench against the kit's
        Liberty, in the side state our bench kept. For sg13g2_o21ai_1 pin B the kit's Liberty
        has a ``when`` group only for another state, so the report reads its group without a
-       ``when``. There the bench's energy sum is 1.48 times the Liberty's, where the other
-       arcs' energy sums in the check lie between 0.85 and 1.12.
+       ``when``. There the bench's energy sum is 1.51 times the Liberty's, where the other
+       arcs' energy sums in the check lie between 0.89 and 1.12 (the report of 34be5e3).
      - low
      - None yet. The report names the side state of each side and the group it read, so the
        reader can see where they differ. A comparison in one fixed state needs the

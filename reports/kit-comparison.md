@@ -13,8 +13,8 @@ For AOI21 and OAI21 the arc of every input is given. Where more than one state o
 | Item | Value |
 |---|---|
 | Command | `python3 -m ugateslice.study.kit_compare reports/kit-comparison.md` |
-| Date (`date -u`) | Tue Dec 22 22:04:18 UTC 2026 |
-| Commit | 2ac5e7f, work tree clean |
+| Date (`date -u`) | Wed Dec 23 02:45:36 UTC 2026 |
+| Commit | 34be5e3, work tree clean |
 | Simulations | build/runs/kit/CORNER/CELL |
 
 ## Not compared
@@ -65,12 +65,12 @@ Note that pin A drives the nmos next to VSS in ugs_nand2_1 and the nmos next to 
 | Delay, output fall (ps) | 101 | 103 | 0.98 |
 | Output slew, rise (ps) | 91.7 | 62.2 | 1.47 |
 | Output slew, fall (ps) | 75.5 | 79.1 | 0.95 |
-| Internal energy, output rise (fJ) | 4.93 | 4.79 | 1.03 |
-| Internal energy, output fall (fJ) | -0.158 | -0.258 | 0.61 |
-| Internal energy, rise plus fall (fJ) | 4.77 | 4.53 | 1.05 |
+| Internal energy, output rise (fJ) | 5.04 | 4.78 | 1.05 |
+| Internal energy, output fall (fJ) | -0.159 | -0.258 | 0.61 |
+| Internal energy, rise plus fall (fJ) | 4.89 | 4.52 | 1.08 |
 | Leakage, mean of the input states (pW) | 60.8 | 77.9 | 0.78 |
-| Input capacitance A (fF) | 2.59 | 3.31 | 0.78 |
-| Input capacitance B (fF) | 2.81 | 3.12 | 0.90 |
+| Input capacitance A (fF) | 2.60 | 3.31 | 0.79 |
+| Input capacitance B (fF) | 2.81 | 3.13 | 0.90 |
 
 ### -40 C (typ_1p20V_m40C)
 
@@ -80,12 +80,12 @@ Note that pin A drives the nmos next to VSS in ugs_nand2_1 and the nmos next to 
 | Delay, output fall (ps) | 103 | 104 | 0.99 |
 | Output slew, rise (ps) | 86.1 | 58.5 | 1.47 |
 | Output slew, fall (ps) | 72.9 | 76.3 | 0.95 |
-| Internal energy, output rise (fJ) | 4.87 | 4.76 | 1.02 |
+| Internal energy, output rise (fJ) | 4.96 | 4.76 | 1.04 |
 | Internal energy, output fall (fJ) | -0.167 | -0.301 | 0.56 |
-| Internal energy, rise plus fall (fJ) | 4.70 | 4.46 | 1.05 |
+| Internal energy, rise plus fall (fJ) | 4.80 | 4.46 | 1.08 |
 | Leakage, mean of the input states (pW) | 19.8 | 25.3 | 0.78 |
-| Input capacitance A (fF) | 2.59 | 3.32 | 0.78 |
-| Input capacitance B (fF) | 2.82 | 3.12 | 0.90 |
+| Input capacitance A (fF) | 2.60 | 3.32 | 0.78 |
+| Input capacitance B (fF) | 2.82 | 3.13 | 0.90 |
 
 ### 125 C (typ_1p20V_125C)
 
@@ -95,12 +95,12 @@ Note that pin A drives the nmos next to VSS in ugs_nand2_1 and the nmos next to 
 | Delay, output fall (ps) | 102 | 105 | 0.97 |
 | Output slew, rise (ps) | 96.8 | 66.0 | 1.47 |
 | Output slew, fall (ps) | 84.8 | 88.8 | 0.96 |
-| Internal energy, output rise (fJ) | 5.09 | 4.91 | 1.04 |
-| Internal energy, output fall (fJ) | -0.133 | -0.147 | 0.91 |
-| Internal energy, rise plus fall (fJ) | 4.96 | 4.77 | 1.04 |
+| Internal energy, output rise (fJ) | 5.22 | 4.91 | 1.06 |
+| Internal energy, output fall (fJ) | -0.134 | -0.148 | 0.91 |
+| Internal energy, rise plus fall (fJ) | 5.09 | 4.77 | 1.07 |
 | Leakage, mean of the input states (pW) | 1870 | 2493 | 0.75 |
-| Input capacitance A (fF) | 2.59 | 3.30 | 0.79 |
-| Input capacitance B (fF) | 2.80 | 3.12 | 0.90 |
+| Input capacitance A (fF) | 2.61 | 3.30 | 0.79 |
+| Input capacitance B (fF) | 2.80 | 3.14 | 0.89 |
 
 ## NOR2: ugs_nor2_1 against sg13g2_nor2_1
 
@@ -120,45 +120,45 @@ Note that pin A drives the nmos next to VSS in ugs_nand2_1 and the nmos next to 
 
 | Figure | ugs_nor2_1 | sg13g2_nor2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 119 | 124 | 0.96 |
+| Delay, output rise (ps) | 120 | 125 | 0.96 |
 | Delay, output fall (ps) | 130 | 80.6 | 1.62 |
 | Output slew, rise (ps) | 109 | 114 | 0.96 |
 | Output slew, fall (ps) | 107 | 50.3 | 2.13 |
-| Internal energy, output rise (fJ) | 4.72 | 5.78 | 0.82 |
-| Internal energy, output fall (fJ) | -0.120 | -0.252 | 0.47 |
-| Internal energy, rise plus fall (fJ) | 4.60 | 5.53 | 0.83 |
+| Internal energy, output rise (fJ) | 4.80 | 5.88 | 0.82 |
+| Internal energy, output fall (fJ) | -0.0793 | -0.224 | 0.35 |
+| Internal energy, rise plus fall (fJ) | 4.72 | 5.65 | 0.83 |
 | Leakage, mean of the input states (pW) | 55.2 | 80.3 | 0.69 |
-| Input capacitance A (fF) | 2.32 | 3.03 | 0.77 |
+| Input capacitance A (fF) | 2.34 | 3.06 | 0.77 |
 | Input capacitance B (fF) | 2.58 | 3.17 | 0.81 |
 
 ### -40 C (typ_1p20V_m40C)
 
 | Figure | ugs_nor2_1 | sg13g2_nor2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 118 | 122 | 0.96 |
+| Delay, output rise (ps) | 118 | 123 | 0.96 |
 | Delay, output fall (ps) | 130 | 82.1 | 1.58 |
 | Output slew, rise (ps) | 103 | 107 | 0.96 |
 | Output slew, fall (ps) | 102 | 47.6 | 2.15 |
-| Internal energy, output rise (fJ) | 4.68 | 5.76 | 0.81 |
-| Internal energy, output fall (fJ) | -0.173 | -0.309 | 0.56 |
-| Internal energy, rise plus fall (fJ) | 4.50 | 5.45 | 0.83 |
+| Internal energy, output rise (fJ) | 4.75 | 5.83 | 0.81 |
+| Internal energy, output fall (fJ) | -0.140 | -0.286 | 0.49 |
+| Internal energy, rise plus fall (fJ) | 4.61 | 5.55 | 0.83 |
 | Leakage, mean of the input states (pW) | 14.3 | 26.0 | 0.55 |
-| Input capacitance A (fF) | 2.31 | 3.03 | 0.76 |
-| Input capacitance B (fF) | 2.58 | 3.18 | 0.81 |
+| Input capacitance A (fF) | 2.33 | 3.05 | 0.77 |
+| Input capacitance B (fF) | 2.59 | 3.18 | 0.81 |
 
 ### 125 C (typ_1p20V_125C)
 
 | Figure | ugs_nor2_1 | sg13g2_nor2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 116 | 121 | 0.96 |
+| Delay, output rise (ps) | 117 | 122 | 0.96 |
 | Delay, output fall (ps) | 135 | 80.5 | 1.68 |
-| Output slew, rise (ps) | 114 | 119 | 0.96 |
+| Output slew, rise (ps) | 114 | 118 | 0.96 |
 | Output slew, fall (ps) | 121 | 56.6 | 2.13 |
-| Internal energy, output rise (fJ) | 4.80 | 5.88 | 0.82 |
-| Internal energy, output fall (fJ) | -0.00819 | -0.114 | 0.07 |
-| Internal energy, rise plus fall (fJ) | 4.79 | 5.76 | 0.83 |
+| Internal energy, output rise (fJ) | 4.89 | 5.98 | 0.82 |
+| Internal energy, output fall (fJ) | 0.0362 | -0.0817 | -0.44 |
+| Internal energy, rise plus fall (fJ) | 4.92 | 5.90 | 0.84 |
 | Leakage, mean of the input states (pW) | 2247 | 2704 | 0.83 |
-| Input capacitance A (fF) | 2.34 | 3.04 | 0.77 |
+| Input capacitance A (fF) | 2.37 | 3.08 | 0.77 |
 | Input capacitance B (fF) | 2.57 | 3.17 | 0.81 |
 
 ## AOI21: ugs_aoi21_1 against sg13g2_a21oi_1
@@ -190,32 +190,32 @@ Note that pin A2 drives the nmos next to Y in ugs_aoi21_1 and the nmos next to V
 | Figure | ugs_aoi21_1 | sg13g2_a21oi_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | A2 & !B | A2 & !B |  |
-| A1 to Y, delay, output rise (ps) | 135 | 129 | 1.05 |
+| A1 to Y, delay, output rise (ps) | 136 | 130 | 1.05 |
 | A1 to Y, delay, output fall (ps) | 112 | 110 | 1.02 |
 | A1 to Y, output slew, rise (ps) | 118 | 113 | 1.05 |
 | A1 to Y, output slew, fall (ps) | 84.1 | 85.0 | 0.99 |
-| A1 to Y, internal energy, output rise (fJ) | 7.24 | 6.18 | 1.17 |
-| A1 to Y, internal energy, output fall (fJ) | 0.426 | 0.347 | 1.23 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 7.66 | 6.53 | 1.17 |
+| A1 to Y, internal energy, output rise (fJ) | 7.50 | 6.33 | 1.19 |
+| A1 to Y, internal energy, output fall (fJ) | 0.545 | 0.460 | 1.18 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 8.05 | 6.79 | 1.19 |
 | A2 to Y, side inputs | A1 & !B | A1 & !B |  |
-| A2 to Y, delay, output rise (ps) | 128 | 135 | 0.95 |
+| A2 to Y, delay, output rise (ps) | 130 | 137 | 0.95 |
 | A2 to Y, delay, output fall (ps) | 109 | 112 | 0.98 |
-| A2 to Y, output slew, rise (ps) | 112 | 120 | 0.94 |
+| A2 to Y, output slew, rise (ps) | 112 | 119 | 0.94 |
 | A2 to Y, output slew, fall (ps) | 84.6 | 84.5 | 1.00 |
-| A2 to Y, internal energy, output rise (fJ) | 6.04 | 7.34 | 0.82 |
-| A2 to Y, internal energy, output fall (fJ) | 0.387 | 0.395 | 0.98 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 6.43 | 7.73 | 0.83 |
+| A2 to Y, internal energy, output rise (fJ) | 6.20 | 7.59 | 0.82 |
+| A2 to Y, internal energy, output fall (fJ) | 0.506 | 0.508 | 1.00 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 6.71 | 8.10 | 0.83 |
 | B to Y, side inputs | !A1 & A2 | A1 & !A2 |  |
 | B to Y, delay, output rise (ps) | 129 | 130 | 0.99 |
 | B to Y, delay, output fall (ps) | 128 | 78.8 | 1.63 |
 | B to Y, output slew, rise (ps) | 119 | 120 | 0.99 |
 | B to Y, output slew, fall (ps) | 114 | 52.5 | 2.17 |
-| B to Y, internal energy, output rise (fJ) | 5.64 | 5.87 | 0.96 |
+| B to Y, internal energy, output rise (fJ) | 5.75 | 5.97 | 0.96 |
 | B to Y, internal energy, output fall (fJ) | -0.321 | -0.245 | 1.31 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.32 | 5.62 | 0.95 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.43 | 5.73 | 0.95 |
 | Leakage, mean of the input states (pW) | 95.8 | 110 | 0.87 |
-| Input capacitance A1 (fF) | 3.04 | 3.08 | 0.99 |
-| Input capacitance A2 (fF) | 3.28 | 2.95 | 1.11 |
+| Input capacitance A1 (fF) | 3.09 | 3.11 | 0.99 |
+| Input capacitance A2 (fF) | 3.32 | 3.00 | 1.11 |
 | Input capacitance B (fF) | 2.86 | 3.24 | 0.88 |
 
 Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi21_1 and A1 & !A2 in sg13g2_a21oi_1), each its own cell's slowest.
@@ -225,32 +225,32 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Figure | ugs_aoi21_1 | sg13g2_a21oi_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | A2 & !B | A2 & !B |  |
-| A1 to Y, delay, output rise (ps) | 132 | 127 | 1.04 |
+| A1 to Y, delay, output rise (ps) | 134 | 128 | 1.04 |
 | A1 to Y, delay, output fall (ps) | 113 | 111 | 1.02 |
 | A1 to Y, output slew, rise (ps) | 112 | 107 | 1.04 |
 | A1 to Y, output slew, fall (ps) | 80.8 | 81.6 | 0.99 |
-| A1 to Y, internal energy, output rise (fJ) | 7.12 | 6.13 | 1.16 |
-| A1 to Y, internal energy, output fall (fJ) | 0.345 | 0.248 | 1.39 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 7.47 | 6.37 | 1.17 |
+| A1 to Y, internal energy, output rise (fJ) | 7.35 | 6.25 | 1.18 |
+| A1 to Y, internal energy, output fall (fJ) | 0.443 | 0.341 | 1.30 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 7.79 | 6.59 | 1.18 |
 | A2 to Y, side inputs | A1 & !B | A1 & !B |  |
-| A2 to Y, delay, output rise (ps) | 126 | 133 | 0.95 |
+| A2 to Y, delay, output rise (ps) | 127 | 134 | 0.95 |
 | A2 to Y, delay, output fall (ps) | 111 | 113 | 0.98 |
 | A2 to Y, output slew, rise (ps) | 106 | 113 | 0.94 |
 | A2 to Y, output slew, fall (ps) | 81.3 | 81.2 | 1.00 |
-| A2 to Y, internal energy, output rise (fJ) | 5.98 | 7.23 | 0.83 |
-| A2 to Y, internal energy, output fall (fJ) | 0.286 | 0.316 | 0.90 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 6.27 | 7.55 | 0.83 |
+| A2 to Y, internal energy, output rise (fJ) | 6.12 | 7.44 | 0.82 |
+| A2 to Y, internal energy, output fall (fJ) | 0.384 | 0.409 | 0.94 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 6.50 | 7.85 | 0.83 |
 | B to Y, side inputs | !A1 & A2 | A1 & !A2 |  |
 | B to Y, delay, output rise (ps) | 127 | 128 | 0.99 |
 | B to Y, delay, output fall (ps) | 127 | 80.3 | 1.59 |
 | B to Y, output slew, rise (ps) | 112 | 113 | 0.99 |
 | B to Y, output slew, fall (ps) | 109 | 49.7 | 2.20 |
-| B to Y, internal energy, output rise (fJ) | 5.58 | 5.80 | 0.96 |
+| B to Y, internal energy, output rise (fJ) | 5.68 | 5.89 | 0.96 |
 | B to Y, internal energy, output fall (fJ) | -0.350 | -0.298 | 1.17 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.23 | 5.51 | 0.95 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.33 | 5.59 | 0.95 |
 | Leakage, mean of the input states (pW) | 33.9 | 39.8 | 0.85 |
-| Input capacitance A1 (fF) | 3.03 | 3.08 | 0.98 |
-| Input capacitance A2 (fF) | 3.28 | 2.94 | 1.11 |
+| Input capacitance A1 (fF) | 3.07 | 3.11 | 0.99 |
+| Input capacitance A2 (fF) | 3.31 | 2.98 | 1.11 |
 | Input capacitance B (fF) | 2.86 | 3.26 | 0.88 |
 
 Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi21_1 and A1 & !A2 in sg13g2_a21oi_1), each its own cell's slowest.
@@ -260,32 +260,32 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Figure | ugs_aoi21_1 | sg13g2_a21oi_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | A2 & !B | A2 & !B |  |
-| A1 to Y, delay, output rise (ps) | 133 | 127 | 1.05 |
+| A1 to Y, delay, output rise (ps) | 135 | 128 | 1.05 |
 | A1 to Y, delay, output fall (ps) | 114 | 113 | 1.01 |
 | A1 to Y, output slew, rise (ps) | 124 | 118 | 1.05 |
 | A1 to Y, output slew, fall (ps) | 95.5 | 96.4 | 0.99 |
-| A1 to Y, internal energy, output rise (fJ) | 7.46 | 6.32 | 1.18 |
-| A1 to Y, internal energy, output fall (fJ) | 0.580 | 0.550 | 1.06 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 8.04 | 6.87 | 1.17 |
+| A1 to Y, internal energy, output rise (fJ) | 7.76 | 6.48 | 1.20 |
+| A1 to Y, internal energy, output fall (fJ) | 0.715 | 0.678 | 1.06 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 8.47 | 7.16 | 1.18 |
 | A2 to Y, side inputs | A1 & !B | A1 & !B |  |
-| A2 to Y, delay, output rise (ps) | 126 | 133 | 0.95 |
+| A2 to Y, delay, output rise (ps) | 128 | 135 | 0.95 |
 | A2 to Y, delay, output fall (ps) | 113 | 114 | 0.99 |
 | A2 to Y, output slew, rise (ps) | 117 | 125 | 0.93 |
 | A2 to Y, output slew, fall (ps) | 96.0 | 95.9 | 1.00 |
-| A2 to Y, internal energy, output rise (fJ) | 6.19 | 7.56 | 0.82 |
-| A2 to Y, internal energy, output fall (fJ) | 0.593 | 0.546 | 1.09 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 6.78 | 8.10 | 0.84 |
+| A2 to Y, internal energy, output rise (fJ) | 6.36 | 7.84 | 0.81 |
+| A2 to Y, internal energy, output fall (fJ) | 0.728 | 0.674 | 1.08 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 7.09 | 8.52 | 0.83 |
 | B to Y, side inputs | !A1 & A2 | A1 & !A2 |  |
 | B to Y, delay, output rise (ps) | 127 | 129 | 0.99 |
 | B to Y, delay, output fall (ps) | 133 | 78.6 | 1.70 |
 | B to Y, output slew, rise (ps) | 124 | 125 | 0.99 |
 | B to Y, output slew, fall (ps) | 127 | 58.5 | 2.17 |
-| B to Y, internal energy, output rise (fJ) | 5.79 | 6.05 | 0.96 |
-| B to Y, internal energy, output fall (fJ) | -0.256 | -0.114 | 2.24 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.54 | 5.94 | 0.93 |
+| B to Y, internal energy, output rise (fJ) | 5.91 | 6.18 | 0.96 |
+| B to Y, internal energy, output fall (fJ) | -0.256 | -0.115 | 2.23 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.66 | 6.06 | 0.93 |
 | Leakage, mean of the input states (pW) | 2887 | 3223 | 0.90 |
-| Input capacitance A1 (fF) | 3.06 | 3.10 | 0.99 |
-| Input capacitance A2 (fF) | 3.30 | 2.98 | 1.11 |
+| Input capacitance A1 (fF) | 3.12 | 3.14 | 1.00 |
+| Input capacitance A2 (fF) | 3.34 | 3.03 | 1.10 |
 | Input capacitance B (fF) | 2.85 | 3.24 | 0.88 |
 
 Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi21_1 and A1 & !A2 in sg13g2_a21oi_1), each its own cell's slowest.
@@ -315,32 +315,32 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Figure | ugs_oai21_1 | sg13g2_o21ai_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | !A2 & B | !A2 & B |  |
-| A1 to Y, delay, output rise (ps) | 135 | 160 | 0.84 |
+| A1 to Y, delay, output rise (ps) | 136 | 161 | 0.84 |
 | A1 to Y, delay, output fall (ps) | 112 | 114 | 0.99 |
 | A1 to Y, output slew, rise (ps) | 122 | 149 | 0.82 |
 | A1 to Y, output slew, fall (ps) | 80.7 | 84.2 | 0.96 |
-| A1 to Y, internal energy, output rise (fJ) | 7.44 | 8.43 | 0.88 |
-| A1 to Y, internal energy, output fall (fJ) | 0.0361 | -0.0118 | -3.05 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 7.48 | 8.42 | 0.89 |
+| A1 to Y, internal energy, output rise (fJ) | 7.74 | 8.72 | 0.89 |
+| A1 to Y, internal energy, output fall (fJ) | 0.0809 | 0.0328 | 2.47 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 7.82 | 8.75 | 0.89 |
 | A2 to Y, side inputs | !A1 & B | !A1 & B |  |
 | A2 to Y, delay, output rise (ps) | 134 | 157 | 0.85 |
 | A2 to Y, delay, output fall (ps) | 107 | 108 | 0.99 |
 | A2 to Y, output slew, rise (ps) | 122 | 149 | 0.82 |
 | A2 to Y, output slew, fall (ps) | 75.8 | 78.3 | 0.97 |
-| A2 to Y, internal energy, output rise (fJ) | 6.31 | 7.04 | 0.90 |
-| A2 to Y, internal energy, output fall (fJ) | -0.194 | -0.196 | 0.99 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 6.11 | 6.84 | 0.89 |
+| A2 to Y, internal energy, output rise (fJ) | 6.52 | 7.23 | 0.90 |
+| A2 to Y, internal energy, output fall (fJ) | -0.194 | -0.197 | 0.99 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 6.32 | 7.04 | 0.90 |
 | B to Y, side inputs | A1 & !A2 | A1 & !A2 |  |
-| B to Y, delay, output rise (ps) | 158 | 94.8 | 1.66 |
+| B to Y, delay, output rise (ps) | 158 | 94.8 | 1.67 |
 | B to Y, delay, output fall (ps) | 106 | 108 | 0.98 |
-| B to Y, output slew, rise (ps) | 162 | 77.1 | 2.10 |
+| B to Y, output slew, rise (ps) | 164 | 77.9 | 2.10 |
 | B to Y, output slew, fall (ps) | 81.6 | 85.0 | 0.96 |
-| B to Y, internal energy, output rise (fJ) | 4.72 | 6.19 | 0.76 |
-| B to Y, internal energy, output fall (fJ) | 0.622 | -0.0142 | -43.95 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.34 | 6.18 | 0.87 |
+| B to Y, internal energy, output rise (fJ) | 4.81 | 6.28 | 0.77 |
+| B to Y, internal energy, output fall (fJ) | 0.667 | 0.0303 | 22.03 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.48 | 6.31 | 0.87 |
 | Leakage, mean of the input states (pW) | 90.7 | 122 | 0.74 |
-| Input capacitance A1 (fF) | 3.04 | 3.35 | 0.91 |
-| Input capacitance A2 (fF) | 3.33 | 3.51 | 0.95 |
+| Input capacitance A1 (fF) | 3.09 | 3.40 | 0.91 |
+| Input capacitance A2 (fF) | 3.35 | 3.52 | 0.95 |
 | Input capacitance B (fF) | 2.74 | 3.64 | 0.75 |
 
 ### -40 C (typ_1p20V_m40C)
@@ -348,32 +348,32 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Figure | ugs_oai21_1 | sg13g2_o21ai_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | !A2 & B | !A2 & B |  |
-| A1 to Y, delay, output rise (ps) | 132 | 154 | 0.86 |
+| A1 to Y, delay, output rise (ps) | 133 | 155 | 0.86 |
 | A1 to Y, delay, output fall (ps) | 114 | 113 | 1.01 |
 | A1 to Y, output slew, rise (ps) | 114 | 137 | 0.83 |
 | A1 to Y, output slew, fall (ps) | 77.7 | 78.5 | 0.99 |
-| A1 to Y, internal energy, output rise (fJ) | 7.30 | 8.27 | 0.88 |
-| A1 to Y, internal energy, output fall (fJ) | -0.00683 | -0.0586 | 0.12 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 7.30 | 8.21 | 0.89 |
+| A1 to Y, internal energy, output rise (fJ) | 7.56 | 8.52 | 0.89 |
+| A1 to Y, internal energy, output fall (fJ) | 0.0300 | -0.0219 | -1.37 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 7.59 | 8.49 | 0.89 |
 | A2 to Y, side inputs | !A1 & B | !A1 & B |  |
 | A2 to Y, delay, output rise (ps) | 131 | 152 | 0.86 |
 | A2 to Y, delay, output fall (ps) | 109 | 108 | 1.01 |
 | A2 to Y, output slew, rise (ps) | 114 | 137 | 0.83 |
 | A2 to Y, output slew, fall (ps) | 73.2 | 73.3 | 1.00 |
-| A2 to Y, internal energy, output rise (fJ) | 6.20 | 6.91 | 0.90 |
-| A2 to Y, internal energy, output fall (fJ) | -0.211 | -0.220 | 0.96 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 5.99 | 6.69 | 0.90 |
+| A2 to Y, internal energy, output rise (fJ) | 6.38 | 7.07 | 0.90 |
+| A2 to Y, internal energy, output fall (fJ) | -0.211 | -0.221 | 0.96 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 6.16 | 6.85 | 0.90 |
 | B to Y, side inputs | A1 & !A2 | A1 & !A2 |  |
-| B to Y, delay, output rise (ps) | 154 | 92.9 | 1.66 |
+| B to Y, delay, output rise (ps) | 154 | 93.0 | 1.66 |
 | B to Y, delay, output fall (ps) | 107 | 107 | 1.00 |
-| B to Y, output slew, rise (ps) | 152 | 71.3 | 2.14 |
+| B to Y, output slew, rise (ps) | 153 | 71.9 | 2.14 |
 | B to Y, output slew, fall (ps) | 78.5 | 79.3 | 0.99 |
-| B to Y, internal energy, output rise (fJ) | 4.68 | 6.10 | 0.77 |
-| B to Y, internal energy, output fall (fJ) | 0.565 | -0.0982 | -5.75 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.24 | 6.01 | 0.87 |
+| B to Y, internal energy, output rise (fJ) | 4.75 | 6.18 | 0.77 |
+| B to Y, internal energy, output fall (fJ) | 0.602 | -0.0618 | -9.74 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.35 | 6.12 | 0.87 |
 | Leakage, mean of the input states (pW) | 35.0 | 52.9 | 0.66 |
-| Input capacitance A1 (fF) | 3.03 | 3.34 | 0.91 |
-| Input capacitance A2 (fF) | 3.33 | 3.51 | 0.95 |
+| Input capacitance A1 (fF) | 3.07 | 3.37 | 0.91 |
+| Input capacitance A2 (fF) | 3.35 | 3.52 | 0.95 |
 | Input capacitance B (fF) | 2.75 | 3.64 | 0.75 |
 
 ### 125 C (typ_1p20V_125C)
@@ -381,32 +381,32 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Figure | ugs_oai21_1 | sg13g2_o21ai_1 | Ours/kit |
 |---|---:|---:|---:|
 | A1 to Y, side inputs | !A2 & B | !A2 & B |  |
-| A1 to Y, delay, output rise (ps) | 132 | 161 | 0.82 |
+| A1 to Y, delay, output rise (ps) | 133 | 162 | 0.82 |
 | A1 to Y, delay, output fall (ps) | 114 | 119 | 0.96 |
 | A1 to Y, output slew, rise (ps) | 128 | 159 | 0.81 |
 | A1 to Y, output slew, fall (ps) | 91.3 | 98.7 | 0.92 |
-| A1 to Y, internal energy, output rise (fJ) | 7.71 | 8.74 | 0.88 |
-| A1 to Y, internal energy, output fall (fJ) | 0.116 | 0.0721 | 1.61 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 7.82 | 8.81 | 0.89 |
+| A1 to Y, internal energy, output rise (fJ) | 8.05 | 9.06 | 0.89 |
+| A1 to Y, internal energy, output fall (fJ) | 0.166 | 0.123 | 1.35 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 8.21 | 9.19 | 0.89 |
 | A2 to Y, side inputs | !A1 & B | !A1 & B |  |
 | A2 to Y, delay, output rise (ps) | 132 | 158 | 0.83 |
 | A2 to Y, delay, output fall (ps) | 109 | 113 | 0.97 |
 | A2 to Y, output slew, rise (ps) | 128 | 159 | 0.81 |
 | A2 to Y, output slew, fall (ps) | 85.3 | 91.2 | 0.93 |
-| A2 to Y, internal energy, output rise (fJ) | 6.56 | 7.31 | 0.90 |
-| A2 to Y, internal energy, output fall (fJ) | -0.161 | -0.154 | 1.05 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 6.39 | 7.16 | 0.89 |
+| A2 to Y, internal energy, output rise (fJ) | 6.80 | 7.54 | 0.90 |
+| A2 to Y, internal energy, output fall (fJ) | -0.162 | -0.155 | 1.04 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 6.64 | 7.38 | 0.90 |
 | B to Y, side inputs | A1 & !A2 | A1 & !A2 |  |
-| B to Y, delay, output rise (ps) | 159 | 94.6 | 1.68 |
+| B to Y, delay, output rise (ps) | 159 | 94.7 | 1.68 |
 | B to Y, delay, output fall (ps) | 108 | 114 | 0.95 |
-| B to Y, output slew, rise (ps) | 171 | 83.3 | 2.05 |
+| B to Y, output slew, rise (ps) | 172 | 84.2 | 2.05 |
 | B to Y, output slew, fall (ps) | 92.3 | 99.3 | 0.93 |
-| B to Y, internal energy, output rise (fJ) | 4.85 | 6.42 | 0.76 |
-| B to Y, internal energy, output fall (fJ) | 0.740 | 0.156 | 4.75 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.59 | 6.58 | 0.85 |
+| B to Y, internal energy, output rise (fJ) | 4.95 | 6.52 | 0.76 |
+| B to Y, internal energy, output fall (fJ) | 0.789 | 0.207 | 3.82 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.74 | 6.73 | 0.85 |
 | Leakage, mean of the input states (pW) | 2400 | 3007 | 0.80 |
-| Input capacitance A1 (fF) | 3.07 | 3.39 | 0.90 |
-| Input capacitance A2 (fF) | 3.33 | 3.53 | 0.95 |
+| Input capacitance A1 (fF) | 3.12 | 3.44 | 0.91 |
+| Input capacitance A2 (fF) | 3.35 | 3.54 | 0.95 |
 | Input capacitance B (fF) | 2.73 | 3.64 | 0.75 |
 
 ## Bench check
@@ -417,46 +417,46 @@ The kit's cells in our bench at 27 C are set against the kit's typical Liberty (
 
 | Figure | sg13g2_nand2_1 bench | Liberty | Bench/Liberty | sg13g2_nor2_1 bench | Liberty | Bench/Liberty |
 |---|---:|---:|---:|---:|---:|---:|
-| Delay, output rise (ps) | 85.2 | 84.1 | 1.01 | 124 | 131 | 0.95 |
+| Delay, output rise (ps) | 85.2 | 84.1 | 1.01 | 125 | 131 | 0.95 |
 | Delay, output fall (ps) | 103 | 106 | 0.97 | 80.6 | 85.2 | 0.95 |
 | Output slew, rise (ps) | 62.2 | 69.4 | 0.90 | 114 | 117 | 0.97 |
 | Output slew, fall (ps) | 79.1 | 87.1 | 0.91 | 50.3 | 59.8 | 0.84 |
-| Internal energy, output rise (fJ) | 4.79 | 1.70 | 2.82 | 5.78 | 4.24 | 1.36 |
-| Internal energy, output fall (fJ) | -0.258 | 2.34 | -0.11 | -0.252 | 1.87 | -0.13 |
-| Internal energy, rise plus fall (fJ) | 4.53 | 4.04 | 1.12 | 5.53 | 6.11 | 0.90 |
+| Internal energy, output rise (fJ) | 4.78 | 1.70 | 2.82 | 5.88 | 4.24 | 1.39 |
+| Internal energy, output fall (fJ) | -0.258 | 2.34 | -0.11 | -0.224 | 1.87 | -0.12 |
+| Internal energy, rise plus fall (fJ) | 4.52 | 4.04 | 1.12 | 5.65 | 6.11 | 0.92 |
 | Leakage, mean of the input states (pW) | 77.9 | 81.2 | 0.96 | 80.3 | 82.9 | 0.97 |
-| Input capacitance A (fF) | 3.31 | 2.89 | 1.15 | 3.03 | 3.04 | 1.00 |
-| Input capacitance B (fF) | 3.12 | 2.98 | 1.05 | 3.17 | 2.92 | 1.09 |
+| Input capacitance A (fF) | 3.31 | 2.89 | 1.15 | 3.06 | 3.04 | 1.01 |
+| Input capacitance B (fF) | 3.13 | 2.98 | 1.05 | 3.17 | 2.92 | 1.09 |
 
 ### sg13g2_a21oi_1 and sg13g2_o21ai_1
 
 | Figure | sg13g2_a21oi_1 bench | Liberty | Bench/Liberty | sg13g2_o21ai_1 bench | Liberty | Bench/Liberty |
 |---|---:|---:|---:|---:|---:|---:|
 | A1 to Y, side inputs | A2 & !B | no when |  | !A2 & B | no when |  |
-| A1 to Y, delay, output rise (ps) | 129 | 138 | 0.94 | 160 | 171 | 0.94 |
+| A1 to Y, delay, output rise (ps) | 130 | 138 | 0.95 | 161 | 171 | 0.94 |
 | A1 to Y, delay, output fall (ps) | 110 | 119 | 0.92 | 114 | 122 | 0.93 |
 | A1 to Y, output slew, rise (ps) | 113 | 118 | 0.96 | 149 | 152 | 0.98 |
 | A1 to Y, output slew, fall (ps) | 85.0 | 95.1 | 0.89 | 84.2 | 91.5 | 0.92 |
-| A1 to Y, internal energy, output rise (fJ) | 6.18 | 4.35 | 1.42 | 8.43 | 4.97 | 1.70 |
-| A1 to Y, internal energy, output fall (fJ) | 0.347 | 2.94 | 0.12 | -0.0118 | 4.58 | -0.00 |
-| A1 to Y, internal energy, rise plus fall (fJ) | 6.53 | 7.28 | 0.90 | 8.42 | 9.55 | 0.88 |
+| A1 to Y, internal energy, output rise (fJ) | 6.33 | 4.35 | 1.46 | 8.72 | 4.97 | 1.75 |
+| A1 to Y, internal energy, output fall (fJ) | 0.460 | 2.94 | 0.16 | 0.0328 | 4.58 | 0.01 |
+| A1 to Y, internal energy, rise plus fall (fJ) | 6.79 | 7.28 | 0.93 | 8.75 | 9.55 | 0.92 |
 | A2 to Y, side inputs | A1 & !B | no when |  | !A1 & B | no when |  |
-| A2 to Y, delay, output rise (ps) | 135 | 147 | 0.92 | 157 | 165 | 0.95 |
+| A2 to Y, delay, output rise (ps) | 137 | 147 | 0.93 | 157 | 165 | 0.95 |
 | A2 to Y, delay, output fall (ps) | 112 | 121 | 0.92 | 108 | 113 | 0.96 |
-| A2 to Y, output slew, rise (ps) | 120 | 125 | 0.95 | 149 | 155 | 0.96 |
+| A2 to Y, output slew, rise (ps) | 119 | 125 | 0.95 | 149 | 155 | 0.96 |
 | A2 to Y, output slew, fall (ps) | 84.5 | 91.2 | 0.93 | 78.3 | 83.3 | 0.94 |
-| A2 to Y, internal energy, output rise (fJ) | 7.34 | 4.55 | 1.61 | 7.04 | 2.58 | 2.73 |
-| A2 to Y, internal energy, output fall (fJ) | 0.395 | 4.56 | 0.09 | -0.196 | 4.41 | -0.04 |
-| A2 to Y, internal energy, rise plus fall (fJ) | 7.73 | 9.10 | 0.85 | 6.84 | 6.99 | 0.98 |
+| A2 to Y, internal energy, output rise (fJ) | 7.59 | 4.55 | 1.67 | 7.23 | 2.58 | 2.80 |
+| A2 to Y, internal energy, output fall (fJ) | 0.508 | 4.56 | 0.11 | -0.197 | 4.41 | -0.04 |
+| A2 to Y, internal energy, rise plus fall (fJ) | 8.10 | 9.10 | 0.89 | 7.04 | 6.99 | 1.01 |
 | B to Y, side inputs | A1 & !A2 | A1 & !A2 |  | A1 & !A2 | no when |  |
 | B to Y, delay, output rise (ps) | 130 | 138 | 0.94 | 94.8 | 95.8 | 0.99 |
 | B to Y, delay, output fall (ps) | 78.8 | 80.0 | 0.98 | 108 | 105 | 1.03 |
-| B to Y, output slew, rise (ps) | 120 | 129 | 0.92 | 77.1 | 78.8 | 0.98 |
+| B to Y, output slew, rise (ps) | 120 | 129 | 0.92 | 77.9 | 78.8 | 0.99 |
 | B to Y, output slew, fall (ps) | 52.5 | 63.6 | 0.83 | 85.0 | 88.2 | 0.96 |
-| B to Y, internal energy, output rise (fJ) | 5.87 | 2.45 | 2.40 | 6.19 | 1.78 | 3.48 |
-| B to Y, internal energy, output fall (fJ) | -0.245 | 3.41 | -0.07 | -0.0142 | 2.40 | -0.01 |
-| B to Y, internal energy, rise plus fall (fJ) | 5.62 | 5.85 | 0.96 | 6.18 | 4.18 | 1.48 |
+| B to Y, internal energy, output rise (fJ) | 5.97 | 2.45 | 2.44 | 6.28 | 1.78 | 3.53 |
+| B to Y, internal energy, output fall (fJ) | -0.245 | 3.41 | -0.07 | 0.0303 | 2.40 | 0.01 |
+| B to Y, internal energy, rise plus fall (fJ) | 5.73 | 5.85 | 0.98 | 6.31 | 4.18 | 1.51 |
 | Leakage, mean of the input states (pW) | 110 | 114 | 0.96 | 122 | 127 | 0.96 |
-| Input capacitance A1 (fF) | 3.08 | 3.01 | 1.02 | 3.35 | 3.37 | 0.99 |
-| Input capacitance A2 (fF) | 2.95 | 3.05 | 0.97 | 3.51 | 3.34 | 1.05 |
+| Input capacitance A1 (fF) | 3.11 | 3.01 | 1.03 | 3.40 | 3.37 | 1.01 |
+| Input capacitance A2 (fF) | 3.00 | 3.05 | 0.98 | 3.52 | 3.34 | 1.05 |
 | Input capacitance B (fF) | 3.24 | 2.88 | 1.13 | 3.64 | 3.21 | 1.13 |
