@@ -59,7 +59,7 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
            "     of the leakage, or no Liberty is written. A stack node that an edge leaves floating",
            "     still creeps towards its rail in subthreshold after that, and the charge it draws",
            "     later is not counted.",
-           "     A set-reset latch's set or reset moves both outputs; the event's energy is given once,",
+           "     A set-reset latch's set or reset moves both outputs, and the event's energy is given once,",
            "     on the output that rises, with the grid's load on that output and the least load on",
            "     the other. An input rising alone, which moves no output, has its energy on its pin. */"]
     for edge in ("rise", "fall"):
