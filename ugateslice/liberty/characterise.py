@@ -353,17 +353,16 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
             for j in range(n_l):
                 w = job.windows[(i, j)]
                 m = f"{k}_{i}_{j}"
+                where = (f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
+                         f"slew {i} load {j}")
                 final_y, final_z = (vdd, 0.0) if e.rises else (0.0, vdd)
                 for n in (0, 1):
                     y, z = values[f"loaded_at_end_{m}_{n}"], values[f"other_at_end_{m}_{n}"]
                     if abs(y - final_y) > decks.SETTLED * vdd or abs(z - final_z) > decks.SETTLED * vdd:
                         raise CharacteriseError(
-                            f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
-                            f"slew {i} load {j}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
+                            f"{where}: {e.loaded} {y:.4g} V and {e.other} {z:.4g} V at the end of "
                             f"window {n}, not settled near {final_y:g} and {final_z:g} V")
-                    check_supply(f"{r.cell} at {r.corner.name} ({done[job.name].folder}): {e.pin} -> {e.loaded} "
-                                 f"slew {i} load {j} window {n}", values[f"supply_current_at_end_{m}_{n}"],
-                                 after[e.pin][n], vdd)
+                    check_supply(f"{where} window {n}", values[f"supply_current_at_end_{m}_{n}"], after[e.pin][n], vdd)
                 delay[i][j] = values[f"cell_{edge}_{m}"] * 1e9
                 slew[i][j] = values[f"{edge}_transition_{m}"] * 1e9
                 # the event's energy, less leakage and the CV^2 of whichever output rises into its load

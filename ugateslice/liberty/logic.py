@@ -105,7 +105,8 @@ def arcs(inputs: list[str], output: str, expr: str) -> list[Arc]:
 
 
 def when(state: dict[str, int]) -> str:
-    """The Liberty condition of a state; empty for no side input, so a one-input cell's groups carry no `when`."""
+    """The Liberty condition of a state, empty where there is no side input, so a one-input cell's
+    groups carry no `when`."""
     return " & ".join(p if v else f"!{p}" for p, v in state.items())
 
 
