@@ -321,8 +321,8 @@ extract` writes, never the schematics.
   (greatest total delay over the grid) is kept with its `when`.
 - Input capacitance: the median over the grid of the input charge over the swing, for each edge.
 - Internal energy: the supply energy of each output edge, less leakage over the window and,
-  on a rising output, the load's C V^2. Each window must end with the supply current within
-  10 nA of the leakage (see below).
+  on a rising output, the load's C V^2. Each window must end with the supply current settled
+  (see below).
 - Leakage: the power of every source in each input state.
 
 One ngspice process a cell, input pin and corner runs all 49 points, one transient each with
@@ -332,8 +332,8 @@ window's end the output must be within 1% of its rail and the supply current wit
 the leakage of the state after the edge, or the characteriser stops. The floor is set by the
 supply current, not by the output. A stack node that an edge leaves floating (NAND2's n1 after
 A falls, for example) creeps towards its rail in subthreshold, and the current it draws falls
-only as 1/t, so the floor is long enough for that tail to fall within 10 nA at every point of
-every corner, which the check at each window's end shows in each `make lib`. Any charge drawn
+only as 1/t, so the floor is long enough for that tail to settle at every point of every
+corner, which the check at each window's end shows in each `make lib`. Any charge drawn
 after the window is not counted, and each Liberty header says so. The RS latches are characterised as section 5.1
 describes, with a probe of each edge at the slowest slew and the least and greatest load
 setting the windows in place of the DC sweep. The maximum step is 10 ps, and time points are forced more finely across each
