@@ -7,6 +7,7 @@ CELLS = {
     "ugs_nor2_1": gates.nor2,
     "ugs_aoi21_1": gates.aoi21,
     "ugs_oai21_1": gates.oai21,
+    "ugs_nand3_1": gates.nand3,
     "ugs_rslatch_a": latch.rslatch_a,
     "ugs_rslatch_b": latch.rslatch_b,
 }
@@ -17,6 +18,7 @@ COLUMNS = {
     "ugs_col2_nor2": ("ugs_nor2_1", 2),
     "ugs_col2_aoi21": ("ugs_aoi21_1", 2),
     "ugs_col2_oai21": ("ugs_oai21_1", 2),
+    "ugs_col2_nand3": ("ugs_nand3_1", 2),
     "ugs_col2_rslatch_a": ("ugs_rslatch_a", 2),
     "ugs_col2_rslatch_b": ("ugs_rslatch_b", 2),
 }

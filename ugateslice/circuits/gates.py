@@ -11,6 +11,7 @@ from .routes import jog_centre, output_jog
 # holds a contact is taken.
 NAND2_WN, NAND2_WP = 740, 700
 NOR2_WN, NOR2_WP = 300, 1120
+NAND3_WN, NAND3_WP = 740, 530
 OAI21_WB = 400      # OAI21's B pMOS
 
 
@@ -187,3 +188,47 @@ def oai21(name: str = "ugs_oai21_1", wn: int | None = None, wp: int | None = Non
                    nrow=["n1", "MN0", "VSS", "MN1", "n1", "MN2", "Y"],
                    prow=["VDD", "MP0", "p1", "MP1", "Y", "MP2", "VDD"],
                    function="!((A1 | A2) & B)", shared=("n", "n1"))
+
+
+def nand3(name: str = "ugs_nand3_1", wn: int = NAND3_WN, wp: int = NAND3_WP) -> Circuit:
+    """NAND3 in five sites: A next to VSS, C next to Y, gates on tracks 1 to 3 with their pads, Y on track 4.
+
+    The pMOS outputs at columns 1 and 3 meet on a lane in the gap below the pMOS row, which the
+    narrow pMOS leaves wide enough to pass under the VDD contact of column 2.
+    """
+    length = template().gate_length
+    devices = [
+        Device("MN0", "n", "n1", "A", "VSS", wn, length),
+        Device("MN1", "n", "n2", "B", "n1", wn, length),
+        Device("MN2", "n", "Y", "C", "n2", wn, length),
+        Device("MP0", "p", "Y", "A", "VDD", wp, length),
+        Device("MP1", "p", "Y", "B", "VDD", wp, length),
+        Device("MP2", "p", "Y", "C", "VDD", wp, length),
+    ]
+    pins = [Pin("A", "input", 1), Pin("B", "input", 2), Pin("C", "input", 3), Pin("Y", "output", 4)]
+
+    def routes(g):
+        t = g.t
+        strip, half = t.cont // 2, t.m1_width // 2
+        x = t.track_x(pins[-1].track)
+        top = g.strip_bottom_p() - t.m1_space
+        bottom = top - t.m1_width
+        n_lane = _lane(g, "n", g.col_x(3) - strip, x + half, "Y")
+        return [n_lane,
+                ("m1", x - half, n_lane[2], x + half, top, "Y"),
+                ("m1", g.col_x(1) - strip, bottom, x + half, top, "Y"),
+                ("m1", g.col_x(1) - strip, bottom, g.col_x(1) + strip, g.strip_bottom_p(), "Y"),
+                ("m1", g.col_x(3) - strip, bottom, g.col_x(3) + strip, g.strip_bottom_p(), "Y")]
+
+    return Circuit(
+        name=name,
+        pins=pins,
+        devices=devices,
+        gates=["A", "B", "C"],
+        nrow=["VSS", "MN0", "n1", "MN1", "n2", "MN2", "Y"],
+        prow=["VDD", "MP0", "Y", "MP1", "VDD", "MP2", "Y"],
+        function={"Y": "!(A & B & C)"},
+        sites=5,
+        routes=routes,
+        pads={k: (None, None, True) for k in range(3)},
+    )
