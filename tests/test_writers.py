@@ -281,7 +281,19 @@ def test_free_track_refuses_a_slice_full_of_pins():
     with pytest.raises(ValueError, match="ugs_full"):
         column.free_track(lay)
     lay.ports.pop()
+    lay.rects.pop()
     assert column.free_track(lay) == 1
+
+
+@pytest.mark.parametrize("gap, free", [(0, 1), (-5, 2)])
+def test_free_track_keeps_the_metal2_space_from_inner_wiring(gap, free):
+    # Metal2 of no pin, as a flip-flop's wiring, takes its track; a strap keeps Mn.b from it
+    t = template()
+    lay = Layout("ugs_inner", 3 * t.site_width, t.height)
+    lay.add("m2", t.track_x(0) - t.m2_width // 2, 0, t.track_x(0) + t.m2_width // 2, t.height, "n0")
+    edge = t.track_x(1) - t.m2_width // 2 - t.m2_space - gap
+    lay.add("m2", edge - t.m2_width, 0, edge, t.height, "n1")
+    assert column.free_track(lay) == free
 
 
 # ---- ROWS ----

@@ -1,6 +1,8 @@
 from __future__ import annotations
 
-from .circuits import gates, latch
+from .circuits import dff, gates, latch
+from .layout import dff as dff_layout
+from .layout import slice as slice_layout
 
 CELLS = {
     "ugs_nand2_1": gates.nand2,
@@ -10,7 +12,11 @@ CELLS = {
     "ugs_nand3_1": gates.nand3,
     "ugs_rslatch_a": latch.rslatch_a,
     "ugs_rslatch_b": latch.rslatch_b,
+    "ugs_dffsr_a": dff.dffsr_a,
+    "ugs_dffsr_b": dff.dffsr_b,
 }
+# the flip-flops' sequential Liberty is not written yet, so they are not characterised
+CHARACTERISED = [name for name in CELLS if not name.startswith("ugs_dffsr_")]
 
 # two-slice columns: the slice and its MX mirror, so top and bottom edges abut
 COLUMNS = {
@@ -21,7 +27,16 @@ COLUMNS = {
     "ugs_col2_nand3": ("ugs_nand3_1", 2),
     "ugs_col2_rslatch_a": ("ugs_rslatch_a", 2),
     "ugs_col2_rslatch_b": ("ugs_rslatch_b", 2),
+    "ugs_col2_dffsr_a": ("ugs_dffsr_a", 2),
+    "ugs_col2_dffsr_b": ("ugs_dffsr_b", 2),
 }
+
+
+def draw(circuit):
+    """The cell's layout and the module that drew it."""
+    if isinstance(circuit, dff.FlipFlop):
+        return dff_layout.build(circuit), "ugateslice.layout.dff"
+    return slice_layout.build(circuit), "ugateslice.layout.slice"
 
 
 def short_name(cell: str) -> str:

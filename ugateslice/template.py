@@ -63,6 +63,15 @@ class Template:
     via1_m2_enc: int
     via1_m2_end: int
     m2_min_area: int
+    m2_space: int
+    # Metal3 and Via2, which only the flip-flops use, for their lanes across the gates
+    m3_pitch: int
+    m3_width: int
+    m3_space: int
+    m3_min_area: int
+    via2: int
+    via2_enc: int
+    via2_end: int
 
     def track_x(self, k: int) -> int:
         """Centre of Metal2 port track k (x = offset + k pitch)."""
@@ -82,6 +91,7 @@ def template() -> Template:
     site_w, site_h = kit.core_site()
     m1 = kit.routing_layer("Metal1")
     m2 = kit.routing_layer("Metal2")
+    m3 = kit.routing_layer("Metal3")
     if site_h % m1["pitch"]:
         raise kit.KitError(f"CoreSite height {site_h} nm is not a whole number of Metal1 pitches")
     if m2["pitch"] != site_w:
@@ -144,6 +154,14 @@ def template() -> Template:
         via1_m2_enc=r("Vn_c"),
         via1_m2_end=r("Vn_c1"),
         m2_min_area=int(round(kit.rules()["Mn_d"] * 1e6)),
+        m2_space=r("Mn_b"),
+        m3_pitch=m3["pitch"],
+        m3_width=m3["width"],
+        m3_space=r("Mn_b"),
+        m3_min_area=int(round(kit.rules()["Mn_d"] * 1e6)),
+        via2=r("Vn_a"),
+        via2_enc=r("Vn_c"),
+        via2_end=r("Vn_c1"),
     )
 
 
@@ -174,6 +192,8 @@ def table_rows() -> list[tuple[str, str, str]]:
         ("NWell", f"y {um(t.nwell_edge)} um to {um(t.nwell_overhang)} um past the top edge and each side", "NW.e around the ntap1 row"),
         ("pSD", "as Magic writes it from pdiff and ptap", "checked in the GDS by the kit's deck"),
         ("gate contacts", f"centred at y {um(t.pc_y)} um, between the rows", "Cnt.e from Activ, Cnt.d poly around"),
+        ("Metal3 lanes", f"y = {um(t.m3_pitch // 2)} + k x {um(t.m3_pitch)} um, flip-flops only",
+         "the Metal3 pitch of the tech LEF, half a pitch from the bottom edge"),
         ("Activ to side", f">= {um(t.side_margin)} um", "half of Act.b, so slices may also stand side by side"),
     ]
 

@@ -6,13 +6,14 @@ from .shapes import Layout, Port, Rect, place_copy
 
 
 def free_track(slice_layout: Layout) -> int:
-    """The first Metal2 track of the slice that no pin uses: the column's VSS strap runs there."""
+    """The first Metal2 track of the slice that no Metal2 crosses: the column's VSS strap runs there."""
     t = template()
-    used = {(p.rect.x0 + p.rect.x1) // 2 for p in slice_layout.ports if p.rect.layer == "m2"}
+    half = t.m2_width // 2 + t.m2_space
     for k in range(slice_layout.width // t.site_width):
-        if t.track_x(k) not in used:
+        x = t.track_x(k)
+        if not any(r.x0 < x + half and r.x1 > x - half for r in slice_layout.on("m2")):
             return k
-    raise ValueError(f"{slice_layout.name}: every Metal2 track holds a pin; no room for the column's VSS strap")
+    raise ValueError(f"{slice_layout.name}: every Metal2 track holds metal; no room for the column's VSS strap")
 
 
 def stack(name: str, slice_layout: Layout, copies: int) -> Layout:

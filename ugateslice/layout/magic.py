@@ -14,6 +14,8 @@ BLOCKS = [
     ("METAL1", ["m1"]),
     ("VIAS", ["via1"]),
     ("METAL2", ["m2"]),
+    ("VIAS 2", ["via2"]),
+    ("METAL3", ["m3"]),
 ]
 
 

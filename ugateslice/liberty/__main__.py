@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import kit
 from ..layout.slice import FitError
-from ..library import CELLS
+from ..library import CHARACTERISED
 from ..sim import ngspice
 from . import characterise as ch
 from . import extracted, writer
@@ -18,7 +18,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m ugateslice.liberty",
                                      description="Characterise the library's cells and write one Liberty a corner.")
     parser.add_argument("out", type=Path)
-    parser.add_argument("--cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--cells", nargs="*", default=CHARACTERISED)
     parser.add_argument("--corners", nargs="*", help="default: every corner of the specification")
     parser.add_argument("--extracted", type=Path, default=extracted.EXTRACTED)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)

@@ -7,9 +7,9 @@ from .. import kit
 from ..layout import column as column_layout
 from ..layout import magic
 from ..layout import row as row_layout
-from ..layout.slice import FitError, build
+from ..layout.slice import FitError
 from ..liberty import reader
-from ..library import CELLS, COLUMNS, ROWS
+from ..library import CELLS, COLUMNS, ROWS, draw
 from . import lef, spice, verilog
 
 # Verilog specify delays come from the committed typical Liberty
@@ -30,9 +30,9 @@ def write_all(out: Path) -> list[Path]:
     for name, make in CELLS.items():
         c = make()
         circuits[name] = c
-        lay = build(c)
+        lay, drawn_by = draw(c)
         layouts[name] = lay
-        views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.slice")
+        views[f"layout/{name}.tcl"] = magic.tcl(lay, drawn_by)
         views[f"lef/{name}.lef"] = lef.write(lay)
         views[f"cells/{name}.spice"] = spice.subckt(c)
         if name not in delays:

@@ -4,7 +4,7 @@ from __future__ import annotations
 from ..layout.shapes import Layout, Rect
 from ..template import um
 
-LEF_LAYER = {"m1": "Metal1", "m2": "Metal2"}
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3"}
 
 
 def header(generator: str, cell: str) -> str:
@@ -33,14 +33,14 @@ def write(layout: Layout, generator: str = "ugateslice.views.lef") -> str:
         if p.use in ("power", "ground"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
-        for layer in ("m1", "m2"):
+        for layer in LEF_LAYER:
             rects = [r for r in (p.rect, *p.more) if r.layer == layer]
             if rects:
                 out.append(f"      LAYER {LEF_LAYER[layer]} ;")
                 out += [f"        {_rect(r)}" for r in rects]
         out += ["    END", f"  END {p.name}"]
     out.append("  OBS")
-    for layer in ("m1", "m2"):
+    for layer in LEF_LAYER:
         rects = [r for r in layout.on(layer) if id(r) not in pin_rects]
         if not rects:
             continue

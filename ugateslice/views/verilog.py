@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import re
 
+from ..circuits.dff import FlipFlop
 from ..circuits.netlist import Circuit
 from ..liberty.logic import sr_latch
 
@@ -23,6 +24,8 @@ def body(c: Circuit, suffix: str = "") -> list[str]:
     A set-reset latch is written as its state, set, cleared or held, and not as two assigns
     that feed back: those oscillate with no delay when both inputs rise together.
     """
+    if isinstance(c, FlipFlop):
+        return flip_flop(c, suffix)
     names = "|".join(p.name for p in c.pins)
     ins = [p.name for p in c.pins if p.direction == "input"]
     outs = [p.name for p in c.pins if p.direction == "output"]
@@ -33,6 +36,29 @@ def body(c: Circuit, suffix: str = "") -> list[str]:
     s, r, q, qn = (n + suffix for n in (latch.set_pin, latch.reset_pin, latch.q, latch.qn))
     state, state_n = f"{q.lower()}_state", f"{qn.lower()}_state"
     return [f"  reg {state}, {state_n};",
+            f"  always @({s} or {r})",
+            f"    case ({{{s}, {r}}})",
+            f"      2'b00: {{{state}, {state_n}}} = 2'b11;",
+            f"      2'b01: {{{state}, {state_n}}} = 2'b10;",
+            f"      2'b10: {{{state}, {state_n}}} = 2'b01;",
+            "      default: ;",
+            "    endcase",
+            f"  assign {q} = {state};",
+            f"  assign {qn} = {state_n};"]
+
+
+def flip_flop(c: FlipFlop, suffix: str = "") -> list[str]:
+    """Stored on the clock's rising edge, and preset or cleared while SET_N or RESET_N is low.
+
+    Preset and clear act through a level-sensitive block of their own, so that releasing one
+    while the other stays low leaves the state that the other forces, as the gates do.
+    """
+    clk, d, s, r = (n + suffix for n in (c.clocked_on, c.next_state, c.preset, c.clear))
+    q, qn = (p.name + suffix for p in c.pins if p.direction == "output")
+    state, state_n = f"{q.lower()}_state", f"{qn.lower()}_state"
+    return [f"  reg {state}, {state_n};",
+            f"  always @(posedge {clk})",
+            f"    if ({s} && {r}) {{{state}, {state_n}}} = {{{d}, !{d}}};",
             f"  always @({s} or {r})",
             f"    case ({{{s}, {r}}})",
             f"      2'b00: {{{state}, {state_n}}} = 2'b11;",

@@ -121,6 +121,7 @@ test holds it equal to the module.
 | NWell | y 1.7 um to 0.24 um past the top edge and each side | NW.e around the ntap1 row |
 | pSD | as Magic writes it from pdiff and ptap | checked in the GDS by the kit's deck |
 | gate contacts | centred at y 1.7 um, between the rows | Cnt.e from Activ, Cnt.d poly around |
+| Metal3 lanes | y = 0.21 + k x 0.42 um, flip-flops only | the Metal3 pitch of the tech LEF, half a pitch from the bottom edge |
 | Activ to side | >= 0.105 um | half of Act.b, so slices may also stand side by side |
 
 <!-- end of template table -->
@@ -231,6 +232,65 @@ both inputs low), each an operating point, with the held state picked by a `.nod
 signoff re-simulates the delays, slews, pin capacitances and leakage. It does not simulate a
 latch's energy ("no allowed input sequence shows them"), so tests/test_srlatch.py compares one
 set and one release with a deck of its own.
+
+### 5.2 Flip-flops
+
+ugs_dffsr_a and ugs_dffsr_b are positive-edge D flip-flops with active-low preset and clear,
+built from six NAND3 as in Kim and Dutton's Fig. 8 (section II.B, part 2). Q takes D at the
+rising edge of CLK. SET_N low forces Q high and Q_N low, RESET_N low forces the reverse, and
+both low drive Q and Q_N high. The pins are D, CLK, SET_N, RESET_N, Q and Q_N, with VDD and
+VSS.
+
+Each gate is a copy of ugs_nand3_1 (nMOS 0.74 um in series, pMOS 0.53 um in parallel), so the
+flip-flop's gates are the cell that the library characterises and the rings will measure. The
+netlist (cells/ugs_dffsr_a.spice and cells/ugs_dffsr_b.spice) is written from the circuit
+object in `ugateslice/circuits/dff.py`. The table gives each gate's nMOS stack from the device
+next to VSS up to the device next to the output, so it also says where each pin enters each
+stack. The pMOS of each gate are in parallel with the same gate order.
+
+| gate | output | configuration A | configuration B |
+|---|---|---|---|
+| g1 | g1 | g2, SET_N, g4 | SET_N, g4, g2 |
+| g2 | g2 | g1, RESET_N, CLK | RESET_N, CLK, g1 |
+| g3 | g3 | g4, g2, CLK | g2, CLK, g4 |
+| g4 | g4 | g3, RESET_N, D | RESET_N, D, g3 |
+| g5 | Q | SET_N, g2, Q_N | SET_N, g2, Q_N |
+| g6 | Q_N | RESET_N, g3, Q | RESET_N, g3, Q |
+
+g1 and g2 form the first cross-coupled pair, g3 and g4 the second, and g5 and g6 the output
+latch. The two configurations differ only in the first stage (g1 to g4), as in the paper.
+Configuration A puts each gate's feedback input (the output of its partner in the pair) on the
+nMOS next to VSS, with the two devices that are on while data and clock are high stacked above
+it as a double cascode. Configuration B moves the feedback input next to the output and keeps
+the other two in their order. The output latch is the same in both. Its preset or clear input
+sits next to VSS and its feedback input, which arrives last after a clock edge, next to the
+output.
+
+Each flip-flop is one slice, 14.40 x 3.78 um (30 tracks). Six ugs_nand3_1 slices stand side by
+side in the order g4, g3, g2, g1, g5, g6, and the last one is mirrored about its y axis. The
+order is the one of all 720 with the fewest nets side by side over any gap between gates and
+then the least summed net length (`placement` in `ugateslice/layout/dff.py`). The gates are
+joined on Metal3 lanes across the slice (section 4, one Metal3 pitch apart). Each NAND3 pin's
+Metal2 runs along its own track to its net's lane, and a Via2 meets the lane there. Both
+flip-flops use six of the nine lanes. Every Metal2 of a pin's net is a shape of that pin in the
+LEF, and the lanes are Metal3 obstructions. Because only the wiring differs, configuration B's
+layout is configuration A's with other lanes.
+
+Three layouts were tried. The second and third were judged by the kit's DRC and LVS through
+signoff.
+
+1. A merged slice of all 36 devices in one nMOS and one pMOS row (about 20 gate columns) was
+   considered first and not drawn. The gap between the rows holds one level of gate contacts
+   and one or two Metal1 lanes, and the flip-flop has ten nets that cross gates.
+2. Six NAND3 slices with Metal3 lanes, all unmirrored. Each cell passed drc, lvs, lef and
+   original, but the rows failed M3.b where two flip-flops met: the lane of Q_N ended 0.095 um
+   from the right edge, beyond the Via2 on the last slice's Y track.
+3. As step 2 with the last slice mirrored, which moves its Y track inward. This passed drc,
+   lvs, lef, pex and original on all 63 cells, columns and rows.
+
+The Verilog model stores D at the rising edge of CLK while SET_N and RESET_N are both high, and
+a level-sensitive block sets, clears or holds the state from SET_N and RESET_N. The flip-flops
+have no Liberty yet (signoff/pending), so their Verilog has no `specify`.
 
 ## 6. Drawings
 
