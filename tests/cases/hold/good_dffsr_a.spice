@@ -1,0 +1,39 @@
+* ugs_dffsr_a, configuration A, written for the tests to the cell's ports and device names
+.subckt ugs_dffsr_a D CLK SET_N RESET_N Q Q_N VDD VSS
+XG1_MN0 g1_n1 g2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG1_MN1 g1_n2 SET_N g1_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG1_MN2 g1 g4 g1_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG1_MP0 g1 g2 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG1_MP1 g1 SET_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG1_MP2 g1 g4 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG2_MN0 g2_n1 g1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG2_MN1 g2_n2 RESET_N g2_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG2_MN2 g2 CLK g2_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG2_MP0 g2 g1 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG2_MP1 g2 RESET_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG2_MP2 g2 CLK VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG3_MN0 g3_n1 g4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG3_MN1 g3_n2 g2 g3_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG3_MN2 g3 CLK g3_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG3_MP0 g3 g4 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG3_MP1 g3 g2 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG3_MP2 g3 CLK VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG4_MN0 g4_n1 g3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG4_MN1 g4_n2 RESET_N g4_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG4_MN2 g4 D g4_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG4_MP0 g4 g3 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG4_MP1 g4 RESET_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG4_MP2 g4 D VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG5_MN0 g5_n1 SET_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG5_MN1 g5_n2 g2 g5_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG5_MN2 Q Q_N g5_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG5_MP0 Q SET_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG5_MP1 Q g2 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG5_MP2 Q Q_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG6_MN0 g6_n1 RESET_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG6_MN1 g6_n2 g3 g6_n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG6_MN2 Q_N Q g6_n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XG6_MP0 Q_N RESET_N VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG6_MP1 Q_N g3 VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+XG6_MP2 Q_N Q VDD VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+.ends

@@ -434,6 +434,92 @@ specification. Where signoff and the runner both ran a netlist, they printed the
 to the digits that signoff shows. Each run takes under a CPU second. tests/test_hold.py runs
 the deck files themselves on these netlists, on the schematic of ugs_rslatch_b and on forced
 outputs 0.1% of vdd inside and outside each band.
+
+### 9.2 Flip-flops
+
+The rows hold_dffsr_a and hold_dffsr_b ask the same of the D flip-flops with preset and clear,
+ugs_dffsr_a and ugs_dffsr_b (ports D, CLK, SET_N, RESET_N, Q, Q_N, VDD and VSS). Their benches,
+benches/hold/hold_dffsr_a.sp and benches/hold/hold_dffsr_b.sp, keep the latch benches' edges of
+50 ps, pulses of 1 ns, loads of 3 fF, shunt and 10% bands, and differ only in the cell. The
+flip-flop enters each state twice, once through the clock and once through its set or reset.
+
+| step | time | D | CLK | SET_N | RESET_N | state |
+|---|---|---|---|---|---|---|
+| operating point, the flip-flop starts cleared | 0 | low | low | high | low | zero |
+| release | 1 ns | low | low | high | rises | zero |
+| D rises | 2 ns | rises | low | high | high | zero |
+| clock pulse | 3 ns, 1 ns long | high | pulse | high | high | one |
+| hold, then read (`clocked_one`) | 10 ms | falls 1 ns into the hold | low | high | high | one |
+| clock pulse | 2 ns after the reading | low | pulse | high | high | zero |
+| hold, then read (`clocked_zero`) | 10 ms | rises 1 ns into the hold | low | high | high | zero |
+| set pulse | 2 ns after the reading | high | low | pulse | high | one |
+| hold, then read (`set`) | 10 ms | falls 1 ns into the hold | low | high | high | one |
+| reset pulse | 2 ns after the reading | low | low | high | pulse | zero |
+| hold, then read (`reset`) | 10 ms | rises 1 ns into the hold | low | high | high | zero |
+
+Every step changes the state, so a clock, set or reset that does nothing loses a reading. While
+CLK is low the first stage passes D, and D turns over in every hold, so a clock gate that still
+passes D to the output latch also loses a reading. A reading is held when Q and Q_N lie within
+10% of vdd of the state's rails, as in the latch benches. The bench prints the eight voltages
+(`clocked_one_q_v`, `clocked_one_qn_v` and so on), each reading's `_held` (0 or 1), `one_held`
+(both readings of the one state held), `zero_held` and `states_held` (their sum), so the log
+names the lost state and the way it was entered.
+
+The hold is 10 ms, about 6e7 clock-to-Q delays (177 ps from CLK to Q for good_dffsr_a at
+typical 27 C, measured by the deck with two `.meas` lines added). The reason is the same as
+for the latches. In tests/cases/hold/cut_coupled_dffsr_a.spice the gates of g5 fed by Q_N float,
+with 6 fF from Q_N to them and an initial charge to vdd, so that they follow Q_N at each edge.
+Without the initial charge the operating point leaves the floating gate below Q's switching
+threshold and the clocked 0 is never entered. The runs below are the deck with its hold and
+shunt changed, run through the project's runner (`read_deck` and `run` of ugateslice.sim.ngspice)
+on 2026-12-23 (ngspice-45).
+
+| hold | shunt | -40 C | 27 C | 150 C |
+|---|---|---|---|---|
+| 1 us | 1 Tohm | 2 | 2 | 2 |
+| 100 us | 1 Tohm | 2 | 2 | 2 |
+| 1 ms | 1 Tohm | 2 | 1 | 1 |
+| 2 ms | 1 Tohm | 1 | 1 | 0 |
+| 5 ms | 1 Tohm | 1 | 1 | 0 |
+| 10 ms | 1 Tohm (the bench) | 1 | 1 | 0 |
+| 1 us | none | 2 | 2 | 2 |
+| 100 us | none | 2 | 2 | 2 |
+| 1 ms | none | 2 | 1 | 1 |
+| 2 ms | none | 1 | 1 | 1 |
+| 5 ms | none | 1 | 1 | 1 |
+| 10 ms | none | 1 | 1 | 1 |
+
+The cut flip-flop held both states for 1 ms at -40 C and lost one by 2 ms, with the shunt and
+without it, so the bench's hold is ten times the longest hold that this flip-flop passed.
+
+The cells were not in cells/ and signoff/ugateslice.toml had no `[[bench]]` entries for the
+rows, so the decks were run only through the project's runner, on netlists written for the tests
+to the cells' ports and device names (tests/cases/hold). The command was `python3 -m
+ugateslice.sim.ngspice benches/hold/hold_dffsr_a.sp --include NETLIST --corner CORNER
+--measure states_held,one_held,zero_held,clocked_one_held,clocked_zero_held,set_held,reset_held`
+(hold_dffsr_b.sp for good_dffsr_b), on 2026-12-23 with ngspice-45. Each run took 1.5 to 3.1 CPU
+seconds.
+
+| netlist | -40 C | 27 C | 125 C | 150 C | slow 1.08 V 125 C |
+|---|---|---|---|---|---|
+| good_dffsr_a (configuration A) | 2 | 2 | 2 | 2 | 2 |
+| good_dffsr_b (configuration B) | 2 | 2 | 2 | 2 | 2 |
+| cut_dffsr_a (the gates of g5 fed by Q_N float) | 1, zero lost | 1, zero lost | 1, zero lost | 0 | 1, zero lost |
+| cut_coupled_dffsr_a (as cut_dffsr_a, 6 fF from Q_N, charged to vdd) | 1, zero lost | 1, zero lost | 1, zero lost | 0 | 1, zero lost |
+| stuck_qn_high_dffsr_a (g6's RESET_N input tied to VSS) | 1, one lost | 1, one lost | 1, one lost | 1, one lost | 1, one lost |
+| transparent_dffsr_a (g3's CLK input tied to VDD) | 1, one lost | 1, one lost | 1, one lost | 1, one lost | 1, one lost |
+| short_q_qn_dffsr_a (Q shorted to Q_N) | 0 | 0 | 0 | 0 | 0 |
+| no_q_pullup_dffsr_a (XG5_MP2 left out) | 1, one lost | 1, one lost | 2 | 2 | 2 |
+
+Where a state was lost, both of its readings were lost. With Q_N stuck high the one state reads
+Q low and Q_N high, because g5 then sees three high inputs. The last row is a weakness of the
+bench. Without XG5_MP2 nothing drives Q high in the one state, and at the hot corners the off
+pMOS of g5 out-leak its nMOS stack and the shunt, so Q stays at 1.02 to 1.13 V and counts as
+held. A flip-flop with this fault still fails the specification at -40 C and 27 C.
+tests/test_hold_dffsr.py runs the deck files on these netlists, on forced outputs 0.1% of vdd
+inside and outside each band and on both outputs forced high, and keeps the 150 C run of
+no_q_pullup_dffsr_a as an expected failure.
+
 ## 10. Metastability study
 
 The rows tau_agree_rslatch_a and tau_agree_rslatch_b of the specification ask that, at three
