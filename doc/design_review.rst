@@ -311,3 +311,30 @@ Severity is graded as follows.
        millivolts above VSS, which no window length can settle.
      - tests/test_characterise.py (the characteriser stops with "not settled" and writes no
        Liberty).
+   * - F15
+     - The flip-flops' first drawing put a Via2 on the last gate's Y track, 0.24 um from the
+       slice's right edge, so the Metal3 lane of Q_N ended 0.095 um from it. Each cell passed
+       the kit's DRC, but two flip-flops side by side in a row failed M3.b.
+     - medium
+     - The last NAND3 slice of a flip-flop is mirrored, which moves its Y track inward, and the
+       generator refuses a Metal3 lane closer than half of M3.b to a side of the slice.
+     - signoff's drc on every row that holds a flip-flop, and tests/test_dff.py (every lane
+       inside the margin).
+   * - F16
+     - A column's VSS strap took the first track that held no pin. A flip-flop's inner Metal2
+       (the stubs of its gates' pins, which are no pins of the flip-flop) stands on tracks
+       with no pin, so a strap there would short a net to VSS.
+     - medium
+     - The strap takes the first track that no Metal2 of the slice comes within Mn.b of.
+     - tests/test_writers.py (inner wiring takes its track, and a wire just at Mn.b leaves it
+       free), and signoff's lvs of ugs_col2_dffsr_a and ugs_col2_dffsr_b.
+   * - F17
+     - The hold bench of the flip-flops reads a state as held while both outputs lie within
+       10% of vdd of their rails. With g5's pMOS on Q_N left out (nothing drives Q high in the
+       one state), leakage keeps Q at 1.02 to 1.13 V at 125 C, 150 C and the slow corner, so
+       both states count as held there.
+     - low
+     - None in this bench. The fault still fails the row at -40 C and 27 C, and a row must
+       hold at every corner, so such a cell fails sign-off. A bench that also loads each output
+       with a small leak to the other rail might catch it at every corner, which was not tried.
+     - tests/test_hold_dffsr.py, a listed miss (strict xfail) at 150 C.

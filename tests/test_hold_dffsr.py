@@ -90,6 +90,12 @@ def test_flip_flop_b_holds_both_states(tmp_path, corner):
     assert _lost(values) == []
 
 
+@pytest.mark.parametrize("config", ["a", "b"])
+def test_committed_schematic_holds_both_states(tmp_path, config):
+    values = _hold(ROOT / "cells" / f"ugs_dffsr_{config}.spice", tmp_path, "typ_1p20V_150C", config=config)
+    assert values["states_held"] == 2
+
+
 # ---- BROKEN FLIP-FLOPS ----
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_m40C", "typ_1p20V_150C"])

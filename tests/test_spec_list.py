@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ugateslice import library, spec
+from ugateslice.liberty import reader
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -74,9 +75,27 @@ def test_no_pending_row_stands_for_nothing():
     limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
     rows = {f"ugateslice:spec:{r['name']}" for r in limits["spec"]}
     parts = {f"unbuilt:{k}:{p}" for k, ps in PARTS.items() for p in ps}
+    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS}
     for key in pending:
-        assert key in rows or key in parts or key.startswith(("review2:", "ci:")) or \
+        assert key in rows or key in parts or key in owed or key.startswith(("review2:", "ci:")) or \
             pending[key].startswith("tool:"), f"pending row {key} names no part of the specification"
+
+
+# views of a cell that signoff notes and does not fail when they are missing
+OWED_VIEWS = ("liberty", "arcs")
+
+
+@pytest.mark.parametrize("view", OWED_VIEWS)
+def test_each_cell_has_liberty_or_is_pending(view):
+    pending = read_pending(ROOT / "signoff/pending")
+    corners = [c for c in config().get("corner", []) if c.get("lib")]
+    assert corners
+    for corner in corners:
+        for path in corner["lib"]:
+            in_lib = {g.args[0] for g in reader.read(ROOT / path).get_groups("cell")}
+            for cell in library.CELLS:
+                key = f"unbuilt:{view}:{cell}"
+                assert (cell in in_lib) != (key in pending), f"{cell} in {path}: {cell in in_lib}, {key} pending"
 
 
 def test_library_cells_are_the_configured_cells():

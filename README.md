@@ -337,6 +337,20 @@ in a column.
      R|L  R|R  L|L                  R|L  R|R  L|L  R|L       edges that meet
 ```
 
+A flip-flop (ugs_dffsr_a shown, section 5.2) is one slice of six NAND3 slices, with g6 mirrored
+about its y axis. The pins' Metal2 (M2) runs along its track to a Metal3 lane, here the lane of
+CLK, which joins g3's input C and g2's input C.
+
+```
+ y 3.78 +-------+-------+-------+-------+-------+-------+
+        |       |       |       |       |       |       |
+        |  g4   |  g3   |  g2   |  g1   |  g5   |  g6'  |
+ y 1.89 |       |    M2=|=====M2|       |       |       |  CLK lane, Metal3
+        |       |       |       |       |       |       |
+ y 0    +-------+-------+-------+-------+-------+-------+
+        x 0     2.40    4.80    7.20    9.60    12.00   14.40
+```
+
 ## 7. Sign-off and what is open
 
 `signoff/ugateslice.toml` includes the locked specification, signoff/ugateslice.limits.toml,
@@ -351,6 +365,7 @@ afresh), and the faults built so far.
 | `no_temp` | the ngspice runner writes no `.temp` line | one small deck through the runner says "no .temp" |
 | `aoi21_inputs_swapped` | the pin labels A1 and B of ugs_aoi21_1 trade places in its layout Tcl | `lvs:ugs_aoi21_1` fails |
 | `rslatch_cut` | the contact of Q's feedback onto its gate line is left out of ugs_rslatch_a's layout Tcl | `spec:hold_rslatch_a` fails (the set state is lost at every corner) |
+| `dffsr_cut` | the Via2 that joins the Q_N lane to g5's C input is left out of ugs_dffsr_a's layout Tcl | `spec:hold_dffsr_a` fails |
 
 signoff's abutment check judges row cells only. Every cell here is a block (`row = false`), so
 that check has nothing to judge and reports N/A. The columns and rows of section 4.2 take its
