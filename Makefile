@@ -102,8 +102,8 @@ clean:
 	rm -rf build
 
 # our cells against the kit's nearest cells, in one bench
-KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1
-OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1
+KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand3_1
+OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1
 KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 .PHONY: kit-comparison
 kit-comparison: reports/kit-comparison.md

@@ -26,19 +26,21 @@ def agrees(measured: float, expected: float) -> bool:
 
 # ---- ENERGY OF ONE CYCLE, A SECOND SIMULATION ----
 
-def _cycle_deck(net: extracted.Extracted, slew_s: float, load_f: float, vdd: float) -> tuple[ngspice.Deck, float]:
+def _cycle_deck(net: extracted.Extracted, side: dict[str, int], slew_s: float, load_f: float,
+                vdd: float) -> tuple[ngspice.Deck, float]:
     ramp = slew_s / ((writer.SLEW_UPPER_PCT - writer.SLEW_LOWER_PCT) / 100)
     t0 = 50e-12
     t1 = t0 + ramp + HOLD_S
     t2 = t1 + ramp + HOLD_S
     wave = f"0 0 {t0:.6g} 0 {t0 + ramp:.6g} {vdd:g} {t1:.6g} {vdd:g} {t1 + ramp:.6g} 0"
+    held = [f"v{p.lower()} {p.lower()} 0 {'{vdd}' if v else '0'}" for p, v in side.items()]
     body = "\n".join([
         f".include {net.path.resolve()}",
         f"xdut {' '.join(p.lower() for p in net.ports)} {net.name}",
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         f"va a 0 pwl({wave})",
-        "vb b 0 {vdd}",
+        *held,
         f"cload y 0 {load_f:.6g}",
         ".control",
         f"tran 0.1p {t2:.6g} 0 1p",
@@ -46,26 +48,30 @@ def _cycle_deck(net: extracted.Extracted, slew_s: float, load_f: float, vdd: flo
         ".endc",
         ".end",
     ]) + "\n"
-    return ngspice.Deck(f"{net.name}, one cycle of A with B high", body, ["q"], analyses=1), t1 - t0
+    return ngspice.Deck(f"{net.name}, one cycle of A at {logic.when(side)}", body, ["q"], analyses=1), t1 - t0
 
 
-def test_cycle_energy_matches_the_characteriser(tmp_path):
+@pytest.mark.parametrize("cell", ["ugs_nand2_1", "ugs_nand3_1"])
+def test_cycle_energy_matches_the_characteriser(tmp_path, cell):
     lib, path = kc.kit_liberty()
     point = kc.bench_point(lib, path)
-    cell = "ugs_nand2_1"
     [result] = ch.characterise(cell_table([cell]), [TYP], EXTRACTED, workers=2,
                                points=([point.slew_ns], [point.load_pf]), runs="test_kit_compare")
     [arc] = [a for a in result.timing if a.pin == "A"]
     internal_j = (arc.rise_power[0][0] + arc.fall_power[0][0]) * 1e-12
+    side = kc._state(arc.when)
 
     net = extracted.read(cell, EXTRACTED)
     load_f = point.load_pf * 1e-12
-    deck, high_s = _cycle_deck(net, point.slew_ns * 1e-9, load_f, TYP.vdd)
-    run = ngspice.run(deck, TYP.temp, "cycle", ngspice.models_header(TYP), runs=tmp_path)
+    deck, high_s = _cycle_deck(net, side, point.slew_ns * 1e-9, load_f, TYP.vdd)
+    run = ngspice.run(deck, TYP.temp, f"cycle_{cell}", ngspice.models_header(TYP), runs=tmp_path)
     leakage_w = dict(result.leakage)
     cycle_s = 2 * high_s
-    leak_j = (leakage_w[logic.when({"A": 1, "B": 1})] * high_s
-              + leakage_w[logic.when({"A": 0, "B": 1})] * (cycle_s - high_s)) * 1e-12
+
+    def state(a: int) -> str:
+        return logic.when({p: side[p] if p in side else a for p in result.inputs})
+
+    leak_j = (leakage_w[state(1)] * high_s + leakage_w[state(0)] * (cycle_s - high_s)) * 1e-12
     supply_j = -TYP.vdd * run.values["q"]
     measured_j = supply_j - load_f * TYP.vdd ** 2 - leak_j
 
@@ -94,6 +100,17 @@ def test_pin_map_reads_the_kits_b1_as_our_b():
     assert logic.evaluate(cell.function["Y"], {"A1": 1, "A2": 0, "B1": 0}) == 1
     for pair in kc.PAIRS:
         assert sorted(_kit_cell(pair).inputs) == sorted(p for p, ours in pair.pins.items() if ours != "Y")
+
+
+def test_pin_map_reads_the_kits_nand3_by_place():
+    [pair] = [p for p in kc.PAIRS if p.own == "ugs_nand3_1"]
+    assert pair.by_place and pair.arcs == ("A", "B", "C")
+    # our A and the kit's C are next to VSS, our C and the kit's A next to Y
+    assert [pair.pin_of(pair.kit, p) for p in "ABC"] == ["C", "B", "A"]
+    cell = _kit_cell(pair)
+    assert (cell.inputs, cell.outputs) == (["C", "B", "A"], ["Y"])
+    assert logic.evaluate(cell.function["Y"], {"A": 1, "B": 1, "C": 1}) == 0
+    assert logic.evaluate(cell.function["Y"], {"A": 1, "B": 1, "C": 0}) == 1
 
 
 def test_pin_map_whose_functions_differ_fails():
@@ -156,12 +173,12 @@ def _arc(pin: str, when: str, v: dict[str, float], scale: float) -> ch.TimingArc
 
 
 def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: float,
-            whens: dict[str, str] | None = None) -> ch.CellResult:
+            whens: dict[str, str] | None = None, function: str = "!(A & B)") -> ch.CellResult:
     """The first input's arc carries the values, each later input's the values times its place.
     whens: the side state of each input's arc, by default two-input states."""
     whens = whens or {"A": "B", "B": "A"}
     inputs = list(whens)
-    r = ch.CellResult(cell, corner, inputs, ["Y"], {"Y": "!(A & B)"}, area, [0.1], [0.01])
+    r = ch.CellResult(cell, corner, inputs, ["Y"], {"Y": function}, area, [0.1], [0.01])
     v = values
     r.timing = [_arc(pin, when, v, n + 1) for n, (pin, when) in enumerate(whens.items())]
     leak = v["Leakage, mean of the input states (pW)"]
@@ -192,6 +209,14 @@ def _aoi21_net(cell: str, b: str, wn_b: float) -> extracted.Extracted:
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A1", "A2", b, "Y", "VDD", "VSS"], devices)
 
 
+def _nand3_net(cell: str, next_to_vss: str, next_to_y: str, wp: float) -> extracted.Extracted:
+    devices = [_device("X0", kit.NMOS, "n1", next_to_vss, "VSS", 0.74),
+               _device("X1", kit.NMOS, "n2", "B", "n1", 0.74),
+               _device("X2", kit.NMOS, "Y", next_to_y, "n2", 0.74)]
+    devices += [_device(f"X{3 + n}", kit.PMOS, "Y", pin, "VDD", wp) for n, pin in enumerate("ABC")]
+    return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "C", "Y", "VDD", "VSS"], devices)
+
+
 def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
     """Rows of every table, keyed by its section and subsection headings and then by the first cell."""
     tables, section, subsection = {}, "", ""
@@ -208,6 +233,11 @@ def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
 
 OWN_WHENS = {"A1": "A2 & !B", "A2": "A1 & !B", "B": "A1 & !A2"}
 KIT_WHENS = {"A1": "A2 & !B1", "A2": "A1 & !B1", "B1": "!A1 & A2"}
+NAND3_WHENS = {"A": "B & C", "B": "A & C", "C": "A & B"}
+KIT_NAND3_WHENS = {"C": "B & A", "B": "C & A", "A": "C & B"}     # the kit's inputs in the order of ours
+FUNCTIONS = {"ugs_aoi21_1": "!((A1 & A2) | B)", "sg13g2_a21oi_1": "!((A1 & A2) | B1)",
+             "ugs_oai21_1": "!((A1 | A2) & B)", "sg13g2_o21ai_1": "!((A1 | A2) & B1)",
+             "ugs_nand3_1": "!(A & B & C)", "sg13g2_nand3_1": "!(A & B & C)"}
 
 
 def _comparison(results: list[ch.CellResult], nets: dict, liberty: dict) -> kc.Comparison:
@@ -215,10 +245,14 @@ def _comparison(results: list[ch.CellResult], nets: dict, liberty: dict) -> kc.C
                          results, nets, liberty)
 
 
-def test_report_rows_and_ratios():
+NAND = {k: a for k, (a, _) in MADE_UP.items()}
+KIT_NAND = {k: b for k, (_, b) in MADE_UP.items()}
+
+
+def _every_pair() -> tuple[list[ch.CellResult], dict, dict]:
+    """Results at two corners, netlists and the kit's Liberty figures for every pair of kc.PAIRS."""
     hot = CORNERS["typ_1p20V_125C"]
-    nand = {k: a for k, (a, _) in MADE_UP.items()}
-    kit_nand = {k: b for k, (_, b) in MADE_UP.items()}
+    nand, kit_nand = NAND, KIT_NAND
     results = []
     for corner, scale in ((TYP, 1.0), (hot, 2.0)):
         # the NOR2 pair takes the NAND2 pair's figures the other way round, and so does OAI21 against AOI21
@@ -226,20 +260,29 @@ def test_report_rows_and_ratios():
                 ("ugs_nand2_1", nand, 7.0, None), ("sg13g2_nand2_1", kit_nand, 10.0, None),
                 ("ugs_nor2_1", kit_nand, 10.0, None), ("sg13g2_nor2_1", nand, 7.0, None),
                 ("ugs_aoi21_1", nand, 9.0, OWN_WHENS), ("sg13g2_a21oi_1", kit_nand, 9.0, KIT_WHENS),
-                ("ugs_oai21_1", kit_nand, 9.0, OWN_WHENS), ("sg13g2_o21ai_1", nand, 9.0, KIT_WHENS)):
-            results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area, whens))
+                ("ugs_oai21_1", kit_nand, 9.0, OWN_WHENS), ("sg13g2_o21ai_1", nand, 9.0, KIT_WHENS),
+                ("ugs_nand3_1", nand, 9.0, NAND3_WHENS), ("sg13g2_nand3_1", kit_nand, 9.0, KIT_NAND3_WHENS)):
+            results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area, whens,
+                                   FUNCTIONS.get(cell, "!(A & B)")))
     nets = {"ugs_nand2_1": _net("ugs_nand2_1", 0.74, 0.7), "sg13g2_nand2_1": _net("sg13g2_nand2_1", 0.74, 1.12),
             "ugs_nor2_1": _net("ugs_nor2_1", 0.3, 1.12), "sg13g2_nor2_1": _net("sg13g2_nor2_1", 0.74, 1.12),
             "ugs_aoi21_1": _aoi21_net("ugs_aoi21_1", "B", 0.3), "ugs_oai21_1": _aoi21_net("ugs_oai21_1", "B", 0.3),
             "sg13g2_a21oi_1": _aoi21_net("sg13g2_a21oi_1", "B1", 0.74),
-            "sg13g2_o21ai_1": _aoi21_net("sg13g2_o21ai_1", "B1", 0.74)}
+            "sg13g2_o21ai_1": _aoi21_net("sg13g2_o21ai_1", "B1", 0.74),
+            "ugs_nand3_1": _nand3_net("ugs_nand3_1", "A", "C", 0.53),
+            "sg13g2_nand3_1": _nand3_net("sg13g2_nand3_1", "C", "A", 1.12)}
     liberty = {"sg13g2_nand2_1": {k: v / 2 for k, v in kit_nand.items()} | {kc.ARC_FIGURES[6]: 1.0},
                "sg13g2_nor2_1": {k: v * 4 for k, v in nand.items()} | {kc.ARC_FIGURES[6]: 1.0}}
     pairs = {p.kit: p for p in kc.PAIRS}
-    for name in ("sg13g2_a21oi_1", "sg13g2_o21ai_1"):
+    for name in ("sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"):
         bench = kc.figures(next(r for r in results if r.cell == name and r.corner == TYP), pairs[name])
         liberty[name] = {k: (v if isinstance(v, str) else v / 2) for k, v in bench.items()}
-    text = kc.report(_comparison(results, nets, liberty))
+    return results, nets, liberty
+
+
+def test_report_rows_and_ratios():
+    nand, kit_nand = NAND, KIT_NAND
+    text = kc.report(_comparison(*_every_pair()))
     assert text.splitlines()[0] == f"Generated by {kc.GENERATOR}. Regenerate it with `make {kc.TARGET}`."
     tables = _tables(text)
 
@@ -284,6 +327,38 @@ def test_report_rows_and_ratios():
     check = tables[("Bench check", "sg13g2_a21oi_1 and sg13g2_o21ai_1")]
     assert check["B to Y, side inputs"] == ["!A1 & A2", "!A1 & A2", ""] * 2
     assert check["Input capacitance B (fF)"][2] == "2.00"
+
+    # NAND3 is read by place: our A (next to VSS) stands against the kit's C, which carries the first figures
+    section = "NAND3: ugs_nand3_1 against sg13g2_nand3_1"
+    cells = tables[(section, "Cells")]
+    assert cells["nmos at A"][:2] == ["series, next to VSS", "series, next to VSS"]
+    assert cells["nmos at B"][:2] == ["series, inside the stack", "series, inside the stack"]
+    assert cells["nmos at C"][:2] == ["series, next to Y", "series, next to Y"]
+    assert cells["pmos W at A (um)"] == ["0.530", "1.12", "0.47"]
+    rows = tables[(section, "27 C (typ_1p20V_27C)")]
+    label = "Delay, output fall (ps)"
+    for pin, times in (("A", 1), ("B", 2), ("C", 3)):
+        assert rows[f"{pin} to Y, {label[0].lower()}{label[1:]}"] == [
+            kc.number(nand[label] * times), kc.number(kit_nand[label] * times), f"{nand[label] / kit_nand[label]:.2f}"]
+    assert rows["A to Y, side inputs"] == ["B & C", "B & C", ""]
+    assert rows["C to Y, side inputs"] == ["A & B", "A & B", ""]
+    check = tables[("Bench check", "sg13g2_nand3_1")]
+    assert check["A to Y, side inputs"] == ["B & C", "B & C", ""]
+    assert ("For NAND3 each input is compared with the kit's input at the same place in the stack, not with the "
+            "kit's input of the same name.") in text
+    assert "The kit's A is read as our C and the kit's C is read as our A, and the table of devices" in text
+    assert "The kit's B1 is read as our B." in text
+    assert "in ugs_nand3_1 and" not in text
+    assert "- For AOI21 and OAI21, the side states that the characteriser does not keep." in text
+
+
+def test_report_by_place_wants_the_same_places():
+    results, nets, liberty = _every_pair()
+    nets["sg13g2_nand3_1"] = _nand3_net("sg13g2_nand3_1", "A", "C", 1.12)     # the kit's stack in our order
+    with pytest.raises(kc.CompareError, match=r"sg13g2_nand3_1 read as A as C, B as B, C as A, Y as Y is compared "
+                                              r"by place, but our A drives the nmos next to VSS and the kit's C "
+                                              r"the nmos next to Y"):
+        kc.report(_comparison(results, nets, liberty))
 
 
 def test_report_wants_every_cell_and_corner():

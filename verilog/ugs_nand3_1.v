@@ -5,4 +5,10 @@ module ugs_nand3_1 (A, B, C, Y);
   input A, B, C;
   output Y;
   assign Y = !(A & B & C);
+  specify
+    // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
+    (A => Y) = (0.2106, 0.2031);
+    (B => Y) = (0.2050, 0.2013);
+    (C => Y) = (0.1998, 0.1963);
+  endspecify
 endmodule

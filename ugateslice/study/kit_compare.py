@@ -33,6 +33,7 @@ class Pair:
     kit: str
     pins: dict[str, str]    # the kit's pin -> ours, every pin of the kit's cell
     arcs: tuple[str, ...]   # our input pins whose arcs are reported
+    by_place: bool = False  # the map pairs each input with the kit's input at the same place in the stack
 
     @property
     def title(self) -> str:
@@ -52,11 +53,14 @@ class Pair:
 
 TWO_INPUTS = {"A": "A", "B": "B", "Y": "Y"}
 THREE_INPUTS = {"A1": "A1", "A2": "A2", "B1": "B", "Y": "Y"}
+# The kit's NAND3 has A next to Y and C next to VSS, and ours has them the other way round.
+NAND3_BY_PLACE = {"A": "C", "B": "B", "C": "A", "Y": "Y"}
 PAIRS = [
     Pair("ugs_nand2_1", "sg13g2_nand2_1", TWO_INPUTS, ("A",)),
     Pair("ugs_nor2_1", "sg13g2_nor2_1", TWO_INPUTS, ("A",)),
     Pair("ugs_aoi21_1", "sg13g2_a21oi_1", THREE_INPUTS, ("A1", "A2", "B")),
     Pair("ugs_oai21_1", "sg13g2_o21ai_1", THREE_INPUTS, ("A1", "A2", "B")),
+    Pair("ugs_nand3_1", "sg13g2_nand3_1", NAND3_BY_PLACE, ("A", "B", "C"), by_place=True),
 ]
 OWN_NAMES = [p.own for p in PAIRS]
 KIT_NAMES = [p.kit for p in PAIRS]
@@ -478,6 +482,11 @@ def _listed(words: list[str]) -> str:
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def _side_states(r: ch.CellResult) -> int:
+    """The most side states that let one input of the cell switch its output."""
+    return max(len(a.states) for a in logic.arcs(r.inputs, r.outputs[0], r.function[r.outputs[0]]))
+
+
 def _state_notes(pair: Pair, own: dict, theirs: dict, output: str) -> list[str]:
     notes = []
     for pin in pair.arcs:
@@ -519,11 +528,18 @@ def report(comparison: Comparison) -> str:
         out += ["", f"For {titles} every delay, slew and energy below is for the pin {pin} arc ({pin} to Y). "
                 f"The other input is held at the value that lets {pin} switch the output."]
     if several:
-        renamed = sorted({f"{k} is read as our {v}" for p in several for k, v in p.pins.items() if k != v})
+        renamed = sorted({f"{k} is read as our {v}" for p in several if not p.by_place
+                          for k, v in p.pins.items() if k != v})
         out += ["", f"For {_listed([p.title for p in several])} the arc of every input is given. "
                 "Where more than one state of the side inputs lets the pin switch the output, the characteriser "
                 "keeps the slowest (the greatest sum of rise and fall delay), and each table names the state kept."
                 + (f" Pins are named as in our cells. The kit's {_listed(renamed)}." if renamed else "")]
+    for pair in (p for p in PAIRS if p.by_place):
+        moved = _listed([f"the kit's {k} is read as our {v}" for k, v in pair.pins.items() if k != v])
+        out += ["", f"For {pair.title} each input is compared with the kit's input at the same place in the stack, "
+                "not with the kit's input of the same name. An input's delay and energy depend mostly on where its "
+                "device sits in the series stack, so only inputs at the same place compare like with like. "
+                f"{moved[0].upper()}{moved[1:]}, and the table of devices shows each place."]
     out += ["", "## Run", ""]
     tree = (f"dirty ({c.run.changed_files} modified or untracked files)" if c.run.changed_files else "clean")
     out += _table(["Item", "Value"], [
@@ -546,8 +562,9 @@ def report(comparison: Comparison) -> str:
         unreported = sorted({x for q in single for x in by_key[(q.own, first.name)].inputs if x not in q.arcs})
         out.append(f"- The pin {_listed(unreported)} arc of {_listed([q.title for q in single])}. "
                    "It is simulated in the same runs but not reported.")
-    if several:
-        out.append(f"- For {_listed([p.title for p in several])}, the side states that the characteriser "
+    chosen = [p for p in several if _side_states(by_key[(p.own, first.name)]) > 1]
+    if chosen:
+        out.append(f"- For {_listed([p.title for p in chosen])}, the side states that the characteriser "
                    "does not keep. They are simulated but not reported.")
 
     # ---- BENCH POINT ----
@@ -586,6 +603,10 @@ def report(comparison: Comparison) -> str:
         for pin in pair.arcs:
             for kind in ("nmos", "pmos"):
                 key = f"{kind} at {pin}"
+                if own_rows[key] != kit_rows[key] and pair.by_place:
+                    raise CompareError(f"{pair.kit} read as {pair.reading} is compared by place, but our {pin} "
+                                       f"drives {_device(kind, own_rows[key])} and the kit's "
+                                       f"{pair.pin_of(theirs, pin)} {_device(kind, kit_rows[key])}")
                 if own_rows[key] != kit_rows[key]:
                     out += ["", f"Note that pin {pin} drives {_device(kind, own_rows[key])} in {own} and "
                             f"{_device(kind, kit_rows[key])} in {theirs}. "

@@ -16,14 +16,16 @@ the kit's own.
 | ugs_nor2_1 | Y = !(A \| B) | 1.92 x 3.78 um |
 | ugs_aoi21_1 | Y = !((A1 & A2) \| B) | 2.40 x 3.78 um (5 tracks) |
 | ugs_oai21_1 | Y = !((A1 \| A2) & B) | 2.40 x 3.78 um |
+| ugs_nand3_1 | Y = !(A & B & C) | 2.40 x 3.78 um (5 tracks) |
 | ugs_rslatch_a | RS latch of two NAND2, configuration A (section 5.1) | 2.88 x 3.78 um (6 tracks) |
 | ugs_rslatch_b | RS latch of two NAND2, configuration B | 3.36 x 3.78 um (7 tracks) |
-| ugs_col2_NAME | the cell and its MX mirror stacked, VDD shared, for each cell above (nand2, nor2, aoi21, oai21, rslatch_a, rslatch_b) | the cell's width x 7.56 um |
+| ugs_col2_NAME | the cell and its MX mirror stacked, VDD shared, for each cell above (nand2, nor2, aoi21, oai21, nand3, rslatch_a, rslatch_b) | the cell's width x 7.56 um |
 | ugs_row_NAME | the cell beside itself at every pairing of side edges, for each cell above (4 slices) | 4 x the cell's width x 3.78 um |
-| ugs_row_NAME_OTHER | the cell beside each later cell at all four pairings, one row a pair, 15 rows (5 slices) | 3 x the cell's width + 2 x the other's, x 3.78 um |
+| ugs_row_NAME_OTHER | the cell beside each later cell at all four pairings, one row a pair, 21 rows (5 slices) | 3 x the cell's width + 2 x the other's, x 3.78 um |
 
 The pins of ugs_aoi21_1 and ugs_oai21_1 stand on tracks 1 to 4 (A1, A2, B, Y), and track 0
-holds a column's VSS strap.
+holds a column's VSS strap. In ugs_nand3_1, A, B and C stand on tracks 1 to 3 and Y on track 4,
+and track 0 is left free for a column's VSS strap.
 
 Each cell has its schematic (cells/NAME.spice), its layout as Magic Tcl (layout/NAME.tcl), LEF
 (lef/NAME.lef) and Verilog (verilog/NAME.v). The schematic is written from the circuit
@@ -175,7 +177,7 @@ meets. Every library cell must join a row in both orientations, and the generato
   right to right, left to left, left to right).
 - Each cell thus stands unmirrored and mirrored about its y axis, and every pair of side
   edges in the library meets once. A test holds the rows to this.
-- For n cells the rows hold 4 n + 5 n (n - 1) / 2 slices in all (99 for the six cells now).
+- For n cells the rows hold 4 n + 5 n (n - 1) / 2 slices in all (133 for the seven cells now).
   One row a pair keeps each row's inputs few enough for signoff's logic check, which walks
   300 random single-input steps through a row. With one row a cell and all later cells in
   it, ugs_row_nand2 had 53 inputs, and the walk never set both inputs of one NAND2 high.
@@ -190,7 +192,8 @@ The parallel devices take the width at which rise equals fall at fan-out 4 of th
 (tt, 1.2 V, 27 C). For AOI21 and OAI21 that is B's single device, judged in B's slowest side
 state. Where rise stays above fall at every width swept, the narrowest width that holds a
 contact is taken. The figures below come from benches/sizing (ngspice-45), by `make sizing`
-on 2026-12-22 for NAND2 and NOR2 and by `make sizing` at commit ff39604 for AOI21 and OAI21.
+on 2026-12-22 for NAND2 and NOR2, by `make sizing` at commit ff39604 for AOI21 and OAI21 and
+by `make sizing` on 2026-12-23 for NAND3.
 
 | cell | nMOS W | pMOS W | at that size | why |
 |---|---|---|---|---|
@@ -198,6 +201,11 @@ on 2026-12-22 for NAND2 and NOR2 and by `make sizing` at commit ff39604 for AOI2
 | ugs_nor2_1 | 0.30 um (parallel) | 1.12 um (series) | fall 91.2 ps, rise 93.4 ps | rise is still above fall at the narrowest Wn the deck sweeps, so the narrowest contactable width is taken |
 | ugs_aoi21_1 | A1, A2 0.74 um (series), B 0.30 um | 1.12 um (series) | B with A1 low and A2 high: fall 88.3 ps, rise 103.3 ps | rise is above fall at every B width swept (0.30 to 0.74 um), so the narrowest contactable width is taken |
 | ugs_oai21_1 | 0.74 um (series) | A1, A2 1.12 um (series), B 0.40 um | B with A1 high and A2 low: fall 91.1 ps, rise 91.3 ps | rise equals fall near Wp 0.40 |
+| ugs_nand3_1 | 0.74 um (series) | 0.53 um (parallel) | A with B and C high: fall 101.4 ps, rise 101.6 ps | rise equals fall near Wp 0.53 |
+
+In ugs_nand3_1 the outputs of pMOS columns 1 and 3 meet on a Metal1 lane in the gap below the
+pMOS row. The lane passes under the VDD contact of column 2, which the narrow pMOS leaves room
+for.
 
 ### 5.1 RS latches
 
@@ -347,7 +355,7 @@ characteriser with a message naming the file, and then no Liberty is written at 
 | tests/test_srlatch.py | one set and one release of ugs_rslatch_a (96.6 ps, 23.4 fF, typical 27 C) from a deck of its own, against the latch's energy tables |
 | tests/test_characterise.py | the delay of ugs_nand2_1 (A to Y, 18.6 ps, 300 fF, typical 27 C) within 10% of an RC estimate from a DC sweep of the extracted devices, and its rise over fall within 3% of the estimate's |
 | `make step-check` | the 10 ps grid of one arc against a 0.5 ps reference |
-| reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1 at -40, 27 and 125 C, in pin A's arc for NAND2 and NOR2 and every input's arc for AOI21 and OAI21 (the kit's B1 read as our B) |
+| reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_o21ai_1 and sg13g2_nand3_1 at -40, 27 and 125 C, in pin A's arc for NAND2 and NOR2 and every input's arc for AOI21, OAI21 and NAND3 (the kit's B1 read as our B, and the kit's NAND3 inputs read by their place in the stack, its A as our C and its C as our A) |
 
 ## 9. Hold benches
 
