@@ -1934,7 +1934,7 @@ label Q_0 c m2
 port make 5
 port class output
 port use signal
-box 11.18um 0.905um 11.38um 2.06um
+box 12.14um 0.905um 12.34um 2.06um
 label Q_N_0 c m2
 port make 6
 port class output
@@ -1964,7 +1964,7 @@ label Q_1 c m2
 port make 11
 port class output
 port use signal
-box 11.18um 5.5um 11.38um 6.655um
+box 12.14um 5.5um 12.34um 6.655um
 label Q_N_1 c m2
 port make 12
 port class output

@@ -988,7 +988,7 @@ label Q c m2
 port make 5
 port class output
 port use signal
-box 11.18um 0.905um 11.38um 2.06um
+box 12.14um 0.905um 12.34um 2.06um
 label Q_N c m2
 port make 6
 port class output

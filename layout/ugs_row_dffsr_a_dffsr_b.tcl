@@ -4748,7 +4748,7 @@ label Q_0 c m2
 port make 5
 port class output
 port use signal
-box 11.18um 0.905um 11.38um 2.06um
+box 12.14um 0.905um 12.34um 2.06um
 label Q_N_0 c m2
 port make 6
 port class output
@@ -4778,7 +4778,7 @@ label Q_1 c m2
 port make 11
 port class output
 port use signal
-box 25.58um 0.905um 25.78um 2.06um
+box 26.54um 0.905um 26.74um 2.06um
 label Q_N_1 c m2
 port make 12
 port class output
@@ -4808,7 +4808,7 @@ label Q_2 c m2
 port make 17
 port class output
 port use signal
-box 31.82um 0.905um 32.02um 2.06um
+box 30.86um 0.905um 31.06um 2.06um
 label Q_N_2 c m2
 port make 18
 port class output
@@ -4838,7 +4838,7 @@ label Q_3 c m2
 port make 23
 port class output
 port use signal
-box 54.38um 0.905um 54.58um 2.06um
+box 55.34um 0.905um 55.54um 2.06um
 label Q_N_3 c m2
 port make 24
 port class output
@@ -4868,7 +4868,7 @@ label Q_4 c m2
 port make 29
 port class output
 port use signal
-box 68.78um 0.905um 68.98um 2.06um
+box 69.74um 0.905um 69.94um 2.06um
 label Q_N_4 c m2
 port make 30
 port class output

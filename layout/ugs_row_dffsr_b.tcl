@@ -3808,7 +3808,7 @@ label Q_0 c m2
 port make 5
 port class output
 port use signal
-box 11.18um 0.905um 11.38um 2.06um
+box 12.14um 0.905um 12.34um 2.06um
 label Q_N_0 c m2
 port make 6
 port class output
@@ -3838,7 +3838,7 @@ label Q_1 c m2
 port make 11
 port class output
 port use signal
-box 25.58um 0.905um 25.78um 2.06um
+box 26.54um 0.905um 26.74um 2.06um
 label Q_N_1 c m2
 port make 12
 port class output
@@ -3868,7 +3868,7 @@ label Q_2 c m2
 port make 17
 port class output
 port use signal
-box 31.82um 0.905um 32.02um 2.06um
+box 30.86um 0.905um 31.06um 2.06um
 label Q_N_2 c m2
 port make 18
 port class output
@@ -3898,7 +3898,7 @@ label Q_3 c m2
 port make 23
 port class output
 port use signal
-box 54.38um 0.905um 54.58um 2.06um
+box 55.34um 0.905um 55.54um 2.06um
 label Q_N_3 c m2
 port make 24
 port class output

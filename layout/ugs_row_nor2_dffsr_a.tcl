@@ -2267,7 +2267,7 @@ label Q_1 c m2
 port make 8
 port class output
 port use signal
-box 13.1um 0.905um 13.3um 2.06um
+box 14.06um 0.905um 14.26um 2.06um
 label Q_N_1 c m2
 port make 9
 port class output
@@ -2312,7 +2312,7 @@ label Q_3 c m2
 port make 17
 port class output
 port use signal
-box 29.42um 0.905um 29.62um 2.06um
+box 30.38um 0.905um 30.58um 2.06um
 label Q_N_3 c m2
 port make 18
 port class output

@@ -2398,7 +2398,7 @@ label Q_1 c m2
 port make 9
 port class output
 port use signal
-box 13.58um 0.905um 13.78um 2.06um
+box 14.54um 0.905um 14.74um 2.06um
 label Q_N_1 c m2
 port make 10
 port class output
@@ -2448,7 +2448,7 @@ label Q_3 c m2
 port make 19
 port class output
 port use signal
-box 30.38um 0.905um 30.58um 2.06um
+box 31.34um 0.905um 31.54um 2.06um
 label Q_N_3 c m2
 port make 20
 port class output

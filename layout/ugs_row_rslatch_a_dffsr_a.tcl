@@ -2458,7 +2458,7 @@ label Q_1 c m2
 port make 9
 port class output
 port use signal
-box 14.06um 0.905um 14.26um 2.06um
+box 15.02um 0.905um 15.22um 2.06um
 label Q_N_1 c m2
 port make 10
 port class output
@@ -2508,7 +2508,7 @@ label Q_3 c m2
 port make 19
 port class output
 port use signal
-box 31.34um 0.905um 31.54um 2.06um
+box 32.3um 0.905um 32.5um 2.06um
 label Q_N_3 c m2
 port make 20
 port class output

@@ -2524,7 +2524,7 @@ label Q_1 c m2
 port make 9
 port class output
 port use signal
-box 14.54um 0.905um 14.74um 2.06um
+box 15.5um 0.905um 15.7um 2.06um
 label Q_N_1 c m2
 port make 10
 port class output
@@ -2574,7 +2574,7 @@ label Q_3 c m2
 port make 19
 port class output
 port use signal
-box 32.3um 0.905um 32.5um 2.06um
+box 33.26um 0.905um 33.46um 2.06um
 label Q_N_3 c m2
 port make 20
 port class output

@@ -14,6 +14,7 @@ from ugateslice.circuits.gates import nand3
 from ugateslice.layout import dff as dff_layout
 from ugateslice.layout.slice import FitError
 from ugateslice.liberty import extracted
+from ugateslice.template import template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "dff"
@@ -211,8 +212,40 @@ def test_placement_takes_the_least_score_from_either_gate_order(configuration):
 
 
 @pytest.mark.parametrize("configuration", dff.CONFIGURATIONS)
+def test_outputs_are_labelled_on_their_driving_gate(configuration):
+    ff = dff.dffsr(configuration)
+    order = dff_layout.placement(ff)
+    lay = dff_layout.build(ff)
+    cell = nand3()
+    width = template().width(cell.sites)
+    y = template().track_x(next(p.track for p in cell.pins if p.name == "Y"))
+    for port in lay.ports[4:6]:
+        gate = order.index(next(g.name for g in ff.gates if g.output == port.name))
+        x = gate * width + (width - y if gate == len(order) - 1 else y)      # the last slice is mirrored
+        assert (port.rect.x0 + port.rect.x1) // 2 == x, port.name
+
+
+@pytest.mark.parametrize("configuration", dff.CONFIGURATIONS)
 def test_flip_flop_ports_and_metal3_stay_inside(configuration):
     lay = dff_layout.build(dff.dffsr(configuration))
     assert [p.name for p in lay.ports] == ["D", "CLK", "SET_N", "RESET_N", "Q", "Q_N", "VDD", "VSS"]
     for r in lay.on("m3"):
         assert 105 <= r.x0 and r.x1 <= lay.width - 105
+
+
+def test_readme_gives_the_pin_tracks_of_the_layout():
+    t = template()
+    lines = (ROOT / "README.md").read_text().splitlines()
+    start = lines.index("| pin | direction | Metal2 tracks in ugs_dffsr_a, labelled first | in ugs_dffsr_b |")
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        pin, direction, a, b = (c.strip() for c in line.strip("|").split("|"))
+        rows[pin] = (direction, a, b)
+    wanted = {}
+    for configuration in dff.CONFIGURATIONS:
+        for port in dff_layout.build(dff.dffsr(configuration)).ports[:6]:
+            tracks = [((r.x0 + r.x1) // 2 - t.track_offset) // t.m2_pitch for r in (port.rect, *port.more)]
+            wanted.setdefault(port.name, [port.direction]).append(", ".join(map(str, tracks)))
+    assert rows == {pin: tuple(v) for pin, v in wanted.items()}

@@ -195,8 +195,9 @@ def _device(name: str, model: str, drain: str, gate: str, source: str, w: float)
     return name, model, {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": f"{w}u", "l": "0.13u"}
 
 
-def _net(cell: str, wn: float, wp: float) -> extracted.Extracted:
-    devices = [_device("X0", kit.NMOS, "n1", "A", "VSS", wn), _device("X1", kit.NMOS, "Y", "B", "n1", wn),
+def _net(cell: str, wn: float, wp: float, next_to_vss: str = "A") -> extracted.Extracted:
+    next_to_y = "B" if next_to_vss == "A" else "A"
+    devices = [_device("X0", kit.NMOS, "n1", next_to_vss, "VSS", wn), _device("X1", kit.NMOS, "Y", next_to_y, "n1", wn),
                _device("X2", kit.PMOS, "Y", "A", "VDD", wp), _device("X3", kit.PMOS, "VDD", "B", "Y", wp)]
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "Y", "VDD", "VSS"], devices)
 
@@ -233,6 +234,7 @@ def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
 
 OWN_WHENS = {"A1": "A2 & !B", "A2": "A1 & !B", "B": "A1 & !A2"}
 KIT_WHENS = {"A1": "A2 & !B1", "A2": "A1 & !B1", "B1": "!A1 & A2"}
+KIT_NAND2_WHENS = {"B": "A", "A": "B"}                          # the kit's inputs in the order of ours
 NAND3_WHENS = {"A": "B & C", "B": "A & C", "C": "A & B"}
 KIT_NAND3_WHENS = {"C": "B & A", "B": "C & A", "A": "C & B"}     # the kit's inputs in the order of ours
 FUNCTIONS = {"ugs_aoi21_1": "!((A1 & A2) | B)", "sg13g2_a21oi_1": "!((A1 & A2) | B1)",
@@ -257,14 +259,14 @@ def _every_pair() -> tuple[list[ch.CellResult], dict, dict]:
     for corner, scale in ((TYP, 1.0), (hot, 2.0)):
         # the NOR2 pair takes the NAND2 pair's figures the other way round, and so does OAI21 against AOI21
         for cell, values, area, whens in (
-                ("ugs_nand2_1", nand, 7.0, None), ("sg13g2_nand2_1", kit_nand, 10.0, None),
+                ("ugs_nand2_1", nand, 7.0, None), ("sg13g2_nand2_1", kit_nand, 10.0, KIT_NAND2_WHENS),
                 ("ugs_nor2_1", kit_nand, 10.0, None), ("sg13g2_nor2_1", nand, 7.0, None),
                 ("ugs_aoi21_1", nand, 9.0, OWN_WHENS), ("sg13g2_a21oi_1", kit_nand, 9.0, KIT_WHENS),
                 ("ugs_oai21_1", kit_nand, 9.0, OWN_WHENS), ("sg13g2_o21ai_1", nand, 9.0, KIT_WHENS),
                 ("ugs_nand3_1", nand, 9.0, NAND3_WHENS), ("sg13g2_nand3_1", kit_nand, 9.0, KIT_NAND3_WHENS)):
             results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area, whens,
                                    FUNCTIONS.get(cell, "!(A & B)")))
-    nets = {"ugs_nand2_1": _net("ugs_nand2_1", 0.74, 0.7), "sg13g2_nand2_1": _net("sg13g2_nand2_1", 0.74, 1.12),
+    nets = {"ugs_nand2_1": _net("ugs_nand2_1", 0.74, 0.7), "sg13g2_nand2_1": _net("sg13g2_nand2_1", 0.74, 1.12, next_to_vss="B"),
             "ugs_nor2_1": _net("ugs_nor2_1", 0.3, 1.12), "sg13g2_nor2_1": _net("sg13g2_nor2_1", 0.74, 1.12),
             "ugs_aoi21_1": _aoi21_net("ugs_aoi21_1", "B", 0.3), "ugs_oai21_1": _aoi21_net("ugs_oai21_1", "B", 0.3),
             "sg13g2_a21oi_1": _aoi21_net("sg13g2_a21oi_1", "B1", 0.74),
@@ -344,12 +346,23 @@ def test_report_rows_and_ratios():
     assert rows["C to Y, side inputs"] == ["A & B", "A & B", ""]
     check = tables[("Bench check", "sg13g2_nand3_1")]
     assert check["A to Y, side inputs"] == ["B & C", "B & C", ""]
-    assert ("For NAND3 each input is compared with the kit's input at the same place in the stack, not with the "
-            "kit's input of the same name.") in text
-    assert "The kit's A is read as our C and the kit's C is read as our A, and the table of devices" in text
+    assert ("For NAND2, NOR2 and NAND3 each input is compared with the kit's input at the same place in the "
+            "series stack, not with the kit's input of the same name,") in text
+    assert "In NAND3 the kit's A is read as our C and the kit's C is read as our A." in text
+    assert "In NAND2 the kit's A is read as our B and the kit's B is read as our A." in text
+    assert "In NOR2 the inputs of the same name stand at the same place." in text
     assert "The kit's B1 is read as our B." in text
     assert "in ugs_nand3_1 and" not in text
     assert "- For AOI21 and OAI21, the side states that the characteriser does not keep." in text
+
+
+def test_report_by_place_wants_the_same_places_in_nand2():
+    results, nets, liberty = _every_pair()
+    nets["sg13g2_nand2_1"] = _net("sg13g2_nand2_1", 0.74, 1.12)     # the kit's stack in our order
+    with pytest.raises(kc.CompareError, match=r"sg13g2_nand2_1 read as A as B, B as A, Y as Y is compared "
+                                              r"by place, but our A drives the nmos next to VSS and the kit's B "
+                                              r"the nmos next to Y"):
+        kc.report(_comparison(results, nets, liberty))
 
 
 def test_report_by_place_wants_the_same_places():

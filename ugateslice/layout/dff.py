@@ -16,6 +16,7 @@ class Terminal:
     net: str
     x: int                  # centre of the Metal2 stub's track
     stub: Rect              # the NAND3 pin's Metal2, as the gate's slice drew it
+    drives: bool = False    # the gate's output Y
 
 
 def lanes() -> list[int]:
@@ -96,7 +97,7 @@ def build(ff: FlipFlop) -> Layout:
         rename |= {f"n{k}_{i}": f"{g.name}_n{k}" for k in (1, 2)}
         for pin, net in nets.items():
             stub = stubs[f"{pin}_{i}"]
-            terminals.append(Terminal(net, (stub.x0 + stub.x1) // 2, stub))
+            terminals.append(Terminal(net, (stub.x0 + stub.x1) // 2, stub, pin == "Y"))
 
     # Metal3 lanes
     via_half = t.via2 // 2 + t.via2_enc
@@ -144,9 +145,10 @@ def build(ff: FlipFlop) -> Layout:
         y = lane_of[net]
         lay.add("m3", x0, y - t.m3_width // 2, x1, y + t.m3_width // 2, net)
 
-    # ports: every stub of the pin's net, the leftmost labelled
+    # ports: every stub of the pin's net, labelled on the driving gate's Y or else on the leftmost
     for index, pin in enumerate(ff.pins, start=1):
-        shapes = sorted((grown[id(tm.stub)] for tm in terminals if tm.net == pin.name), key=lambda r: r.x0)
+        own = sorted((tm for tm in terminals if tm.net == pin.name), key=lambda tm: (not tm.drives, tm.x))
+        shapes = [grown[id(tm.stub)] for tm in own]
         if not shapes:
             raise FitError(f"{ff.name}: pin {pin.name} reaches no gate")
         lay.ports.append(Port(pin.name, shapes[0], pin.direction, "signal", index, tuple(shapes[1:])))

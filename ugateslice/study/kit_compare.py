@@ -53,11 +53,12 @@ class Pair:
 
 TWO_INPUTS = {"A": "A", "B": "B", "Y": "Y"}
 THREE_INPUTS = {"A1": "A1", "A2": "A2", "B1": "B", "Y": "Y"}
-# The kit's NAND3 has A next to Y and C next to VSS, and ours has them the other way round.
+# The kit's NAND2 and NAND3 have A next to Y, and ours have A next to VSS. Both NOR2 have A next to VDD.
+NAND2_BY_PLACE = {"A": "B", "B": "A", "Y": "Y"}
 NAND3_BY_PLACE = {"A": "C", "B": "B", "C": "A", "Y": "Y"}
 PAIRS = [
-    Pair("ugs_nand2_1", "sg13g2_nand2_1", TWO_INPUTS, ("A",)),
-    Pair("ugs_nor2_1", "sg13g2_nor2_1", TWO_INPUTS, ("A",)),
+    Pair("ugs_nand2_1", "sg13g2_nand2_1", NAND2_BY_PLACE, ("A",), by_place=True),
+    Pair("ugs_nor2_1", "sg13g2_nor2_1", TWO_INPUTS, ("A",), by_place=True),
     Pair("ugs_aoi21_1", "sg13g2_a21oi_1", THREE_INPUTS, ("A1", "A2", "B")),
     Pair("ugs_oai21_1", "sg13g2_o21ai_1", THREE_INPUTS, ("A1", "A2", "B")),
     Pair("ugs_nand3_1", "sg13g2_nand3_1", NAND3_BY_PLACE, ("A", "B", "C"), by_place=True),
@@ -534,12 +535,16 @@ def report(comparison: Comparison) -> str:
                 "Where more than one state of the side inputs lets the pin switch the output, the characteriser "
                 "keeps the slowest (the greatest sum of rise and fall delay), and each table names the state kept."
                 + (f" Pins are named as in our cells. The kit's {_listed(renamed)}." if renamed else "")]
-    for pair in (p for p in PAIRS if p.by_place):
-        moved = _listed([f"the kit's {k} is read as our {v}" for k, v in pair.pins.items() if k != v])
-        out += ["", f"For {pair.title} each input is compared with the kit's input at the same place in the stack, "
-                "not with the kit's input of the same name. An input's delay and energy depend mostly on where its "
-                "device sits in the series stack, so only inputs at the same place compare like with like. "
-                f"{moved[0].upper()}{moved[1:]}, and the table of devices shows each place."]
+    placed = [p for p in PAIRS if p.by_place]
+    if placed:
+        out += ["", f"For {_listed([p.title for p in placed])} each input is compared with the kit's input at the "
+                "same place in the series stack, not with the kit's input of the same name, because an input's "
+                "delay and energy depend mostly on where its device sits in the stack. The table of devices shows "
+                "each place."]
+    for pair in placed:
+        moved = [f"the kit's {k} is read as our {v}" for k, v in pair.pins.items() if k != v]
+        out += ["", f"In {pair.title} {_listed(moved)}." if moved else
+                f"In {pair.title} the inputs of the same name stand at the same place."]
     out += ["", "## Run", ""]
     tree = (f"dirty ({c.run.changed_files} modified or untracked files)" if c.run.changed_files else "clean")
     out += _table(["Item", "Value"], [
