@@ -338,3 +338,13 @@ Severity is graded as follows.
        hold at every corner, so such a cell fails sign-off. A bench that also loads each output
        with a small leak to the other rail might catch it at every corner, which was not tried.
      - tests/test_hold_dffsr.py, a listed miss (strict xfail) at 150 C.
+   * - F18
+     - The kit comparison set our NAND2's pin A (the nMOS next to VSS) against the kit's pin A
+       (the nMOS next to Y), so its A arcs compared two places in the stack. The report of
+       38c9d90 gave the rise delay ratio as 1.31 at 27 C.
+     - low
+     - NAND2, NOR2 and NAND3 are compared by place in the series stack, and the report stops
+       when the extracted netlists put a compared pair of pins at different places. The kit's
+       NAND2 B is read as our A (rise delay ratio 1.27 at 27 C in the report of 34c90c8).
+     - tests/test_kit_compare.py (the place reading of NAND2 and NAND3, and a kit stack in our
+       order refused), and reports/kit-comparison.md regenerated on a clean tree of 34c90c8.

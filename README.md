@@ -591,9 +591,15 @@ on 2026-12-23 (ngspice-45).
 The cut flip-flop held both states for 1 ms at -40 C and lost one by 2 ms, with the shunt and
 without it, so the bench's hold is ten times the longest hold that this flip-flop passed.
 
-The cells were not in cells/ and signoff/ugateslice.toml had no `[[bench]]` entries for the
-rows, so the decks were run only through the project's runner, on netlists written for the tests
-to the cells' ports and device names (tests/cases/hold). The command was `python3 -m
+Both flip-flops are now library cells, so `signoff run` judges both rows on its own extraction
+at every corner. In the CI run of b517ade (2026-12-23) it printed `states_held = 2` at all five
+corners for ugs_dffsr_a and ugs_dffsr_b. The `dffsr_cut` fault (section 7) printed 1 at all five
+corners in a `signoff run --only drc,lvs,lef,original,pex,spec,faults` on the work tree that
+was then committed as 34c90c8, with the one state lost through the clock and through the set.
+
+The decks were first written before the cells existed and were run through the project's
+runner, on netlists written for the tests to the cells' ports and device names
+(tests/cases/hold). The command was `python3 -m
 ugateslice.sim.ngspice benches/hold/hold_dffsr_a.sp --include NETLIST --corner CORNER
 --measure states_held,one_held,zero_held,clocked_one_held,clocked_zero_held,set_held,reset_held`
 (hold_dffsr_b.sp for good_dffsr_b), on 2026-12-23 with ngspice-45. Each run took 1.5 to 3.1 CPU

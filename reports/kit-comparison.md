@@ -8,15 +8,21 @@ For NAND2 and NOR2 every delay, slew and energy below is for the pin A arc (A to
 
 For AOI21, OAI21 and NAND3 the arc of every input is given. Where more than one state of the side inputs lets the pin switch the output, the characteriser keeps the slowest (the greatest sum of rise and fall delay), and each table names the state kept. Pins are named as in our cells. The kit's B1 is read as our B.
 
-For NAND3 each input is compared with the kit's input at the same place in the stack, not with the kit's input of the same name. An input's delay and energy depend mostly on where its device sits in the series stack, so only inputs at the same place compare like with like. The kit's A is read as our C and the kit's C is read as our A, and the table of devices shows each place.
+For NAND2, NOR2 and NAND3 each input is compared with the kit's input at the same place in the series stack, not with the kit's input of the same name, because an input's delay and energy depend mostly on where its device sits in the stack. The table of devices shows each place.
+
+In NAND2 the kit's A is read as our B and the kit's B is read as our A.
+
+In NOR2 the inputs of the same name stand at the same place.
+
+In NAND3 the kit's A is read as our C and the kit's C is read as our A.
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `python3 -m ugateslice.study.kit_compare reports/kit-comparison.md` |
-| Date (`date -u`) | Wed Dec 23 04:25:18 UTC 2026 |
-| Commit | 38c9d90, work tree clean |
+| Date (`date -u`) | Wed Dec 23 05:02:33 UTC 2026 |
+| Commit | 34c90c8, work tree clean |
 | Simulations | build/runs/kit/CORNER/CELL |
 
 ## Not compared
@@ -51,58 +57,56 @@ The internal energy of an edge is the VDD supply's energy over the edge's window
 |---|---:|---:|---:|
 | Area (um2) | 7.26 | 7.26 | 1.00 |
 | nmos W at A (um) | 0.740 | 0.740 | 1.00 |
-| nmos at A | series, next to VSS | series, next to Y |  |
+| nmos at A | series, next to VSS | series, next to VSS |  |
 | nmos W at B (um) | 0.740 | 0.740 | 1.00 |
 | pmos W at A (um) | 0.700 | 1.12 | 0.62 |
 | pmos at A | parallel | parallel |  |
 | pmos W at B (um) | 0.700 | 1.12 | 0.62 |
 
-Note that pin A drives the nmos next to VSS in ugs_nand2_1 and the nmos next to Y in sg13g2_nand2_1. The pin A arcs therefore compare different positions in the stack.
-
 ### 27 C (typ_1p20V_27C)
 
 | Figure | ugs_nand2_1 | sg13g2_nand2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 112 | 85.2 | 1.31 |
-| Delay, output fall (ps) | 101 | 103 | 0.98 |
-| Output slew, rise (ps) | 91.7 | 62.2 | 1.47 |
-| Output slew, fall (ps) | 75.5 | 79.1 | 0.95 |
-| Internal energy, output rise (fJ) | 5.04 | 4.78 | 1.05 |
-| Internal energy, output fall (fJ) | -0.159 | -0.258 | 0.61 |
-| Internal energy, rise plus fall (fJ) | 4.89 | 4.52 | 1.08 |
+| Delay, output rise (ps) | 112 | 87.8 | 1.27 |
+| Delay, output fall (ps) | 101 | 104 | 0.97 |
+| Output slew, rise (ps) | 91.7 | 64.6 | 1.42 |
+| Output slew, fall (ps) | 75.5 | 78.2 | 0.97 |
+| Internal energy, output rise (fJ) | 5.04 | 5.96 | 0.85 |
+| Internal energy, output fall (fJ) | -0.159 | -0.156 | 1.02 |
+| Internal energy, rise plus fall (fJ) | 4.89 | 5.80 | 0.84 |
 | Leakage, mean of the input states (pW) | 60.8 | 77.9 | 0.78 |
-| Input capacitance A (fF) | 2.60 | 3.31 | 0.79 |
-| Input capacitance B (fF) | 2.81 | 3.13 | 0.90 |
+| Input capacitance A (fF) | 2.60 | 3.13 | 0.83 |
+| Input capacitance B (fF) | 2.81 | 3.31 | 0.85 |
 
 ### -40 C (typ_1p20V_m40C)
 
 | Figure | ugs_nand2_1 | sg13g2_nand2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 110 | 84.8 | 1.30 |
-| Delay, output fall (ps) | 103 | 104 | 0.99 |
-| Output slew, rise (ps) | 86.1 | 58.5 | 1.47 |
-| Output slew, fall (ps) | 72.9 | 76.3 | 0.95 |
-| Internal energy, output rise (fJ) | 4.96 | 4.76 | 1.04 |
-| Internal energy, output fall (fJ) | -0.167 | -0.301 | 0.56 |
-| Internal energy, rise plus fall (fJ) | 4.80 | 4.46 | 1.08 |
+| Delay, output rise (ps) | 110 | 87.2 | 1.26 |
+| Delay, output fall (ps) | 103 | 106 | 0.97 |
+| Output slew, rise (ps) | 86.1 | 60.5 | 1.42 |
+| Output slew, fall (ps) | 72.9 | 75.6 | 0.96 |
+| Internal energy, output rise (fJ) | 4.96 | 5.87 | 0.85 |
+| Internal energy, output fall (fJ) | -0.167 | -0.169 | 0.99 |
+| Internal energy, rise plus fall (fJ) | 4.80 | 5.70 | 0.84 |
 | Leakage, mean of the input states (pW) | 19.8 | 25.3 | 0.78 |
-| Input capacitance A (fF) | 2.60 | 3.32 | 0.78 |
-| Input capacitance B (fF) | 2.82 | 3.13 | 0.90 |
+| Input capacitance A (fF) | 2.60 | 3.13 | 0.83 |
+| Input capacitance B (fF) | 2.82 | 3.32 | 0.85 |
 
 ### 125 C (typ_1p20V_125C)
 
 | Figure | ugs_nand2_1 | sg13g2_nand2_1 | Ours/kit |
 |---|---:|---:|---:|
-| Delay, output rise (ps) | 111 | 83.3 | 1.33 |
-| Delay, output fall (ps) | 102 | 105 | 0.97 |
-| Output slew, rise (ps) | 96.8 | 66.0 | 1.47 |
-| Output slew, fall (ps) | 84.8 | 88.8 | 0.96 |
-| Internal energy, output rise (fJ) | 5.22 | 4.91 | 1.06 |
-| Internal energy, output fall (fJ) | -0.134 | -0.148 | 0.91 |
-| Internal energy, rise plus fall (fJ) | 5.09 | 4.77 | 1.07 |
+| Delay, output rise (ps) | 111 | 86.0 | 1.29 |
+| Delay, output fall (ps) | 102 | 106 | 0.97 |
+| Output slew, rise (ps) | 96.8 | 68.8 | 1.41 |
+| Output slew, fall (ps) | 84.8 | 87.9 | 0.97 |
+| Internal energy, output rise (fJ) | 5.22 | 6.17 | 0.85 |
+| Internal energy, output fall (fJ) | -0.134 | -0.119 | 1.13 |
+| Internal energy, rise plus fall (fJ) | 5.09 | 6.05 | 0.84 |
 | Leakage, mean of the input states (pW) | 1870 | 2493 | 0.75 |
-| Input capacitance A (fF) | 2.61 | 3.30 | 0.79 |
-| Input capacitance B (fF) | 2.80 | 3.14 | 0.89 |
+| Input capacitance A (fF) | 2.61 | 3.14 | 0.83 |
+| Input capacitance B (fF) | 2.80 | 3.30 | 0.85 |
 
 ## NOR2: ugs_nor2_1 against sg13g2_nor2_1
 
@@ -538,16 +542,16 @@ The kit's cells in our bench at 27 C are set against the kit's typical Liberty (
 
 | Figure | sg13g2_nand2_1 bench | Liberty | Bench/Liberty | sg13g2_nor2_1 bench | Liberty | Bench/Liberty |
 |---|---:|---:|---:|---:|---:|---:|
-| Delay, output rise (ps) | 85.2 | 84.1 | 1.01 | 125 | 131 | 0.95 |
-| Delay, output fall (ps) | 103 | 106 | 0.97 | 80.6 | 85.2 | 0.95 |
-| Output slew, rise (ps) | 62.2 | 69.4 | 0.90 | 114 | 117 | 0.97 |
-| Output slew, fall (ps) | 79.1 | 87.1 | 0.91 | 50.3 | 59.8 | 0.84 |
-| Internal energy, output rise (fJ) | 4.78 | 1.70 | 2.82 | 5.88 | 4.24 | 1.39 |
-| Internal energy, output fall (fJ) | -0.258 | 2.34 | -0.11 | -0.224 | 1.87 | -0.12 |
-| Internal energy, rise plus fall (fJ) | 4.52 | 4.04 | 1.12 | 5.65 | 6.11 | 0.92 |
+| Delay, output rise (ps) | 87.8 | 90.5 | 0.97 | 125 | 131 | 0.95 |
+| Delay, output fall (ps) | 104 | 109 | 0.95 | 80.6 | 85.2 | 0.95 |
+| Output slew, rise (ps) | 64.6 | 72.5 | 0.89 | 114 | 117 | 0.97 |
+| Output slew, fall (ps) | 78.2 | 82.5 | 0.95 | 50.3 | 59.8 | 0.84 |
+| Internal energy, output rise (fJ) | 5.96 | 1.84 | 3.23 | 5.88 | 4.24 | 1.39 |
+| Internal energy, output fall (fJ) | -0.156 | 4.01 | -0.04 | -0.224 | 1.87 | -0.12 |
+| Internal energy, rise plus fall (fJ) | 5.80 | 5.85 | 0.99 | 5.65 | 6.11 | 0.92 |
 | Leakage, mean of the input states (pW) | 77.9 | 81.2 | 0.96 | 80.3 | 82.9 | 0.97 |
-| Input capacitance A (fF) | 3.31 | 2.89 | 1.15 | 3.06 | 3.04 | 1.01 |
-| Input capacitance B (fF) | 3.13 | 2.98 | 1.05 | 3.17 | 2.92 | 1.09 |
+| Input capacitance A (fF) | 3.13 | 2.98 | 1.05 | 3.06 | 3.04 | 1.01 |
+| Input capacitance B (fF) | 3.31 | 2.89 | 1.15 | 3.17 | 2.92 | 1.09 |
 
 ### sg13g2_a21oi_1 and sg13g2_o21ai_1
 
