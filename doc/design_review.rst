@@ -342,7 +342,7 @@ Severity is graded as follows.
      - The kit comparison set our NAND2's pin A (the nMOS next to VSS) against the kit's pin A
        (the nMOS next to Y), so its A arcs compared two places in the stack. The report of
        38c9d90 gave the rise delay ratio as 1.31 at 27 C.
-     - low
+     - medium
      - NAND2, NOR2 and NAND3 are compared by place in the series stack, and the report stops
        when the extracted netlists put a compared pair of pins at different places. The kit's
        NAND2 B is read as our A (rise delay ratio 1.27 at 27 C in the report of 34c90c8).
