@@ -396,7 +396,10 @@ that check has nothing to judge and reports N/A. The columns and rows of section
 place. The area figure (`area_um2`) is the layout's bounding box, NWell overhang included.
 
 signoff/pending is the one list of what is not met. It holds every row, cell, structure,
-fault and study of the specification that is not built yet, each with its reason. The
+fault and study of the specification that is not built yet, each with its reason. signoff
+notes a cell that has no Liberty and does not fail it, so the flip-flops' missing Liberty and
+arcs stand there as rows of the project's own (`unbuilt:liberty:CELL` and `unbuilt:arcs:CELL`),
+and a test holds them equal to the cells that the committed Liberty leaves out. The
 project's review table, doc/design_review.rst, answers each finding of the design reviews with
 its failing case, severity, fix and covering test, run or pending row.
 
