@@ -9,6 +9,8 @@ from liberty.parser import parse_liberty
 from ugateslice.liberty import __main__ as cli
 from ugateslice.liberty import characterise as ch
 from ugateslice.liberty import decks, extracted, logic, reader, writer
+from ugateslice.liberty.cells import cell_table
+from ugateslice.library import CELLS, CHARACTERISED
 from ugateslice.sim import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,6 +61,23 @@ def test_side_states_of_aoi21():
 def test_non_unate_arc_refused():
     with pytest.raises(logic.FunctionError, match="not unate"):
         logic.arcs(["A", "B"], "Y", "A ^ B")
+
+
+# ---- CELL TABLE ----
+
+def test_flip_flop_is_refused_by_name():
+    with pytest.raises(ch.CharacteriseError, match="ugs_dffsr_a is a flip-flop"):
+        cell_table(["ugs_nand2_1", "ugs_dffsr_a"])
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(ch.CharacteriseError, match="nokit_nand2 is not a cell of the library"):
+        cell_table(["nokit_nand2"])
+
+
+def test_characterised_cells_are_the_combinational_ones_and_latches():
+    assert set(CHARACTERISED) == set(CELLS) - {"ugs_dffsr_a", "ugs_dffsr_b"}
+    assert list(cell_table(["ugs_nand3_1"])["ugs_nand3_1"].inputs) == ["A", "B", "C"]
 
 
 # ---- EXTRACTED NETLISTS ----

@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 from ..layout.slice import build
-from ..library import CELLS
+from ..library import CELLS, CHARACTERISED
 from .characterise import Cell, CharacteriseError
 
 
@@ -10,6 +10,8 @@ def cell_table(names: list[str]) -> dict[str, Cell]:
     for name in names:
         if name not in CELLS:
             raise CharacteriseError(f"{name} is not a cell of the library")
+        if name not in CHARACTERISED:
+            raise CharacteriseError(f"{name} is a flip-flop, and the characteriser writes no sequential Liberty yet")
         c = CELLS[name]()
         lay = build(c)
         table[name] = Cell([p.name for p in c.pins if p.direction == "input"],
