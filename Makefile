@@ -44,7 +44,7 @@ build/views/.stamp: $(READY) $(PKG) $(TYPICAL_LIB) | check-kit
 	@touch $@
 
 update-views: views
-	for d in layout lef cells verilog; do cp build/views/$$d/* $$d/; done
+	for d in layout lef cells verilog signoff; do cp build/views/$$d/* $$d/; done
 
 # GDS from the committed Magic Tcl
 gds: $(GDS)

@@ -3,19 +3,20 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, vectors
 from ..layout import column as column_layout
 from ..layout import magic
 from ..layout import row as row_layout
 from ..layout.slice import FitError
 from ..liberty import reader
 from ..library import CELLS, COLUMNS, ROWS, draw
+from ..vectors import VectorError
 from . import lef, spice, verilog
 
 # Verilog specify delays come from the committed typical Liberty
 TYPICAL_LIB = Path("lib/ugateslice_typ_1p20V_27C.lib")
 
-USAGE = "usage: python3 -m ugateslice.views OUT   (writes OUT/layout, OUT/lef, OUT/cells, OUT/verilog)"
+USAGE = "usage: python3 -m ugateslice.views OUT   (writes OUT/layout, OUT/lef, OUT/cells, OUT/verilog, OUT/signoff)"
 
 
 def write_all(out: Path) -> list[Path]:
@@ -56,6 +57,9 @@ def write_all(out: Path) -> list[Path]:
         views[f"cells/{name}.spice"] = spice.array(name, [(cell, circuits[cell].ports) for cell, _ in slices])
         views[f"verilog/{name}.v"] = verilog.array(name, [circuits[cell] for cell, _ in slices])
 
+    # ---- ARRAY SEQUENCES ----
+    views["signoff/arrays.toml"] = vectors.write(CELLS, COLUMNS, ROWS)
+
     written = []
     for rel, text in views.items():
         path = out / rel
@@ -71,7 +75,7 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         written = write_all(Path(argv[0]))
-    except (FitError, kit.KitError, reader.LibertyError) as exc:
+    except (FitError, VectorError, kit.KitError, reader.LibertyError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} views under {argv[0]}")
