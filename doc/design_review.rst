@@ -1,11 +1,12 @@
 Design review
 =============
 
-This is the project's one review table. It answers each finding of the two design reviews of
-the plan (D1 to D12 from the first, D13 to D15 from the second) and each finding of the
-project's own work (F1 on) with its failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. A part that is
-not built yet is covered by its row in signoff/pending, which CI prints.
+This is the project's one review table. It answers each finding of the three design reviews
+of the plan (D1 to D12 from the first, D13 to D15 from the second, D16 to D21 from the third)
+and each finding of the project's own work (F1 on) with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. A part that is not built yet
+is covered by its row in signoff/pending, which CI prints. The runs behind the slice template
+and the hold benches follow the table.
 
 Severity is graded as follows.
 
@@ -39,8 +40,9 @@ Severity is graded as follows.
        give tau 28 to 43% off.
      - high
      - The loop is opened inside the extracted cell, so each node keeps its fanout and wiring.
-     - Not built. Rows ``unbuilt:cell:ugs_dffsr_a``, ``unbuilt:cell:ugs_dffsr_b`` and
-       ``review2:dffsr_rising_d_loop`` (see D14).
+     - The flip-flops are built, and their study is not. Rows
+       ``ugateslice:spec:tau_agree_dffsr_a``, ``ugateslice:spec:tau_agree_dffsr_b`` and
+       ``review2:dffsr_rising_d_loop`` (see D14 and D21).
    * - D3
      - CI does not fit its budget. The stage targets add to 58 minutes on 8 cores, benches
        were simulated twice, and 2 cores would take about 180 minutes.
@@ -59,8 +61,11 @@ Severity is graded as follows.
      - Each fault has a narrow Makefile target as its build and an item-scoped ``fails``, or
        is a command fault that runs one check.
      - ``lef_off_track`` runs the track check once and ``no_temp`` runs one small deck through
-       the ngspice runner. signoff's faults check catches both in every CI run. The other four
-       are rows ``unbuilt:fault:*``.
+       the ngspice runner. ``aoi21_inputs_swapped``, ``rslatch_cut`` and ``dffsr_cut`` each
+       build one GDS (``make build/gds/CELL.gds``) and fail one item (``lvs:ugs_aoi21_1``,
+       ``spec:hold_rslatch_a`` and ``spec:hold_dffsr_a``). signoff's faults check runs all five
+       in every CI run. The faults of the structures are rows ``unbuilt:fault:delay_reversed``
+       and ``unbuilt:fault:ring_even``.
    * - D5
      - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked
        for -40 C can run at 27 C.
@@ -124,8 +129,9 @@ Severity is graded as follows.
        11 to 17 CPU seconds each per corner, 1.9 to 2.3 CPU minutes for all five corners,
        against the budget of 1.5 CPU minutes per two-input gate and corner. In ``make step-check``
        (2026-12-22) the 49 points of ugs_nand2_1 pin A at typical 27 C agreed with a 0.5 ps
-       reference within 1.6 ps in delay and 0.7 ps in slew, at 5.2 against 47 CPU seconds. The constraint grids come with the flip-flops
-       (rows ``unbuilt:cell:ugs_dffsr_*``).
+       reference within 1.6 ps in delay and 0.7 ps in slew, at 5.2 against 47 CPU seconds. The
+       constraint grids come with the flip-flops' sequential Liberty (rows
+       ``unbuilt:liberty:ugs_dffsr_*`` and ``unbuilt:arcs:ugs_dffsr_*``).
    * - D11
      - The die sits inside signoff without a budget (DRC about 4 to 5 minutes on one thread,
        LVS and pex of about 5,000 transistors).
@@ -151,7 +157,8 @@ Severity is graded as follows.
        transient is compared. The admittance tau is reported as tau_y and never counted.
      - ``meta_rslatch_a`` and ``meta_rslatch_b`` print ``agree_temps`` from tau_ac, the root of
        the cascade's fitted H(s) = -1, and print tau_y beside it. reports/metastability.md has
-       every column. The flip-flops' benches are not built (rows ``ugateslice:spec:tau_agree_dffsr_*``).
+       every column. The flip-flops' benches are not built (rows
+       ``ugateslice:spec:tau_agree_dffsr_*``).
    * - D14
      - A rising D near the clock hangs g1 to g4 together, so cutting one feedback input leaves
        the g1/g2 loop closed. The bench could pass on a falling D alone.
@@ -168,6 +175,84 @@ Severity is graded as follows.
        signal and supply I/O cell, with its area reserved. The die's own check lists each pad
        with its opening, and a planted case leaves one pad without it.
      - Not built. Row ``review2:die_bond_pads``.
+   * - D16
+     - A stated sequence that releases SET_N and RESET_N in one step fails the row of two
+       flip-flops (ugs_row_dffsr_a_dffsr_b) at every corner. In the third review's probe,
+       after both were low with D = 1, the circuit settled to Q = 0 while the Verilog model
+       kept Q = Q_N = 1. The state after a simultaneous release is a race, and signoff's own
+       walk, which changes one input a step, never reaches it.
+     - medium
+     - One input of a sequential slice changes per step, and SET_N and RESET_N (S_N and R_N)
+       are never released in the same step. ``ugateslice/vectors.py`` writes every array's
+       sequence to these rules (README section 4.2), and README section 5.1 states the race.
+     - tests/test_vectors.py, where the writer refuses a sequence that releases SET_N and
+       RESET_N together or changes two inputs of one sequential slice in a step, with a
+       message naming the array and the step. signoff's logic check on every array, on its
+       stated sequence.
+   * - D17
+     - The vectors rule left out the structures. A ring column with no Liberty would get
+       signoff's default walk of about 300 steps of 6 ns (about 440 ring periods), and its
+       divided output holds a value that no Verilog function predicts, so logic would fail at
+       every corner, at about 500 s a corner. The 16-flip-flop chain would take about 500 s a
+       corner, and a die bench with eleven running rings more than an hour (the third
+       review's estimates).
+     - medium
+     - The ring columns and the die have ``bench`` and ``reason`` in their ``[[cell]]``
+       entries, so their ring rows stand in for logic, and the die's bench enables one ring at
+       a time. The chain, the delay line and the detector carry stated vectors from their
+       generators, with ``step_ns`` above the slow corner's longest path.
+     - Answered with the structures, which are not built. Rows ``ugateslice:spec:ring_*``,
+       ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*`` and
+       ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
+       logic check's cost.
+   * - D18
+     - The plan's stage targets contradicted the measured unit costs. At 0.31 CPU-s a
+       transient, the eight combinational cells to come add about 11,000 transients and the
+       flip-flops' constraints about 6,000, so characterisation comes to about 140 CPU-minutes
+       against its target of 45, and CI to about 220 against the goal of 110.
+     - medium
+     - The stage targets are restated from the measured unit costs. The plan says that the
+       110 CPU-minute goal, which a 2-core machine needs, is not met, and keeps the pending row
+       ``ci:cpu_minutes`` with the measured figure until it is.
+     - The stage table of every CI run, set against the plan's targets, and the pending row
+       ``ci:cpu_minutes``.
+   * - D19
+     - The plan put the ring columns' inverter and buffer before the flip-flops' Liberty, while
+       the specification puts sequential cells with their Liberty arcs before more cells. The
+       ring bench also presets its divider through SET_N and RESET_N, whose recovery and
+       removal only the flip-flops' Liberty covers.
+     - medium
+     - The order of work takes the flip-flops' sequential Liberty first, then the ring columns
+       of NAND2 and NOR2, then the flip-flops' study.
+     - The order of work, which takes the rows ``unbuilt:liberty:ugs_dffsr_a``,
+       ``unbuilt:liberty:ugs_dffsr_b``, ``unbuilt:arcs:ugs_dffsr_a`` and
+       ``unbuilt:arcs:ugs_dffsr_b`` before the ring columns.
+   * - D20
+     - No array judged a VSS-to-VSS junction. The two-slice column had one VDD junction, while
+       the chain and a ring column stack many slices. Asked for three slices, the column
+       generator placed one Via1 on each half of the merged VSS rail, 0.26 um apart centre to
+       centre (0.07 um between cuts, where V1.b asks 0.22 um), and strapped VSS only, so the
+       third slice's VDD was left unjoined.
+     - high
+     - Column arrays of three slices, ugs_col3_NAME (the cell, its MX mirror and the cell),
+       with a VSS strap and a VDD strap and one via on each shared rail edge. A column that
+       stacks slices of different widths (a ring's gates on its divider) gets its own array
+       once those slices are fixed.
+     - signoff's drc and lvs on every ugs_col3_NAME, and a test in tests/test_writers.py that
+       finds exactly one via on each shared rail edge of a three-slice column.
+   * - D21
+     - In the six-NAND3 flip-flop Q and Q_N do not hang. The output latch keeps its old state
+       while the first stage hangs, then makes one late transition, so a fit of \|Q - Q_N\|
+       reads a zero crossing. The hanging pair's balance point need not lie at equal voltages,
+       and a plain \|Va - Vb\| fit was many times off on one edge (a held-out measurement of
+       the third review).
+     - high
+     - The transient fit is taken on the hanging pair, free of the balance offset (the
+       difference of the two deepest runs on either side, or the balance levels subtracted),
+       and the bench says which.
+     - Answered by the flip-flops' study, which is not built. Rows
+       ``ugateslice:spec:tau_agree_dffsr_a`` and ``ugateslice:spec:tau_agree_dffsr_b``. The
+       bench is to print its fit nets and residual for each D edge.
    * - F1
      - Every ``fall_power`` entry of our Liberty is slightly negative (-0.1 to -0.3 fJ at
        typical 27 C). The input edge that makes the output fall couples charge back into VDD
@@ -204,7 +289,8 @@ Severity is graded as follows.
        hold bench with a short hold would pass it.
      - high
      - The hold benches wait 10 ms in each state. Runs of the deck with its hold changed lost
-       a state by 2 ms at -40 C, with the bench's 1 Tohm shunt and without it (README section 9).
+       a state by 2 ms at -40 C, with the bench's 1 Tohm shunt and without it (section "Hold
+       benches of the RS latches" after the table).
      - tests/test_hold.py runs the bench on tests/cases/hold/cut_coupled_a.spice at -40 C and
        on the plain cut at -40 and 150 C, each below 2 states with the lost one named. The
        ``rslatch_cut`` fault (the contact of Q's feedback left out of ugs_rslatch_a) is caught
@@ -234,9 +320,10 @@ Severity is graded as follows.
        tests/test_characterise.py keeps the settle check's cases just inside and just outside.
    * - F7
      - With one row a cell holding every later cell, ugs_row_nand2 had 24 slices and 53
-       inputs. signoff's logic check walks 300 random single-input steps through a wide cell,
-       and in that walk one NAND2 never had both inputs high and one latch never stored both
-       states, so the row's Verilog items failed at every corner.
+       inputs. signoff's logic check, before the arrays carried stated vectors (D16), walked
+       300 random single-input steps through a wide cell, and in that walk one NAND2 never had
+       both inputs high and one latch never stored both states, so the row's Verilog items
+       failed at every corner.
      - medium
      - One row a cell with itself (4 slices) and one row a pair of cells at all four pairings
        (5 slices). Every pair of side edges still meets once. The latches' Verilog holds its
@@ -286,17 +373,17 @@ Severity is graded as follows.
        the edge. The charge drawn later is not counted, and each Liberty header says so.
      - tests/test_characterise.py and tests/test_srlatch.py (a tail just inside and just
        outside the tolerance, above and below the leakage), and the check at every point of
-       `make lib` in CI.
+       ``make lib`` in CI.
    * - F12
-     - `make` installed requirements.txt into whatever python3 came first on PATH and checked
+     - ``make`` installed requirements.txt into whatever python3 came first on PATH and checked
        no version. On a stock Debian Python (3.13, externally managed) the first pip call
        fails.
      - medium
-     - `make` builds the project environment build/venv from python3.11 and runs every
+     - ``make`` builds the project environment build/venv from python3.11 and runs every
        target through it, with its bin first on PATH for signoff's commands. Without
        python3.11 it stops with one line, and an unfinished environment is removed.
      - tests/test_environment.py (no python3.11, a half-made environment, a failed venv step),
-       and the install stage of `.ci/run`.
+       and the install stage of ``.ci/run``.
    * - F13
      - A cell with one input got ``when : "1"`` on its timing and internal power groups.
      - low
@@ -327,17 +414,19 @@ Severity is graded as follows.
      - medium
      - The strap takes the first track that no Metal2 of the slice comes within Mn.b of.
      - tests/test_writers.py (inner wiring takes its track, and a wire just at Mn.b leaves it
-       free), and signoff's lvs of ugs_col2_dffsr_a and ugs_col2_dffsr_b.
+       free), and signoff's lvs of ugs_col3_dffsr_a and ugs_col3_dffsr_b.
    * - F17
      - The hold bench of the flip-flops reads a state as held while both outputs lie within
-       10% of vdd of their rails. With g5's pMOS on Q_N left out (nothing drives Q high in the
-       one state), leakage keeps Q at 1.02 to 1.13 V at 125 C, 150 C and the slow corner, so
-       both states count as held there.
+       10% of vdd of their rails. With g5's pMOS on Q_N left out (XG5_MP2 in
+       tests/cases/hold/no_q_pullup_dffsr_a.spice), nothing drives Q high in the one state. At
+       125 C, 150 C and the slow corner the off pMOS of g5 out-leak its nMOS stack and the
+       shunt, so Q stays at 1.02 to 1.13 V and both states count as held there.
      - low
      - None in this bench. The fault still fails the row at -40 C and 27 C, and a row must
        hold at every corner, so such a cell fails sign-off. A bench that also loads each output
        with a small leak to the other rail might catch it at every corner, which was not tried.
-     - tests/test_hold_dffsr.py, a listed miss (strict xfail) at 150 C.
+     - tests/test_hold_dffsr.py, a listed miss (strict xfail) at 150 C. The runs are in
+       section "Hold benches of the flip-flops" after the table.
    * - F18
      - The kit comparison set our NAND2's pin A (the nMOS next to VSS) against the kit's pin A
        (the nMOS next to Y), so its A arcs compared two places in the stack. The report of
@@ -348,3 +437,326 @@ Severity is graded as follows.
        NAND2 B is read as our A (rise delay ratio 1.27 at 27 C in the report of 34c90c8).
      - tests/test_kit_compare.py (the place reading of NAND2 and NAND3, and a kit stack in our
        order refused), and reports/kit-comparison.md regenerated on a clean tree of 34c90c8.
+
+Runs behind the design
+----------------------
+
+The README gives the slice template and the hold benches with their reasons. The runs that
+chose them are kept here.
+
+Fit study of the slice template
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fit study drew the RS latch, the widest central cell of the specification, in the template
+(configuration B, 3.36 um wide) with its two-slice column and a row beside ugs_nand2_1 and
+ugs_nor2_1, and ran signoff's drc, lvs, lef and original on the three. In its run of 2026-12-22
+(signoff 1.6c) every check passed, so the height of 3.78 um was kept. The study tried the
+following, each judged by the kit's DRC deck through signoff.
+
+#. Tap contacts 0.07 um from the slice edge, with device rows at 0.55 and 3.23 um. pSD.i and
+   pSD.j failed, and Cnt.b failed between the tap contacts of a slice and its mirror (0.14 um
+   apart).
+#. Tap contacts at Cnt.b / 2 = 0.09 um from the edge (tap rows 0.32 um), device rows from
+   max(Act.b, Gat.c + Gat.d, pSD.c1 + pSD.j) and pSD.d1 + pSD.i. The nMOS row then starts at
+   0.65 um (widest device 0.74 um) and the pMOS row ends at 3.13 um (widest 1.12 um). This
+   held.
+#. The latch's first drawing failed M1.d and M1.b at Metal1 notches. Metal1 bars as tall as a
+   via's Metal1, and the S_N pad moved left, cleared them. This held, with the pMOS at 0.66 um
+   so that the gap holds the two levels of cross-coupling.
+
+Hold benches of the RS latches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2 fF from Q to its floating gate (tests/cases/hold/cut_coupled_a.spice), a latch whose
+cross-coupling is cut keeps charge on that gate for a while. The runs below are the hold
+bench with its hold and shunt changed, through the project's runner, on that netlist. Each
+figure is ``states_held``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold
+     - shunt
+     - -40 C
+     - 27 C
+     - 150 C
+   * - 1 us
+     - 1 Tohm
+     - 2
+     - 2
+     - 1
+   * - 100 us
+     - 1 Tohm
+     - 2
+     - 2
+     - 2
+   * - 1 ms
+     - 1 Tohm
+     - 1
+     - 1
+     - 0
+   * - 1 ms
+     - none
+     - 2
+     - 1
+     - 1
+   * - 2 ms
+     - none
+     - 1
+     - 1
+     - 1
+   * - 10 ms
+     - none
+     - 1
+     - 1
+     - 1
+   * - 10 ms
+     - 1 Tohm (the bench)
+     - 1
+     - 1
+     - 0
+
+``signoff sim signoff/ugateslice.toml hold_rslatch_a`` on 2026-12-22 printed
+``states_held = 2`` at all five corners for ugs_rslatch_a (Q and Q_N within 0.1 mV of their
+rails). The same command on a copy with the ``rslatch_cut`` patch applied printed 1 at all
+five corners, with ``set_held = 0`` (Q stays low).
+
+Before the latches were library cells, ``signoff sim`` stopped with "bench hold_rslatch_b
+instantiates none of the cells ...". The decks were therefore first run in two other ways on
+2026-12-22 (ngspice-45, signoff 1.6c), and every run below printed all seven figures.
+
+- ``signoff sim`` with ``-j 2`` on scratch configurations under build/ that include the locked
+  limits and list one latch as their only cell. These held the fit study's ugs_rslatch_b on
+  signoff's extraction, and good_a, cut_a and short_q_qn_a of tests/cases/hold, each as the
+  schematic of ugs_rslatch_a (``--schematic``).
+- The project's runner, which puts the netlist in after the deck's title
+  (``python3 -m ugateslice.sim.ngspice benches/hold/hold_rslatch_a.sp --include NETLIST
+  --corner CORNER --measure states_held,set_held,reset_held``).
+
+The figures are ``states_held`` at the four typical corners and the slow corner of the
+specification. Where signoff and the runner both ran a netlist, they printed the same voltages
+to the digits that signoff shows. Each run takes under a CPU second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 14 10 10 10 10 10
+
+   * - netlist
+     - bench
+     - how
+     - -40 C
+     - 27 C
+     - 125 C
+     - 150 C
+     - slow 1.08 V 125 C
+   * - fit study's ugs_rslatch_b, extracted by ``signoff extract``
+     - b
+     - signoff sim, runner
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - fit study's ugs_rslatch_b, schematic
+     - b
+     - runner
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - good_a (configuration A, schematic)
+     - a
+     - signoff sim, runner
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - cut_a (the gates fed by Q float)
+     - a
+     - signoff sim, runner
+     - 1, set lost
+     - 1, set lost
+     - 0
+     - 0
+     - 1, set lost
+   * - cut_coupled_a (as cut_a, 2 fF from Q to the floating gate)
+     - a
+     - runner
+     - 1, set lost
+     - 1, set lost
+     - 0
+     - 0
+     - 1, set lost
+   * - short_q_qn_a (Q shorted to Q_N)
+     - a
+     - signoff sim, runner
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - short_q_vss_a (Q shorted to VSS)
+     - a
+     - runner
+     - 1, set lost
+     - 1, set lost
+     - 1, set lost
+     - 1, set lost
+     - 1, set lost
+
+Hold benches of the flip-flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In tests/cases/hold/cut_coupled_dffsr_a.spice the gates of g5 fed by Q_N float, with 6 fF from
+Q_N to them and an initial charge to vdd, so that they follow Q_N at each edge. Without the
+initial charge the operating point leaves the floating gate below Q's switching threshold and
+the clocked 0 is never entered. The runs below are the deck with its hold and shunt changed,
+run through the project's runner (``read_deck`` and ``run`` of ugateslice.sim.ngspice) on
+2026-12-23 (ngspice-45). Each figure is ``states_held``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold
+     - shunt
+     - -40 C
+     - 27 C
+     - 150 C
+   * - 1 us
+     - 1 Tohm
+     - 2
+     - 2
+     - 2
+   * - 100 us
+     - 1 Tohm
+     - 2
+     - 2
+     - 2
+   * - 1 ms
+     - 1 Tohm
+     - 2
+     - 1
+     - 1
+   * - 2 ms
+     - 1 Tohm
+     - 1
+     - 1
+     - 0
+   * - 5 ms
+     - 1 Tohm
+     - 1
+     - 1
+     - 0
+   * - 10 ms
+     - 1 Tohm (the bench)
+     - 1
+     - 1
+     - 0
+   * - 1 us
+     - none
+     - 2
+     - 2
+     - 2
+   * - 100 us
+     - none
+     - 2
+     - 2
+     - 2
+   * - 1 ms
+     - none
+     - 2
+     - 1
+     - 1
+   * - 2 ms
+     - none
+     - 1
+     - 1
+     - 1
+   * - 5 ms
+     - none
+     - 1
+     - 1
+     - 1
+   * - 10 ms
+     - none
+     - 1
+     - 1
+     - 1
+
+In the CI run of b517ade (2026-12-23) ``signoff run`` printed ``states_held = 2`` at all five
+corners for ugs_dffsr_a and ugs_dffsr_b. The ``dffsr_cut`` fault printed 1 at all five corners
+in a ``signoff run --only drc,lvs,lef,original,pex,spec,faults`` on the work tree that was
+then committed as 34c90c8, with the one state lost through the clock and through the set.
+
+The decks were first written before the cells existed and were run through the project's
+runner, on netlists written for the tests to the cells' ports and device names
+(tests/cases/hold). The command was ``python3 -m ugateslice.sim.ngspice
+benches/hold/hold_dffsr_a.sp --include NETLIST --corner CORNER --measure
+states_held,one_held,zero_held,clocked_one_held,clocked_zero_held,set_held,reset_held``
+(hold_dffsr_b.sp for good_dffsr_b), on 2026-12-23 with ngspice-45. Each run took 1.5 to 3.1 CPU
+seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - netlist
+     - -40 C
+     - 27 C
+     - 125 C
+     - 150 C
+     - slow 1.08 V 125 C
+   * - good_dffsr_a (configuration A)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - good_dffsr_b (configuration B)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - cut_dffsr_a (the gates of g5 fed by Q_N float)
+     - 1, zero lost
+     - 1, zero lost
+     - 1, zero lost
+     - 0
+     - 1, zero lost
+   * - cut_coupled_dffsr_a (as cut_dffsr_a, 6 fF from Q_N, charged to vdd)
+     - 1, zero lost
+     - 1, zero lost
+     - 1, zero lost
+     - 0
+     - 1, zero lost
+   * - stuck_qn_high_dffsr_a (g6's RESET_N input tied to VSS)
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+   * - transparent_dffsr_a (g3's CLK input tied to VDD)
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+     - 1, one lost
+   * - short_q_qn_dffsr_a (Q shorted to Q_N)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - no_q_pullup_dffsr_a (XG5_MP2 left out)
+     - 1, one lost
+     - 1, one lost
+     - 2
+     - 2
+     - 2
+
+Where a state was lost, both of its readings were lost. With Q_N stuck high the one state reads
+Q low and Q_N high, because g5 then sees three high inputs. The last row is the weakness of
+row F17.
