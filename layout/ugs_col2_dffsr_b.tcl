@@ -1677,235 +1677,235 @@ box 0.14um 7.315um 0.34um 7.515um
 paint via1
 
 # ---- METAL2 ----
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
 paint m2
-box 1.58um 0.485um 1.78um 2.06um
+box 1.58um 0.905um 1.78um 2.06um
 paint m2
-box 2.06um 0.905um 2.26um 2.06um
+box 2.06um 1.325um 2.26um 2.06um
 paint m2
-box 3.02um 1.325um 3.22um 2.06um
+box 3.02um 1.34um 3.22um 2.06um
 paint m2
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 paint m2
-box 3.98um 0.905um 4.18um 2.06um
+box 3.98um 1.325um 4.18um 2.06um
 paint m2
-box 4.46um 0.485um 4.66um 2.06um
+box 4.46um 0.905um 4.66um 2.06um
 paint m2
-box 5.42um 0.065um 5.62um 2.06um
+box 5.42um 0.485um 5.62um 2.06um
 paint m2
-box 5.9um 1.34um 6.1um 2.06um
+box 5.9um 1.34um 6.1um 2.455um
 paint m2
-box 6.38um 1.34um 6.58um 2.455um
+box 6.38um 1.34um 6.58um 2.875um
 paint m2
-box 6.86um 1.325um 7.06um 2.06um
+box 6.86um 1.34um 7.06um 2.06um
 paint m2
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 paint m2
-box 8.3um 0.905um 8.5um 2.06um
+box 8.3um 1.325um 8.5um 2.06um
 paint m2
-box 8.78um 1.325um 8.98um 2.06um
+box 8.78um 1.34um 8.98um 2.06um
 paint m2
-box 9.26um 1.34um 9.46um 2.455um
+box 9.26um 1.34um 9.46um 2.875um
 paint m2
-box 10.22um 1.34um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.455um
 paint m2
-box 10.7um 1.325um 10.9um 2.06um
+box 10.7um 1.34um 10.9um 2.06um
 paint m2
-box 11.18um 0.905um 11.38um 2.06um
+box 11.18um 1.325um 11.38um 2.06um
 paint m2
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 paint m2
-box 13.58um 0.065um 13.78um 2.06um
+box 13.58um 0.485um 13.78um 2.06um
 paint m2
-box 13.1um 0.485um 13.3um 2.06um
+box 13.1um 0.905um 13.3um 2.06um
 paint m2
-box 12.62um 1.325um 12.82um 2.06um
+box 12.62um 1.34um 12.82um 2.06um
 paint m2
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 paint m2
-box 0.62um 5.5um 0.82um 7.495um
+box 0.62um 5.5um 0.82um 7.075um
 paint m2
 box 1.1um 5.5um 1.3um 6.22um
 paint m2
-box 1.58um 5.5um 1.78um 7.075um
+box 1.58um 5.5um 1.78um 6.655um
 paint m2
-box 2.06um 5.5um 2.26um 6.655um
+box 2.06um 5.5um 2.26um 6.235um
 paint m2
-box 3.02um 5.5um 3.22um 6.235um
+box 3.02um 5.5um 3.22um 6.22um
 paint m2
-box 3.5um 5.5um 3.7um 6.22um
+box 3.5um 5.105um 3.7um 6.22um
 paint m2
-box 3.98um 5.5um 4.18um 6.655um
+box 3.98um 5.5um 4.18um 6.235um
 paint m2
-box 4.46um 5.5um 4.66um 7.075um
+box 4.46um 5.5um 4.66um 6.655um
 paint m2
-box 5.42um 5.5um 5.62um 7.495um
+box 5.42um 5.5um 5.62um 7.075um
 paint m2
-box 5.9um 5.5um 6.1um 6.22um
+box 5.9um 5.105um 6.1um 6.22um
 paint m2
-box 6.38um 5.105um 6.58um 6.22um
+box 6.38um 4.685um 6.58um 6.22um
 paint m2
-box 6.86um 5.5um 7.06um 6.235um
+box 6.86um 5.5um 7.06um 6.22um
 paint m2
-box 7.82um 5.5um 8.02um 6.22um
+box 7.82um 5.105um 8.02um 6.22um
 paint m2
-box 8.3um 5.5um 8.5um 6.655um
+box 8.3um 5.5um 8.5um 6.235um
 paint m2
-box 8.78um 5.5um 8.98um 6.235um
+box 8.78um 5.5um 8.98um 6.22um
 paint m2
-box 9.26um 5.105um 9.46um 6.22um
+box 9.26um 4.685um 9.46um 6.22um
 paint m2
-box 10.22um 5.5um 10.42um 6.22um
+box 10.22um 5.105um 10.42um 6.22um
 paint m2
-box 10.7um 5.5um 10.9um 6.235um
+box 10.7um 5.5um 10.9um 6.22um
 paint m2
-box 11.18um 5.5um 11.38um 6.655um
+box 11.18um 5.5um 11.38um 6.235um
 paint m2
-box 11.66um 5.5um 11.86um 6.235um
+box 11.66um 5.5um 11.86um 6.22um
 paint m2
-box 13.58um 5.5um 13.78um 7.495um
+box 13.58um 5.5um 13.78um 7.075um
 paint m2
-box 13.1um 5.5um 13.3um 7.075um
+box 13.1um 5.5um 13.3um 6.655um
 paint m2
-box 12.62um 5.5um 12.82um 6.235um
+box 12.62um 5.5um 12.82um 6.22um
 paint m2
-box 12.14um 5.5um 12.34um 6.655um
+box 12.14um 5.5um 12.34um 6.235um
 paint m2
 box 0.14um 0um 0.34um 7.56um
 paint m2
 
 # ---- VIAS 2 ----
-box 0.62um 0.11um 0.82um 0.31um
+box 0.62um 0.53um 0.82um 0.73um
 paint via2
-box 1.58um 0.53um 1.78um 0.73um
+box 1.58um 0.95um 1.78um 1.15um
 paint via2
-box 2.06um 0.95um 2.26um 1.15um
+box 2.06um 1.37um 2.26um 1.57um
 paint via2
-box 3.02um 1.37um 3.22um 1.57um
+box 3.02um 1.79um 3.22um 1.99um
 paint via2
-box 3.5um 1.79um 3.7um 1.99um
+box 3.5um 2.21um 3.7um 2.41um
 paint via2
-box 3.98um 0.95um 4.18um 1.15um
+box 3.98um 1.37um 4.18um 1.57um
 paint via2
-box 4.46um 0.53um 4.66um 0.73um
+box 4.46um 0.95um 4.66um 1.15um
 paint via2
-box 5.42um 0.11um 5.62um 0.31um
+box 5.42um 0.53um 5.62um 0.73um
 paint via2
-box 5.9um 1.79um 6.1um 1.99um
+box 5.9um 2.21um 6.1um 2.41um
 paint via2
-box 6.38um 2.21um 6.58um 2.41um
+box 6.38um 2.63um 6.58um 2.83um
 paint via2
-box 6.86um 1.37um 7.06um 1.57um
+box 6.86um 1.79um 7.06um 1.99um
 paint via2
-box 7.82um 1.79um 8.02um 1.99um
+box 7.82um 2.21um 8.02um 2.41um
 paint via2
-box 8.3um 0.95um 8.5um 1.15um
+box 8.3um 1.37um 8.5um 1.57um
 paint via2
-box 8.78um 1.37um 8.98um 1.57um
+box 8.78um 1.79um 8.98um 1.99um
 paint via2
-box 9.26um 2.21um 9.46um 2.41um
+box 9.26um 2.63um 9.46um 2.83um
 paint via2
-box 10.22um 1.79um 10.42um 1.99um
+box 10.22um 2.21um 10.42um 2.41um
 paint via2
-box 10.7um 1.37um 10.9um 1.57um
+box 10.7um 1.79um 10.9um 1.99um
 paint via2
-box 11.18um 0.95um 11.38um 1.15um
+box 11.18um 1.37um 11.38um 1.57um
 paint via2
-box 11.66um 1.37um 11.86um 1.57um
+box 11.66um 1.79um 11.86um 1.99um
 paint via2
-box 13.58um 0.11um 13.78um 0.31um
+box 13.58um 0.53um 13.78um 0.73um
 paint via2
-box 13.1um 0.53um 13.3um 0.73um
+box 13.1um 0.95um 13.3um 1.15um
 paint via2
-box 12.62um 1.37um 12.82um 1.57um
+box 12.62um 1.79um 12.82um 1.99um
 paint via2
-box 12.14um 0.95um 12.34um 1.15um
+box 12.14um 1.37um 12.34um 1.57um
 paint via2
-box 0.62um 7.25um 0.82um 7.45um
+box 0.62um 6.83um 0.82um 7.03um
 paint via2
-box 1.58um 6.83um 1.78um 7.03um
+box 1.58um 6.41um 1.78um 6.61um
 paint via2
-box 2.06um 6.41um 2.26um 6.61um
+box 2.06um 5.99um 2.26um 6.19um
 paint via2
-box 3.02um 5.99um 3.22um 6.19um
+box 3.02um 5.57um 3.22um 5.77um
 paint via2
-box 3.5um 5.57um 3.7um 5.77um
+box 3.5um 5.15um 3.7um 5.35um
 paint via2
-box 3.98um 6.41um 4.18um 6.61um
+box 3.98um 5.99um 4.18um 6.19um
 paint via2
-box 4.46um 6.83um 4.66um 7.03um
+box 4.46um 6.41um 4.66um 6.61um
 paint via2
-box 5.42um 7.25um 5.62um 7.45um
+box 5.42um 6.83um 5.62um 7.03um
 paint via2
-box 5.9um 5.57um 6.1um 5.77um
+box 5.9um 5.15um 6.1um 5.35um
 paint via2
-box 6.38um 5.15um 6.58um 5.35um
+box 6.38um 4.73um 6.58um 4.93um
 paint via2
-box 6.86um 5.99um 7.06um 6.19um
+box 6.86um 5.57um 7.06um 5.77um
 paint via2
-box 7.82um 5.57um 8.02um 5.77um
+box 7.82um 5.15um 8.02um 5.35um
 paint via2
-box 8.3um 6.41um 8.5um 6.61um
+box 8.3um 5.99um 8.5um 6.19um
 paint via2
-box 8.78um 5.99um 8.98um 6.19um
+box 8.78um 5.57um 8.98um 5.77um
 paint via2
-box 9.26um 5.15um 9.46um 5.35um
+box 9.26um 4.73um 9.46um 4.93um
 paint via2
-box 10.22um 5.57um 10.42um 5.77um
+box 10.22um 5.15um 10.42um 5.35um
 paint via2
-box 10.7um 5.99um 10.9um 6.19um
+box 10.7um 5.57um 10.9um 5.77um
 paint via2
-box 11.18um 6.41um 11.38um 6.61um
+box 11.18um 5.99um 11.38um 6.19um
 paint via2
-box 11.66um 5.99um 11.86um 6.19um
+box 11.66um 5.57um 11.86um 5.77um
 paint via2
-box 13.58um 7.25um 13.78um 7.45um
+box 13.58um 6.83um 13.78um 7.03um
 paint via2
-box 13.1um 6.83um 13.3um 7.03um
+box 13.1um 6.41um 13.3um 6.61um
 paint via2
-box 12.62um 5.99um 12.82um 6.19um
+box 12.62um 5.57um 12.82um 5.77um
 paint via2
-box 12.14um 6.41um 12.34um 6.61um
+box 12.14um 5.99um 12.34um 6.19um
 paint via2
 
 # ---- METAL3 ----
-box 0.575um 0.11um 13.825um 0.31um
+box 0.575um 0.53um 13.825um 0.73um
 paint m3
-box 1.535um 0.53um 13.345um 0.73um
+box 1.535um 0.95um 13.345um 1.15um
 paint m3
-box 2.015um 0.95um 8.545um 1.15um
+box 2.015um 1.37um 8.545um 1.57um
 paint m3
-box 2.975um 1.37um 10.945um 1.57um
+box 2.975um 1.79um 10.945um 1.99um
 paint m3
-box 3.455um 1.79um 6.145um 1.99um
+box 3.455um 2.21um 6.145um 2.41um
 paint m3
-box 6.335um 2.21um 9.505um 2.41um
+box 6.335um 2.63um 9.505um 2.83um
 paint m3
-box 7.775um 1.79um 10.465um 1.99um
+box 7.775um 2.21um 10.465um 2.41um
 paint m3
-box 11.135um 0.95um 12.385um 1.15um
+box 11.135um 1.37um 12.385um 1.57um
 paint m3
-box 11.615um 1.37um 12.865um 1.57um
+box 11.615um 1.79um 12.865um 1.99um
 paint m3
-box 0.575um 7.25um 13.825um 7.45um
+box 0.575um 6.83um 13.825um 7.03um
 paint m3
-box 1.535um 6.83um 13.345um 7.03um
+box 1.535um 6.41um 13.345um 6.61um
 paint m3
-box 2.015um 6.41um 8.545um 6.61um
+box 2.015um 5.99um 8.545um 6.19um
 paint m3
-box 2.975um 5.99um 10.945um 6.19um
+box 2.975um 5.57um 10.945um 5.77um
 paint m3
-box 3.455um 5.57um 6.145um 5.77um
+box 3.455um 5.15um 6.145um 5.35um
 paint m3
-box 6.335um 5.15um 9.505um 5.35um
+box 6.335um 4.73um 9.505um 4.93um
 paint m3
-box 7.775um 5.57um 10.465um 5.77um
+box 7.775um 5.15um 10.465um 5.35um
 paint m3
-box 11.135um 6.41um 12.385um 6.61um
+box 11.135um 5.99um 12.385um 6.19um
 paint m3
-box 11.615um 5.99um 12.865um 6.19um
+box 11.615um 5.57um 12.865um 5.77um
 paint m3
 
 # ---- PINS ----
@@ -1914,27 +1914,27 @@ label D_0 c m2
 port make 1
 port class input
 port use signal
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 label CLK_0 c m2
 port make 2
 port class input
 port use signal
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 label SET_N_0 c m2
 port make 3
 port class input
 port use signal
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 label RESET_N_0 c m2
 port make 4
 port class input
 port use signal
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 label Q_0 c m2
 port make 5
 port class output
 port use signal
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 label Q_N_0 c m2
 port make 6
 port class output
@@ -1944,27 +1944,27 @@ label D_1 c m2
 port make 7
 port class input
 port use signal
-box 3.5um 5.5um 3.7um 6.22um
+box 3.5um 5.105um 3.7um 6.22um
 label CLK_1 c m2
 port make 8
 port class input
 port use signal
-box 7.82um 5.5um 8.02um 6.22um
+box 7.82um 5.105um 8.02um 6.22um
 label SET_N_1 c m2
 port make 9
 port class input
 port use signal
-box 0.62um 5.5um 0.82um 7.495um
+box 0.62um 5.5um 0.82um 7.075um
 label RESET_N_1 c m2
 port make 10
 port class input
 port use signal
-box 11.66um 5.5um 11.86um 6.235um
+box 11.66um 5.5um 11.86um 6.22um
 label Q_1 c m2
 port make 11
 port class output
 port use signal
-box 12.14um 5.5um 12.34um 6.655um
+box 12.14um 5.5um 12.34um 6.235um
 label Q_N_1 c m2
 port make 12
 port class output

@@ -845,121 +845,121 @@ box 12.14um 1.6um 12.34um 1.8um
 paint via1
 
 # ---- METAL2 ----
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
 paint m2
-box 1.58um 0.485um 1.78um 2.06um
+box 1.58um 0.905um 1.78um 2.06um
 paint m2
-box 2.06um 0.905um 2.26um 2.06um
+box 2.06um 1.325um 2.26um 2.06um
 paint m2
-box 3.02um 1.325um 3.22um 2.06um
+box 3.02um 1.34um 3.22um 2.06um
 paint m2
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 paint m2
-box 3.98um 0.905um 4.18um 2.06um
+box 3.98um 1.325um 4.18um 2.06um
 paint m2
-box 4.46um 0.485um 4.66um 2.06um
+box 4.46um 0.905um 4.66um 2.06um
 paint m2
-box 5.42um 0.065um 5.62um 2.06um
+box 5.42um 0.485um 5.62um 2.06um
 paint m2
-box 5.9um 1.34um 6.1um 2.06um
+box 5.9um 1.34um 6.1um 2.455um
 paint m2
-box 6.38um 1.34um 6.58um 2.455um
+box 6.38um 1.34um 6.58um 2.875um
 paint m2
-box 6.86um 1.325um 7.06um 2.06um
+box 6.86um 1.34um 7.06um 2.06um
 paint m2
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 paint m2
-box 8.3um 0.905um 8.5um 2.06um
+box 8.3um 1.325um 8.5um 2.06um
 paint m2
-box 8.78um 1.325um 8.98um 2.06um
+box 8.78um 1.34um 8.98um 2.06um
 paint m2
-box 9.26um 1.34um 9.46um 2.455um
+box 9.26um 1.34um 9.46um 2.875um
 paint m2
-box 10.22um 1.34um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.455um
 paint m2
-box 10.7um 1.325um 10.9um 2.06um
+box 10.7um 1.34um 10.9um 2.06um
 paint m2
-box 11.18um 0.905um 11.38um 2.06um
+box 11.18um 1.325um 11.38um 2.06um
 paint m2
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 paint m2
-box 13.58um 0.065um 13.78um 2.06um
+box 13.58um 0.485um 13.78um 2.06um
 paint m2
-box 13.1um 0.485um 13.3um 2.06um
+box 13.1um 0.905um 13.3um 2.06um
 paint m2
-box 12.62um 1.325um 12.82um 2.06um
+box 12.62um 1.34um 12.82um 2.06um
 paint m2
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 paint m2
 
 # ---- VIAS 2 ----
-box 0.62um 0.11um 0.82um 0.31um
+box 0.62um 0.53um 0.82um 0.73um
 paint via2
-box 1.58um 0.53um 1.78um 0.73um
+box 1.58um 0.95um 1.78um 1.15um
 paint via2
-box 2.06um 0.95um 2.26um 1.15um
+box 2.06um 1.37um 2.26um 1.57um
 paint via2
-box 3.02um 1.37um 3.22um 1.57um
+box 3.02um 1.79um 3.22um 1.99um
 paint via2
-box 3.5um 1.79um 3.7um 1.99um
+box 3.5um 2.21um 3.7um 2.41um
 paint via2
-box 3.98um 0.95um 4.18um 1.15um
+box 3.98um 1.37um 4.18um 1.57um
 paint via2
-box 4.46um 0.53um 4.66um 0.73um
+box 4.46um 0.95um 4.66um 1.15um
 paint via2
-box 5.42um 0.11um 5.62um 0.31um
+box 5.42um 0.53um 5.62um 0.73um
 paint via2
-box 5.9um 1.79um 6.1um 1.99um
+box 5.9um 2.21um 6.1um 2.41um
 paint via2
-box 6.38um 2.21um 6.58um 2.41um
+box 6.38um 2.63um 6.58um 2.83um
 paint via2
-box 6.86um 1.37um 7.06um 1.57um
+box 6.86um 1.79um 7.06um 1.99um
 paint via2
-box 7.82um 1.79um 8.02um 1.99um
+box 7.82um 2.21um 8.02um 2.41um
 paint via2
-box 8.3um 0.95um 8.5um 1.15um
+box 8.3um 1.37um 8.5um 1.57um
 paint via2
-box 8.78um 1.37um 8.98um 1.57um
+box 8.78um 1.79um 8.98um 1.99um
 paint via2
-box 9.26um 2.21um 9.46um 2.41um
+box 9.26um 2.63um 9.46um 2.83um
 paint via2
-box 10.22um 1.79um 10.42um 1.99um
+box 10.22um 2.21um 10.42um 2.41um
 paint via2
-box 10.7um 1.37um 10.9um 1.57um
+box 10.7um 1.79um 10.9um 1.99um
 paint via2
-box 11.18um 0.95um 11.38um 1.15um
+box 11.18um 1.37um 11.38um 1.57um
 paint via2
-box 11.66um 1.37um 11.86um 1.57um
+box 11.66um 1.79um 11.86um 1.99um
 paint via2
-box 13.58um 0.11um 13.78um 0.31um
+box 13.58um 0.53um 13.78um 0.73um
 paint via2
-box 13.1um 0.53um 13.3um 0.73um
+box 13.1um 0.95um 13.3um 1.15um
 paint via2
-box 12.62um 1.37um 12.82um 1.57um
+box 12.62um 1.79um 12.82um 1.99um
 paint via2
-box 12.14um 0.95um 12.34um 1.15um
+box 12.14um 1.37um 12.34um 1.57um
 paint via2
 
 # ---- METAL3 ----
-box 0.575um 0.11um 13.825um 0.31um
+box 0.575um 0.53um 13.825um 0.73um
 paint m3
-box 1.535um 0.53um 13.345um 0.73um
+box 1.535um 0.95um 13.345um 1.15um
 paint m3
-box 2.015um 0.95um 8.545um 1.15um
+box 2.015um 1.37um 8.545um 1.57um
 paint m3
-box 2.975um 1.37um 10.945um 1.57um
+box 2.975um 1.79um 10.945um 1.99um
 paint m3
-box 3.455um 1.79um 6.145um 1.99um
+box 3.455um 2.21um 6.145um 2.41um
 paint m3
-box 6.335um 2.21um 9.505um 2.41um
+box 6.335um 2.63um 9.505um 2.83um
 paint m3
-box 7.775um 1.79um 10.465um 1.99um
+box 7.775um 2.21um 10.465um 2.41um
 paint m3
-box 11.135um 0.95um 12.385um 1.15um
+box 11.135um 1.37um 12.385um 1.57um
 paint m3
-box 11.615um 1.37um 12.865um 1.57um
+box 11.615um 1.79um 12.865um 1.99um
 paint m3
 
 # ---- PINS ----
@@ -968,27 +968,27 @@ label D c m2
 port make 1
 port class input
 port use signal
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 label CLK c m2
 port make 2
 port class input
 port use signal
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 label SET_N c m2
 port make 3
 port class input
 port use signal
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 label RESET_N c m2
 port make 4
 port class input
 port use signal
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 label Q c m2
 port make 5
 port class output
 port use signal
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 label Q_N c m2
 port make 6
 port class output

@@ -3329,457 +3329,457 @@ box 55.34um 1.6um 55.54um 1.8um
 paint via1
 
 # ---- METAL2 ----
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 paint m2
 box 1.1um 1.34um 1.3um 2.06um
 paint m2
-box 1.58um 0.485um 1.78um 2.06um
+box 1.58um 0.905um 1.78um 2.06um
 paint m2
-box 2.06um 0.905um 2.26um 2.06um
+box 2.06um 1.325um 2.26um 2.06um
 paint m2
-box 3.02um 1.325um 3.22um 2.06um
+box 3.02um 1.34um 3.22um 2.06um
 paint m2
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 paint m2
-box 3.98um 0.905um 4.18um 2.06um
+box 3.98um 1.325um 4.18um 2.06um
 paint m2
-box 4.46um 0.485um 4.66um 2.06um
+box 4.46um 0.905um 4.66um 2.06um
 paint m2
-box 5.42um 0.065um 5.62um 2.06um
+box 5.42um 0.485um 5.62um 2.06um
 paint m2
-box 5.9um 1.34um 6.1um 2.06um
+box 5.9um 1.34um 6.1um 2.455um
 paint m2
-box 6.38um 1.34um 6.58um 2.455um
+box 6.38um 1.34um 6.58um 2.875um
 paint m2
-box 6.86um 1.325um 7.06um 2.06um
+box 6.86um 1.34um 7.06um 2.06um
 paint m2
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 paint m2
-box 8.3um 0.905um 8.5um 2.06um
+box 8.3um 1.325um 8.5um 2.06um
 paint m2
-box 8.78um 1.325um 8.98um 2.06um
+box 8.78um 1.34um 8.98um 2.06um
 paint m2
-box 9.26um 1.34um 9.46um 2.455um
+box 9.26um 1.34um 9.46um 2.875um
 paint m2
-box 10.22um 1.34um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.455um
 paint m2
-box 10.7um 1.325um 10.9um 2.06um
+box 10.7um 1.34um 10.9um 2.06um
 paint m2
-box 11.18um 0.905um 11.38um 2.06um
+box 11.18um 1.325um 11.38um 2.06um
 paint m2
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 paint m2
-box 13.58um 0.065um 13.78um 2.06um
+box 13.58um 0.485um 13.78um 2.06um
 paint m2
-box 13.1um 0.485um 13.3um 2.06um
+box 13.1um 0.905um 13.3um 2.06um
 paint m2
-box 12.62um 1.325um 12.82um 2.06um
+box 12.62um 1.34um 12.82um 2.06um
 paint m2
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 paint m2
-box 15.02um 0.065um 15.22um 2.06um
+box 15.02um 0.485um 15.22um 2.06um
 paint m2
 box 15.5um 1.34um 15.7um 2.06um
 paint m2
-box 15.98um 0.485um 16.18um 2.06um
+box 15.98um 0.905um 16.18um 2.06um
 paint m2
-box 16.46um 0.905um 16.66um 2.06um
+box 16.46um 1.325um 16.66um 2.06um
 paint m2
-box 17.42um 1.325um 17.62um 2.06um
+box 17.42um 1.34um 17.62um 2.06um
 paint m2
-box 17.9um 1.34um 18.1um 2.06um
+box 17.9um 1.34um 18.1um 2.455um
 paint m2
-box 18.38um 0.905um 18.58um 2.06um
+box 18.38um 1.325um 18.58um 2.06um
 paint m2
-box 18.86um 0.485um 19.06um 2.06um
+box 18.86um 0.905um 19.06um 2.06um
 paint m2
-box 19.82um 0.065um 20.02um 2.06um
+box 19.82um 0.485um 20.02um 2.06um
 paint m2
-box 20.3um 1.34um 20.5um 2.06um
+box 20.3um 1.34um 20.5um 2.455um
 paint m2
-box 20.78um 1.34um 20.98um 2.455um
+box 20.78um 1.34um 20.98um 2.875um
 paint m2
-box 21.26um 1.325um 21.46um 2.06um
+box 21.26um 1.34um 21.46um 2.06um
 paint m2
-box 22.22um 1.34um 22.42um 2.06um
+box 22.22um 1.34um 22.42um 2.455um
 paint m2
-box 22.7um 0.905um 22.9um 2.06um
+box 22.7um 1.325um 22.9um 2.06um
 paint m2
-box 23.18um 1.325um 23.38um 2.06um
+box 23.18um 1.34um 23.38um 2.06um
 paint m2
-box 23.66um 1.34um 23.86um 2.455um
+box 23.66um 1.34um 23.86um 2.875um
 paint m2
-box 24.62um 1.34um 24.82um 2.06um
+box 24.62um 1.34um 24.82um 2.455um
 paint m2
-box 25.1um 1.325um 25.3um 2.06um
+box 25.1um 1.34um 25.3um 2.06um
 paint m2
-box 25.58um 0.905um 25.78um 2.06um
+box 25.58um 1.325um 25.78um 2.06um
 paint m2
-box 26.06um 1.325um 26.26um 2.06um
+box 26.06um 1.34um 26.26um 2.06um
 paint m2
-box 27.98um 0.065um 28.18um 2.06um
+box 27.98um 0.485um 28.18um 2.06um
 paint m2
-box 27.5um 0.485um 27.7um 2.06um
+box 27.5um 0.905um 27.7um 2.06um
 paint m2
-box 27.02um 1.325um 27.22um 2.06um
+box 27.02um 1.34um 27.22um 2.06um
 paint m2
-box 26.54um 0.905um 26.74um 2.06um
+box 26.54um 1.325um 26.74um 2.06um
 paint m2
-box 42.38um 0.065um 42.58um 2.06um
+box 42.38um 0.485um 42.58um 2.06um
 paint m2
 box 41.9um 1.34um 42.1um 2.06um
 paint m2
-box 41.42um 0.485um 41.62um 2.06um
+box 41.42um 0.905um 41.62um 2.06um
 paint m2
-box 40.94um 0.905um 41.14um 2.06um
+box 40.94um 1.325um 41.14um 2.06um
 paint m2
-box 39.98um 1.325um 40.18um 2.06um
+box 39.98um 1.34um 40.18um 2.06um
 paint m2
-box 39.5um 1.34um 39.7um 2.06um
+box 39.5um 1.34um 39.7um 2.455um
 paint m2
-box 39.02um 0.905um 39.22um 2.06um
+box 39.02um 1.325um 39.22um 2.06um
 paint m2
-box 38.54um 0.485um 38.74um 2.06um
+box 38.54um 0.905um 38.74um 2.06um
 paint m2
-box 37.58um 0.065um 37.78um 2.06um
+box 37.58um 0.485um 37.78um 2.06um
 paint m2
-box 37.1um 1.34um 37.3um 2.06um
+box 37.1um 1.34um 37.3um 2.455um
 paint m2
-box 36.62um 1.34um 36.82um 2.455um
+box 36.62um 1.34um 36.82um 2.875um
 paint m2
-box 36.14um 1.325um 36.34um 2.06um
+box 36.14um 1.34um 36.34um 2.06um
 paint m2
-box 35.18um 1.34um 35.38um 2.06um
+box 35.18um 1.34um 35.38um 2.455um
 paint m2
-box 34.7um 0.905um 34.9um 2.06um
+box 34.7um 1.325um 34.9um 2.06um
 paint m2
-box 34.22um 1.325um 34.42um 2.06um
+box 34.22um 1.34um 34.42um 2.06um
 paint m2
-box 33.74um 1.34um 33.94um 2.455um
+box 33.74um 1.34um 33.94um 2.875um
 paint m2
-box 32.78um 1.34um 32.98um 2.06um
+box 32.78um 1.34um 32.98um 2.455um
 paint m2
-box 32.3um 1.325um 32.5um 2.06um
+box 32.3um 1.34um 32.5um 2.06um
 paint m2
-box 31.82um 0.905um 32.02um 2.06um
+box 31.82um 1.325um 32.02um 2.06um
 paint m2
-box 31.34um 1.325um 31.54um 2.06um
+box 31.34um 1.34um 31.54um 2.06um
 paint m2
-box 29.42um 0.065um 29.62um 2.06um
+box 29.42um 0.485um 29.62um 2.06um
 paint m2
-box 29.9um 0.485um 30.1um 2.06um
+box 29.9um 0.905um 30.1um 2.06um
 paint m2
-box 30.38um 1.325um 30.58um 2.06um
+box 30.38um 1.34um 30.58um 2.06um
 paint m2
-box 30.86um 0.905um 31.06um 2.06um
+box 30.86um 1.325um 31.06um 2.06um
 paint m2
-box 43.82um 0.065um 44.02um 2.06um
+box 43.82um 0.485um 44.02um 2.06um
 paint m2
 box 44.3um 1.34um 44.5um 2.06um
 paint m2
-box 44.78um 0.485um 44.98um 2.06um
+box 44.78um 0.905um 44.98um 2.06um
 paint m2
-box 45.26um 0.905um 45.46um 2.06um
+box 45.26um 1.325um 45.46um 2.06um
 paint m2
-box 46.22um 1.325um 46.42um 2.06um
+box 46.22um 1.34um 46.42um 2.06um
 paint m2
-box 46.7um 1.34um 46.9um 2.06um
+box 46.7um 1.34um 46.9um 2.455um
 paint m2
-box 47.18um 0.905um 47.38um 2.06um
+box 47.18um 1.325um 47.38um 2.06um
 paint m2
-box 47.66um 0.485um 47.86um 2.06um
+box 47.66um 0.905um 47.86um 2.06um
 paint m2
-box 48.62um 0.065um 48.82um 2.06um
+box 48.62um 0.485um 48.82um 2.06um
 paint m2
-box 49.1um 1.34um 49.3um 2.06um
+box 49.1um 1.34um 49.3um 2.455um
 paint m2
-box 49.58um 1.34um 49.78um 2.455um
+box 49.58um 1.34um 49.78um 2.875um
 paint m2
-box 50.06um 1.325um 50.26um 2.06um
+box 50.06um 1.34um 50.26um 2.06um
 paint m2
-box 51.02um 1.34um 51.22um 2.06um
+box 51.02um 1.34um 51.22um 2.455um
 paint m2
-box 51.5um 0.905um 51.7um 2.06um
+box 51.5um 1.325um 51.7um 2.06um
 paint m2
-box 51.98um 1.325um 52.18um 2.06um
+box 51.98um 1.34um 52.18um 2.06um
 paint m2
-box 52.46um 1.34um 52.66um 2.455um
+box 52.46um 1.34um 52.66um 2.875um
 paint m2
-box 53.42um 1.34um 53.62um 2.06um
+box 53.42um 1.34um 53.62um 2.455um
 paint m2
-box 53.9um 1.325um 54.1um 2.06um
+box 53.9um 1.34um 54.1um 2.06um
 paint m2
-box 54.38um 0.905um 54.58um 2.06um
+box 54.38um 1.325um 54.58um 2.06um
 paint m2
-box 54.86um 1.325um 55.06um 2.06um
+box 54.86um 1.34um 55.06um 2.06um
 paint m2
-box 56.78um 0.065um 56.98um 2.06um
+box 56.78um 0.485um 56.98um 2.06um
 paint m2
-box 56.3um 0.485um 56.5um 2.06um
+box 56.3um 0.905um 56.5um 2.06um
 paint m2
-box 55.82um 1.325um 56.02um 2.06um
+box 55.82um 1.34um 56.02um 2.06um
 paint m2
-box 55.34um 0.905um 55.54um 2.06um
+box 55.34um 1.325um 55.54um 2.06um
 paint m2
 
 # ---- VIAS 2 ----
-box 0.62um 0.11um 0.82um 0.31um
+box 0.62um 0.53um 0.82um 0.73um
 paint via2
-box 1.58um 0.53um 1.78um 0.73um
+box 1.58um 0.95um 1.78um 1.15um
 paint via2
-box 2.06um 0.95um 2.26um 1.15um
+box 2.06um 1.37um 2.26um 1.57um
 paint via2
-box 3.02um 1.37um 3.22um 1.57um
+box 3.02um 1.79um 3.22um 1.99um
 paint via2
-box 3.5um 1.79um 3.7um 1.99um
+box 3.5um 2.21um 3.7um 2.41um
 paint via2
-box 3.98um 0.95um 4.18um 1.15um
+box 3.98um 1.37um 4.18um 1.57um
 paint via2
-box 4.46um 0.53um 4.66um 0.73um
+box 4.46um 0.95um 4.66um 1.15um
 paint via2
-box 5.42um 0.11um 5.62um 0.31um
+box 5.42um 0.53um 5.62um 0.73um
 paint via2
-box 5.9um 1.79um 6.1um 1.99um
+box 5.9um 2.21um 6.1um 2.41um
 paint via2
-box 6.38um 2.21um 6.58um 2.41um
+box 6.38um 2.63um 6.58um 2.83um
 paint via2
-box 6.86um 1.37um 7.06um 1.57um
+box 6.86um 1.79um 7.06um 1.99um
 paint via2
-box 7.82um 1.79um 8.02um 1.99um
+box 7.82um 2.21um 8.02um 2.41um
 paint via2
-box 8.3um 0.95um 8.5um 1.15um
+box 8.3um 1.37um 8.5um 1.57um
 paint via2
-box 8.78um 1.37um 8.98um 1.57um
+box 8.78um 1.79um 8.98um 1.99um
 paint via2
-box 9.26um 2.21um 9.46um 2.41um
+box 9.26um 2.63um 9.46um 2.83um
 paint via2
-box 10.22um 1.79um 10.42um 1.99um
+box 10.22um 2.21um 10.42um 2.41um
 paint via2
-box 10.7um 1.37um 10.9um 1.57um
+box 10.7um 1.79um 10.9um 1.99um
 paint via2
-box 11.18um 0.95um 11.38um 1.15um
+box 11.18um 1.37um 11.38um 1.57um
 paint via2
-box 11.66um 1.37um 11.86um 1.57um
+box 11.66um 1.79um 11.86um 1.99um
 paint via2
-box 13.58um 0.11um 13.78um 0.31um
+box 13.58um 0.53um 13.78um 0.73um
 paint via2
-box 13.1um 0.53um 13.3um 0.73um
+box 13.1um 0.95um 13.3um 1.15um
 paint via2
-box 12.62um 1.37um 12.82um 1.57um
+box 12.62um 1.79um 12.82um 1.99um
 paint via2
-box 12.14um 0.95um 12.34um 1.15um
+box 12.14um 1.37um 12.34um 1.57um
 paint via2
-box 15.02um 0.11um 15.22um 0.31um
+box 15.02um 0.53um 15.22um 0.73um
 paint via2
-box 15.98um 0.53um 16.18um 0.73um
+box 15.98um 0.95um 16.18um 1.15um
 paint via2
-box 16.46um 0.95um 16.66um 1.15um
+box 16.46um 1.37um 16.66um 1.57um
 paint via2
-box 17.42um 1.37um 17.62um 1.57um
+box 17.42um 1.79um 17.62um 1.99um
 paint via2
-box 17.9um 1.79um 18.1um 1.99um
+box 17.9um 2.21um 18.1um 2.41um
 paint via2
-box 18.38um 0.95um 18.58um 1.15um
+box 18.38um 1.37um 18.58um 1.57um
 paint via2
-box 18.86um 0.53um 19.06um 0.73um
+box 18.86um 0.95um 19.06um 1.15um
 paint via2
-box 19.82um 0.11um 20.02um 0.31um
+box 19.82um 0.53um 20.02um 0.73um
 paint via2
-box 20.3um 1.79um 20.5um 1.99um
+box 20.3um 2.21um 20.5um 2.41um
 paint via2
-box 20.78um 2.21um 20.98um 2.41um
+box 20.78um 2.63um 20.98um 2.83um
 paint via2
-box 21.26um 1.37um 21.46um 1.57um
+box 21.26um 1.79um 21.46um 1.99um
 paint via2
-box 22.22um 1.79um 22.42um 1.99um
+box 22.22um 2.21um 22.42um 2.41um
 paint via2
-box 22.7um 0.95um 22.9um 1.15um
+box 22.7um 1.37um 22.9um 1.57um
 paint via2
-box 23.18um 1.37um 23.38um 1.57um
+box 23.18um 1.79um 23.38um 1.99um
 paint via2
-box 23.66um 2.21um 23.86um 2.41um
+box 23.66um 2.63um 23.86um 2.83um
 paint via2
-box 24.62um 1.79um 24.82um 1.99um
+box 24.62um 2.21um 24.82um 2.41um
 paint via2
-box 25.1um 1.37um 25.3um 1.57um
+box 25.1um 1.79um 25.3um 1.99um
 paint via2
-box 25.58um 0.95um 25.78um 1.15um
+box 25.58um 1.37um 25.78um 1.57um
 paint via2
-box 26.06um 1.37um 26.26um 1.57um
+box 26.06um 1.79um 26.26um 1.99um
 paint via2
-box 27.98um 0.11um 28.18um 0.31um
+box 27.98um 0.53um 28.18um 0.73um
 paint via2
-box 27.5um 0.53um 27.7um 0.73um
+box 27.5um 0.95um 27.7um 1.15um
 paint via2
-box 27.02um 1.37um 27.22um 1.57um
+box 27.02um 1.79um 27.22um 1.99um
 paint via2
-box 26.54um 0.95um 26.74um 1.15um
+box 26.54um 1.37um 26.74um 1.57um
 paint via2
-box 42.38um 0.11um 42.58um 0.31um
+box 42.38um 0.53um 42.58um 0.73um
 paint via2
-box 41.42um 0.53um 41.62um 0.73um
+box 41.42um 0.95um 41.62um 1.15um
 paint via2
-box 40.94um 0.95um 41.14um 1.15um
+box 40.94um 1.37um 41.14um 1.57um
 paint via2
-box 39.98um 1.37um 40.18um 1.57um
+box 39.98um 1.79um 40.18um 1.99um
 paint via2
-box 39.5um 1.79um 39.7um 1.99um
+box 39.5um 2.21um 39.7um 2.41um
 paint via2
-box 39.02um 0.95um 39.22um 1.15um
+box 39.02um 1.37um 39.22um 1.57um
 paint via2
-box 38.54um 0.53um 38.74um 0.73um
+box 38.54um 0.95um 38.74um 1.15um
 paint via2
-box 37.58um 0.11um 37.78um 0.31um
+box 37.58um 0.53um 37.78um 0.73um
 paint via2
-box 37.1um 1.79um 37.3um 1.99um
+box 37.1um 2.21um 37.3um 2.41um
 paint via2
-box 36.62um 2.21um 36.82um 2.41um
+box 36.62um 2.63um 36.82um 2.83um
 paint via2
-box 36.14um 1.37um 36.34um 1.57um
+box 36.14um 1.79um 36.34um 1.99um
 paint via2
-box 35.18um 1.79um 35.38um 1.99um
+box 35.18um 2.21um 35.38um 2.41um
 paint via2
-box 34.7um 0.95um 34.9um 1.15um
+box 34.7um 1.37um 34.9um 1.57um
 paint via2
-box 34.22um 1.37um 34.42um 1.57um
+box 34.22um 1.79um 34.42um 1.99um
 paint via2
-box 33.74um 2.21um 33.94um 2.41um
+box 33.74um 2.63um 33.94um 2.83um
 paint via2
-box 32.78um 1.79um 32.98um 1.99um
+box 32.78um 2.21um 32.98um 2.41um
 paint via2
-box 32.3um 1.37um 32.5um 1.57um
+box 32.3um 1.79um 32.5um 1.99um
 paint via2
-box 31.82um 0.95um 32.02um 1.15um
+box 31.82um 1.37um 32.02um 1.57um
 paint via2
-box 31.34um 1.37um 31.54um 1.57um
+box 31.34um 1.79um 31.54um 1.99um
 paint via2
-box 29.42um 0.11um 29.62um 0.31um
+box 29.42um 0.53um 29.62um 0.73um
 paint via2
-box 29.9um 0.53um 30.1um 0.73um
+box 29.9um 0.95um 30.1um 1.15um
 paint via2
-box 30.38um 1.37um 30.58um 1.57um
+box 30.38um 1.79um 30.58um 1.99um
 paint via2
-box 30.86um 0.95um 31.06um 1.15um
+box 30.86um 1.37um 31.06um 1.57um
 paint via2
-box 43.82um 0.11um 44.02um 0.31um
+box 43.82um 0.53um 44.02um 0.73um
 paint via2
-box 44.78um 0.53um 44.98um 0.73um
+box 44.78um 0.95um 44.98um 1.15um
 paint via2
-box 45.26um 0.95um 45.46um 1.15um
+box 45.26um 1.37um 45.46um 1.57um
 paint via2
-box 46.22um 1.37um 46.42um 1.57um
+box 46.22um 1.79um 46.42um 1.99um
 paint via2
-box 46.7um 1.79um 46.9um 1.99um
+box 46.7um 2.21um 46.9um 2.41um
 paint via2
-box 47.18um 0.95um 47.38um 1.15um
+box 47.18um 1.37um 47.38um 1.57um
 paint via2
-box 47.66um 0.53um 47.86um 0.73um
+box 47.66um 0.95um 47.86um 1.15um
 paint via2
-box 48.62um 0.11um 48.82um 0.31um
+box 48.62um 0.53um 48.82um 0.73um
 paint via2
-box 49.1um 1.79um 49.3um 1.99um
+box 49.1um 2.21um 49.3um 2.41um
 paint via2
-box 49.58um 2.21um 49.78um 2.41um
+box 49.58um 2.63um 49.78um 2.83um
 paint via2
-box 50.06um 1.37um 50.26um 1.57um
+box 50.06um 1.79um 50.26um 1.99um
 paint via2
-box 51.02um 1.79um 51.22um 1.99um
+box 51.02um 2.21um 51.22um 2.41um
 paint via2
-box 51.5um 0.95um 51.7um 1.15um
+box 51.5um 1.37um 51.7um 1.57um
 paint via2
-box 51.98um 1.37um 52.18um 1.57um
+box 51.98um 1.79um 52.18um 1.99um
 paint via2
-box 52.46um 2.21um 52.66um 2.41um
+box 52.46um 2.63um 52.66um 2.83um
 paint via2
-box 53.42um 1.79um 53.62um 1.99um
+box 53.42um 2.21um 53.62um 2.41um
 paint via2
-box 53.9um 1.37um 54.1um 1.57um
+box 53.9um 1.79um 54.1um 1.99um
 paint via2
-box 54.38um 0.95um 54.58um 1.15um
+box 54.38um 1.37um 54.58um 1.57um
 paint via2
-box 54.86um 1.37um 55.06um 1.57um
+box 54.86um 1.79um 55.06um 1.99um
 paint via2
-box 56.78um 0.11um 56.98um 0.31um
+box 56.78um 0.53um 56.98um 0.73um
 paint via2
-box 56.3um 0.53um 56.5um 0.73um
+box 56.3um 0.95um 56.5um 1.15um
 paint via2
-box 55.82um 1.37um 56.02um 1.57um
+box 55.82um 1.79um 56.02um 1.99um
 paint via2
-box 55.34um 0.95um 55.54um 1.15um
+box 55.34um 1.37um 55.54um 1.57um
 paint via2
 
 # ---- METAL3 ----
-box 0.575um 0.11um 13.825um 0.31um
+box 0.575um 0.53um 13.825um 0.73um
 paint m3
-box 1.535um 0.53um 13.345um 0.73um
+box 1.535um 0.95um 13.345um 1.15um
 paint m3
-box 2.015um 0.95um 8.545um 1.15um
+box 2.015um 1.37um 8.545um 1.57um
 paint m3
-box 2.975um 1.37um 10.945um 1.57um
+box 2.975um 1.79um 10.945um 1.99um
 paint m3
-box 3.455um 1.79um 6.145um 1.99um
+box 3.455um 2.21um 6.145um 2.41um
 paint m3
-box 6.335um 2.21um 9.505um 2.41um
+box 6.335um 2.63um 9.505um 2.83um
 paint m3
-box 7.775um 1.79um 10.465um 1.99um
+box 7.775um 2.21um 10.465um 2.41um
 paint m3
-box 11.135um 0.95um 12.385um 1.15um
+box 11.135um 1.37um 12.385um 1.57um
 paint m3
-box 11.615um 1.37um 12.865um 1.57um
+box 11.615um 1.79um 12.865um 1.99um
 paint m3
-box 14.975um 0.11um 28.225um 0.31um
+box 14.975um 0.53um 28.225um 0.73um
 paint m3
-box 15.935um 0.53um 27.745um 0.73um
+box 15.935um 0.95um 27.745um 1.15um
 paint m3
-box 16.415um 0.95um 22.945um 1.15um
+box 16.415um 1.37um 22.945um 1.57um
 paint m3
-box 17.375um 1.37um 25.345um 1.57um
+box 17.375um 1.79um 25.345um 1.99um
 paint m3
-box 17.855um 1.79um 20.545um 1.99um
+box 17.855um 2.21um 20.545um 2.41um
 paint m3
-box 20.735um 2.21um 23.905um 2.41um
+box 20.735um 2.63um 23.905um 2.83um
 paint m3
-box 22.175um 1.79um 24.865um 1.99um
+box 22.175um 2.21um 24.865um 2.41um
 paint m3
-box 25.535um 0.95um 26.785um 1.15um
+box 25.535um 1.37um 26.785um 1.57um
 paint m3
-box 26.015um 1.37um 27.265um 1.57um
+box 26.015um 1.79um 27.265um 1.99um
 paint m3
-box 29.375um 0.11um 42.625um 0.31um
+box 29.375um 0.53um 42.625um 0.73um
 paint m3
-box 29.855um 0.53um 41.665um 0.73um
+box 29.855um 0.95um 41.665um 1.15um
 paint m3
-box 34.655um 0.95um 41.185um 1.15um
+box 34.655um 1.37um 41.185um 1.57um
 paint m3
-box 32.255um 1.37um 40.225um 1.57um
+box 32.255um 1.79um 40.225um 1.99um
 paint m3
-box 37.055um 1.79um 39.745um 1.99um
+box 37.055um 2.21um 39.745um 2.41um
 paint m3
-box 33.695um 2.21um 36.865um 2.41um
+box 33.695um 2.63um 36.865um 2.83um
 paint m3
-box 32.735um 1.79um 35.425um 1.99um
+box 32.735um 2.21um 35.425um 2.41um
 paint m3
-box 30.815um 0.95um 32.065um 1.15um
+box 30.815um 1.37um 32.065um 1.57um
 paint m3
-box 30.335um 1.37um 31.585um 1.57um
+box 30.335um 1.79um 31.585um 1.99um
 paint m3
-box 43.775um 0.11um 57.025um 0.31um
+box 43.775um 0.53um 57.025um 0.73um
 paint m3
-box 44.735um 0.53um 56.545um 0.73um
+box 44.735um 0.95um 56.545um 1.15um
 paint m3
-box 45.215um 0.95um 51.745um 1.15um
+box 45.215um 1.37um 51.745um 1.57um
 paint m3
-box 46.175um 1.37um 54.145um 1.57um
+box 46.175um 1.79um 54.145um 1.99um
 paint m3
-box 46.655um 1.79um 49.345um 1.99um
+box 46.655um 2.21um 49.345um 2.41um
 paint m3
-box 49.535um 2.21um 52.705um 2.41um
+box 49.535um 2.63um 52.705um 2.83um
 paint m3
-box 50.975um 1.79um 53.665um 1.99um
+box 50.975um 2.21um 53.665um 2.41um
 paint m3
-box 54.335um 0.95um 55.585um 1.15um
+box 54.335um 1.37um 55.585um 1.57um
 paint m3
-box 54.815um 1.37um 56.065um 1.57um
+box 54.815um 1.79um 56.065um 1.99um
 paint m3
 
 # ---- PINS ----
@@ -3788,27 +3788,27 @@ label D_0 c m2
 port make 1
 port class input
 port use signal
-box 3.5um 1.34um 3.7um 2.06um
+box 3.5um 1.34um 3.7um 2.455um
 label CLK_0 c m2
 port make 2
 port class input
 port use signal
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 label SET_N_0 c m2
 port make 3
 port class input
 port use signal
-box 0.62um 0.065um 0.82um 2.06um
+box 0.62um 0.485um 0.82um 2.06um
 label RESET_N_0 c m2
 port make 4
 port class input
 port use signal
-box 11.66um 1.325um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.06um
 label Q_0 c m2
 port make 5
 port class output
 port use signal
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 label Q_N_0 c m2
 port make 6
 port class output
@@ -3818,27 +3818,27 @@ label D_1 c m2
 port make 7
 port class input
 port use signal
-box 17.9um 1.34um 18.1um 2.06um
+box 17.9um 1.34um 18.1um 2.455um
 label CLK_1 c m2
 port make 8
 port class input
 port use signal
-box 22.22um 1.34um 22.42um 2.06um
+box 22.22um 1.34um 22.42um 2.455um
 label SET_N_1 c m2
 port make 9
 port class input
 port use signal
-box 15.02um 0.065um 15.22um 2.06um
+box 15.02um 0.485um 15.22um 2.06um
 label RESET_N_1 c m2
 port make 10
 port class input
 port use signal
-box 26.06um 1.325um 26.26um 2.06um
+box 26.06um 1.34um 26.26um 2.06um
 label Q_1 c m2
 port make 11
 port class output
 port use signal
-box 26.54um 0.905um 26.74um 2.06um
+box 26.54um 1.325um 26.74um 2.06um
 label Q_N_1 c m2
 port make 12
 port class output
@@ -3848,27 +3848,27 @@ label D_2 c m2
 port make 13
 port class input
 port use signal
-box 39.5um 1.34um 39.7um 2.06um
+box 39.5um 1.34um 39.7um 2.455um
 label CLK_2 c m2
 port make 14
 port class input
 port use signal
-box 35.18um 1.34um 35.38um 2.06um
+box 35.18um 1.34um 35.38um 2.455um
 label SET_N_2 c m2
 port make 15
 port class input
 port use signal
-box 42.38um 0.065um 42.58um 2.06um
+box 42.38um 0.485um 42.58um 2.06um
 label RESET_N_2 c m2
 port make 16
 port class input
 port use signal
-box 31.34um 1.325um 31.54um 2.06um
+box 31.34um 1.34um 31.54um 2.06um
 label Q_2 c m2
 port make 17
 port class output
 port use signal
-box 30.86um 0.905um 31.06um 2.06um
+box 30.86um 1.325um 31.06um 2.06um
 label Q_N_2 c m2
 port make 18
 port class output
@@ -3878,27 +3878,27 @@ label D_3 c m2
 port make 19
 port class input
 port use signal
-box 46.7um 1.34um 46.9um 2.06um
+box 46.7um 1.34um 46.9um 2.455um
 label CLK_3 c m2
 port make 20
 port class input
 port use signal
-box 51.02um 1.34um 51.22um 2.06um
+box 51.02um 1.34um 51.22um 2.455um
 label SET_N_3 c m2
 port make 21
 port class input
 port use signal
-box 43.82um 0.065um 44.02um 2.06um
+box 43.82um 0.485um 44.02um 2.06um
 label RESET_N_3 c m2
 port make 22
 port class input
 port use signal
-box 54.86um 1.325um 55.06um 2.06um
+box 54.86um 1.34um 55.06um 2.06um
 label Q_3 c m2
 port make 23
 port class output
 port use signal
-box 55.34um 0.905um 55.54um 2.06um
+box 55.34um 1.325um 55.54um 2.06um
 label Q_N_3 c m2
 port make 24
 port class output

@@ -1985,53 +1985,53 @@ box 1.58um 1.34um 1.78um 2.06um
 paint m2
 box 1.1um 1.815um 1.3um 2.535um
 paint m2
-box 2.54um 0.065um 2.74um 2.06um
+box 2.54um 0.485um 2.74um 2.06um
 paint m2
 box 3.02um 1.34um 3.22um 2.06um
 paint m2
-box 3.5um 0.485um 3.7um 2.06um
+box 3.5um 0.905um 3.7um 2.06um
 paint m2
-box 3.98um 0.905um 4.18um 2.06um
+box 3.98um 1.325um 4.18um 2.06um
 paint m2
-box 4.94um 1.325um 5.14um 2.06um
+box 4.94um 1.34um 5.14um 2.06um
 paint m2
-box 5.42um 1.34um 5.62um 2.06um
+box 5.42um 1.34um 5.62um 2.455um
 paint m2
-box 5.9um 0.905um 6.1um 2.06um
+box 5.9um 1.325um 6.1um 2.06um
 paint m2
-box 6.38um 0.485um 6.58um 2.06um
+box 6.38um 0.905um 6.58um 2.06um
 paint m2
-box 7.34um 0.065um 7.54um 2.06um
+box 7.34um 0.485um 7.54um 2.06um
 paint m2
-box 7.82um 1.34um 8.02um 2.06um
+box 7.82um 1.34um 8.02um 2.455um
 paint m2
-box 8.3um 1.34um 8.5um 2.455um
+box 8.3um 1.34um 8.5um 2.875um
 paint m2
-box 8.78um 1.325um 8.98um 2.06um
+box 8.78um 1.34um 8.98um 2.06um
 paint m2
-box 9.74um 1.34um 9.94um 2.06um
+box 9.74um 1.34um 9.94um 2.455um
 paint m2
-box 10.22um 0.905um 10.42um 2.06um
+box 10.22um 1.325um 10.42um 2.06um
 paint m2
-box 10.7um 1.325um 10.9um 2.06um
+box 10.7um 1.34um 10.9um 2.06um
 paint m2
-box 11.18um 1.34um 11.38um 2.455um
+box 11.18um 1.34um 11.38um 2.875um
 paint m2
-box 12.14um 1.34um 12.34um 2.06um
+box 12.14um 1.34um 12.34um 2.455um
 paint m2
-box 12.62um 1.325um 12.82um 2.06um
+box 12.62um 1.34um 12.82um 2.06um
 paint m2
-box 13.1um 0.905um 13.3um 2.06um
+box 13.1um 1.325um 13.3um 2.06um
 paint m2
-box 13.58um 1.325um 13.78um 2.06um
+box 13.58um 1.34um 13.78um 2.06um
 paint m2
-box 15.5um 0.065um 15.7um 2.06um
+box 15.5um 0.485um 15.7um 2.06um
 paint m2
-box 15.02um 0.485um 15.22um 2.06um
+box 15.02um 0.905um 15.22um 2.06um
 paint m2
-box 14.54um 1.325um 14.74um 2.06um
+box 14.54um 1.34um 14.74um 2.06um
 paint m2
-box 14.06um 0.905um 14.26um 2.06um
+box 14.06um 1.325um 14.26um 2.06um
 paint m2
 box 17.9um 1.34um 18.1um 2.06um
 paint m2
@@ -2039,53 +2039,53 @@ box 16.46um 1.34um 16.66um 2.06um
 paint m2
 box 16.94um 1.815um 17.14um 2.535um
 paint m2
-box 18.86um 0.065um 19.06um 2.06um
+box 18.86um 0.485um 19.06um 2.06um
 paint m2
 box 19.34um 1.34um 19.54um 2.06um
 paint m2
-box 19.82um 0.485um 20.02um 2.06um
+box 19.82um 0.905um 20.02um 2.06um
 paint m2
-box 20.3um 0.905um 20.5um 2.06um
+box 20.3um 1.325um 20.5um 2.06um
 paint m2
-box 21.26um 1.325um 21.46um 2.06um
+box 21.26um 1.34um 21.46um 2.06um
 paint m2
-box 21.74um 1.34um 21.94um 2.06um
+box 21.74um 1.34um 21.94um 2.455um
 paint m2
-box 22.22um 0.905um 22.42um 2.06um
+box 22.22um 1.325um 22.42um 2.06um
 paint m2
-box 22.7um 0.485um 22.9um 2.06um
+box 22.7um 0.905um 22.9um 2.06um
 paint m2
-box 23.66um 0.065um 23.86um 2.06um
+box 23.66um 0.485um 23.86um 2.06um
 paint m2
-box 24.14um 1.34um 24.34um 2.06um
+box 24.14um 1.34um 24.34um 2.455um
 paint m2
-box 24.62um 1.34um 24.82um 2.455um
+box 24.62um 1.34um 24.82um 2.875um
 paint m2
-box 25.1um 1.325um 25.3um 2.06um
+box 25.1um 1.34um 25.3um 2.06um
 paint m2
-box 26.06um 1.34um 26.26um 2.06um
+box 26.06um 1.34um 26.26um 2.455um
 paint m2
-box 26.54um 0.905um 26.74um 2.06um
+box 26.54um 1.325um 26.74um 2.06um
 paint m2
-box 27.02um 1.325um 27.22um 2.06um
+box 27.02um 1.34um 27.22um 2.06um
 paint m2
-box 27.5um 1.34um 27.7um 2.455um
+box 27.5um 1.34um 27.7um 2.875um
 paint m2
-box 28.46um 1.34um 28.66um 2.06um
+box 28.46um 1.34um 28.66um 2.455um
 paint m2
-box 28.94um 1.325um 29.14um 2.06um
+box 28.94um 1.34um 29.14um 2.06um
 paint m2
-box 29.42um 0.905um 29.62um 2.06um
+box 29.42um 1.325um 29.62um 2.06um
 paint m2
-box 29.9um 1.325um 30.1um 2.06um
+box 29.9um 1.34um 30.1um 2.06um
 paint m2
-box 31.82um 0.065um 32.02um 2.06um
+box 31.82um 0.485um 32.02um 2.06um
 paint m2
-box 31.34um 0.485um 31.54um 2.06um
+box 31.34um 0.905um 31.54um 2.06um
 paint m2
-box 30.86um 1.325um 31.06um 2.06um
+box 30.86um 1.34um 31.06um 2.06um
 paint m2
-box 30.38um 0.905um 30.58um 2.06um
+box 30.38um 1.325um 30.58um 2.06um
 paint m2
 box 32.78um 1.34um 32.98um 2.06um
 paint m2
@@ -2095,135 +2095,135 @@ box 33.74um 1.815um 33.94um 2.535um
 paint m2
 
 # ---- VIAS 2 ----
-box 2.54um 0.11um 2.74um 0.31um
+box 2.54um 0.53um 2.74um 0.73um
 paint via2
-box 3.5um 0.53um 3.7um 0.73um
+box 3.5um 0.95um 3.7um 1.15um
 paint via2
-box 3.98um 0.95um 4.18um 1.15um
+box 3.98um 1.37um 4.18um 1.57um
 paint via2
-box 4.94um 1.37um 5.14um 1.57um
+box 4.94um 1.79um 5.14um 1.99um
 paint via2
-box 5.42um 1.79um 5.62um 1.99um
+box 5.42um 2.21um 5.62um 2.41um
 paint via2
-box 5.9um 0.95um 6.1um 1.15um
+box 5.9um 1.37um 6.1um 1.57um
 paint via2
-box 6.38um 0.53um 6.58um 0.73um
+box 6.38um 0.95um 6.58um 1.15um
 paint via2
-box 7.34um 0.11um 7.54um 0.31um
+box 7.34um 0.53um 7.54um 0.73um
 paint via2
-box 7.82um 1.79um 8.02um 1.99um
+box 7.82um 2.21um 8.02um 2.41um
 paint via2
-box 8.3um 2.21um 8.5um 2.41um
+box 8.3um 2.63um 8.5um 2.83um
 paint via2
-box 8.78um 1.37um 8.98um 1.57um
+box 8.78um 1.79um 8.98um 1.99um
 paint via2
-box 9.74um 1.79um 9.94um 1.99um
+box 9.74um 2.21um 9.94um 2.41um
 paint via2
-box 10.22um 0.95um 10.42um 1.15um
+box 10.22um 1.37um 10.42um 1.57um
 paint via2
-box 10.7um 1.37um 10.9um 1.57um
+box 10.7um 1.79um 10.9um 1.99um
 paint via2
-box 11.18um 2.21um 11.38um 2.41um
+box 11.18um 2.63um 11.38um 2.83um
 paint via2
-box 12.14um 1.79um 12.34um 1.99um
+box 12.14um 2.21um 12.34um 2.41um
 paint via2
-box 12.62um 1.37um 12.82um 1.57um
+box 12.62um 1.79um 12.82um 1.99um
 paint via2
-box 13.1um 0.95um 13.3um 1.15um
+box 13.1um 1.37um 13.3um 1.57um
 paint via2
-box 13.58um 1.37um 13.78um 1.57um
+box 13.58um 1.79um 13.78um 1.99um
 paint via2
-box 15.5um 0.11um 15.7um 0.31um
+box 15.5um 0.53um 15.7um 0.73um
 paint via2
-box 15.02um 0.53um 15.22um 0.73um
+box 15.02um 0.95um 15.22um 1.15um
 paint via2
-box 14.54um 1.37um 14.74um 1.57um
+box 14.54um 1.79um 14.74um 1.99um
 paint via2
-box 14.06um 0.95um 14.26um 1.15um
+box 14.06um 1.37um 14.26um 1.57um
 paint via2
-box 18.86um 0.11um 19.06um 0.31um
+box 18.86um 0.53um 19.06um 0.73um
 paint via2
-box 19.82um 0.53um 20.02um 0.73um
+box 19.82um 0.95um 20.02um 1.15um
 paint via2
-box 20.3um 0.95um 20.5um 1.15um
+box 20.3um 1.37um 20.5um 1.57um
 paint via2
-box 21.26um 1.37um 21.46um 1.57um
+box 21.26um 1.79um 21.46um 1.99um
 paint via2
-box 21.74um 1.79um 21.94um 1.99um
+box 21.74um 2.21um 21.94um 2.41um
 paint via2
-box 22.22um 0.95um 22.42um 1.15um
+box 22.22um 1.37um 22.42um 1.57um
 paint via2
-box 22.7um 0.53um 22.9um 0.73um
+box 22.7um 0.95um 22.9um 1.15um
 paint via2
-box 23.66um 0.11um 23.86um 0.31um
+box 23.66um 0.53um 23.86um 0.73um
 paint via2
-box 24.14um 1.79um 24.34um 1.99um
+box 24.14um 2.21um 24.34um 2.41um
 paint via2
-box 24.62um 2.21um 24.82um 2.41um
+box 24.62um 2.63um 24.82um 2.83um
 paint via2
-box 25.1um 1.37um 25.3um 1.57um
+box 25.1um 1.79um 25.3um 1.99um
 paint via2
-box 26.06um 1.79um 26.26um 1.99um
+box 26.06um 2.21um 26.26um 2.41um
 paint via2
-box 26.54um 0.95um 26.74um 1.15um
+box 26.54um 1.37um 26.74um 1.57um
 paint via2
-box 27.02um 1.37um 27.22um 1.57um
+box 27.02um 1.79um 27.22um 1.99um
 paint via2
-box 27.5um 2.21um 27.7um 2.41um
+box 27.5um 2.63um 27.7um 2.83um
 paint via2
-box 28.46um 1.79um 28.66um 1.99um
+box 28.46um 2.21um 28.66um 2.41um
 paint via2
-box 28.94um 1.37um 29.14um 1.57um
+box 28.94um 1.79um 29.14um 1.99um
 paint via2
-box 29.42um 0.95um 29.62um 1.15um
+box 29.42um 1.37um 29.62um 1.57um
 paint via2
-box 29.9um 1.37um 30.1um 1.57um
+box 29.9um 1.79um 30.1um 1.99um
 paint via2
-box 31.82um 0.11um 32.02um 0.31um
+box 31.82um 0.53um 32.02um 0.73um
 paint via2
-box 31.34um 0.53um 31.54um 0.73um
+box 31.34um 0.95um 31.54um 1.15um
 paint via2
-box 30.86um 1.37um 31.06um 1.57um
+box 30.86um 1.79um 31.06um 1.99um
 paint via2
-box 30.38um 0.95um 30.58um 1.15um
+box 30.38um 1.37um 30.58um 1.57um
 paint via2
 
 # ---- METAL3 ----
-box 2.495um 0.11um 15.745um 0.31um
+box 2.495um 0.53um 15.745um 0.73um
 paint m3
-box 3.455um 0.53um 15.265um 0.73um
+box 3.455um 0.95um 15.265um 1.15um
 paint m3
-box 3.935um 0.95um 10.465um 1.15um
+box 3.935um 1.37um 10.465um 1.57um
 paint m3
-box 4.895um 1.37um 12.865um 1.57um
+box 4.895um 1.79um 12.865um 1.99um
 paint m3
-box 5.375um 1.79um 8.065um 1.99um
+box 5.375um 2.21um 8.065um 2.41um
 paint m3
-box 8.255um 2.21um 11.425um 2.41um
+box 8.255um 2.63um 11.425um 2.83um
 paint m3
-box 9.695um 1.79um 12.385um 1.99um
+box 9.695um 2.21um 12.385um 2.41um
 paint m3
-box 13.055um 0.95um 14.305um 1.15um
+box 13.055um 1.37um 14.305um 1.57um
 paint m3
-box 13.535um 1.37um 14.785um 1.57um
+box 13.535um 1.79um 14.785um 1.99um
 paint m3
-box 18.815um 0.11um 32.065um 0.31um
+box 18.815um 0.53um 32.065um 0.73um
 paint m3
-box 19.775um 0.53um 31.585um 0.73um
+box 19.775um 0.95um 31.585um 1.15um
 paint m3
-box 20.255um 0.95um 26.785um 1.15um
+box 20.255um 1.37um 26.785um 1.57um
 paint m3
-box 21.215um 1.37um 29.185um 1.57um
+box 21.215um 1.79um 29.185um 1.99um
 paint m3
-box 21.695um 1.79um 24.385um 1.99um
+box 21.695um 2.21um 24.385um 2.41um
 paint m3
-box 24.575um 2.21um 27.745um 2.41um
+box 24.575um 2.63um 27.745um 2.83um
 paint m3
-box 26.015um 1.79um 28.705um 1.99um
+box 26.015um 2.21um 28.705um 2.41um
 paint m3
-box 29.375um 0.95um 30.625um 1.15um
+box 29.375um 1.37um 30.625um 1.57um
 paint m3
-box 29.855um 1.37um 31.105um 1.57um
+box 29.855um 1.79um 31.105um 1.99um
 paint m3
 
 # ---- PINS ----
@@ -2247,27 +2247,27 @@ label D_1 c m2
 port make 4
 port class input
 port use signal
-box 5.42um 1.34um 5.62um 2.06um
+box 5.42um 1.34um 5.62um 2.455um
 label CLK_1 c m2
 port make 5
 port class input
 port use signal
-box 9.74um 1.34um 9.94um 2.06um
+box 9.74um 1.34um 9.94um 2.455um
 label SET_N_1 c m2
 port make 6
 port class input
 port use signal
-box 2.54um 0.065um 2.74um 2.06um
+box 2.54um 0.485um 2.74um 2.06um
 label RESET_N_1 c m2
 port make 7
 port class input
 port use signal
-box 13.58um 1.325um 13.78um 2.06um
+box 13.58um 1.34um 13.78um 2.06um
 label Q_1 c m2
 port make 8
 port class output
 port use signal
-box 14.06um 0.905um 14.26um 2.06um
+box 14.06um 1.325um 14.26um 2.06um
 label Q_N_1 c m2
 port make 9
 port class output
@@ -2292,27 +2292,27 @@ label D_3 c m2
 port make 13
 port class input
 port use signal
-box 21.74um 1.34um 21.94um 2.06um
+box 21.74um 1.34um 21.94um 2.455um
 label CLK_3 c m2
 port make 14
 port class input
 port use signal
-box 26.06um 1.34um 26.26um 2.06um
+box 26.06um 1.34um 26.26um 2.455um
 label SET_N_3 c m2
 port make 15
 port class input
 port use signal
-box 18.86um 0.065um 19.06um 2.06um
+box 18.86um 0.485um 19.06um 2.06um
 label RESET_N_3 c m2
 port make 16
 port class input
 port use signal
-box 29.9um 1.325um 30.1um 2.06um
+box 29.9um 1.34um 30.1um 2.06um
 label Q_3 c m2
 port make 17
 port class output
 port use signal
-box 30.38um 0.905um 30.58um 2.06um
+box 30.38um 1.325um 30.58um 2.06um
 label Q_N_3 c m2
 port make 18
 port class output

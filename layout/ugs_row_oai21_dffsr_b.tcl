@@ -2107,53 +2107,53 @@ box 1.58um 1.34um 1.78um 2.06um
 paint m2
 box 2.06um 1.34um 2.26um 2.06um
 paint m2
-box 3.02um 0.065um 3.22um 2.06um
+box 3.02um 0.485um 3.22um 2.06um
 paint m2
 box 3.5um 1.34um 3.7um 2.06um
 paint m2
-box 3.98um 0.485um 4.18um 2.06um
+box 3.98um 0.905um 4.18um 2.06um
 paint m2
-box 4.46um 0.905um 4.66um 2.06um
+box 4.46um 1.325um 4.66um 2.06um
 paint m2
-box 5.42um 1.325um 5.62um 2.06um
+box 5.42um 1.34um 5.62um 2.06um
 paint m2
-box 5.9um 1.34um 6.1um 2.06um
+box 5.9um 1.34um 6.1um 2.455um
 paint m2
-box 6.38um 0.905um 6.58um 2.06um
+box 6.38um 1.325um 6.58um 2.06um
 paint m2
-box 6.86um 0.485um 7.06um 2.06um
+box 6.86um 0.905um 7.06um 2.06um
 paint m2
-box 7.82um 0.065um 8.02um 2.06um
+box 7.82um 0.485um 8.02um 2.06um
 paint m2
-box 8.3um 1.34um 8.5um 2.06um
+box 8.3um 1.34um 8.5um 2.455um
 paint m2
-box 8.78um 1.34um 8.98um 2.455um
+box 8.78um 1.34um 8.98um 2.875um
 paint m2
-box 9.26um 1.325um 9.46um 2.06um
+box 9.26um 1.34um 9.46um 2.06um
 paint m2
-box 10.22um 1.34um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.455um
 paint m2
-box 10.7um 0.905um 10.9um 2.06um
+box 10.7um 1.325um 10.9um 2.06um
 paint m2
-box 11.18um 1.325um 11.38um 2.06um
+box 11.18um 1.34um 11.38um 2.06um
 paint m2
-box 11.66um 1.34um 11.86um 2.455um
+box 11.66um 1.34um 11.86um 2.875um
 paint m2
-box 12.62um 1.34um 12.82um 2.06um
+box 12.62um 1.34um 12.82um 2.455um
 paint m2
-box 13.1um 1.325um 13.3um 2.06um
+box 13.1um 1.34um 13.3um 2.06um
 paint m2
-box 13.58um 0.905um 13.78um 2.06um
+box 13.58um 1.325um 13.78um 2.06um
 paint m2
-box 14.06um 1.325um 14.26um 2.06um
+box 14.06um 1.34um 14.26um 2.06um
 paint m2
-box 15.98um 0.065um 16.18um 2.06um
+box 15.98um 0.485um 16.18um 2.06um
 paint m2
-box 15.5um 0.485um 15.7um 2.06um
+box 15.5um 0.905um 15.7um 2.06um
 paint m2
-box 15.02um 1.325um 15.22um 2.06um
+box 15.02um 1.34um 15.22um 2.06um
 paint m2
-box 14.54um 0.905um 14.74um 2.06um
+box 14.54um 1.325um 14.74um 2.06um
 paint m2
 box 18.38um 1.34um 18.58um 2.06um
 paint m2
@@ -2163,53 +2163,53 @@ box 17.42um 1.34um 17.62um 2.06um
 paint m2
 box 16.94um 1.34um 17.14um 2.06um
 paint m2
-box 19.82um 0.065um 20.02um 2.06um
+box 19.82um 0.485um 20.02um 2.06um
 paint m2
 box 20.3um 1.34um 20.5um 2.06um
 paint m2
-box 20.78um 0.485um 20.98um 2.06um
+box 20.78um 0.905um 20.98um 2.06um
 paint m2
-box 21.26um 0.905um 21.46um 2.06um
+box 21.26um 1.325um 21.46um 2.06um
 paint m2
-box 22.22um 1.325um 22.42um 2.06um
+box 22.22um 1.34um 22.42um 2.06um
 paint m2
-box 22.7um 1.34um 22.9um 2.06um
+box 22.7um 1.34um 22.9um 2.455um
 paint m2
-box 23.18um 0.905um 23.38um 2.06um
+box 23.18um 1.325um 23.38um 2.06um
 paint m2
-box 23.66um 0.485um 23.86um 2.06um
+box 23.66um 0.905um 23.86um 2.06um
 paint m2
-box 24.62um 0.065um 24.82um 2.06um
+box 24.62um 0.485um 24.82um 2.06um
 paint m2
-box 25.1um 1.34um 25.3um 2.06um
+box 25.1um 1.34um 25.3um 2.455um
 paint m2
-box 25.58um 1.34um 25.78um 2.455um
+box 25.58um 1.34um 25.78um 2.875um
 paint m2
-box 26.06um 1.325um 26.26um 2.06um
+box 26.06um 1.34um 26.26um 2.06um
 paint m2
-box 27.02um 1.34um 27.22um 2.06um
+box 27.02um 1.34um 27.22um 2.455um
 paint m2
-box 27.5um 0.905um 27.7um 2.06um
+box 27.5um 1.325um 27.7um 2.06um
 paint m2
-box 27.98um 1.325um 28.18um 2.06um
+box 27.98um 1.34um 28.18um 2.06um
 paint m2
-box 28.46um 1.34um 28.66um 2.455um
+box 28.46um 1.34um 28.66um 2.875um
 paint m2
-box 29.42um 1.34um 29.62um 2.06um
+box 29.42um 1.34um 29.62um 2.455um
 paint m2
-box 29.9um 1.325um 30.1um 2.06um
+box 29.9um 1.34um 30.1um 2.06um
 paint m2
-box 30.38um 0.905um 30.58um 2.06um
+box 30.38um 1.325um 30.58um 2.06um
 paint m2
-box 30.86um 1.325um 31.06um 2.06um
+box 30.86um 1.34um 31.06um 2.06um
 paint m2
-box 32.78um 0.065um 32.98um 2.06um
+box 32.78um 0.485um 32.98um 2.06um
 paint m2
-box 32.3um 0.485um 32.5um 2.06um
+box 32.3um 0.905um 32.5um 2.06um
 paint m2
-box 31.82um 1.325um 32.02um 2.06um
+box 31.82um 1.34um 32.02um 2.06um
 paint m2
-box 31.34um 0.905um 31.54um 2.06um
+box 31.34um 1.325um 31.54um 2.06um
 paint m2
 box 34.22um 1.34um 34.42um 2.06um
 paint m2
@@ -2221,135 +2221,135 @@ box 35.66um 1.34um 35.86um 2.06um
 paint m2
 
 # ---- VIAS 2 ----
-box 3.02um 0.11um 3.22um 0.31um
+box 3.02um 0.53um 3.22um 0.73um
 paint via2
-box 3.98um 0.53um 4.18um 0.73um
+box 3.98um 0.95um 4.18um 1.15um
 paint via2
-box 4.46um 0.95um 4.66um 1.15um
+box 4.46um 1.37um 4.66um 1.57um
 paint via2
-box 5.42um 1.37um 5.62um 1.57um
+box 5.42um 1.79um 5.62um 1.99um
 paint via2
-box 5.9um 1.79um 6.1um 1.99um
+box 5.9um 2.21um 6.1um 2.41um
 paint via2
-box 6.38um 0.95um 6.58um 1.15um
+box 6.38um 1.37um 6.58um 1.57um
 paint via2
-box 6.86um 0.53um 7.06um 0.73um
+box 6.86um 0.95um 7.06um 1.15um
 paint via2
-box 7.82um 0.11um 8.02um 0.31um
+box 7.82um 0.53um 8.02um 0.73um
 paint via2
-box 8.3um 1.79um 8.5um 1.99um
+box 8.3um 2.21um 8.5um 2.41um
 paint via2
-box 8.78um 2.21um 8.98um 2.41um
+box 8.78um 2.63um 8.98um 2.83um
 paint via2
-box 9.26um 1.37um 9.46um 1.57um
+box 9.26um 1.79um 9.46um 1.99um
 paint via2
-box 10.22um 1.79um 10.42um 1.99um
+box 10.22um 2.21um 10.42um 2.41um
 paint via2
-box 10.7um 0.95um 10.9um 1.15um
+box 10.7um 1.37um 10.9um 1.57um
 paint via2
-box 11.18um 1.37um 11.38um 1.57um
+box 11.18um 1.79um 11.38um 1.99um
 paint via2
-box 11.66um 2.21um 11.86um 2.41um
+box 11.66um 2.63um 11.86um 2.83um
 paint via2
-box 12.62um 1.79um 12.82um 1.99um
+box 12.62um 2.21um 12.82um 2.41um
 paint via2
-box 13.1um 1.37um 13.3um 1.57um
+box 13.1um 1.79um 13.3um 1.99um
 paint via2
-box 13.58um 0.95um 13.78um 1.15um
+box 13.58um 1.37um 13.78um 1.57um
 paint via2
-box 14.06um 1.37um 14.26um 1.57um
+box 14.06um 1.79um 14.26um 1.99um
 paint via2
-box 15.98um 0.11um 16.18um 0.31um
+box 15.98um 0.53um 16.18um 0.73um
 paint via2
-box 15.5um 0.53um 15.7um 0.73um
+box 15.5um 0.95um 15.7um 1.15um
 paint via2
-box 15.02um 1.37um 15.22um 1.57um
+box 15.02um 1.79um 15.22um 1.99um
 paint via2
-box 14.54um 0.95um 14.74um 1.15um
+box 14.54um 1.37um 14.74um 1.57um
 paint via2
-box 19.82um 0.11um 20.02um 0.31um
+box 19.82um 0.53um 20.02um 0.73um
 paint via2
-box 20.78um 0.53um 20.98um 0.73um
+box 20.78um 0.95um 20.98um 1.15um
 paint via2
-box 21.26um 0.95um 21.46um 1.15um
+box 21.26um 1.37um 21.46um 1.57um
 paint via2
-box 22.22um 1.37um 22.42um 1.57um
+box 22.22um 1.79um 22.42um 1.99um
 paint via2
-box 22.7um 1.79um 22.9um 1.99um
+box 22.7um 2.21um 22.9um 2.41um
 paint via2
-box 23.18um 0.95um 23.38um 1.15um
+box 23.18um 1.37um 23.38um 1.57um
 paint via2
-box 23.66um 0.53um 23.86um 0.73um
+box 23.66um 0.95um 23.86um 1.15um
 paint via2
-box 24.62um 0.11um 24.82um 0.31um
+box 24.62um 0.53um 24.82um 0.73um
 paint via2
-box 25.1um 1.79um 25.3um 1.99um
+box 25.1um 2.21um 25.3um 2.41um
 paint via2
-box 25.58um 2.21um 25.78um 2.41um
+box 25.58um 2.63um 25.78um 2.83um
 paint via2
-box 26.06um 1.37um 26.26um 1.57um
+box 26.06um 1.79um 26.26um 1.99um
 paint via2
-box 27.02um 1.79um 27.22um 1.99um
+box 27.02um 2.21um 27.22um 2.41um
 paint via2
-box 27.5um 0.95um 27.7um 1.15um
+box 27.5um 1.37um 27.7um 1.57um
 paint via2
-box 27.98um 1.37um 28.18um 1.57um
+box 27.98um 1.79um 28.18um 1.99um
 paint via2
-box 28.46um 2.21um 28.66um 2.41um
+box 28.46um 2.63um 28.66um 2.83um
 paint via2
-box 29.42um 1.79um 29.62um 1.99um
+box 29.42um 2.21um 29.62um 2.41um
 paint via2
-box 29.9um 1.37um 30.1um 1.57um
+box 29.9um 1.79um 30.1um 1.99um
 paint via2
-box 30.38um 0.95um 30.58um 1.15um
+box 30.38um 1.37um 30.58um 1.57um
 paint via2
-box 30.86um 1.37um 31.06um 1.57um
+box 30.86um 1.79um 31.06um 1.99um
 paint via2
-box 32.78um 0.11um 32.98um 0.31um
+box 32.78um 0.53um 32.98um 0.73um
 paint via2
-box 32.3um 0.53um 32.5um 0.73um
+box 32.3um 0.95um 32.5um 1.15um
 paint via2
-box 31.82um 1.37um 32.02um 1.57um
+box 31.82um 1.79um 32.02um 1.99um
 paint via2
-box 31.34um 0.95um 31.54um 1.15um
+box 31.34um 1.37um 31.54um 1.57um
 paint via2
 
 # ---- METAL3 ----
-box 2.975um 0.11um 16.225um 0.31um
+box 2.975um 0.53um 16.225um 0.73um
 paint m3
-box 3.935um 0.53um 15.745um 0.73um
+box 3.935um 0.95um 15.745um 1.15um
 paint m3
-box 4.415um 0.95um 10.945um 1.15um
+box 4.415um 1.37um 10.945um 1.57um
 paint m3
-box 5.375um 1.37um 13.345um 1.57um
+box 5.375um 1.79um 13.345um 1.99um
 paint m3
-box 5.855um 1.79um 8.545um 1.99um
+box 5.855um 2.21um 8.545um 2.41um
 paint m3
-box 8.735um 2.21um 11.905um 2.41um
+box 8.735um 2.63um 11.905um 2.83um
 paint m3
-box 10.175um 1.79um 12.865um 1.99um
+box 10.175um 2.21um 12.865um 2.41um
 paint m3
-box 13.535um 0.95um 14.785um 1.15um
+box 13.535um 1.37um 14.785um 1.57um
 paint m3
-box 14.015um 1.37um 15.265um 1.57um
+box 14.015um 1.79um 15.265um 1.99um
 paint m3
-box 19.775um 0.11um 33.025um 0.31um
+box 19.775um 0.53um 33.025um 0.73um
 paint m3
-box 20.735um 0.53um 32.545um 0.73um
+box 20.735um 0.95um 32.545um 1.15um
 paint m3
-box 21.215um 0.95um 27.745um 1.15um
+box 21.215um 1.37um 27.745um 1.57um
 paint m3
-box 22.175um 1.37um 30.145um 1.57um
+box 22.175um 1.79um 30.145um 1.99um
 paint m3
-box 22.655um 1.79um 25.345um 1.99um
+box 22.655um 2.21um 25.345um 2.41um
 paint m3
-box 25.535um 2.21um 28.705um 2.41um
+box 25.535um 2.63um 28.705um 2.83um
 paint m3
-box 26.975um 1.79um 29.665um 1.99um
+box 26.975um 2.21um 29.665um 2.41um
 paint m3
-box 30.335um 0.95um 31.585um 1.15um
+box 30.335um 1.37um 31.585um 1.57um
 paint m3
-box 30.815um 1.37um 32.065um 1.57um
+box 30.815um 1.79um 32.065um 1.99um
 paint m3
 
 # ---- PINS ----
@@ -2378,27 +2378,27 @@ label D_1 c m2
 port make 5
 port class input
 port use signal
-box 5.9um 1.34um 6.1um 2.06um
+box 5.9um 1.34um 6.1um 2.455um
 label CLK_1 c m2
 port make 6
 port class input
 port use signal
-box 10.22um 1.34um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.455um
 label SET_N_1 c m2
 port make 7
 port class input
 port use signal
-box 3.02um 0.065um 3.22um 2.06um
+box 3.02um 0.485um 3.22um 2.06um
 label RESET_N_1 c m2
 port make 8
 port class input
 port use signal
-box 14.06um 1.325um 14.26um 2.06um
+box 14.06um 1.34um 14.26um 2.06um
 label Q_1 c m2
 port make 9
 port class output
 port use signal
-box 14.54um 0.905um 14.74um 2.06um
+box 14.54um 1.325um 14.74um 2.06um
 label Q_N_1 c m2
 port make 10
 port class output
@@ -2428,27 +2428,27 @@ label D_3 c m2
 port make 15
 port class input
 port use signal
-box 22.7um 1.34um 22.9um 2.06um
+box 22.7um 1.34um 22.9um 2.455um
 label CLK_3 c m2
 port make 16
 port class input
 port use signal
-box 27.02um 1.34um 27.22um 2.06um
+box 27.02um 1.34um 27.22um 2.455um
 label SET_N_3 c m2
 port make 17
 port class input
 port use signal
-box 19.82um 0.065um 20.02um 2.06um
+box 19.82um 0.485um 20.02um 2.06um
 label RESET_N_3 c m2
 port make 18
 port class input
 port use signal
-box 30.86um 1.325um 31.06um 2.06um
+box 30.86um 1.34um 31.06um 2.06um
 label Q_3 c m2
 port make 19
 port class output
 port use signal
-box 31.34um 0.905um 31.54um 2.06um
+box 31.34um 1.325um 31.54um 2.06um
 label Q_N_3 c m2
 port make 20
 port class output

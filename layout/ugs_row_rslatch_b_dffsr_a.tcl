@@ -2233,53 +2233,53 @@ box 1.1um 1.82um 1.3um 2.54um
 paint m2
 box 2.06um 1.34um 2.26um 2.06um
 paint m2
-box 3.98um 0.065um 4.18um 2.06um
+box 3.98um 0.485um 4.18um 2.06um
 paint m2
-box 4.46um 0.485um 4.66um 2.06um
+box 4.46um 0.905um 4.66um 2.06um
 paint m2
 box 4.94um 1.34um 5.14um 2.06um
 paint m2
-box 5.42um 0.905um 5.62um 2.06um
+box 5.42um 1.325um 5.62um 2.06um
 paint m2
-box 6.38um 0.905um 6.58um 2.06um
+box 6.38um 1.325um 6.58um 2.06um
 paint m2
-box 6.86um 1.325um 7.06um 2.06um
+box 6.86um 1.34um 7.06um 2.06um
 paint m2
-box 7.34um 1.34um 7.54um 2.06um
+box 7.34um 1.34um 7.54um 2.455um
 paint m2
-box 7.82um 0.065um 8.02um 2.06um
+box 7.82um 0.485um 8.02um 2.06um
 paint m2
-box 8.78um 1.34um 8.98um 2.455um
+box 8.78um 1.34um 8.98um 2.875um
 paint m2
-box 9.26um 0.485um 9.46um 2.06um
+box 9.26um 0.905um 9.46um 2.06um
 paint m2
-box 9.74um 1.34um 9.94um 2.06um
+box 9.74um 1.34um 9.94um 2.455um
 paint m2
-box 10.22um 1.325um 10.42um 2.06um
+box 10.22um 1.34um 10.42um 2.06um
 paint m2
-box 11.18um 1.325um 11.38um 2.06um
+box 11.18um 1.34um 11.38um 2.06um
 paint m2
-box 11.66um 1.34um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.455um
 paint m2
-box 12.14um 0.905um 12.34um 2.06um
+box 12.14um 1.325um 12.34um 2.06um
 paint m2
-box 12.62um 1.34um 12.82um 2.455um
+box 12.62um 1.34um 12.82um 2.875um
 paint m2
-box 13.58um 1.34um 13.78um 2.06um
+box 13.58um 1.34um 13.78um 2.455um
 paint m2
-box 14.06um 1.325um 14.26um 2.06um
+box 14.06um 1.34um 14.26um 2.06um
 paint m2
-box 14.54um 0.905um 14.74um 2.06um
+box 14.54um 1.325um 14.74um 2.06um
 paint m2
-box 15.02um 1.325um 15.22um 2.06um
+box 15.02um 1.34um 15.22um 2.06um
 paint m2
-box 16.94um 0.485um 17.14um 2.06um
+box 16.94um 0.905um 17.14um 2.06um
 paint m2
-box 16.46um 0.065um 16.66um 2.06um
+box 16.46um 0.485um 16.66um 2.06um
 paint m2
-box 15.98um 1.325um 16.18um 2.06um
+box 15.98um 1.34um 16.18um 2.06um
 paint m2
-box 15.5um 0.905um 15.7um 2.06um
+box 15.5um 1.325um 15.7um 2.06um
 paint m2
 box 20.3um 1.34um 20.5um 2.06um
 paint m2
@@ -2289,53 +2289,53 @@ box 19.82um 1.82um 20.02um 2.54um
 paint m2
 box 18.86um 1.34um 19.06um 2.06um
 paint m2
-box 21.74um 0.065um 21.94um 2.06um
+box 21.74um 0.485um 21.94um 2.06um
 paint m2
-box 22.22um 0.485um 22.42um 2.06um
+box 22.22um 0.905um 22.42um 2.06um
 paint m2
 box 22.7um 1.34um 22.9um 2.06um
 paint m2
-box 23.18um 0.905um 23.38um 2.06um
+box 23.18um 1.325um 23.38um 2.06um
 paint m2
-box 24.14um 0.905um 24.34um 2.06um
+box 24.14um 1.325um 24.34um 2.06um
 paint m2
-box 24.62um 1.325um 24.82um 2.06um
+box 24.62um 1.34um 24.82um 2.06um
 paint m2
-box 25.1um 1.34um 25.3um 2.06um
+box 25.1um 1.34um 25.3um 2.455um
 paint m2
-box 25.58um 0.065um 25.78um 2.06um
+box 25.58um 0.485um 25.78um 2.06um
 paint m2
-box 26.54um 1.34um 26.74um 2.455um
+box 26.54um 1.34um 26.74um 2.875um
 paint m2
-box 27.02um 0.485um 27.22um 2.06um
+box 27.02um 0.905um 27.22um 2.06um
 paint m2
-box 27.5um 1.34um 27.7um 2.06um
+box 27.5um 1.34um 27.7um 2.455um
 paint m2
-box 27.98um 1.325um 28.18um 2.06um
+box 27.98um 1.34um 28.18um 2.06um
 paint m2
-box 28.94um 1.325um 29.14um 2.06um
+box 28.94um 1.34um 29.14um 2.06um
 paint m2
-box 29.42um 1.34um 29.62um 2.06um
+box 29.42um 1.34um 29.62um 2.455um
 paint m2
-box 29.9um 0.905um 30.1um 2.06um
+box 29.9um 1.325um 30.1um 2.06um
 paint m2
-box 30.38um 1.34um 30.58um 2.455um
+box 30.38um 1.34um 30.58um 2.875um
 paint m2
-box 31.34um 1.34um 31.54um 2.06um
+box 31.34um 1.34um 31.54um 2.455um
 paint m2
-box 31.82um 1.325um 32.02um 2.06um
+box 31.82um 1.34um 32.02um 2.06um
 paint m2
-box 32.3um 0.905um 32.5um 2.06um
+box 32.3um 1.325um 32.5um 2.06um
 paint m2
-box 32.78um 1.325um 32.98um 2.06um
+box 32.78um 1.34um 32.98um 2.06um
 paint m2
-box 34.7um 0.485um 34.9um 2.06um
+box 34.7um 0.905um 34.9um 2.06um
 paint m2
-box 34.22um 0.065um 34.42um 2.06um
+box 34.22um 0.485um 34.42um 2.06um
 paint m2
-box 33.74um 1.325um 33.94um 2.06um
+box 33.74um 1.34um 33.94um 2.06um
 paint m2
-box 33.26um 0.905um 33.46um 2.06um
+box 33.26um 1.325um 33.46um 2.06um
 paint m2
 box 36.14um 1.34um 36.34um 2.06um
 paint m2
@@ -2347,135 +2347,135 @@ box 37.58um 1.34um 37.78um 2.06um
 paint m2
 
 # ---- VIAS 2 ----
-box 3.98um 0.11um 4.18um 0.31um
+box 3.98um 0.53um 4.18um 0.73um
 paint via2
-box 4.46um 0.53um 4.66um 0.73um
+box 4.46um 0.95um 4.66um 1.15um
 paint via2
-box 5.42um 0.95um 5.62um 1.15um
+box 5.42um 1.37um 5.62um 1.57um
 paint via2
-box 6.38um 0.95um 6.58um 1.15um
+box 6.38um 1.37um 6.58um 1.57um
 paint via2
-box 6.86um 1.37um 7.06um 1.57um
+box 6.86um 1.79um 7.06um 1.99um
 paint via2
-box 7.34um 1.79um 7.54um 1.99um
+box 7.34um 2.21um 7.54um 2.41um
 paint via2
-box 7.82um 0.11um 8.02um 0.31um
+box 7.82um 0.53um 8.02um 0.73um
 paint via2
-box 8.78um 2.21um 8.98um 2.41um
+box 8.78um 2.63um 8.98um 2.83um
 paint via2
-box 9.26um 0.53um 9.46um 0.73um
+box 9.26um 0.95um 9.46um 1.15um
 paint via2
-box 9.74um 1.79um 9.94um 1.99um
+box 9.74um 2.21um 9.94um 2.41um
 paint via2
-box 10.22um 1.37um 10.42um 1.57um
+box 10.22um 1.79um 10.42um 1.99um
 paint via2
-box 11.18um 1.37um 11.38um 1.57um
+box 11.18um 1.79um 11.38um 1.99um
 paint via2
-box 11.66um 1.79um 11.86um 1.99um
+box 11.66um 2.21um 11.86um 2.41um
 paint via2
-box 12.14um 0.95um 12.34um 1.15um
+box 12.14um 1.37um 12.34um 1.57um
 paint via2
-box 12.62um 2.21um 12.82um 2.41um
+box 12.62um 2.63um 12.82um 2.83um
 paint via2
-box 13.58um 1.79um 13.78um 1.99um
+box 13.58um 2.21um 13.78um 2.41um
 paint via2
-box 14.06um 1.37um 14.26um 1.57um
+box 14.06um 1.79um 14.26um 1.99um
 paint via2
-box 14.54um 0.95um 14.74um 1.15um
+box 14.54um 1.37um 14.74um 1.57um
 paint via2
-box 15.02um 1.37um 15.22um 1.57um
+box 15.02um 1.79um 15.22um 1.99um
 paint via2
-box 16.94um 0.53um 17.14um 0.73um
+box 16.94um 0.95um 17.14um 1.15um
 paint via2
-box 16.46um 0.11um 16.66um 0.31um
+box 16.46um 0.53um 16.66um 0.73um
 paint via2
-box 15.98um 1.37um 16.18um 1.57um
+box 15.98um 1.79um 16.18um 1.99um
 paint via2
-box 15.5um 0.95um 15.7um 1.15um
+box 15.5um 1.37um 15.7um 1.57um
 paint via2
-box 21.74um 0.11um 21.94um 0.31um
+box 21.74um 0.53um 21.94um 0.73um
 paint via2
-box 22.22um 0.53um 22.42um 0.73um
+box 22.22um 0.95um 22.42um 1.15um
 paint via2
-box 23.18um 0.95um 23.38um 1.15um
+box 23.18um 1.37um 23.38um 1.57um
 paint via2
-box 24.14um 0.95um 24.34um 1.15um
+box 24.14um 1.37um 24.34um 1.57um
 paint via2
-box 24.62um 1.37um 24.82um 1.57um
+box 24.62um 1.79um 24.82um 1.99um
 paint via2
-box 25.1um 1.79um 25.3um 1.99um
+box 25.1um 2.21um 25.3um 2.41um
 paint via2
-box 25.58um 0.11um 25.78um 0.31um
+box 25.58um 0.53um 25.78um 0.73um
 paint via2
-box 26.54um 2.21um 26.74um 2.41um
+box 26.54um 2.63um 26.74um 2.83um
 paint via2
-box 27.02um 0.53um 27.22um 0.73um
+box 27.02um 0.95um 27.22um 1.15um
 paint via2
-box 27.5um 1.79um 27.7um 1.99um
+box 27.5um 2.21um 27.7um 2.41um
 paint via2
-box 27.98um 1.37um 28.18um 1.57um
+box 27.98um 1.79um 28.18um 1.99um
 paint via2
-box 28.94um 1.37um 29.14um 1.57um
+box 28.94um 1.79um 29.14um 1.99um
 paint via2
-box 29.42um 1.79um 29.62um 1.99um
+box 29.42um 2.21um 29.62um 2.41um
 paint via2
-box 29.9um 0.95um 30.1um 1.15um
+box 29.9um 1.37um 30.1um 1.57um
 paint via2
-box 30.38um 2.21um 30.58um 2.41um
+box 30.38um 2.63um 30.58um 2.83um
 paint via2
-box 31.34um 1.79um 31.54um 1.99um
+box 31.34um 2.21um 31.54um 2.41um
 paint via2
-box 31.82um 1.37um 32.02um 1.57um
+box 31.82um 1.79um 32.02um 1.99um
 paint via2
-box 32.3um 0.95um 32.5um 1.15um
+box 32.3um 1.37um 32.5um 1.57um
 paint via2
-box 32.78um 1.37um 32.98um 1.57um
+box 32.78um 1.79um 32.98um 1.99um
 paint via2
-box 34.7um 0.53um 34.9um 0.73um
+box 34.7um 0.95um 34.9um 1.15um
 paint via2
-box 34.22um 0.11um 34.42um 0.31um
+box 34.22um 0.53um 34.42um 0.73um
 paint via2
-box 33.74um 1.37um 33.94um 1.57um
+box 33.74um 1.79um 33.94um 1.99um
 paint via2
-box 33.26um 0.95um 33.46um 1.15um
+box 33.26um 1.37um 33.46um 1.57um
 paint via2
 
 # ---- METAL3 ----
-box 3.935um 0.11um 16.705um 0.31um
+box 3.935um 0.53um 16.705um 0.73um
 paint m3
-box 4.415um 0.53um 17.185um 0.73um
+box 4.415um 0.95um 17.185um 1.15um
 paint m3
-box 5.375um 0.95um 12.385um 1.15um
+box 5.375um 1.37um 12.385um 1.57um
 paint m3
-box 6.815um 1.37um 14.305um 1.57um
+box 6.815um 1.79um 14.305um 1.99um
 paint m3
-box 7.295um 1.79um 9.985um 1.99um
+box 7.295um 2.21um 9.985um 2.41um
 paint m3
-box 8.735um 2.21um 12.865um 2.41um
+box 8.735um 2.63um 12.865um 2.83um
 paint m3
-box 11.615um 1.79um 13.825um 1.99um
+box 11.615um 2.21um 13.825um 2.41um
 paint m3
-box 14.495um 0.95um 15.745um 1.15um
+box 14.495um 1.37um 15.745um 1.57um
 paint m3
-box 14.975um 1.37um 16.225um 1.57um
+box 14.975um 1.79um 16.225um 1.99um
 paint m3
-box 21.695um 0.11um 34.465um 0.31um
+box 21.695um 0.53um 34.465um 0.73um
 paint m3
-box 22.175um 0.53um 34.945um 0.73um
+box 22.175um 0.95um 34.945um 1.15um
 paint m3
-box 23.135um 0.95um 30.145um 1.15um
+box 23.135um 1.37um 30.145um 1.57um
 paint m3
-box 24.575um 1.37um 32.065um 1.57um
+box 24.575um 1.79um 32.065um 1.99um
 paint m3
-box 25.055um 1.79um 27.745um 1.99um
+box 25.055um 2.21um 27.745um 2.41um
 paint m3
-box 26.495um 2.21um 30.625um 2.41um
+box 26.495um 2.63um 30.625um 2.83um
 paint m3
-box 29.375um 1.79um 31.585um 1.99um
+box 29.375um 2.21um 31.585um 2.41um
 paint m3
-box 32.255um 0.95um 33.505um 1.15um
+box 32.255um 1.37um 33.505um 1.57um
 paint m3
-box 32.735um 1.37um 33.985um 1.57um
+box 32.735um 1.79um 33.985um 1.99um
 paint m3
 
 # ---- PINS ----
@@ -2504,27 +2504,27 @@ label D_1 c m2
 port make 5
 port class input
 port use signal
-box 7.34um 1.34um 7.54um 2.06um
+box 7.34um 1.34um 7.54um 2.455um
 label CLK_1 c m2
 port make 6
 port class input
 port use signal
-box 11.66um 1.34um 11.86um 2.06um
+box 11.66um 1.34um 11.86um 2.455um
 label SET_N_1 c m2
 port make 7
 port class input
 port use signal
-box 4.46um 0.485um 4.66um 2.06um
+box 4.46um 0.905um 4.66um 2.06um
 label RESET_N_1 c m2
 port make 8
 port class input
 port use signal
-box 15.02um 1.325um 15.22um 2.06um
+box 15.02um 1.34um 15.22um 2.06um
 label Q_1 c m2
 port make 9
 port class output
 port use signal
-box 15.5um 0.905um 15.7um 2.06um
+box 15.5um 1.325um 15.7um 2.06um
 label Q_N_1 c m2
 port make 10
 port class output
@@ -2554,27 +2554,27 @@ label D_3 c m2
 port make 15
 port class input
 port use signal
-box 25.1um 1.34um 25.3um 2.06um
+box 25.1um 1.34um 25.3um 2.455um
 label CLK_3 c m2
 port make 16
 port class input
 port use signal
-box 29.42um 1.34um 29.62um 2.06um
+box 29.42um 1.34um 29.62um 2.455um
 label SET_N_3 c m2
 port make 17
 port class input
 port use signal
-box 22.22um 0.485um 22.42um 2.06um
+box 22.22um 0.905um 22.42um 2.06um
 label RESET_N_3 c m2
 port make 18
 port class input
 port use signal
-box 32.78um 1.325um 32.98um 2.06um
+box 32.78um 1.34um 32.98um 2.06um
 label Q_3 c m2
 port make 19
 port class output
 port use signal
-box 33.26um 0.905um 33.46um 2.06um
+box 33.26um 1.325um 33.46um 2.06um
 label Q_N_3 c m2
 port make 20
 port class output

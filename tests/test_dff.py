@@ -180,9 +180,15 @@ def test_chain_that_never_reaches_vss_is_refused():
 
 # ---- LAYOUT ----
 
-def test_lanes_fill_the_slice_height():
+def test_lanes_keep_their_metal2_half_a_space_from_top_and_bottom():
+    # the lanes at 0.21 and 3.57 um would bring a Via2's Metal2 end 0.065 um from an edge
+    t = template()
+    reach = t.via2 // 2 + t.via2_end
     ys = dff_layout.lanes()
-    assert len(ys) == 9 and ys[0] == 210 and ys[-1] == 3570
+    assert ys == [630 + k * t.m3_pitch for k in range(7)]
+    for y in ys:
+        assert 2 * (y - reach) >= t.m2_space and 2 * (t.height - y - reach) >= t.m2_space
+    assert 2 * (t.m3_pitch // 2 - reach) < t.m2_space
 
 
 @pytest.mark.parametrize("spans, lanes_of", [

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from ..circuits.dff import NAND3_INPUTS, FlipFlop
 from ..circuits.gates import nand3
-from ..template import template, um
+from ..template import ceil_grid, template, um
 from . import row as row_layout
 from .shapes import Layout, Port, Rect
 from .slice import FitError, build as build_slice
@@ -20,9 +20,16 @@ class Terminal:
 
 
 def lanes() -> list[int]:
-    """Centres of the Metal3 lanes, one Metal3 pitch apart from half a pitch above the bottom edge."""
+    """Centres of the Metal3 lanes, one Metal3 pitch apart from half a pitch above the bottom edge.
+
+    A lane is left out where the Metal2 that reaches its Via2 would come closer than half of
+    Mn.b to the top or bottom edge, so that the slice abuts its MX mirror in a column.
+    """
     t = template()
-    return [t.m3_pitch // 2 + k * t.m3_pitch for k in range(t.height // t.m3_pitch)]
+    reach = t.via2 // 2 + t.via2_end
+    margin = ceil_grid(-(-t.m2_space // 2), t.grid)
+    ys = [t.m3_pitch // 2 + k * t.m3_pitch for k in range(t.height // t.m3_pitch)]
+    return [y for y in ys if y - reach >= margin and y + reach <= t.height - margin]
 
 
 def _spans(order: tuple[str, ...], ff: FlipFlop) -> dict[str, tuple[int, int]]:
