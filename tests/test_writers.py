@@ -7,16 +7,17 @@ from pathlib import Path
 
 import pytest
 
-from ugateslice import kit
+from ugateslice import kit, library
 from ugateslice.circuits import gates
 from ugateslice.layout import column, magic, row
 from ugateslice.layout import slice as slice_layout
 from ugateslice.layout.shapes import Layout, Port
+from ugateslice.layout.slice import FitError
 from ugateslice.template import template, um
 from ugateslice.views import lef, spice, verilog
 
 CASES = Path(__file__).resolve().parent / "cases" / "writers"
-LEF_LAYER = {"m1": "Metal1", "m2": "Metal2"}
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
 
 
 def _nm(text: str) -> int:
@@ -127,7 +128,7 @@ def test_lef_of_nand2_slice():
     assert parsed["obs"], "no OBS section, or an empty one"
     assert {"Metal1", "Metal2"} <= _lef_layers()
 
-    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in lay.on("m1", "m2"))
+    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in lay.on(*LEF_LAYER))
     written = Counter(parsed["obs"])
     for p in pins.values():
         written.update(p["rects"])
@@ -215,56 +216,145 @@ def test_verilog_module(make, inputs, expr):
 
 # ---- COLUMNS ----
 
-def test_column_of_two_nand2_slices():
-    t = template()
+# what each drawn layer of a column joins: a via joins the metals below and above it
+JOINS = {"m1": {"m1"}, "via1": {"m1", "m2"}, "m2": {"m2"}, "via2": {"m2", "m3"}, "m3": {"m3"},
+         "via3": {"m3", "m4"}, "m4": {"m4"}}
+
+
+def _nand2_column() -> tuple[Layout, Layout]:
     sl = slice_layout.build(gates.nand2())
-    col = column.stack("ugs_col2_nand2", sl, 2)
-    assert col.height == 2 * t.height
-    assert um(col.height) == "7.56"
+    return sl, column.stack("ugs_col3_nand2", sl, 3)
+
+
+def _rails(col: Layout, net: str) -> list:
+    port = next(p for p in col.ports if p.name == net)
+    return sorted((r for r in (port.rect, *port.more) if r.layer == "m1"), key=lambda r: r.y0)
+
+
+def _edge_vias(col: Layout, edge: column.RailEdge) -> Counter:
+    """Vias of the edge's supply that lie within the rails at that edge, by layer."""
+    t = template()
+    y0, y1 = edge.y - t.rail_width, edge.y + t.rail_width
+    return Counter(r.layer for r in col.rects
+                   if r.layer in column.VIAS and r.net == edge.net and y0 <= r.y0 and r.y1 <= y1)
+
+
+def _groups(col: Layout) -> dict[tuple, int]:
+    """A group number for every metal and via shape, shared by shapes that touch on a common layer."""
+    shapes = [r for r in col.rects if r.layer in JOINS]
+    parent = list(range(len(shapes)))
+
+    def root(i: int) -> int:
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(shapes):
+        for j in range(i):
+            b = shapes[j]
+            if JOINS[a.layer] & JOINS[b.layer] and a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+                parent[root(i)] = root(j)
+    return {(r.layer, r.x0, r.y0, r.x1, r.y1): root(i) for i, r in enumerate(shapes)}
+
+
+def test_column_of_three_nand2_slices():
+    t = template()
+    sl, col = _nand2_column()
+    assert col.height == 3 * t.height
+    assert um(col.height) == "11.34"
     assert col.width == sl.width
+    assert [p.name for p in col.ports] == ["A_0", "B_0", "Y_0", "A_1", "B_1", "Y_1", "A_2", "B_2", "Y_2",
+                                           "VDD", "VSS"]
+    assert [p.index for p in col.ports] == list(range(1, 12))
 
-    assert [p.name for p in col.ports] == ["A_0", "B_0", "Y_0", "A_1", "B_1", "Y_1", "VDD", "VSS"]
-    assert [p.index for p in col.ports] == list(range(1, 9))
-    ports = {p.name: p for p in col.ports}
-
-    # slice 1 is slice 0 mirrored about its top edge: its VDD rail meets slice 0's at y = height
-    vdd = sorted((ports["VDD"].rect, *ports["VDD"].more), key=lambda r: r.y0)
-    assert [(r.layer, r.y0, r.y1) for r in vdd] == [("m1", t.height - t.rail_width, t.height),
-                                                   ("m1", t.height, t.height + t.rail_width)]
-    rails_vss = [r for r in (ports["VSS"].rect, *ports["VSS"].more) if r.layer == "m1"]
-    assert sorted((r.y0, r.y1) for r in rails_vss) == [(0, t.rail_width), (col.height - t.rail_width, col.height)]
-    for r in vdd + rails_vss:
-        assert (r.x0, r.x1) == (0, col.width)
+    # slice 1 is slice 0 mirrored about its top edge, slice 2 is slice 0 moved up by two heights
+    h, w = t.height, t.rail_width
+    assert [(r.y0, r.y1) for r in _rails(col, "VDD")] == [(h - w, h), (h, h + w), (3 * h - w, 3 * h)]
+    assert [(r.y0, r.y1) for r in _rails(col, "VSS")] == [(0, w), (2 * h - w, 2 * h), (2 * h, 2 * h + w)]
     drawn = Counter((r.layer, r.x0, r.y0, r.x1, r.y1) for r in col.rects)
     for r in sl.rects:
-        assert drawn[(r.layer, r.x0, 2 * t.height - r.y1, r.x1, 2 * t.height - r.y0)] >= 1, r
         assert drawn[(r.layer, r.x0, r.y0, r.x1, r.y1)] >= 1, r
-    a1 = ports["A_1"].rect
-    a0 = ports["A_0"].rect
-    assert (a1.y0, a1.y1) == (2 * t.height - a0.y1, 2 * t.height - a0.y0)
+        assert drawn[(r.layer, r.x0, 2 * h - r.y1, r.x1, 2 * h - r.y0)] >= 1, r
+        assert drawn[(r.layer, r.x0, r.y0 + 2 * h, r.x1, r.y1 + 2 * h)] >= 1, r
+    assert {r.layer for r in col.rects} <= _magic_types()
 
-    # the VSS strap: Metal2 on a track no pin uses, full height, a via on each VSS rail
-    straps = [r for r in ports["VSS"].more if r.layer == "m2"]
-    assert len(straps) == 1
-    strap = straps[0]
-    x = (strap.x0 + strap.x1) // 2
-    assert t.on_track(x)
-    assert x not in {(p.rect.x0 + p.rect.x1) // 2 for p in sl.ports if p.use == "signal"}
-    assert (strap.y0, strap.y1) == (0, col.height)
-    assert strap in col.rects
-    vias = [r for r in col.rects if r.layer == "via1" and (r.x0 + r.x1) // 2 == x]
-    for rail in rails_vss:
-        assert any(rail.y0 <= v.y0 and v.y1 <= rail.y1 and strap.x0 <= v.x0 and v.x1 <= strap.x1
-                   for v in vias), f"no via1 on the strap within the VSS rail {rail}"
+
+@pytest.mark.parametrize("name", list(library.COLUMNS))
+def test_column_has_one_via_a_layer_on_each_rail_edge(name):
+    t = template()
+    cell, copies = library.COLUMNS[name]
+    col = column.stack(name, library.draw(library.CELLS[cell]())[0], copies)
+    assert copies == 3
+    edges = column.rail_edges(copies, t.height)
+    assert [(e.net, e.shared) for e in edges] == [("VSS", False), ("VDD", True), ("VSS", True), ("VDD", False)]
+    for edge in edges:
+        wanted = column.STACK[column.STRAP_LAYER[edge.net]]
+        assert _edge_vias(col, edge) == Counter(wanted), (edge, _edge_vias(col, edge))
+        if edge.shared:
+            centres = {((r.y0 + r.y1) // 2) for r in col.rects if r.layer in wanted and r.net == edge.net
+                       and abs(r.y0 - edge.y) < t.rail_width}
+            assert centres == {edge.y}, edge
+
+
+@pytest.mark.parametrize("name", ["ugs_col3_nand2", "ugs_col3_aoi21", "ugs_col3_rslatch_b"])
+def test_straps_join_every_rail_of_their_net(name):
+    cell, copies = library.COLUMNS[name]
+    col = column.stack(name, library.draw(library.CELLS[cell]())[0], copies)
+    group = _groups(col)
+    roots = {}
+    for net, layer in column.STRAP_LAYER.items():
+        straps = [r for r in col.rects if r.net == net and r.layer == layer and (r.y0, r.y1) == (0, col.height)]
+        assert len(straps) == 1, net
+        roots[net] = {group[(r.layer, r.x0, r.y0, r.x1, r.y1)] for r in (*_rails(col, net), *straps)}
+        assert len(roots[net]) == 1, f"{net} falls into {len(roots[net])} pieces"
+    assert roots["VDD"] != roots["VSS"]
+
+
+def test_a_second_via_on_a_shared_rail_edge_is_refused():
+    # the placement of D20: one Via1 on each half of the merged VSS rail, 0.26 um apart
+    t = template()
+    _, col = _nand2_column()
+    via = next(r for r in col.rects if r.layer == "via1" and r.net == "VSS" and r.y0 < 2 * t.height < r.y1)
+    lower = via.moved(0, -t.rail_width // 2)
+    upper = via.moved(0, t.rail_width // 2)
+    col.rects.remove(via)
+    assert column.clash([lower], col) == ""
+    col.rects.append(lower)
+    assert "via1 cut" in column.clash([upper], col) and "0.07 um" in column.clash([upper], col)
+    col.rects.append(upper)
+    assert _edge_vias(col, column.rail_edges(3, t.height)[2])["via1"] == 2
+
+
+@pytest.mark.parametrize("short, track", [(0, 1), (5, 3)])
+def test_vdd_via_stack_keeps_the_metal2_space(short, track):
+    # Metal2 beside the VDD pad of track 1 at Mn.b, then 5 nm closer: the strap moves on
+    t = template()
+    sl = slice_layout.build(gates.aoi21())
+    x = t.track_x(1) + t.m2_width // 2 + t.m2_space - short
+    sl.add("m2", x, t.height - 600, x + t.m2_width, t.height - 400, "n9")
+    col = column.stack("ugs_col3_near", sl, 3)
+    vdd = next(r for r in col.rects if r.layer == "m4")
+    assert (vdd.x0 + vdd.x1) // 2 == t.track_x(track)
+
+
+def test_a_slice_with_no_room_for_the_vdd_strap_names_the_cell():
+    # a Metal3 lane across the slice on its VDD rail, as a flip-flop's top lane would be
+    t = template()
+    sl = slice_layout.build(gates.aoi21())
+    sl.add("m3", 0, t.height - t.rail_width, sl.width, t.height - t.rail_width + t.m3_width, "n9")
+    with pytest.raises(FitError, match=r"ugs_col3_full: no Metal2 track of ugs_aoi21_1 takes the VDD strap"):
+        column.stack("ugs_col3_full", sl, 3)
 
 
 def test_column_lef_holds_every_metal_rect():
-    sl = slice_layout.build(gates.nand2())
-    col = column.stack("ugs_col2_nand2", sl, 2)
+    _, col = _nand2_column()
     parsed = _lef(lef.write(col))
     assert parsed["size"] == (col.width, col.height)
     assert {r[0] for r in parsed["pins"]["VSS"]["rects"]} == {"Metal1", "Metal2"}
-    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in col.on("m1", "m2"))
+    assert {r[0] for r in parsed["pins"]["VDD"]["rects"]} == {"Metal1", "Metal2", "Metal3", "Metal4"}
+    assert {"Metal3", "Metal4"} <= _lef_layers()
+    drawn = Counter((LEF_LAYER[r.layer], r.x0, r.y0, r.x1, r.y1) for r in col.on(*LEF_LAYER))
     written = Counter(parsed["obs"])
     for p in parsed["pins"].values():
         written.update(p["rects"])

@@ -18,19 +18,6 @@ CELLS = {
 # the flip-flops' sequential Liberty is not written yet, so they are not characterised
 CHARACTERISED = [name for name in CELLS if not name.startswith("ugs_dffsr_")]
 
-# two-slice columns: the slice and its MX mirror, so top and bottom edges abut
-COLUMNS = {
-    "ugs_col2_nand2": ("ugs_nand2_1", 2),
-    "ugs_col2_nor2": ("ugs_nor2_1", 2),
-    "ugs_col2_aoi21": ("ugs_aoi21_1", 2),
-    "ugs_col2_oai21": ("ugs_oai21_1", 2),
-    "ugs_col2_nand3": ("ugs_nand3_1", 2),
-    "ugs_col2_rslatch_a": ("ugs_rslatch_a", 2),
-    "ugs_col2_rslatch_b": ("ugs_rslatch_b", 2),
-    "ugs_col2_dffsr_a": ("ugs_dffsr_a", 2),
-    "ugs_col2_dffsr_b": ("ugs_dffsr_b", 2),
-}
-
 
 def draw(circuit):
     """The cell's layout and the module that drew it."""
@@ -41,6 +28,10 @@ def draw(circuit):
 
 def short_name(cell: str) -> str:
     return cell.removeprefix("ugs_").removesuffix("_1")
+
+
+# three-slice columns: the cell, its MX mirror and the cell, so a VDD and a VSS junction abut
+COLUMNS = {f"ugs_col3_{short_name(cell)}": (cell, 3) for cell in CELLS}
 
 
 def row_slices(cell: str, others: list[str]) -> list[tuple[str, bool]]:

@@ -62,9 +62,10 @@ class Template:
     via1_m1_end: int
     via1_m2_enc: int
     via1_m2_end: int
+    via1_space: int
     m2_min_area: int
     m2_space: int
-    # Metal3 and Via2, which only the flip-flops use, for their lanes across the gates
+    # Metal3 and Via2, for the flip-flops' lanes and a column's VDD via stacks
     m3_pitch: int
     m3_width: int
     m3_space: int
@@ -72,6 +73,16 @@ class Template:
     via2: int
     via2_enc: int
     via2_end: int
+    via2_space: int
+    # Via3 and Metal4, which only a column's VDD strap uses
+    via3: int
+    via3_enc: int
+    via3_end: int
+    via3_space: int
+    m4_pitch: int
+    m4_width: int
+    m4_space: int
+    m4_min_area: int
 
     def track_x(self, k: int) -> int:
         """Centre of Metal2 port track k (x = offset + k pitch)."""
@@ -92,10 +103,13 @@ def template() -> Template:
     m1 = kit.routing_layer("Metal1")
     m2 = kit.routing_layer("Metal2")
     m3 = kit.routing_layer("Metal3")
+    m4 = kit.routing_layer("Metal4")
     if site_h % m1["pitch"]:
         raise kit.KitError(f"CoreSite height {site_h} nm is not a whole number of Metal1 pitches")
     if m2["pitch"] != site_w:
         raise kit.KitError("Metal2 pitch differs from the CoreSite width; the track rule needs them equal")
+    if m4["pitch"] != m2["pitch"] or m4["horizontal"]:
+        raise kit.KitError("Metal4 is not vertical at the Metal2 pitch; a column's VDD strap stands on a Metal2 track")
 
     cont = r("Cnt_a")
     cont_act_enc = r("Cnt_c")
@@ -153,6 +167,7 @@ def template() -> Template:
         via1_m1_end=r("V1_c1"),
         via1_m2_enc=r("Vn_c"),
         via1_m2_end=r("Vn_c1"),
+        via1_space=r("V1_b"),
         m2_min_area=int(round(kit.rules()["Mn_d"] * 1e6)),
         m2_space=r("Mn_b"),
         m3_pitch=m3["pitch"],
@@ -162,6 +177,15 @@ def template() -> Template:
         via2=r("Vn_a"),
         via2_enc=r("Vn_c"),
         via2_end=r("Vn_c1"),
+        via2_space=r("Vn_b"),
+        via3=r("Vn_a"),
+        via3_enc=r("Vn_c"),
+        via3_end=r("Vn_c1"),
+        via3_space=r("Vn_b"),
+        m4_pitch=m4["pitch"],
+        m4_width=m4["width"],
+        m4_space=r("Mn_b"),
+        m4_min_area=int(round(kit.rules()["Mn_d"] * 1e6)),
     )
 
 

@@ -16,6 +16,8 @@ BLOCKS = [
     ("METAL2", ["m2"]),
     ("VIAS 2", ["via2"]),
     ("METAL3", ["m3"]),
+    ("VIAS 3", ["via3"]),
+    ("METAL4", ["m4"]),
 ]
 
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 @dataclass(frozen=True)
 class Rect:
-    layer: str          # Magic layer name: ndiff, pdiff, poly, ndc, pdc, pc, ptap, ntap, ptapc, ntapc, m1, via1, m2, via2, m3, nwell
+    layer: str          # Magic layer name: ndiff, pdiff, poly, ndc, pdc, pc, ptap, ntap, ptapc, ntapc, m1, via1, m2, via2, m3, via3, m4, nwell
     x0: int
     y0: int
     x1: int

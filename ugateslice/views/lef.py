@@ -4,7 +4,7 @@ from __future__ import annotations
 from ..layout.shapes import Layout, Rect
 from ..template import um
 
-LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3"}
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
 
 
 def header(generator: str, cell: str) -> str:
