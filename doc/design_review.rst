@@ -188,7 +188,9 @@ Severity is graded as follows.
      - tests/test_vectors.py, where the writer refuses a sequence that releases SET_N and
        RESET_N together or changes two inputs of one sequential slice in a step, with a
        message naming the array and the step. signoff's logic check on every array, on its
-       stated sequence.
+       stated sequence. In the CI run of 23587b2 (fresh clone, empty HOME, 2026-12-23) logic
+       passed 1816 of 1816 items, and signoff's note named the arrays as run on the
+       configured vectors only.
    * - D17
      - The vectors rule left out the structures. A ring column with no Liberty would get
        signoff's default walk of about 300 steps of 6 ns (about 440 ring periods), and its
@@ -204,7 +206,9 @@ Severity is graded as follows.
      - Answered with the structures, which are not built. Rows ``ugateslice:spec:ring_*``,
        ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*`` and
        ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
-       logic check's cost.
+       logic check's cost. With the arrays' stated sequences the logic check took 115 s in the
+       CI run of 23587b2, against 786 s in the CI run of c49e70b before them (README section
+       7.1).
    * - D18
      - The plan's stage targets contradicted the measured unit costs. At 0.31 CPU-s a
        transient, the eight combinational cells to come add about 11,000 transients and the
@@ -215,7 +219,11 @@ Severity is graded as follows.
        110 CPU-minute goal, which a 2-core machine needs, is not met, and keeps the pending row
        ``ci:cpu_minutes`` with the measured figure until it is.
      - The stage table of every CI run, set against the plan's targets, and the pending row
-       ``ci:cpu_minutes``.
+       ``ci:cpu_minutes`` while the goal is missed. The CI run of c49e70b took 19.63 wall and
+       114.08 CPU minutes (signoff 13.44 and 81.68) and left 3.47 GB under build/. The CI run
+       of 23587b2, with the arrays' sequences, took 7.46 wall and 40.59 CPU minutes (signoff
+       2.24 and 13.18) and left 0.63 GB, so neither ``ci:cpu_minutes`` nor ``ci:build_gb``
+       stands. Both runs were fresh clones with an empty HOME on 8 cores, on 2026-12-23.
    * - D19
      - The plan put the ring columns' inverter and buffer before the flip-flops' Liberty, while
        the specification puts sequential cells with their Liberty arcs before more cells. The
@@ -238,8 +246,13 @@ Severity is graded as follows.
        with a VSS strap and a VDD strap and one via on each shared rail edge. A column that
        stacks slices of different widths (a ring's gates on its divider) gets its own array
        once those slices are fixed.
-     - signoff's drc and lvs on every ugs_col3_NAME, and a test in tests/test_writers.py that
-       finds exactly one via on each shared rail edge of a three-slice column.
+     - signoff's drc and lvs on every ugs_col3_NAME, and tests/test_writers.py, which finds
+       exactly one via of each layer on each rail edge of all nine columns, straps that join
+       every rail of their net, and refuses the old placement of two Via1 0.26 um apart
+       ("0.07 um"). On the branch that built the columns, ``signoff run`` with ``--only
+       drc,lvs,pex,lef,original`` on a configuration of the nine columns passed drc 9 of 9,
+       lvs 18 of 18, pex 9 of 9, lef 27 of 27 and original 9 of 9, in about 6 s. The CI run of
+       23587b2 passed drc 63 of 63 and lvs 126 of 126 on every cell and array.
    * - D21
      - In the six-NAND3 flip-flop Q and Q_N do not hang. The output latch keeps its old state
        while the first stage hangs, then makes one late transition, so a fit of \|Q - Q_N\|
@@ -412,9 +425,13 @@ Severity is graded as follows.
        (the stubs of its gates' pins, which are no pins of the flip-flop) stands on tracks
        with no pin, so a strap there would short a net to VSS.
      - medium
-     - The strap takes the first track that no Metal2 of the slice comes within Mn.b of.
-     - tests/test_writers.py (inner wiring takes its track, and a wire just at Mn.b leaves it
-       free), and signoff's lvs of ugs_col3_dffsr_a and ugs_col3_dffsr_b.
+     - The VSS strap takes the first track that no Metal2 of the slice comes within Mn.b of.
+       The VDD strap on Metal4 takes the nearest track where its via stack keeps Mn.b from
+       every Metal2 and Metal3 of the column, half of Mn.b from the sides and the cut space
+       from other cuts.
+     - tests/test_writers.py (inner wiring takes its track, a wire just at Mn.b leaves it
+       free, and Metal2 5 nm inside Mn.b of the VDD pad moves the VDD strap to another track),
+       and signoff's lvs of ugs_col3_dffsr_a and ugs_col3_dffsr_b.
    * - F17
      - The hold bench of the flip-flops reads a state as held while both outputs lie within
        10% of vdd of their rails. With g5's pMOS on Q_N left out (XG5_MP2 in
@@ -437,6 +454,20 @@ Severity is graded as follows.
        NAND2 B is read as our A (rise delay ratio 1.27 at 27 C in the report of 34c90c8).
      - tests/test_kit_compare.py (the place reading of NAND2 and NAND3, and a kit stack in our
        order refused), and reports/kit-comparison.md regenerated on a clean tree of 34c90c8.
+   * - F19
+     - The first drc of the three-slice columns failed M2.b three times in ugs_col3_dffsr_a and
+       ugs_col3_dffsr_b at y 7.56 um, where two flip-flops meet at their VSS edge. A Via2 on
+       the Metal3 lane at y 0.21 or 3.57 um brought its Metal2 0.065 um from the slice's edge,
+       so the two flip-flops' Metal2 stood 0.13 um apart. No array before the three-slice
+       columns judged that junction, and every flip-flop row passed.
+     - high
+     - The flip-flop's lanes leave out every lane whose Metal2 would come within half of Mn.b
+       of the top or bottom edge. Seven lanes remain (y 0.63 to 3.15 um), and both flip-flops
+       use six. The ``dffsr_cut`` patch now removes the Via2 of Q's lane into g6 at y 1.89 um.
+     - signoff's drc on ugs_col3_dffsr_a and ugs_col3_dffsr_b, and tests/test_dff.py (every
+       lane's Metal2 at least half of Mn.b inside the edges). The hold rows of both
+       flip-flops held both states at all five corners after the change (``signoff sim`` on
+       the branch that made it).
 
 Runs behind the design
 ----------------------

@@ -206,8 +206,27 @@ meets. Every library cell must join a row in both orientations, and the generato
   Review row F7 gives the reason that one row a pair was first chosen.
 
 Each cell also has a column of three slices, ugs_col3_NAME (the cell, its MX mirror and the
-cell), so that a VDD junction and a VSS junction are both judged. A VSS strap and a VDD strap
-join the rails, one via on each shared rail edge.
+cell), so that a VDD junction and a VSS junction are both judged. Both supplies are strapped
+over the column's whole height, with one via of each layer at each rail edge of the strap's
+net. The via is centred on the edge where two rails meet, and at the column's bottom and top
+it stands as far in as the strap's end enclosure asks (0.145 um).
+
+- VSS runs on Metal2 on the slice's one track that no Metal2 crosses, with a Via1 at each VSS
+  edge.
+- VDD runs on Metal4, because a gate slice has only that one free Metal2 track and both straps
+  cross the middle slice. Each VDD edge holds one stack of Via1, a Metal2 pad upright, Via2, a
+  Metal3 pad across and Via3. The strap takes the track nearest the VSS strap, left first,
+  where the stack keeps Mn.b from other metal, half of Mn.b from the sides and the via layer's
+  cut space from other cuts.
+
+| columns | VSS strap (Metal2) | VDD strap (Metal4) |
+|---|---|---|
+| nand2, nor2, rslatch_a | track 1 | track 2 |
+| aoi21, oai21, nand3, rslatch_b, dffsr_a, dffsr_b | track 0 | track 1 |
+
+A column's outer cuts stand 0.05 um from its bottom and top edges, so two columns cannot be
+stacked on each other. The generator stops with a message naming the column, the slice and
+each track's reason when no track holds a strap.
 
 Every array (column and row) carries a stated `vectors` sequence for signoff's logic check.
 `ugateslice/vectors.py` writes the sequences from the slices' functions into the generated
@@ -224,6 +243,25 @@ rebuild. A sequence follows these rules.
 - One input of a sequential slice changes per step, and SET_N and RESET_N (S_N and R_N) are
   never released in the same step, because the state after a simultaneous release is a race
   (section 5.1).
+
+The first vector sets every input low. signoff starts its transient from the operating point
+of the first vector, and with SET_N and RESET_N (S_N and R_N) low every walk starts from a
+known state with both outputs high. The latch's walk has 8 steps and the flip-flop's 18, so a
+sequence holds 5 to 19 vectors. `ugateslice/vectors.py` lists each walk with the state that
+every step reaches. tests/test_vectors.py holds every array's sequence complete (every row of
+each combinational slice, the whole walk of each sequential slice) and runs both walks on a
+switch-level model of each latch and flip-flop. A sequence that breaks a rule, or a slice whose
+pins or function cannot be read, stops `make views` with a message naming the array or cell,
+and nothing is written.
+
+No array sets `step_ns`, because signoff's default of 6 ns a vector for a cell without Liberty
+covers the slowest settle at the slow corner ten times over. In the CI run of 23587b2
+(section 7.1) the slowest settle of any array at slow_1p08V_125C was 0.57 ns, for Q_N of a
+flip-flop in ugs_row_dffsr_a_dffsr_b as the clock took a 1 (a settle is the last time in a
+step that an output lies more than 10% of vdd from its value at the step's end). It was read
+from signoff's logic waveforms of every array by a one-off script that is not kept in the
+repository. The same reading at typ_1p20V_27C gave 0.36 ns, where the hold bench measured
+177 ps from CLK to Q at 50% (section 9.1) and Q_N follows Q through one more NAND3.
 
 Leaf cells carry no vectors and keep signoff's own walk, because signoff does not simulate
 constraints under `vectors`.
@@ -330,7 +368,9 @@ order is the one of all 720 with the fewest nets side by side over any gap betwe
 then the least summed net length (`placement` in `ugateslice/layout/dff.py`). The gates are
 joined on Metal3 lanes across the slice (section 4, one Metal3 pitch apart). Each NAND3 pin's
 Metal2 runs along its own track to its net's lane, and a Via2 meets the lane there. Both
-flip-flops use six of the nine lanes. Every Metal2 of a pin's net is a shape of that pin in the
+flip-flops use six of seven lanes, at y = 0.63 + k x 0.42 um (k = 0 to 6). The lanes at 0.21
+and 3.57 um are left out, because a Via2 there brings its Metal2 within half of Mn.b of the
+slice's top or bottom edge, and two flip-flops meeting at a VSS edge then fail M2.b. Every Metal2 of a pin's net is a shape of that pin in the
 LEF, and the lanes are Metal3 obstructions. An output's label stands on the Y of the gate that
 drives it, and an input's on its leftmost Metal2. Section 1 gives the pins' tracks.
 
@@ -351,8 +391,8 @@ signoff.
 
 The Verilog model stores D at the rising edge of CLK while SET_N and RESET_N are both high, and
 a level-sensitive block sets, clears or holds the state from SET_N and RESET_N as the latch's
-model does. A simultaneous release of SET_N and RESET_N is therefore a race that the model does
-not predict, as in the latch (section 5.1 and review row D16). The flip-flops have no Liberty
+model does. The state after a simultaneous release of SET_N and RESET_N is a race, which the
+model does not predict, as in the latch (section 5.1 and review row D16). The flip-flops have no Liberty
 yet (signoff/pending), so their Verilog has no `specify`.
 
 ## 6. Drawings
@@ -377,19 +417,20 @@ x = 0.24 + k 0.48 um.
 
 A three-slice column (ugs_col3_nand2) stacks the slice, its MX mirror and the slice, so that
 VDD is shared between slices 0 and 1 and VSS between slices 1 and 2. The pins of slice k are
-A_k, B_k and Y_k. A VSS strap and a VDD strap join the rails, one via on each shared rail edge.
+A_k, B_k and Y_k. The VSS strap is Metal2 on the slice's free track and the VDD strap is
+Metal4, both over the whole height (section 4.2).
 
 ```
- y 11.34 +==========================+  VDD (slice 2)
+ y 11.34 +==========================+  VDD (slice 2), Via1, Via2 and Via3 at y 11.195
          |  slice 2                 |
          |  nMOS row ... pMOS row   |
- y 7.56  +==========================+  VSS, shared
+ y 7.56  +==========================+  VSS, shared, one Via1 at y 7.56
          |  slice 1, mirrored (MX)  |
          |  pMOS row ... nMOS row   |
- y 3.78  +==========================+  VDD, shared, one NWell across both pMOS rows
+ y 3.78  +==========================+  VDD, shared, Via1, Via2 and Via3 at y 3.78
          |  slice 0                 |
          |  nMOS row ... pMOS row   |
- y 0     +==========================+  VSS (slice 0)
+ y 0     +==========================+  VSS (slice 0), one Via1 at y 0.145
 ```
 
 The rows ugs_row_nand2 and ugs_row_nand2_nor2, left to right (N is ugs_nand2_1, R is
@@ -411,7 +452,7 @@ CLK, which joins g3's input C and g2's input C.
  y 3.78 +-------+-------+-------+-------+-------+-------+
         |       |       |       |       |       |       |
         |  g4   |  g3   |  g2   |  g1   |  g5   |  g6'  |
- y 1.89 |       |    M2=|=====M2|       |       |       |  CLK lane, Metal3
+ y 2.31 |       |    M2=|=====M2|       |       |       |  CLK lane, Metal3
         |       |       |       |       |       |       |
  y 0    +-------+-------+-------+-------+-------+-------+
         x 0     2.40    4.80    7.20    9.60    12.00   14.40
@@ -444,6 +485,32 @@ arcs stand there as rows of the project's own (`unbuilt:liberty:CELL` and `unbui
 and a test holds them equal to the cells that the committed Liberty leaves out. The
 project's review table, doc/design_review.rst, answers each finding of the design reviews with
 its failing case, severity, fix and covering test, run or pending row.
+
+### 7.1 Budget
+
+CI must end within 60 minutes. The goals of the plan are at most 110 CPU-minutes in all, so
+that a 2-core machine also ends in time, and at most 3 GB under build/. These are figures and
+not gates, and nothing fails on a time. While a figure misses its goal it stands in
+signoff/pending as `ci:cpu_minutes` or `ci:build_gb` with the measured figure and its run.
+`.ci/run` prints the stage table and, after signoff, the size of build/ (in GB of 10^9 bytes).
+
+The stated sequences of the arrays (section 4.2) cut the logic check from 786 to 115 s. The
+two runs below are `bash .ci/run` on fresh clones with an empty HOME on the 8-core machine, on
+2026-12-23. The first is c49e70b, before the sequences and the three-slice columns, and the
+second is 23587b2, with both.
+
+| figure | c49e70b | 23587b2 | goal |
+|---|---|---|---|
+| logic check | 786 s, 1751 items | 115 s, 1816 items | |
+| signoff stage, wall and CPU minutes | 13.44, 81.68 | 2.24, 13.18 | |
+| characterise stage, CPU minutes (transients) | 30.03 (6205) | 25.27 (6205) | |
+| CI in all, wall and CPU minutes | 19.63, 114.08 | 7.46, 40.59 | 60 wall, 110 CPU |
+| build/ after signoff | 3.47 GB | 0.63 GB | 3 GB |
+
+Both goals are met in the second run, so neither budget row stands in signoff/pending. In the
+first run the logic check's waveforms of the arrays held 2.9 GB of build/, and the 65 more
+items of the second come from the third slice of each column. The first run shared the
+machine with other signoff runs for part of its time, so its wall minutes read somewhat high.
 
 ## 8. Characterisation
 
