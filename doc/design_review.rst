@@ -257,7 +257,7 @@ Severity is graded as follows.
      - In the six-NAND3 flip-flop Q and Q_N do not hang. The output latch keeps its old state
        while the first stage hangs, then makes one late transition, so a fit of \|Q - Q_N\|
        reads a zero crossing. The hanging pair's balance point need not lie at equal voltages,
-       and a plain \|Va - Vb\| fit was many times off on one edge (a held-out measurement of
+       and a plain \|Va - Vb\| fit was many times off on one edge (measured in
        the third review).
      - high
      - The transient fit is taken on the hanging pair, free of the balance offset (the

@@ -29,7 +29,7 @@ def slices(*cells: str) -> list[vectors.Slice]:
 def test_every_array_sequence_is_complete(name):
     sequence = vectors.sequence(ARRAYS[name])
     vectors.check(name, ARRAYS[name], sequence)
-    traces = vectors._parse(name, ARRAYS[name], sequence)
+    traces = vectors.traces_of(name, ARRAYS[name], sequence)
     for s, trace in zip(ARRAYS[name], traces):
         if s.sequential:
             assert trace[1:1 + len(s.walk)] == list(s.walk)

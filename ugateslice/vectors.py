@@ -127,7 +127,7 @@ def sequence(slices: list[Slice]) -> list[str]:
     return vectors
 
 
-def _parse(array: str, slices: list[Slice], vectors: list[str]) -> list[list[tuple[int, ...]]]:
+def traces_of(array: str, slices: list[Slice], vectors: list[str]) -> list[list[tuple[int, ...]]]:
     """Each slice's input states, from power-up (all low) through every vector."""
     where = {f"{pin}_{i}": (i, k) for i, s in enumerate(slices) for k, pin in enumerate(s.inputs)}
     states = [[tuple([0] * len(s.inputs))] for s in slices]
@@ -152,7 +152,7 @@ def check(array: str, slices: list[Slice], vectors: list[str]) -> None:
     """Refuse a sequence that breaks a rule or leaves part of a slice's function unjudged."""
     if not vectors:
         raise VectorError(f"{array}: the sequence is empty")
-    traces = _parse(array, slices, vectors)
+    traces = traces_of(array, slices, vectors)
     for i, (s, trace) in enumerate(zip(slices, traces)):
         for step, (before, after) in enumerate(zip(trace, trace[1:]), start=1):
             moved = [pin for pin, a, b in zip(s.inputs, before, after) if a != b]
