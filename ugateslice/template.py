@@ -91,6 +91,11 @@ class Template:
     def on_track(self, x_centre: int) -> bool:
         return (x_centre - self.track_offset) % self.m2_pitch == 0
 
+    def half_space(self, space: int) -> int:
+        """Half of a spacing rule, rounded up to the grid. A shape that keeps it from a slice's edge
+        keeps the whole space from its mirror image in the neighbouring slice."""
+        return ceil_grid(-(-space // 2), self.grid)
+
     def width(self, sites: int) -> int:
         return sites * self.site_width
 

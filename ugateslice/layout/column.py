@@ -125,7 +125,7 @@ def clash(shapes: list[Rect], col: Layout) -> str:
                             f"another, closer than {um(space)} um")
             continue
         space = _metal(s.layer)[1]
-        margin = ceil_grid(-(-space // 2), t.grid)
+        margin = t.half_space(space)
         if s.x0 < margin or s.x1 > col.width - margin:
             return f"{s.layer} at x {um(s.x0)} to {um(s.x1)} um comes closer than {um(margin)} um, half of Mn.b, to a side"
         for other in col.on(s.layer):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from ..circuits.dff import NAND3_INPUTS, FlipFlop
 from ..circuits.gates import nand3
-from ..template import ceil_grid, template, um
+from ..template import template, um
 from . import row as row_layout
 from .shapes import Layout, Port, Rect
 from .slice import FitError, build as build_slice
@@ -27,7 +27,7 @@ def lanes() -> list[int]:
     """
     t = template()
     reach = t.via2 // 2 + t.via2_end
-    margin = ceil_grid(-(-t.m2_space // 2), t.grid)
+    margin = t.half_space(t.m2_space)
     ys = [t.m3_pitch // 2 + k * t.m3_pitch for k in range(t.height // t.m3_pitch)]
     return [y for y in ys if y - reach >= margin and y + reach <= t.height - margin]
 
@@ -122,7 +122,7 @@ def build(ff: FlipFlop) -> Layout:
             grow = -(-short // (2 * t.grid)) * t.grid
             x0, x1 = x0 - grow, x1 + grow
         extents[net] = (x0, x1)
-    margin = -(-t.m3_space // (2 * t.grid)) * t.grid
+    margin = t.half_space(t.m3_space)
     for net, (x0, x1) in extents.items():
         if x0 < margin or x1 > placed.width - margin:
             raise FitError(f"{ff.name}: the Metal3 lane of {net} ({um(x0)} to {um(x1)} um) comes closer than "
