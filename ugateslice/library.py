@@ -15,8 +15,7 @@ CELLS = {
     "ugs_dffsr_a": dff.dffsr_a,
     "ugs_dffsr_b": dff.dffsr_b,
 }
-# the flip-flops' sequential Liberty is not written yet, so they are not characterised
-CHARACTERISED = [name for name in CELLS if not name.startswith("ugs_dffsr_")]
+CHARACTERISED = list(CELLS)
 
 
 def draw(circuit):

@@ -8,11 +8,12 @@ from pathlib import Path
 
 from .. import kit
 from ..sim import ngspice
-from . import decks, extracted, logic, srlatch
+from . import decks, extracted, flipflop, logic, srlatch
 
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
 TRANSIENTS_PER_PIN = 150        # count budget per input pin, cell and corner
+TRANSIENTS_PER_FLIP_FLOP = 1880    # count budget per flip-flop and corner (1869 planned)
 
 
 class CharacteriseError(RuntimeError):
@@ -25,6 +26,7 @@ class Cell:
     outputs: list[str]
     function: dict[str, str]        # output -> expression
     area_um2: float
+    flip_flop: flipflop.FlipFlopPins | None = None
 
 
 @dataclass
@@ -40,6 +42,16 @@ class TimingArc:
     rise_power: list[list[float]] | None         # pJ, output rising
     fall_power: list[list[float]] | None
     timing_type: str = "combinational"
+    sense: str = ""                 # timing_sense where it does not follow from `negative`
+
+
+@dataclass
+class Constraint:
+    pin: str                        # the constrained pin
+    related: str
+    timing_type: str                # setup_rising, hold_rising, recovery_rising, removal_rising, min_pulse_width
+    rise: list | None               # ns: [constrained slew][clock slew], or [slew] for a pulse width
+    fall: list | None
 
 
 @dataclass
@@ -57,6 +69,10 @@ class CellResult:
     leakage: list[tuple[str, float]] = field(default_factory=list)             # when, pW
     latch: logic.SRLatch | None = None
     input_energy: dict[str, list[float]] = field(default_factory=dict)   # pJ by slew, an input rising alone
+    flip_flop: flipflop.FlipFlopPins | None = None
+    constraints: list[Constraint] = field(default_factory=list)
+    constraint_slews_ns: list[float] = field(default_factory=list)
+    pin_power: dict[str, tuple[list[float] | None, list[float] | None]] = field(default_factory=dict)  # pJ rise, fall
     transients: int = 0
     cpu_s: float = 0.0
 
@@ -80,8 +96,8 @@ def slowest(totals: list[float]) -> int:
     return max(range(len(totals)), key=lambda n: (totals[n], -n))
 
 
-def check_budget(cell: str, corner: str, transients: int, inputs: int) -> None:
-    budget = TRANSIENTS_PER_PIN * inputs
+def check_budget(cell: str, corner: str, transients: int, inputs: int, flip_flop: bool = False) -> None:
+    budget = TRANSIENTS_PER_FLIP_FLOP if flip_flop else TRANSIENTS_PER_PIN * inputs
     if transients > budget:
         raise CharacteriseError(f"{cell} at {corner}: {transients} transients, over the budget of {budget}")
 
@@ -173,9 +189,10 @@ def _tables(values: dict, a: logic.Arc, s: int, slews: list[float], loads: list[
 
 def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: Path = extracted.EXTRACTED,
                  workers: int = os.cpu_count() or 1, header_of=ngspice.models_header,
-                 points: tuple[list[float], list[float]] | None = None, runs: str = "char") -> list[CellResult]:
+                 points: tuple[list[float], list[float]] | None = None, runs: str = "char",
+                 constraint_entries: tuple[int, ...] = flipflop.CONSTRAINT_SLEWS) -> list[CellResult]:
     """Points are slews (ns) and loads (pF), by default the kit's grid, and runs names the folder
-    under build/runs."""
+    under build/runs. A flip-flop's constraints are searched at the slews of constraint_entries."""
     slews_ns, loads_pf = points or grid()
     slews = [x * 1e-9 for x in slews_ns]
     loads = [x * 1e-12 for x in loads_pf]
@@ -189,6 +206,9 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
         if sorted(net.ports) != sorted(expected):
             raise CharacteriseError(f"{net.path}: ports {' '.join(net.ports)}, the cell has {' '.join(expected)}")
         nets[cell] = net
+        if c.flip_flop:
+            plans[cell] = c.flip_flop
+            continue
         try:
             latch = logic.sr_latch(c.inputs, c.outputs, c.function)
         except logic.FunctionError as exc:
@@ -202,9 +222,16 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
 
     # ---- DRIVE AND LEAKAGE ----
     first = []
+    work = {}
     for corner in corners:
         for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
+            if isinstance(plans[cell], flipflop.FlipFlopPins):
+                w = _FlipFlopWork(cell, corner, plans[cell], path, nets[cell].ports, slews, loads, runs,
+                                  constraint_entries)
+                work[(cell, corner.name)] = w
+                first += w.first_jobs()
+                continue
             if isinstance(plans[cell], logic.SRLatch):
                 first += _latch_first(cell, corner, path, nets[cell].ports, plans[cell], slews, loads, runs)
                 continue
@@ -218,6 +245,9 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
     for corner in corners:
         for cell, c in cells.items():
             path = str(nets[cell].path.resolve())
+            if isinstance(plans[cell], flipflop.FlipFlopPins):
+                second += work[(cell, corner.name)].second_jobs(done)
+                continue
             if isinstance(plans[cell], logic.SRLatch):
                 second += _latch_second(cell, corner, path, nets[cell], plans[cell], slews, loads, runs, done)
                 continue
@@ -233,6 +263,17 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
     done |= _pool(second, header_of, workers)
     arc_jobs = {j.name: j for j in second}
 
+    # ---- FLIP-FLOP CONSTRAINTS: the remaining halvings, one pool a halving ----
+    for halving in range(2, flipflop.HALVINGS + 1):
+        jobs = []
+        for w in work.values():
+            w.take(done)
+            jobs += w.round_jobs(halving)
+        done |= _pool(jobs, header_of, workers)
+        arc_jobs |= {j.name: j for j in jobs}
+    for w in work.values():
+        w.take(done)
+
     # ---- TABLES ----
     results = []
     for corner in corners:
@@ -242,7 +283,15 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
             own = [res for name, res in done.items() if name.startswith(prefix)]
             r.transients = sum(res.transients for res in own)
             r.cpu_s = sum(res.cpu_s for res in own)
-            check_budget(cell, corner.name, r.transients, len(c.inputs))
+            check_budget(cell, corner.name, r.transients, len(c.inputs),
+                         isinstance(plans[cell], flipflop.FlipFlopPins))
+            if isinstance(plans[cell], flipflop.FlipFlopPins):
+                try:
+                    work[(cell, corner.name)].tables(r, done)
+                except flipflop.FlipFlopError as exc:
+                    raise CharacteriseError(str(exc)) from None
+                results.append(r)
+                continue
             if isinstance(plans[cell], logic.SRLatch):
                 _latch_tables(r, plans[cell], done, prefix, arc_jobs, slews, loads)
                 results.append(r)
@@ -386,3 +435,299 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
     for p, (rise, fall) in caps.items():
         r.capacitance[p] = (statistics.median(rise), statistics.median(fall))
         r.input_energy[p] = [statistics.fmean(row) for row in released[p]]
+
+
+# ---- FLIP-FLOP ----
+
+def _probe_t50(delays_least: list[float], delays_most: list[float], loads: list[float], where: str):
+    """Expected 50% delay against load, linear between the probes at the least and greatest load."""
+    least, most = max(delays_least), max(delays_most)
+    if least <= 0 or most <= 0:
+        raise CharacteriseError(f"{where}: the probe measured delays {least:.4g} s and {most:.4g} s")
+
+    def t50(i: int, j: int) -> float:
+        if len(loads) == 1:
+            return most
+        share = (loads[j] - loads[0]) / (loads[-1] - loads[0])
+        return least + share * (most - least)
+    return t50
+
+
+def _window(t50):
+    return lambda i, j: max(decks.SETTLE_T50 * t50(i, j), decks.MIN_WINDOW_S)
+
+
+class _FlipFlopWork:
+    """Every run of one flip-flop at one corner, in the order the pools run them."""
+
+    def __init__(self, cell: str, corner: ngspice.Corner, ff: flipflop.FlipFlopPins, path: str, ports: list[str],
+                 slews: list[float], loads: list[float], runs: str, entries: tuple[int, ...]):
+        self.cell, self.corner, self.ff, self.path, self.ports = cell, corner, ff, path, ports
+        self.slews, self.loads, self.runs, self.entries = slews, loads, runs, entries
+        self.vdd = corner.vdd
+        self.searches = flipflop.searches(ff, entries)
+        self.bisections: dict[str, flipflop.Bisection] = {}
+        self.pending: list[Job] = []
+        self.sides = [{ff.data: d, ff.clock: c} for d in (0, 1) for c in (0, 1)]
+        self.async_pins = [p for p in (ff.preset, ff.clear) if p]
+        self.chosen: dict[tuple[str, str], int] = {}
+        self.where = f"{cell} at {corner.name}"
+        self._jobs: dict[str, Job] = {}
+
+    def _job(self, kind: str, deck, windows=None) -> Job:
+        job = Job(self.cell, self.corner, kind, deck, windows or {}, runs=self.runs)
+        self._jobs[kind] = job
+        return job
+
+    def name(self, kind: str) -> str:
+        return f"{self.runs}/{self.corner.name}/{self.cell}/{kind}"
+
+    def _probe_points(self) -> list[tuple[int, int]]:
+        return [(len(self.slews) - 1, 0), (len(self.slews) - 1, len(self.loads) - 1)]
+
+    def first_jobs(self) -> list[Job]:
+        ff, vdd = self.ff, self.vdd
+        fixed = lambda i, j: flipflop.PROBE_WINDOW_S
+        jobs = [self._job(f"ff_leakage_q{v}", flipflop.leakage(self.cell, self.path, self.ports, ff, v, vdd))
+                for v in (1, 0)]
+        deck, events = flipflop.pin_edges(self.cell, self.path, self.ports, ff, self.slews, self.loads, vdd)
+        jobs.append(self._job("ff_pins", deck, events))
+        for y in (ff.q, ff.qn):
+            deck, events = flipflop.clock_arc(self.cell, self.path, self.ports, ff, y, self._probe_points(),
+                                              self.slews, self.loads, fixed, vdd)
+            jobs.append(self._job(f"ff_probe_clock_{y.lower()}", deck, events))
+            for pin in self.async_pins:
+                for n, side in enumerate(self.sides):
+                    deck, events = flipflop.async_arc(self.cell, self.path, self.ports, ff, pin, y, side,
+                                                      self._probe_points(), self.slews, self.loads, fixed, vdd)
+                    jobs.append(self._job(f"ff_probe_{pin.lower()}_{y.lower()}_{n}", deck, events))
+        return jobs + self.round_jobs(0)
+
+    def _delays(self, values: dict, points, events: tuple[int, ...]) -> list[list[float]]:
+        return [[values[f"delay_{i}_{j}_{n}"] for n in events] for i, j in points]
+
+    def second_jobs(self, done: dict) -> list[Job]:
+        ff, vdd = self.ff, self.vdd
+        jobs = []
+        for y in (ff.q, ff.qn):
+            values = done[self.name(f"ff_probe_clock_{y.lower()}")].values
+            least, most = self._delays(values, self._probe_points(), (0, 2))
+            t50 = _probe_t50(least, most, self.loads, f"{self.where}: {ff.clock} -> {y}")
+            points = [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
+            deck, events = flipflop.clock_arc(self.cell, self.path, self.ports, ff, y, points, self.slews,
+                                              self.loads, _window(t50), vdd)
+            jobs.append(self._job(f"ff_clock_{y.lower()}", deck, events))
+            for pin in self.async_pins:
+                totals, probes = [], []
+                for n in range(len(self.sides)):
+                    values = done[self.name(f"ff_probe_{pin.lower()}_{y.lower()}_{n}")].values
+                    least, most = self._delays(values, self._probe_points(), (0,))
+                    totals.append(least[0] + most[0])
+                    probes.append((least, most))
+                n = slowest(totals)
+                self.chosen[(pin, y)] = n
+                t50 = _probe_t50(*probes[n], self.loads, f"{self.where}: {pin} -> {y}")
+                deck, events = flipflop.async_arc(self.cell, self.path, self.ports, ff, pin, y, self.sides[n],
+                                                  points, self.slews, self.loads, _window(t50), vdd)
+                jobs.append(self._job(f"ff_{pin.lower()}_{y.lower()}", deck, events))
+        self.take(done)
+        return jobs + self.round_jobs(1)
+
+    # constraint rounds: 0 measures both ends of every search, each later one a midpoint
+    def _groups(self) -> dict[str, list[flipflop.Search]]:
+        groups = {}
+        for s in self.searches:
+            groups.setdefault(f"{s.kind}_{s.pin}_{s.edge}".lower(), []).append(s)
+        return groups
+
+    def round_jobs(self, halving: int) -> list[Job]:
+        ff, vdd, load = self.ff, self.vdd, self.loads[0]
+        jobs = []
+        for group, found in self._groups().items():
+            planned = []
+            for s in found:
+                if halving == 0:
+                    for role, offset in zip(("working", "failing"), flipflop.bracket(s, self.slews)):
+                        planned.append((s, role, offset, flipflop.trial(s, ff, offset, self.slews, load, vdd)))
+                else:
+                    offset = self.bisections[s.tag()].midpoint()
+                    planned.append((s, "midpoint", offset, flipflop.trial(s, ff, offset, self.slews, load, vdd)))
+            deck = flipflop.trial_deck(self.cell, self.path, self.ports, ff, [p[3] for p in planned], load, vdd,
+                                       f"{group} of {self.cell}, round {halving}")
+            jobs.append(self._job(f"ff_{group}_r{halving}", deck, {"planned": planned}))
+        self.pending = jobs
+        return jobs
+
+    def search_where(self, s: flipflop.Search) -> str:
+        return (f"{self.where}: {s.kind} of {s.pin} ({s.edge}) against {self.ff.clock}, slew entries "
+                f"{s.slew} and {s.clock_slew}")
+
+    def take(self, done: dict) -> None:
+        """Read the pending round's trials into the bisections."""
+        for job in self.pending:
+            values = done[job.name].values
+            ends = {}
+            for n, (s, role, offset, t) in enumerate(job.windows["planned"]):
+                o = flipflop.outcome(t, self.ff, values, n)
+                if role == "midpoint":
+                    b = self.bisections[s.tag()]
+                    b.take(offset, flipflop.works(o, t.value, b.reference_s, self.vdd))
+                    continue
+                ends.setdefault(s.tag(), {})[role] = (offset, o, t)
+            for tag, e in ends.items():
+                s = next(x for x in self.searches if x.tag() == tag)
+                (w_off, w_out, w_trial), (f_off, f_out, f_trial) = e["working"], e["failing"]
+                reference = w_out.delay_s
+                w_ok = flipflop.works(w_out, w_trial.value, None, self.vdd)
+                f_ok = flipflop.works(f_out, f_trial.value, reference if w_ok else None, self.vdd)
+                try:
+                    flipflop.start(w_ok, f_ok, self.search_where(s))
+                except flipflop.FlipFlopError as exc:
+                    raise CharacteriseError(f"{exc} ({done[job.name].folder})") from None
+                self.bisections[tag] = flipflop.Bisection(w_off, f_off, reference_s=reference)
+        self.pending = []
+
+    # ---- tables ----
+    def _settled(self, values: dict, tag: str, e: flipflop.Event, y: str, leak: dict, where: str,
+                 energy: bool = True) -> float:
+        """The leakage after an event, once its outputs are settled and, for a window whose energy
+        is used, its supply current is near it."""
+        levels, q = e.after
+        both = self.ff.preset is not None and levels.get(self.ff.preset) == 0 and levels.get(self.ff.clear) == 0
+        q_level, qn_level = q, (1 if both else 1 - q)
+        y_level, z_level = (q_level, qn_level) if y == self.ff.q else (qn_level, q_level)
+        vdd = self.vdd
+        for name, level in (("y_end", y_level), ("z_end", z_level)):
+            v = values[f"{name}_{tag}"]
+            if abs(v - level * vdd) > decks.SETTLED * vdd:
+                raise CharacteriseError(f"{where}: {y if name == 'y_end' else 'the other output'} is at {v:.4g} V "
+                                        f"at the window's end, not settled near {level * vdd:g} V")
+        leak_w = flipflop.leak_of(leak, self.ff, levels, q)
+        if energy:
+            check_supply(where, values[f"supply_current_{tag}"], leak_w, vdd)
+        return leak_w
+
+    def tables(self, r: CellResult, done: dict) -> None:
+        ff, vdd, slews, loads = self.ff, self.vdd, self.slews, self.loads
+        n_s, n_l = len(slews), len(loads)
+        leak_values = done[self.name("ff_leakage_q1")].values | done[self.name("ff_leakage_q0")].values
+        leak = flipflop.read_leakage(ff, leak_values, vdd, self.where)
+        r.flip_flop = ff
+        r.leakage = [(st.when(ff), w * 1e12) for st, w in leak.values()]
+        caps = {p: ([], []) for p in ff.inputs}
+
+        def charge(values, tag, pin, rising):
+            c = values[f"input_charge_{tag}"] / vdd * 1e12
+            caps[pin][0 if rising else 1].append(-c if rising else c)
+
+        # pin edges that move no output
+        job = done[self.name("ff_pins")]
+        events = self._events("ff_pins")
+        energy = {}
+        for i in range(n_s):
+            for n, e in enumerate(events[i]):
+                tag = f"{i}_{n}"
+                leak_w = self._settled(job.values, tag, e, ff.q, leak, f"{self.where} ({job.folder}): {e.pin} "
+                                                                      f"{'rise' if e.rising else 'fall'} slew {i}")
+                energy.setdefault((e.pin, e.rising), []).append(
+                    flipflop.event_energy(job.values, tag, e, leak_w, vdd, 0.0))
+                charge(job.values, tag, e.pin, e.rising)
+        steady_rise = energy[(ff.clock, True)]
+        r.pin_power = {ff.clock: (steady_rise, energy[(ff.clock, False)]),
+                       ff.data: (energy[(ff.data, True)], energy[(ff.data, False)])}
+        for pin in self.async_pins:
+            r.pin_power[pin] = (energy[(pin, True)], None)      # the release; the assertion's is on the output
+
+        # clock arcs
+        for y in (ff.q, ff.qn):
+            job = done[self.name(f"ff_clock_{y.lower()}")]
+            events = self._events(f"ff_clock_{y.lower()}")
+            t = {k: [[0.0] * n_l for _ in range(n_s)] for k in
+                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power")}
+            for i in range(n_s):
+                for j in range(n_l):
+                    for n, e in enumerate(events[(i, j)]):
+                        tag = f"{i}_{j}_{n}"
+                        where = f"{self.where} ({job.folder}): {ff.clock} -> {y} slew {i} load {j} event {n}"
+                        leak_w = self._settled(job.values, tag, e, y, leak, where, energy=n != 1)
+                        charge(job.values, tag, ff.clock, e.rising)
+                        if n == 1:
+                            continue
+                        y_rises = (n == 0) == (y == ff.q)
+                        edge = "rise" if y_rises else "fall"
+                        t[f"cell_{edge}"][i][j] = job.values[f"delay_{tag}"] * 1e9
+                        t[f"{edge}_transition"][i][j] = job.values[f"slew_{tag}"] * 1e9
+                        if y_rises:
+                            t["rise_power"][i][j] = (flipflop.event_energy(job.values, tag, e, leak_w, vdd, loads[j])
+                                                     - steady_rise[i])
+            r.timing.append(TimingArc(ff.clock, y, False, "", t["cell_rise"], t["rise_transition"], t["cell_fall"],
+                                      t["fall_transition"], t["rise_power"], None, timing_type="rising_edge",
+                                      sense="non_unate"))
+
+        # preset and clear
+        for pin in self.async_pins:
+            value = 1 if pin == ff.preset else 0
+            for y in (ff.q, ff.qn):
+                job = done[self.name(f"ff_{pin.lower()}_{y.lower()}")]
+                events = self._events(f"ff_{pin.lower()}_{y.lower()}")
+                y_rises = (y == ff.q) == (value == 1)
+                edge = "rise" if y_rises else "fall"
+                delay = [[0.0] * n_l for _ in range(n_s)]
+                slew = [[0.0] * n_l for _ in range(n_s)]
+                power = [[0.0] * n_l for _ in range(n_s)]
+                for i in range(n_s):
+                    for j in range(n_l):
+                        for n, e in enumerate(events[(i, j)]):
+                            tag = f"{i}_{j}_{n}"
+                            where = f"{self.where} ({job.folder}): {pin} -> {y} slew {i} load {j} event {n}"
+                            leak_w = self._settled(job.values, tag, e, y, leak, where, energy=n == 0)
+                            charge(job.values, tag, pin, e.rising)
+                            if n == 0:
+                                delay[i][j] = job.values[f"delay_{tag}"] * 1e9
+                                slew[i][j] = job.values[f"slew_{tag}"] * 1e9
+                                power[i][j] = flipflop.event_energy(job.values, tag, e, leak_w, vdd,
+                                                                    loads[j] if y_rises else loads[0])
+                tables = dict(cell_rise=None, rise_transition=None, cell_fall=None, fall_transition=None,
+                              rise_power=power if y_rises else None, fall_power=None)
+                tables[f"cell_{edge}"] = delay
+                tables[f"{edge}_transition"] = slew
+                r.timing.append(TimingArc(pin, y, y_rises, "", timing_type="preset" if value else "clear",
+                                          **tables))
+
+        for p, (rise, fall) in caps.items():
+            r.capacitance[p] = (flipflop.median_or_fail(rise, f"{p} rising in {self.where}"),
+                                flipflop.median_or_fail(fall, f"{p} falling in {self.where}"))
+        self._constraints(r)
+
+    def _events(self, kind: str) -> dict:
+        return self._jobs[kind].windows
+
+    def _constraints(self, r: CellResult) -> None:
+        ff = self.ff
+        entries = self.entries
+        r.constraint_slews_ns = [self.slews[i] * 1e9 for i in entries]
+
+        def grid(kind: str, pin: str, edge: str):
+            return [[flipflop.constraint_value(self.bisections[flipflop.Search(kind, pin, edge, i, k).tag()],
+                                               flipflop.Search(kind, pin, edge, i, k)) for k in entries]
+                    for i in entries]
+
+        def row(pin: str, edge: str):
+            """The widest pulse over the side states."""
+            out = []
+            for i in entries:
+                found = [flipflop.Search("width", pin, edge, i, i, n)
+                         for n in range(len(flipflop.width_sides(ff, pin)))]
+                out.append(max(flipflop.constraint_value(self.bisections[s.tag()], s) for s in found))
+            return out
+
+        for kind in ("setup", "hold"):
+            r.constraints.append(Constraint(ff.data, ff.clock, f"{kind}_rising", grid(kind, ff.data, "rise"),
+                                            grid(kind, ff.data, "fall")))
+        for kind in ("recovery", "removal"):
+            for pin in self.async_pins:
+                r.constraints.append(Constraint(pin, ff.clock, f"{kind}_rising", grid(kind, pin, "rise"), None))
+        r.constraints.append(Constraint(ff.clock, ff.clock, "min_pulse_width", row(ff.clock, "rise"),
+                                        row(ff.clock, "fall")))
+        for pin in self.async_pins:
+            r.constraints.append(Constraint(pin, pin, "min_pulse_width", None, row(pin, "fall")))

@@ -2,13 +2,15 @@ from __future__ import annotations
 
 import statistics
 
-from . import decks
+from . import decks, flipflop
 from .characterise import CellResult
 
 GENERATOR = "ugateslice.liberty"
 DELAY = "delay_7x7"
 ENERGY = "energy_7x7"
 INPUT_ENERGY = "energy_1x7"
+CONSTRAINT = "constraint_3x3"
+WIDTH = "width_3"
 DELAY_PCT = 50
 SLEW_LOWER_PCT, SLEW_UPPER_PCT = 20, 80
 
@@ -62,6 +64,8 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
            "     A set-reset latch's set or reset moves both outputs, and the event's energy is given once,",
            "     on the output that rises, with the grid's load on that output and the least load on",
            "     the other. An input rising alone, which moves no output, has its energy on its pin. */"]
+    if any(c.flip_flop for c in cells):
+        out += _flip_flop_notes()
     for edge in ("rise", "fall"):
         out += [f"  input_threshold_pct_{edge} : {DELAY_PCT};", f"  output_threshold_pct_{edge} : {DELAY_PCT};",
                 f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER_PCT};",
@@ -94,6 +98,21 @@ def library(corner_name: str, cells: list[CellResult]) -> str:
             "    variable_1 : input_transition_time;",
             f'    index_1 ("{_row(c0.slews_ns)}");',
             "  }"]
+    constrained = [c for c in cells if c.constraints]
+    if constrained:
+        slews = constrained[0].constraint_slews_ns
+        if any(c.constraint_slews_ns != slews for c in constrained):
+            raise ValueError("the flip-flops were characterised on different constraint grids")
+        out += [f"  lu_table_template ({CONSTRAINT}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;",
+                f'    index_1 ("{_row(slews)}");',
+                f'    index_2 ("{_row(slews)}");',
+                "  }",
+                f"  lu_table_template ({WIDTH}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                f'    index_1 ("{_row(slews)}");',
+                "  }"]
     for c in cells:
         if c.corner != corner or c.slews_ns != c0.slews_ns or c.loads_pf != c0.loads_pf:
             raise ValueError(f"{c.cell} was characterised at another corner or grid than {c0.cell}")
@@ -109,6 +128,17 @@ def _cell(c: CellResult) -> list[str]:
     for when, value in c.leakage:
         if when:
             out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_num(value)};", "    }"]
+    if c.flip_flop:
+        f = c.flip_flop
+        out += ['    ff ("IQ", "IQN") {',
+                f'      clocked_on : "{f.clock}";',
+                f'      next_state : "{f.data}";',
+                f'      clear : "!{f.clear}";']
+        if f.preset:
+            out += [f'      preset : "!{f.preset}";',
+                    "      clear_preset_var1 : H;",
+                    "      clear_preset_var2 : H;"]
+        out.append("    }")
     if c.latch:
         out += ['    latch ("IQ", "IQN") {',
                 f'      preset : "!{c.latch.set_pin}";',
@@ -123,6 +153,26 @@ def _cell(c: CellResult) -> list[str]:
                 f"      capacitance : {_num((rise + fall) / 2)};",
                 f"      rise_capacitance : {_num(rise)};",
                 f"      fall_capacitance : {_num(fall)};"]
+        if c.flip_flop and pin == c.flip_flop.clock:
+            out.append("      clock : true;")
+        for k in (k for k in c.constraints if k.pin == pin):
+            out += ["      timing () {",
+                    f'        related_pin : "{k.related}";',
+                    f"        timing_type : {k.timing_type};"]
+            for kind, table in (("rise_constraint", k.rise), ("fall_constraint", k.fall)):
+                if table is None:
+                    continue
+                if k.timing_type == "min_pulse_width":
+                    out += [f"        {kind} ({WIDTH}) {{", f'          values ("{_row(table)}");', "        }"]
+                else:
+                    out += _table(kind, CONSTRAINT, table, "        ")
+            out.append("      }")
+        if pin in c.pin_power:
+            out += ["      internal_power () {"]
+            for kind, row in zip(("rise_power", "fall_power"), c.pin_power[pin]):
+                if row is not None:
+                    out += [f"        {kind} ({INPUT_ENERGY}) {{", f'          values ("{_row(row)}");', "        }"]
+            out.append("      }")
         if pin in c.input_energy:
             out += ["      internal_power () {", f"        rise_power ({INPUT_ENERGY}) {{",
                     f'          values ("{_row(c.input_energy[pin])}");', "        }", "      }"]
@@ -135,7 +185,7 @@ def _cell(c: CellResult) -> list[str]:
         for t in (t for t in c.timing if t.output == output):
             out += ["      timing () {",
                     f'        related_pin : "{t.pin}";',
-                    f"        timing_sense : {'negative_unate' if t.negative else 'positive_unate'};",
+                    f"        timing_sense : {t.sense or ('negative_unate' if t.negative else 'positive_unate')};",
                     f"        timing_type : {t.timing_type};"]
             if t.when:
                 out.append(f'        when : "{t.when}";')
@@ -159,6 +209,24 @@ def _cell(c: CellResult) -> list[str]:
 
 def _function(c: CellResult, output: str) -> str:
     """A latch's outputs are its state variables, and a gate's are its Verilog expressions."""
+    if c.flip_flop:
+        return {c.flip_flop.q: "IQ", c.flip_flop.qn: "IQN"}[output]
     if c.latch:
         return {c.latch.q: "IQ", c.latch.qn: "IQN"}[output]
     return c.function[output]
+
+
+def _flip_flop_notes() -> list[str]:
+    return [f"  /* A flip-flop's constraint is the least offset at which it still works, found by {flipflop.HALVINGS} "
+            "halvings",
+            "     of a bracket whose two ends differ: one with the edges far apart on the working side, the other",
+            "     as far on the failing side (for a pulse width, no pulse). It works when its later output",
+            f"     crosses 50% within {flipflop.PUSHOUT:.0%} of the delay at the working end and both outputs "
+            f"end within {flipflop.REACHED:.0%} of",
+            "     their rails. A removal works while both outputs stay within that share of the asserted state.",
+            "     Offsets run 50% to 50%, and constraint trials carry the grid's least load on both outputs.",
+            "     A clock edge costs the clock pin's energy, measured with D equal to the stored value, and an",
+            "     edge that stores a new value adds the rising output's energy. Preset and clear cost the rising",
+            "     output's energy when asserted and their pin's energy when released. The preset and clear",
+            "     arcs hold the side state of D and CLK that was slowest at the probes (slowest slew, least",
+            "     and greatest load). */"]
