@@ -65,9 +65,10 @@ def test_non_unate_arc_refused():
 
 # ---- CELL TABLE ----
 
-def test_flip_flop_is_refused_by_name():
-    with pytest.raises(ch.CharacteriseError, match="ugs_dffsr_a is a flip-flop"):
-        cell_table(["ugs_nand2_1", "ugs_dffsr_a"])
+def test_flip_flop_pins_come_from_the_circuit():
+    ff = cell_table(["ugs_dffsr_a"])["ugs_dffsr_a"].flip_flop
+    assert (ff.clock, ff.data, ff.q, ff.qn, ff.preset, ff.clear) == ("CLK", "D", "Q", "Q_N", "SET_N", "RESET_N")
+    assert set(ff.follows) == {("g2", False), ("g3", True)}
 
 
 def test_unknown_cell_is_refused():
@@ -75,8 +76,8 @@ def test_unknown_cell_is_refused():
         cell_table(["nokit_nand2"])
 
 
-def test_characterised_cells_are_the_combinational_ones_and_latches():
-    assert set(CHARACTERISED) == set(CELLS) - {"ugs_dffsr_a", "ugs_dffsr_b"}
+def test_every_cell_is_characterised():
+    assert set(CHARACTERISED) == set(CELLS)
     assert list(cell_table(["ugs_nand3_1"])["ugs_nand3_1"].inputs) == ["A", "B", "C"]
 
 
@@ -295,3 +296,58 @@ def test_nand2_delay_against_rc_estimate(tmp_path):
     ratio, ratio_est = rise_s / fall_s, rise_est / fall_est
     assert ratio == pytest.approx(ratio_est, rel=0.03)
     assert abs((1 / ratio) / ratio_est - 1) > 0.06
+
+
+# ---- FLIP-FLOP LIBERTY ----
+
+def _flip_flop_result() -> ch.CellResult:
+    from ugateslice.liberty.flipflop import FlipFlopPins
+    ff = FlipFlopPins("CLK", "D", "Q", "Q_N", "RESET_N", "SET_N")
+    r = ch.CellResult("ugs_test_ff", TYP, ["D", "CLK", "SET_N", "RESET_N"], ["Q", "Q_N"], {}, 54.0,
+                      [0.01, 0.1], [0.001, 0.01])
+    r.flip_flop = ff
+    grid = [[1, 2], [3, 4]]
+    r.timing = [ch.TimingArc("CLK", "Q", False, "", grid, grid, [[5, 6], [7, 8]], grid, grid, None,
+                             timing_type="rising_edge", sense="non_unate"),
+                ch.TimingArc("SET_N", "Q", True, "", grid, grid, None, None, grid, None, timing_type="preset")]
+    r.constraint_slews_ns = [0.01, 0.1]
+    r.constraints = [ch.Constraint("D", "CLK", "setup_rising", [[0.1, 0.2], [0.3, 0.4]], [[0.5, 0.6], [0.7, 0.8]]),
+                     ch.Constraint("SET_N", "CLK", "recovery_rising", [[-0.1, -0.2], [-0.3, -0.4]], None),
+                     ch.Constraint("CLK", "CLK", "min_pulse_width", [0.21, 0.22], [0.31, 0.32])]
+    r.capacitance = {p: (0.002, 0.003) for p in r.inputs}
+    r.pin_power = {"CLK": ([0.001, 0.002], [0.015, 0.016])}
+    r.leakage = [("D & CLK & SET_N & RESET_N & Q & !Q_N", 500.0), ("!D & CLK & SET_N & RESET_N & !Q & Q_N", 600.0)]
+    return r
+
+
+def test_flip_flop_liberty_groups_in_place(tmp_path):
+    path = tmp_path / "ff.lib"
+    path.write_text(writer.library("typ_1p20V_27C", [_flip_flop_result()]))
+    lib = parse_liberty(path.read_text())
+    cell = lib.get_groups("cell")[0]
+    ff = cell.get_groups("ff")[0]
+    assert [str(a).strip('"') for a in ff.args] == ["IQ", "IQN"]
+    assert str(ff["clocked_on"]).strip('"') == "CLK" and str(ff["next_state"]).strip('"') == "D"
+    assert str(ff["preset"]).strip('"') == "!SET_N" and str(ff["clear"]).strip('"') == "!RESET_N"
+    assert str(ff["clear_preset_var1"]) == "H" and str(ff["clear_preset_var2"]) == "H"
+    pins = {p.args[0]: p for p in cell.get_groups("pin")}
+    assert str(pins["CLK"]["clock"]) == "true"
+    assert str(pins["Q"]["function"]).strip('"') == "IQ" and str(pins["Q_N"]["function"]).strip('"') == "IQN"
+    setup = pins["D"].get_groups("timing")[0]
+    assert str(setup["timing_type"]) == "setup_rising"
+    assert setup.get_groups("fall_constraint")[0].get_array("values")[1][0] == 0.7
+    checks = reader.specify_checks(path)["ugs_test_ff"]
+    assert ("setup_rising", "D", "CLK", "rise", 0.4) in checks
+    assert ("recovery_rising", "SET_N", "CLK", "rise", -0.4) in checks
+    assert ("min_pulse_width", "CLK", "CLK", "fall", 0.32) in checks
+    delays = reader.specify_delays(path)["ugs_test_ff"]
+    assert delays[("CLK", "Q")] == (4, 8) and delays[("SET_N", "Q")] == (4, 4)
+
+
+def test_flip_flop_constraint_table_without_the_specify_entry_fails(tmp_path):
+    r = _flip_flop_result()
+    r.constraints[0] = ch.Constraint("D", "CLK", "setup_rising", [[0.1]], None)
+    path = tmp_path / "ff.lib"
+    path.write_text(writer.library("typ_1p20V_27C", [r]))
+    with pytest.raises(reader.LibertyError, match="setup_rising of D"):
+        reader.specify_checks(path)

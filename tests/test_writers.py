@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ugateslice import kit, library
-from ugateslice.circuits import gates
+from ugateslice.circuits import dff, gates
 from ugateslice.layout import column, magic, row
 from ugateslice.layout import slice as slice_layout
 from ugateslice.layout.shapes import Layout, Port
@@ -212,6 +212,37 @@ def test_verilog_module(make, inputs, expr):
     assert "  output Y;" in lines
     assert f"  assign Y = {expr};" in lines
     assert lines[-1] == "endmodule"
+
+
+CHECKS = [("setup_rising", "D", "CLK", "rise", 0.12), ("setup_rising", "D", "CLK", "fall", 0.07),
+          ("hold_rising", "D", "CLK", "rise", -0.01), ("hold_rising", "D", "CLK", "fall", 0.03),
+          ("recovery_rising", "SET_N", "CLK", "rise", -0.005), ("removal_rising", "SET_N", "CLK", "rise", 0.034),
+          ("min_pulse_width", "CLK", "CLK", "rise", 0.2), ("min_pulse_width", "CLK", "CLK", "fall", 0.27),
+          ("min_pulse_width", "SET_N", "SET_N", "fall", 0.17)]
+
+
+def test_flip_flop_timing_checks_take_the_greater_limit_and_keep_a_negative_one():
+    lines = verilog.timing_checks(CHECKS)
+    assert "    $setup(D, posedge CLK, 0.1200);" in lines
+    assert "    $hold(posedge CLK, D, 0.0300);" in lines
+    assert "    $recovery(posedge SET_N, posedge CLK, -0.0050);" in lines
+    assert "    $removal(posedge SET_N, posedge CLK, 0.0340);" in lines
+    assert "    $width(posedge CLK, 0.2000);" in lines and "    $width(negedge CLK, 0.2700);" in lines
+    assert "    $width(negedge SET_N, 0.1700);" in lines
+
+
+def test_worst_limit_in_both_orders():
+    assert verilog.worst([0.1, 0.2]) == 0.2
+    assert verilog.worst([0.2, 0.1]) == 0.2
+    with pytest.raises(ValueError):
+        verilog.worst([])
+
+
+def test_flip_flop_module_carries_delays_and_checks():
+    c = dff.dffsr_a()
+    text = verilog.module(c, arcs={("CLK", "Q"): (0.35, 0.42)}, source="a library", checks=CHECKS)
+    assert "    (CLK => Q) = (0.3500, 0.4200);" in text.splitlines()
+    assert text.index("(CLK => Q)") < text.index("$setup") < text.index("endspecify")
 
 
 # ---- COLUMNS ----

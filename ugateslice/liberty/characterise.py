@@ -513,10 +513,11 @@ class _FlipFlopWork:
             values = done[self.name(f"ff_probe_clock_{y.lower()}")].values
             least, most = self._delays(values, self._probe_points(), (0, 2))
             t50 = _probe_t50(least, most, self.loads, f"{self.where}: {ff.clock} -> {y}")
-            points = [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
-            deck, events = flipflop.clock_arc(self.cell, self.path, self.ports, ff, y, points, self.slews,
-                                              self.loads, _window(t50), vdd)
-            jobs.append(self._job(f"ff_clock_{y.lower()}", deck, events))
+            for i in range(len(self.slews)):
+                points = [(i, j) for j in range(len(self.loads))]
+                deck, events = flipflop.clock_arc(self.cell, self.path, self.ports, ff, y, points, self.slews,
+                                                  self.loads, _window(t50), vdd)
+                jobs.append(self._job(f"ff_clock_{y.lower()}_{i}", deck, events))
             for pin in self.async_pins:
                 totals, probes = [], []
                 for n in range(len(self.sides)):
@@ -527,9 +528,11 @@ class _FlipFlopWork:
                 n = slowest(totals)
                 self.chosen[(pin, y)] = n
                 t50 = _probe_t50(*probes[n], self.loads, f"{self.where}: {pin} -> {y}")
-                deck, events = flipflop.async_arc(self.cell, self.path, self.ports, ff, pin, y, self.sides[n],
-                                                  points, self.slews, self.loads, _window(t50), vdd)
-                jobs.append(self._job(f"ff_{pin.lower()}_{y.lower()}", deck, events))
+                for i in range(len(self.slews)):
+                    points = [(i, j) for j in range(len(self.loads))]
+                    deck, events = flipflop.async_arc(self.cell, self.path, self.ports, ff, pin, y, self.sides[n],
+                                                      points, self.slews, self.loads, _window(t50), vdd)
+                    jobs.append(self._job(f"ff_{pin.lower()}_{y.lower()}_{i}", deck, events))
         self.take(done)
         return jobs + self.round_jobs(1)
 
@@ -640,8 +643,7 @@ class _FlipFlopWork:
 
         # clock arcs
         for y in (ff.q, ff.qn):
-            job = done[self.name(f"ff_clock_{y.lower()}")]
-            events = self._events(f"ff_clock_{y.lower()}")
+            job, events = self._merged(done, f"ff_clock_{y.lower()}")
             t = {k: [[0.0] * n_l for _ in range(n_s)] for k in
                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power")}
             for i in range(n_s):
@@ -668,8 +670,7 @@ class _FlipFlopWork:
         for pin in self.async_pins:
             value = 1 if pin == ff.preset else 0
             for y in (ff.q, ff.qn):
-                job = done[self.name(f"ff_{pin.lower()}_{y.lower()}")]
-                events = self._events(f"ff_{pin.lower()}_{y.lower()}")
+                job, events = self._merged(done, f"ff_{pin.lower()}_{y.lower()}")
                 y_rises = (y == ff.q) == (value == 1)
                 edge = "rise" if y_rises else "fall"
                 delay = [[0.0] * n_l for _ in range(n_s)]
@@ -701,6 +702,16 @@ class _FlipFlopWork:
 
     def _events(self, kind: str) -> dict:
         return self._jobs[kind].windows
+
+    def _merged(self, done: dict, kind: str) -> tuple[ngspice.Result, dict]:
+        """The runs of one arc, one a slew, as one result and one map of events."""
+        values, events, folders = {}, {}, []
+        for i in range(len(self.slews)):
+            result = done[self.name(f"{kind}_{i}")]
+            values |= result.values
+            events |= self._events(f"{kind}_{i}")
+            folders.append(result.folder)
+        return ngspice.Result(values, 0, 0, 0.0, folders[0].parent / f"{kind}_*"), events
 
     def _constraints(self, r: CellResult) -> None:
         ff = self.ff

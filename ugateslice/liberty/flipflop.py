@@ -20,6 +20,7 @@ PREPARE_SETTLE_S = 1e-9         # after an edge that only prepares the stored va
 QUIET_S = 1e-9                  # a window in which only charge is measured
 PREPARE_SLEW_S = 400e-12        # edges that only prepare a state, as the latch's
 PROBE_WINDOW_S = 30e-9          # a probe's window after its edge, as the latch's
+PIN_WINDOW_S = 30e-9            # a pin-energy window: at 125 C, 10 ns left 29 nA against 15 nA of leakage
 LEAKAGE_S = 100e-6              # a leakage state's hold before its power is read (within 2% of 1 ms's)
 
 
@@ -352,7 +353,7 @@ def async_arc(cell: str, netlist: str, ports: list[str], ff: FlipFlopPins, pin: 
 def pin_edges(cell: str, netlist: str, ports: list[str], ff: FlipFlopPins, slews: list[float], loads: list[float],
               vdd: float) -> tuple[Deck, dict]:
     """A transient a slew: after clear, with D low, CLK rises and falls, D rises and falls, and
-    preset and clear are each asserted (unmeasured) and released. Every window lasts MIN_WINDOW_S."""
+    preset and clear are each asserted (unmeasured) and released. Every window lasts PIN_WINDOW_S."""
     lines = _header(ports, cell, netlist, ff, {ff.q: loads[0], ff.qn: loads[0]}) + [".control"]
     measures, events = [], {}
     for i, slew in enumerate(slews):
@@ -366,7 +367,7 @@ def pin_edges(cell: str, netlist: str, ports: list[str], ff: FlipFlopPins, slews
             plan += [(ff.preset, 0), (ff.preset, 1)]
         plan += [(ff.clear, 0), (ff.clear, 1)]
         for pin, level in plan:
-            end = t + r + decks.MIN_WINDOW_S
+            end = t + r + PIN_WINDOW_S
             waves[pin].to(t, r, level * vdd)
             spans.append((t, r))
             if pin in (ff.data, ff.clock):
@@ -466,16 +467,15 @@ def trial(s: Search, ff: FlipFlopPins, offset: float, slews: list[float], load: 
     else:
         return _width_trial(s, ff, offset, r, load, vdd)
 
-    working, _ = bracket(s, slews)
-    t_clock = ready + working + r / 2              # the clock's 50% point
-    t_edge = t_clock - offset if s.kind in ("setup", "recovery") else t_clock + offset
-    start = min(t_edge - r / 2, t_clock - rc / 2)
-    if start < ready - 1e-15:
-        raise ValueError(f"{s.tag()}: offset {offset:.4g} s lies outside the bracket")
+    # The earlier edge starts when the stored value is ready, so a trial is no longer than its
+    # offset needs. Before that edge the flip-flop is static, so the shift moves no figure.
+    lead = offset if s.kind in ("setup", "recovery") else -offset      # the constrained edge before the clock's
+    t_clock = ready + max(lead + r / 2, rc / 2)                          # the clock's 50% point
+    t_edge = t_clock - lead
     target = (1 if rising else 0) * vdd if s.kind in ("setup", "hold") else vdd
     edges = sorted([(t_edge - r / 2, s.pin, r, target), (t_clock - rc / 2, ff.clock, rc, vdd)])
     for t, pin, ramp, level in edges:
-        waves[pin].to(max(t, waves[pin].points[-1][0] + 1e-15), ramp, level)
+        waves[pin].to(max(t, ready), ramp, level)
     stop = max(t_edge + r / 2, t_clock + rc / 2) + OUTPUT_WINDOW_S
     spans += [(t_edge - r / 2, r), (t_clock - rc / 2, rc + OUTPUT_WINDOW_S / 2)]
     stimulus = Stimulus(waves, {ff.q: load, ff.qn: load}, stop, spans)

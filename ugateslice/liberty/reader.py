@@ -4,8 +4,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-# the table entry that Verilog specify takes: input slew index 1, load index 1
+# the table entry that Verilog specify takes: input slew index 1, load index 1 (for a
+# constraint: the constrained and the related pin's slew index 1)
 SPECIFY_POINT = (1, 1)
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 
 
 class LibertyError(RuntimeError):
@@ -58,6 +60,8 @@ def specify_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, f
         arcs = {}
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
+                if str(timing.get("timing_type", "")).strip('"') in CHECKS:
+                    continue
                 related = str(timing["related_pin"]).strip('"')
                 where = f"{path}: {name} {related} -> {pin.args[0]}"
                 present = [k for k in ("cell_rise", "cell_fall") if timing.get_groups(k)]
@@ -68,4 +72,39 @@ def specify_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, f
                 arcs[(related, str(pin.args[0]))] = (_entry(timing, "cell_rise", where),
                                                      _entry(timing, "cell_fall", where))
         out[name] = arcs
+    return out
+
+
+def specify_checks(path: Path) -> dict[str, list[tuple[str, str, str, str, float]]]:
+    """cell -> (timing_type, constrained pin, related pin, edge, ns) at SPECIFY_POINT of each
+    constraint table, edge being the table's rise or fall. A pulse width's one-dimensional table
+    gives its entry SPECIFY_POINT[0]."""
+    lib = read(path)
+    out = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        found = []
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                kind = str(timing.get("timing_type", "")).strip('"')
+                if kind not in CHECKS:
+                    continue
+                related = str(timing["related_pin"]).strip('"')
+                where = f"{path}: {name} {kind} of {pin.args[0]} against {related}"
+                for edge in ("rise", "fall"):
+                    tables = timing.get_groups(f"{edge}_constraint")
+                    if not tables:
+                        continue
+                    if kind == "min_pulse_width":
+                        values = tables[0].get_array("values")
+                        try:
+                            value = float(values[0][SPECIFY_POINT[0]])
+                        except (IndexError, ValueError) as exc:
+                            raise LibertyError(f"{where}: {edge}_constraint has no entry {SPECIFY_POINT[0]}: "
+                                               f"{exc}") from None
+                    else:
+                        value = _entry(timing, f"{edge}_constraint", where)
+                    found.append((kind, str(pin.args[0]), related, edge, value))
+        if found:
+            out[name] = found
     return out

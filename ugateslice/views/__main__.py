@@ -24,6 +24,7 @@ def write_all(out: Path) -> list[Path]:
     layouts = {}
     circuits = {}
     delays = reader.specify_delays(TYPICAL_LIB)
+    checks = reader.specify_checks(TYPICAL_LIB)
     slew_ns, load_pf = reader.specify_point(TYPICAL_LIB)
     source = f"{TYPICAL_LIB.stem} at {slew_ns * 1000:g} ps input slew and {load_pf * 1000:g} fF load"
 
@@ -38,7 +39,7 @@ def write_all(out: Path) -> list[Path]:
         views[f"cells/{name}.spice"] = spice.subckt(c)
         if name not in delays:
             print(f"note: {name} is not in {TYPICAL_LIB}, so its Verilog has no specify", file=sys.stderr)
-        views[f"verilog/{name}.v"] = verilog.module(c, arcs=delays.get(name), source=source)
+        views[f"verilog/{name}.v"] = verilog.module(c, arcs=delays.get(name), source=source, checks=checks.get(name))
 
     # ---- COLUMNS ----
     for name, (cell, copies) in COLUMNS.items():

@@ -12,10 +12,45 @@ def header(generator: str, cell: str) -> str:
             "`make update-views` copies it here.\n")
 
 
-def specify(arcs: dict[tuple[str, str], tuple[float, float]], source: str) -> list[str]:
+def specify(arcs: dict[tuple[str, str], tuple[float, float]], source: str,
+            checks: list[tuple[str, str, str, str, float]] | None = None) -> list[str]:
     lines = ["  specify", f"    // {source}"]
     lines += [f"    ({pin} => {out}) = ({rise:.4f}, {fall:.4f});" for (pin, out), (rise, fall) in arcs.items()]
+    if checks:
+        lines += timing_checks(checks)
     return lines + ["  endspecify"]
+
+
+def worst(values: list[float]) -> float:
+    """The greatest limit, which both edges then meet."""
+    if not values:
+        raise ValueError("no limit to choose from")
+    return max(values)
+
+
+def timing_checks(checks: list[tuple[str, str, str, str, float]]) -> list[str]:
+    """$setup, $hold, $recovery and $removal take the greater limit of the constrained pin's two
+    edges; $width is written for each pulse. A negative limit is kept, as Liberty gives it."""
+    limits: dict[tuple[str, str, str], list[float]] = {}
+    widths = []
+    for kind, pin, related, edge, value in checks:
+        if kind == "min_pulse_width":
+            widths.append((pin, "posedge" if edge == "rise" else "negedge", value))
+        else:
+            limits.setdefault((kind, pin, related), []).append(value)
+    lines = []
+    for (kind, pin, related), values in limits.items():
+        limit = worst(values)
+        if kind == "setup_rising":
+            lines.append(f"    $setup({pin}, posedge {related}, {limit:.4f});")
+        elif kind == "hold_rising":
+            lines.append(f"    $hold(posedge {related}, {pin}, {limit:.4f});")
+        elif kind == "recovery_rising":
+            lines.append(f"    $recovery(posedge {pin}, posedge {related}, {limit:.4f});")
+        elif kind == "removal_rising":
+            lines.append(f"    $removal(posedge {pin}, posedge {related}, {limit:.4f});")
+    lines += [f"    $width({edge} {pin}, {value:.4f});" for pin, edge, value in widths]
+    return lines
 
 
 def body(c: Circuit, suffix: str = "") -> list[str]:
@@ -71,7 +106,8 @@ def flip_flop(c: FlipFlop, suffix: str = "") -> list[str]:
 
 
 def module(c: Circuit, generator: str = "ugateslice.views.verilog",
-           arcs: dict[tuple[str, str], tuple[float, float]] | None = None, source: str = "") -> str:
+           arcs: dict[tuple[str, str], tuple[float, float]] | None = None, source: str = "",
+           checks: list[tuple[str, str, str, str, float]] | None = None) -> str:
     ins = [p.name for p in c.pins if p.direction == "input"]
     outs = [p.name for p in c.pins if p.direction == "output"]
     lines = [header(generator, c.name).rstrip("\n"), "`timescale 1ns/1ps", "",
@@ -79,7 +115,7 @@ def module(c: Circuit, generator: str = "ugateslice.views.verilog",
     lines += [f"  input {', '.join(ins)};", f"  output {', '.join(outs)};"]
     lines += body(c)
     if arcs:
-        lines += specify(arcs, source)
+        lines += specify(arcs, source, checks)
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
