@@ -144,7 +144,7 @@ def prepare(ff: FlipFlopPins, value: int, vdd: float, levels: dict[str, int]) ->
     waves[ff.clock].pulse(t, ramp, ramp + PREPARE_SETTLE_S, vdd)
     spans = [(decks.START_S, ramp), (t, 4 * ramp)]
     t += 2 * ramp + PREPARE_SETTLE_S + QUIET_S
-    for pin in (ff.data, ff.clock):
+    for pin in (ff.clock, ff.data):      # the clock first: a rise after D moved would store D
         if waves[pin].level != levels.get(pin, 1) * vdd:
             waves[pin].to(t, ramp, levels.get(pin, 1) * vdd)
             spans.append((t, ramp))
