@@ -597,7 +597,7 @@ class _FlipFlopWork:
         is used, its supply current is near it."""
         levels, q = e.after
         both = self.ff.preset is not None and levels.get(self.ff.preset) == 0 and levels.get(self.ff.clear) == 0
-        q_level, qn_level = q, (1 if both else 1 - q)
+        q_level, qn_level = q, (self.ff.both_qn if both else 1 - q)
         y_level, z_level = (q_level, qn_level) if y == self.ff.q else (qn_level, q_level)
         vdd = self.vdd
         for name, level in (("y_end", y_level), ("z_end", z_level)):

@@ -38,6 +38,7 @@ class FlipFlopPins:
     preset: str | None = None    # active low
     ties: tuple[tuple[str, int], ...] = ()        # inputs held at a level throughout
     follows: tuple[tuple[str, bool], ...] = ()    # inner nets at Q's level (True) or Q_N's while CLK is high
+    both_qn: int = 1             # Q_N with preset and clear asserted together (Q is high)
 
     @property
     def inputs(self) -> list[str]:
@@ -184,7 +185,7 @@ def states(ff: FlipFlopPins, value: int) -> list[State]:
             for c in (0, 1):
                 levels = {p: 1 for p in ff.inputs} | {ff.data: d, ff.clock: c} | extra
                 both = ff.preset is not None and levels[ff.preset] == 0 and levels[ff.clear] == 0
-                found.append(State(tuple(levels.items()), value, 1 if both else 1 - value))
+                found.append(State(tuple(levels.items()), value, ff.both_qn if both else 1 - value))
     return found
 
 
