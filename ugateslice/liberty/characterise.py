@@ -454,7 +454,7 @@ def _probe_t50(delays_least: list[float], delays_most: list[float], loads: list[
 
 
 def _window(t50):
-    return lambda i, j: max(decks.SETTLE_T50 * t50(i, j), decks.MIN_WINDOW_S)
+    return lambda i, j: max(decks.SETTLE_T50 * t50(i, j), flipflop.MIN_WINDOW_S)
 
 
 class _FlipFlopWork:

@@ -15,12 +15,15 @@ REACHED = 0.10
 HALVINGS = 12
 CONSTRAINT_SLEWS = (0, 1, 6)    # entries of the delay grid's slews, so entry 1 is the specify point
 SETTLED_MARGIN_S = 1e-9         # the working end: the two edges this far apart beyond their half ramps
-OUTPUT_WINDOW_S = 1e-9          # a trial runs on this long after its last ramp
+OUTPUT_WINDOW_S = 3e-9          # a trial runs on this long after its last ramp: at the slow corner Q_N of B falls 1.06 ns after CLK
 PREPARE_SETTLE_S = 1e-9         # after an edge that only prepares the stored value
 QUIET_S = 1e-9                  # a window in which only charge is measured
 PREPARE_SLEW_S = 400e-12        # edges that only prepare a state, as the latch's
 PROBE_WINDOW_S = 30e-9          # a probe's window after its edge, as the latch's
-PIN_WINDOW_S = 30e-9            # a pin-energy window: at 125 C, 10 ns left 29 nA against 15 nA of leakage
+# A flip-flop's energy windows last at least 30 ns. At 125 C, 10 ns after CLK stored 0 the supply
+# still drew 25.5 nA against the state's 14.8 nA of leakage, past the 10 nA that section 8 allows.
+MIN_WINDOW_S = 30e-9
+PIN_WINDOW_S = MIN_WINDOW_S
 LEAKAGE_S = 100e-6              # a leakage state's hold before its power is read (within 2% of 1 ms's)
 
 
