@@ -130,8 +130,14 @@ Severity is graded as follows.
        against the budget of 1.5 CPU minutes per two-input gate and corner. In ``make step-check``
        (2026-12-22) the 49 points of ugs_nand2_1 pin A at typical 27 C agreed with a 0.5 ps
        reference within 1.6 ps in delay and 0.7 ps in slew, at 5.2 against 47 CPU seconds. The
-       constraint grids come with the flip-flops' sequential Liberty (rows
-       ``unbuilt:liberty:ugs_dffsr_*`` and ``unbuilt:arcs:ugs_dffsr_*``).
+       flip-flops' sequential Liberty (README section 8.1) has constraint grids of 3 x 3 with
+       12 counted halvings whose ends must differ, and a budget of 1,880 transients a flip-flop
+       and corner against 1,869 planned. ``make lib`` on 2026-12-23 took 1,320 to 1,382 CPU
+       seconds a flip-flop and corner and 249.88 CPU minutes in all, so ``ci:cpu_minutes``
+       stands in signoff/pending. tests/test_flipflop.py holds the bisection, the rule, one
+       setup and one hold against a 1 ps sweep and the clock pin's energy against a deck of its
+       own. A flip-flop that never captures stops at the clock probe with a message that names
+       the run folders but not the pin and edge, an expected miss in that test.
    * - D11
      - The die sits inside signoff without a budget (DRC about 4 to 5 minutes on one thread,
        LVS and pex of about 5,000 transistors).

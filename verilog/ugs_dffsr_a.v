@@ -16,4 +16,23 @@ module ugs_dffsr_a (D, CLK, SET_N, RESET_N, Q, Q_N);
     endcase
   assign Q = q_state;
   assign Q_N = q_n_state;
+  specify
+    // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
+    (CLK => Q) = (0.3520, 0.4221);
+    (SET_N => Q) = (0.2239, 0.2239);
+    (RESET_N => Q) = (0.3651, 0.3651);
+    (CLK => Q_N) = (0.3338, 0.4397);
+    (SET_N => Q_N) = (0.5510, 0.5510);
+    (RESET_N => Q_N) = (0.2275, 0.2275);
+    $setup(D, posedge CLK, 0.1395);
+    $hold(posedge CLK, D, 0.0261);
+    $recovery(posedge SET_N, posedge CLK, -0.0051);
+    $removal(posedge SET_N, posedge CLK, 0.0340);
+    $recovery(posedge RESET_N, posedge CLK, 0.1548);
+    $removal(posedge RESET_N, posedge CLK, 0.0142);
+    $width(posedge CLK, 0.2012);
+    $width(negedge CLK, 0.2664);
+    $width(negedge SET_N, 0.1695);
+    $width(negedge RESET_N, 0.2004);
+  endspecify
 endmodule

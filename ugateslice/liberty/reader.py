@@ -38,7 +38,8 @@ def _entry(group, kind: str, where: str) -> float:
 def specify_point(path: Path) -> tuple[float, float]:
     """Input slew (ns) and load (pF) of SPECIFY_POINT in the delay template of the library."""
     lib = read(path)
-    templates = lib.get_groups("lu_table_template")
+    templates = [t for t in lib.get_groups("lu_table_template")
+                 if str(t.get("variable_2", "")).strip('"') == "total_output_net_capacitance"]
     if len(templates) != 1:
         raise LibertyError(f"{path}: {len(templates)} delay templates, one expected")
     i, j = SPECIFY_POINT
