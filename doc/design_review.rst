@@ -132,8 +132,8 @@ Severity is graded as follows.
        reference within 1.6 ps in delay and 0.7 ps in slew, at 5.2 against 47 CPU seconds. The
        flip-flops' sequential Liberty (README section 8.1) has constraint grids of 3 x 3 with
        12 counted halvings whose ends must differ, and a budget of 1,880 transients a flip-flop
-       and corner against 1,869 planned. ``make lib`` on 2026-12-23 took 1,320 to 1,382 CPU
-       seconds a flip-flop and corner and 249.88 CPU minutes in all, so ``ci:cpu_minutes``
+       and corner against 1,869 planned. The CI run of 4ce948b (2026-12-23) took about
+       1,400 CPU seconds a flip-flop and corner and 258.89 CPU minutes of characterisation, so ``ci:cpu_minutes``
        stands in signoff/pending. tests/test_flipflop.py holds the bisection, the rule, one
        setup and one hold against a 1 ps sweep and the clock pin's energy against a deck of its
        own. A flip-flop that never captures stops at the clock probe with a message that names

@@ -18,21 +18,21 @@ module ugs_dffsr_a (D, CLK, SET_N, RESET_N, Q, Q_N);
   assign Q_N = q_n_state;
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (CLK => Q) = (0.3520, 0.4221);
-    (SET_N => Q) = (0.2239, 0.2239);
-    (RESET_N => Q) = (0.3651, 0.3651);
-    (CLK => Q_N) = (0.3338, 0.4397);
-    (SET_N => Q_N) = (0.5510, 0.5510);
-    (RESET_N => Q_N) = (0.2275, 0.2275);
-    $setup(D, posedge CLK, 0.1395);
-    $hold(posedge CLK, D, 0.0261);
-    $recovery(posedge SET_N, posedge CLK, -0.0051);
-    $removal(posedge SET_N, posedge CLK, 0.0340);
-    $recovery(posedge RESET_N, posedge CLK, 0.1548);
-    $removal(posedge RESET_N, posedge CLK, 0.0142);
-    $width(posedge CLK, 0.2012);
-    $width(negedge CLK, 0.2664);
+    (CLK => Q) = (0.3525, 0.4189);
+    (SET_N => Q) = (0.2240, 0.2240);
+    (RESET_N => Q) = (0.3652, 0.3652);
+    (CLK => Q_N) = (0.3308, 0.4397);
+    (SET_N => Q_N) = (0.5504, 0.5504);
+    (RESET_N => Q_N) = (0.2272, 0.2272);
+    $setup(D, posedge CLK, 0.1400);
+    $hold(posedge CLK, D, 0.0249);
+    $recovery(posedge SET_N, posedge CLK, -0.0034);
+    $removal(posedge SET_N, posedge CLK, 0.0329);
+    $recovery(posedge RESET_N, posedge CLK, 0.1553);
+    $removal(posedge RESET_N, posedge CLK, 0.0119);
+    $width(posedge CLK, 0.2015);
+    $width(negedge CLK, 0.2653);
     $width(negedge SET_N, 0.1695);
-    $width(negedge RESET_N, 0.2004);
+    $width(negedge RESET_N, 0.1993);
   endspecify
 endmodule

@@ -18,21 +18,21 @@ module ugs_dffsr_b (D, CLK, SET_N, RESET_N, Q, Q_N);
   assign Q_N = q_n_state;
   specify
     // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
-    (CLK => Q) = (0.3560, 0.4447);
-    (SET_N => Q) = (0.2239, 0.2239);
+    (CLK => Q) = (0.3564, 0.4406);
+    (SET_N => Q) = (0.2240, 0.2240);
     (RESET_N => Q) = (0.3759, 0.3759);
-    (CLK => Q_N) = (0.3590, 0.4434);
-    (SET_N => Q_N) = (0.5912, 0.5912);
-    (RESET_N => Q_N) = (0.2249, 0.2249);
+    (CLK => Q_N) = (0.3550, 0.4433);
+    (SET_N => Q_N) = (0.5902, 0.5902);
+    (RESET_N => Q_N) = (0.2247, 0.2247);
     $setup(D, posedge CLK, 0.1565);
-    $hold(posedge CLK, D, 0.0488);
-    $recovery(posedge SET_N, posedge CLK, -0.0136);
-    $removal(posedge SET_N, posedge CLK, 0.0368);
+    $hold(posedge CLK, D, 0.0465);
+    $recovery(posedge SET_N, posedge CLK, -0.0108);
+    $removal(posedge SET_N, posedge CLK, 0.0340);
     $recovery(posedge RESET_N, posedge CLK, 0.1531);
-    $removal(posedge RESET_N, posedge CLK, 0.0385);
-    $width(posedge CLK, 0.2126);
-    $width(negedge CLK, 0.3075);
-    $width(negedge SET_N, 0.1709);
-    $width(negedge RESET_N, 0.2183);
+    $removal(posedge RESET_N, posedge CLK, 0.0363);
+    $width(posedge CLK, 0.2095);
+    $width(negedge CLK, 0.3033);
+    $width(negedge SET_N, 0.1726);
+    $width(negedge RESET_N, 0.2154);
   endspecify
 endmodule

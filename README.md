@@ -508,10 +508,10 @@ second is 23587b2, with both.
 | build/ after signoff | 3.47 GB | 0.63 GB | 3 GB |
 
 Both goals are met in the second run. The flip-flops' sequential Liberty (section 8.1) then
-added 1,869 transients and about 22 CPU-minutes a flip-flop and corner. `make lib` on the
-8-core machine on 2026-12-23, before the merge, took 36.5 wall and 249.88 CPU-minutes for
-24,895 transients, so the CPU goal is missed and `ci:cpu_minutes` stands in signoff/pending
-with that figure. The 60-minute gate is the one that CI holds. In the
+added 1,869 transients and about 22 CPU-minutes a flip-flop and corner. `bash .ci/run` of
+4ce948b on a fresh clone with an empty HOME (8 cores, 2026-12-23) took 42.13 wall and 280.13
+CPU-minutes, 35.97 and 258.89 of them in characterisation (24,895 transients), so the CPU goal
+is missed and `ci:cpu_minutes` stands in signoff/pending with that figure. The 60-minute gate is the one that CI holds. In the
 first run the logic check's waveforms of the arrays held 2.9 GB of build/, and the 65 more
 items of the second come from the third slice of each column. The first run shared the
 machine with other signoff runs for part of its time, so its wall minutes read somewhat high.
@@ -635,7 +635,7 @@ signoff found the cell still failing at 113.6 ps).
 The budget is a count, 1,880 transients a flip-flop and corner, against the 1,869 the plan
 runs: 20 leakage states, 36 probes, 7 pin-energy transients, 98 clock arcs, 196 preset and
 clear arcs and 1,512 constraint trials (108 searches of 14 trials each: both ends and 12
-halvings). In `make lib` of 2026-12-23 each flip-flop took 1,320 to 1,382 CPU seconds a corner.
+halvings). In the CI run of 4ce948b each flip-flop took about 1,400 CPU seconds a corner.
 
 The Verilog of each flip-flop carries its delays and the timing checks `$setup`, `$hold`,
 `$recovery`, `$removal` and `$width` at the specify point of the typical Liberty. The setup,
