@@ -137,7 +137,8 @@ Severity is graded as follows.
        stands in signoff/pending. tests/test_flipflop.py holds the bisection, the rule, one
        setup and one hold against a 1 ps sweep and the clock pin's energy against a deck of its
        own. A flip-flop that never captures stops at the clock probe with a message that names
-       the run folders but not the pin and edge, an expected miss in that test.
+       the cell, corner, clock edge, data value and the output that did not move, and no
+       Liberty is written (test_flipflop.py, the never_captures case).
    * - D11
      - The die sits inside signoff without a budget (DRC about 4 to 5 minutes on one thread,
        LVS and pex of about 5,000 transistors).

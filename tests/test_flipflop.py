@@ -409,10 +409,6 @@ def test_flip_flop_that_never_captures_writes_no_liberty(never_captures):
     assert not stale.exists() and not list(out.glob("*.lib"))
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the clock probes' delay measures are not optional, so ngspice's 'out of interval' stops the first "
-    "pool, and the message names only the run folders (ff_probe_clock_q, ff_probe_clock_q_n), not CLK or "
-    "the edge"))
 def test_flip_flop_that_never_captures_is_named(never_captures):
     first = never_captures[1].splitlines()[0]
     for word in (CELL, "typ_1p20V_27C", FF.clock, "rise"):

@@ -494,7 +494,7 @@ class _FlipFlopWork:
         jobs.append(self._job("ff_pins", deck, events))
         for y in (ff.q, ff.qn):
             deck, events = flipflop.clock_arc(self.cell, self.path, self.ports, ff, y, self._probe_points(),
-                                              self.slews, self.loads, fixed, vdd)
+                                              self.slews, self.loads, fixed, vdd, probe=True)
             jobs.append(self._job(f"ff_probe_clock_{y.lower()}", deck, events))
             for pin in self.async_pins:
                 for n, side in enumerate(self.sides):
@@ -506,11 +506,24 @@ class _FlipFlopWork:
     def _delays(self, values: dict, points, events: tuple[int, ...]) -> list[list[float]]:
         return [[values[f"delay_{i}_{j}_{n}"] for n in events] for i, j in points]
 
+    def _stored(self, values: dict, y: str) -> None:
+        """Stop unless every clock rise of the probe moved y: event 0 stores D = 1, event 2 stores D = 0."""
+        ff = self.ff
+        for i, j in self._probe_points():
+            for n, value in ((0, 1), (2, 0)):
+                if values.get(f"delay_{i}_{j}_{n}") is None:
+                    edge = "rise" if (value == 1) == (y == ff.q) else "fall"
+                    raise CharacteriseError(
+                        f"{self.where}: the {ff.clock} rise never stored {ff.data} = {value}, since {y} did not "
+                        f"{edge} within {flipflop.PROBE_WINDOW_S * 1e9:g} ns of the edge (probe at "
+                        f"{self.slews[i] * 1e9:g} ns and {self.loads[j] * 1e12:g} pF)")
+
     def second_jobs(self, done: dict) -> list[Job]:
         ff, vdd = self.ff, self.vdd
         jobs = []
         for y in (ff.q, ff.qn):
             values = done[self.name(f"ff_probe_clock_{y.lower()}")].values
+            self._stored(values, y)
             least, most = self._delays(values, self._probe_points(), (0, 2))
             t50 = _probe_t50(least, most, self.loads, f"{self.where}: {ff.clock} -> {y}")
             for i in range(len(self.slews)):

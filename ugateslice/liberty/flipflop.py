@@ -281,9 +281,12 @@ def _event_measures(tag: str, e: Event, y: str, y_rises: bool | None, z: str, vd
 
 
 def clock_arc(cell: str, netlist: str, ports: list[str], ff: FlipFlopPins, y: str, points: list[tuple[int, int]],
-              slews: list[float], loads: list[float], window, vdd: float) -> tuple[Deck, dict]:
+              slews: list[float], loads: list[float], window, vdd: float, probe: bool = False) -> tuple[Deck, dict]:
     """A transient a grid point: after clear, CLK rises and stores 1 (event 0), falls, D falls, and
-    CLK rises again and stores 0 (event 2). `window(i, j)` is the time after each measured ramp."""
+    CLK rises again and stores 0 (event 2). `window(i, j)` is the time after each measured ramp.
+
+    In a probe the delays and slews may be absent, so that a clock edge which stores nothing is
+    named by the characteriser rather than by ngspice's measure."""
     z = ff.qn if y == ff.q else ff.q
     lines = _header(ports, cell, netlist, ff, {y: 1e-15, z: loads[0]}) + [".control"]
     measures, events = [], {}
@@ -313,8 +316,9 @@ def clock_arc(cell: str, netlist: str, ports: list[str], ff: FlipFlopPins, y: st
             measures += names
         lines += ["destroy all", "reset"]
     lines += [".endc", ".end"]
-    return Deck(f"clock arc {ff.clock} -> {y} of {cell}", "\n".join(lines) + "\n", measures,
-                analyses=len(points)), events
+    crossings = [m for m in measures if m.startswith(("delay_", "slew_"))] if probe else []
+    return Deck(f"clock arc {ff.clock} -> {y} of {cell}", "\n".join(lines) + "\n",
+                [m for m in measures if m not in crossings], optional=crossings, analyses=len(points)), events
 
 
 # ---- PRESET AND CLEAR ARCS ----

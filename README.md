@@ -582,7 +582,9 @@ are H, because SET_N and RESET_N low together drive Q and Q_N high (section 5.2)
 
 The arcs carry the grid's load on the measured output and the least load (1 fF) on the other.
 The preset and clear arcs hold D and CLK at the side state that was slowest at two probes (the
-slowest slew at the least and the greatest load), and they carry no `when`. The difference
+slowest slew at the least and the greatest load), and they carry no `when`. A clock probe
+whose edge stores nothing stops the characteriser with a message that names the cell, corner,
+clock edge, data value and the output that did not move, and then no Liberty is written. The difference
 between the side states is large for Q_N after SET_N, because with CLK high the preset passes
 g1, g2 and g3 before g6 can fall. Each window after a measured ramp lasts ten expected delays
 and at least 30 ns, and it must end settled as in section 8. The floor is three times the
