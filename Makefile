@@ -102,8 +102,10 @@ clean:
 	rm -rf build
 
 # our cells against the kit's nearest cells, in one bench
-KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand3_1
-OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1
+KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand3_1 \
+	sg13g2_dfrbp_1 sg13g2_sdfbbp_1
+OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1 ugs_dffsr_a ugs_dffsr_b
+# KIT_WORKERS=n runs n ngspice runs at once in place of the generator's own WORKERS
 KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 .PHONY: kit-comparison
 kit-comparison: reports/kit-comparison.md
@@ -113,4 +115,4 @@ $(KIT_EXTRACTED): build/extracted/%.spice: signoff/ugateslice.toml | check-kit
 reports/kit-comparison.md: $(KIT_EXTRACTED) $(OWN_COMPARED:%=build/extracted/%.spice) \
 		signoff/ugateslice.limits.toml $(READY) $(PKG) | check-kit
 	@mkdir -p reports
-	$(PYTHON) -m ugateslice.study.kit_compare $@
+	$(PYTHON) -m ugateslice.study.kit_compare $@ $(if $(KIT_WORKERS),--workers $(KIT_WORKERS))

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import re
 import statistics
 import subprocess
 import sys
@@ -13,7 +14,7 @@ import klayout.db as db
 from .. import kit
 from ..layout.slice import FitError
 from ..liberty import characterise as ch
-from ..liberty import decks, extracted, logic, reader, writer
+from ..liberty import decks, extracted, flipflop, logic, reader, writer
 from ..liberty.cells import cell_table
 from ..sim import ngspice
 
@@ -121,6 +122,8 @@ class Comparison:
     liberty: dict[str, dict[str, float]]     # kit cell -> figure -> value in the kit's typical Liberty
     other_drives: list[str] = field(default_factory=list)
     other_corners: list[str] = field(default_factory=list)
+    shared: dict[str, SharedStates] = field(default_factory=dict)   # kit flip-flop -> leakage states both read
+    dont_use: list[str] = field(default_factory=list)               # kit flip-flops that its Liberty marks dont_use
 
 
 # ---- KIT FACTS ----
@@ -222,9 +225,10 @@ def lef_areas(names: list[str]) -> dict[str, float]:
 def other_drives(lib) -> list[str]:
     """The kit's cells with the footprint of a compared cell that are not compared themselves."""
     cells = lib.get_groups("cell")
-    footprints = {_text(c.get("cell_footprint")) for c in cells if _text(c.args[0]) in KIT_NAMES}
+    compared = KIT_NAMES + KIT_FLOP_NAMES
+    footprints = {_text(c.get("cell_footprint")) for c in cells if _text(c.args[0]) in compared}
     return [_text(c.args[0]) for c in cells
-            if _text(c.get("cell_footprint")) in footprints and _text(c.args[0]) not in KIT_NAMES]
+            if _text(c.get("cell_footprint")) in footprints and _text(c.args[0]) not in compared]
 
 
 def _interpolate(index: list[float], values: list[float], x: float) -> float:
@@ -267,6 +271,25 @@ def _liberty_arc(out, kind: str, pin: str, side: dict[str, int], where: str):
     return groups[0], (None if when is None else _verilog(_text(when)))
 
 
+def _only_table(group, kind: str, where: str):
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        raise CompareError(f"{where}: {len(tables)} {kind} tables, one expected")
+    return tables[0]
+
+
+def _entry(group, kind: str, point: Point, where: str) -> float:
+    """A delay table's figure at the bench point, times 1000 (ns to ps, pJ to fJ): the slew is an
+    index entry, the load is interpolated."""
+    t = _only_table(group, kind, where)
+    slews = [float(x) for x in t.get_array("index_1")[0]]
+    loads = [float(x) for x in t.get_array("index_2")[0]]
+    if point.slew_ns not in slews:
+        raise CompareError(f"{where}: {kind} has no row for the slew {point.slew_ns:g} ns")
+    row = slews.index(point.slew_ns)
+    return _interpolate(loads, [float(x) for x in t.get_array("values")[row]], point.load_pf) * 1e3
+
+
 def _assemble(pair: Pair, output: str, arcs: dict[str, tuple], leakage_pw: float,
               capacitance_ff: dict[str, float]) -> dict[str, str | float]:
     """The figures of one cell under our pin names: arcs maps our pin to (side inputs, delay rise,
@@ -293,16 +316,7 @@ def liberty_figures(lib, path: Path, pair: Pair, point: Point, bench: ch.CellRes
     out = _group(cell, "pin", output, f"{path}: {name}")
 
     def entry(group, kind: str, where: str) -> float:
-        tables = group.get_groups(kind)
-        if len(tables) != 1:
-            raise CompareError(f"{where}: {len(tables)} {kind} tables, one expected")
-        t = tables[0]
-        slews = [float(x) for x in t.get_array("index_1")[0]]
-        loads = [float(x) for x in t.get_array("index_2")[0]]
-        if point.slew_ns not in slews:
-            raise CompareError(f"{where}: {kind} has no row for the slew {point.slew_ns:g} ns")
-        row = slews.index(point.slew_ns)
-        return _interpolate(loads, [float(x) for x in t.get_array("values")[row]], point.load_pf) * 1e3
+        return _entry(group, kind, point, where)
 
     arcs = {}
     for ours in pair.arcs:
@@ -329,6 +343,274 @@ def liberty_figures(lib, path: Path, pair: Pair, point: Point, bench: ch.CellRes
     return _assemble(pair, names[output], arcs, statistics.mean(leakage), capacitance)
 
 
+# ---- FLIP-FLOPS: KIT FACTS ----
+
+@dataclass(frozen=True)
+class KitFlop:
+    """One of the kit's flip-flops, read in our pin names."""
+    name: str
+    pins: dict[str, str]                        # the kit's pin -> ours
+    ties: tuple[tuple[str, int], ...] = ()      # the kit's pins held at a level throughout
+
+    @property
+    def short(self) -> str:
+        return self.name.removeprefix("sg13g2_")
+
+    @property
+    def reading(self) -> str:
+        held = [f"{p} held {'high' if v else 'low'}" for p, v in self.ties]
+        return ", ".join([f"{k} as {v}" for k, v in self.pins.items()] + held)
+
+    def kit_of(self) -> dict[str, str]:
+        """Our pin -> the kit's."""
+        return {ours: theirs for theirs, ours in self.pins.items()}
+
+
+FLOP_PINS = {"Q": "Q", "Q_N": "Q_N", "CLK": "CLK", "D": "D", "RESET_B": "RESET_N"}
+OWN_FLOPS = ["ugs_dffsr_a", "ugs_dffsr_b"]
+KIT_FLOPS = [
+    KitFlop("sg13g2_dfrbp_1", FLOP_PINS),
+    # the scan input held inactive: SCE low selects D, and SCD is held low as well
+    KitFlop("sg13g2_sdfbbp_1", FLOP_PINS | {"SET_B": "SET_N"}, (("SCD", 0), ("SCE", 0))),
+]
+KIT_FLOP_NAMES = [k.name for k in KIT_FLOPS]
+
+
+def _flop_title(name: str) -> str:
+    return name.removeprefix("ugs_").upper()
+
+
+def _level(group, key: str, where: str) -> int:
+    text = _text(_attribute(group, key, where))
+    if text not in ("H", "L"):
+        raise CompareError(f"{where}: {key} is {text}, H or L expected")
+    return int(text == "H")
+
+
+def kit_flop(lib, path: Path, k: KitFlop, own_name: str, own: ch.Cell, area: float) -> ch.Cell:
+    """The kit's flip-flop in its own pin names, with its inputs in the order of ours and its held
+    pins last. Read through the pin map with the held pins at their levels, its ff group must store
+    D at the rising clock and clear and preset as ours do."""
+    ours = own.flip_flop
+    if ours is None:
+        raise CompareError(f"{own_name} is no flip-flop, so {k.name} cannot be read against it")
+    cell = _cell(lib, k.name, path)
+    where = f"{path}: {k.name}"
+    pins = {_text(p.args[0]): p for p in cell.get_groups("pin")}
+    held = dict(k.ties)
+    own_pins = own.inputs + own.outputs
+    read = list(k.pins.values())
+    problems = []
+    if [n for n in pins if n not in k.pins and n not in held]:
+        problems.append(f"the kit's {' '.join(n for n in pins if n not in k.pins and n not in held)} unread")
+    if [n for n in list(k.pins) + list(held) if n not in pins]:
+        problems.append(f"no kit pin {' '.join(n for n in list(k.pins) + list(held) if n not in pins)}")
+    if [v for v in read if v not in own_pins]:
+        problems.append(f"{' '.join(v for v in read if v not in own_pins)} not ours")
+    if len(set(read)) != len(read) or set(k.pins) & set(held):
+        problems.append("a pin read twice")
+    needed = [p for p in (ours.clock, ours.data, ours.q, ours.qn, ours.clear) if p not in read]
+    if needed:
+        problems.append(f"our {' '.join(needed)} read from nothing")
+    if problems:
+        raise CompareError(f"{where} has pins {' '.join(pins)} and {own_name} has {' '.join(own_pins)}, but the "
+                           f"pin map reads {k.reading} ({'; '.join(problems)})")
+    direction = {n: _text(_attribute(p, "direction", f"{where} pin {n}")) for n, p in pins.items()}
+    for n in list(k.pins) + list(held):
+        expected = "output" if k.pins.get(n) in own.outputs else "input"
+        if direction[n] != expected:
+            theirs = f"our {k.pins[n]}" if n in k.pins else "a held pin"
+            raise CompareError(f"{where}: pin {n} is an {direction[n]}, and {theirs} is an {expected}")
+
+    kit_of = k.kit_of()
+    groups = cell.get_groups("ff")
+    if len(groups) != 1:
+        raise CompareError(f"{where}: {len(groups)} ff groups, one expected")
+    ff = groups[0]
+    state_vars = [_text(a) for a in ff.args]
+    if len(state_vars) != 2:
+        raise CompareError(f"{where}: ff ({', '.join(state_vars)}), two state variables expected")
+    for out, var in ((ours.q, state_vars[0]), (ours.qn, state_vars[1])):
+        pin = kit_of[out]
+        function = _text(_attribute(pins[pin], "function", f"{where} pin {pin}"))
+        if function != var:
+            raise CompareError(f"{where}: pin {pin}, read as our {out}, has the function {function}, not {var}")
+    clocked_on = _text(_attribute(ff, "clocked_on", f"{where} ff"))
+    if clocked_on != kit_of[ours.clock]:
+        raise CompareError(f"{where}: the ff group is clocked on {clocked_on}, and the pin map reads "
+                           f"{kit_of[ours.clock]} as our {ours.clock}")
+    next_state = _verilog(_text(_attribute(ff, "next_state", f"{where} ff")))
+    clear = _verilog(_text(_attribute(ff, "clear", f"{where} ff")))
+    preset = ff.get("preset")
+    preset = None if preset is None else _verilog(_text(preset))
+    preset_pin = kit_of.get(ours.preset) if ours.preset else None
+    if preset_pin and preset is None:
+        raise CompareError(f"{where}: the pin map reads {preset_pin} as our {ours.preset}, and the ff group has "
+                           "no preset")
+    free = [n for n in pins if direction[n] == "input" and n not in held]
+    shown = ", ".join(f"{p} {'high' if v else 'low'}" for p, v in k.ties)
+    for state in logic.all_states(free):
+        s = state | held
+        at = logic.when(state) + (f", with {shown}" if shown else "")
+        if logic.evaluate(next_state, s) != s[kit_of[ours.data]]:
+            raise CompareError(f"{where}: the next state {next_state} is not {kit_of[ours.data]} at {at}")
+        if logic.evaluate(clear, s) != 1 - s[kit_of[ours.clear]]:
+            raise CompareError(f"{where}: the clear {clear} is not {kit_of[ours.clear]} low at {at}")
+        if preset is not None:
+            asserted = 0 if preset_pin is None else 1 - s[preset_pin]
+            if logic.evaluate(preset, s) != asserted:
+                raise CompareError(f"{where}: the preset {preset} is not "
+                                   + (f"{preset_pin} low" if preset_pin else "held inactive") + f" at {at}")
+    both_qn = 1
+    if preset_pin:
+        if _level(ff, "clear_preset_var1", f"{where} ff") != 1:
+            raise CompareError(f"{where}: with preset and clear asserted Q is low, and the characteriser "
+                               "expects it high")
+        both_qn = _level(ff, "clear_preset_var2", f"{where} ff")
+    inputs = [kit_of[p] for p in own.inputs if p in kit_of] + [p for p, _ in k.ties]
+    outputs = [kit_of[p] for p in own.outputs]
+    return ch.Cell(inputs, outputs, {}, area, flip_flop=flipflop.FlipFlopPins(
+        kit_of[ours.clock], kit_of[ours.data], kit_of[ours.q], kit_of[ours.qn], kit_of[ours.clear], preset_pin,
+        ties=k.ties, both_qn=both_qn))
+
+
+def kit_flops(lib, path: Path, ours: dict[str, ch.Cell], areas: dict[str, float]) -> dict[str, ch.Cell]:
+    """Every kit flip-flop, read against each of ours: the kit's cell must read the same way against both."""
+    cells = {}
+    for k in KIT_FLOPS:
+        read = [kit_flop(lib, path, k, own, ours[own], areas[k.name]) for own in OWN_FLOPS]
+        if any(r != read[0] for r in read):
+            raise CompareError(f"{k.name} reads differently against {_listed(OWN_FLOPS)}")
+        cells[k.name] = read[0]
+    return cells
+
+
+def _conjunction(when: str, where: str) -> dict[str, int]:
+    """The state of a `when` that is a product of pins, as Liberty writes it (& or *, parentheses)."""
+    state = {}
+    for term in _verilog(when).replace("(", " ").replace(")", " ").split("&"):
+        name = term.strip().removeprefix("!").strip()
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or name in state:
+            raise CompareError(f"{where}: `{when}` is not a product of distinct pins")
+        state[name] = int(not term.strip().startswith("!"))
+    return state
+
+
+def _flop_states(r: ch.CellResult) -> list[tuple[dict[str, int], float]]:
+    """The leakage states that the characteriser read, each with its pW."""
+    return [(_state(when), pw) for when, pw in r.leakage]
+
+
+@dataclass(frozen=True)
+class SharedStates:
+    """The leakage states of a kit flip-flop that its Liberty and our bench both read."""
+    whens: tuple[str, ...]      # as the bench names them
+    liberty: int                # the Liberty's states with the held pins at their levels
+    bench: int
+
+
+def shared_states(lib, path: Path, bench: ch.CellResult) -> tuple[SharedStates, float]:
+    """The states both read, and the Liberty's mean leakage over them (pW)."""
+    ff = bench.flip_flop
+    cell = _cell(lib, bench.cell, path)
+    where = f"{path}: {bench.cell} leakage_power"
+    held = dict(ff.ties)
+    ours = {tuple(sorted(s.items())): when for (s, _), (when, _) in zip(_flop_states(bench), bench.leakage)}
+    found, values, total = [], [], 0
+    for g in cell.get_groups("leakage_power"):
+        if g.get("when") is None:
+            continue
+        state = _conjunction(_text(g.get("when")), where)
+        if any(state.get(p, v) != v for p, v in held.items()):
+            continue
+        total += 1
+        key = tuple(sorted((p, v) for p, v in state.items() if p not in held))
+        if key in ours and ours[key] not in found:
+            found.append(ours[key])
+            values.append(float(_attribute(g, "value", where)))
+    if not found:
+        raise CompareError(f"{where}: no state that the bench read")
+    return SharedStates(tuple(found), total, len(bench.leakage)), statistics.mean(values)
+
+
+def _bilinear(group, kind: str, x: float, y: float, where: str) -> float:
+    """A constraint table at (constrained pin's slew x, clock's slew y), times 1000 (ns to ps)."""
+    t = _only_table(group, kind, where)
+    index_1 = [float(v) for v in t.get_array("index_1")[0]]
+    index_2 = [float(v) for v in t.get_array("index_2")[0]]
+    rows = [[float(v) for v in row] for row in t.get_array("values")]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise CompareError(f"{where}: {kind} holds {len(rows)} rows for {len(index_1)} x {len(index_2)} indices")
+    return _interpolate(index_1, [_interpolate(index_2, row, y) for row in rows], x) * 1e3
+
+
+def _passive(group, kind: str, point: Point, where: str) -> float:
+    """A pin's one-dimensional energy table at the bench slew (fJ)."""
+    t = _only_table(group, kind, where)
+    slews = [float(x) for x in t.get_array("index_1")[0]]
+    if point.slew_ns not in slews:
+        raise CompareError(f"{where}: {kind} has no entry for the slew {point.slew_ns:g} ns")
+    return float(t.get_array("values")[0][slews.index(point.slew_ns)]) * 1e3
+
+
+def _holding(pin, state: dict[str, int], where: str):
+    """The pin's one internal_power group whose `when` holds in the state."""
+    groups = [g for g in pin.get_groups("internal_power") if g.get("when") is not None
+              and logic.evaluate(_verilog(_text(g.get("when"))), state)]
+    if len(groups) != 1:
+        raise CompareError(f"{where}: {len(groups)} internal_power groups hold at {logic.when(state)}, one expected")
+    return groups[0]
+
+
+def flop_liberty(lib, path: Path, point: Point, bench: ch.CellResult) -> tuple[dict[str, float], SharedStates]:
+    """The kit's own Liberty figures of a flip-flop at the bench point, under the labels of
+    flop_figures, and the leakage states that the Liberty and the bench both read."""
+    ff = bench.flip_flop
+    name = bench.cell
+    cell = _cell(lib, name, path)
+    where = f"{path}: {name}"
+    held = dict(ff.ties)
+    q, qn, clock, data = (_group(cell, "pin", p, where) for p in (ff.q, ff.qn, ff.clock, ff.data))
+    arcs = {}
+    for y, out in ((ff.q, q), (ff.qn, qn)):
+        here = f"{where} {ff.clock} -> {y}"
+        timing, _ = _liberty_arc(out, "timing", ff.clock, held, here)
+        if _text(timing.get("timing_type")) != "rising_edge":
+            raise CompareError(f"{here}: the timing group is {_text(timing.get('timing_type'))}, rising_edge expected")
+        power, _ = _liberty_arc(out, "internal_power", ff.clock, held, here)
+        arcs[y] = (timing, power, here)
+    timing, _, here = arcs[ff.q]
+    values = {FLOP_TIMING[0]: _entry(timing, "cell_rise", point, here),
+              FLOP_TIMING[1]: _entry(timing, "cell_fall", point, here),
+              FLOP_TIMING[2]: _entry(timing, "rise_transition", point, here),
+              FLOP_TIMING[3]: _entry(timing, "fall_transition", point, here)}
+    for kind, (rise_label, fall_label) in (("setup_rising", FLOP_CONSTRAINTS[:2]),
+                                           ("hold_rising", FLOP_CONSTRAINTS[2:])):
+        here = f"{where} {kind} of {ff.data}"
+        groups = [g for g in data.get_groups("timing") if _text(g.get("timing_type")) == kind
+                  and _text(g.get("related_pin")) == ff.clock]
+        if len(groups) != 1:
+            raise CompareError(f"{here}: {len(groups)} timing groups, one expected")
+        values[rise_label] = _bilinear(groups[0], "rise_constraint", point.slew_ns, point.slew_ns, here)
+        values[fall_label] = _bilinear(groups[0], "fall_constraint", point.slew_ns, point.slew_ns, here)
+    # the clock pin's energy in the state in which the bench measures it: D and Q low
+    state = {p: 1 for p in bench.inputs if p != ff.clock} | held | {ff.data: 0, ff.q: 0, ff.qn: 1}
+    here = f"{where} pin {ff.clock}"
+    steady = _holding(clock, state, here)
+    rise, fall = _passive(steady, "rise_power", point, here), _passive(steady, "fall_power", point, here)
+    # a storing edge's energy lies on the outputs, the rising one's rise_power and the falling one's fall_power
+    store = {}
+    for y, z in ((ff.q, ff.qn), (ff.qn, ff.q)):
+        store[y] = (_entry(arcs[y][1], "rise_power", point, arcs[y][2])
+                    + _entry(arcs[z][1], "fall_power", point, arcs[z][2]) - rise)
+    values |= _energies(rise, fall, store[ff.q], store[ff.qn])
+    states, leakage = shared_states(lib, path, bench)
+    values[FLOP_SHARED_LEAKAGE] = leakage
+    for label, pin in ((FLOP_CAPACITANCE[0], clock), (FLOP_CAPACITANCE[1], data)):
+        values[label] = float(_attribute(pin, "capacitance", f"{where} pin {_text(pin.args[0])}")) * 1e3
+    return values, states
+
+
 # ---- RUN ----
 
 def _output(command: list[str]) -> str:
@@ -348,10 +630,11 @@ def this_run(argv: list[str]) -> Run:
 
 
 def missing_extractions(folder: Path) -> list[Path]:
-    return [folder / f"{n}.spice" for n in OWN_NAMES + KIT_NAMES if not (folder / f"{n}.spice").is_file()]
+    return [folder / f"{n}.spice" for n in OWN_NAMES + OWN_FLOPS + KIT_NAMES + KIT_FLOP_NAMES
+            if not (folder / f"{n}.spice").is_file()]
 
 
-def compare(run: Run, folder: Path = extracted.EXTRACTED) -> Comparison:
+def compare(run: Run, folder: Path = extracted.EXTRACTED, workers: int = WORKERS) -> Comparison:
     missing = missing_extractions(folder)
     if missing:
         raise CompareError("extraction missing: " + ", ".join(str(p) for p in missing)
@@ -364,14 +647,20 @@ def compare(run: Run, folder: Path = extracted.EXTRACTED) -> Comparison:
 
     lib, path = kit_liberty()
     point = bench_point(lib, path)
-    ours = cell_table(OWN_NAMES)
-    cells = ours | kit_cells(lib, path, ours, lef_areas(KIT_NAMES))
-    results = ch.characterise(cells, corners, folder, workers=WORKERS,
-                              points=([point.slew_ns], [point.load_pf]), runs=RUNS)
+    ours = cell_table(OWN_NAMES + OWN_FLOPS)
+    areas = lef_areas(KIT_NAMES + KIT_FLOP_NAMES)
+    cells = ours | kit_cells(lib, path, ours, areas) | kit_flops(lib, path, ours, areas)
+    # one slew, so the flip-flops' constraints are searched at the bench slew for both D and CLK
+    results = ch.characterise(cells, corners, folder, workers=workers,
+                              points=([point.slew_ns], [point.load_pf]), runs=RUNS, constraint_entries=(0,))
     bench = {r.cell: r for r in results if r.corner.name == CORNERS[0]}
-    return Comparison(point, run, results, {n: extracted.read(n, folder) for n in cells},
-                      {p.kit: liberty_figures(lib, path, p, point, bench[p.kit]) for p in PAIRS},
-                      other_drives(lib), [n for n in table if n not in CORNERS])
+    liberty = {p.kit: liberty_figures(lib, path, p, point, bench[p.kit]) for p in PAIRS}
+    shared = {}
+    for k in KIT_FLOP_NAMES:
+        liberty[k], shared[k] = flop_liberty(lib, path, point, bench[k])
+    dont_use = [k for k in KIT_FLOP_NAMES if _text(_cell(lib, k, path).get("dont_use")) == "true"]
+    return Comparison(point, run, results, {n: extracted.read(n, folder) for n in cells}, liberty,
+                      other_drives(lib), [n for n in table if n not in CORNERS], shared, dont_use)
 
 
 # ---- FIGURES ----
@@ -402,6 +691,91 @@ def figures(r: ch.CellResult, pair: Pair) -> dict[str, str | float]:
                       _one(a.rise_power, where) * 1e3, _one(a.fall_power, where) * 1e3)
     capacitance = {names[p]: statistics.mean(r.capacitance[p]) * 1e3 for p in r.inputs}
     return _assemble(pair, names[r.outputs[0]], arcs, statistics.mean(v for _, v in r.leakage), capacitance)
+
+
+# ---- FLIP-FLOP FIGURES ----
+
+FLOP_TIMING = ("CLK to Q delay, Q rising (ps)", "CLK to Q delay, Q falling (ps)",
+               "Q slew, rising (ps)", "Q slew, falling (ps)")
+FLOP_CONSTRAINTS = ("Setup, D rising (ps)", "Setup, D falling (ps)", "Hold, D rising (ps)", "Hold, D falling (ps)")
+FLOP_ENERGY = ("Clock pin energy, rise, D steady (fJ)", "Clock pin energy, fall, D steady (fJ)",
+               "Energy per clock, D steady (fJ)",
+               "Storing a 1, beyond the clock pin's rise (fJ)", "Storing a 0, beyond the clock pin's rise (fJ)",
+               "Energy per clock, storing a new value (fJ)")
+FLOP_LEAKAGE = "Leakage, mean of the states read (pW)"
+FLOP_LEAKAGE_SET = "Leakage, mean of the states with SET_N high (pW)"
+FLOP_SHARED_LEAKAGE = "Leakage, mean of the states both read (pW)"
+FLOP_CAPACITANCE = ("Input capacitance CLK (fF)", "Input capacitance D (fF)")
+
+
+def _energies(rise: float, fall: float, store_1: float, store_0: float) -> dict[str, float]:
+    """fJ: the clock pin's rise and fall with D steady, and each storing edge beyond the clock pin's rise."""
+    return dict(zip(FLOP_ENERGY, (rise, fall, rise + fall, store_1, store_0,
+                                  rise + fall + statistics.mean((store_1, store_0)))))
+
+
+def _clock_arc(r: ch.CellResult, y: str) -> ch.TimingArc:
+    ff = r.flip_flop
+    arcs = [a for a in r.timing if a.pin == ff.clock and a.output == y and a.timing_type == "rising_edge"]
+    if len(arcs) != 1:
+        raise CompareError(f"{r.cell} at {r.corner.name}: {len(arcs)} rising_edge arcs from {ff.clock} to {y}, "
+                           "one expected")
+    return arcs[0]
+
+
+def _constraint(r: ch.CellResult, pin: str, timing_type: str) -> ch.Constraint:
+    ff = r.flip_flop
+    found = [c for c in r.constraints if c.pin == pin and c.related == ff.clock and c.timing_type == timing_type]
+    if len(found) != 1:
+        raise CompareError(f"{r.cell} at {r.corner.name}: {len(found)} {timing_type} constraints of {pin} against "
+                           f"{ff.clock}, one expected")
+    return found[0]
+
+
+def _single(values: list[float] | None, where: str) -> float:
+    if values is None or len(values) != 1:
+        raise CompareError(f"{where}: {0 if values is None else len(values)} values, one expected")
+    return values[0]
+
+
+def flop_figures(r: ch.CellResult, states: tuple[str, ...] | None = None) -> dict[str, float]:
+    """A flip-flop's figures at the bench point in ps, fJ, pW and fF. With `states`, the leakage
+    is the mean over those states (the ones that the kit's Liberty reads as well)."""
+    ff = r.flip_flop
+    where = f"{r.cell} at {r.corner.name}"
+    if ff is None:
+        raise CompareError(f"{where}: no flip-flop result")
+    if r.constraint_slews_ns != r.slews_ns:
+        raise CompareError(f"{where}: constraints at the slews {r.constraint_slews_ns} ns, and the bench's "
+                           f"are {r.slews_ns} ns")
+    q, qn = _clock_arc(r, ff.q), _clock_arc(r, ff.qn)
+    values = {FLOP_TIMING[0]: _one(q.cell_rise, where) * 1e3, FLOP_TIMING[1]: _one(q.cell_fall, where) * 1e3,
+              FLOP_TIMING[2]: _one(q.rise_transition, where) * 1e3,
+              FLOP_TIMING[3]: _one(q.fall_transition, where) * 1e3}
+    for kind, (rise_label, fall_label) in (("setup_rising", FLOP_CONSTRAINTS[:2]),
+                                           ("hold_rising", FLOP_CONSTRAINTS[2:])):
+        c = _constraint(r, ff.data, kind)
+        values[rise_label] = _one(c.rise, f"{where}: {kind} of {ff.data} rising") * 1e3
+        values[fall_label] = _one(c.fall, f"{where}: {kind} of {ff.data} falling") * 1e3
+    rise, fall = r.pin_power.get(ff.clock, (None, None))
+    values |= _energies(_single(rise, f"{where}: {ff.clock} pin energy, rising") * 1e3,
+                        _single(fall, f"{where}: {ff.clock} pin energy, falling") * 1e3,
+                        _one(q.rise_power, f"{where}: storing a 1") * 1e3,
+                        _one(qn.rise_power, f"{where}: storing a 0") * 1e3)
+    read = _flop_states(r)
+    if not read:
+        raise CompareError(f"{where}: no leakage state")
+    if states is None:
+        values[FLOP_LEAKAGE] = statistics.mean(pw for _, pw in read)
+        values[FLOP_LEAKAGE_SET] = statistics.mean(pw for s, pw in read if not ff.preset or s[ff.preset])
+    else:
+        shared = [pw for when, pw in r.leakage if when in states]
+        if len(shared) != len(states):
+            raise CompareError(f"{where}: {len(shared)} of the {len(states)} states that the Liberty reads as well")
+        values[FLOP_SHARED_LEAKAGE] = statistics.mean(shared)
+    for label, pin in zip(FLOP_CAPACITANCE, (ff.clock, ff.data)):
+        values[label] = statistics.mean(r.capacitance[pin]) * 1e3
+    return values
 
 
 def _width_um(text: str, where: str) -> float:
@@ -498,6 +872,160 @@ def _state_notes(pair: Pair, own: dict, theirs: dict, output: str) -> list[str]:
     return notes
 
 
+def _difference(ours: float, theirs: float, what: str = "") -> str:
+    """Ours less theirs, signed. `what` stands for ratio()'s, which names a figure that cannot be divided."""
+    d = ours - theirs
+    return ("+" if d > 0 else "") + number(d)
+
+
+def _flop_rows(figures: dict[str, dict], labels: list[str], compare) -> list[list[str]]:
+    """Rows of the four flip-flops' figures: ours, the kit's, then each of ours against each kit
+    cell and our A against our B, by `compare(ours, theirs, what)`."""
+    a, b = OWN_FLOPS
+    rows = []
+    for label in labels:
+        row = [label] + [str(figures[n][label]) if isinstance(figures[n][label], int) else number(figures[n][label])
+                         for n in OWN_FLOPS + KIT_FLOP_NAMES]
+        for k in KIT_FLOP_NAMES:
+            row += [compare(figures[own][label], figures[k][label], f"{own} against {k}, {label}") for own in OWN_FLOPS]
+        rows.append(row + [compare(figures[a][label], figures[b][label], f"{a} against {b}, {label}")])
+    return rows
+
+
+def _flop_header(sign: str) -> list[str]:
+    a, b = (_flop_title(n).removeprefix("DFFSR_") for n in OWN_FLOPS)
+    header = ["Figure"] + OWN_FLOPS + KIT_FLOP_NAMES
+    for k in KIT_FLOPS:
+        header += [f"{x}{sign}{k.short}" for x in (a, b)]
+    return header + [f"{a}{sign}{b}"]
+
+
+def flop_cells(c: Comparison, by_key: dict, first: ngspice.Corner) -> dict[str, dict[str, float]]:
+    rows = {}
+    for n in OWN_FLOPS + KIT_FLOP_NAMES:
+        if n not in c.nets:
+            raise CompareError(f"no netlist for {n}")
+        rows[n] = {"Area (um2)": by_key[(n, first.name)].area_um2, "Transistors": len(c.nets[n].devices)}
+    return rows
+
+
+def _flop_section(c: Comparison, corners: list[ngspice.Corner], by_key: dict) -> list[str]:
+    first = corners[0]
+    a, b = OWN_FLOPS
+    out = ["", f"## Flip-flops: {_listed(OWN_FLOPS)} against {_listed(KIT_FLOP_NAMES)}", "",
+           f"Our {_listed(OWN_FLOPS)} are positive-edge D flip-flops with an active-low set (SET_N) and reset "
+           f"(RESET_N). They stand against the kit's {_listed(KIT_FLOP_NAMES)}, which run in the same "
+           "characteriser run as the gates, at the same bench point. "
+           "The columns A and B are ours, and the ratio columns divide ours by the kit's, or A by B."]
+    for k in KIT_FLOPS:
+        own = by_key[(a, first.name)].flip_flop
+        renamed = [f"{p} is read as our {o}" for p, o in k.pins.items() if p != o]
+        text = f"In {k.name} {_listed(renamed)}." if renamed else f"{k.name} has our pin names."
+        r = by_key[(k.name, first.name)]
+        if k.ties:
+            levels = {v: [p for p, x in k.ties if x == v] for v in (0, 1)}
+            held = _listed([f"{_listed(ps)} {'high' if v else 'low'}" for v, ps in levels.items() if ps])
+            text += (f" It is read with {held} throughout, so its scan input is inactive and it stores D.")
+        if r.flip_flop.preset is None:
+            text += (f" It has no set, so our {own.preset} has no counterpart: the characteriser stores a 1 in it "
+                     f"by a clock pulse with {r.flip_flop.data} high after a reset.")
+        if r.flip_flop.preset is not None and r.flip_flop.both_qn != 1:
+            text += (f" With set and reset asserted together it holds {r.flip_flop.q} high and {r.flip_flop.qn} "
+                     "low (its Liberty's clear_preset_var1 H and clear_preset_var2 L), where ours hold both "
+                     "outputs high.")
+        if k.name in c.dont_use:
+            text += " The kit's Liberty marks it dont_use."
+        out += ["", text]
+    counts = {n: len(by_key[(n, first.name)].leakage) for n in OWN_FLOPS + KIT_FLOP_NAMES}
+    by_count: dict[int, list[str]] = {}
+    for n, m in counts.items():
+        by_count.setdefault(m, []).append(n)
+    out += ["", "Figures, all at the bench point:", "",
+            f"- CLK to Q runs from the clock's {writer.DELAY_PCT} % to Q's {writer.DELAY_PCT} %. Q rises when "
+            "the clock edge stores a 1 and falls when it stores a 0. Q and Q_N each carry the bench load.",
+            "- Setup and hold are found at the bench slew for both D and CLK, by the characteriser's rule: the "
+            f"least offset at which the later output still crosses {writer.DELAY_PCT} % within "
+            f"{flipflop.PUSHOUT:.0%} of its settled delay and both outputs end within {flipflop.REACHED:.0%} "
+            f"of their rails, bisected {flipflop.HALVINGS} times. Offsets run from D's {writer.DELAY_PCT} % to "
+            f"the clock's. D rising stores a 1, D falling a 0. A negative hold lets D change before the clock "
+            "edge. The comparison columns of these rows give the difference in ps, ours less the kit's (or A "
+            "less B), since a ratio of offsets near zero means little.",
+            "- The clock pin's energy is the VDD energy of a clock rise and of a clock fall that store nothing, "
+            "D equal to the stored value (the characteriser holds D and Q low), less leakage. Their sum is the "
+            "energy per clock with D steady.",
+            "- A storing edge's figure is the internal energy of a clock rise that stores a new value, less the "
+            "rising output's C V^2 and less the clock pin's own rise. The energy per clock storing a new value "
+            "is the clock pin's rise and fall plus the mean of storing a 1 and storing a 0: one clock cycle in "
+            "which Q changes.",
+            "- Leakage is the mean over the states the characteriser reads: D and CLK at each level with set and "
+            "reset inactive, the same with reset asserted (Q low) and, where the cell has a set, with set "
+            "asserted and with set and reset asserted together (Q high). That is "
+            + "; ".join(f"{m} states in {_listed(ns)}" for m, ns in by_count.items())
+            + f". The row for SET_N high leaves out the states with the set asserted, which "
+            f"{_listed([k.name for k in KIT_FLOPS if by_key[(k.name, first.name)].flip_flop.preset is None])} "
+            "cannot take, so it compares like with like."]
+    cells = flop_cells(c, by_key, first)
+    out += ["", "### Cells", ""]
+    out += _table(_flop_header("/"), _flop_rows(cells, list(cells[a]), ratio))
+    for corner in corners:
+        figures = {n: flop_figures(by_key[(n, corner.name)]) for n in OWN_FLOPS + KIT_FLOP_NAMES}
+        labels = [x for x in figures[a] if x not in FLOP_CONSTRAINTS]
+        out += ["", f"### {_temp(corner)} ({corner.name})", ""]
+        out += _table(_flop_header("/"), _flop_rows(figures, labels, ratio))
+        out += [""] + _table(_flop_header(" - "), _flop_rows(figures, list(FLOP_CONSTRAINTS), _difference))
+    return out
+
+
+STORING_APART = 2.0     # a bench and Liberty storing energy further apart than this factor gets a note
+
+
+def _flop_check(c: Comparison, first: ngspice.Corner, by_key: dict) -> list[str]:
+    for k in KIT_FLOP_NAMES:
+        if k not in c.liberty or k not in c.shared:
+            raise CompareError(f"no Liberty figures for {k}")
+    out = ["", f"### {_listed(KIT_FLOP_NAMES)}", "",
+           "The kit's flip-flops in our bench against their Liberty. CLK to Q is the Liberty's rising_edge group "
+           "of Q for CLK; where it holds one for SCE high as well, the group without a `when` is read. Setup "
+           f"and hold are the Liberty's CONSTRAINT_4x4 tables, interpolated linearly in both slews at the bench "
+           "slew. The clock pin's energy is the CLK pin's internal_power group whose `when` holds with D, Q and "
+           "the held pins low and set and reset inactive, the state in which our bench measures it. The "
+           "Liberty puts a storing edge's energy on the outputs (its CLK rise_power is zero in those states): "
+           "its storing a 1 is Q's rise_power plus Q_N's fall_power for CLK, less the clock pin's rise, and "
+           "storing a 0 the other way round. Leakage is the mean over the states that both read (in "
+           + "; in ".join(f"{k}, {len(c.shared[k].whens)} states, of the Liberty's {c.shared[k].liberty} with the "
+                          f"held pins at their levels and our bench's {c.shared[k].bench}" for k in KIT_FLOP_NAMES)
+           + "). Input capacitance is the Liberty's capacitance attribute."]
+    bench, liberty = {}, {}
+    for k in KIT_FLOP_NAMES:
+        bench[k] = flop_figures(by_key[(k, first.name)], c.shared[k].whens)
+        liberty[k] = c.liberty[k]
+    for labels, compare, sign in (([x for x in bench[KIT_FLOP_NAMES[0]] if x not in FLOP_CONSTRAINTS], ratio, "/"),
+                                  (list(FLOP_CONSTRAINTS), _difference, " - ")):
+        header = ["Figure"]
+        for k in KIT_FLOP_NAMES:
+            header += [f"{k} bench", "Liberty", f"Bench{sign}Liberty"]
+        rows = []
+        for label in labels:
+            row = [label]
+            for k in KIT_FLOP_NAMES:
+                row += [number(bench[k][label]), number(liberty[k][label]),
+                        compare(bench[k][label], liberty[k][label], f"{k} Liberty, {label}")]
+            rows.append(row)
+        out += [""] + _table(header, rows)
+
+    def near(k: str, label: str) -> bool:
+        return 1 / STORING_APART <= bench[k][label] / liberty[k][label] <= STORING_APART
+
+    apart = [k for k in KIT_FLOP_NAMES if not near(k, FLOP_ENERGY[5])]
+    if apart:
+        steady = all(near(k, FLOP_ENERGY[2]) for k in apart)
+        out += ["", f"Note that for {_listed(apart)} the Liberty's energy per clock storing a new value lies more "
+                f"than {STORING_APART:g} times from the bench's"
+                + (", while the energy per clock with D steady does not, so the two differ in the storing edges"
+                   if steady else "") + ". This report does not say which is right."]
+    return out
+
+
 def report(comparison: Comparison) -> str:
     c = comparison
     by_key = {(r.cell, r.corner.name): r for r in c.results}
@@ -505,7 +1033,8 @@ def report(comparison: Comparison) -> str:
     for r in c.results:
         if r.corner not in corners:
             corners.append(r.corner)
-    missing = [f"{n} at {x.name}" for x in corners for n in OWN_NAMES + KIT_NAMES if (n, x.name) not in by_key]
+    missing = [f"{n} at {x.name}" for x in corners for n in OWN_NAMES + OWN_FLOPS + KIT_NAMES + KIT_FLOP_NAMES
+               if (n, x.name) not in by_key]
     if missing:
         raise CompareError(f"no result for {', '.join(missing)}")
     first = corners[0]
@@ -518,9 +1047,11 @@ def report(comparison: Comparison) -> str:
 
     # ---- INTRODUCTION AND RUN ----
     out = [f"Generated by {GENERATOR}. Regenerate it with `make {TARGET}`.", "",
-           f"# Our {_listed([p.title for p in PAIRS])} against the kit's cells", "",
+           f"# Our {_listed([p.title for p in PAIRS] + [_flop_title(n) for n in OWN_FLOPS])} against the kit's cells",
+           "",
            f"We compare our {_listed(OWN_NAMES)} with their nearest cells in the {kit.KIT} kit, "
-           f"{_listed(KIT_NAMES)}. The extracted netlists of these cells run in the same testbench, "
+           f"{_listed(KIT_NAMES)}, and our flip-flops {_listed(OWN_FLOPS)} with the kit's "
+           f"{_listed(KIT_FLOP_NAMES)}. The extracted netlists of these cells run in the same testbench, "
            "which is the characteriser of ugateslice.liberty with one grid point. "
            f"The corners are {process} at {vdd}, at {temps} C. "
            "The ratio columns are ours divided by the kit's."]
@@ -571,6 +1102,14 @@ def report(comparison: Comparison) -> str:
     if chosen:
         out.append(f"- For {_listed([p.title for p in chosen])}, the side states that the characteriser "
                    "does not keep. They are simulated but not reported.")
+    out += ["- For the flip-flops: the CLK to Q_N arcs, the set and reset arcs, recovery, removal, the minimum "
+            "pulse widths and the energy of the other pins. They are simulated in the same runs but not reported.",
+            "- The flip-flops' setup and hold at other slews of D and CLK. The characteriser searches them at "
+            "the bench slew only."]
+    tied = [k for k in KIT_FLOPS if k.ties]
+    if tied:
+        out += [f"- The scan path of {k.name}, held inactive throughout "
+                f"({_listed([f'{p} ' + ('high' if v else 'low') for p, v in k.ties])})." for k in tied]
 
     # ---- BENCH POINT ----
     ramp_ps = decks.ramp_s(point.slew_ns * 1e-9) * 1e12
@@ -626,6 +1165,8 @@ def report(comparison: Comparison) -> str:
             for note in _state_notes(pair, own_figures, kit_figures, output):
                 out += ["", note]
 
+    out += _flop_section(c, corners, by_key)
+
     # ---- BENCH CHECK ----
     out += ["", "## Bench check", "",
             f"The kit's cells in our bench at {_temp(first)} are set against the kit's typical Liberty "
@@ -650,6 +1191,7 @@ def report(comparison: Comparison) -> str:
             for row in _pair_rows(bench, liberty, f"{pair.kit} Liberty"):
                 rows[row[0]] += row[1:]
         out += _table(header, list(rows.values()))
+    out += _flop_check(c, first, by_key)
     return "\n".join(out) + "\n"
 
 
@@ -658,6 +1200,7 @@ def main(argv: list[str]) -> int:
                                      description="Compare our gates with the kit's nearest cells in one bench.")
     parser.add_argument("out", type=Path)
     parser.add_argument("--extracted", type=Path, default=extracted.EXTRACTED)
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     args = parser.parse_args(argv)
 
     # the tree is read before the old report is removed, so its removal does not count as a change
@@ -666,7 +1209,7 @@ def main(argv: list[str]) -> int:
             run = this_run(argv)
         finally:
             args.out.unlink(missing_ok=True)
-        text = report(compare(run, args.extracted))
+        text = report(compare(run, args.extracted, args.workers))
     except (CompareError, ch.CharacteriseError, extracted.NetlistError, ngspice.RunError, kit.KitError,
             reader.LibertyError, logic.FunctionError, FitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
