@@ -731,3 +731,57 @@ def test_report_notes_storing_energies_far_from_the_liberty(factor, noted):
             "from the bench's, while the energy per clock with D steady does not")
     assert (note in text) == noted
     assert "Note that for sg13g2_dfrbp_1" not in text
+
+
+def test_report_marks_a_flip_flop_the_characteriser_stopped_on():
+    c = _every_cell()
+    hot = CORNERS["typ_1p20V_125C"].name
+    c.results = [r for r in c.results if (r.cell, r.corner.name) != ("ugs_dffsr_a", hot)]
+    c.failed = {("ugs_dffsr_a", hot): "ugs_dffsr_a at typ_1p20V_125C (build/runs/kit/x/ff_pins): CLK rise slew 0: "
+                                      "the supply draws 28.95 nA at the window's end"}
+    text = kc.report(c)
+    rows = _tables(text)[("Flip-flops: ugs_dffsr_a and ugs_dffsr_b against sg13g2_dfrbp_1 and sg13g2_sdfbbp_1",
+                          "125 C (typ_1p20V_125C)")]
+    b, k = FLOP["delay_rise"] * 1.25 * 2, KIT_FLOP["delay_rise"] * 2
+    assert rows["CLK to Q delay, Q rising (ps)"] == ["failed", kc.number(b), kc.number(k), kc.number(2 * k),
+                                                     "", f"{b / k:.2f}", "", f"{b / (2 * k):.2f}", ""]
+    assert rows["Hold, D rising (ps)"][0] == "failed" and rows["Hold, D rising (ps)"][-1] == ""
+    assert ("The characteriser stopped on ugs_dffsr_a at typ_1p20V_125C, so it has no figures here: ugs_dffsr_a at "
+            "typ_1p20V_125C (build/runs/kit/x/ff_pins): CLK rise slew 0: the supply draws 28.95 nA") in text
+    assert "- ugs_dffsr_a at typ_1p20V_125C: the characteriser stopped on it" in text
+    # at 27 C every column stands
+    rows = _tables(text)[("Flip-flops: ugs_dffsr_a and ugs_dffsr_b against sg13g2_dfrbp_1 and sg13g2_sdfbbp_1",
+                          "27 C (typ_1p20V_27C)")]
+    assert "failed" not in rows["CLK to Q delay, Q rising (ps)"]
+
+
+def test_report_wants_the_kits_flip_flops_at_the_first_corner():
+    c = _every_cell()
+    c.results = [r for r in c.results if (r.cell, r.corner) != ("sg13g2_dfrbp_1", TYP)]
+    c.failed = {("sg13g2_dfrbp_1", TYP.name): "stopped"}
+    with pytest.raises(kc.CompareError, match=r"no result for sg13g2_dfrbp_1 at typ_1p20V_27C"):
+        kc.report(c)
+
+
+def test_compare_keeps_the_flip_flops_that_characterise(monkeypatch):
+    """Each flip-flop runs alone at each corner: one that the characteriser stops on is recorded, and
+    the kit's at the first corner, which the bench check needs, stops the comparison."""
+    calls = []
+
+    def characterise(cells, corners, *args, **kwargs):
+        calls.append((sorted(cells), [x.name for x in corners], kwargs.get("constraint_entries")))
+        if list(cells) == ["sg13g2_sdfbbp_1"] and corners[0].name == "typ_1p20V_27C":
+            raise ch.CharacteriseError("sg13g2_sdfbbp_1 at typ_1p20V_27C: in the state X the operating point has Q")
+        return []
+
+    monkeypatch.setattr(kc, "missing_extractions", lambda folder: [])
+    monkeypatch.setattr(kc.ch, "characterise", characterise)
+    with pytest.raises(kc.CompareError, match=r"sg13g2_sdfbbp_1 at typ_1p20V_27C, which the bench check needs: "
+                                              r"sg13g2_sdfbbp_1 at typ_1p20V_27C: in the state X"):
+        kc.compare(kc.Run("x", "today", "abc", 0), workers=2)
+    gates, *flops = calls
+    assert gates == (sorted(kc.OWN_NAMES + kc.KIT_NAMES), kc.CORNERS, None)
+    assert len(flops) == len(kc.CORNERS) * 4
+    assert {(tuple(cells), tuple(corners)) for cells, corners, _ in flops} == {
+        ((n,), (x,)) for n in kc.OWN_FLOPS + kc.KIT_FLOP_NAMES for x in kc.CORNERS}
+    assert {entries for _, _, entries in flops} == {(0,)}

@@ -123,6 +123,7 @@ class Comparison:
     other_drives: list[str] = field(default_factory=list)
     other_corners: list[str] = field(default_factory=list)
     shared: dict[str, SharedStates] = field(default_factory=dict)   # kit flip-flop -> leakage states both read
+    failed: dict[tuple[str, str], str] = field(default_factory=dict)  # (flip-flop, corner) -> why not characterised
     dont_use: list[str] = field(default_factory=list)               # kit flip-flops that its Liberty marks dont_use
 
 
@@ -649,18 +650,34 @@ def compare(run: Run, folder: Path = extracted.EXTRACTED, workers: int = WORKERS
     point = bench_point(lib, path)
     ours = cell_table(OWN_NAMES + OWN_FLOPS)
     areas = lef_areas(KIT_NAMES + KIT_FLOP_NAMES)
-    cells = ours | kit_cells(lib, path, ours, areas) | kit_flops(lib, path, ours, areas)
-    # one slew, so the flip-flops' constraints are searched at the bench slew for both D and CLK
-    results = ch.characterise(cells, corners, folder, workers=workers,
-                              points=([point.slew_ns], [point.load_pf]), runs=RUNS, constraint_entries=(0,))
+    gates = ours | kit_cells(lib, path, ours, areas)
+    gates = {n: c for n, c in gates.items() if c.flip_flop is None}
+    flops = {n: ours[n] for n in OWN_FLOPS} | kit_flops(lib, path, ours, areas)
+    points = ([point.slew_ns], [point.load_pf])
+    results = ch.characterise(gates, corners, folder, workers=workers, points=points, runs=RUNS)
+    # A flip-flop runs alone at each corner, so that one the characteriser stops on leaves the others' figures.
+    # With one slew, its constraints are searched at the bench slew for both D and CLK.
+    failed = {}
+    for corner in corners:
+        for name, cell in flops.items():
+            try:
+                results += ch.characterise({name: cell}, [corner], folder, workers=workers, points=points,
+                                           runs=RUNS, constraint_entries=(0,))
+            except ch.CharacteriseError as exc:
+                failed[(name, corner.name)] = str(exc).replace(f"{ngspice.ROOT}/", "")
+                print(f"warning: {name} at {corner.name} not characterised: {exc}", file=sys.stderr)
+    lost = [k for k in KIT_FLOP_NAMES if (k, CORNERS[0]) in failed]
+    if lost:
+        raise CompareError("; ".join(f"{k} at {CORNERS[0]}, which the bench check needs: {failed[(k, CORNERS[0])]}"
+                                     for k in lost))
     bench = {r.cell: r for r in results if r.corner.name == CORNERS[0]}
     liberty = {p.kit: liberty_figures(lib, path, p, point, bench[p.kit]) for p in PAIRS}
     shared = {}
     for k in KIT_FLOP_NAMES:
         liberty[k], shared[k] = flop_liberty(lib, path, point, bench[k])
     dont_use = [k for k in KIT_FLOP_NAMES if _text(_cell(lib, k, path).get("dont_use")) == "true"]
-    return Comparison(point, run, results, {n: extracted.read(n, folder) for n in cells}, liberty,
-                      other_drives(lib), [n for n in table if n not in CORNERS], shared, dont_use)
+    return Comparison(point, run, results, {n: extracted.read(n, folder) for n in gates | flops}, liberty,
+                      other_drives(lib), [n for n in table if n not in CORNERS], shared, failed, dont_use)
 
 
 # ---- FIGURES ----
@@ -880,15 +897,27 @@ def _difference(ours: float, theirs: float, what: str = "") -> str:
 
 def _flop_rows(figures: dict[str, dict], labels: list[str], compare) -> list[list[str]]:
     """Rows of the four flip-flops' figures: ours, the kit's, then each of ours against each kit
-    cell and our A against our B, by `compare(ours, theirs, what)`."""
+    cell and our A against our B, by `compare(ours, theirs, what)`. A cell whose figures are None
+    was not characterised: its column reads "failed" and its comparisons stay empty."""
     a, b = OWN_FLOPS
+
+    def shown(n: str, label: str) -> str:
+        if figures[n] is None:
+            return "failed"
+        value = figures[n][label]
+        return str(value) if isinstance(value, int) else number(value)
+
+    def against(x: str, y: str, label: str) -> str:
+        if figures[x] is None or figures[y] is None:
+            return ""
+        return compare(figures[x][label], figures[y][label], f"{x} against {y}, {label}")
+
     rows = []
     for label in labels:
-        row = [label] + [str(figures[n][label]) if isinstance(figures[n][label], int) else number(figures[n][label])
-                         for n in OWN_FLOPS + KIT_FLOP_NAMES]
+        row = [label] + [shown(n, label) for n in OWN_FLOPS + KIT_FLOP_NAMES]
         for k in KIT_FLOP_NAMES:
-            row += [compare(figures[own][label], figures[k][label], f"{own} against {k}, {label}") for own in OWN_FLOPS]
-        rows.append(row + [compare(figures[a][label], figures[b][label], f"{a} against {b}, {label}")])
+            row += [against(own, k, label) for own in OWN_FLOPS]
+        rows.append(row + [against(a, b, label)])
     return rows
 
 
@@ -900,28 +929,36 @@ def _flop_header(sign: str) -> list[str]:
     return header + [f"{a}{sign}{b}"]
 
 
-def flop_cells(c: Comparison, by_key: dict, first: ngspice.Corner) -> dict[str, dict[str, float]]:
+def _some_result(by_key: dict, name: str, corners: list[ngspice.Corner]) -> ch.CellResult:
+    """The cell's result at the first corner that has one."""
+    found = [by_key[(name, x.name)] for x in corners if (name, x.name) in by_key]
+    if not found:
+        raise CompareError(f"no result for {name} at any corner")
+    return found[0]
+
+
+def flop_cells(c: Comparison, by_key: dict, corners: list[ngspice.Corner]) -> dict[str, dict[str, float]]:
     rows = {}
     for n in OWN_FLOPS + KIT_FLOP_NAMES:
         if n not in c.nets:
             raise CompareError(f"no netlist for {n}")
-        rows[n] = {"Area (um2)": by_key[(n, first.name)].area_um2, "Transistors": len(c.nets[n].devices)}
+        rows[n] = {"Area (um2)": _some_result(by_key, n, corners).area_um2, "Transistors": len(c.nets[n].devices)}
     return rows
 
 
 def _flop_section(c: Comparison, corners: list[ngspice.Corner], by_key: dict) -> list[str]:
-    first = corners[0]
     a, b = OWN_FLOPS
     out = ["", f"## Flip-flops: {_listed(OWN_FLOPS)} against {_listed(KIT_FLOP_NAMES)}", "",
            f"Our {_listed(OWN_FLOPS)} are positive-edge D flip-flops with an active-low set (SET_N) and reset "
-           f"(RESET_N). They stand against the kit's {_listed(KIT_FLOP_NAMES)}, which run in the same "
-           "characteriser run as the gates, at the same bench point. "
+           f"(RESET_N). They stand against the kit's {_listed(KIT_FLOP_NAMES)}. Each flip-flop runs alone "
+           "in the characteriser at each corner, at the bench point of the gates, so that a run the "
+           "characteriser stops leaves the other cells' figures. "
            "The columns A and B are ours, and the ratio columns divide ours by the kit's, or A by B."]
     for k in KIT_FLOPS:
-        own = by_key[(a, first.name)].flip_flop
+        own = _some_result(by_key, a, corners).flip_flop
         renamed = [f"{p} is read as our {o}" for p, o in k.pins.items() if p != o]
         text = f"In {k.name} {_listed(renamed)}." if renamed else f"{k.name} has our pin names."
-        r = by_key[(k.name, first.name)]
+        r = _some_result(by_key, k.name, corners)
         if k.ties:
             levels = {v: [p for p, x in k.ties if x == v] for v in (0, 1)}
             held = _listed([f"{_listed(ps)} {'high' if v else 'low'}" for v, ps in levels.items() if ps])
@@ -936,7 +973,7 @@ def _flop_section(c: Comparison, corners: list[ngspice.Corner], by_key: dict) ->
         if k.name in c.dont_use:
             text += " The kit's Liberty marks it dont_use."
         out += ["", text]
-    counts = {n: len(by_key[(n, first.name)].leakage) for n in OWN_FLOPS + KIT_FLOP_NAMES}
+    counts = {n: len(_some_result(by_key, n, corners).leakage) for n in OWN_FLOPS + KIT_FLOP_NAMES}
     by_count: dict[int, list[str]] = {}
     for n, m in counts.items():
         by_count.setdefault(m, []).append(n)
@@ -962,17 +999,24 @@ def _flop_section(c: Comparison, corners: list[ngspice.Corner], by_key: dict) ->
             "asserted and with set and reset asserted together (Q high). That is "
             + "; ".join(f"{m} states in {_listed(ns)}" for m, ns in by_count.items())
             + f". The row for SET_N high leaves out the states with the set asserted, which "
-            f"{_listed([k.name for k in KIT_FLOPS if by_key[(k.name, first.name)].flip_flop.preset is None])} "
+            f"{_listed([k for k in KIT_FLOP_NAMES if _some_result(by_key, k, corners).flip_flop.preset is None])} "
             "cannot take, so it compares like with like."]
-    cells = flop_cells(c, by_key, first)
+    cells = flop_cells(c, by_key, corners)
     out += ["", "### Cells", ""]
     out += _table(_flop_header("/"), _flop_rows(cells, list(cells[a]), ratio))
     for corner in corners:
-        figures = {n: flop_figures(by_key[(n, corner.name)]) for n in OWN_FLOPS + KIT_FLOP_NAMES}
-        labels = [x for x in figures[a] if x not in FLOP_CONSTRAINTS]
+        figures = {n: (None if (n, corner.name) in c.failed else flop_figures(by_key[(n, corner.name)]))
+                   for n in OWN_FLOPS + KIT_FLOP_NAMES}
+        some = next((f for f in figures.values() if f is not None), None)
         out += ["", f"### {_temp(corner)} ({corner.name})", ""]
-        out += _table(_flop_header("/"), _flop_rows(figures, labels, ratio))
-        out += [""] + _table(_flop_header(" - "), _flop_rows(figures, list(FLOP_CONSTRAINTS), _difference))
+        if some is not None:
+            labels = [x for x in some if x not in FLOP_CONSTRAINTS]
+            out += _table(_flop_header("/"), _flop_rows(figures, labels, ratio))
+            out += [""] + _table(_flop_header(" - "), _flop_rows(figures, list(FLOP_CONSTRAINTS), _difference))
+        for n in OWN_FLOPS + KIT_FLOP_NAMES:
+            if (n, corner.name) in c.failed:
+                out += ["", f"The characteriser stopped on {n} at {corner.name}, so it has no figures here: "
+                        f"{c.failed[(n, corner.name)]}"]
     return out
 
 
@@ -1033,8 +1077,10 @@ def report(comparison: Comparison) -> str:
     for r in c.results:
         if r.corner not in corners:
             corners.append(r.corner)
+    # a flip-flop the characteriser stopped on is reported as such, but the bench check needs the kit's at the first
+    excused = {key for key in c.failed if not (key[0] in KIT_FLOP_NAMES and key[1] == corners[0].name)}
     missing = [f"{n} at {x.name}" for x in corners for n in OWN_NAMES + OWN_FLOPS + KIT_NAMES + KIT_FLOP_NAMES
-               if (n, x.name) not in by_key]
+               if (n, x.name) not in by_key and (n, x.name) not in excused]
     if missing:
         raise CompareError(f"no result for {', '.join(missing)}")
     first = corners[0]
@@ -1106,6 +1152,8 @@ def report(comparison: Comparison) -> str:
             "pulse widths and the energy of the other pins. They are simulated in the same runs but not reported.",
             "- The flip-flops' setup and hold at other slews of D and CLK. The characteriser searches them at "
             "the bench slew only."]
+    out += [f"- {n} at {x}: the characteriser stopped on it (its corner's section gives the message)."
+            for n, x in c.failed]
     tied = [k for k in KIT_FLOPS if k.ties]
     if tied:
         out += [f"- The scan path of {k.name}, held inactive throughout "
