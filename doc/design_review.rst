@@ -474,6 +474,20 @@ Severity is graded as follows.
        lane's Metal2 at least half of Mn.b inside the edges). The hold rows of both
        flip-flops held both states at all five corners after the change (``signoff sim`` on
        the branch that made it).
+   * - F20
+     - In the kit comparison's bench check, the storing edges of sg13g2_dfrbp_1 cost 16.3 and
+       18.1 fJ beyond the clock pin's rise in our bench and 64.7 and 66.4 fJ in the kit's
+       typical Liberty, while the clock pin's energy with D steady agrees within 6% and
+       sg13g2_sdfbbp_1's storing edges agree within 5% (the report committed in e6d48c4,
+       run at 14:27 UTC on 2026-12-23).
+     - low
+     - None. Our bench reads the same storing edges of sg13g2_sdfbbp_1 as its Liberty does, so
+       the report states the difference and does not say which figure is right. The first run
+       of the flip-flop comparison stopped on ugs_dffsr_a at 125 C at the supply check of its
+       clock rise, with windows of 10 ns, and the 30 ns floor of the flip-flops' energy windows
+       (README section 8.1) removed that stop.
+     - reports/kit-comparison.md (its flip-flop section and bench check), regenerated on a
+       clean tree of the commit it names, and tests/test_kit_compare.py.
 
 Runs behind the design
 ----------------------

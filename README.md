@@ -563,7 +563,7 @@ characteriser with a message naming the file, and then no Liberty is written at 
 | tests/test_characterise.py | the delay of ugs_nand2_1 (A to Y, 18.6 ps, 300 fF, typical 27 C) within 10% of an RC estimate from a DC sweep of the extracted devices, and its rise over fall within 3% of the estimate's |
 | `make step-check` | the 10 ps grid of one arc against a 0.5 ps reference |
 | tests/test_flipflop.py | the setup (D rising) and hold (D falling) of ugs_dffsr_a at the specify point, typical 27 C, swept in 1 ps steps 6 ps either side of the Liberty's value with the same rule, within 2 ps; the clock pin's rise plus fall energy at 96.6 ps from a deck of its own (benches/check/clock_energy_dffsr_a.sp), within 5%; the bisection, the rule at each threshold, the widest pulse, and a never-capturing, a garbled and a missing netlist, each of which writes no Liberty |
-| reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_o21ai_1 and sg13g2_nand3_1 at -40, 27 and 125 C, in pin A's arc for NAND2 and NOR2 and every input's arc for AOI21, OAI21 and NAND3 (the kit's B1 read as our B, and the inputs of NAND2, NOR2 and NAND3 read by their place in the series stack, so that the kit's NAND2 B is our A and its NAND3 A and C are our C and A) |
+| reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_o21ai_1 and sg13g2_nand3_1 at -40, 27 and 125 C, in pin A's arc for NAND2 and NOR2 and every input's arc for AOI21, OAI21 and NAND3 (the kit's B1 read as our B, and the inputs of NAND2, NOR2 and NAND3 read by their place in the series stack, so that the kit's NAND2 B is our A and its NAND3 A and C are our C and A), and ugs_dffsr_a and ugs_dffsr_b against sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 (its scan input held low) in CLK to Q, setup and hold at the bench slew, clock energy, leakage and input capacitance |
 
 ### 8.1 Flip-flops
 
