@@ -28,15 +28,20 @@ def rail_edges(copies: int, height: int) -> list[RailEdge]:
     return [RailEdge("VSS" if j % 2 == 0 else "VDD", j * height, 0 < j < copies) for j in range(copies + 1)]
 
 
-def free_track(slice_layout: Layout) -> int:
-    """The first Metal2 track of the slice that no Metal2 crosses: the column's VSS strap runs there."""
+def free_tracks(slice_layout: Layout) -> list[int]:
+    """The Metal2 tracks of the slice that no Metal2 crosses, left to right."""
     t = template()
     half = t.m2_width // 2 + t.m2_space
-    for k in range(slice_layout.width // t.site_width):
-        x = t.track_x(k)
-        if not any(r.x0 < x + half and r.x1 > x - half for r in slice_layout.on("m2")):
-            return k
-    raise FitError(f"{slice_layout.name}: every Metal2 track holds metal; no room for the column's VSS strap")
+    return [k for k in range(slice_layout.width // t.site_width)
+            if not any(r.x0 < t.track_x(k) + half and r.x1 > t.track_x(k) - half for r in slice_layout.on("m2"))]
+
+
+def free_track(slice_layout: Layout) -> int:
+    """The first Metal2 track of the slice that no Metal2 crosses: the column's VSS strap runs there."""
+    free = free_tracks(slice_layout)
+    if not free:
+        raise FitError(f"{slice_layout.name}: every Metal2 track holds metal; no room for the column's VSS strap")
+    return free[0]
 
 
 def _cut(via: str) -> tuple[int, int, int, int]:

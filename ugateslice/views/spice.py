@@ -37,3 +37,13 @@ def column(name: str, slice_cell: str, slice_ports: list[str], copies: int,
            generator: str = "ugateslice.views.spice") -> str:
     """A column of `copies` slices; signal ports get the suffix _i, supplies are shared."""
     return array(name, [(slice_cell, slice_ports)] * copies, generator)
+
+
+def ring(r, ports_of: dict[str, list[str]], generator: str = "ugateslice.views.spice") -> str:
+    """A ring column: one line an instance, its nets in the order of the cell's ports."""
+    lines = [header(generator, r.name).rstrip("\n"), f".subckt {r.name} {' '.join(r.ports)}"]
+    for inst in r.instances:
+        nets = [inst.nets[p] for p in ports_of[inst.cell]]
+        lines.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
