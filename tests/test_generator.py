@@ -1,17 +1,24 @@
 from __future__ import annotations
 
 import dataclasses
+import itertools
+import os
+import re
+from pathlib import Path
 
 import pytest
 
+from switch import SettleError, settle
+
 from ugateslice import kit, library
 from ugateslice.circuits import gates
+from ugateslice.layout import column
 from ugateslice.layout import slice as slice_layout
 from ugateslice.layout.slice import FitError
 from ugateslice.template import template, um
 from ugateslice.views import __main__ as views_main
 
-GATES = [gates.nand2, gates.nor2, gates.aoi21, gates.oai21]
+GATES = [gates.nand2, gates.nor2, gates.aoi21, gates.oai21, gates.inv, gates.buf]
 
 
 @pytest.mark.parametrize("make", GATES)
@@ -246,3 +253,81 @@ def test_pad_on_its_track_meets_the_metal1_area(make):
         holding = [r for r in lay.on("m1") if r.net == gate and r.x0 <= via.x0 and via.x1 <= r.x1
                    and r.x0 <= pc.x0 and pc.x1 <= r.x1 and r.y0 <= pc.y0 and pc.y1 <= r.y1]
         assert any((r.x1 - r.x0) * (r.y1 - r.y0) >= t.m1_min_area for r in holding), gate
+
+
+# ---- INVERTER AND BUFFER ----
+
+def _devices(devices) -> list[tuple[str, str, dict[str, str]]]:
+    return [(d.name, d.model, {"drain": d.drain, "gate": d.gate, "source": d.source, "bulk": d.bulk})
+            for d in devices]
+
+
+def _misses(devices, inputs: list[str], expected) -> list[tuple[int, ...]]:
+    """Input rows where Y settles to another value than `expected`, or is driven to both rails."""
+    misses = []
+    for row in itertools.product((0, 1), repeat=len(inputs)):
+        try:
+            values = settle(_devices(devices), dict(zip(inputs, row)))
+        except SettleError:
+            misses.append(row)
+            continue
+        if values.get("Y") != expected(*row):
+            misses.append(row)
+    return misses
+
+
+@pytest.mark.parametrize("make, expected", [(gates.inv, lambda a: 1 - a), (gates.buf, lambda a: a)])
+def test_inverter_and_buffer_truth_tables(make, expected):
+    assert _misses(make().devices, ["A"], expected) == []
+
+
+def test_inverter_with_gate_and_drain_swapped_misses_its_table():
+    c = gates.inv()
+    swapped = [dataclasses.replace(d, drain="A", gate="Y") if d.name == "MN0" else d for d in c.devices]
+    assert _misses(swapped, ["A"], lambda a: 1 - a) == [(1,)]
+
+
+@pytest.mark.parametrize("device", ["MN1", "MP1"])
+def test_buffer_with_a_second_stage_gate_on_a_misses_its_table(device):
+    c = gates.buf()
+    swapped = [dataclasses.replace(d, gate="A") if d.name == device else d for d in c.devices]
+    assert _misses(swapped, ["A"], lambda a: a) == [(0,), (1,)]
+
+
+def test_buffer_inner_net_joins_both_stages():
+    c = gates.buf()
+    first = {d.drain for d in c.devices if d.gate == "A"}
+    second = {d.gate for d in c.devices if d.drain == "Y"}
+    assert first == second == {"A_N"}
+    assert "A_N" not in c.ports
+
+
+@pytest.mark.parametrize("make", [gates.inv, gates.buf])
+def test_helpers_leave_tracks_for_both_column_straps(make):
+    t = template()
+    lay = slice_layout.build(make())
+    col = column.stack("ugs_col3_probe", lay, 3)
+    vss = next(r for r in col.rects if r.layer == "m2" and r.net == "VSS" and (r.y0, r.y1) == (0, col.height))
+    vdd = next(r for r in col.rects if r.layer == "m4" and r.net == "VDD")
+    assert column.free_track(lay) not in {p.track for p in make().pins}
+    assert (vss.x0 + vss.x1) // 2 == t.track_x(column.free_track(lay))
+    assert (vdd.x0 + vdd.x1) // 2 != (vss.x0 + vss.x1) // 2
+
+
+def _magic_small_well_nm() -> int:
+    """The shrink by which the kit's Magic GDS reader tells a small deep-well island, read from its cifin."""
+    path = Path(os.environ["PDK_ROOT"]) / kit.KIT / "libs.tech/magic/ihp-sg13g2-cifin.tech"
+    found = re.search(r"templayer large_dnwell DNWELL\s+and NWELL\s+shrink (\d+)", path.read_text())
+    assert found, f"no large_dnwell shrink in {path}"
+    return int(found.group(1))
+
+
+def test_inverter_well_survives_magics_gds_reader():
+    # a well no wider than twice the reader's shrink is read back as a pnp around the pMOS
+    t = template()
+    shrink = _magic_small_well_nm()
+    for make in (gates.inv, gates.buf):
+        lay = slice_layout.build(make())
+        well = next(r for r in lay.on("nwell"))
+        assert well.x1 - well.x0 > 2 * shrink
+    assert t.width(3) + 2 * t.nwell_overhang <= 2 * shrink

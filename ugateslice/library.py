@@ -10,6 +10,8 @@ CELLS = {
     "ugs_aoi21_1": gates.aoi21,
     "ugs_oai21_1": gates.oai21,
     "ugs_nand3_1": gates.nand3,
+    "ugs_inv_1": gates.inv,
+    "ugs_buf_1": gates.buf,
     "ugs_rslatch_a": latch.rslatch_a,
     "ugs_rslatch_b": latch.rslatch_b,
     "ugs_dffsr_a": dff.dffsr_a,

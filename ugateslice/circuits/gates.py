@@ -13,6 +13,11 @@ NAND2_WN, NAND2_WP = 740, 700
 NOR2_WN, NOR2_WP = 300, 1120
 NAND3_WN, NAND3_WP = 740, 530
 OAI21_WB = 400      # OAI21's B pMOS
+# One device a row: the pMOS, the slower, takes its row maximum as a series stack does, and the
+# nMOS the width at which rise equals fall at fan-out 4. In the buffer the second stage is the
+# inverter, and the first stage's nMOS is swept at fan-out 4 of the buffer.
+INV_WN = 650
+BUF_WN1 = 700       # the buffer's first stage
 
 
 def _pad_offsets() -> tuple[int, int]:
@@ -231,4 +236,78 @@ def nand3(name: str = "ugs_nand3_1", wn: int = NAND3_WN, wp: int = NAND3_WP) -> 
         sites=5,
         routes=routes,
         pads={k: (None, None, True) for k in range(3)},
+    )
+
+
+def inv(name: str = "ugs_inv_1", wn: int = INV_WN, wp: int | None = None) -> Circuit:
+    """Inverter in four sites: A's pad on track 1 left of the gate, Y on track 2, tracks 0 and 3 free.
+
+    Three sites would hold the devices and pins, but their NWell (1.92 um) would vanish under the
+    kit's Magic GDS reader, which shrinks and grows the well by 1.14 um, and the pMOS would then
+    be read back as a pnpMPA.
+    """
+    t = template()
+    wp = t.pmos_max_w if wp is None else wp
+    devices = [
+        Device("MN0", "n", "Y", "A", "VSS", wn, t.gate_length),
+        Device("MP0", "p", "Y", "A", "VDD", wp, t.gate_length),
+    ]
+    pins = [Pin("A", "input", 1), Pin("Y", "output", 2)]
+
+    def routes(g):
+        return _output_by_track(g, "Y", 1, 1, pins[-1].track)
+
+    return Circuit(
+        name=name,
+        pins=pins,
+        devices=devices,
+        gates=["A"],
+        nrow=["VSS", "MN0", "Y"],
+        prow=["VDD", "MP0", "Y"],
+        function={"Y": "!A"},
+        sites=4,
+        routes=routes,
+        pads={0: (None, None, False)},
+    )
+
+
+def buf(name: str = "ugs_buf_1", wn1: int = BUF_WN1, wn: int = INV_WN, wp: int | None = None) -> Circuit:
+    """Buffer of two inverters in four sites, joined by the inner net A_N. Tracks 1 and 2 stay free.
+
+    A_N leaves its outer column along both rows' edges, past the trimmed supply contacts of the
+    middle column, to its gate contact left of the second gate. A's pad sits on track 0 and Y
+    leaves its column by way of track 3.
+    """
+    t = template()
+    wp = t.pmos_max_w if wp is None else wp
+    devices = [
+        Device("MN0", "n", "A_N", "A", "VSS", wn1, t.gate_length),
+        Device("MN1", "n", "Y", "A_N", "VSS", wn, t.gate_length),
+        Device("MP0", "p", "A_N", "A", "VDD", wp, t.gate_length),
+        Device("MP1", "p", "Y", "A_N", "VDD", wp, t.gate_length),
+    ]
+    pins = [Pin("A", "input", 0), Pin("Y", "output", 3)]
+    # A_N's contact keeps M1.b from Y's lanes, which begin at the output column's contact
+    inner_dx = t.gate_pitch // 2 - t.cont - t.m1_space
+
+    def routes(g):
+        strip, half = g.t.cont // 2, g.t.m1_width // 2
+        x = g.gate_x(1) + inner_dx
+        n_lane = _lane(g, "n", g.col_x(0) - strip, x + half, "A_N")
+        p_lane = _lane(g, "p", g.col_x(0) - strip, x + half, "A_N")
+        return [n_lane, ("m1", x - half, n_lane[2], x + half, p_lane[4], "A_N"), p_lane,
+                *_output_by_track(g, "Y", 2, 2, pins[-1].track)]
+
+    return Circuit(
+        name=name,
+        pins=pins,
+        devices=devices,
+        gates=["A", "A_N"],
+        nrow=["A_N", "MN0", "VSS", "MN1", "Y"],
+        prow=["A_N", "MP0", "VDD", "MP1", "Y"],
+        function={"Y": "A"},
+        sites=4,
+        routes=routes,
+        pads={0: (None, None, False), 1: (inner_dx, None, True)},
+        trim={("n", 1): _lane_trim(), ("p", 1): _lane_trim()},
     )
