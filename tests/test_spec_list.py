@@ -40,7 +40,7 @@ def built_parts() -> dict[str, set[str]]:
     libs = [c for c in cfg.get("corner", []) if c.get("lib")]
     return {
         "cell": cells,
-        "structure": {s for s in spec.STRUCTURES if s in benches or f"ugs_{s}" in cells},
+        "structure": {s for s in spec.STRUCTURES if s in benches or s in cells or f"ugs_{s}" in cells},
         "fault": {f["name"] for f in cfg.get("fault", [])},
         "study": ({"liberty"} if libs else set())
         | {s for s, report in REPORTS.items() if (ROOT / "reports" / report).exists()},
@@ -100,7 +100,7 @@ def test_each_cell_has_liberty_or_is_pending(view):
 
 def test_library_cells_are_the_configured_cells():
     cells = set(config()["library"]["cells"])
-    assert set(library.CELLS) | set(library.COLUMNS) | set(library.ROWS) == cells
+    assert set(library.CELLS) | set(library.COLUMNS) | set(library.ROWS) | set(library.RINGS) == cells
 
 
 def test_rows_meet_every_pair_of_side_edges():

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from .circuits import dff, gates, latch
+from .circuits import ring
 from .layout import dff as dff_layout
 from .layout import slice as slice_layout
 
@@ -62,3 +63,13 @@ def side_pairings(slices: list[tuple[str, bool]]) -> set[frozenset[tuple[str, st
 ROWS = {f"ugs_row_{short_name(cell)}": row_slices(cell, []) for cell in CELLS}
 ROWS |= {f"ugs_row_{short_name(cell)}_{short_name(other)}": row_slices(cell, [other])[3:]
          for i, cell in enumerate(CELLS) for other in list(CELLS)[i + 1:]}
+
+
+# ring-oscillator columns, each of its gate under test
+RINGS = {"ring_nand2": "ugs_nand2_1", "ring_nor2": "ugs_nor2_1"}
+
+
+def ring_circuit(name: str, circuits: dict | None = None) -> ring.Ring:
+    """The circuit of ring column `name`, from the library's circuits (made afresh unless given)."""
+    circuits = circuits or {cell: make() for cell, make in CELLS.items()}
+    return ring.ring(name, circuits[RINGS[name]], circuits)

@@ -6,10 +6,12 @@ from pathlib import Path
 from .. import kit, vectors
 from ..layout import column as column_layout
 from ..layout import magic
+from ..layout import ring as ring_layout
 from ..layout import row as row_layout
 from ..layout.slice import FitError
 from ..liberty import reader
-from ..library import CELLS, COLUMNS, ROWS, draw
+from ..circuits.ring import RingError
+from ..library import CELLS, COLUMNS, RINGS, ROWS, draw, ring_circuit
 from ..vectors import VectorError
 from . import lef, spice, verilog
 
@@ -58,6 +60,14 @@ def write_all(out: Path) -> list[Path]:
         views[f"cells/{name}.spice"] = spice.array(name, [(cell, circuits[cell].ports) for cell, _ in slices])
         views[f"verilog/{name}.v"] = verilog.array(name, [circuits[cell] for cell, _ in slices])
 
+    # ---- RING COLUMNS ----
+    for name in RINGS:
+        r = ring_circuit(name, circuits)
+        lay = ring_layout.build(r, layouts, circuits)
+        views[f"layout/{name}.tcl"] = magic.tcl(lay, "ugateslice.layout.ring")
+        views[f"lef/{name}.lef"] = lef.write(lay)
+        views[f"cells/{name}.spice"] = spice.ring(r, {cell: c.ports for cell, c in circuits.items()})
+
     # ---- ARRAY SEQUENCES ----
     views["signoff/arrays.toml"] = vectors.write(CELLS, COLUMNS, ROWS)
 
@@ -76,7 +86,7 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         written = write_all(Path(argv[0]))
-    except (FitError, VectorError, kit.KitError, reader.LibertyError) as exc:
+    except (FitError, RingError, VectorError, kit.KitError, reader.LibertyError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} views under {argv[0]}")
