@@ -75,10 +75,28 @@ def test_no_pending_row_stands_for_nothing():
     limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
     rows = {f"ugateslice:spec:{r['name']}" for r in limits["spec"]}
     parts = {f"unbuilt:{k}:{p}" for k, ps in PARTS.items() for p in ps}
-    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS}
+    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS} | benchless_rows()
     for key in pending:
         assert key in rows or key in parts or key in owed or key.startswith(("review2:", "ci:")) or \
             pending[key].startswith("tool:"), f"pending row {key} names no part of the specification"
+
+
+def benchless_rows() -> set[str]:
+    """The logic rows of cells whose [[cell]] entry names a bench that is not configured yet."""
+    cfg = config()
+    benches = {b["name"] for b in cfg.get("bench", [])}
+    return {f"ugateslice:logic:{c['name']}/bench" for c in cfg.get("cell", [])
+            if "bench" in c and c["bench"] not in benches}
+
+
+def test_a_cell_whose_bench_is_missing_is_pending():
+    pending = read_pending(ROOT / "signoff/pending")
+    cfg = config()
+    for cell in cfg.get("cell", []):
+        if "bench" not in cell:
+            continue
+        key = f"ugateslice:logic:{cell['name']}/bench"
+        assert (key in benchless_rows()) == (key in pending), key
 
 
 # views of a cell that signoff notes and does not fail when they are missing
