@@ -64,8 +64,9 @@ Severity is graded as follows.
        the ngspice runner. ``aoi21_inputs_swapped``, ``rslatch_cut`` and ``dffsr_cut`` each
        build one GDS (``make build/gds/CELL.gds``) and fail one item (``lvs:ugs_aoi21_1``,
        ``spec:hold_rslatch_a`` and ``spec:hold_dffsr_a``). signoff's faults check runs all five
-       in every CI run. The faults of the structures are rows ``unbuilt:fault:delay_reversed``
-       and ``unbuilt:fault:ring_even``.
+       in every CI run. ``ring_even`` builds ring_nand2's GDS and names
+       ``spec:ring_nand2_oscillates``, which is judged once the ring bench exists. The fault of
+       the delay line is row ``unbuilt:fault:delay_reversed``.
    * - D5
      - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked
        for -40 C can run at 27 C.
@@ -111,8 +112,12 @@ Severity is graded as follows.
      - medium
      - The bench presets the divider one edge before its last stage toggles, runs about 15
        expected periods and states its maximum step. Chain length 16, pattern 24 bits.
-     - Not built. Rows ``unbuilt:structure:ring_*``. One measured ring run per corner is owed
-       before the column lands.
+     - The columns ring_nand2 and ring_nor2 are built (README section 11), and their benches
+       are not configured yet (rows ``ugateslice:spec:ring_nand2_*`` and
+       ``ugateslice:spec:ring_nor2_*``). A deck of our own at tt and 27 C, with the divider
+       preset, saw OUT toggle at 5.13 ns (EN rose at 3 ns) and again 32.0 periods later in both
+       columns, 90 ns in 87 s for ring_nand2 and 105 ns in 109 s for ring_nor2. The measured
+       run at each corner is the ring bench's.
    * - D10
      - Characterisation cost is set by the time step and window. A 49-point NAND2 loop takes
        14.2 s at 1 ps, and the flip-flop's constraint bisections were unbounded.
@@ -210,9 +215,12 @@ Severity is graded as follows.
        entries, so their ring rows stand in for logic, and the die's bench enables one ring at
        a time. The chain, the delay line and the detector carry stated vectors from their
        generators, with ``step_ns`` above the slow corner's longest path.
-     - Answered with the structures, which are not built. Rows ``ugateslice:spec:ring_*``,
-       ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*`` and
-       ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
+     - The ``[[cell]]`` entries of ring_nand2 and ring_nor2 name their benches and give the
+       reason, and signoff's logic check notes that a bench stands in for them. Until the
+       benches are configured the rows ``ugateslice:logic:ring_nand2/bench`` and
+       ``ugateslice:logic:ring_nor2/bench`` stand pending, and the other structures are rows
+       ``ugateslice:spec:ring_*``, ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*``
+       and ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
        logic check's cost. With the arrays' stated sequences the logic check took 115 s in the
        CI run of 23587b2, against 786 s in the CI run of c49e70b before them (README section
        7.1).
@@ -259,7 +267,9 @@ Severity is graded as follows.
        ("0.07 um"). On the branch that built the columns, ``signoff run`` with ``--only
        drc,lvs,pex,lef,original`` on a configuration of the nine columns passed drc 9 of 9,
        lvs 18 of 18, pex 9 of 9, lef 27 of 27 and original 9 of 9, in about 6 s. The CI run of
-       23587b2 passed drc 63 of 63 and lvs 126 of 126 on every cell and array.
+       23587b2 passed drc 63 of 63 and lvs 126 of 126 on every cell and array. The ring columns
+       stack four-track slices on the flip-flops, and their own drc and lvs judge those
+       junctions (README section 11.3).
    * - D21
      - In the six-NAND3 flip-flop Q and Q_N do not hang. The output latch keeps its old state
        while the first stage hangs, then makes one late transition, so a fit of \|Q - Q_N\|
@@ -489,6 +499,16 @@ Severity is graded as follows.
        (README section 8.1) removed that stop.
      - reports/kit-comparison.md (its flip-flop section and bench check), regenerated on a
        clean tree of the commit it names, and tests/test_kit_compare.py.
+   * - F21
+     - While the ring column was drawn, a Metal3 jog to a pin on track 0 would have ended
+       0.095 um from the column's left side, inside half of M3.b (0.105 um), which the columns
+       keep so that a neighbour keeps M3.b.
+     - medium
+     - A four-track slice of the ring column with a pin on track 0 is mirrored about its y
+       axis, which moves that pin to track 3. The router refuses Metal3 within half of M3.b of
+       a side.
+     - tests/test_ring.py (a jog to track 0 refused, one to track 1 passed) and signoff's drc
+       on ring_nand2 and ring_nor2.
 
 Runs behind the design
 ----------------------

@@ -48,6 +48,14 @@ dffsr_a, dffsr_b).
 | ugs_row_NAME | the cell beside itself at every pairing of side edges (4 slices) | 4 x the cell's width x 3.78 um |
 | ugs_row_NAME_OTHER | the cell beside each later cell at all four pairings, one row a pair, 36 rows (5 slices) | 3 x the cell's width + 2 x the other's, x 3.78 um |
 
+The ring-oscillator columns of section 11 are cells of their own. Each stacks 20 stages of its
+gate under test, the enable, the tap, a divide-by-64 of six ugs_dffsr_a and the output buffer.
+
+| column | gate under test | ports, in order | size |
+|---|---|---|---|
+| ring_nand2 | ugs_nand2_1, A switching, B tied to VDD | EN SET_N RESET_N RING OUT VDD VSS | 14.40 x 109.62 um (29 slices) |
+| ring_nor2 | ugs_nor2_1, A switching, B tied to VSS | EN SET_N RESET_N RING OUT VDD VSS | 14.40 x 109.62 um (29 slices) |
+
 The Liberty is written at the five corners of the specification, which
 signoff/ugateslice.limits.toml locks.
 
@@ -66,9 +74,10 @@ OUT` and name their generator in their first line. Magic makes the GDS from the 
 and the GDS is not committed. Every cell also has Liberty at the five corners (section 8),
 and its Verilog carries `specify` delays from the typical Liberty (typ_1p20V_27C), with the
 flip-flops' timing checks (section 8.1). The metastability study of the two RS latches runs inside signoff
-(section 10). The other parts of the specification (the other cells, the flip-flops' part of
-the study, the structures and the die) are not built yet and stand in signoff/pending, a row
-each with its reason.
+(section 10). The ring columns of NAND2 and NOR2 are drawn (section 11), and their benches are
+not configured yet. The other parts of the specification (the other cells, the flip-flops' part
+of the study, the other structures and the die) are not built yet and stand in signoff/pending,
+a row each with its reason.
 
 ## 2. Commands
 
@@ -461,7 +470,7 @@ CLK, which joins g3's input C and g2's input C.
 
 `signoff/ugateslice.toml` includes the locked specification, signoff/ugateslice.limits.toml,
 which is an equal copy of the lock and is compared by `signoff run`. It lists the cells, the
-columns and the rows with `row = false`, their views, the Liberty of each corner, a
+columns, the rows and the ring columns with `row = false`, their views, the Liberty of each corner, a
 `[[rebuilt]]` for every kind of committed view (Liberty included, which CI characterises
 afresh), and the faults built so far.
 
@@ -472,6 +481,7 @@ afresh), and the faults built so far.
 | `aoi21_inputs_swapped` | the pin labels A1 and B of ugs_aoi21_1 trade places in its layout Tcl | `lvs:ugs_aoi21_1` fails |
 | `rslatch_cut` | the contact of Q's feedback onto its gate line is left out of ugs_rslatch_a's layout Tcl | `spec:hold_rslatch_a` fails (the set state is lost at every corner) |
 | `dffsr_cut` | the Via2 that joins the Q lane to g6's C input is left out of ugs_dffsr_a's layout Tcl | `spec:hold_dffsr_a` fails (the one state is lost at every corner) |
+| `ring_even` | stage 20 of ring_nand2 is bypassed in its layout Tcl and its schematic alike, so the loop holds 20 inverting stages | `spec:ring_nand2_oscillates` fails, once the ring bench exists (section 11.4) |
 
 signoff's abutment check judges row cells only. Every cell here is a block (`row = false`), so
 that check has nothing to judge and reports N/A. The columns and rows of section 4.2 take its
@@ -831,3 +841,114 @@ Two of our own test cases fail and stay in as listed misses (pytest xfail, stric
   three copies with the third as the load.
 - On the ideal model with strong Miller coupling (Cg = 0.4 C) the root reads 10.7% long,
   beyond the test's 5%. It is still the closest reading.
+
+## 11. Ring-oscillator columns
+
+Each gate type of the library gets a ring-oscillator column, written by
+`ugateslice/layout/ring.py` from the circuit object of `ugateslice/circuits/ring.py`. The
+schematic (cells/ring_GATE.spice) is written from that object, never from the layout. The
+columns built now are ring_nand2 and ring_nor2.
+
+| port | direction | what |
+|---|---|---|
+| EN | input | high runs the ring, low holds RING high |
+| SET_N | input | preset of all six flip-flops, active low |
+| RESET_N | input | clear of all six flip-flops, active low |
+| RING | output | the ring node, so that a bench reads it directly |
+| OUT | output | the divided output, through ugs_buf_1 |
+| VDD, VSS | inout | supplies |
+
+### 11.1 Circuit
+
+The loop holds N = 20 stages of the gate under test and one ugs_nand2_1 as the enable, so it has
+21 inverting stages. The enable takes the last stage's output on A and EN on B, and its output
+is RING, which drives stage 1 and the tap. The generator walks the loop from RING back to RING,
+counts the stages whose function inverts their loop input, and refuses an even count with a
+`RingError` that names the count.
+
+The switching input is the gate's first input. In NAND2 and NOR2 that is A, the series device
+at the rail, so each edge of A also moves the stack's inner node. Every side input is tied
+through the slice's own wiring to the level read from the gate's function: the side states are
+tried from all low upwards, and the first at which the output is the complement of the
+switching input is taken. A tie at a controlling level is refused.
+
+| column | switching input | side input | tied to |
+|---|---|---|---|
+| ring_nand2 | A | B | VDD |
+| ring_nor2 | A | B | VSS |
+
+The tap is one ugs_inv_1 from RING to the divider's clock. The divider is six ugs_dffsr_a, each
+wired to toggle (D from its own Q_N). Flip-flop 0 is clocked by the tap and flip-flop k by Q_N
+of flip-flop k - 1, so the six count up. All six SET_N join the port SET_N and all six RESET_N
+the port RESET_N. After a preset to all ones (SET_N low, then released) the next rising edge of
+the tap toggles all six, so the last flip-flop toggles one tap edge after the preset and again 32
+edges later. One ugs_buf_1 drives OUT from the last flip-flop's Q.
+
+### 11.2 Layout
+
+The column stacks 29 slices, bottom to top: the 20 stages, the enable, the tap, the six
+flip-flops and the buffer. Odd slices are mirrored (MX) as in every column. The column is as
+wide as a flip-flop (30 tracks, 14.40 um), and the four-track slices stand at its left edge with
+their rails carried across the column's width on Metal1. A four-track slice with a pin on
+track 0 is mirrored about its y axis, because a Metal3 end beyond a Via2 on track 0 comes closer
+than half of M3.b to the column's side. The stages, the enable and the buffer are mirrored this
+way, so the stages' A stands on track 3, Y on track 1 and B on track 0.
+
+Metal2 runs along the template's tracks and carries every crossing of a slice edge. Metal3 is
+used in one way only: a short jog along one of the template's lanes (y = 0.21 + k x 0.42 um)
+between two tracks inside one slice, with a Via2 on each track.
+
+| net | wiring |
+|---|---|
+| stage k to stage k + 1 | Y along its track to the lane 0.63 um below the slice's top edge, Metal3 to A's track, Metal2 across the edge to the next A |
+| side input | B along track 0 to the rail edge of its net, one Via1 there, shared by the two slices that meet at that edge |
+| RING | from the enable's Y to track 4, down track 4 to the first stage's A and up to the tap's A |
+| tap to flip-flop 0 | Metal3 in the tap's slice to track 10, up to a Via2 on the flip-flop's CLK lane |
+| Q_N of flip-flop k | the one lane the flip-flop leaves free (0.63 um from its VDD edge) joins D, Q_N and the next clock. From an unmirrored flip-flop it runs up track 13, on which the next CLK pin stands; from a mirrored one it runs up track 10 to a Via2 on the next CLK lane |
+| SET_N, RESET_N | track 17 and track 2 through all six flip-flops, joining each one's pin on that track |
+| last Q to the buffer | up track 24 into the buffer's slice, Metal3 to the buffer's A |
+
+Both supplies are strapped as in the three-slice columns (section 4.2), with the same rules
+and placement. VSS runs on Metal2 on track 5, the first track that no Metal2 crosses, and VDD
+on Metal4 on track 6, with one via stack on each VDD edge. The outer cuts stand 0.05 um from
+the column's bottom and top, so the column abuts nothing there. The junctions between a
+four-track slice and a flip-flop are judged by the column's own drc and lvs. The router checks
+its own wiring before anything is written (Mn.b from metal of another net, half of Mn.b from
+the sides and the cut spaces of Via1 and Via2), and the generator stops with a `FitError` that
+names the column and the shapes.
+
+### 11.3 Sign-off
+
+Each column is a cell of signoff/ugateslice.toml with a `[[cell]]` entry that names its bench
+(`ring_nand2`, `ring_nor2`) and gives the reason, because a running ring and its divider follow
+no Verilog function (review row D17). The entry takes the library's Verilog default away
+(`verilog = ""`), and the columns have no Liberty. The benches that print `oscillates` and
+`halts` are written on another branch and are not configured yet, so the spec rows
+`ring_nand2_oscillates`, `ring_nand2_halts`, `ring_nor2_oscillates` and `ring_nor2_halts` and
+the logic rows `ugateslice:logic:ring_nand2/bench` and `ugateslice:logic:ring_nor2/bench` stay
+in signoff/pending.
+
+On 2026-12-23, `signoff run signoff/ugateslice.toml --only drc,lvs,pex,lef,original,rebuilt -j 2`
+on this branch after the merge of the inverter and buffer passed drc 90 of 90, lvs 180 of 180,
+pex 90 of 90, lef 270 of 270 and original 90 of 90, and rebuilt 359 of 360. The item left is
+the Liberty's, because that run had no build/lib. Both columns match in lvs with 306 devices
+and 7 ports, and their wiring extracts as 232.9 fF (ring_nand2) and 229.6 fF (ring_nor2).
+
+### 11.4 Quick check and the fault
+
+A deck of our own, not kept in the repository, ran each extraction (`signoff extract`) at tt
+and 27 C with 5 ps maximum step. EN rose at 3 ns and SET_N was released at 1 ns, with 5 fF on
+OUT. RING swung from -0.01 to 1.21 V in both.
+
+| column | period (falling edges 10 to 30 of RING) | OUT toggles at | simulated, run time |
+|---|---|---|---|
+| ring_nand2 | 2.429 ns | 5.13 and 82.80 ns | 90 ns, 87 s |
+| ring_nor2 | 2.894 ns | 5.13 and 97.67 ns | 105 ns, 109 s |
+
+The two toggles of OUT lie 32.0 periods apart in both.
+
+The fault `ring_even` (tests/faults/ring_even.patch) bypasses stage 20 of ring_nand2 in its
+committed layout Tcl and schematic alike, so lvs still matches and the loop holds 20 inverting
+stages. On a patched copy drc and lvs passed, and the same deck held RING at 1.20 V from 20 to
+40 ns. Its catch, `spec:ring_nand2_oscillates`, is judged once the ring bench exists. The
+generator's own refusal of an even count is tested in tests/test_ring.py.
