@@ -65,7 +65,8 @@ Severity is graded as follows.
        build one GDS (``make build/gds/CELL.gds``) and fail one item (``lvs:ugs_aoi21_1``,
        ``spec:hold_rslatch_a`` and ``spec:hold_dffsr_a``). signoff's faults check runs all five
        in every CI run. ``ring_even`` builds ring_nand2's GDS and names
-       ``spec:ring_nand2_oscillates``, which is judged once the ring bench exists. The fault of
+       ``spec:ring_nand2_oscillates``, which is judged once the ring bench exists (row
+       ``ugateslice:faults:ring_even`` until then). The fault of
        the delay line is row ``unbuilt:fault:delay_reversed``.
    * - D5
      - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked

@@ -75,7 +75,8 @@ def test_no_pending_row_stands_for_nothing():
     limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
     rows = {f"ugateslice:spec:{r['name']}" for r in limits["spec"]}
     parts = {f"unbuilt:{k}:{p}" for k, ps in PARTS.items() for p in ps}
-    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS} | benchless_rows()
+    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS} | benchless_rows() | \
+        uncatchable_faults(pending)
     for key in pending:
         assert key in rows or key in parts or key in owed or key.startswith(("review2:", "ci:")) or \
             pending[key].startswith("tool:"), f"pending row {key} names no part of the specification"
@@ -87,6 +88,19 @@ def benchless_rows() -> set[str]:
     benches = {b["name"] for b in cfg.get("bench", [])}
     return {f"ugateslice:logic:{c['name']}/bench" for c in cfg.get("cell", [])
             if "bench" in c and c["bench"] not in benches}
+
+
+def uncatchable_faults(pending: dict[str, str]) -> set[str]:
+    """The fault rows whose catch is a spec row that fails without the fault, because it is pending."""
+    return {f"ugateslice:faults:{f['name']}" for f in config().get("fault", [])
+            if f.get("fails", "").startswith("spec:") and f"ugateslice:{f['fails']}" in pending}
+
+
+def test_a_fault_whose_spec_row_is_pending_is_pending():
+    pending = read_pending(ROOT / "signoff/pending")
+    for fault in config().get("fault", []):
+        key = f"ugateslice:faults:{fault['name']}"
+        assert (key in uncatchable_faults(pending)) == (key in pending), key
 
 
 def test_a_cell_whose_bench_is_missing_is_pending():

@@ -950,5 +950,8 @@ The two toggles of OUT lie 32.0 periods apart in both.
 The fault `ring_even` (tests/faults/ring_even.patch) bypasses stage 20 of ring_nand2 in its
 committed layout Tcl and schematic alike, so lvs still matches and the loop holds 20 inverting
 stages. On a patched copy drc and lvs passed, and the same deck held RING at 1.20 V from 20 to
-40 ns. Its catch, `spec:ring_nand2_oscillates`, is judged once the ring bench exists. The
-generator's own refusal of an even count is tested in tests/test_ring.py.
+40 ns. Its catch, `spec:ring_nand2_oscillates`, is judged once the ring bench exists. Until
+then that row fails without the fault too, so signoff's faults check fails `ring_even` (in the
+run of `--only faults -j 3` on 2026-12-23, where the other five faults were caught), and the row
+`ugateslice:faults:ring_even` stands in signoff/pending. The generator's own refusal of an even
+count is tested in tests/test_ring.py.
