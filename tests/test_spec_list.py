@@ -40,7 +40,7 @@ def built_parts() -> dict[str, set[str]]:
     libs = [c for c in cfg.get("corner", []) if c.get("lib")]
     return {
         "cell": cells,
-        "structure": {s for s in spec.STRUCTURES if s in benches or f"ugs_{s}" in cells},
+        "structure": {s for s in spec.STRUCTURES if s in benches or s in cells or f"ugs_{s}" in cells},
         "fault": {f["name"] for f in cfg.get("fault", [])},
         "study": ({"liberty"} if libs else set())
         | {s for s, report in REPORTS.items() if (ROOT / "reports" / report).exists()},
@@ -75,10 +75,42 @@ def test_no_pending_row_stands_for_nothing():
     limits = tomllib.loads((ROOT / "signoff/ugateslice.limits.toml").read_text())
     rows = {f"ugateslice:spec:{r['name']}" for r in limits["spec"]}
     parts = {f"unbuilt:{k}:{p}" for k, ps in PARTS.items() for p in ps}
-    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS}
+    owed = {f"unbuilt:{view}:{cell}" for view in OWED_VIEWS for cell in library.CELLS} | benchless_rows() | \
+        uncatchable_faults(pending)
     for key in pending:
         assert key in rows or key in parts or key in owed or key.startswith(("review2:", "ci:")) or \
             pending[key].startswith("tool:"), f"pending row {key} names no part of the specification"
+
+
+def benchless_rows() -> set[str]:
+    """The logic rows of cells whose [[cell]] entry names a bench that is not configured yet."""
+    cfg = config()
+    benches = {b["name"] for b in cfg.get("bench", [])}
+    return {f"ugateslice:logic:{c['name']}/bench" for c in cfg.get("cell", [])
+            if "bench" in c and c["bench"] not in benches}
+
+
+def uncatchable_faults(pending: dict[str, str]) -> set[str]:
+    """The fault rows whose catch is a spec row that fails without the fault, because it is pending."""
+    return {f"ugateslice:faults:{f['name']}" for f in config().get("fault", [])
+            if f.get("fails", "").startswith("spec:") and f"ugateslice:{f['fails']}" in pending}
+
+
+def test_a_fault_whose_spec_row_is_pending_is_pending():
+    pending = read_pending(ROOT / "signoff/pending")
+    for fault in config().get("fault", []):
+        key = f"ugateslice:faults:{fault['name']}"
+        assert (key in uncatchable_faults(pending)) == (key in pending), key
+
+
+def test_a_cell_whose_bench_is_missing_is_pending():
+    pending = read_pending(ROOT / "signoff/pending")
+    cfg = config()
+    for cell in cfg.get("cell", []):
+        if "bench" not in cell:
+            continue
+        key = f"ugateslice:logic:{cell['name']}/bench"
+        assert (key in benchless_rows()) == (key in pending), key
 
 
 # views of a cell that signoff notes and does not fail when they are missing
@@ -100,7 +132,7 @@ def test_each_cell_has_liberty_or_is_pending(view):
 
 def test_library_cells_are_the_configured_cells():
     cells = set(config()["library"]["cells"])
-    assert set(library.CELLS) | set(library.COLUMNS) | set(library.ROWS) == cells
+    assert set(library.CELLS) | set(library.COLUMNS) | set(library.ROWS) | set(library.RINGS) == cells
 
 
 def test_rows_meet_every_pair_of_side_edges():

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from .circuits import dff, gates, latch
+from .circuits import ring
 from .layout import dff as dff_layout
 from .layout import slice as slice_layout
 
@@ -10,6 +11,8 @@ CELLS = {
     "ugs_aoi21_1": gates.aoi21,
     "ugs_oai21_1": gates.oai21,
     "ugs_nand3_1": gates.nand3,
+    "ugs_inv_1": gates.inv,
+    "ugs_buf_1": gates.buf,
     "ugs_rslatch_a": latch.rslatch_a,
     "ugs_rslatch_b": latch.rslatch_b,
     "ugs_dffsr_a": dff.dffsr_a,
@@ -60,3 +63,13 @@ def side_pairings(slices: list[tuple[str, bool]]) -> set[frozenset[tuple[str, st
 ROWS = {f"ugs_row_{short_name(cell)}": row_slices(cell, []) for cell in CELLS}
 ROWS |= {f"ugs_row_{short_name(cell)}_{short_name(other)}": row_slices(cell, [other])[3:]
          for i, cell in enumerate(CELLS) for other in list(CELLS)[i + 1:]}
+
+
+# ring-oscillator columns, each of its gate under test
+RINGS = {"ring_nand2": "ugs_nand2_1", "ring_nor2": "ugs_nor2_1"}
+
+
+def ring_circuit(name: str, circuits: dict | None = None) -> ring.Ring:
+    """The circuit of ring column `name`, from the library's circuits (made afresh unless given)."""
+    circuits = circuits or {cell: make() for cell, make in CELLS.items()}
+    return ring.ring(name, circuits[RINGS[name]], circuits)
