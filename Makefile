@@ -10,7 +10,8 @@ TYPICAL_LIB := lib/ugateslice_typ_1p20V_27C.lib
 # every recipe, signoff's fault commands and command benches included, finds the environment's python3 first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing clean check-kit
+.PHONY: all views update-views gds extract lib update-lib step-check ring-step-check test pytest signoff sizing \
+	clean check-kit
 
 all: views gds
 
@@ -89,6 +90,18 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 # the metastability report, from the last signoff run (its meta_* benches simulate every figure)
 reports/metastability.md: build/signoff/ugateslice/report.json $(PKG)
 	$(PYTHON) -m ugateslice.study.meta_report build/signoff/ugateslice $@
+
+# the ring predictions, from the last signoff run's ring benches and the committed Liberty
+reports/predictions.md: build/signoff/ugateslice/report.json $(wildcard lib/*.lib) $(READY) $(PKG)
+	$(PYTHON) -m ugateslice.study.predictions build/signoff/ugateslice $@
+
+# the ring benches at their own maximum step and at half of it, on the cells of the last signoff run
+RINGS := ring_nand2 ring_nor2
+ring-step-check: build/signoff/ugateslice/report.json $(READY)
+	for r in $(RINGS); do \
+		$(PYTHON) -m ugateslice.study.ring_step $$r build/signoff/ugateslice/spec/$$r/typ_1p20V_m40C/cells.spice \
+			--corner typ_1p20V_m40C || exit 1; \
+	done
 
 pytest: $(READY) extract
 	$(PYTHON) -m pytest -q tests
