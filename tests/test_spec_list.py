@@ -33,10 +33,18 @@ def config() -> dict:
     return tomllib.loads((ROOT / "signoff/ugateslice.toml").read_text())
 
 
+def deck_cells(deck: Path) -> set[str]:
+    """The subcircuits that a deck instantiates (its x lines' last word)."""
+    return {line.split()[-1] for line in deck.read_text().splitlines() if line[:1].lower() == "x"}
+
+
 def built_parts() -> dict[str, set[str]]:
     cfg = config()
-    benches = {b["name"] for b in cfg.get("bench", [])}
     cells = set(cfg["library"]["cells"]) | {c["name"] for c in cfg.get("cell", [])}
+    # a deck bench counts once every cell it instantiates is in the configuration: until then its
+    # rows cannot pass and stay pending
+    benches = {b["name"] for b in cfg.get("bench", [])
+               if "deck" not in b or deck_cells(ROOT / b["deck"]) <= cells}
     libs = [c for c in cfg.get("corner", []) if c.get("lib")]
     return {
         "cell": cells,
@@ -135,3 +143,10 @@ def test_a_row_without_reason_or_twice_is_refused(tmp_path):
     bad.write_text("unbuilt:cell:ugs_nor3_1  a\nunbuilt:cell:ugs_nor3_1  b\n")
     with pytest.raises(ValueError, match="twice"):
         read_pending(bad)
+
+
+def test_bench_counts_only_with_its_cells():
+    assert deck_cells(ROOT / "benches/ring/ring_nand2.sp") == {"ring_nand2"}
+    assert deck_cells(ROOT / "benches/hold/hold_dffsr_a.sp") == {"ugs_dffsr_a"}
+    cells = set(config()["library"]["cells"]) | {c["name"] for c in config().get("cell", [])}
+    assert ("ring_nand2" in built_parts()["bench"]) == ("ring_nand2" in cells)
