@@ -86,8 +86,11 @@ Severity is graded as follows.
      - The runner's half is built. A deck names its optional measures, and an optional
        measure that ngspice reports as failed reads "absent" (None), never zero.
        tests/test_ngspice.py holds an absent optional measure, a missing undeclared one and a
-       failed undeclared one (both fail). The swing count and the flat-waveform test come with
-       the rings (rows ``ugateslice:spec:ring_*`` and ``unbuilt:structure:ring_*``).
+       failed undeclared one (both fail). tests/test_ring_bench.py holds the swing count: a
+       flat waveform gives ``oscillates = 0`` and exit 0, and the deck on an even stand-in loop
+       gives ``oscillates = 0``, ``halts = 1`` and no frequency. ``signoff sim`` of that
+       stand-in (2026-12-23) printed the figures and the missed row with no error. The ring
+       rows stay pending until the columns land (``ugateslice:spec:ring_*``).
    * - D7
      - At 0.9 V and -40 C tau is about 229 ps, so a nominal window leaves runs unresolved, and
        an unbracketed bisection converges to the window's edge.
@@ -109,10 +112,15 @@ Severity is graded as follows.
      - Ring benches had no bound on simulated time. A divide-by-64 needs about 100 ring
        periods, up to 410 s a run at the slow corner.
      - medium
-     - The bench presets the divider one edge before its last stage toggles, runs about 15
-       expected periods and states its maximum step. Chain length 16, pattern 24 bits.
-     - Not built. Rows ``unbuilt:structure:ring_*``. One measured ring run per corner is owed
-       before the column lands.
+     - The bench presets the divider to all ones, so the divided output falls at the first
+       ring edge and rises 32 periods later. About 15 periods cannot show two toggles of a
+       divide-by-64, so EN stays high for 34 periods of a bound on the slow corner's period
+       and low for 8 more. The maximum step is 5 ps (README section 11). Chain length 16,
+       pattern 24 bits.
+     - The step against half of it on the extracted stand-in columns at typ_1p20V_m40C moved
+       the frequency by 0.086% (NAND2) and 0.060% (NOR2), README section 11.4. The measured
+       run per corner on the columns is owed when they land (rows ``ugateslice:spec:ring_*``
+       and ``unbuilt:structure:ring_*``).
    * - D10
      - Characterisation cost is set by the time step and window. A 49-point NAND2 loop takes
        14.2 s at 1 ps, and the flip-flop's constraint bisections were unbounded.

@@ -100,6 +100,8 @@ Liberty follows the same path with `make lib` (build/lib) and `make update-lib` 
 | `make step-check` | the characteriser's time step against a 0.5 ps reference (section 8) |
 | `make reports/kit-comparison.md` | the comparison with the kit's cells (section 8) |
 | `make reports/metastability.md` | the metastability report from the last signoff run (section 10) |
+| `make reports/predictions.md` | the ring frequencies of the last signoff run beside the Liberty's estimate (section 11) |
+| `make ring-step-check` | the ring benches at their maximum step and at half of it, on the last signoff run's cells (section 11) |
 | `make signoff` | the sign-off of section 7 on what `make` and `make lib` built |
 | `make sizing` | the sizing decks of section 5 |
 | `make update-views` | copies build/views over the committed views after a generator change |
@@ -831,3 +833,130 @@ Two of our own test cases fail and stay in as listed misses (pytest xfail, stric
   three copies with the third as the load.
 - On the ideal model with strong Miller coupling (Cg = 0.4 C) the root reads 10.7% long,
   beyond the test's 5%. It is still the closest reading.
+
+## 11. Ring-oscillator benches
+
+The benches ring_nand2 and ring_nor2 (benches/ring) judge the rows ring_nand2_oscillates,
+ring_nand2_halts, ring_nor2_oscillates and ring_nor2_halts of the specification. Each deck
+instantiates its column by name, with the ports EN, SET_N, RESET_N, RING, OUT, VDD and VSS. The
+column's loop is 20 stages of the gate under test, switched on input A with the side input tied
+to its non-controlling level, and one ugs_nand2_1 as the enable, whose output is RING. RING also
+drives a tap inverter, which clocks a ripple divide-by-64 of six ugs_dffsr_a, and OUT is the
+last flip-flop's Q through a buffer. EN low holds RING high.
+
+### 11.1 Phases
+
+| phase | time | EN | SET_N | what is read |
+|---|---|---|---|---|
+| preset | operating point, SET_N released at 1 ns | low | low, then high | nothing (RING high, every flip-flop set, OUT high) |
+| running | from 2 ns, 34 t_period long | high | high | RING's swings, OUT's toggles, both frequencies |
+| settling | 2 t_period after EN falls | low | high | nothing |
+| halted | the last 6 t_period | low | high | RING within 10% of vdd, OUT within 10% of one rail |
+
+RESET_N stays high and OUT carries 3 fF. t_period bounds the ring period at the slowest corner,
+slow_1p08V_125C. It is 1.5 times the Liberty's sum of stage delays there (section 11.5),
+rounded up to 0.5 ns, which gives 4.5 ns for ring_nand2 (sum 2.89 ns) and 5.5 ns for ring_nor2
+(sum 3.49 ns). The factor leaves room for the wiring between the slices, which the Liberty does
+not hold. The sums take ugs_nand2_1 with both inputs joined as the tap, because ugs_inv_1 has no
+Liberty yet. A `.nodeset` of RING and OUT at vdd gives the operating point its start. Without it
+ngspice's gmin stepping fails before source stepping finds the point, and the project's runner
+reads that warning as a failure.
+
+### 11.2 Run length
+
+Architecture section 10 asked for about 15 expected periods, which cannot show two toggles of a
+divide-by-64. The last flip-flop of a ripple divider changes state once every 32 ring periods,
+whatever the preset. The bench presets all ones, so the first falling edge of RING (a rising
+edge of the tap) turns every flip-flop over and OUT falls just after EN rises. OUT rises again
+32 periods later. EN therefore stays high for 34 bounding periods, which leaves two for the
+start and the divider's ripple at the slowest corner. At the faster corners the same time holds
+more periods, and OUT may make a third edge. The whole run lasts 2 ns + 42 t_period, 191 ns for
+ring_nand2 and 233 ns for ring_nor2.
+
+### 11.3 Swing rule and figures
+
+The deck writes v(ring), v(out) and v(en) with `wrdata` to ring.wave in its run folder and
+prints its halt window (`halt_from_s`, `halt_to_s`). The bench's post script, `python3 -m
+ugateslice.study.ring`, reads both from $SIGNOFF_DIR, takes the supply from $SIGNOFF_VDD and
+prints the figures. A swing is counted when a trace goes from within 10% of vdd of one rail to
+within 10% of the other. Its time is the last crossing of vdd / 2 on the way. Only swings
+between EN's two crossings of vdd / 2 are counted.
+
+| figure | meaning |
+|---|---|
+| ring_swings | RING's swings while EN is high |
+| out_toggles | OUT's swings while EN is high |
+| oscillates | 1 when ring_swings is at least 64 (the 32 periods between OUT's first two edges) and out_toggles at least 2, else 0 |
+| frequency_hz | the mean over RING's falling swings while EN is high, leaving out the first period, which starts at EN's edge |
+| divided_frequency_x64_hz | 32 over the time between OUT's first two edges |
+| halt_ring_min_v | RING's lowest voltage in the halt window |
+| halt_out_span_v | OUT's highest less its lowest voltage in the halt window |
+| halts | 1 when RING stays within 10% of vdd and OUT within 10% of one rail over the whole halt window, else 0 |
+
+A flat trace gives oscillates = 0 and the script exits 0, so a stopped ring fails its row and
+not the run (review row D6). The two frequencies are printed only when there are swings to
+measure. No row reads them, and `signoff sim` of a stand-in whose loop is even gave its figures
+and the failed row with no may_fail list. The script stops with exit 1 on a missing, truncated
+or garbled waveform, a log without the window, an EN that does not rise once and fall once, an
+EN whose high level is not vdd within 1%, or a missing supply.
+
+### 11.4 Time step
+
+The maximum step is 5 ps. Review row D9 found that a 50 ps step moved the frequency by 12%. The
+table gives `python3 -m ugateslice.study.ring_step` on commit 9fb4e75, which runs a bench at its
+own step and at half of it, here on the stand-ins of section 11.6 with the extracted cells. The
+cold corner has the fastest edges, so the step matters most there.
+
+| bench | corner | frequency_hz at 5 ps | at 2.5 ps | change | CPU s at 5 ps |
+|---|---|---|---|---|---|
+| ring_nand2 | typ_1p20V_m40C | 573.721 MHz | 574.215 MHz | 0.086% | 216 |
+| ring_nor2 | typ_1p20V_m40C | 479.619 MHz | 479.907 MHz | 0.060% | 265 |
+
+Before the step was fixed, plain runs of the schematic stand-in ring_nand2 at typ_1p20V_m40C
+gave 523.13 MHz at 10 ps, 524.78 MHz at 5 ps and 525.16 MHz at 2.5 ps, so 10 ps would move it
+by 0.3% against 5 ps. `make ring-step-check` repeats the study on the cells of the last signoff run.
+
+### 11.5 Predictions
+
+`make reports/predictions.md` runs `python3 -m ugateslice.study.predictions` on the last signoff
+run. For each column and corner it reads `frequency_hz` and `divided_frequency_x64_hz` from the
+post script's output (spec/ring_GATE/CORNER/post.log), because report.json holds only each row's
+figure. Beside them it sets the Liberty's estimate, the sum over the loop's 21 stages of each
+stage's rise and fall delay from the committed Liberty of that corner. Each stage's load is the
+next stage's pin capacitance for that edge, and RING's also holds the tap's. The input slew is
+carried around the loop until it repeats from one period to the next, and the tables are read
+bilinearly. Wiring between the slices is not included yet. The report lists every point where
+the simulated period lies more than 20% from the sum, and the generator stops on such a miss
+until its reason is written in `REASONS` of the generator. A missing corner or figure, a
+garbled figure and a missing or garbled report.json stop it too. A column that the run did not
+simulate is shown as not run and listed.
+
+On the extracted stand-ins the Liberty's sum and the simulated period agree within 1.1%. The
+runs at typ_1p20V_m40C are those of section 11.4, and the other two are the same deck (equal to
+9fb4e75's but for comments) run through `ring_step.run_bench` on 2026-12-23.
+
+| bench | corner | frequency_hz | Liberty's estimate | simulated / Liberty period |
+|---|---|---|---|---|
+| ring_nand2 | typ_1p20V_m40C | 573.72 MHz | 569.3 MHz | 0.992 |
+| ring_nand2 | typ_1p20V_27C | 562.33 MHz | 559.0 MHz | 0.994 |
+| ring_nor2 | typ_1p20V_m40C | 479.62 MHz | 485.0 MHz | 1.011 |
+| ring_nor2 | slow_1p08V_125C | 283.93 MHz | 286.5 MHz | 1.009 |
+
+The columns add wiring between the slices, so their periods are expected to lie above the sum.
+The 20% tolerance catches a wrong count of stages or edges, which moves the period by a factor
+near 2. reports/predictions.md is not written yet, because no signoff run has simulated the
+columns and ugs_inv_1, the tap, has no Liberty.
+
+### 11.6 Stand-ins and tests
+
+Until the columns land, tests/cases/ring holds stand-ins of both, with the same ports and loop,
+built from ugs_nand2_1, ugs_nor2_1 and ugs_dffsr_a. A NAND2 with both inputs joined stands in
+for the tap inverter and, twice, for the output buffer, because ugs_inv_1 and ugs_buf_1 are not
+built yet. even_nand2 leaves out stage 20, so its loop is even and RING never swings.
+
+| test | what it holds |
+|---|---|
+| tests/test_ring_bench.py | the swing rule on hand-built waveforms (a flat trace, a swing to 85% of vdd, swings 0.1% of vdd outside and inside the 10% band at either rail, 63 and 64 swings, one and two toggles of OUT), halting (a ring that stops, one that runs on, OUT toggling after EN falls, RING settling at 89.9% and 90.1% of vdd, two dips in either order), the frequency of a known period within 0.1%, unequal periods in either order, and a missing, truncated and garbled waveform and window, each of which fails; the decks on the extracted stand-ins (ring_nand2 at typ_1p20V_27C, ring_nor2 at slow_1p08V_125C, even_nand2) |
+| tests/test_predictions.py | the loop sum against a hand calculation on a Liberty of linear tables, a table read exactly at a grid point, an even loop refused, the report of a fixture run, a miss just inside and just outside 20% either way, a missing corner, a garbled and an absent figure, a missing and a garbled report, a column not run, and a garbled, truncated and missing Liberty |
+
+The ring rows stay in signoff/pending until the columns pass them.
