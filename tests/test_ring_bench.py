@@ -334,3 +334,8 @@ def test_deck_without_its_column_fails(tmp_path):
 def test_deck_step_is_read_from_the_deck():
     assert ring_step.deck_step_s("ring_nand2") == pytest.approx(5e-12)
     assert ring_step.deck_step_s("ring_nor2") == pytest.approx(5e-12)
+
+
+def test_step_study_with_a_missing_netlist_fails(tmp_path, capsys):
+    assert ring_step.main(["ring_nand2", str(tmp_path / "absent.spice")]) == 1
+    assert "netlist missing" in capsys.readouterr().err

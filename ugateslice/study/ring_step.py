@@ -41,27 +41,6 @@ def run_bench(bench: str, netlists: list[Path], corner: str, name: str, step_s: 
     return figures, result.cpu_s
 
 
-def main(argv: list[str]) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m ugateslice.study.ring_step",
-                                     description="A ring bench at its own maximum step and at half of it.")
-    parser.add_argument("bench", choices=sorted(ring_benches()))
-    parser.add_argument("netlists", nargs="+", type=Path, help="the column and the cells it uses")
-    parser.add_argument("--corner", default="typ_1p20V_27C")
-    parser.add_argument("--step", type=float, help="maximum step in s (default: the deck's)")
-    args = parser.parse_args(argv)
-    try:
-        step = args.step if args.step is not None else deck_step_s(args.bench)
-        for label, value in (("bench", step), ("half", step / 2)):
-            figures, cpu_s = run_bench(args.bench, args.netlists, args.corner,
-                                       f"ring_step/{args.bench}_{args.corner}_{label}", value)
-            text = ", ".join(f"{k} = {v:.6g}" for k, v in figures.items())
-            print(f"{args.bench} at {args.corner}, maximum step {value * 1e12:g} ps ({cpu_s:.0f} CPU s): {text}")
-    except (ngspice.RunError, ring.WaveError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    return 0
-
-
 def ring_benches() -> list[str]:
     return [p.stem for p in BENCHES.glob("ring_*.sp")]
 
@@ -78,6 +57,33 @@ def deck_step_s(bench: str) -> float:
         return float(value[:-1]) * scale[value[-1].lower()] if value[-1].lower() in scale else float(value)
     except ValueError:
         raise ngspice.RunError(f"{BENCHES / bench}.sp: t_step '{value}' is not a time") from None
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m ugateslice.study.ring_step",
+                                     description="A ring bench at its own maximum step and at half of it.")
+    parser.add_argument("bench", choices=sorted(ring_benches()))
+    parser.add_argument("netlists", nargs="+", type=Path, help="the column and the cells it uses")
+    parser.add_argument("--corner", default="typ_1p20V_27C")
+    parser.add_argument("--step", type=float, help="maximum step in s (default: the deck's)")
+    args = parser.parse_args(argv)
+    try:
+        step = args.step if args.step is not None else deck_step_s(args.bench)
+        frequencies = []
+        for label, value in (("bench", step), ("half", step / 2)):
+            figures, cpu_s = run_bench(args.bench, args.netlists, args.corner,
+                                       f"ring_step/{args.bench}_{args.corner}_{label}", value)
+            text = ", ".join(f"{k} = {v:.6g}" for k, v in figures.items())
+            print(f"{args.bench} at {args.corner}, maximum step {value * 1e12:g} ps ({cpu_s:.0f} CPU s): {text}")
+            if "frequency_hz" not in figures:
+                raise ring.WaveError(f"{args.bench} at {value * 1e12:g} ps: no frequency_hz, the ring did not run")
+            frequencies.append(figures["frequency_hz"])
+        print(f"{args.bench} at {args.corner}: half the step moves frequency_hz by "
+              f"{(frequencies[1] / frequencies[0] - 1) * 100:+.3f}%")
+    except (ngspice.RunError, ring.WaveError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
