@@ -103,8 +103,9 @@ clean:
 
 # our cells against the kit's nearest cells, in one bench
 KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand3_1 \
-	sg13g2_dfrbp_1 sg13g2_sdfbbp_1
-OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1 ugs_dffsr_a ugs_dffsr_b
+	sg13g2_inv_1 sg13g2_buf_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1
+OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1 ugs_inv_1 ugs_buf_1 \
+	ugs_dffsr_a ugs_dffsr_b
 # KIT_WORKERS=n runs n ngspice runs at once in place of the generator's own WORKERS
 KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 .PHONY: kit-comparison

@@ -141,6 +141,51 @@ def test_pin_map_with_a_missing_pin_fails():
         _kit_cell(kc.Pair("ugs_aoi21_1", "sg13g2_a21oi_1", {"A1": "Y", "A2": "A2", "B1": "B", "Y": "A1"}, ("A2",)))
 
 
+def test_pin_map_reads_the_kits_x_as_our_y():
+    [inv] = [p for p in kc.PAIRS if p.own == "ugs_inv_1"]
+    [buf] = [p for p in kc.PAIRS if p.own == "ugs_buf_1"]
+    assert (inv.kit, buf.kit) == ("sg13g2_inv_1", "sg13g2_buf_1")
+    assert buf.pin_of(buf.kit, "Y") == "X" and buf.pin_of(buf.own, "Y") == "Y"
+    cell = _kit_cell(buf)
+    assert (cell.inputs, cell.outputs) == (["A"], ["X"])
+    assert [logic.evaluate(cell.function["X"], {"A": a}) for a in (0, 1)] == [0, 1]
+    cell = _kit_cell(inv)
+    assert [logic.evaluate(cell.function["Y"], {"A": a}) for a in (0, 1)] == [1, 0]
+
+
+def test_pin_map_of_an_inverter_against_a_buffer_fails():
+    with pytest.raises(kc.CompareError, match=r"sg13g2_buf_1 computes X = A and ugs_inv_1 computes Y = !A.*they differ"):
+        _kit_cell(kc.Pair("ugs_inv_1", "sg13g2_buf_1", kc.BUFFER, ("A",)))
+    with pytest.raises(kc.CompareError, match=r"sg13g2_inv_1 has pins Y A and ugs_buf_1 has A Y, but the pin map reads A as A, X as Y"):
+        _kit_cell(kc.Pair("ugs_buf_1", "sg13g2_inv_1", kc.BUFFER, ("A",)))
+
+
+# ---- DEVICES ----
+
+def test_devices_name_a_lone_device_and_a_first_stage():
+    [inv] = [p for p in kc.PAIRS if p.own == "ugs_inv_1"]
+    [buf] = [p for p in kc.PAIRS if p.own == "ugs_buf_1"]
+    rows = kc.devices(_inv_net("ugs_inv_1", 0.65, 1.12), inv, ["A"], "Y")
+    assert (rows["nmos at A"], rows["pmos at A"], rows["nmos W at A (um)"]) == ("alone", "alone", 0.65)
+    rows = kc.devices(_buf_net("sg13g2_buf_1", "X", "net1", 0.55, 0.84), buf, ["A"], "X")
+    assert (rows["nmos at A"], rows["pmos at A"], rows["pmos W at A (um)"]) == ("first stage", "first stage", 0.84)
+    # a parallel device shares the output with another of its kind, in either order of the netlist
+    [nand2] = [p for p in kc.PAIRS if p.own == "ugs_nand2_1"]
+    for net in (_net("ugs_nand2_1", 0.74, 0.7), _net("ugs_nand2_1", 0.74, 0.7, next_to_vss="B")):
+        assert kc.devices(net, nand2, ["A", "B"], "Y")["pmos at A"] == "parallel"
+        net.devices.reverse()
+        assert kc.devices(net, nand2, ["A", "B"], "Y")["pmos at A"] == "parallel"
+
+
+def test_devices_of_a_buffer_cut_from_its_second_stage_fail():
+    [buf] = [p for p in kc.PAIRS if p.own == "ugs_buf_1"]
+    net = _buf_net("ugs_buf_1", "Y", "A_N", 0.7, 1.12)
+    net.devices[:] = [d for d in net.devices if d[2]["gate"] != "A_N"] + [
+        _device("X2", kit.NMOS, "Y", "n9", "VSS", 0.74), _device("X3", kit.PMOS, "Y", "n9", "VDD", 1.12)]
+    with pytest.raises(kc.CompareError, match=r"ugs_buf_1.spice: the sg13_lv_nmos on A reach neither Y nor a gate"):
+        kc.devices(net, buf, ["A"], "Y")
+
+
 # ---- MISSING EXTRACTION ----
 
 def test_missing_kit_extraction_names_the_file(tmp_path, capsys):
@@ -170,24 +215,24 @@ MADE_UP = {
 }
 
 
-def _arc(pin: str, when: str, v: dict[str, float], scale: float) -> ch.TimingArc:
+def _arc(pin: str, when: str, v: dict[str, float], scale: float, output: str = "Y") -> ch.TimingArc:
     def one(label: str) -> list[list[float]]:
         return [[v[label] * scale / 1e3]]
 
-    return ch.TimingArc(pin, "Y", True, when, one("Delay, output rise (ps)"), one("Output slew, rise (ps)"),
+    return ch.TimingArc(pin, output, True, when, one("Delay, output rise (ps)"), one("Output slew, rise (ps)"),
                         one("Delay, output fall (ps)"), one("Output slew, fall (ps)"),
                         one("Internal energy, output rise (fJ)"), one("Internal energy, output fall (fJ)"))
 
 
 def _result(cell: str, corner: ngspice.Corner, values: dict[str, float], area: float,
-            whens: dict[str, str] | None = None, function: str = "!(A & B)") -> ch.CellResult:
+            whens: dict[str, str] | None = None, function: str = "!(A & B)", output: str = "Y") -> ch.CellResult:
     """The first input's arc carries the values, each later input's the values times its place.
     whens: the side state of each input's arc, by default two-input states."""
     whens = whens or {"A": "B", "B": "A"}
     inputs = list(whens)
-    r = ch.CellResult(cell, corner, inputs, ["Y"], {"Y": function}, area, [0.1], [0.01])
+    r = ch.CellResult(cell, corner, inputs, [output], {output: function}, area, [0.1], [0.01])
     v = values
-    r.timing = [_arc(pin, when, v, n + 1) for n, (pin, when) in enumerate(whens.items())]
+    r.timing = [_arc(pin, when, v, n + 1, output) for n, (pin, when) in enumerate(whens.items())]
     leak = v["Leakage, mean of the input states (pW)"]
     r.leakage = [(f"state {n}", leak * (0.5 if n % 2 else 1.5)) for n in range(2 ** len(inputs))]
     # the last input takes B's capacitance, every other one A's
@@ -225,6 +270,17 @@ def _nand3_net(cell: str, next_to_vss: str, next_to_y: str, wp: float) -> extrac
     return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "B", "C", "Y", "VDD", "VSS"], devices)
 
 
+def _inv_net(cell: str, wn: float, wp: float) -> extracted.Extracted:
+    devices = [_device("X0", kit.NMOS, "Y", "A", "VSS", wn), _device("X1", kit.PMOS, "Y", "A", "VDD", wp)]
+    return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", "Y", "VDD", "VSS"], devices)
+
+
+def _buf_net(cell: str, output: str, inner: str, wn1: float, wp1: float) -> extracted.Extracted:
+    devices = [_device("X0", kit.NMOS, inner, "A", "VSS", wn1), _device("X1", kit.PMOS, inner, "A", "VDD", wp1),
+               _device("X2", kit.NMOS, output, inner, "VSS", 0.74), _device("X3", kit.PMOS, output, inner, "VDD", 1.12)]
+    return extracted.Extracted(cell, Path(f"{cell}.spice"), ["A", output, "VDD", "VSS"], devices)
+
+
 def _tables(text: str) -> dict[tuple[str, str], dict[str, list[str]]]:
     """Rows of every table, keyed by its section and subsection headings and then by the first cell."""
     tables, section, subsection = {}, "", ""
@@ -246,7 +302,9 @@ NAND3_WHENS = {"A": "B & C", "B": "A & C", "C": "A & B"}
 KIT_NAND3_WHENS = {"C": "B & A", "B": "C & A", "A": "C & B"}     # the kit's inputs in the order of ours
 FUNCTIONS = {"ugs_aoi21_1": "!((A1 & A2) | B)", "sg13g2_a21oi_1": "!((A1 & A2) | B1)",
              "ugs_oai21_1": "!((A1 | A2) & B)", "sg13g2_o21ai_1": "!((A1 | A2) & B1)",
-             "ugs_nand3_1": "!(A & B & C)", "sg13g2_nand3_1": "!(A & B & C)"}
+             "ugs_nand3_1": "!(A & B & C)", "sg13g2_nand3_1": "!(A & B & C)",
+             "ugs_inv_1": "!A", "sg13g2_inv_1": "!A", "ugs_buf_1": "A", "sg13g2_buf_1": "A"}
+ONE_WHEN = {"A": ""}
 
 
 def _comparison(results: list[ch.CellResult], nets: dict, liberty: dict) -> kc.Comparison:
@@ -270,20 +328,25 @@ def _every_pair() -> tuple[list[ch.CellResult], dict, dict]:
                 ("ugs_nor2_1", kit_nand, 10.0, None), ("sg13g2_nor2_1", nand, 7.0, None),
                 ("ugs_aoi21_1", nand, 9.0, OWN_WHENS), ("sg13g2_a21oi_1", kit_nand, 9.0, KIT_WHENS),
                 ("ugs_oai21_1", kit_nand, 9.0, OWN_WHENS), ("sg13g2_o21ai_1", nand, 9.0, KIT_WHENS),
-                ("ugs_nand3_1", nand, 9.0, NAND3_WHENS), ("sg13g2_nand3_1", kit_nand, 9.0, KIT_NAND3_WHENS)):
+                ("ugs_nand3_1", nand, 9.0, NAND3_WHENS), ("sg13g2_nand3_1", kit_nand, 9.0, KIT_NAND3_WHENS),
+                ("ugs_inv_1", nand, 7.0, ONE_WHEN), ("sg13g2_inv_1", kit_nand, 5.0, ONE_WHEN),
+                ("ugs_buf_1", kit_nand, 7.0, ONE_WHEN), ("sg13g2_buf_1", nand, 7.0, ONE_WHEN)):
             results.append(_result(cell, corner, {k: v * scale for k, v in values.items()}, area, whens,
-                                   FUNCTIONS.get(cell, "!(A & B)")))
+                                   FUNCTIONS.get(cell, "!(A & B)"), "X" if cell == "sg13g2_buf_1" else "Y"))
     nets = {"ugs_nand2_1": _net("ugs_nand2_1", 0.74, 0.7), "sg13g2_nand2_1": _net("sg13g2_nand2_1", 0.74, 1.12, next_to_vss="B"),
             "ugs_nor2_1": _net("ugs_nor2_1", 0.3, 1.12), "sg13g2_nor2_1": _net("sg13g2_nor2_1", 0.74, 1.12),
             "ugs_aoi21_1": _aoi21_net("ugs_aoi21_1", "B", 0.3), "ugs_oai21_1": _aoi21_net("ugs_oai21_1", "B", 0.3),
             "sg13g2_a21oi_1": _aoi21_net("sg13g2_a21oi_1", "B1", 0.74),
             "sg13g2_o21ai_1": _aoi21_net("sg13g2_o21ai_1", "B1", 0.74),
             "ugs_nand3_1": _nand3_net("ugs_nand3_1", "A", "C", 0.53),
-            "sg13g2_nand3_1": _nand3_net("sg13g2_nand3_1", "C", "A", 1.12)}
+            "sg13g2_nand3_1": _nand3_net("sg13g2_nand3_1", "C", "A", 1.12),
+            "ugs_inv_1": _inv_net("ugs_inv_1", 0.65, 1.12), "sg13g2_inv_1": _inv_net("sg13g2_inv_1", 0.74, 1.12),
+            "ugs_buf_1": _buf_net("ugs_buf_1", "Y", "A_N", 0.7, 1.12),
+            "sg13g2_buf_1": _buf_net("sg13g2_buf_1", "X", "net1", 0.55, 0.84)}
     liberty = {"sg13g2_nand2_1": {k: v / 2 for k, v in kit_nand.items()} | {kc.ARC_FIGURES[6]: 1.0},
                "sg13g2_nor2_1": {k: v * 4 for k, v in nand.items()} | {kc.ARC_FIGURES[6]: 1.0}}
     pairs = {p.kit: p for p in kc.PAIRS}
-    for name in ("sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"):
+    for name in ("sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_nand3_1", "sg13g2_inv_1", "sg13g2_buf_1"):
         bench = kc.figures(next(r for r in results if r.cell == name and r.corner == TYP), pairs[name])
         liberty[name] = {k: (v if isinstance(v, str) else v / 2) for k, v in bench.items()}
     return results, nets, liberty
@@ -361,6 +424,26 @@ def test_report_rows_and_ratios():
     assert "The kit's B1 is read as our B." in text
     assert "in ugs_nand3_1 and" not in text
     assert "- For AOI21 and OAI21, the side states that the characteriser does not keep." in text
+
+    # the inverter and buffer: one input, and the kit's X read as our Y
+    assert "INV and BUF have the one input A. The kit's X is read as our Y." in text
+    assert "- The pin B arc of NAND2 and NOR2. It is simulated in the same runs but not reported." in text
+    assert "For NAND2 and NOR2 every delay, slew and energy below is for the pin A arc (A to Y)." in text
+    for section, ours, theirs, area in (("INV: ugs_inv_1 against sg13g2_inv_1", nand, kit_nand, "1.40"),
+                                        ("BUF: ugs_buf_1 against sg13g2_buf_1", kit_nand, nand, "1.00")):
+        rows = tables[(section, "125 C (typ_1p20V_125C)")]
+        # the one input takes the made-up B's capacitance
+        for label, shown in [(x, x) for x in MADE_UP if not x.startswith("Input")] + \
+                            [("Input capacitance B (fF)", "Input capacitance A (fF)")]:
+            assert rows[shown] == [kc.number(ours[label] * 2), kc.number(theirs[label] * 2),
+                                   f"{ours[label] / theirs[label]:.2f}"], (section, label)
+        assert "Input capacitance B (fF)" not in rows
+        assert tables[(section, "Cells")]["Area (um2)"][2] == area
+    cells = tables[("BUF: ugs_buf_1 against sg13g2_buf_1", "Cells")]
+    assert cells["nmos at A"][:2] == ["first stage", "first stage"]
+    assert cells["pmos W at A (um)"] == ["1.12", "0.840", "1.33"]
+    check = tables[("Bench check", "sg13g2_inv_1 and sg13g2_buf_1")]
+    assert check["Delay, output rise (ps)"] == ["80.0", "40.0", "2.00", "120", "60.0", "2.00"]
 
 
 def test_report_by_place_wants_the_same_places_in_nand2():

@@ -57,12 +57,16 @@ THREE_INPUTS = {"A1": "A1", "A2": "A2", "B1": "B", "Y": "Y"}
 # The kit's NAND2 and NAND3 have A next to Y, and ours have A next to VSS. Both NOR2 have A next to VDD.
 NAND2_BY_PLACE = {"A": "B", "B": "A", "Y": "Y"}
 NAND3_BY_PLACE = {"A": "C", "B": "B", "C": "A", "Y": "Y"}
+ONE_INPUT = {"A": "A", "Y": "Y"}
+BUFFER = {"A": "A", "X": "Y"}     # the kit's buffer drives X
 PAIRS = [
     Pair("ugs_nand2_1", "sg13g2_nand2_1", NAND2_BY_PLACE, ("A",), by_place=True),
     Pair("ugs_nor2_1", "sg13g2_nor2_1", TWO_INPUTS, ("A",), by_place=True),
     Pair("ugs_aoi21_1", "sg13g2_a21oi_1", THREE_INPUTS, ("A1", "A2", "B")),
     Pair("ugs_oai21_1", "sg13g2_o21ai_1", THREE_INPUTS, ("A1", "A2", "B")),
     Pair("ugs_nand3_1", "sg13g2_nand3_1", NAND3_BY_PLACE, ("A", "B", "C"), by_place=True),
+    Pair("ugs_inv_1", "sg13g2_inv_1", ONE_INPUT, ("A",)),
+    Pair("ugs_buf_1", "sg13g2_buf_1", BUFFER, ("A",)),
 ]
 OWN_NAMES = [p.own for p in PAIRS]
 KIT_NAMES = [p.kit for p in PAIRS]
@@ -802,6 +806,23 @@ def _width_um(text: str, where: str) -> float:
         raise CompareError(f"{where}: not a width: {text}") from None
 
 
+def _reaches(net: extracted.Extracted, model: str, start: set[str], goal: str, rail: str) -> bool:
+    """Whether channels of `model` join a net of `start` to `goal` without passing the rail."""
+    seen, todo = set(start), list(start - {rail})
+    while todo:
+        here = todo.pop()
+        if here == goal:
+            return True
+        for _, m, nodes in net.devices:
+            if m != model or here not in (nodes["drain"], nodes["source"]):
+                continue
+            there = nodes["source"] if nodes["drain"] == here else nodes["drain"]
+            if there not in seen and there != rail:
+                seen.add(there)
+                todo.append(there)
+    return False
+
+
 def devices(net: extracted.Extracted, pair: Pair, inputs: list[str], output: str) -> dict[str, str | float]:
     """Summed widths by device type and input pin, and where the devices of each reported arc's pin
     sit in their stack, under our pin names."""
@@ -817,7 +838,14 @@ def devices(net: extracted.Extracted, pair: Pair, inputs: list[str], output: str
             rows[f"{kind} W at {ours} (um)"] = sum(_width_um(n["w"], str(net.path)) for n in own)
             if ours in pair.arcs:
                 ends = {n["drain"] for n in own} | {n["source"] for n in own}
-                if {output, rails[model]} <= ends:
+                on_output = [n for _, m, n in net.devices if m == model and output in (n["drain"], n["source"])]
+                if not _reaches(net, model, ends, output, rails[model]):
+                    if not any(nodes["gate"] in ends - {rails[model]} for _, _, nodes in net.devices):
+                        raise CompareError(f"{net.path}: the {model} on {pin} reach neither {output} nor a gate")
+                    rows[f"{kind} at {ours}"] = "first stage"
+                elif {output, rails[model]} <= ends and len(on_output) == len(own):
+                    rows[f"{kind} at {ours}"] = "alone"
+                elif {output, rails[model]} <= ends:
                     rows[f"{kind} at {ours}"] = "parallel"
                 elif output in ends:
                     rows[f"{kind} at {ours}"] = f"series, next to {names[output]}"
@@ -1101,10 +1129,17 @@ def report(comparison: Comparison) -> str:
            "which is the characteriser of ugateslice.liberty with one grid point. "
            f"The corners are {process} at {vdd}, at {temps} C. "
            "The ratio columns are ours divided by the kit's."]
-    for pin in sorted({p.arcs[0] for p in single}):
-        titles = _listed([p.title for p in single if p.arcs[0] == pin])
+    sided = [p for p in single if len(by_key[(p.own, first.name)].inputs) > 1]
+    for pin in sorted({p.arcs[0] for p in sided}):
+        titles = _listed([p.title for p in sided if p.arcs[0] == pin])
         out += ["", f"For {titles} every delay, slew and energy below is for the pin {pin} arc ({pin} to Y). "
                 f"The other input is held at the value that lets {pin} switch the output."]
+    alone = [p for p in single if p not in sided]
+    if alone:
+        out += ["", f"{_listed([p.title for p in alone])} have the one input {_listed(sorted({p.arcs[0] for p in alone}))}."]
+        renamed = sorted({f"{k} is read as our {v}" for p in alone for k, v in p.pins.items() if k != v})
+        if renamed:
+            out[-1] += f" The kit's {_listed(renamed)}."
     if several:
         renamed = sorted({f"{k} is read as our {v}" for p in several if not p.by_place
                           for k, v in p.pins.items() if k != v})
@@ -1140,9 +1175,9 @@ def report(comparison: Comparison) -> str:
         out[-1] += f" Our limits file also holds {_listed(c.other_corners)}, which this comparison leaves out."
     out += ["- The output pin's own capacitance.",
             f"- The full tables of the kit's {ch.GRID_TEMPLATE} template. We compare one slew and one load."]
-    if single:
-        unreported = sorted({x for q in single for x in by_key[(q.own, first.name)].inputs if x not in q.arcs})
-        out.append(f"- The pin {_listed(unreported)} arc of {_listed([q.title for q in single])}. "
+    if sided:
+        unreported = sorted({x for q in sided for x in by_key[(q.own, first.name)].inputs if x not in q.arcs})
+        out.append(f"- The pin {_listed(unreported)} arc of {_listed([q.title for q in sided])}. "
                    "It is simulated in the same runs but not reported.")
     chosen = [p for p in several if _side_states(by_key[(p.own, first.name)]) > 1]
     if chosen:
