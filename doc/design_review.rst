@@ -489,6 +489,18 @@ Severity is graded as follows.
        (README section 8.1) removed that stop.
      - reports/kit-comparison.md (its flip-flop section and bench check), regenerated on a
        clean tree of the commit it names, and tests/test_kit_compare.py.
+   * - F21
+     - ugs_inv_1 drawn in three tracks (1.44 um) failed lvs, as did ugs_col3_inv: Magic read its
+       pMOS back from the GDS as a pnpMPA. The kit's Magic GDS reader takes an NWell island that
+       vanishes when shrunk by 1.14 um as the well of a vertical pnp, and the three-track slice's
+       well is 1.92 um wide (`signoff run signoff/ugateslice.toml --only drc,lvs -j 1` on branch
+       invbuf, 2026-12-23, 174 of 176 lvs items passed). The rows passed, because there the
+       well joins its neighbours'.
+     - medium
+     - The inverter takes four tracks (1.92 um, a 2.40 um well), as the buffer does. The same
+       run then passed 88 of 88 drc and 176 of 176 lvs items.
+     - tests/test_generator.py (test_inverter_well_survives_magics_gds_reader reads the shrink
+       from the kit's cifin) and signoff's lvs.
 
 Runs behind the design
 ----------------------
