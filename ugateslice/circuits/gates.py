@@ -16,8 +16,8 @@ OAI21_WB = 400      # OAI21's B pMOS
 # One device a row: the pMOS, the slower, takes its row maximum as a series stack does, and the
 # nMOS the width at which rise equals fall at fan-out 4. In the buffer the second stage is the
 # inverter, and the first stage's nMOS is swept at fan-out 4 of the buffer.
-INV_WN = 650
-BUF_WN1 = 700       # the buffer's first stage
+INV_WN = 650         # the inverter, and the buffer's second stage
+BUF_WN1 = 700        # the buffer's first stage
 
 
 def _pad_offsets() -> tuple[int, int]:
