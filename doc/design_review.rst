@@ -120,9 +120,10 @@ Severity is graded as follows.
        and low for 8 more. The maximum step is 5 ps (README section 12). Chain length 16,
        pattern 24 bits.
      - The step against half of it on the extracted stand-in columns at typ_1p20V_m40C moved
-       the frequency by 0.086% (NAND2) and 0.060% (NOR2), README section 12.4. The measured
-       run per corner on the columns is owed when they land (rows ``ugateslice:spec:ring_*``
-       and ``unbuilt:structure:ring_*``).
+       the frequency by 0.086% (NAND2) and 0.060% (NOR2), README section 12.4. On the extracted
+       columns every corner passed both rows (README section 12.7, ``signoff run --only
+       spec -j 2`` at 4d926fa), 78 to 132 swings, with the slow corner's period 12 and 13%
+       inside the bounds of 4.5 and 5.5 ns.
    * - D10
      - Characterisation cost is set by the time step and window. A 49-point NAND2 loop takes
        14.2 s at 1 ps, and the flip-flop's constraint bisections were unbounded.

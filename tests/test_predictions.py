@@ -66,8 +66,8 @@ def test_garbled_truncated_or_missing_liberty_fails(tmp_path, name, says):
 
 
 def test_cell_absent_from_the_liberty_fails():
-    with pytest.raises(LibertyError, match="no cell ugs_inv_1"):
-        loop.period_ns(loop.Library(TYP_LIB), loop.ring_stages("ugs_nand2_1"))
+    with pytest.raises(LibertyError, match="no cell ugs_absent_1"):
+        loop.period_ns(loop.Library(TYP_LIB), loop.ring_stages("ugs_nand2_1", tap=(("ugs_absent_1", "A"),)))
 
 
 # ---- REPORT ----
@@ -90,7 +90,7 @@ def test_report_of_the_fixture_run(tmp_path):
     for corner in CORNERS:
         assert text.count(f"| {corner} |") == 2
     # ring_nand2 at 27 C: 1.88 ns simulated against the Liberty's 1.789 ns
-    assert "| typ_1p20V_27C | tt | 1.2 | 27 | 531.9 | 532.0 | 559.0 | 1.051 |" in text
+    assert "| typ_1p20V_27C | tt | 1.2 | 27 | 531.9 | 532.0 | 559.0 | 559.0 | 1.051 |" in text
     assert "None: every simulated period lies within 20%" in text
 
 
@@ -139,7 +139,7 @@ def test_bench_not_in_the_run_is_named(tmp_path):
     (run / "report.json").write_text(json.dumps(report))
     shutil.rmtree(run / "spec" / "ring_nor2")
     text = _render(run)
-    assert "| typ_1p20V_27C | tt | 1.2 | 27 | not run | not run | 470.8 |  |" in text
+    assert "| typ_1p20V_27C | tt | 1.2 | 27 | not run | not run | 470.8 | not run |  |" in text
     assert "- ring_nor2: not in this run" in text
 
 
@@ -166,3 +166,28 @@ def test_miss_without_a_reason_stops_the_generator(tmp_path, monkeypatch, capsys
     assert predictions.main([str(run), str(out), "--tap", "ugs_nand2_1:A,ugs_nand2_1:B"]) == 1
     assert "without a written reason" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_column_wiring_adds_to_the_loop_loads(tmp_path):
+    run = _run(tmp_path)
+    netlist = run / "netlists" / "ring_nand2.spice"
+    netlist.write_text(netlist.read_text().replace(" VSS 0\n", " VSS 1f\n"))
+    found = predictions.points(run, NAND_TAP, ROOT / "signoff" / "ugateslice.toml", ROOT)
+    point = next(p for p in found if p.bench == "ring_nand2" and p.corner.name == "typ_1p20V_27C")
+    wired = loop.period_ns(loop.Library(TYP_LIB),
+                           loop.ring_stages("ugs_nand2_1", tap=NAND_TAP, wire_pf=(0.001,) * 21))[0]
+    assert point.wired_ns == pytest.approx(wired, rel=1e-9)
+    assert point.wired_ns > point.liberty_ns
+    assert point.ratio == pytest.approx(1 / point.simulated_hz / (wired * 1e-9), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage, says", [("missing", "is missing"), ("unwired", "no wiring capacitance on the loop nets s7")])
+def test_column_netlist_missing_or_without_loop_wiring_fails(tmp_path, damage, says):
+    run = _run(tmp_path)
+    netlist = run / "netlists" / "ring_nor2.spice"
+    if damage == "missing":
+        netlist.unlink()
+    else:
+        netlist.write_text("\n".join(ln for ln in netlist.read_text().splitlines() if " s7 " not in ln) + "\n")
+    with pytest.raises(predictions.ReportError, match=says):
+        _render(run)

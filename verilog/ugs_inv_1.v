@@ -5,4 +5,8 @@ module ugs_inv_1 (A, Y);
   input A;
   output Y;
   assign Y = !A;
+  specify
+    // ugateslice_typ_1p20V_27C at 96.6 ps input slew and 23.4 fF load
+    (A => Y) = (0.1158, 0.1121);
+  endspecify
 endmodule

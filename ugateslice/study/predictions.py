@@ -9,6 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..liberty import extracted
 from ..liberty.reader import LibertyError
 from ..sim import ngspice
 from . import loop
@@ -38,11 +39,14 @@ class Point:
     simulated_hz: float | None            # None: the bench is not in the run
     divided_hz: float | None
     liberty_ns: float
+    wired_ns: float | None = None         # the same sum with the column's extracted wiring on each loop net
 
     @property
     def ratio(self) -> float | None:
-        """The simulated period over the Liberty's sum of stage delays."""
-        return None if self.simulated_hz is None else 1 / self.simulated_hz / (self.liberty_ns * 1e-9)
+        """The simulated period over the Liberty's sum of stage delays with the column's wiring."""
+        if self.simulated_hz is None:
+            return None
+        return 1 / self.simulated_hz / ((self.liberty_ns if self.wired_ns is None else self.wired_ns) * 1e-9)
 
     @property
     def misses(self) -> bool:
@@ -128,14 +132,33 @@ def points(run: Path, tap: tuple[tuple[str, str], ...], config: Path = CONFIG,
             try:
                 library = loop.Library(root / libraries[name])
                 period, _ = loop.period_ns(library, loop.ring_stages(cell, tap=tap))
+                wired = None
+                if ran:
+                    wiring = loop_wiring_pf(run, bench)
+                    wired, _ = loop.period_ns(library, loop.ring_stages(cell, tap=tap, wire_pf=wiring))
             except LibertyError as exc:
                 raise ReportError(str(exc)) from None
             simulated = divided = None
             if ran:
                 figures = read_figures(run / "spec" / bench / name / POST_LOG)
                 simulated, divided = figures["frequency_hz"], figures["divided_frequency_x64_hz"]
-            out.append(Point(bench, corner, simulated, divided, period))
+            out.append(Point(bench, corner, simulated, divided, period, wired))
     return out
+
+
+def loop_wiring_pf(run: Path, bench: str) -> tuple[float, ...]:
+    """Wiring on each loop net of the column that the run extracted (RING, then each stage's output),
+    every capacitor on the net counted whole."""
+    path = run / "netlists" / f"{bench}.spice"
+    try:
+        column = extracted.read(bench, path=path)
+    except extracted.NetlistError as exc:
+        raise ReportError(str(exc)) from None
+    nets = ["RING"] + [f"s{k}" for k in range(1, loop.STAGES + 1)]
+    absent = [n for n in nets if not any(n in (a, b) for a, b, _ in column.caps)]
+    if absent:
+        raise ReportError(f"{path}: no wiring capacitance on the loop nets {' '.join(absent)}")
+    return tuple(column.wiring_f(n) * 1e12 for n in nets)
 
 
 def _mhz(value: float | None) -> str:
@@ -159,20 +182,24 @@ def render(run: Path, report: dict, found: list[Point], tap: tuple[tuple[str, st
            f"{loop.STAGES} gates under test, entered on pin {loop.SWITCHING_PIN}. Each stage's load is the "
            f"next stage's pin capacitance for that edge, and RING's also holds the tap ({tap_text}). The "
            "input slew is carried around the loop until it repeats from one period to the next, and "
-           "tables are read bilinearly. Wiring between the slices is not included.",
+           "tables are read bilinearly. The sum is given twice: with the cells' pin capacitance alone, "
+           "and with the wiring of each loop net added, read from the column that the run extracted "
+           "(every capacitor on the net counted whole, so the pins' own metal is counted a second time). "
+           "The comparison uses the second.",
            f"- Tolerance: the simulated period must lie within {TOLERANCE:.0%} of the Liberty's sum. The "
-           "Liberty's straight input ramps, the coarse table grid and the missing wiring all move the sum, "
+           "Liberty's straight input ramps and the coarse table grid move the sum, "
            "so the comparison catches a wrong count of stages or edges and not a few percent.", ""]
     for bench, cell in loop.GATES.items():
         out += [f"## {bench} ({cell})", "",
-                "| corner | process | V | C | simulated (MHz) | divided x64 (MHz) | Liberty (MHz) "
-                "| simulated / Liberty period |",
-                "|---|---|---|---|---|---|---|---|"]
+                "| corner | process | V | C | simulated (MHz) | divided x64 (MHz) | Liberty, pins only (MHz) "
+                "| Liberty with wiring (MHz) | simulated / Liberty period |",
+                "|---|---|---|---|---|---|---|---|---|"]
         for p in (p for p in found if p.bench == bench):
             c = p.corner
             ratio = "" if p.ratio is None else f"{p.ratio:.3f}"
             out.append(f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {_mhz(p.simulated_hz)} "
-                       f"| {_mhz(p.divided_hz)} | {1e3 / p.liberty_ns:.1f} | {ratio} |")
+                       f"| {_mhz(p.divided_hz)} | {1e3 / p.liberty_ns:.1f} "
+                       f"| {'not run' if p.wired_ns is None else f'{1e3 / p.wired_ns:.1f}'} | {ratio} |")
         out.append("")
     unrun = sorted({p.bench for p in found if p.simulated_hz is None})
     misses = [p for p in found if p.misses]

@@ -77,8 +77,8 @@ and the GDS is not committed. Every cell but ugs_inv_1 and ugs_buf_1 also has Li
 corners (section 8),
 and its Verilog carries `specify` delays from the typical Liberty (typ_1p20V_27C), with the
 flip-flops' timing checks (section 8.1). The metastability study of the two RS latches runs inside signoff
-(section 10). The ring columns of NAND2 and NOR2 are drawn (section 11), and their benches are
-not configured yet. The other parts of the specification (the other cells, the flip-flops' part
+(section 10). The ring columns of NAND2 and NOR2 are drawn (section 11), and their benches
+ring_nand2 and ring_nor2 run inside signoff (section 12). The other parts of the specification (the other cells, the flip-flops' part
 of the study, the other structures and the die) are not built yet and stand in signoff/pending,
 a row each with its reason.
 
@@ -526,6 +526,10 @@ that a 2-core machine also ends in time, and at most 3 GB under build/. These ar
 not gates, and nothing fails on a time. While a figure misses its goal it stands in
 signoff/pending as `ci:cpu_minutes` or `ci:build_gb` with the measured figure and its run.
 `.ci/run` prints the stage table and, after signoff, the size of build/ (in GB of 10^9 bytes).
+The tests read the committed Liberty and the extractions, never the Liberty that the run
+writes, so `make test` runs beside `make lib` once the cells are extracted. The test row of the
+stage table is marked beside, and its wall time is added to the total only where it outlasts
+the characterisation.
 
 The stated sequences of the arrays (section 4.2) cut the logic check from 786 to 115 s. The
 two runs below are `bash .ci/run` on fresh clones with an empty HOME on the 8-core machine, on
@@ -945,11 +949,8 @@ names the column and the shapes.
 Each column is a cell of signoff/ugateslice.toml with a `[[cell]]` entry that names its bench
 (`ring_nand2`, `ring_nor2`) and gives the reason, because a running ring and its divider follow
 no Verilog function (review row D17). The entry takes the library's Verilog default away
-(`verilog = ""`), and the columns have no Liberty. The benches that print `oscillates` and
-`halts` are written on another branch and are not configured yet, so the spec rows
-`ring_nand2_oscillates`, `ring_nand2_halts`, `ring_nor2_oscillates` and `ring_nor2_halts` and
-the logic rows `ugateslice:logic:ring_nand2/bench` and `ugateslice:logic:ring_nor2/bench` stay
-in signoff/pending.
+(`verilog = ""`), and the columns have no Liberty. The benches ring_nand2 and ring_nor2 (section 12) print `oscillates` and
+`halts`, and they stand in for the logic check of the columns.
 
 On 2026-12-23, `signoff run signoff/ugateslice.toml --only drc,lvs,pex,lef,original,rebuilt -j 2`
 on this branch after the merge of the inverter and buffer passed drc 90 of 90, lvs 180 of 180,
@@ -1070,7 +1071,9 @@ figure. Beside them it sets the Liberty's estimate, the sum over the loop's 21 s
 stage's rise and fall delay from the committed Liberty of that corner. Each stage's load is the
 next stage's pin capacitance for that edge, and RING's also holds the tap's. The input slew is
 carried around the loop until it repeats from one period to the next, and the tables are read
-bilinearly. Wiring between the slices is not included yet. The report lists every point where
+bilinearly. The sum is given with the pin capacitance alone and with the wiring of each loop
+net added, read from the column that the run extracted (build/signoff/ugateslice/netlists),
+and the comparison uses the second. The report lists every point where
 the simulated period lies more than 20% from the sum, and the generator stops on such a miss
 until its reason is written in `REASONS` of the generator. A missing corner or figure, a
 garbled figure and a missing or garbled report.json stop it too. A column that the run did not
@@ -1087,10 +1090,11 @@ runs at typ_1p20V_m40C are those of section 12.4, and the other two are the same
 | ring_nor2 | typ_1p20V_m40C | 479.62 MHz | 485.0 MHz | 1.011 |
 | ring_nor2 | slow_1p08V_125C | 283.93 MHz | 286.5 MHz | 1.009 |
 
-The columns add wiring between the slices, so their periods are expected to lie above the sum.
-The 20% tolerance catches a wrong count of stages or edges, which moves the period by a factor
-near 2. reports/predictions.md is not written yet, because no signoff run has simulated the
-columns and ugs_inv_1, the tap, has no Liberty.
+The columns add wiring between the slices. Without it the Liberty's sum read 1.76 ns for
+ring_nand2 at typ_1p20V_27C, where the column ran at 2.43 ns, 38% longer, so the estimate
+carries the extracted wiring of each loop net. The 20% tolerance catches a wrong count of
+stages or edges, which moves the period by a factor near 2. reports/predictions.md names the
+signoff run it read.
 
 ### 12.6 Stand-ins and tests
 
@@ -1104,4 +1108,25 @@ built yet. even_nand2 leaves out stage 20, so its loop is even and RING never sw
 | tests/test_ring_bench.py | the swing rule on hand-built waveforms (a flat trace, a swing to 85% of vdd, swings 0.1% of vdd outside and inside the 10% band at either rail, 63 and 64 swings, one and two toggles of OUT), halting (a ring that stops, one that runs on, OUT toggling after EN falls, RING settling at 89.9% and 90.1% of vdd, two dips in either order), the frequency of a known period within 0.1%, unequal periods in either order, and a missing, truncated and garbled waveform and window, each of which fails; the decks on the extracted stand-ins (ring_nand2 at typ_1p20V_27C, ring_nor2 at slow_1p08V_125C, even_nand2) |
 | tests/test_predictions.py | the loop sum against a hand calculation on a Liberty of linear tables, a table read exactly at a grid point, an even loop refused, the report of a fixture run, a miss just inside and just outside 20% either way, a missing corner, a garbled and an absent figure, a missing and a garbled report, a column not run, and a garbled, truncated and missing Liberty |
 
-The ring rows stay in signoff/pending until the columns pass them.
+### 12.7 Runs on the columns
+
+On the extracted columns, `signoff run signoff/ugateslice.toml --only spec -j 2` on branch
+issue16 at 4d926fa (2026-12-23) passed all four ring rows at all five corners.
+
+| column | corner | RING swings | frequency_hz | divided_frequency_x64_hz |
+|---|---|---|---|---|
+| ring_nand2 | typ_1p20V_27C | 126 | 411.6 MHz | 412.0 MHz |
+| ring_nand2 | typ_1p20V_m40C | 128 | 418.3 MHz | 418.7 MHz |
+| ring_nand2 | typ_1p20V_125C | 122 | 398.8 MHz | 399.2 MHz |
+| ring_nand2 | typ_1p20V_150C | 121 | 395.9 MHz | 396.3 MHz |
+| ring_nand2 | slow_1p08V_125C | 78 | 253.5 MHz | 253.8 MHz |
+| ring_nor2 | typ_1p20V_27C | 129 | 345.6 MHz | 345.8 MHz |
+| ring_nor2 | typ_1p20V_m40C | 132 | 353.4 MHz | 353.6 MHz |
+| ring_nor2 | typ_1p20V_125C | 126 | 335.4 MHz | 335.7 MHz |
+| ring_nor2 | typ_1p20V_150C | 125 | 333.5 MHz | 333.8 MHz |
+| ring_nor2 | slow_1p08V_125C | 78 | 209.1 MHz | 209.3 MHz |
+
+At the slow corner the period is 3.94 ns (ring_nand2) and 4.78 ns (ring_nor2), against the
+bounds of 4.5 and 5.5 ns that set the run length, and 78 swings are counted against the 64
+that `oscillates` needs. With EN low RING stayed at its rail (at least 1.08 V at the slow
+corner and 1.2 V elsewhere) and OUT made no edge.
