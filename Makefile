@@ -10,7 +10,8 @@ TYPICAL_LIB := lib/ugateslice_typ_1p20V_27C.lib
 # every recipe, signoff's fault commands and command benches included, finds the environment's python3 first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views gds extract lib update-lib step-check test pytest signoff sizing clean check-kit
+.PHONY: all views update-views gds extract lib update-lib step-check ring-step-check test pytest signoff sizing \
+	clean check-kit
 
 all: views gds
 
@@ -90,6 +91,18 @@ build/sizing/%.log: benches/sizing/%.sp | check-kit
 reports/metastability.md: build/signoff/ugateslice/report.json $(PKG)
 	$(PYTHON) -m ugateslice.study.meta_report build/signoff/ugateslice $@
 
+# the ring predictions, from the last signoff run's ring benches and the committed Liberty
+reports/predictions.md: build/signoff/ugateslice/report.json $(wildcard lib/*.lib) $(READY) $(PKG)
+	$(PYTHON) -m ugateslice.study.predictions build/signoff/ugateslice $@
+
+# the ring benches at their own maximum step and at half of it, on the cells of the last signoff run
+RINGS := ring_nand2 ring_nor2
+ring-step-check: build/signoff/ugateslice/report.json $(READY)
+	for r in $(RINGS); do \
+		$(PYTHON) -m ugateslice.study.ring_step $$r build/signoff/ugateslice/spec/$$r/typ_1p20V_m40C/cells.spice \
+			--corner typ_1p20V_m40C || exit 1; \
+	done
+
 pytest: $(READY) extract
 	$(PYTHON) -m pytest -q tests
 
@@ -103,8 +116,9 @@ clean:
 
 # our cells against the kit's nearest cells, in one bench
 KIT_COMPARED := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand3_1 \
-	sg13g2_dfrbp_1 sg13g2_sdfbbp_1
-OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1 ugs_dffsr_a ugs_dffsr_b
+	sg13g2_inv_1 sg13g2_buf_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1
+OWN_COMPARED := ugs_nand2_1 ugs_nor2_1 ugs_aoi21_1 ugs_oai21_1 ugs_nand3_1 ugs_inv_1 ugs_buf_1 \
+	ugs_dffsr_a ugs_dffsr_b
 # KIT_WORKERS=n runs n ngspice runs at once in place of the generator's own WORKERS
 KIT_EXTRACTED := $(KIT_COMPARED:%=build/extracted/%.spice)
 .PHONY: kit-comparison

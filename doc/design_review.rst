@@ -64,8 +64,10 @@ Severity is graded as follows.
        the ngspice runner. ``aoi21_inputs_swapped``, ``rslatch_cut`` and ``dffsr_cut`` each
        build one GDS (``make build/gds/CELL.gds``) and fail one item (``lvs:ugs_aoi21_1``,
        ``spec:hold_rslatch_a`` and ``spec:hold_dffsr_a``). signoff's faults check runs all five
-       in every CI run. The faults of the structures are rows ``unbuilt:fault:delay_reversed``
-       and ``unbuilt:fault:ring_even``.
+       in every CI run. ``ring_even`` builds ring_nand2's GDS and names
+       ``spec:ring_nand2_oscillates``, which is judged once the ring bench exists (row
+       ``ugateslice:faults:ring_even`` until then). The fault of
+       the delay line is row ``unbuilt:fault:delay_reversed``.
    * - D5
      - Two ``.temp`` lines in one deck. ngspice takes the last one silently, so a bench asked
        for -40 C can run at 27 C.
@@ -86,8 +88,11 @@ Severity is graded as follows.
      - The runner's half is built. A deck names its optional measures, and an optional
        measure that ngspice reports as failed reads "absent" (None), never zero.
        tests/test_ngspice.py holds an absent optional measure, a missing undeclared one and a
-       failed undeclared one (both fail). The swing count and the flat-waveform test come with
-       the rings (rows ``ugateslice:spec:ring_*`` and ``unbuilt:structure:ring_*``).
+       failed undeclared one (both fail). tests/test_ring_bench.py holds the swing count: a
+       flat waveform gives ``oscillates = 0`` and exit 0, and the deck on an even stand-in loop
+       gives ``oscillates = 0``, ``halts = 1`` and no frequency. ``signoff sim`` of that
+       stand-in (2026-12-23) printed the figures and the missed row with no error. The ring
+       rows stay pending until the columns land (``ugateslice:spec:ring_*``).
    * - D7
      - At 0.9 V and -40 C tau is about 229 ps, so a nominal window leaves runs unresolved, and
        an unbracketed bisection converges to the window's edge.
@@ -109,10 +114,16 @@ Severity is graded as follows.
      - Ring benches had no bound on simulated time. A divide-by-64 needs about 100 ring
        periods, up to 410 s a run at the slow corner.
      - medium
-     - The bench presets the divider one edge before its last stage toggles, runs about 15
-       expected periods and states its maximum step. Chain length 16, pattern 24 bits.
-     - Not built. Rows ``unbuilt:structure:ring_*``. One measured ring run per corner is owed
-       before the column lands.
+     - The bench presets the divider to all ones, so the divided output falls at the first
+       ring edge and rises 32 periods later. About 15 periods cannot show two toggles of a
+       divide-by-64, so EN stays high for 34 periods of a bound on the slow corner's period
+       and low for 8 more. The maximum step is 5 ps (README section 12). Chain length 16,
+       pattern 24 bits.
+     - The step against half of it on the extracted stand-in columns at typ_1p20V_m40C moved
+       the frequency by 0.086% (NAND2) and 0.060% (NOR2), README section 12.4. On the extracted
+       columns every corner passed both rows (README section 12.7, ``signoff run --only
+       spec -j 2`` at 4d926fa), 78 to 132 swings, with the slow corner's period 12 and 13%
+       inside the bounds of 4.5 and 5.5 ns.
    * - D10
      - Characterisation cost is set by the time step and window. A 49-point NAND2 loop takes
        14.2 s at 1 ps, and the flip-flop's constraint bisections were unbounded.
@@ -210,9 +221,12 @@ Severity is graded as follows.
        entries, so their ring rows stand in for logic, and the die's bench enables one ring at
        a time. The chain, the delay line and the detector carry stated vectors from their
        generators, with ``step_ns`` above the slow corner's longest path.
-     - Answered with the structures, which are not built. Rows ``ugateslice:spec:ring_*``,
-       ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*`` and
-       ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
+     - The ``[[cell]]`` entries of ring_nand2 and ring_nor2 name their benches and give the
+       reason, and signoff's logic check notes that a bench stands in for them. Until the
+       benches are configured the rows ``ugateslice:logic:ring_nand2/bench`` and
+       ``ugateslice:logic:ring_nor2/bench`` stand pending, and the other structures are rows
+       ``ugateslice:spec:ring_*``, ``ugateslice:spec:chain_shifts``, ``ugateslice:spec:delay_*``
+       and ``unbuilt:structure:*``. The stage table of the CI run that lands the rings shows the
        logic check's cost. With the arrays' stated sequences the logic check took 115 s in the
        CI run of 23587b2, against 786 s in the CI run of c49e70b before them (README section
        7.1).
@@ -259,7 +273,9 @@ Severity is graded as follows.
        ("0.07 um"). On the branch that built the columns, ``signoff run`` with ``--only
        drc,lvs,pex,lef,original`` on a configuration of the nine columns passed drc 9 of 9,
        lvs 18 of 18, pex 9 of 9, lef 27 of 27 and original 9 of 9, in about 6 s. The CI run of
-       23587b2 passed drc 63 of 63 and lvs 126 of 126 on every cell and array.
+       23587b2 passed drc 63 of 63 and lvs 126 of 126 on every cell and array. The ring columns
+       stack four-track slices on the flip-flops, and their own drc and lvs judge those
+       junctions (README section 11.3).
    * - D21
      - In the six-NAND3 flip-flop Q and Q_N do not hang. The output latch keeps its old state
        while the first stage hangs, then makes one late transition, so a fit of \|Q - Q_N\|
@@ -489,6 +505,28 @@ Severity is graded as follows.
        (README section 8.1) removed that stop.
      - reports/kit-comparison.md (its flip-flop section and bench check), regenerated on a
        clean tree of the commit it names, and tests/test_kit_compare.py.
+   * - F21
+     - ugs_inv_1 drawn in three tracks (1.44 um) failed lvs, as did ugs_col3_inv: Magic read its
+       pMOS back from the GDS as a pnpMPA. The kit's Magic GDS reader takes an NWell island that
+       vanishes when shrunk by 1.14 um as the well of a vertical pnp, and the three-track slice's
+       well is 1.92 um wide (`signoff run signoff/ugateslice.toml --only drc,lvs -j 1` on branch
+       invbuf, 2026-12-23, 174 of 176 lvs items passed). The rows passed, because there the
+       well joins its neighbours'.
+     - medium
+     - The inverter takes four tracks (1.92 um, a 2.40 um well), as the buffer does. The same
+       run then passed 88 of 88 drc and 176 of 176 lvs items.
+     - tests/test_generator.py (test_inverter_well_survives_magics_gds_reader reads the shrink
+       from the kit's cifin) and signoff's lvs.
+   * - F22
+     - While the ring column was drawn, a Metal3 jog to a pin on track 0 would have ended
+       0.095 um from the column's left side, inside half of M3.b (0.105 um), which the columns
+       keep so that a neighbour keeps M3.b.
+     - medium
+     - A four-track slice of the ring column with a pin on track 0 is mirrored about its y
+       axis, which moves that pin to track 3. The router refuses Metal3 within half of M3.b of
+       a side.
+     - tests/test_ring.py (a jog to track 0 refused, one to track 1 passed) and signoff's drc
+       on ring_nand2 and ring_nor2.
 
 Runs behind the design
 ----------------------
