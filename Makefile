@@ -103,8 +103,9 @@ ring-step-check: build/signoff/ugateslice/report.json $(READY)
 			--corner typ_1p20V_m40C || exit 1; \
 	done
 
+# the tests' run folders stay apart from the characteriser's, which may run at the same time
 pytest: $(READY) extract
-	$(PYTHON) -m pytest -q tests
+	UGATESLICE_RUNS=$(CURDIR)/build/runs/pytest $(PYTHON) -m pytest -q tests
 
 test: pytest all
 

@@ -17,7 +17,8 @@ from .. import kit
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ugateslice.limits.toml"
-RUNS = ROOT / "build" / "runs"
+# UGATESLICE_RUNS moves every run folder, so that the tests can run beside the characteriser
+RUNS = Path(os.environ.get("UGATESLICE_RUNS") or ROOT / "build" / "runs")
 MOS_LIB = "cornerMOSlv.lib"
 GUARD_S = 900          # only kills a hung ngspice; a killed run is a failure
 

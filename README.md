@@ -527,7 +527,10 @@ not gates, and nothing fails on a time. While a figure misses its goal it stands
 signoff/pending as `ci:cpu_minutes` or `ci:build_gb` with the measured figure and its run.
 `.ci/run` prints the stage table and, after signoff, the size of build/ (in GB of 10^9 bytes).
 The tests read the committed Liberty and the extractions, never the Liberty that the run
-writes, so `make test` runs beside `make lib` once the cells are extracted. The test row of the
+writes, so `make test` runs beside `make lib` once the cells are extracted. The tests keep their run
+folders under build/runs/pytest (UGATESLICE_RUNS), apart from the characteriser's. A first CI
+run without that separation failed, because a test's characterisation wrote into the run
+folder of the characteriser's own ugs_dffsr_a pin-energy run. The test row of the
 stage table is marked beside, and its wall time is added to the total only where it outlasts
 the characterisation.
 
