@@ -663,7 +663,7 @@ def test_flop_liberty_figures_of_the_kit():
     point = kc.bench_point(lib, path)
     r = _flop_result("sg13g2_dfrbp_1", TYP, DFRBP, INPUTS["dfrbp"], KIT_FLOP, 52.6)
     values, shared = kc.flop_liberty(lib, path, point, r)
-    # setup of D rising, read by hand from the kit's CONSTRAINT_4x4 table and interpolated in both slews
+    # setup of D rising: the four entries of the kit's CONSTRAINT_4x4 table around the bench slew, interpolated in both slews
     s, lo, hi = point.slew_ns, 0.0186, 0.51636
     first = _lerp(s, lo, hi, 0.112479, 0.0401797)
     second = _lerp(s, lo, hi, 0.271798, 0.185892)
