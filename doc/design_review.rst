@@ -527,6 +527,12 @@ Severity is graded as follows.
        a side.
      - tests/test_ring.py (a jog to track 0 refused, one to track 1 passed) and signoff's drc
        on ring_nand2 and ring_nor2.
+   * - F23
+     - The Liberty typed Q_N's arcs from S_N, SET_N, R_N and RESET_N after the input pin, so
+       OpenSTA built no edge for them at any corner.
+     - high
+     - Each asynchronous arc is typed by its output's edge, as in sg13g2_sdfbbp_1.
+     - tests/test_sta_edges.py
 
 Runs behind the design
 ----------------------

@@ -99,6 +99,7 @@ def test_latch_tables_in_place():
     r = _tables()
     arcs = {(t.pin, t.output): t for t in r.timing}
     assert arcs[("S_N", "Q")].timing_type == "preset" and arcs[("R_N", "Q")].timing_type == "clear"
+    assert arcs[("S_N", "Q_N")].timing_type == "clear" and arcs[("R_N", "Q_N")].timing_type == "preset"
     assert arcs[("S_N", "Q")].negative and not arcs[("S_N", "Q_N")].negative
     assert arcs[("S_N", "Q")].cell_rise == [[0.05]] and arcs[("S_N", "Q")].cell_fall is None
     assert arcs[("R_N", "Q")].cell_fall == [[0.05]] and arcs[("R_N", "Q")].cell_rise is None

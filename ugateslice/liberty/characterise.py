@@ -422,9 +422,10 @@ def _latch_tables(r: CellResult, latch: logic.SRLatch, done: dict, prefix: str, 
                     (-vdd * values[f"supply_charge_{m}_1"] - after[e.pin][1] * (w.t2 - w.t1)) * 1e12)
                 caps[e.pin][1].append(values[f"input_charge_{m}_0"] / vdd * 1e12)
                 caps[e.pin][0].append(-values[f"input_charge_{m}_1"] / vdd * 1e12)
-        # Q rises on the set pin and falls on the reset pin, Q_N the other way round
+        # Q rises on the set pin and falls on the reset pin, Q_N the other way round. Liberty
+        # types an asynchronous arc by the output's edge, so Q_N's arc from S_N is a clear.
         negative = e.rises
-        timing_type = "preset" if (e.pin == latch.set_pin) else "clear"
+        timing_type = "preset" if e.rises else "clear"
         tables = dict(cell_rise=None, rise_transition=None, cell_fall=None, fall_transition=None,
                       rise_power=None, fall_power=None)
         tables[f"cell_{edge}"] = delay
@@ -705,7 +706,7 @@ class _FlipFlopWork:
                               rise_power=power if y_rises else None, fall_power=None)
                 tables[f"cell_{edge}"] = delay
                 tables[f"{edge}_transition"] = slew
-                r.timing.append(TimingArc(pin, y, y_rises, "", timing_type="preset" if value else "clear",
+                r.timing.append(TimingArc(pin, y, y_rises, "", timing_type="preset" if y_rises else "clear",
                                           **tables))
 
         for p, (rise, fall) in caps.items():

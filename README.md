@@ -90,9 +90,9 @@ On a fresh machine these two do all set-up. Both first make the project's Python
     make         # every view under build/views and every GDS under build/gds
     make test    # pytest (after the extraction), then make
 
-The machine must already hold python3.11, Magic, Netgen, KLayout, ngspice 45, signoff and the
-IHP SG13G2 kit under `$PDK_ROOT` (section 3 says how each is used). `.ci/run` installs make,
-patch, git, time and bc from Debian's packages where they are missing.
+The machine must already hold python3.11, Magic, Netgen, KLayout, ngspice 45, OpenSTA, signoff
+and the IHP SG13G2 kit under `$PDK_ROOT` (section 3 says how each is used). `.ci/run` installs
+make, patch, git, time and bc from Debian's packages where they are missing.
 
 A change to a generator reaches the GDS in three steps, because Magic reads the committed Tcl
 and never build/views:
@@ -141,6 +141,8 @@ or SIGNOFF OPEN.
   names `PDK_ROOT` or the missing kit file.
 - Magic (`magic -dnull -noconsole` with the kit's magicrc), Netgen, KLayout and ngspice 45
   with the kit's `.spiceinit`.
+- OpenSTA (`sta`). tests/test_sta_edges.py reads each corner's Liberty with it and asks for
+  one timing edge for every delay table of every arc.
 - `signoff`, the machine's sign-off command. `signoff run signoff/ugateslice.toml` judges what
   was built (lock, drc, lvs, pex, lef, original, abutment, rebuilt, logic, spec, faults and
   more). Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -342,7 +344,9 @@ contacts are one poly pad and Gat.b apart in height, because they nearly meet in
 
 The Liberty models each latch as a `latch ("IQ", "IQN")` group with `preset : "!S_N"`,
 `clear : "!R_N"` and both outputs high when both inputs are low. Each input has one arc to each
-output (`preset` from S_N, `clear` from R_N), and each arc has the one edge it can make. The
+output, and each arc has the one edge it can make. As in Liberty and the kit's sg13g2_sdfbbp_1,
+an arc is typed by the edge of its output, `preset` where the output rises (S_N to Q, R_N to
+Q_N) and `clear` where it falls (S_N to Q_N, R_N to Q). The
 tables are taken at the kit's 7 x 7 grid with the grid's load on the measured output and the
 least load (1 fF) on the other. Before each edge the latch holds the opposite state, set up by
 a pulse on the other input. A set or reset moves both outputs, so its energy is given once, on
@@ -615,7 +619,7 @@ are H, because SET_N and RESET_N low together drive Q and Q_N high (section 5.2)
 | group | what each transient does | what the Liberty takes from it |
 |---|---|---|
 | CLK to Q and Q_N (`rising_edge`) | after clear, CLK rises and stores 1, falls, D falls, and CLK rises again and stores 0 | both delays and slews of the loaded output, and the storing edge's energy on the output that rises |
-| SET_N and RESET_N to Q and Q_N (`preset`, `clear`) | the other of the two stores the opposite value, then the pin falls and rises again | the delay and slew of the loaded output, and the assertion's energy on the output that rises |
+| SET_N and RESET_N to Q and Q_N (`preset` where the output rises, `clear` where it falls, as for the latches) | the other of the two stores the opposite value, then the pin falls and rises again | the delay and slew of the loaded output, and the assertion's energy on the output that rises |
 | pin energy | after clear, with D low, CLK rises and falls, D rises and falls, and SET_N and RESET_N are each asserted and released | the energy of each of these edges over the pin's slew (for SET_N and RESET_N, the release) |
 | leakage | one static state of D and CLK with Q stored, SET_N or RESET_N asserted, or both asserted (20 states) | one `leakage_power` a state, with its `when` |
 | constraints | one trial an offset (below) | 3 x 3 tables over the constrained pin's and the clock's slew, and a pulse width over the pin's slew |
