@@ -298,6 +298,47 @@ def test_nand2_delay_against_rc_estimate(tmp_path):
     assert abs((1 / ratio) / ratio_est - 1) > 0.06
 
 
+# ---- A CELL WITH AN INNER STAGE ----
+
+# The agreement the Liberty keeps with a re-simulation: within 5% or 2 ps, whichever is wider.
+AGREE_SHARE = 0.05
+AGREE_S = 2e-12
+FINE_MAX_STEP_S = 0.5e-12       # the reference's maximum step, as `make step-check` takes it
+FINE_STEPS = 400
+
+
+# ugs_buf_1's output moves only after its inner inverter, later than the output stage alone
+# would move it. Its transition at the least slew and load, where the edge is shortest, is
+# compared with the same point of the characteriser's deck run with a fine step.
+@pytest.mark.parametrize("corner", sorted(ngspice.corners()))
+def test_buffer_least_transition_against_fine_step(corner, tmp_path, monkeypatch):
+    c = ngspice.corners()[corner]
+    header = ngspice.models_header(c)
+    net = extracted.read("ugs_buf_1", ROOT / "build" / "extracted")
+    path = str(net.path.resolve())
+    a = logic.arcs(["A"], "Y", "A")[0]
+    k = ngspice.run(decks.drive("ugs_buf_1", path, net.ports, ["A"], "Y", [a], c.vdd), c.temp, "drive",
+                    header, runs=tmp_path).values
+    slews_ns, loads_pf = ch.grid()
+    monkeypatch.setattr(decks, "MAX_STEP_S", FINE_MAX_STEP_S)
+    monkeypatch.setattr(decks, "FINE_STEPS", FINE_STEPS)
+    deck, _ = decks.arc("ugs_buf_1", path, net.ports, ["A"], "Y", a, [slews_ns[0] * 1e-9], [loads_pf[0] * 1e-12],
+                        [k["k_a_0_r"]], [k["k_a_0_f"]], net.wiring_f("Y"), c.vdd)
+    fine = ngspice.run(deck, c.temp, "fine", header, runs=tmp_path).values
+
+    lib = parse_liberty((ROOT / "lib" / f"ugateslice_{corner}.lib").read_text())
+    cell = [g for g in lib.get_groups("cell") if g.args == ["ugs_buf_1"]][0]
+    timing = [p for p in cell.get_groups("pin") if p.args == ["Y"]][0].get_groups("timing")[0]
+    misses = []
+    for edge in ("rise", "fall"):
+        table = timing.get_groups(f"{edge}_transition")[0].get_array("values")
+        liberty_s = float(table[0][0]) * 1e-9
+        fine_s = fine[f"{edge}_transition_0_0_0"]
+        if abs(liberty_s - fine_s) > max(AGREE_SHARE * fine_s, AGREE_S):
+            misses.append(f"{edge}_transition: Liberty {liberty_s * 1e12:.2f} ps, fine step {fine_s * 1e12:.2f} ps")
+    assert not misses, f"{corner}: " + "; ".join(misses)
+
+
 # ---- FLIP-FLOP LIBERTY ----
 
 def _flip_flop_result() -> ch.CellResult:
