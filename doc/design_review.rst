@@ -533,6 +533,11 @@ Severity is graded as follows.
      - high
      - Each asynchronous arc is typed by its output's edge, as in sg13g2_sdfbbp_1.
      - tests/test_sta_edges.py
+   * - F24
+     - ugs_buf_1's transitions at 18.6 ps and 1 fF were up to 2.6 ps long.
+     - medium
+     - A probe measures how late an inner stage makes the output; forced points cover that.
+     - tests/test_characterise.py
 
 Runs behind the design
 ----------------------

@@ -307,6 +307,66 @@ FINE_MAX_STEP_S = 0.5e-12       # the reference's maximum step, as `make step-ch
 FINE_STEPS = 400
 
 
+def test_inner_stage_only_where_an_inner_net_drives_the_output():
+    folder = ROOT / "build" / "extracted"
+    assert ch.inner_stage(extracted.read("ugs_buf_1", folder), ["A"], "Y")
+    for cell, inputs in (("ugs_inv_1", ["A"]), ("ugs_nand2_1", ["A", "B"]), ("ugs_aoi21_1", ["A1", "A2", "B"])):
+        assert not ch.inner_stage(extracted.read(cell, folder), inputs, "Y"), cell
+
+
+def test_output_that_nothing_drives_fails():
+    net = extracted.Extracted("case", Path("case.spice"), ["A", "Y", "VDD", "VSS"],
+                              [("X0", "sg13_lv_nmos", {"drain": "n1", "gate": "A", "source": "VSS", "bulk": "VSS"})])
+    with pytest.raises(ch.CharacteriseError, match="no transistor drives Y"):
+        ch.inner_stage(net, ["A"], "Y")
+
+
+BUF_ARC = logic.arcs(["A"], "Y", "A")[0]        # positive: the output rises first
+
+
+@pytest.mark.parametrize("k_rise, k_fall", [(1e4, 2e4), (2e4, 1e4)])
+def test_lateness_just_past_and_just_short_of_the_estimate(k_rise, k_fall):
+    c_f = 1e-15
+    values = {"cell_rise_0_0_0": k_rise * c_f + 1e-15, "cell_fall_0_0_0": k_fall * c_f - 1e-15,
+              "cell_rise_0_1_0": k_rise * c_f + 5e-12, "cell_fall_0_1_0": k_fall * c_f + 7e-12}
+    late = ch.lateness(values, BUF_ARC, [k_rise], [k_fall], c_f, 2, "case")
+    assert late[0][0] == (pytest.approx(1e-15, abs=1e-18), 0.0)
+    assert late[0][1] == (pytest.approx(5e-12, abs=1e-18), pytest.approx(7e-12, abs=1e-18))
+
+
+def test_lateness_of_a_negative_arc_takes_the_fall_first():
+    a = logic.arcs(["A"], "Y", "!A")[0]
+    late = ch.lateness({"cell_fall_0_0_0": 30e-12, "cell_rise_0_0_0": 50e-12}, a, [1e4], [2e4], 1e-15, 1, "case")
+    assert late[0][0] == (pytest.approx(20e-12), pytest.approx(30e-12))
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-12])
+def test_lateness_of_a_probe_without_a_delay_fails(delay):
+    with pytest.raises(ch.CharacteriseError, match="probe"):
+        ch.lateness({"cell_rise_0_0_0": delay, "cell_fall_0_0_0": 1e-11}, BUF_ARC, [1e4], [1e4], 1e-15, 1, "case")
+
+
+def test_lateness_of_a_probe_missing_a_measure_fails():
+    with pytest.raises(ch.CharacteriseError, match="no cell_fall_0_0_0"):
+        ch.lateness({"cell_rise_0_0_0": 1e-11}, BUF_ARC, [1e4], [1e4], 1e-15, 1, "case")
+
+
+def test_forced_points_reach_as_much_further_as_the_output_is_late():
+    w = decks.window(18.6e-12, 4e-12, 5e-12)
+    plain = decks._fine(w, 4e-12, 5e-12)
+    assert decks._fine(w, 4e-12, 5e-12, 0.0, 0.0) == plain
+    late = decks._fine(w, 4e-12, 5e-12, 36e-12, 30e-12)
+    assert all(b > a for a, b in zip(late, late[1:]))
+    first = [t for t in late if t < w.t1]
+    second = [t for t in late if t >= w.t1]
+    step = (w.ramp + 2 * 4e-12) / decks.FINE_STEPS
+    assert first[1] - first[0] == pytest.approx(step)            # the step is the span's, unchanged
+    # the last point lies within half a step of the reach
+    assert first[-1] - w.t0 == pytest.approx(w.ramp + 2 * 4e-12 + 36e-12, abs=step / 2)
+    assert second[-1] - w.t1 == pytest.approx(w.ramp + 2 * 5e-12 + 30e-12, abs=step / 2)
+    assert max(t for t in plain if t < w.t1) - w.t0 == pytest.approx(w.ramp + 2 * 4e-12, abs=step / 2)
+
+
 # ugs_buf_1's output moves only after its inner inverter, later than the output stage alone
 # would move it. Its transition at the least slew and load, where the edge is shortest, is
 # compared with the same point of the characteriser's deck run with a fine step.

@@ -96,6 +96,39 @@ def slowest(totals: list[float]) -> int:
     return max(range(len(totals)), key=lambda n: (totals[n], -n))
 
 
+def inner_stage(net: extracted.Extracted, inputs: list[str], output: str) -> bool:
+    """Whether a transistor on the output has its gate on a net that is not an input: the output
+    then moves only after an inner stage, later than the DC sweep of its output stage foretells."""
+    drivers = net.gates_driving(output)
+    if not drivers:
+        raise CharacteriseError(f"{net.path}: no transistor drives {output}")
+    return not drivers <= {p.lower() for p in inputs}
+
+
+def lateness(values: dict, a: logic.Arc, k_first: list[float], k_second: list[float], c_f: float, n_slews: int,
+             where: str) -> list[list[tuple[float, float]]]:
+    """From a probe at each slew and the least load (total capacitance c_f): for each side state and
+    slew, how much later each output edge's 50% point came than its drive figure's estimate k c_f."""
+    first_out, second_out = ("fall", "rise") if a.negative else ("rise", "fall")
+    late = []
+    for s in range(len(a.states)):
+        row = []
+        for i in range(n_slews):
+            pair = []
+            for edge, k in ((first_out, k_first[s]), (second_out, k_second[s])):
+                name = f"cell_{edge}_{decks.Point(s, i, 0).tag()}"
+                if name not in values:
+                    raise CharacteriseError(f"{where}: the probe of {a.pin} -> {a.output} has no {name}")
+                delay = values[name]
+                if delay <= 0:
+                    raise CharacteriseError(f"{where}: the probe of {a.pin} -> {a.output} state {s} slew {i} "
+                                            f"measured a {edge} delay of {delay:.4g} s")
+                pair.append(max(0.0, delay - k * c_f))
+            row.append(tuple(pair))
+        late.append(row)
+    return late
+
+
 def check_budget(cell: str, corner: str, transients: int, inputs: int, flip_flop: bool = False) -> None:
     budget = TRANSIENTS_PER_FLIP_FLOP if flip_flop else TRANSIENTS_PER_PIN * inputs
     if transients > budget:
@@ -106,7 +139,7 @@ def check_budget(cell: str, corner: str, transients: int, inputs: int, flip_flop
 class Job:
     cell: str
     corner: ngspice.Corner
-    kind: str                   # drive, leakage or arc, or a latch's leakage_q0/q1, probe_* and arc_*
+    kind: str                   # drive, leakage, probe or arc, or a latch's leakage_q0/q1, probe_* and arc_*
     deck: ngspice.Deck
     windows: dict = field(default_factory=dict)
     arc: logic.Arc | None = None
@@ -238,6 +271,14 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
             drive = decks.drive(cell, path, nets[cell].ports, c.inputs, c.outputs[0], plans[cell], corner.vdd)
             leakage = decks.leakage(cell, path, nets[cell].ports, c.inputs, logic.all_states(c.inputs), corner.vdd)
             first += [Job(cell, corner, "drive", drive, runs=runs), Job(cell, corner, "leakage", leakage, runs=runs)]
+            if inner_stage(nets[cell], c.inputs, c.outputs[0]):
+                c_self = nets[cell].wiring_f(c.outputs[0])
+                for a in plans[cell]:
+                    # drive figures of zero: the probe's windows take the floor and its points span the ramps
+                    zero = [0.0] * len(a.states)
+                    deck, _ = decks.arc(cell, path, nets[cell].ports, c.inputs, c.outputs[0], a, slews, loads[:1],
+                                        zero, zero, c_self, corner.vdd)
+                    first.append(Job(cell, corner, "probe", deck, arc=a, runs=runs))
     done = _pool(first, header_of, workers)
 
     # ---- ARCS ----
@@ -257,8 +298,11 @@ def characterise(cells: dict[str, Cell], corners: list[ngspice.Corner], folder: 
                 first_edge, second_edge = ("f", "r") if a.negative else ("r", "f")
                 k1 = [k[f"k_{a.pin.lower()}_{s}_{first_edge}"] for s in range(len(a.states))]
                 k2 = [k[f"k_{a.pin.lower()}_{s}_{second_edge}"] for s in range(len(a.states))]
+                probe = done.get(f"{runs}/{corner.name}/{cell}/probe_{a.pin}")
+                late = (lateness(probe.values, a, k1, k2, loads[0] + c_self, len(slews),
+                                 f"{cell} at {corner.name} ({probe.folder})") if probe else None)
                 deck, windows = decks.arc(cell, path, nets[cell].ports, c.inputs, c.outputs[0], a, slews, loads,
-                                          k1, k2, c_self, corner.vdd)
+                                          k1, k2, c_self, corner.vdd, late)
                 second.append(Job(cell, corner, "arc", deck, windows, a, runs))
     done |= _pool(second, header_of, workers)
     arc_jobs = {j.name: j for j in second}

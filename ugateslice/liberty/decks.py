@@ -108,28 +108,37 @@ def window(slew_s: float, t50_first: float, t50_second: float) -> Window:
     return Window(t0, t1, t2, ramp)
 
 
-def _fine(w: Window, t50_first: float, t50_second: float) -> list[float]:
-    """Time points forced across each ramp and the output's expected edge after it."""
+def _fine(w: Window, t50_first: float, t50_second: float, late_first: float = 0.0,
+          late_second: float = 0.0) -> list[float]:
+    """Time points forced across each ramp and the output's expected edge after it.
+
+    The span, ramp plus twice the expected 50% time, sets the step. An output that an inner
+    stage drives moves later than its output stage alone would move it; the points go on at the
+    same step for that much longer (late, from a probe), so that they cover the output's edge.
+    """
     # The points start half a step after each ramp's corner: one on the corner stopped an AOI21
     # point at the slow corner with 'timestep too small', even from a fresh circuit.
     times = []
-    for start, t50 in ((w.t0, t50_first), (w.t1, t50_second)):
+    for start, t50, late in ((w.t0, t50_first, late_first), (w.t1, t50_second, late_second)):
         span = w.ramp + 2 * t50
         step = min(span / FINE_STEPS, MAX_STEP_S)
-        times += [start + (n + 0.5) * step for n in range(int(span / step) + 1)]
+        times += [start + (n + 0.5) * step for n in range(int((span + late) / step) + 1)]
     return times
 
 
 def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: str, a: Arc, slews: list[float],
         loads: list[float], k_first: list[float], k_second: list[float], c_self: float,
-        vdd: float) -> tuple[Deck, dict[Point, Window]]:
+        vdd: float, late: list[list[tuple[float, float]]] | None = None) -> tuple[Deck, dict[Point, Window]]:
     """One transient a grid point and side state: the pin rises at t0 and falls at t1.
 
     Each point starts from a fresh circuit (`reset`, then its own alters): a point that followed
     others once stopped with 'timestep too small' at a source's corner, and ran clean alone.
 
     k_first and k_second are the drive figures of the output's first and second edge per side
-    state. The windows and the forced time points follow from them and the load.
+    state. The windows and the forced time points follow from them and the load. late[s][i],
+    where given, holds for side state s and slew i how much later than its drive figure's
+    estimate each output edge came in a probe (a cell with an inner stage): the forced points
+    reach that much further.
     """
     pin = a.pin.lower()
     y = output.lower()
@@ -149,7 +158,7 @@ def arc(cell: str, netlist: str, ports: list[str], inputs: list[str], output: st
                 w = window(slew, t50a, t50b)
                 windows[pt] = w
                 wave = [(0, 0), (w.t0, 0), (w.t0 + w.ramp, vdd), (w.t1, vdd), (w.t1 + w.ramp, 0), (w.t2 + 1e-9, 0)]
-                fine = _fine(w, t50a, t50b)
+                fine = _fine(w, t50a, t50b, *(late[s][i] if late else (0.0, 0.0)))
                 tag = pt.tag()
                 lines += [f"alter @v{pin}[pwl] = [ {_pwl(wave)} ]",
                           f"alter @vstep[pwl] = [ {_pwl([(t, n % 2) for n, t in enumerate(fine)])} ]",

@@ -25,6 +25,11 @@ class Extracted:
     def wiring_f(self, net: str) -> float:
         return sum(c for a, b, c in self.caps if net in (a, b))
 
+    def gates_driving(self, net: str) -> set[str]:
+        """The gate nets of the transistors whose drain or source is NET (names in lower case)."""
+        net = net.lower()
+        return {t["gate"].lower() for _, _, t in self.devices if net in (t["drain"].lower(), t["source"].lower())}
+
 
 def _farads(text: str, where: str) -> float:
     m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)

@@ -596,7 +596,12 @@ corner, which the check at each window's end shows in each `make lib`. Any charg
 after the window is not counted, and each Liberty header says so. The RS latches are characterised as section 5.1
 describes, with a probe of each edge at the slowest slew and the least and greatest load
 setting the windows in place of the DC sweep. The maximum step is 10 ps, and time points are forced more finely across each
-ramp and the expected output edge. The budget is 150 transients an input pin, cell and corner.
+ramp and the expected output edge. Where a transistor on the output has its gate on an inner
+net (ugs_buf_1, read from the extracted netlist), the output moves only after the inner stage,
+later than the DC sweep of the output stage foretells. A probe of each arc at every slew and the
+least load (7 transients more) measures how much later each edge's 50% point comes, and the
+forced points go on at the same step for that much longer. The budget is 150 transients an
+input pin, cell and corner.
 A missing, truncated or garbled netlist, a corner with no models, or any failed run stops the
 characteriser with a message naming the file, and then no Liberty is written at all.
 
@@ -605,6 +610,7 @@ characteriser with a message naming the file, and then no Liberty is written at 
 | signoff's liberty and arcs | the Liberty of every characterised cell at all five corners, re-simulated (a latch's energy is not, see below) |
 | tests/test_srlatch.py | one set and one release of ugs_rslatch_a (96.6 ps, 23.4 fF, typical 27 C) from a deck of its own, against the latch's energy tables |
 | tests/test_characterise.py | the delay of ugs_nand2_1 (A to Y, 18.6 ps, 300 fF, typical 27 C) within 10% of an RC estimate from a DC sweep of the extracted devices, and its rise over fall within 3% of the estimate's |
+| tests/test_characterise.py | the output transition of ugs_buf_1 (A to Y, 18.6 ps, 1 fF) at all five corners, both edges, against the same point of the characteriser's deck run with a 0.5 ps maximum step, within 5% or 2 ps |
 | `make step-check` | the 10 ps grid of one arc against a 0.5 ps reference |
 | tests/test_flipflop.py | the setup (D rising) and hold (D falling) of ugs_dffsr_a at the specify point, typical 27 C, swept in 1 ps steps 6 ps either side of the Liberty's value with the same rule, within 2 ps; the clock pin's rise plus fall energy at 96.6 ps from a deck of its own (benches/check/clock_energy_dffsr_a.sp), within 5%; the bisection, the rule at each threshold, the widest pulse, and a never-capturing, a garbled and a missing netlist, each of which writes no Liberty |
 | reports/kit-comparison.md | ours against sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_nand3_1, sg13g2_inv_1 and sg13g2_buf_1 at -40, 27 and 125 C, in pin A's arc for NAND2, NOR2, INV and BUF and every input's arc for AOI21, OAI21 and NAND3 (the kit's B1 read as our B, the kit's buffer output X as our Y, and the inputs of NAND2, NOR2 and NAND3 read by their place in the series stack, so that the kit's NAND2 B is our A and its NAND3 A and C are our C and A), and ugs_dffsr_a and ugs_dffsr_b against sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 (its scan input held low) in CLK to Q, setup and hold at the bench slew, clock energy, leakage and input capacitance |
