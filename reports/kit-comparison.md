@@ -22,9 +22,9 @@ In NAND3 the kit's A is read as our C and the kit's C is read as our A.
 
 | Item | Value |
 |---|---|
-| Command | `python3 -m ugateslice.study.kit_compare reports/kit-comparison.md --workers 2` |
-| Date (`date -u`) | Wed Dec 23 15:57:30 UTC 2026 |
-| Commit | 66a19e0, work tree clean |
+| Command | `python3 -m ugateslice.study.kit_compare reports/kit-comparison.md --workers 6` |
+| Date (`date -u`) | Thu Dec 24 14:54:43 UTC 2026 |
+| Commit | ede9378, work tree dirty (11 modified or untracked files) |
 | Simulations | build/runs/kit/CORNER/CELL |
 
 ## Not compared
@@ -613,9 +613,9 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Delay, output fall (ps) | 102 | 108 | 0.95 |
 | Output slew, rise (ps) | 55.2 | 56.4 | 0.98 |
 | Output slew, fall (ps) | 49.1 | 45.1 | 1.09 |
-| Internal energy, output rise (fJ) | 3.31 | 3.74 | 0.88 |
-| Internal energy, output fall (fJ) | 7.68 | 7.55 | 1.02 |
-| Internal energy, rise plus fall (fJ) | 11.0 | 11.3 | 0.97 |
+| Internal energy, output rise (fJ) | 3.37 | 3.82 | 0.88 |
+| Internal energy, output fall (fJ) | 7.69 | 7.57 | 1.02 |
+| Internal energy, rise plus fall (fJ) | 11.1 | 11.4 | 0.97 |
 | Leakage, mean of the input states (pW) | 119 | 108 | 1.10 |
 | Input capacitance A (fF) | 3.09 | 2.64 | 1.17 |
 
@@ -627,9 +627,9 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Delay, output fall (ps) | 102 | 108 | 0.95 |
 | Output slew, rise (ps) | 51.9 | 53.1 | 0.98 |
 | Output slew, fall (ps) | 47.2 | 43.4 | 1.09 |
-| Internal energy, output rise (fJ) | 3.23 | 3.69 | 0.87 |
-| Internal energy, output fall (fJ) | 7.62 | 7.52 | 1.01 |
-| Internal energy, rise plus fall (fJ) | 10.8 | 11.2 | 0.97 |
+| Internal energy, output rise (fJ) | 3.30 | 3.79 | 0.87 |
+| Internal energy, output fall (fJ) | 7.64 | 7.54 | 1.01 |
+| Internal energy, rise plus fall (fJ) | 10.9 | 11.3 | 0.97 |
 | Leakage, mean of the input states (pW) | 28.4 | 25.7 | 1.11 |
 | Input capacitance A (fF) | 3.10 | 2.65 | 1.17 |
 
@@ -641,9 +641,9 @@ Note that the pin B arcs are taken in different side states (!A1 & A2 in ugs_aoi
 | Delay, output fall (ps) | 102 | 107 | 0.95 |
 | Output slew, rise (ps) | 58.1 | 59.5 | 0.98 |
 | Output slew, fall (ps) | 54.6 | 50.1 | 1.09 |
-| Internal energy, output rise (fJ) | 3.57 | 3.93 | 0.91 |
-| Internal energy, output fall (fJ) | 7.92 | 7.72 | 1.03 |
-| Internal energy, rise plus fall (fJ) | 11.5 | 11.6 | 0.99 |
+| Internal energy, output rise (fJ) | 3.62 | 4.00 | 0.91 |
+| Internal energy, output fall (fJ) | 7.92 | 7.73 | 1.03 |
+| Internal energy, rise plus fall (fJ) | 11.5 | 11.7 | 0.98 |
 | Leakage, mean of the input states (pW) | 4707 | 4239 | 1.11 |
 | Input capacitance A (fF) | 3.08 | 2.63 | 1.17 |
 
@@ -841,9 +841,9 @@ The kit's cells in our bench at 27 C are set against the kit's typical Liberty (
 | Delay, output fall (ps) | 76.5 | 76.5 | 1.00 | 108 | 112 | 0.96 |
 | Output slew, rise (ps) | 60.2 | 67.4 | 0.89 | 56.4 | 58.6 | 0.96 |
 | Output slew, fall (ps) | 47.6 | 55.1 | 0.86 | 45.1 | 46.9 | 0.96 |
-| Internal energy, output rise (fJ) | 3.80 | 1.61 | 2.36 | 3.74 | 5.60 | 0.67 |
-| Internal energy, output fall (fJ) | -0.475 | 1.58 | -0.30 | 7.55 | 5.57 | 1.35 |
-| Internal energy, rise plus fall (fJ) | 3.33 | 3.19 | 1.04 | 11.3 | 11.2 | 1.01 |
+| Internal energy, output rise (fJ) | 3.80 | 1.61 | 2.36 | 3.82 | 5.60 | 0.68 |
+| Internal energy, output fall (fJ) | -0.475 | 1.58 | -0.30 | 7.57 | 5.57 | 1.36 |
+| Internal energy, rise plus fall (fJ) | 3.33 | 3.19 | 1.04 | 11.4 | 11.2 | 1.02 |
 | Leakage, mean of the input states (pW) | 62.1 | 63.0 | 0.98 | 108 | 110 | 0.98 |
 | Input capacitance A (fF) | 3.09 | 2.87 | 1.08 | 2.64 | 2.26 | 1.17 |
 
