@@ -12,6 +12,7 @@ from ugateslice.liberty import decks, extracted, logic, reader, writer
 from ugateslice.liberty.cells import cell_table
 from ugateslice.library import CELLS, CHARACTERISED
 from ugateslice.sim import ngspice
+from ugateslice.study import step
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
@@ -303,8 +304,6 @@ def test_nand2_delay_against_rc_estimate(tmp_path):
 # The agreement the Liberty keeps with a re-simulation: within 5% or 2 ps, whichever is wider.
 AGREE_SHARE = 0.05
 AGREE_S = 2e-12
-FINE_MAX_STEP_S = 0.5e-12       # the reference's maximum step, as `make step-check` takes it
-FINE_STEPS = 400
 
 
 def test_inner_stage_only_where_an_inner_net_drives_the_output():
@@ -376,13 +375,13 @@ def test_buffer_least_transition_against_fine_step(corner, tmp_path, monkeypatch
     header = ngspice.models_header(c)
     net = extracted.read("ugs_buf_1", ROOT / "build" / "extracted")
     path = str(net.path.resolve())
-    a = logic.arcs(["A"], "Y", "A")[0]
-    k = ngspice.run(decks.drive("ugs_buf_1", path, net.ports, ["A"], "Y", [a], c.vdd), c.temp, "drive",
+    k = ngspice.run(decks.drive("ugs_buf_1", path, net.ports, ["A"], "Y", [BUF_ARC], c.vdd), c.temp, "drive",
                     header, runs=tmp_path).values
     slews_ns, loads_pf = ch.grid()
-    monkeypatch.setattr(decks, "MAX_STEP_S", FINE_MAX_STEP_S)
-    monkeypatch.setattr(decks, "FINE_STEPS", FINE_STEPS)
-    deck, _ = decks.arc("ugs_buf_1", path, net.ports, ["A"], "Y", a, [slews_ns[0] * 1e-9], [loads_pf[0] * 1e-12],
+    # the reference step of `make step-check`
+    monkeypatch.setattr(decks, "MAX_STEP_S", step.REFERENCE_STEP_S)
+    monkeypatch.setattr(decks, "FINE_STEPS", step.REFERENCE_FINE_STEPS)
+    deck, _ = decks.arc("ugs_buf_1", path, net.ports, ["A"], "Y", BUF_ARC, [slews_ns[0] * 1e-9], [loads_pf[0] * 1e-12],
                         [k["k_a_0_r"]], [k["k_a_0_f"]], net.wiring_f("Y"), c.vdd)
     fine = ngspice.run(deck, c.temp, "fine", header, runs=tmp_path).values
 

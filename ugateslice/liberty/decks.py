@@ -113,7 +113,7 @@ def _fine(w: Window, t50_first: float, t50_second: float, late_first: float = 0.
     """Time points forced across each ramp and the output's expected edge after it.
 
     The span, ramp plus twice the expected 50% time, sets the step. An output that an inner
-    stage drives moves later than its output stage alone would move it; the points go on at the
+    stage drives moves later than its output stage alone would move it. The points go on at the
     same step for that much longer (late, from a probe), so that they cover the output's edge.
     """
     # The points start half a step after each ramp's corner: one on the corner stopped an AOI21
